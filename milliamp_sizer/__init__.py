@@ -1,0 +1,3 @@
+# milliamp-sizer
+
+__version__ = "0.1.0"

@@ -1,0 +1,181 @@
+# Guard-ring test layouts
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+DBU = 0.001
+GRID = 0.005
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON1 = (66, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+CUT = 0.17
+CUT_PITCH = 0.5
+TAP_WIDTH = 0.34
+IMPLANT_ENCLOSURE = 0.125
+
+# Boxes (left, bottom, right, top) in um
+NWELL_BOX = (-5.7, -4.0, 5.7, 4.0)
+NTAP_OUTER = (-4.0, -3.0, 4.0, 3.0)
+PTAP_OUTER = (-7.0, -5.5, 7.0, 5.5)
+PAIR_X = (-1.5, 1.5)
+# Gate place inside the well but outside the n-tap ring
+OUTSIDE_NTAP_X = 4.8
+
+# Left edge of the cut that starts a contact-free stretch
+STRETCH_START = -1.0
+
+
+@dataclass(frozen=True)
+class PairCase:
+    """One synthetic layout; the defaults give a good pair."""
+
+    gate_xs: tuple = PAIR_X
+    ntap_gap: bool = False
+    ptap_gap: bool = False
+    ntap_cuts: bool = True
+    ptap_cuts: bool = True
+    # Give the bottom side of "ntap" or "ptap" a contact-free stretch of this length in um
+    stretch: tuple = None
+    top: str = "pair"
+
+
+def to_dbu(value):
+    return int(round(value / DBU))
+
+
+def box(left, bottom, right, top):
+    return db.Box(to_dbu(left), to_dbu(bottom), to_dbu(right), to_dbu(top))
+
+
+def cut_at(x, y):
+    """A licon1 cut centered on (x, y) um."""
+    half = CUT / 2
+    return box(x - half, y - half, x + half, y + half)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def ring_region(outer):
+    """A TAP_WIDTH wide rectangular ring with the given outer box."""
+    left, bottom, right, top = outer
+    inner = (left + TAP_WIDTH, bottom + TAP_WIDTH, right - TAP_WIDTH, top - TAP_WIDTH)
+    return db.Region(box(*outer)) - db.Region(box(*inner))
+
+
+def side_positions(start, end):
+    """Cut centers from start to end, both included, at most CUT_PITCH apart."""
+    count = max(1, math.ceil((end - start) / CUT_PITCH))
+    return [snap(start + (end - start) * i / count) for i in range(count + 1)]
+
+
+def ring_cuts(outer, stretch_length=None):
+    """licon1 cuts along the centerline of the ring with outer box outer."""
+    half = TAP_WIDTH / 2
+    left, bottom, right, top = outer
+    left, bottom, right, top = left + half, bottom + half, right - half, top - half
+    centers = set()
+    for x in side_positions(left, right):
+        centers.add((x, bottom))
+        centers.add((x, top))
+    for y in side_positions(bottom, top):
+        centers.add((left, y))
+        centers.add((right, y))
+    if stretch_length is not None:
+        start = STRETCH_START
+        end = STRETCH_START + stretch_length
+        centers = {
+            (x, y)
+            for x, y in centers
+            if y != bottom or x + CUT / 2 < start - CUT or x - CUT / 2 > end + CUT
+        }
+        centers.add((start - CUT / 2, bottom))
+        centers.add((end + CUT / 2, bottom))
+    return [cut_at(x, y) for x, y in sorted(centers)]
+
+
+def gap_slot(outer):
+    """A one-grid slot across the right side of the ring, at mid height."""
+    left, bottom, right, top = outer
+    mid = snap((bottom + top) / 2)
+    return db.Region(box(right - TAP_WIDTH - 0.1, mid, right + 0.1, mid + GRID))
+
+
+def make_pfet(layout):
+    """A pfet subcell: p+ diffusion, a poly gate across it, two contacts."""
+    cell = layout.create_cell("pfet")
+    cell.shapes(layout.layer(*DIFF)).insert(box(-0.6, -1.0, 0.6, 1.0))
+    cell.shapes(layout.layer(*PSDM)).insert(box(-0.725, -1.125, 0.725, 1.125))
+    cell.shapes(layout.layer(*POLY)).insert(box(-0.15, -1.3, 0.15, 1.3))
+    cuts = cell.shapes(layout.layer(*LICON1))
+    cuts.insert(cut_at(-0.4, 0.0))
+    cuts.insert(cut_at(0.4, 0.0))
+    return cell
+
+
+def add_ring(layout, top, outer, implant, gap, cuts, stretch_length):
+    tap = ring_region(outer)
+    if gap:
+        slot = gap_slot(outer)
+        tap -= slot
+    top.shapes(layout.layer(*TAP)).insert(tap)
+    top.shapes(layout.layer(*implant)).insert(
+        ring_region(outer).sized(to_dbu(IMPLANT_ENCLOSURE))
+    )
+    if cuts:
+        licon = db.Region()
+        for cut in ring_cuts(outer, stretch_length):
+            licon.insert(cut)
+        if gap:
+            licon = licon.not_interacting(slot)
+        top.shapes(layout.layer(*LICON1)).insert(licon)
+
+
+def build_pair(case=PairCase(), layout=None):
+    """Build case into layout (a new one by default); return the layout."""
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = DBU
+    top = layout.create_cell(case.top)
+    pfet = make_pfet(layout) if case.gate_xs else None
+    for x in case.gate_xs:
+        trans = db.Trans(db.Vector(to_dbu(x), 0))
+        top.insert(db.CellInstArray(pfet.cell_index(), trans))
+    top.shapes(layout.layer(*NWELL)).insert(box(*NWELL_BOX))
+    stretch_ring, stretch_length = case.stretch or (None, None)
+    add_ring(
+        layout, top, NTAP_OUTER, NSDM, case.ntap_gap, case.ntap_cuts,
+        stretch_length if stretch_ring == "ntap" else None,
+    )
+    add_ring(
+        layout, top, PTAP_OUTER, PSDM, case.ptap_gap, case.ptap_cuts,
+        stretch_length if stretch_ring == "ptap" else None,
+    )
+    return layout
+
+
+def write_pair(path, case=PairCase()):
+    """Write case as a GDS file at path; return the path."""
+    path = Path(path)
+    build_pair(case).write(str(path))
+    return path
+
+
+def write_two_tops(path):
+    """A good pair next to an unrelated second top cell."""
+    layout = build_pair(PairCase())
+    stray = layout.create_cell("stray")
+    stray.shapes(layout.layer(*POLY)).insert(box(0.0, 0.0, 1.0, 1.0))
+    path = Path(path)
+    layout.write(str(path))
+    return path

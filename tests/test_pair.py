@@ -1,0 +1,132 @@
+# Input pair generator tests
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from milliamp_sizer import pair
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "ota_fc_pair" / "ota_fc_pair.gds"
+
+
+def centroid(rows, letter):
+    places = [(column, row) for row, pattern in enumerate(rows) for column, unit in enumerate(pattern) if unit == letter]
+    return (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places))
+
+
+@pytest.mark.parametrize("units", [2, 4, 6, 8, 12])
+def test_rows_share_one_centroid(units):
+    print(f"checking ABBA over BAAB with {units} units a row")
+    top, bottom = pair.row_patterns(units)
+    assert len(top) == len(bottom) == units
+    assert top.count("A") == top.count("B") == bottom.count("A") == units // 2
+    assert all(a != b for a, b in zip(top, bottom))
+    assert centroid((top, bottom), "A") == centroid((top, bottom), "B")
+
+
+def test_default_rows():
+    assert pair.row_patterns(8) == ("ABBAABBA", "BAABBAAB")
+
+
+@pytest.mark.parametrize("fingers", [0, 2, 14, 18])
+def test_finger_count_must_fill_both_rows(fingers):
+    print(f"rejecting {fingers} fingers")
+    with pytest.raises(ValueError, match="multiple of 4"):
+        pair.PairParams(fingers=fingers).validate()
+
+
+def test_length_limit():
+    pair.PairParams(l_um=0.5).validate()
+    with pytest.raises(ValueError, match="l_um must be at least 0.5"):
+        pair.PairParams(l_um=0.49).validate()
+
+
+def test_width_limit_and_grid():
+    pair.PairParams(finger_w_um=1.0).validate()
+    with pytest.raises(ValueError, match="finger_w_um must be at least 1.0"):
+        pair.PairParams(finger_w_um=0.99).validate()
+    with pytest.raises(ValueError, match="0.01 um grid"):
+        pair.PairParams(finger_w_um=10.005).validate()
+
+
+def test_schematic_devices():
+    text = pair.schematic(pair.PairParams())
+    assert ".subckt ota_fc_pair INP INN D1 D2 TAIL VSS" in text
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == 32
+    for name, drain, gate in (("XM1_", "D1", "INP"), ("XM2_", "D2", "INN")):
+        fingers = [d for d in devices if d[0].startswith(name)]
+        assert len(fingers) == 16
+        assert all(d[1:6] == [drain, gate, "TAIL", "TAIL", "sky130_fd_pr__pfet_01v8"] for d in fingers)
+        widths = [float(re.search(r"W=([\d.]+)", " ".join(d)).group(1)) for d in fingers]
+        assert sum(widths) == pytest.approx(160.0)
+    assert not re.search(r"\sm=", text)
+
+
+def test_script_places_every_unit_and_port():
+    params = pair.PairParams()
+    script = pair.layout_tcl(params)
+    assert script.count("getcell ") == 2 * (params.units_per_row + 2)
+    for port in pair.PORTS:
+        assert re.search(rf"^label {port} c metal[12]$", script, re.MULTILINE), port
+    assert "gds write ota_fc_pair.gds" in script
+
+
+def test_outline_matches_hand_calculation():
+    # Hand sum for 16 fingers of 10/1 um: the finger pitch is 1.29 um, the array
+    # with its two dummies spans 19 strips, and each side adds 0.9 um to the drain
+    # connector, 1.0 um to the gate connector, 1.1 um to the n-tap ring, 0.3 um of
+    # well, 1.0 um to the p-tap ring.
+    pitch = 1.0 + 0.29
+    array = 18 * pitch + 0.29
+    width = array + 2 * (0.9 + 1.0 + 1.1 + 0.3 + 1.0)
+    rows = 2 * 10.0 + 4.2
+    height = rows + 2 * (0.405 + 1.5 + 1.1 + 0.3 + 1.0)
+    left, bottom, right, top = pair.outline(pair.PairParams())
+    assert right - left == pytest.approx(width, abs=1e-6)
+    assert top - bottom == pytest.approx(height, abs=1e-6)
+
+
+def test_built_gds_matches_outline():
+    print(f"reading {GDS}")
+    assert GDS.is_file(), f"{GDS} missing: run make layout first"
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(GDS))
+    cell = layout.cell("ota_fc_pair")
+    assert cell is not None
+    metal1 = layout.layer(68, 20)
+    box = db.Region(cell.begin_shapes_rec(metal1)).bbox()
+    left, bottom, right, top = pair.outline(pair.PairParams())
+    assert box.left * layout.dbu == pytest.approx(left, abs=1e-3)
+    assert box.right * layout.dbu == pytest.approx(right, abs=1e-3)
+    assert box.bottom * layout.dbu == pytest.approx(bottom, abs=1e-3)
+    assert box.top * layout.dbu == pytest.approx(top, abs=1e-3)
+
+
+def test_cli_rejects_bad_size(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "milliamp_sizer.cli", "netlist", "--fingers", "6",
+                             "--out", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "fingers must be a multiple of 4" in result.stderr
+    assert not (tmp_path / "ota_fc_pair.spice").exists()
+
+
+def test_rebuild_starts_from_an_empty_cell(tmp_path):
+    print("drawing a label-free copy over a saved cell")
+    folder = tmp_path / "pair"
+    folder.mkdir()
+    (folder / "ota_fc_pair.mag").write_text(
+        "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal5 >>\nrect 0 0 400 400\n<< end >>\n")
+    result = subprocess.run([sys.executable, "-m", "milliamp_sizer.cli", "layout", "--out", str(folder)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(folder / "ota_fc_pair.gds"))
+    metal5 = layout.layer(72, 20)
+    assert db.Region(layout.cell("ota_fc_pair").begin_shapes_rec(metal5)).is_empty()
