@@ -1,0 +1,74 @@
+Design review of ota_fc
+=======================
+
+This table tracks every finding of the design review of the ota_fc plan (R1 to R10) and every case of its second review, with the test or run that covers each in this project. A finding counts as covered only when the named test exists and runs in CI. Where it does not exist yet, the table says so and names the part of the design that will add it. The parts are the rows of ``signoff/pending``, which CI prints on every run.
+
+When you add a test that covers a finding, name it here in the same change.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 27 37
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The folding sinks' flicker noise sets the input noise. Sinks of 80/1 um at 80 uA in weak inversion gave 34 to 48 nV/rtHz at 100 kHz over the five corners, against a limit of 25. A 160/4 um sink still gave 26.7 at ss_hot.
+     - high
+     - The sinks run in strong inversion with L of 4 um or more and gm4 no larger than gm1. The noise tables record each device's flicker noise, and the hand model sums flicker and thermal noise device by device.
+     - Not yet. The gm/ID tables (``sizer:gmid_tables``) add the noise-table test against a single-device ``.noise`` run. The sizing (``sizer:sizing``) adds the test that predicts the 34 to 48 nV/rtHz case. The noise bench at every corner comes with the benches (``ota_fc:spec:input_noise``).
+   * - R2
+     - The mirror's pole-zero doublet lands on the unity-gain frequency. M10 and M11 at 160/1 um put 0.7 to 1.5 pF on the mirror node, so the mirror pole sat at 55 to 61 MHz against a unity-gain frequency of 28 to 52 MHz, and the phase margin fell to 56 to 65 deg.
+     - high
+     - The hand model carries the mirror pole and the sizing holds it at three times the unity-gain frequency at ff_cold. The tables add Cdd against VDS so the sizing sees drain capacitance. The unity-gain frequency is aimed at about 30 MHz. The mirror pole is gm10 over the mirror-node capacitance, not gm8 over it (second review, case 5).
+     - Not yet. The hand model (``sizer:hand_model``) adds the doublet test against an AC run of an ideal-element circuit. The loop bench at ff_cold comes with the benches (``ota_fc:spec:phase_margin``).
+   * - R3
+     - Swing and DC gain pull against each other at ss_hot. Current-source VDS of 0.12, 0.15, 0.20 and 0.25 V gave swings of 1.03, 0.98, 0.89 and 0.81 V at gains of 55.5, 60.9, 66.8 and 69.8 dB. The 6 dB edges fell with 0.19 to 0.25 V on each cascode.
+     - high
+     - Swing is predicted from gds against VDS under the 6 dB rule, from tables at ss 125 C. Gain, swing, noise and phase margin are closed together at ss_hot and ff_cold before layout. If three recorded attempts fall short, the row stays unmet with its best figure.
+     - Not yet. The sizing (``sizer:sizing``) adds the report at ss_hot. The swing bench at every corner comes with the benches (``ota_fc:spec:output_swing``). Attempts are recorded in the table below, which has none yet.
+   * - R4
+     - The first plan set each cascode branch equal to the input device's current, so the folding devices cut off while slewing.
+     - high
+     - The cascode branch carries at least 1.2 times the input device's current, and the sinks carry the sum.
+     - Not yet. The hand model (``sizer:hand_model``) adds the test that rejects a folding current at or below the input current.
+   * - R5
+     - The supply current can pass 400 uA. The bias current grows 1.6 to 1.8 times from tt to ff_hot, and 1.9 times at ss with low resistors, 125 C and 1.89 V, so 230 uA at tt reaches 413 to 436 uA. ngspice also drops the temperature coefficient of the res_xhigh_po body, so silicon at 125 C draws about 28 percent more than simulated.
+     - high
+     - The design draws about 200 uA at tt in ngspice. The sizer applies the kit's tc1 and tc2 in its own current prediction, and the crossing study adds a run with the resistor scaled to its 125 C value. The datasheet states the ngspice limitation. The second review (case 2) extends the scaling to every row.
+     - Not yet. The sizing (``sizer:sizing``) adds the test of the tc correction at one point against a hand calculation. The dc bench at ff_hot comes with the benches (``ota_fc:spec:supply_current``), and the crossing run with the study (``study:corner_crossings``).
+   * - R6
+     - A slow DC servo corrupts the loop gain and the swing. A unit-gain VCVS servo with a 0.1 Hz pole read an ideal 70 dB amplifier as 40 dB at 10 Hz, and read a 30 dB collapse of gain as 5.8 dB.
+     - high
+     - The loop bench has one loop, with the vocm - vicm level shift as a DC source in series with the probe. The swing bench takes the gain as the derivative of an open-loop DC transfer sweep, with no servo.
+     - Not yet. The benches (``ota_fc:spec:dc_gain``, ``ota_fc:spec:output_swing``) add the loop-bench test on an ideal 70 dB VCVS amplifier and the swing-bench test on an ideal clipping amplifier.
+   * - R7
+     - Tables at 27 C miss the corners that bind. A 400/1 um pfet at 40 uA needs a VSG of 1.010 V at tt, 1.023 V at ss 27 C and 1.142 V at ss -40 C, and the nfet's vdsat rises from 0.163 to 0.215 V at ss_hot.
+     - medium
+     - The tables are built at the five process and temperature pairs of the specification: tt 27, ss -40, ss 125, ff -40 and ff 125.
+     - Not yet. The gm/ID tables (``sizer:gmid_tables``) add the table test at ss -40 C against a direct operating point.
+   * - R8
+     - The pfet's gm/ID cannot be inverted. At L = 1 um a gm/ID of 20 occurs only below 3 nA/um at tt, and at ss -40 C a gm/ID of 21 occurs at three values of VSG.
+     - medium
+     - Lookups go by ID/W with a floor of 20 nA/um, and gm/ID targets come from that window.
+     - Not yet. The gm/ID tables (``sizer:gmid_tables``) add the lookup test on the non-monotonic column.
+   * - R9
+     - The planted faults may not be caught. The cascode gm is within 6 to 16 percent of the input gm, so a noise model that swaps them stays inside 25 percent on every sweep point. Widening the cascode eight times moved the phase margin by -9 to +2 deg. A minimum-length input pair drops the gain to 53 to 61 dB, which is caught only while the worst-corner gain is under about 70 dB.
+     - high
+     - The agreement sweep spans cascode-branch to input current ratios from 1.2 to 3, so that gm1/gm6 spans a factor of 2 or more. The hand model predicts each fault's effect at every corner before the fault is added. A fault that is not caught stays in ``tests/faults`` and on the pending list with its figures, and the design is never moved toward a limit to catch it.
+     - Not yet for the three planted faults of the specification, which come with the parts they test (``faults:input_pair_min_length``, ``faults:cascode_widened``, ``faults:noise_model_cascode_gm``). The faults check of ``signoff run`` already runs on every landing, with the two guard-ring faults of the input pair.
+   * - R10
+     - A transient-noise check of the integrated figure cannot fit in CI, because 1 Hz resolution needs at least 1 s of transient, about 11 minutes a simulated second a corner.
+     - medium
+     - The trnoise cross-check covers the 100 kHz density with a few milliseconds of transient. The integrated figure is checked by integrating the ``.noise`` spectrum, and by hand from a fitted 1/f plus white model.
+     - Not yet. The benches (``sizer:trnoise_check``) add the trnoise test at tt and the integration test.
+
+Attempts at ss_hot
+------------------
+
+No attempt at closing gain, swing, noise and phase margin together has been made yet. Each attempt is entered here with its sizing, its figures and the run that made them.
