@@ -68,6 +68,46 @@ First review
      - The trnoise cross-check covers the 100 kHz density with a few milliseconds of transient. The integrated figure is checked by integrating the ``.noise`` spectrum, and by hand from a fitted 1/f plus white model.
      - Not yet. The benches (``sizer:trnoise_check``) add the trnoise test at tt and the integration test.
 
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Each case below was checked by the shortest simulation that shows it, where one could be run without the block. The three device studies are in ``studies/second_review/``, and every figure quoted here comes from ``bash studies/second_review/run.sh``. All five cases hold. None is fixed yet, because none of the parts it concerns is built, so each rule is written here and in the reason of the pending row of the part that must honour it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 28 12
+
+   * - Case
+     - Failing case
+     - What was run
+     - Rule for the part
+     - Status
+   * - S1
+     - No bench powers the block up. A beta-multiplier also rests at zero current, and every planned bench starts from an operating point that the solver may find on the running branch even where a supply ramp would not reach it. A bias that never starts could then pass every row.
+     - Nothing. The bias and its start-up branch do not exist yet.
+     - A transient bench ramps VDD from 0 V in 1 us and in 1 ms with every node discharged, at every corner including ss at -40 C and 1.71 V, and fails unless the supply current and OUT reach their running values. A planted fault that removes the start-up branch must fail it. The netlist parts (``sizer:netlist_hdl21``, ``sizer:netlist_jinja2``) carry this rule.
+     - not built yet
+   * - S2
+     - ngspice drops the temperature coefficient of the res_xhigh_po body, and the plan corrects only the supply-current prediction for it. Because gm1 follows 1/R, a unity-gain frequency that just passes at ss_cold in simulation misses in silicon, and the larger current at ss_hot eats the swing.
+     - ``resistor_tc.sp``: one res_xhigh_po_0p35 of l = 20 um at tt. The simulated resistance moves by less than 0.03 percent from -40 C to 125 C. The kit's tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K^2 give 1.178 times the simulated value at -40 C and 0.784 times at 125 C.
+     - Every hot and cold corner runs the loop, noise, swing and dc benches with the bias resistor scaled by the kit's tc1 and tc2, and every binding row must hold there. The sizer uses the same scaling throughout. The sizing (``sizer:sizing``) and the crossing study (``study:corner_crossings``) carry this rule.
+     - not built yet
+   * - S3
+     - The locked corners pair ss with high passives and ff with low ones, so only the crossings cover the other pairings, and the plan runs only the operating-point bench there. At ss with low resistors and low capacitors the unity-gain frequency rises while the slow devices keep their capacitance, so the phase margin can fall below 65 deg while the supply current still passes.
+     - Nothing. The crossings need the whole block. The pairing of the locked corners was confirmed by reading the specification.
+     - Every crossing runs the loop, noise, swing and dc benches and judges all binding rows. The crossing at ss with low resistors runs at 1.71 V as well as 1.89 V. The crossing study (``study:corner_crossings``) carries this rule.
+     - not built yet
+   * - S4
+     - The output headroom budget does not close. A sink at 82 uA held to gm/ID = 7.3 /V (so gm4 = gm1 = 0.6 mS) needs about 0.27 V, not the 0.1 V budgeted, so the four output devices need about 0.77 V of the 0.71 V available at 1.71 V. The budget also asks for current sources of L = 2 um or more where the mirror pole wants M10 and M11 near 0.5 um.
+     - ``sink_headroom.sp``: nfet_01v8 of L = 4 um at ss and 125 C, sized to 58.3 um for gm/ID = 7.3 /V at 82 uA. Its vdsat is 0.252 V and it reaches 95 percent of its saturated current at VDS = 0.259 V. At 0.1 V it carries 58 percent of that current with 105 times the saturated gds.
+     - Each output device is budgeted on its own, with its saturation voltage, L and noise share read from the tables at ss_hot. If the sum passes 0.71 V, the topology changes before the sizer and the block's layout generator are written. The sizing (``sizer:sizing``) carries this rule.
+     - not built yet
+   * - S5
+     - The plan computes the mirror pole from the cascode's gm8, but the node's conductance is gm10, passed through M8. With gm/ID of 18 on M8 and 9 on M10 the plan reports the pole twice too high. The phase error of the doublet (about 6 deg) is only 10 percent of the phase margin, so the 25 percent agreement test would pass the wrong model.
+     - ``mirror_pole.sp``: the low-voltage cascode mirror at tt and 27 C with gm/ID of 9.0 on M10 and 17.1 on M8, and 1 pF added on the mirror node. The node's conductance is 0.99 times gm10 and about half of gm8. The simulated pole is 97.5 MHz, against 71.9 MHz from gm10 and 136.8 MHz from gm8 over the summed intrinsic capacitance (1.59 pF). The capacitance the node shows is 1.23 pF, and gm10 over it gives 91.9 MHz.
+     - The hand model takes the mirror pole as gm10 over the mirror-node capacitance and checks the prediction against one ngspice run. The agreement sweep compares excess phase (90 deg less the phase margin) rather than the phase margin. The hand model (``sizer:hand_model``) and the agreement sweep (``sizer:agreement_sweep``) carry this rule.
+     - not built yet
+
 Attempts at ss_hot
 ------------------
 

@@ -73,8 +73,10 @@ def schematic(params):
     params.validate()
     w = params.finger_w_um
     l = params.l_um
+
+    # Give each finger half of every strip it shares, gate edge included
     area = w * STRIP / 2000
-    perimeter = STRIP / 1000
+    perimeter = w + STRIP / 1000
     lines = [
         f"* {CELL}: PMOS input pair, {params.fingers} fingers of {w:g}/{l:g} um per device",
         "* Written by milliamp_sizer.pair from the same parameters as the layout.",

@@ -130,3 +130,10 @@ def test_rebuild_starts_from_an_empty_cell(tmp_path):
     layout.read(str(folder / "ota_fc_pair.gds"))
     metal5 = layout.layer(72, 20)
     assert db.Region(layout.cell("ota_fc_pair").begin_shapes_rec(metal5)).is_empty()
+
+
+def test_schematic_junctions_match_extraction_convention():
+    # Magic gives a finger of 10 um that shares two 0.29 um strips ad = 1.45 and pd = 10.29
+    text = pair.schematic(pair.PairParams())
+    first = next(line for line in text.splitlines() if line.startswith("XM1_0 "))
+    assert "ad=1.45 as=1.45 pd=10.29 ps=10.29" in first

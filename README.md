@@ -71,6 +71,7 @@ It exits 0 on a pass, 1 on a failed ring and 2 when it cannot run, for example o
 | `layout/` | layout checks run with KLayout |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/design_review.rst` | the design review's findings and the test or run that covers each |
+| `studies/` | short simulation studies run by hand, each with its own guide and run script |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files from elsewhere |
 | `build/` | everything built, never committed |
 
