@@ -20,19 +20,22 @@ def _add_pair_options(parser):
     parser.add_argument("--fingers", type=int, default=pair.PairParams.fingers, help="fingers per device")
 
 
-def command_netlist(args):
+def _prepare(args):
     params = _pair_params(args)
     folder = Path(args.out or f"build/{args.cell}")
     folder.mkdir(parents=True, exist_ok=True)
+    return params, folder
+
+
+def command_netlist(args):
+    params, folder = _prepare(args)
     path = folder / f"{args.cell}.spice"
     path.write_text(pair.schematic(params))
     print(f"msizer netlist: wrote {path}")
 
 
 def command_layout(args):
-    params = _pair_params(args)
-    folder = Path(args.out or f"build/{args.cell}")
-    folder.mkdir(parents=True, exist_ok=True)
+    params, folder = _prepare(args)
     script = folder / f"{args.cell}.tcl"
     script.write_text(pair.layout_tcl(params))
 
