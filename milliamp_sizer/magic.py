@@ -26,4 +26,9 @@ def run_script(script, folder, log_name="magic.log", timeout=600):
     (folder / log_name).write_text(log)
     if result.returncode != 0:
         raise RuntimeError(f"magic exited {result.returncode}; see {folder / log_name}")
+
+    # Catch a script that stopped early, because Magic still exits 0 after a Tcl error
+    for line in log.splitlines():
+        if line.startswith("Error parsing"):
+            raise RuntimeError(f"magic stopped in the script: {line}; see {folder / log_name}")
     return log

@@ -184,10 +184,10 @@ def _draw(params, gds_name):
         ("top", top_row, top_low, top_high, top_low + w // 2 + GATE_OFFSET),
         ("bottom", bottom_row, bottom_low, bottom_high, bottom_low + w // 2 - GATE_OFFSET),
     )
+    tcl.emit("box 0 0 0 0")
     for side, pattern, low, high, origin_y in rows:
         for unit in range(units):
             x = pitch + 2 * pitch * unit
-            tcl.emit(f"box 0 0 0 0")
             tcl.emit(f"getcell $unit_{side} child 0 0 parent {_um(x)} {_um(origin_y)}")
         for x in (-pitch // 2, (2 * units) * pitch + pitch // 2):
             tcl.emit(f"getcell $dummy_{side} child 0 0 parent {_um(x)} {_um(origin_y)}")
@@ -290,8 +290,8 @@ def _draw(params, gds_name):
     # Draw the n-tap ring on TAIL inside the pair's well
     content_left = inp_left
     content_right = inn_right
-    content_bottom = min(min(gate_buses["bottom"]["INN"]), min(gate_buses["bottom"]["INP"]))
-    content_top = max(max(gate_buses["top"]["INN"]), max(gate_buses["top"]["INP"]))
+    content_bottom = gate_buses["bottom"]["INN"][0]
+    content_top = gate_buses["top"]["INN"][1]
     ring_left = content_left - RING_MARGIN - RING
     ring_right = content_right + RING_MARGIN + RING
     ring_bottom = content_bottom - RING_MARGIN - RING

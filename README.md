@@ -61,7 +61,7 @@ The finger count must be a multiple of 4, the gate length at least 0.5 um and th
 $PYTHON_EXE layout/check_guard_ring.py build/ota_fc_pair/ota_fc_pair.gds --cell ota_fc_pair
 ```
 
-It exits 0 on a pass, 1 on a failed ring and 2 when it cannot run, for example on a missing or unreadable file.
+A ring counts as contacted where every part of it lies within `--max-gap-um` (1 um by default) of a contact, measured as a DRC sizing of each contact, so a straight stretch between two contacts may be up to twice that long. The check exits 0 on a pass, 1 on a failed ring and 2 when it cannot run, for example on a missing or unreadable file or a cell with no PMOS gate.
 
 ## Layout of the repository
 
