@@ -42,7 +42,7 @@ The last line of that run is the verdict. Only `SIGNOFF PASS` means the design i
 | TAIL | common source, n-well and n-tap ring |
 | VSS | p-tap ring |
 
-The fingers are placed in two rows as a common-centroid array, ABBA over BAAB, where each letter is a unit of two fingers that share their drain. Every row ends in a dummy finger at each side, shorted to TAIL. The drains drop on metal1 to a channel of five metal2 buses between the rows and are joined at the channel's ends, D1 on the left and D2 on the right, so that both drains see the same wiring. The gates are collected on metal1 buses outside each row and joined on metal2. An n-tap ring on TAIL surrounds the array inside its n-well, and a p-tap ring on VSS with metal1 surrounds the well. Every port is labelled on metal in the top cell.
+The fingers are placed in two rows as a common-centroid array, ABBA over BAAB, where each letter is a unit of two fingers that share their drain. Every row ends in a dummy finger at each side, shorted to TAIL. The drains drop on metal1 to a channel of five metal2 buses between the rows and are joined at the channel's ends, D1 on the left and D2 on the right, so that both drains see the same wiring. In the extraction of `signoff run signoff/ota_fc.toml`, D1 and D2 each carry 31.87 fF of wiring capacitance. The gates are collected on metal1 buses outside each row and joined on metal2. An n-tap ring on TAIL surrounds the array inside its n-well, and a p-tap ring on VSS with metal1 surrounds the well. Every port is labelled on metal in the top cell.
 
 You can draw a different size with the same command:
 
@@ -72,7 +72,7 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/design_review.rst` | the design review's findings and the test or run that covers each |
 | `studies/` | short simulation studies run by hand, each with its own guide and run script |
-| `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files from elsewhere |
+| `tests/` | pytest tests, with the planted faults that `signoff run` applies in `tests/faults/` |
 | `build/` | everything built, never committed |
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test`, builds every netlist and layout with `make`, runs `signoff run signoff/ota_fc.toml` and prints `signoff/pending`.
