@@ -6,9 +6,9 @@ MSIZER = $(PYTHON) -m milliamp_sizer.cli
 PAIR = build/ota_fc_pair/ota_fc_pair
 PAIR_SOURCES = milliamp_sizer/pair.py milliamp_sizer/magic.py milliamp_sizer/cli.py
 
-.PHONY: all netlist layout check-guard-ring test signoff clean
+.PHONY: all tables netlist layout check-guard-ring test signoff clean
 
-all: netlist layout check-guard-ring
+all: tables netlist layout check-guard-ring
 
 # Create the project's venv
 .venv/bin/python: pyproject.toml
@@ -16,6 +16,10 @@ all: netlist layout check-guard-ring
 	.venv/bin/pip install --quiet --upgrade pip
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# Build the gm/ID tables, which msizer skips while decks and models are unchanged
+tables: | .venv/bin/python
+	$(MSIZER) tables
 
 netlist: $(PAIR).spice
 
@@ -30,7 +34,7 @@ $(PAIR).gds: $(PAIR_SOURCES) | .venv/bin/python
 check-guard-ring: $(PAIR).gds
 	$(PYTHON_EXE) layout/check_guard_ring.py $(PAIR).gds --cell ota_fc_pair
 
-test: netlist layout
+test: tables netlist layout
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -v
 
 signoff: netlist layout

@@ -21,7 +21,7 @@ First review
      - The folding sinks' flicker noise sets the input noise. Sinks of 80/1 um at 80 uA in weak inversion gave 34 to 48 nV/rtHz at 100 kHz over the five corners, against a limit of 25. A 160/4 um sink still gave 26.7 at ss_hot.
      - high
      - The sinks run in strong inversion with L of 4 um or more and gm4 no larger than gm1. The noise tables record each device's flicker noise, and the hand model sums flicker and thermal noise device by device.
-     - Not yet. The gm/ID tables (``sizer:gmid_tables``) add the noise-table test against a single-device ``.noise`` run. The sizing (``sizer:sizing``) adds the test that predicts the 34 to 48 nV/rtHz case. The noise bench at every corner comes with the benches (``ota_fc:spec:input_noise``).
+     - Noise-table part: ``tests/test_tables.py::test_drain_noise_of_review_sink`` looks the 80/1 um sink at 77 uA up in the tt 27 C table and holds it within 10 percent of 3.8e-22 A^2/Hz at 100 kHz, within 15 percent of 26 times 4kT(2/3)gm, and within 10 percent of a single-device ``.noise`` run at 1 kHz and 100 kHz. Not yet: the sizing (``sizer:sizing``) adds the test that predicts the 34 to 48 nV/rtHz case, and the noise bench at every corner comes with the benches (``ota_fc:spec:input_noise``).
    * - R2
      - The mirror's pole-zero doublet lands on the unity-gain frequency. M10 and M11 at 160/1 um put 0.7 to 1.5 pF on the mirror node, so the mirror pole sat at 55 to 61 MHz against a unity-gain frequency of 28 to 52 MHz, and the phase margin fell to 56 to 65 deg.
      - high
@@ -51,12 +51,12 @@ First review
      - Tables at 27 C miss the corners that bind. A 400/1 um pfet at 40 uA needs a VSG of 1.010 V at tt, 1.023 V at ss 27 C and 1.142 V at ss -40 C, and the nfet's vdsat rises from 0.163 to 0.215 V at ss_hot.
      - medium
      - The tables are built at the five process and temperature pairs of the specification: tt 27, ss -40, ss 125, ff -40 and ff 125.
-     - Not yet. The gm/ID tables (``sizer:gmid_tables``) add the table test at ss -40 C against a direct operating point.
+     - ``tests/test_tables.py::test_lookup_matches_direct_operating_point`` looks one point of each device up at tt 27 C and at ss -40 C by ID/W, and holds gm, gds, Cgg and Cdd within 2 percent, and VGS and vth within 2 mV, of a direct ngspice operating point of a 20 um device in four fingers at the same current.
    * - R8
      - The pfet's gm/ID cannot be inverted. At L = 1 um a gm/ID of 20 occurs only below 3 nA/um at tt, and at ss -40 C a gm/ID of 21 occurs at three values of VSG.
      - medium
      - Lookups go by ID/W with a floor of 20 nA/um, and gm/ID targets come from that window.
-     - Not yet. The gm/ID tables (``sizer:gmid_tables``) add the lookup test on the non-monotonic column.
+     - ``tests/test_tables.py::test_density_lookup_finds_the_right_vsg_where_gm_id_repeats`` finds the three VSG values at which the pfet of L = 1 um reaches gm/ID = 21 /V at ss -40 C (0.96, 1.04 and 1.13 V at VSD = 0.9 V), looks the third up by its ID/W and holds the VSG within 2 mV of a direct sweep. ``test_density_floor`` refuses 19.9 nA/um and accepts 20.1 nA/um.
    * - R9
      - The planted faults may not be caught. The cascode gm is within 6 to 16 percent of the input gm, so a noise model that swaps them stays inside 25 percent on every sweep point. Widening the cascode eight times moved the phase margin by -9 to +2 deg. A minimum-length input pair drops the gain to 53 to 61 dB, which is caught only while the worst-corner gain is under about 70 dB.
      - high
@@ -107,6 +107,40 @@ The second review read the plan and the specification and simulated nothing. Eac
      - ``mirror_pole.sp``: the low-voltage cascode mirror at tt and 27 C with gm/ID of 9.0 on M10 and 17.1 on M8, and 1 pF added on the mirror node. The node's conductance is 0.99 times gm10 and about half of gm8. The simulated pole is 97.5 MHz, against 71.9 MHz from gm10 and 136.8 MHz from gm8 over the summed intrinsic capacitance (1.59 pF). The capacitance the node shows is 1.23 pF, and gm10 over it gives 91.9 MHz.
      - The hand model takes the mirror pole as gm10 over the mirror-node capacitance and checks the prediction against one ngspice run. The agreement sweep compares excess phase (90 deg less the phase margin) rather than the phase margin. The hand model (``sizer:hand_model``) and the agreement sweep (``sizer:agreement_sweep``) carry this rule.
      - not built yet
+
+Review of the changed plan
+--------------------------
+
+One reviewer read the plan after the second review's fixes and the feasibility study. Each case is carried here with the part that must answer it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Covered by
+   * - T1
+     - With the silicon resistor at the hot corners the amplifier alone draws 397 to 566 uA, past the 400 uA limit.
+     - The bias resistor is res_xhigh_po in series with about 1.7 times as much positive-tc model resistor, and the current is budgeted at the worst crossing under both resistor models.
+     - Not yet. The crossing study (``study:corner_crossings``) and the dc bench at the worst crossing (``ota_fc:spec:supply_current``).
+   * - T2
+     - Over the silicon gm1 spread the unity-gain frequency at ss_cold and the phase margin at ff_hot cannot both hold.
+     - The same tc-cancelled resistor. The unity-gain frequency is sized at ss_cold and the phase margin at ff_hot as well as ff_cold.
+     - Not yet. The loop bench at every corner and crossing (``ota_fc:spec:ugf``, ``ota_fc:spec:phase_margin``, ``study:corner_crossings``).
+   * - T3
+     - Predictions made with the tc-scaled resistor read 10 to 17 percent better than ``signoff``, which simulates the kit's model as ngspice evaluates it.
+     - Every prediction is made under both resistor models and the worse one is kept.
+     - Not yet. The sizing (``sizer:sizing``) adds the test at one point against both models.
+   * - T4
+     - A start-up fault planted in the netlist alone is not caught, because the layout is drawn from the sizing and keeps the branch.
+     - The fault removes the branch in the sizing, and its build remakes netlist and layout.
+     - Not yet. The fault ``startup_removed`` (``faults:startup_removed``) comes with the netlist and the start-up bench.
+   * - T5
+     - A control-block ``save`` is lost at every ``reset``, so every length after the first would be stored as one scalar.
+     - Device quantities are saved with ``.save`` lines in the deck, and a test fails any table slice that is constant along VGS.
+     - ``tests/test_tables.py::test_no_slice_is_constant_along_vgs`` checks every table for a slice of ID/W, gm/ID or Cgg/W that is constant along VGS, and for two lengths that hold the same currents. The deck now holds one device per length with a literal size and needs no ``reset``, because ``alterparam`` with a parameter-valued L picked the lower of two model bins at the kit's bin edges (W = 5 um, and L = 0.5 or 1 um) where a literal size picks the upper one, and moved gds by 6 percent at ss -40 C. The ``.save`` lines stay.
 
 Attempts at ss_hot
 ------------------

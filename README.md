@@ -2,7 +2,7 @@
 
 milliamp-sizer turns a specification file and a current budget into a sized, netlisted, simulated and laid-out operational transconductance amplifier on SKY130 (sky130A). The first block is `ota_fc`, a PMOS-input folded-cascode OTA with a constant-gm bias and its own 2 pF load at 1.8 V. A telescopic and a fully differential variant follow.
 
-The first cell that exists is the block's input pair, `ota_fc_pair`. Its layout is Magic Tcl written by Python from the same parameters as its SPICE schematic, so the two views always agree.
+The first cell that exists is the block's input pair, `ota_fc_pair`. Its layout is Magic Tcl written by Python from the same parameters as its SPICE schematic, so the two views always agree. The sizer will stand on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs, which are built and tested.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, run these from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the project's venv, the pair's schematic and layout, and runs the guard-ring check |
+| `make` | builds the project's venv, the gm/ID tables, the pair's schematic and layout, and runs the guard-ring check |
 | `make test` | builds what the tests read and runs the tests with pytest |
 
 Then sign the design off:
@@ -29,7 +29,42 @@ The last line of that run is the verdict. Only `SIGNOFF PASS` means the design i
 | Magic (`magic`) with the sky130A kit under `$PDK_ROOT` | drawing layouts from the kit's device generators and writing GDS |
 | KLayout's Python module in `$PYTHON_EXE` | the guard-ring check |
 | netgen, ngspice | used by `signoff` for LVS and simulation |
-| Python 3.11 with `venv` | the `msizer` command and the tests; `make` installs pytest and klayout into `.venv` |
+| Python 3.11 with `venv` | the `msizer` command and the tests; `make` installs numpy, matplotlib, pytest and klayout into `.venv` |
+
+## gm/ID tables
+
+`msizer tables` (or `make tables`) characterises `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` with the kit's combined ngspice models at the five process and temperature pairs of the specification.
+
+| pair | process | temperature |
+|---|---|---|
+| `tt27` | tt | 27 C |
+| `ss-40` | ss | -40 C |
+| `ss125` | ss | 125 C |
+| `ff-40` | ff | -40 C |
+| `ff125` | ff | 125 C |
+
+Each table is one ngspice deck that holds one 5 um finger for each of 13 lengths from 0.15 um to 8 um, and sweeps VGS from 0 to 1.8 V in 10 mV steps and VDS from 20 mV to 1.8 V in 20 mV steps at VSB of 0, 0.2 and 0.4 V. Voltages and currents are magnitudes for both devices. The finger has the junctions that Magic extracts for an inner finger (ad = as = 0.145 W, pd = ps = W + 0.29 um). A second deck runs `.noise` at VDS = 0.3 V, where the current sources sit, at five current densities a length from 20 nA/um to the top of the sweep, and records the drain-current noise at 1 kHz, 10 kHz, 100 kHz and 1 MHz. The decks run in parallel, each in its own folder under `build/tables/runs/` on one thread, and the results go to `build/tables/DEVICE_PAIR.npz` with a plot beside each (`DEVICE_PAIR.png`: gm/ID against ID/W, gm/gds and fT against gm/ID, one curve a length, at |VDS| = 0.9 V). A table is rebuilt only when its deck, the table code or a file of the kit's combined models has changed, and `--force` rebuilds it anyway.
+
+Every length is a separate device with a literal size, because the kit's model bins meet exactly at W = 5 um and at most of the table's lengths. A parameter-valued L (the usual `alterparam` loop) lands in the lower of two bins there, while a netlist or an extraction with a literal size lands in the upper one, and at ss -40 C the two disagree on gds by 6 percent. Each run folder's `.spiceinit` also sets `num_threads=1`, because this ngspice ignores `OMP_NUM_THREADS` and starts a second, spinning thread. With eight runs at once, that thread made each run ten times slower.
+
+Look a point up by its current density:
+
+```sh
+.venv/bin/msizer lookup nfet_01v8 --pair tt27 --l 1 --vds 0.6 --id-per-w 0.5
+```
+
+| option | meaning |
+|---|---|
+| `DEVICE` | `nfet_01v8` or `pfet_01v8`, with or without the `sky130_fd_pr__` prefix |
+| `--pair` | one of the five pairs |
+| `--l` | gate length in um, from 0.15 to 8, interpolated in log L between the table's lengths |
+| `--vds` | drain-source voltage magnitude in V, from 0.02 to 1.8 |
+| `--id-per-w` | drain current density in uA/um, at least 0.02 (20 nA/um) |
+| `--vsb` | source-body voltage magnitude in V, from 0 to 0.4 (default 0) |
+
+It prints VGS, gm/ID, gm/gds, gm/W, Cgg/W (intrinsic gate capacitance plus the three overlaps), Cdd/W (intrinsic drain capacitance, gate-drain overlap and the drain junction), vth, vdsat, and the drain noise per um of width at the four frequencies. The noise is interpolated as SID/gm^2 over log density and scaled by the point's gm^2, so it stands for VDS = 0.3 V at any VDS you give. Lookups go by ID/W because the pfet's gm/ID is not monotonic in VSG at ss -40 C (at L = 1 um it reaches 21 /V at three values of VSG). A density below 20 nA/um or above the sweep, an L, VDS or VSB outside the table, a missing or garbled table, an unknown device and any kit other than sky130A are errors. In Python, `milliamp_sizer.tables.lookup()` takes the same point in SI units (L in m, ID/W in A/m, which equals uA/um).
+
+On this machine's 8 cores `msizer tables --force` built all ten tables in 28 s to 35 s. `python studies/table_speed/run.py` times one table against a plain loop that starts ngspice once per bias point, in the same run. Its run on 2026-12-25 built the nfet tt27 table (635,310 DC points and 65 noise points) in 15.0 s, against 2.83 s a point for the loop, a ratio of about 120,000.
 
 ## The input pair
 
@@ -71,7 +106,7 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 | `layout/` | layout checks run with KLayout |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/design_review.rst` | the design review's findings and the test or run that covers each |
-| `studies/` | short simulation studies run by hand, each with its own guide and run script |
+| `studies/` | short simulation studies and benchmarks run by hand, each with its own guide and run script |
 | `tests/` | pytest tests, with the planted faults that `signoff run` applies in `tests/faults/` |
 | `build/` | everything built, never committed |
 
