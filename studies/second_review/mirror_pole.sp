@@ -1,5 +1,5 @@
 Mirror node pole of the low-voltage cascode mirror
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib models/sky130.lib.spice tt
 .temp 27
 
 * Set the supplies and bias

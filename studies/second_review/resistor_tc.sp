@@ -1,5 +1,5 @@
 Temperature drift of res_xhigh_po
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib models/sky130.lib.spice tt
 .temp 27
 
 * Drive 1 V across the resistor

@@ -5,7 +5,11 @@ set -euo pipefail
 repo_root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 study_dir="$repo_root/studies/second_review"
 build_root="$repo_root/build/second_review"
-model_dir="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined"
+if [ -z "${PDK_ROOT:-}" ]; then
+  echo "PDK_ROOT is not set: the sky130A models are needed" >&2
+  exit 1
+fi
+model_dir="$PDK_ROOT/sky130A/libs.tech/combined"
 
 # Check the simulator and the models
 if ! command -v ngspice > /dev/null; then
@@ -24,8 +28,10 @@ for case_name in resistor_tc sink_headroom mirror_pole; do
 
   # Prepare the run folder
   # Copy the kit's init file as .spiceinit because the kit's models need the HSPICE compatibility mode it sets.
+  # Link the kit's models as models/, which every deck loads by that name.
   mkdir -p "$run_dir"
   cp "$model_dir/spinit" "$run_dir/.spiceinit"
+  ln -sfn "$model_dir" "$run_dir/models"
   cp "$study_dir/$case_name.sp" "$run_dir/"
 
   # Run the deck

@@ -1,5 +1,5 @@
 Folding sink headroom at ss 125 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib models/sky130.lib.spice ss
 .temp 125
 
 .param width_sink = 10

@@ -10,9 +10,9 @@ From the repository root, run:
 bash studies/second_review/run.sh
 ```
 
-The script runs the three decks in order, each in its own folder under `build/second_review/` (`resistor_tc`, `sink_headroom`, `mirror_pole`). It copies the kit's ngspice init file into each folder as `.spiceinit`, because the kit's models expect the HSPICE compatibility mode that file selects. Every deck runs on one thread and takes about 5 s. The figures are printed as `name = value` lines, and the full simulator output is kept in `ngspice.log` in the run folder. The script stops with an error if ngspice fails or a measurement does not resolve.
+The script runs the three decks in order, each in its own folder under `build/second_review/` (`resistor_tc`, `sink_headroom`, `mirror_pole`). It copies the kit's ngspice init file into each folder as `.spiceinit`, because the kit's models expect the HSPICE compatibility mode that file selects, and links the kit's combined model folder there as `models`. It stops if `PDK_ROOT` is not set. Every deck runs on one thread and takes about 5 s. The figures are printed as `name = value` lines, and the full simulator output is kept in `ngspice.log` in the run folder. The script stops with an error if ngspice fails or a measurement does not resolve.
 
-To run one deck by hand, work in a folder that holds the kit's init file as `.spiceinit` and call `OMP_NUM_THREADS=1 ngspice -b <deck>`. All decks load the kit's combined library (`libs.tech/combined/sky130.lib.spice`), which loads several times faster than the one under `libs.tech/ngspice`.
+To run one deck by hand, work in a folder that holds the kit's init file as `.spiceinit` and a link named `models` to `$PDK_ROOT/sky130A/libs.tech/combined`, and call `OMP_NUM_THREADS=1 ngspice -b <deck>`. All decks load the kit's combined library through that link (`models/sky130.lib.spice`), so that no deck names the kit's place on the machine. The combined library loads several times faster than the one under `libs.tech/ngspice`.
 
 ## Resistor temperature coefficient
 
