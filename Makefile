@@ -6,9 +6,9 @@ MSIZER = $(PYTHON) -m milliamp_sizer.cli
 PAIR = build/ota_fc_pair/ota_fc_pair
 PAIR_SOURCES = milliamp_sizer/pair.py milliamp_sizer/magic.py milliamp_sizer/cli.py
 
-.PHONY: all tables netlist layout check-guard-ring test signoff clean
+.PHONY: all tables size netlist layout check-guard-ring test signoff clean
 
-all: tables netlist layout check-guard-ring
+all: tables size netlist layout check-guard-ring
 
 # Create the project's venv
 .venv/bin/python: pyproject.toml
@@ -20,6 +20,10 @@ all: tables netlist layout check-guard-ring
 # Build the gm/ID tables, which msizer skips while decks and models are unchanged
 tables: | .venv/bin/python
 	$(MSIZER) tables
+
+# Size ota_fc on the default specification
+size: tables
+	$(MSIZER) size specs/ota_fc.toml
 
 netlist: $(PAIR).spice
 

@@ -21,27 +21,27 @@ First review
      - The folding sinks' flicker noise sets the input noise. Sinks of 80/1 um at 80 uA in weak inversion gave 34 to 48 nV/rtHz at 100 kHz over the five corners, against a limit of 25. A 160/4 um sink still gave 26.7 at ss_hot.
      - high
      - The sinks run in strong inversion with L of 4 um or more and gm4 no larger than gm1. The noise tables record each device's flicker noise, and the hand model sums flicker and thermal noise device by device.
-     - Noise-table part: ``tests/test_tables.py::test_drain_noise_of_review_sink`` looks the 80/1 um sink at 77 uA up in the tt 27 C table and holds it within 10 percent of 3.8e-22 A^2/Hz at 100 kHz, within 15 percent of 26 times 4kT(2/3)gm, and within 10 percent of a single-device ``.noise`` run at 1 kHz and 100 kHz. Not yet: the sizing (``sizer:sizing``) adds the test that predicts the 34 to 48 nV/rtHz case, and the noise bench at every corner comes with the benches (``ota_fc:spec:input_noise``).
+     - Noise-table part: ``tests/test_tables.py::test_drain_noise_of_review_sink`` looks the 80/1 um sink at 77 uA up in the tt 27 C table and holds it within 10 percent of 3.8e-22 A^2/Hz at 100 kHz, within 15 percent of 26 times 4kT(2/3)gm, and within 10 percent of a single-device ``.noise`` run at 1 kHz and 100 kHz. Sizing part: ``tests/test_sizing.py::test_plain_sizing_predicts_the_review_noise`` sizes the review's plain design (``tests/cases/review_plain_sizing.toml``, every L = 1 um, sinks of 80/1 um at 80 uA) and holds the predicted noise within 34/1.1 to 48 x 1.1 nV/rtHz at every corner, with the sinks carrying more than 80 percent of the power. The hand model gave 37.8 to 46.3 nV/rtHz. Not yet: the noise bench at every corner comes with the benches (``ota_fc:spec:input_noise``).
    * - R2
      - The mirror's pole-zero doublet lands on the unity-gain frequency. M10 and M11 at 160/1 um put 0.7 to 1.5 pF on the mirror node, so the mirror pole sat at 55 to 61 MHz against a unity-gain frequency of 28 to 52 MHz, and the phase margin fell to 56 to 65 deg.
      - high
      - The hand model carries the mirror pole and the sizing holds it at three times the unity-gain frequency at ff_cold. The tables add Cdd against VDS so the sizing sees drain capacitance. The unity-gain frequency is aimed at about 30 MHz. The mirror pole is gm10 over the mirror-node capacitance, not gm8 over it (second review, case 5).
-     - Not yet. The hand model (``sizer:hand_model``) adds the doublet test against an AC run of an ideal-element circuit. The loop bench at ff_cold comes with the benches (``ota_fc:spec:phase_margin``).
+     - ``tests/test_model.py::test_folding_pole_and_mirror_doublet_against_ngspice`` holds ``folding_pole`` and ``mirror_doublet`` within 2 percent of an AC run of an ideal-element folding node and mirror path, and checks that a pole taken from gm8 misses it. The sizing predicts the mirror pole at every corner (``mirror_pole`` in ``sizing.json``), but does not yet hold it at three times the unity-gain frequency. Not yet: the loop bench at ff_cold comes with the benches (``ota_fc:spec:phase_margin``).
    * - R3
      - Swing and DC gain pull against each other at ss_hot. Current-source VDS of 0.12, 0.15, 0.20 and 0.25 V gave swings of 1.03, 0.98, 0.89 and 0.81 V at gains of 55.5, 60.9, 66.8 and 69.8 dB. The 6 dB edges fell with 0.19 to 0.25 V on each cascode.
      - high
      - Swing is predicted from gds against VDS under the 6 dB rule, from tables at ss 125 C. Gain, swing, noise and phase margin are closed together at ss_hot and ff_cold before layout. If three recorded attempts fall short, the row stays unmet with its best figure.
-     - Not yet. The sizing (``sizer:sizing``) adds the report at ss_hot. The swing bench at every corner comes with the benches (``ota_fc:spec:output_swing``). Attempts are recorded in the table below, which has none yet.
+     - Prediction part: the sizing predicts the swing at every corner from gds against VDS in the tables under the 6 dB rule (``model.swing_6db``, tested in ``tests/test_model.py`` on known curves), and ``msizer size`` reports the worst corner. The default sizing predicts 0.82 V at ss_hot. Not yet: the swing bench at every corner comes with the benches (``ota_fc:spec:output_swing``). Attempts are recorded in the table below, which has none yet.
    * - R4
      - The first plan set each cascode branch equal to the input device's current, so the folding devices cut off while slewing.
      - high
      - The cascode branch carries at least 1.2 times the input device's current, and the sinks carry the sum.
-     - Not yet. The hand model (``sizer:hand_model``) adds the test that rejects a folding current at or below the input current.
+     - ``tests/test_model.py::test_slew_refuses_a_fold_at_or_below_the_input_current`` refuses a folding current equal to the input device's and accepts one 0.1 percent above it. The specification reader refuses a fold ratio of 1 (``tests/test_spec.py``), and ``tests/test_sizing.py::test_default_sizing_holds_its_budget`` holds the folding current above 1.15 times the input current at every predicted corner.
    * - R5
      - The supply current can pass 400 uA. The bias current grows 1.6 to 1.8 times from tt to ff_hot, and 1.9 times at ss with low resistors, 125 C and 1.89 V, so 230 uA at tt reaches 413 to 436 uA. ngspice also drops the temperature coefficient of the res_xhigh_po body, so silicon at 125 C draws about 28 percent more than simulated.
      - high
      - The design draws about 200 uA at tt in ngspice. The sizer applies the kit's tc1 and tc2 in its own current prediction, and the crossing study adds a run with the resistor scaled to its 125 C value. The datasheet states the ngspice limitation. The second review (case 2) extends the scaling to every row.
-     - Not yet. The sizing (``sizer:sizing``) adds the test of the tc correction at one point against a hand calculation. The dc bench at ff_hot comes with the benches (``ota_fc:spec:supply_current``), and the crossing run with the study (``study:corner_crossings``).
+     - Prediction part: ``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand`` computes the bias resistance at ff_hot by hand from the kit's tc1 and tc2 and holds the sizer's silicon figure to it within 1 percent, and holds the ratio of the predicted reference currents to the ratio of the resistances within 3 percent. The sizer judges supply current under both resistor models. Not yet: the dc bench at ff_hot comes with the benches (``ota_fc:spec:supply_current``), and the crossing run with the study (``study:corner_crossings``).
    * - R6
      - A slow DC servo corrupts the loop gain and the swing. A unit-gain VCVS servo with a 0.1 Hz pole read an ideal 70 dB amplifier as 40 dB at 10 Hz, and read a 30 dB collapse of gain as 5.8 dB.
      - high
@@ -91,7 +91,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - ngspice drops the temperature coefficient of the res_xhigh_po body, and the plan corrects only the supply-current prediction for it. Because gm1 follows 1/R, a unity-gain frequency that just passes at ss_cold in simulation misses in silicon, and the larger current at ss_hot eats the swing.
      - ``resistor_tc.sp``: one res_xhigh_po_0p35 of l = 20 um at tt. The simulated resistance moves by less than 0.03 percent from -40 C to 125 C. The kit's tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K^2 give 1.178 times the simulated value at -40 C and 0.784 times at 125 C.
      - Every hot and cold corner runs the loop, noise, swing and dc benches with the bias resistor scaled by the kit's tc1 and tc2, and every binding row must hold there. The sizer uses the same scaling throughout. The sizing (``sizer:sizing``) and the crossing study (``study:corner_crossings``) carry this rule.
-     - not built yet
+     - sizer part built: every prediction of ``msizer size`` is made under ngspice's resistor and silicon's, and the worse is kept (``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand``); the crossing study is not built yet
    * - S3
      - The locked corners pair ss with high passives and ff with low ones, so only the crossings cover the other pairings, and the plan runs only the operating-point bench there. At ss with low resistors and low capacitors the unity-gain frequency rises while the slow devices keep their capacitance, so the phase margin can fall below 65 deg while the supply current still passes.
      - Nothing. The crossings need the whole block. The pairing of the locked corners was confirmed by reading the specification.
@@ -101,12 +101,12 @@ The second review read the plan and the specification and simulated nothing. Eac
      - The output headroom budget does not close. A sink at 82 uA held to gm/ID = 7.3 /V (so gm4 = gm1 = 0.6 mS) needs about 0.27 V, not the 0.1 V budgeted, so the four output devices need about 0.77 V of the 0.71 V available at 1.71 V. The budget also asks for current sources of L = 2 um or more where the mirror pole wants M10 and M11 near 0.5 um.
      - ``sink_headroom.sp``: nfet_01v8 of L = 4 um at ss and 125 C, sized to 58.3 um for gm/ID = 7.3 /V at 82 uA. Its vdsat is 0.252 V and it reaches 95 percent of its saturated current at VDS = 0.259 V. At 0.1 V it carries 58 percent of that current with 105 times the saturated gds.
      - Each output device is budgeted on its own, with its saturation voltage, L and noise share read from the tables at ss_hot. If the sum passes 0.71 V, the topology changes before the sizer and the block's layout generator are written. The sizing (``sizer:sizing``) carries this rule.
-     - not built yet
+     - sizer part built: each output device is looked up on its own at its corner, and the swing is predicted at every corner; the default sizing predicts 0.82 V at ss_hot, so the topology question goes to the attempts
    * - S5
      - The plan computes the mirror pole from the cascode's gm8, but the node's conductance is gm10, passed through M8. With gm/ID of 18 on M8 and 9 on M10 the plan reports the pole twice too high. The phase error of the doublet (about 6 deg) is only 10 percent of the phase margin, so the 25 percent agreement test would pass the wrong model.
      - ``mirror_pole.sp``: the low-voltage cascode mirror at tt and 27 C with gm/ID of 9.0 on M10 and 17.1 on M8, and 1 pF added on the mirror node. The node's conductance is 0.99 times gm10 and about half of gm8. The simulated pole is 97.5 MHz, against 71.9 MHz from gm10 and 136.8 MHz from gm8 over the summed intrinsic capacitance (1.59 pF). The capacitance the node shows is 1.23 pF, and gm10 over it gives 91.9 MHz.
      - The hand model takes the mirror pole as gm10 over the mirror-node capacitance and checks the prediction against one ngspice run. The agreement sweep compares excess phase (90 deg less the phase margin) rather than the phase margin. The hand model (``sizer:hand_model``) and the agreement sweep (``sizer:agreement_sweep``) carry this rule.
-     - not built yet
+     - hand-model part built: ``mirror_doublet`` takes gm10 and is held to an ideal-element AC run; the check against the mirror study's transistor circuit and the excess-phase comparison come with the agreement sweep (``sizer:agreement_sweep``)
 
 Review of the changed plan
 --------------------------
@@ -132,7 +132,7 @@ One reviewer read the plan after the second review's fixes and the feasibility s
    * - T3
      - Predictions made with the tc-scaled resistor read 10 to 17 percent better than ``signoff``, which simulates the kit's model as ngspice evaluates it.
      - Every prediction is made under both resistor models and the worse one is kept.
-     - Not yet. The sizing (``sizer:sizing``) adds the test at one point against both models.
+     - ``msizer size`` predicts every row at every corner under both resistor models and judges the worse (``tests/test_sizing.py::test_every_row_is_judged_at_every_corner``), and ``test_silicon_resistor_at_one_point_by_hand`` holds the silicon model to a hand calculation at ff_hot.
    * - T4
      - A start-up fault planted in the netlist alone is not caught, because the layout is drawn from the sizing and keeps the branch.
      - The fault removes the branch in the sizing, and its build remakes netlist and layout.

@@ -80,6 +80,20 @@ def command_lookup(args):
         print(f"sid/w at {frequency:g} Hz = {density * 1e-6:.4g} A^2/Hz/um")
 
 
+def command_size(args):
+    from . import sizing, spec
+
+    specification = spec.read_spec(args.spec)
+    print(f"msizer size: sizing {specification.block} from {args.spec} at {len(specification.corners)} corners")
+    design = sizing.size(specification)
+    path = sizing.write_sizing(design, Path(args.out or f"build/{specification.block}"), args.spec)
+    print(f"msizer size: wrote {path} and {path.with_suffix('.md')}")
+    for name, verdict in design["rows"].items():
+        state = "meets" if verdict["meets"] else f"misses by {verdict['shortfall']:.3g}"
+        print(f"  {name}: worst {verdict['worst']:.4g} {verdict['unit']} at {verdict['corner']} "
+              f"({verdict['resistor_model']}), {state}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="msizer", description="Size, netlist and lay out OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -106,6 +120,10 @@ def main(argv=None):
     lookup.add_argument("--kit", default=tables.KIT, help="process kit")
     lookup.add_argument("--tables", default=str(tables.TABLE_FOLDER), help="table folder")
     lookup.set_defaults(handler=command_lookup)
+    sizer = commands.add_parser("size", help="size a block from its specification file")
+    sizer.add_argument("spec", help="specification file, such as specs/ota_fc.toml")
+    sizer.add_argument("--out", default=None, help="output folder (default build/BLOCK)")
+    sizer.set_defaults(handler=command_size)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

@@ -528,22 +528,23 @@ class Table:
         k = min(max(int(np.searchsorted(vsb_grid, vsb)) - 1, 0), vsb_grid.size - 2)
         t = (vds - vds_grid[j]) / (vds_grid[j + 1] - vds_grid[j])
         u = (vsb - vsb_grid[k]) / (vsb_grid[k + 1] - vsb_grid[k])
-        id_w = self.data["id_w"][index].astype(float)
+        rows = (slice(k, k + 2), slice(j, j + 2))
+        data = {key: self.data[key][index][rows].astype(float) for key in TABLE_ARRAYS}
+        id_w = data["id_w"]
         per_width = {
             "id_w": id_w,
-            "gm_w": self.data["gm_id"][index] * id_w,
-            "gds_w": self.data["gm_id"][index] * id_w / self.data["gm_gds"][index],
-            "gmbs_w": self.data["gmbs_id"][index] * id_w,
-            "cgg_w": self.data["cgg_w"][index],
-            "cdd_w": self.data["cdd_w"][index],
-            "cgd_w": self.data["cgd_w"][index],
-            "vth": self.data["vth"][index],
-            "vdsat": self.data["vdsat"][index],
+            "gm_w": data["gm_id"] * id_w,
+            "gds_w": data["gm_id"] * id_w / data["gm_gds"],
+            "gmbs_w": data["gmbs_id"] * id_w,
+            "cgg_w": data["cgg_w"],
+            "cdd_w": data["cdd_w"],
+            "cgd_w": data["cgd_w"],
+            "vth": data["vth"],
+            "vdsat": data["vdsat"],
         }
         for key, values in per_width.items():
-            values = values.astype(float)
-            curves[key] = ((1 - u) * ((1 - t) * values[k, j] + t * values[k, j + 1])
-                           + u * ((1 - t) * values[k + 1, j] + t * values[k + 1, j + 1]))
+            curves[key] = ((1 - u) * ((1 - t) * values[0, 0] + t * values[0, 1])
+                           + u * ((1 - t) * values[1, 0] + t * values[1, 1]))
         return curves
 
     def _at_length(self, index, vds, vsb, id_w):

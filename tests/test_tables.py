@@ -1,6 +1,5 @@
 # gm/ID table tests
 
-import math
 import os
 import subprocess
 import sys
@@ -9,12 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from decks import run_deck
 from milliamp_sizer import tables
 from milliamp_sizer.tables import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
-CASES = Path(__file__).resolve().parent / "cases"
 BOLTZMANN = 1.380649e-23
 
 
@@ -25,24 +24,7 @@ def built_table(name, pair):
 
 
 def run_case(folder, deck_name, **values):
-    """Fill a deck of tests/cases, run it with ngspice and return its printed figures."""
-    models = tables.kit_folder()
-    folder.mkdir(parents=True, exist_ok=True)
-    tables.write_spiceinit(models, folder)
-    deck = folder / deck_name
-    deck.write_text((CASES / deck_name).read_text() % dict(values, models=models))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=600)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            try:
-                figures[words[0]] = float(words[2])
-            except ValueError:
-                pass
-    return figures
+    return run_deck(folder, deck_name, kit=True, **values)
 
 
 def device_values(name, pair, l_um, vds, density, width_um, fingers, vsb=0.0):

@@ -1,0 +1,522 @@
+# Sizing of the folded-cascode OTA
+
+import functools
+import json
+import math
+import re
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import model, resistors, tables
+
+RESISTOR_MODELS = ("ngspice", "silicon")
+BIAS_LEGS = 5
+NOISE_FREQUENCY = 1e5
+SWING_STEP = 0.005
+GRID_UM = 0.01
+
+
+class SizingError(ValueError):
+    """A specification that the budget cannot meet, naming the row, corner and shortfall."""
+
+
+@dataclass
+class Device:
+    name: str
+    role: str
+    model: str
+    w_um: float
+    l_um: float
+    fingers: int
+    current: float
+
+    @property
+    def finger_w_um(self):
+        return self.w_um / self.fingers
+
+
+@functools.lru_cache(maxsize=None)
+def table(device, pair):
+    return tables.load_table(device, pair)
+
+
+def look(device, pair, l_um, vds, current, w_um, vsb=0.0):
+    """Look one device up and return its point scaled to its width, with the row it serves named on failure."""
+    point = table(device, pair).lookup(l_um * 1e-6, vds, current / (w_um * 1e-6), vsb)
+    width = w_um * 1e-6
+    return {
+        "vgs": point.vgs, "gm": point.gm_w * width, "gds": point.gds_w * width,
+        "gmbs": point.gmbs_id * current, "cgg": point.cgg_w * width, "cdd": point.cdd_w * width,
+        "vdsat": point.vdsat, "vth": point.vth, "gm_id": point.gm_id,
+        "sid": {frequency: value * width for frequency, value in point.noise_sid_w.items()},
+    }
+
+
+# MIM capacitor
+
+@functools.lru_cache(maxsize=None)
+def mim_parameters(corner):
+    """Read the MIM area capacitance (F/um^2) and edge growth (um) of a capacitor corner from the kit."""
+    name = {"nominal": "nom", "high": "high", "low": "low"}.get(corner)
+    if name is None:
+        raise SizingError(f"unknown capacitor corner {corner}")
+    path = tables.kit_folder() / "continuous" / f"parameters_cap_{name}.spice"
+    text = path.read_text()
+    values = {}
+    for key in ("ca", "dw"):
+        found = re.search(rf"sw_cap_mim_{key}\s*=\s*\{{([-0-9.e+]+)\+corner_factor\*([-0-9.e+]+)\}}", text)
+        if not found:
+            raise SizingError(f"{path} has no sw_cap_mim_{key} line that this reader understands")
+        values[key] = float(found.group(1)) + float(found.group(2))
+    return values["ca"], values["dw"] * 1e6
+
+
+def mim_capacitance(side_um, units, corner):
+    area, growth = mim_parameters(corner)
+    return units * area * (side_um + growth) ** 2
+
+
+def mim_units(capacitance, side_max_um):
+    """Split a nominal capacitance into equal square units no larger than side_max_um."""
+    if capacitance <= 0:
+        return {"capacitance": 0.0, "units": 0, "side_um": 0.0}
+    area, growth = mim_parameters("nominal")
+    largest = area * (side_max_um + growth) ** 2
+    units = math.ceil(capacitance / largest - 1e-9)
+    side = round(math.sqrt(capacitance / units / area) - growth, 2)
+    return {"capacitance": mim_capacitance(side, units, "nominal"), "units": units, "side_um": side}
+
+
+# Device sizes
+
+def fingered(name, role, device, current, l_um, density, finger_min, finger_max, multiple=1):
+    """Size a device for a current at a density, in fingers of finger_min to finger_max um."""
+    width = current * 1e6 / density
+    fingers = max(multiple, math.ceil(width / finger_max / multiple - 1e-9) * multiple)
+    finger = round(width / fingers / GRID_UM) * GRID_UM
+    if finger < finger_min and fingers == multiple:
+        fingers = 1 if multiple == 1 else multiple
+        finger = round(width / fingers / GRID_UM) * GRID_UM
+    if finger < 0.42:
+        raise SizingError(f"{name} ({role}) needs fingers of {finger:.3f} um, under the kit's 0.42 um")
+    return Device(name, role, device, round(finger * fingers, 4), l_um, fingers, current)
+
+
+def density_at_vgs(device, pair, l_um, vgs, vds, vsb=0.0):
+    """Return the ID/W (A/m) at which a device of table length l_um shows vgs."""
+    data = table(device, pair).data
+    lengths = np.round(data["l"] * 1e6, 6)
+    if l_um not in lengths:
+        raise SizingError(f"bias legs need a table length, not {l_um} um")
+    index = int(np.nonzero(lengths == l_um)[0][0])
+    column = int(np.argmin(np.abs(data["vds"] - vds)))
+    body = int(np.argmin(np.abs(data["vsb"] - vsb)))
+    return float(np.exp(np.interp(vgs, data["vgs"], np.log(np.maximum(data["id_w"][index, body, column], 1e-30)))))
+
+
+# Beta-multiplier reference
+
+def reference_current(bias, pair, resistance):
+    """Solve VGS(MB1) = VGS(MB2) + I R for the running current, both devices read from the tables."""
+    device, l_um = bias["device"], bias["l_um"]
+    unit_w = bias["unit_w_um"]
+    ratio = bias["core_ratio"]
+
+    def excess(current):
+        first = look(device, pair, l_um, 0.5, current, unit_w)
+        drop = current * resistance
+        second = look(device, pair, l_um, 0.5, current, unit_w * ratio, vsb=min(drop, 0.4))
+        return first["vgs"] - second["vgs"] - drop
+
+    low = tables.DENSITY_FLOOR * 1.0001 * unit_w * ratio * 1e-6
+    high = 5e-6 * unit_w
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise SizingError(f"the beta-multiplier has no running point between {low * 1e6:.3g} and "
+                          f"{high * 1e6:.3g} uA with R = {resistance / 1e3:.3g} kohm at {pair}")
+
+    # Bisect in log current
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def resistor_lengths(resistance, bias):
+    """Split the bias resistance into res_xhigh_po and res_generic_nd so silicon's sum is flat at 27 C."""
+    width = bias["nd_width_um"] * 1e-6
+
+    # Find the ratio that cancels the slopes near 27 C
+    def slope(function):
+        return (function(60.0) - function(-6.0)) / 66.0 / function(27.0)
+
+    xhigh_slope = slope(lambda temp: resistors.xhigh_po_resistance(10e-6, "nominal", temp, "silicon"))
+    nd_slope = slope(lambda temp: resistors.nd_resistance(50e-6, width, "nominal", temp))
+    if xhigh_slope >= 0 or nd_slope <= 0:
+        raise SizingError("the kit's resistors do not have opposite temperature coefficients")
+    nd_share = -xhigh_slope / nd_slope
+    xhigh_target = resistance / (1 + nd_share)
+    nd_target = resistance - xhigh_target
+
+    # Bisect the drawn length from 0.5 um to 10 mm
+    def solve(function, target):
+        low, high = 0.5e-6, 1e-2
+        if function(low) > target:
+            raise SizingError(f"a bias resistor of {target / 1e3:.3g} kohm is shorter than 0.5 um")
+        if function(high) < target:
+            raise SizingError(f"a bias resistor of {target / 1e3:.3g} kohm needs more than 10 mm")
+        for _ in range(80):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if function(middle) < target else (low, middle)
+        return round(high * 1e6, 2)
+
+    xhigh_um = solve(lambda length: resistors.xhigh_po_resistance(length, "nominal", 27.0, "ngspice"), xhigh_target)
+    nd_um = solve(lambda length: resistors.nd_resistance(length, width, "nominal", 27.0, "ngspice"), nd_target)
+    return xhigh_um, nd_um, nd_share
+
+
+def bias_resistance(bias, corner, resistor_model):
+    res = resistors.corner_of(corner.res if corner.res != "nominal" else None)
+    return resistors.bias_resistance(bias["xhigh_um"] * 1e-6, bias["nd_um"] * 1e-6, bias["nd_width_um"] * 1e-6,
+                                     res, corner.temp, resistor_model, corner.process)
+
+
+# Predictions
+
+def predict(design, corner, resistor_model):
+    """Predict every figure of the block at one corner under one resistor model."""
+    pair = corner.pair
+    devices = design["devices"]
+    bias = design["bias"]
+    margin = design["vdsat_margin"]
+    vdd, vicm, vocm = corner.vdd, corner.vicm, corner.vocm
+    m = {name: devices[name] for name in devices}
+
+    # Currents from the reference
+    resistance = bias_resistance(bias, corner, resistor_model)
+    reference = reference_current(bias, pair, resistance)
+    tail = reference * bias["tail_ratio"]
+    sink = reference * bias["sink_ratio"]
+    half = tail / 2
+    branch = sink - half
+    if branch <= 0:
+        raise SizingError(f"slew at {corner.name}: the sinks carry {sink * 1e6:.3g} uA, less than the input's "
+                          f"{half * 1e6:.3g} uA")
+
+    # Folding sinks and node
+    def device_point(name, vds, current, vsb=0.0):
+        dev = m[name]
+        return look(dev["model"], pair, dev["l_um"], vds, current, dev["w_um"], vsb)
+
+    sink_sat = device_point("M4", 0.3, sink)["vdsat"]
+    fold = sink_sat + margin
+    m4 = device_point("M4", fold, sink)
+
+    # Input pair and tail
+    guess = device_point("M1", 0.5, half)
+    tail_node = vicm + guess["vgs"]
+    m1 = device_point("M1", max(tail_node - fold, 0.02), half)
+    tail_node = vicm + m1["vgs"]
+    if tail_node - fold < 0.02:
+        raise SizingError(f"output_swing at {corner.name}: the input pair has {tail_node - fold:.3f} V across it")
+    m1 = device_point("M1", tail_node - fold, half)
+    tail_vsd = vdd - tail_node
+    if tail_vsd < 0.02:
+        raise SizingError(f"headroom at {corner.name}: the tail has {tail_vsd:.3f} V across it at vicm {vicm:g} V")
+    m3 = device_point("M3", tail_vsd, tail)
+
+    # Current sources and cascodes
+    source_sat = device_point("M10", 0.3, branch)["vdsat"]
+    source_vsd = source_sat + margin
+    m10 = device_point("M10", source_vsd, branch)
+    m7 = device_point("M7", max(vocm - fold, 0.02), branch, vsb=min(fold, 0.4))
+    m9 = device_point("M9", max(vdd - source_vsd - vocm, 0.02), branch, vsb=min(source_vsd, 0.4))
+    m8 = device_point("M8", max(m10["vgs"] - source_vsd, 0.02), branch, vsb=min(source_vsd, 0.4))
+
+    # Gain
+    r_down = model.cascode_resistance(m7["gm"], m7["gmbs"], m7["gds"], 1 / (m4["gds"] + m1["gds"]))
+    r_up = model.cascode_resistance(m9["gm"], m9["gmbs"], m9["gds"], 1 / m10["gds"])
+    r_out = model.output_resistance(r_up, r_down)
+    gain = model.dc_gain(m1["gm"], r_out)
+
+    # Bandwidth and phase
+    load = mim_capacitance(design["load"]["side_um"], design["load"]["units"], corner.cap)
+    extra = (mim_capacitance(design["extra"]["side_um"], design["extra"]["units"], corner.cap)
+             if design["extra"]["units"] else 0.0)
+    c_out = load + extra + m7["cdd"] + m9["cdd"]
+    ugf = model.unity_gain_frequency(m1["gm"], c_out)
+    c_fold = m1["cdd"] + m4["cdd"] + m7["cgg"] + m7["cdd"]
+    fold_pole = model.folding_pole(m7["gm"], m7["gmbs"], c_fold)
+    mirror_pole, mirror_zero = model.mirror_doublet(m10["gm"], 2 * m10["cgg"] + m8["cdd"])
+    cascode_pole = model.folding_pole(m9["gm"], m9["gmbs"], m10["cdd"] + m9["cgg"] + m9["cdd"])
+    margin_deg = model.phase_margin(ugf, (fold_pole, mirror_pole, cascode_pole), (mirror_zero,))
+
+    # Noise at 100 kHz
+    drain_noise = {"input": m1["sid"][NOISE_FREQUENCY], "sink": m4["sid"][NOISE_FREQUENCY],
+                   "source": m10["sid"][NOISE_FREQUENCY]}
+    noise = math.sqrt(model.input_noise_psd(m1["gm"], drain_noise))
+    shares = {role: math.sqrt(value) for role, value in model.input_noise_shares(m1["gm"], drain_noise).items()}
+
+    # Swing from gds against VDS
+    low, high = swing_edges(m, pair, m1, m4, m10, fold, vdd, source_vsd, branch)
+
+    # Supply current and slew
+    supply = tail + 2 * branch + BIAS_LEGS * reference
+    slew = model.slew_rate(tail, branch, c_out)
+    return {
+        "corner": corner.name, "resistor_model": resistor_model, "resistance": resistance,
+        "reference": reference, "tail": tail, "branch": branch, "sink": sink,
+        "gm1": m1["gm"], "gm_id1": m1["gm_id"], "gm4": m4["gm"], "gm7": m7["gm"], "gm9": m9["gm"],
+        "gm10": m10["gm"], "fold_node": fold, "tail_node": tail_node, "source_vsd": source_vsd,
+        "tail_headroom": tail_vsd - m3["vdsat"], "m8_vsd": m10["vgs"] - source_vsd, "m8_vdsat": m8["vdsat"],
+        "gain_db": model.db(gain), "r_out": r_out, "c_out": c_out, "ugf": ugf, "fold_pole": fold_pole,
+        "mirror_pole": mirror_pole, "mirror_zero": mirror_zero, "cascode_pole": cascode_pole,
+        "pm_deg": margin_deg, "noise_100k": noise, "noise_shares": shares,
+        "swing_low": low, "swing_high": high, "swing": high - low,
+        "supply": supply, "slew": slew,
+    }
+
+
+def swing_edges(m, pair, m1, m4, m10, fold, vdd, source_vsd, branch):
+    """Sweep the output and return the 6 dB edges of gm1 times the output resistance."""
+    ncascode, pcascode = m["M7"], m["M9"]
+    top = vdd - source_vsd
+    outputs = np.arange(fold + 0.02, top - 0.02 + 1e-9, SWING_STEP)
+    gains = []
+    for out in outputs:
+        down = look(ncascode["model"], pair, ncascode["l_um"], out - fold, branch, ncascode["w_um"], min(fold, 0.4))
+        up = look(pcascode["model"], pair, pcascode["l_um"], top - out, branch, pcascode["w_um"], min(source_vsd, 0.4))
+        r_down = model.cascode_resistance(down["gm"], down["gmbs"], down["gds"], 1 / (m4["gds"] + m1["gds"]))
+        r_up = model.cascode_resistance(up["gm"], up["gmbs"], up["gds"], 1 / m10["gds"])
+        gains.append(model.dc_gain(m1["gm"], model.output_resistance(r_up, r_down)))
+    return model.swing_6db(outputs, np.array(gains))
+
+
+# Sizing
+
+ROW_FIGURES = {
+    "dc_gain": ("gain_db", 1.0, "dB"),
+    "ugf": ("ugf", 1e-6, "MHz"),
+    "phase_margin": ("pm_deg", 1.0, "deg"),
+    "input_noise": ("noise_100k", 1e9, "nV/rtHz"),
+    "supply_current": ("supply", 1e6, "uA"),
+    "output_swing": ("swing", 1.0, "V"),
+}
+
+
+def size_devices(spec):
+    """Turn the budget, the fold ratio and each role's density into devices and bias ratios."""
+    topology = spec.topology
+    roles = spec.roles
+    bias = dict(spec.bias)
+    reference = bias["reference"]
+    tail = (spec.current - BIAS_LEGS * reference) / (1 + topology["fold_ratio"])
+    if tail <= 0:
+        raise SizingError(f"supply_current at tt: the bias takes {BIAS_LEGS * reference * 1e6:.3g} uA of the "
+                          f"{spec.current * 1e6:.3g} uA budget")
+    half = tail / 2
+    branch = topology["fold_ratio"] * half
+    sink = half + branch
+    limits = (topology["finger_min_um"], topology["finger_max_um"])
+
+    # Amplifier devices
+    plan = [("M1", "input", half, 4), ("M2", "input", half, 4), ("M3", "tail", tail, 1),
+            ("M4", "sink", sink, 1), ("M5", "sink", sink, 1), ("M6", "ncascode", branch, 1),
+            ("M7", "ncascode", branch, 1), ("M8", "pcascode", branch, 1), ("M9", "pcascode", branch, 1),
+            ("M10", "source", branch, 1), ("M11", "source", branch, 1)]
+    devices = {}
+    for name, role, current, multiple in plan:
+        entry = roles[role]
+        devices[name] = fingered(name, role, entry.device, current, entry.l_um, entry.id_per_w, *limits, multiple)
+
+    # Beta-multiplier core and mirror legs
+    core = bias["device"]
+    unit = fingered("MB1", "reference diode", core, reference, bias["l_um"], bias["core_id_per_w"], *limits)
+    bias["unit_w_um"] = unit.w_um
+    ratio = int(bias["core_ratio"])
+    devices["MB1"] = unit
+    devices["MB2"] = Device("MB2", "reference, K times MB1", core, unit.w_um * ratio, unit.l_um,
+                            unit.fingers * ratio, reference)
+    tail_role, sink_role = roles["tail"], roles["sink"]
+    for name, role in (("MB3", "reference mirror diode"), ("MB4", "reference mirror"), ("MB5", "sink leg source"),
+                       ("MB7", "VBN2 leg source")):
+        devices[name] = fingered(name, role, tail_role.device, reference, tail_role.l_um, tail_role.id_per_w,
+                                 *limits)
+    devices["MB6"] = fingered("MB6", "sink diode", sink_role.device, reference, sink_role.l_um,
+                              sink_role.id_per_w, *limits)
+    devices["MB9"] = Device("MB9", "VBP2 leg sink", core, unit.w_um, unit.l_um, unit.fingers, reference)
+    bias["tail_ratio"] = devices["M3"].w_um / devices["MB3"].w_um
+    bias["sink_ratio"] = devices["M4"].w_um / devices["MB6"].w_um
+    return devices, bias
+
+
+def size_cascode_legs(devices, spec, tt, margin):
+    """Size the wide-swing diodes that set VBN2 and VBP2 at tt."""
+    pair = tt.pair
+    reference = spec.bias["reference"]
+    sink, ncascode = devices["M4"], devices["M6"]
+    source, pcascode = devices["M10"], devices["M8"]
+    branch = ncascode.current
+    fold = look(sink.model, pair, sink.l_um, 0.3, sink.current, sink.w_um)["vdsat"] + margin
+    vbn2 = fold + look(ncascode.model, pair, ncascode.l_um, tt.vocm - fold, branch, ncascode.w_um, fold)["vgs"]
+    source_vsd = look(source.model, pair, source.l_um, 0.3, branch, source.w_um)["vdsat"] + margin
+    vsg_leg = source_vsd + look(pcascode.model, pair, pcascode.l_um, tt.vdd - source_vsd - tt.vocm, branch,
+                                pcascode.w_um, source_vsd)["vgs"]
+    # Lengthen each diode until it is at least a micron wide
+    legs = {}
+    limits = (spec.topology["finger_min_um"], spec.topology["finger_max_um"])
+    for name, role, dev, voltage in (("MB8", "VBN2 diode", ncascode, vbn2), ("MB10", "VBP2 diode", pcascode, vsg_leg)):
+        for length in tables.device(dev.model).lengths_um:
+            if length < dev.l_um:
+                continue
+            density = density_at_vgs(dev.model, pair, length, voltage, voltage)
+            if reference * 1e6 / density >= 1.0:
+                break
+        else:
+            raise SizingError(f"{name}: no table length gives a diode of 1 um or more at {voltage:.3f} V")
+        legs[name] = fingered(name, role, dev.model, reference, length, density, *limits)
+    return legs, {"vbn2": vbn2, "vbp2": tt.vdd - vsg_leg}
+
+
+def design_dict(devices, bias, spec, load, extra):
+    return {
+        "block": spec.block, "vdsat_margin": spec.topology["vdsat_margin"],
+        "devices": {name: asdict(dev) for name, dev in devices.items()},
+        "bias": bias, "load": load, "extra": extra,
+    }
+
+
+def predict_all(design, corners):
+    return {corner.name: {name: predict(design, corner, name) for name in RESISTOR_MODELS} for corner in corners}
+
+
+def judge(predictions, rows):
+    """Take each binding row's worst prediction over corners and resistor models."""
+    verdicts = {}
+    for row_name, (key, scale, unit) in ROW_FIGURES.items():
+        row = rows[row_name]
+        worst = None
+        for corner_name, by_model in predictions.items():
+            for model_name, figures in by_model.items():
+                value = figures[key] * scale
+                if worst is None or row.margin(value) < row.margin(worst[0]):
+                    worst = (value, corner_name, model_name)
+        value, corner_name, model_name = worst
+        verdicts[row_name] = {"worst": value, "corner": corner_name, "resistor_model": model_name, "unit": unit,
+                              "min": row.minimum, "max": row.maximum, "meets": row.margin(value) >= 0,
+                              "shortfall": max(0.0, -row.margin(value))}
+    return verdicts
+
+
+def build_design(spec, extra=None):
+    """Size every device and the bias resistor; with extra=None, pick the extra capacitance for the UGF aim."""
+    tt = next((corner for corner in spec.corners if corner.process == "tt"), None)
+    if tt is None:
+        raise SizingError("the specification has no tt corner to size at")
+    margin = spec.topology["vdsat_margin"]
+    devices, bias = size_devices(spec)
+    legs, voltages = size_cascode_legs(devices, spec, tt, margin)
+    devices.update(legs)
+    bias.update(voltages)
+
+    # Set the bias resistor for the reference current at tt
+    core_first = look(bias["device"], tt.pair, bias["l_um"], 0.5, bias["reference"], bias["unit_w_um"])
+    resistance = 1.0
+    for _ in range(6):
+        drop = min(bias["reference"] * resistance, 0.4)
+        second = look(bias["device"], tt.pair, bias["l_um"], 0.5, bias["reference"],
+                      bias["unit_w_um"] * bias["core_ratio"], drop)
+        resistance = (core_first["vgs"] - second["vgs"]) / bias["reference"]
+    bias["resistance"] = resistance
+    bias["xhigh_um"], bias["nd_um"], bias["nd_share"] = resistor_lengths(resistance, bias)
+    load = mim_units(spec.load, spec.topology["mim_side_max_um"])
+    if extra is not None:
+        return design_dict(devices, bias, spec, load, mim_units(extra, spec.topology["mim_side_max_um"]))
+
+    # Find the extra output capacitance that holds the UGF aim at the weakest corner
+    bare = predict_all(design_dict(devices, bias, spec, load, mim_units(0, 1)), spec.corners)
+    needed = []
+    for corner in spec.corners:
+        load_here = mim_capacitance(load["side_um"], load["units"], corner.cap)
+        for figures in bare[corner.name].values():
+            capacitance = figures["gm1"] / (2 * math.pi * spec.topology["ugf_aim"])
+            needed.append(((capacitance - (figures["c_out"] - load_here)) / (load_here / load["capacitance"])
+                           - load["capacitance"], corner.name, figures))
+    ugf_row = spec.rows["ugf"]
+    weakest = min((figures["ugf"], corner_name) for _, corner_name, figures in needed)
+    if weakest[0] < ugf_row.minimum * 1e6:
+        raise SizingError(f"ugf at {weakest[1]}: {weakest[0] / 1e6:.2f} MHz with no extra capacitance, "
+                          f"{ugf_row.minimum - weakest[0] / 1e6:.2f} MHz short of {ugf_row.minimum:g} MHz; "
+                          f"raise the current budget or the input pair's gm/ID")
+    least = min(item[0] for item in needed)
+    return design_dict(devices, bias, spec, load, mim_units(max(least, 0.0), spec.topology["mim_side_max_um"]))
+
+
+def size(spec):
+    """Size the block from a specification and predict every row at every corner."""
+    design = build_design(spec)
+    predictions = predict_all(design, spec.corners)
+    verdicts = judge(predictions, spec.rows)
+
+    # Refuse a budget that breaks the rows it sets
+    for corner_name, by_model in predictions.items():
+        for figures in by_model.values():
+            if figures["tail_headroom"] < 0:
+                raise SizingError(f"headroom at {corner_name}: the tail sits {-figures['tail_headroom'] * 1e3:.0f} mV "
+                                  f"inside its vdsat at vicm; lower the input pair's VSG")
+    current = verdicts["supply_current"]
+    if not current["meets"]:
+        raise SizingError(f"supply_current at {current['corner']}: {current['worst']:.1f} uA under the "
+                          f"{current['resistor_model']} resistor model, {current['shortfall']:.1f} uA over "
+                          f"{current['max']:g} uA; lower the current budget")
+    design["predictions"] = predictions
+    design["rows"] = verdicts
+    design["predicted_misses"] = [name for name, verdict in verdicts.items() if not verdict["meets"]]
+    return design
+
+
+# Reports
+
+def write_sizing(design, folder, spec_path):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    design = dict(design, spec=str(spec_path))
+    (folder / "sizing.json").write_text(json.dumps(design, indent=1, default=float) + "\n")
+    (folder / "sizing.md").write_text(sizing_markdown(design))
+    return folder / "sizing.json"
+
+
+def sizing_markdown(design):
+    lines = [f"# {design['block']} sizing", "",
+             f"Written by `msizer size {design['spec']}` from the gm/ID tables.", "",
+             "| device | role | model | W (um) | L (um) | fingers | current (uA) |",
+             "|---|---|---|---|---|---|---|"]
+    for dev in design["devices"].values():
+        lines.append(f"| {dev['name']} | {dev['role']} | {dev['model']} | {dev['w_um']:.2f} | {dev['l_um']:g} | "
+                     f"{dev['fingers']} | {dev['current'] * 1e6:.2f} |")
+    bias = design["bias"]
+    lines += ["", f"The bias resistor is {bias['resistance'] / 1e3:.2f} kohm at tt: res_xhigh_po_0p35 of "
+              f"{bias['xhigh_um']:g} um in series with res_generic_nd of {bias['nd_um']:g} by {bias['nd_width_um']:g} um. "
+              f"VBN2 is {bias['vbn2']:.3f} V and VBP2 {bias['vbp2']:.3f} V at tt.",
+              "", f"The load is {design['load']['units']} MIM units of {design['load']['side_um']:g} um "
+              f"({design['load']['capacitance'] * 1e12:.3f} pF) and the extra output capacitance "
+              f"{design['extra']['units']} units of {design['extra']['side_um']:g} um "
+              f"({design['extra']['capacitance'] * 1e12:.3f} pF), both at the nominal corner.", "",
+              "| row | worst prediction | corner | resistor model | bound | predicted |",
+              "|---|---|---|---|---|---|"]
+    for name, verdict in design["rows"].items():
+        bound = f">= {verdict['min']:g}" if verdict["min"] is not None else f"<= {verdict['max']:g}"
+        lines.append(f"| {name} | {verdict['worst']:.3g} {verdict['unit']} | {verdict['corner']} | "
+                     f"{verdict['resistor_model']} | {bound} | {'meets' if verdict['meets'] else 'misses'} |")
+    lines += ["", "| corner | model | gain (dB) | UGF (MHz) | PM (deg) | noise (nV/rtHz) | swing (V) | current (uA) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner_name, by_model in design["predictions"].items():
+        for model_name, f in by_model.items():
+            lines.append(f"| {corner_name} | {model_name} | {f['gain_db']:.1f} | {f['ugf'] / 1e6:.1f} | "
+                         f"{f['pm_deg']:.1f} | {f['noise_100k'] * 1e9:.1f} | {f['swing']:.3f} | "
+                         f"{f['supply'] * 1e6:.0f} |")
+    return "\n".join(lines) + "\n"

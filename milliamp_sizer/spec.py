@@ -1,0 +1,180 @@
+# Sizing specification reader
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import tables
+
+ROLES = ("input", "tail", "sink", "ncascode", "pcascode", "source")
+BINDING_ROWS = ("dc_gain", "ugf", "phase_margin", "input_noise", "supply_current", "output_swing")
+
+
+class SpecError(ValueError):
+    """A specification or limits file that is missing, garbled or incomplete."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    vicm: float
+    vocm: float
+
+    @property
+    def pair(self):
+        for name, (process, temp) in tables.PAIRS.items():
+            if process == self.process and temp == self.temp:
+                return name
+        raise SpecError(f"corner {self.name}: no gm/ID table at {self.process} {self.temp:g} C")
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    unit: str
+    minimum: float | None
+    maximum: float | None
+    stretch: bool
+
+    def margin(self, value):
+        """Return how far value lies inside the row's bound (negative when it misses)."""
+        if self.minimum is not None:
+            return value - self.minimum
+        return self.maximum - value
+
+
+@dataclass(frozen=True)
+class Role:
+    name: str
+    device: str
+    l_um: float
+    id_per_w: float
+
+
+@dataclass
+class Spec:
+    path: Path
+    block: str
+    vdd: float
+    load: float
+    current: float
+    topology: dict
+    roles: dict
+    bias: dict
+    corners: list = field(default_factory=list)
+    rows: dict = field(default_factory=dict)
+
+
+def _read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{what} {path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecError(f"{what} {path} is garbled: {error}") from None
+
+
+def _number(table, key, where, positive=True):
+    if key not in table:
+        raise SpecError(f"{where} lacks the key {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{where}.{key} must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise SpecError(f"{where}.{key} must be positive, not {value!r}")
+    return float(value)
+
+
+def _section(table, key, where):
+    if key not in table or not isinstance(table[key], dict):
+        raise SpecError(f"{where} lacks the section [{key}]")
+    return table[key]
+
+
+def read_limits(path):
+    """Read the corners and rows of a locked limits file."""
+    data = _read_toml(path, "limits file")
+    corners = []
+    for index, entry in enumerate(data.get("corner", [])):
+        where = f"corner[{index}]"
+        for key in ("name", "process"):
+            if key not in entry:
+                raise SpecError(f"{where} lacks the key {key}")
+        params = entry.get("params", {})
+        corners.append(Corner(
+            name=entry["name"], process=entry["process"], vdd=_number(entry, "vdd", where),
+            temp=_number(entry, "temp", where, positive=False), res=entry.get("res", "nominal"),
+            cap=entry.get("cap", "nominal"), vicm=_number(params, "vicm", f"{where}.params"),
+            vocm=_number(params, "vocm", f"{where}.params")))
+    if not corners:
+        raise SpecError(f"limits file {path} names no corner")
+    rows = {}
+    for index, entry in enumerate(data.get("spec", [])):
+        where = f"spec[{index}]"
+        for key in ("name", "figure"):
+            if key not in entry:
+                raise SpecError(f"{where} lacks the key {key}")
+        minimum = _number(entry, "min", where, positive=False) if "min" in entry else None
+        maximum = _number(entry, "max", where, positive=False) if "max" in entry else None
+        if minimum is None and maximum is None:
+            raise SpecError(f"{where} ({entry['name']}) has neither min nor max")
+        rows[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("unit", ""), minimum, maximum,
+                                  bool(entry.get("stretch", False)))
+    missing = [name for name in BINDING_ROWS if name not in rows]
+    if missing:
+        raise SpecError(f"limits file {path} lacks the rows {', '.join(missing)}")
+    return corners, rows
+
+
+def read_spec(path, root=None):
+    """Read a sizing specification and the limits file it names."""
+    path = Path(path)
+    data = _read_toml(path, "specification")
+    root = Path(root) if root else Path.cwd()
+    if "limits" not in data or not isinstance(data["limits"], str):
+        raise SpecError(f"specification {path} lacks the key limits")
+    corners, rows = read_limits(root / data["limits"])
+
+    # Read the amplifier roles
+    roles_table = _section(data, "roles", "specification")
+    roles = {}
+    for name in ROLES:
+        where = f"roles.{name}"
+        entry = _section(roles_table, name, "specification roles")
+        if "device" not in entry:
+            raise SpecError(f"{where} lacks the key device")
+        try:
+            device = tables.device(entry["device"]).name
+        except tables.TableError as error:
+            raise SpecError(f"{where}.device: {error}") from None
+        roles[name] = Role(name, device, _number(entry, "l_um", where), _number(entry, "id_per_w", where))
+    unknown = sorted(set(roles_table) - set(ROLES))
+    if unknown:
+        raise SpecError(f"specification roles has unknown roles {', '.join(unknown)}")
+
+    # Read the remaining sections
+    topology = _section(data, "topology", "specification")
+    for key in ("fold_ratio", "vdsat_margin", "ugf_aim", "finger_min_um", "finger_max_um", "mim_side_max_um"):
+        _number(topology, key, "topology")
+    if topology["fold_ratio"] <= 1:
+        raise SpecError("topology.fold_ratio must exceed 1, so the folding current exceeds the input current")
+    bias = _section(data, "bias", "specification")
+    for key in ("l_um", "reference", "core_ratio", "core_id_per_w", "nd_width_um"):
+        _number(bias, key, "bias")
+    for key in ("device", "mirror_device"):
+        if key not in bias:
+            raise SpecError(f"bias lacks the key {key}")
+    return Spec(
+        path=path, block=data.get("block", path.stem), vdd=_number(_section(data, "supply", "specification"),
+                                                                     "nominal", "supply"),
+        load=_number(_section(data, "load", "specification"), "capacitance", "load"),
+        current=_number(_section(data, "budget", "specification"), "current", "budget"),
+        topology=topology, roles=roles, bias=bias, corners=corners, rows=rows)

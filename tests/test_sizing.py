@@ -1,0 +1,206 @@
+# Sizing tests
+
+import copy
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from milliamp_sizer import resistors, sizing, spec
+from milliamp_sizer.sizing import SizingError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def default_spec():
+    return spec.read_spec(ROOT / "specs" / "ota_fc.toml", ROOT)
+
+
+@pytest.fixture(scope="module")
+def default_design(default_spec):
+    print("sizing the default specification")
+    return sizing.size(default_spec)
+
+
+def corner(specification, name):
+    return next(entry for entry in specification.corners if entry.name == name)
+
+
+# The default sizing
+
+def test_default_sizing_holds_its_budget(default_spec, default_design):
+    devices = default_design["devices"]
+    assert [f"M{index}" for index in range(1, 12)] == [name for name in devices if not name.startswith("MB")]
+    figures = default_design["predictions"]["tt"]["ngspice"]
+    print(f"tt: {figures['supply'] * 1e6:.1f} uA against a budget of {default_spec.current * 1e6:.1f} uA")
+    assert figures["supply"] == pytest.approx(default_spec.current, rel=0.03, abs=0)
+
+    # Hold the folding current above the input current at every corner
+    for by_model in default_design["predictions"].values():
+        for entry in by_model.values():
+            assert entry["branch"] >= 1.15 * entry["tail"] / 2
+    for name in ("M1", "M2"):
+        assert devices[name]["fingers"] % 4 == 0
+
+
+def test_every_row_is_judged_at_every_corner(default_spec, default_design):
+    assert set(default_design["predictions"]) == {entry.name for entry in default_spec.corners}
+    for by_model in default_design["predictions"].values():
+        assert set(by_model) == {"ngspice", "silicon"}
+    for name, verdict in default_design["rows"].items():
+        print(f"{name}: {verdict['worst']:.4g} {verdict['unit']} at {verdict['corner']} ({verdict['resistor_model']})")
+    assert set(default_design["rows"]) == set(sizing.ROW_FIGURES)
+    assert default_design["predicted_misses"] == [name for name, verdict in default_design["rows"].items()
+                                                  if not verdict["meets"]]
+
+
+# Noise of the review's plain sizing (finding R1)
+
+def test_plain_sizing_predicts_the_review_noise():
+    plain = spec.read_spec(CASES / "review_plain_sizing.toml", ROOT)
+    design = sizing.build_design(plain, extra=2e-12)
+    sink = design["devices"]["M4"]
+    assert (sink["w_um"], sink["l_um"]) == (pytest.approx(80, rel=0.01, abs=0), 1.0)
+    for name, by_model in sizing.predict_all(design, plain.corners).items():
+        figures = by_model["ngspice"]
+        noise = figures["noise_100k"] * 1e9
+        share = figures["noise_shares"]["sink"] * 1e9
+        print(f"{name}: {noise:.1f} nV/rtHz, sinks {share:.1f}, sink current {figures['sink'] * 1e6:.0f} uA")
+
+        # Hold it to the review's 34 to 48 nV/rtHz, far from the first plan's 12 to 16
+        assert 34 / 1.1 <= noise <= 48 * 1.1
+        assert share ** 2 > 0.8 * noise ** 2
+
+
+# Resistor models in the predictions (findings R5 and T3, case S2)
+
+def test_silicon_resistor_at_one_point_by_hand(default_spec, default_design):
+    bias = default_design["bias"]
+    hot = corner(default_spec, "ff_hot")
+
+    # Scale the xhigh_po body by its tc1 and tc2 from 25 C, and leave the heads and the nd as ngspice has them
+    body, head = resistors.xhigh_po_parts(bias["xhigh_um"] * 1e-6, "low", 27.0, "ngspice")
+    tc1 = -1.47e-3 - 5e-7 * 1700.0
+    tc2 = 2.7e-6
+    body_hot = body * (1 + tc1 * 100 + tc2 * 100 ** 2)
+    head_hot = sum(resistors.xhigh_po_parts(bias["xhigh_um"] * 1e-6, "low", 125.0, "ngspice")) - body
+    nd_hot = resistors.nd_resistance(bias["nd_um"] * 1e-6, bias["nd_width_um"] * 1e-6, "low", 125.0, "silicon", "ff")
+    hand = body_hot + head_hot + nd_hot
+    silicon = sizing.bias_resistance(bias, hot, "silicon")
+    ngspice = sizing.bias_resistance(bias, hot, "ngspice")
+    print(f"ff_hot: silicon {silicon / 1e3:.3f} kohm, by hand {hand / 1e3:.3f} kohm, ngspice {ngspice / 1e3:.3f} kohm")
+    assert silicon == pytest.approx(hand, rel=0.01, abs=0)
+    assert silicon < ngspice
+
+    # The weak-inversion reference current follows 1/R
+    figures = default_design["predictions"]["ff_hot"]
+    ratio = figures["silicon"]["reference"] / figures["ngspice"]["reference"]
+    print(f"reference current ratio {ratio:.4f} against the resistance ratio {ngspice / silicon:.4f}")
+    assert ratio == pytest.approx(ngspice / silicon, rel=0.03, abs=0)
+    assert figures["silicon"]["supply"] > figures["ngspice"]["supply"]
+
+
+def test_resistor_split_is_flat_in_silicon(default_design):
+    bias = default_design["bias"]
+    values = [resistors.bias_resistance(bias["xhigh_um"] * 1e-6, bias["nd_um"] * 1e-6, bias["nd_width_um"] * 1e-6,
+                                        "nominal", temp, "silicon") for temp in (-40.0, 27.0, 125.0)]
+    print(f"silicon bias resistance {[round(value / 1e3, 2) for value in values]} kohm at -40, 27 and 125 C")
+    assert max(values) / min(values) < 1.03
+    assert 1.5 < bias["nd_share"] < 1.9
+
+
+# Worst-case pick
+
+def test_judge_picks_the_worst_in_either_order(default_spec):
+    rows = default_spec.rows
+    figures = {key: 1.0 for key, _, _ in sizing.ROW_FIGURES.values()}
+    low = dict(figures, gain_db=59.0, noise_100k=20e-9, ugf=25e6)
+    high = dict(figures, gain_db=61.0, noise_100k=26e-9, ugf=21e6)
+    for first, second in ((low, high), (high, low)):
+        predictions = {"a": {"ngspice": first}, "b": {"ngspice": second}}
+        verdicts = sizing.judge(predictions, rows)
+        assert verdicts["dc_gain"]["worst"] == 59.0
+        assert verdicts["input_noise"]["worst"] == pytest.approx(26.0, rel=1e-9, abs=0)
+        assert verdicts["ugf"]["worst"] == pytest.approx(21.0, rel=1e-9, abs=0)
+        assert not verdicts["dc_gain"]["meets"] and verdicts["dc_gain"]["shortfall"] == pytest.approx(1.0)
+        assert not verdicts["input_noise"]["meets"]
+
+
+def test_judge_just_past_each_bound(default_spec):
+    figures = {key: 1.0 for key, _, _ in sizing.ROW_FIGURES.values()}
+    on = {"a": {"ngspice": dict(figures, gain_db=60.0, noise_100k=25e-9)}}
+    past = {"a": {"ngspice": dict(figures, gain_db=59.999, noise_100k=25.001e-9)}}
+    assert sizing.judge(on, default_spec.rows)["dc_gain"]["meets"]
+    assert sizing.judge(on, default_spec.rows)["input_noise"]["meets"]
+    assert not sizing.judge(past, default_spec.rows)["dc_gain"]["meets"]
+    assert not sizing.judge(past, default_spec.rows)["input_noise"]["meets"]
+
+
+# Budgets that cannot be met
+
+def test_small_budget_names_the_ugf_shortfall(default_spec):
+    starved = copy.deepcopy(default_spec)
+    starved.current = 90e-6
+    with pytest.raises(SizingError, match=r"ugf at ss_\w+: [0-9.]+ MHz with no extra capacitance, [0-9.]+ MHz short"):
+        sizing.size(starved)
+
+
+def test_large_budget_names_the_current_excess(default_spec):
+    greedy = copy.deepcopy(default_spec)
+    greedy.current = 320e-6
+    with pytest.raises(SizingError, match=r"supply_current at ff_hot: [0-9.]+ uA under the silicon resistor model, "
+                                          r"[0-9.]+ uA over 400 uA"):
+        sizing.size(greedy)
+
+
+def test_bias_that_eats_the_budget(default_spec):
+    greedy = copy.deepcopy(default_spec)
+    greedy.bias = dict(greedy.bias, reference=41e-6)
+    with pytest.raises(SizingError, match="supply_current at tt: the bias takes"):
+        sizing.size(greedy)
+
+
+def test_narrow_finger_is_an_error():
+    sizing.fingered("MX", "bias", "nfet_01v8", 1e-6, 1.0, 2.3, 5.0, 7.0)
+    with pytest.raises(SizingError, match="MX \\(bias\\) needs fingers of 0.41"):
+        sizing.fingered("MX", "bias", "nfet_01v8", 1e-6, 1.0, 2.44, 5.0, 7.0)
+
+
+# MIM capacitor against a hand calculation
+
+def test_mim_capacitance_by_hand():
+    # 2 fF/um^2 over a side grown by 0.15 um at the nominal corner
+    assert sizing.mim_capacitance(22.0, 2, "nominal") == pytest.approx(2 * 2e-15 * 22.15 ** 2, rel=1e-9, abs=0)
+    assert sizing.mim_capacitance(22.0, 2, "high") == pytest.approx(2 * 2.23e-15 * 22.245 ** 2, rel=1e-9, abs=0)
+    load = sizing.mim_units(2e-12, 30.0)
+    assert load["capacitance"] == pytest.approx(2e-12, rel=0.002, abs=0)
+    assert load["side_um"] <= 30.0
+
+
+# Command line
+
+def test_cli_writes_sizing(tmp_path):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "milliamp_sizer.cli", "size", "specs/ota_fc.toml", "--out",
+                             str(tmp_path)], capture_output=True, text=True, cwd=ROOT, env=env)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    design = json.loads((tmp_path / "sizing.json").read_text())
+    assert design["spec"] == "specs/ota_fc.toml"
+    assert math.isfinite(design["rows"]["dc_gain"]["worst"])
+    assert "| phase_margin |" in (tmp_path / "sizing.md").read_text()
+
+
+def test_cli_reports_a_garbled_spec(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text("limits = \n")
+    result = subprocess.run([sys.executable, "-m", "milliamp_sizer.cli", "size", str(bad)], capture_output=True,
+                            text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "is garbled" in result.stderr

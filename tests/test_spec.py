@@ -1,0 +1,78 @@
+# Sizing specification tests
+
+import pytest
+
+from milliamp_sizer import spec
+from milliamp_sizer.spec import SpecError
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT = ROOT / "specs" / "ota_fc.toml"
+
+
+def test_default_spec_reads_the_locked_limits():
+    print("reading specs/ota_fc.toml")
+    specification = spec.read_spec(DEFAULT, ROOT)
+    assert [corner.name for corner in specification.corners] == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+    assert specification.rows["ugf"].minimum == 20
+    assert specification.rows["input_noise"].maximum == 25
+    assert {corner.vicm for corner in specification.corners} == {0.3}
+    assert specification.corners[1].pair == "ss125"
+    assert specification.roles["sink"].device == "nfet_01v8"
+
+
+def copy_without(tmp_path, text, old, new=""):
+    path = tmp_path / "ota_fc.toml"
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('limits = "signoff/ota_fc.limits.toml"\n', "", "lacks the key limits"),
+    ('limits = "signoff/ota_fc.limits.toml"', 'limits = "signoff/none.limits.toml"', "does not exist"),
+    ("[budget]\n", "", "lacks the section \\[budget\\]"),
+    ("current = 200e-6", "current = -1", "budget.current must be positive"),
+    ("current = 200e-6", 'current = "lots"', "budget.current must be a number"),
+    ("l_um = 4.0\nid_per_w = 0.4", "id_per_w = 0.4", "roles.sink lacks the key l_um"),
+    ('device = "nfet_01v8"\nl_um = 4.0\nid_per_w = 0.4', 'device = "nokit_fd_pr__nfet_01v8"\nl_um = 4.0\nid_per_w = 0.4',
+     "roles.sink.device: unknown device nokit_fd_pr__nfet_01v8"),
+    ("fold_ratio = 1.2", "fold_ratio = 1.0", "fold_ratio must exceed 1"),
+    ("[roles.source]", "[roles.spare]\ndevice = \"nfet_01v8\"\n[roles.source]", "unknown roles spare"),
+    ("ugf_aim = 22e6\n", "", "topology lacks the key ugf_aim"),
+    ("core_ratio = 4\n", "", "bias lacks the key core_ratio"),
+])
+def test_broken_spec_names_the_key(tmp_path, old, new, message):
+    print(f"expecting: {message}")
+    path = copy_without(tmp_path, DEFAULT.read_text(), old, new)
+    with pytest.raises(SpecError, match=message):
+        spec.read_spec(path, ROOT)
+
+
+def test_fold_ratio_just_past_one_is_accepted(tmp_path):
+    path = copy_without(tmp_path, DEFAULT.read_text(), "fold_ratio = 1.2", "fold_ratio = 1.001")
+    assert spec.read_spec(path, ROOT).topology["fold_ratio"] == 1.001
+
+
+def test_garbled_spec(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text("limits = [unclosed\n")
+    with pytest.raises(SpecError, match="is garbled"):
+        spec.read_spec(path, ROOT)
+    with pytest.raises(SpecError, match="does not exist"):
+        spec.read_spec(tmp_path / "none.toml", ROOT)
+
+
+def test_broken_limits(tmp_path):
+    limits = (ROOT / "signoff" / "ota_fc.limits.toml").read_text()
+    path = tmp_path / "limits.toml"
+    path.write_text(limits.replace('name = "output_swing"', 'name = "swing_range"'))
+    with pytest.raises(SpecError, match="lacks the rows output_swing"):
+        spec.read_limits(path)
+    path.write_text(limits.replace("params = {vicm = 0.3, vocm = 0.9}", "params = {vocm = 0.9}", 1))
+    with pytest.raises(SpecError, match=r"corner\[0\].params lacks the key vicm"):
+        spec.read_limits(path)
+    path.write_text(limits.replace("min = 60\n", "", 1))
+    with pytest.raises(SpecError, match="has neither min nor max"):
+        spec.read_limits(path)

@@ -2,7 +2,7 @@
 
 milliamp-sizer turns a specification file and a current budget into a sized, netlisted, simulated and laid-out operational transconductance amplifier on SKY130 (sky130A). The first block is `ota_fc`, a PMOS-input folded-cascode OTA with a constant-gm bias and its own 2 pF load at 1.8 V. A telescopic and a fully differential variant follow.
 
-The first cell that exists is the block's input pair, `ota_fc_pair`. Its layout is Magic Tcl written by Python from the same parameters as its SPICE schematic, so the two views always agree. The sizer will stand on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs, which are built and tested.
+The first cell that exists is the block's input pair, `ota_fc_pair`. Its layout is Magic Tcl written by Python from the same parameters as its SPICE schematic, so the two views always agree. The sizer stands on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs. It sizes every device of `ota_fc` and its bias from the specification file and a current budget, and predicts each binding row at every corner.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, run these from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the project's venv, the gm/ID tables, the pair's schematic and layout, and runs the guard-ring check |
+| `make` | builds the project's venv and the gm/ID tables, sizes `ota_fc` on the default specification, builds the pair's schematic and layout, and runs the guard-ring check |
 | `make test` | builds what the tests read and runs the tests with pytest |
 
 Then sign the design off:
@@ -66,6 +66,37 @@ It prints VGS, gm/ID, gm/gds, gm/W, Cgg/W (intrinsic gate capacitance plus the t
 
 On this machine's 8 cores `msizer tables --force` built all ten tables in 28 s to 35 s. `python studies/table_speed/run.py` times one table against a plain loop that starts ngspice once per bias point, in the same run. Its run on 2026-12-25 built the nfet tt27 table (635,310 DC points and 65 noise points) in 15.0 s, against 2.83 s a point for the loop, a ratio of about 120,000.
 
+## Sizing
+
+`msizer size specs/ota_fc.toml` (or `make size`) sizes `ota_fc` and writes `build/ota_fc/sizing.json` and a short `build/ota_fc/sizing.md`. The specification file holds the supply, the 2 pF load, the current budget and the topology choices, and names the locked limits file, from which the sizer reads the rows, the corners, vicm and vocm.
+
+| section | holds |
+|---|---|
+| `limits` | the limits file, `signoff/ota_fc.limits.toml` |
+| `[budget] current` | all current from VDD at tt under ngspice's resistor model, bias included |
+| `[topology]` | the folding branch current over the input device's (above 1), the VDS margin of the sinks and the current sources over their vdsat, the unity-gain frequency aimed at the weakest corner, the finger width range and the largest MIM unit |
+| `[roles.NAME]` | device, gate length and ID/W of each amplifier role (input, tail, sink, ncascode, pcascode, source) |
+| `[bias]` | the beta-multiplier's device, length, reference current, device ratio K, density of its unit device and the width of its res_generic_nd |
+
+The sizer splits the budget into the tail, the folding branches and five bias legs of the reference current, and sizes each device as its current over its role's density, in fingers of 5 um to 7 um (the model bin that the tables hold). The input devices get a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The diodes of the VBN2 and VBP2 legs are sized at tt to hold the sinks and the current sources at their vdsat plus the margin. The extra MIM capacitance on OUT is chosen so that the weakest corner runs at the aimed unity-gain frequency.
+
+At every corner, under both resistor models, the sizer then solves the beta-multiplier for its running current with the tables (`milliamp_sizer.resistors` gives the resistance ngspice simulates and the one silicon would have, with the res_xhigh_po body scaled by the kit's tc1 and tc2), and predicts from the hand model (`milliamp_sizer.model`) the gain, the unity-gain frequency, the folding, mirror and PMOS cascode poles, the phase margin, the input noise at 100 kHz with each device's share, the swing and the supply current. Each binding row is judged at its worst corner and resistor model. A budget that cannot reach the unity-gain frequency at the weakest corner, that passes the supply current limit, or that leaves the tail without headroom at vicm is an error naming the row, the corner and the shortfall. Other rows that the model predicts will miss are printed and listed in `sizing.json` under `predicted_misses`.
+
+The hand model follows the course notes on folded-cascode and telescopic op amps (sections Load compensation and Slew rate) and CMOS Circuit Design, Layout, and Simulation (section 21.2.2). The mirror pole is gm10 over the mirror-node capacitance, with its zero at twice the pole. The swing is the output range over which gm1 times the output resistance, with each cascode's gds read from the tables at its VDS, stays within 6 dB of its peak. The input noise sums the drain noise of the input devices, the sinks and the current sources, and the cascodes add none.
+
+The run of `make size` on 2026-12-25 on the default specification predicted these worst figures:
+
+| row | worst prediction | corner | resistor model | predicted |
+|---|---|---|---|---|
+| dc_gain | 62.5 dB | ss_hot | silicon | meets |
+| ugf | 22.0 MHz | ss_hot | ngspice | meets |
+| phase_margin | 56.4 deg | ff_cold | ngspice | misses by 8.6 deg |
+| input_noise | 25.01 nV/rtHz | ss_hot | ngspice | misses by 0.01 nV/rtHz |
+| supply_current | 277 uA | ff_hot | silicon | meets |
+| output_swing | 0.817 V | ss_hot | silicon | misses by 0.18 V |
+
+The phase margin is set by the folding pole near 100 MHz (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 4 --vds 0.12 --id-per-w 0.4` gives 6.3 fF/um of drain capacitance and gm/gds of 16, so the 234 um sink puts about 1.5 pF on the folding node at ff_cold. These predictions are not yet held to simulation, because the benches and the netlist do not exist.
+
 ## The input pair
 
 `ota_fc_pair` holds M1 (gate INP, drain D1) and M2 (gate INN, drain D2), two pfet_01v8 devices built from unit fingers. By default each device has 16 fingers of 10/1 um.
@@ -103,6 +134,7 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 | path | contents |
 |---|---|
 | `milliamp_sizer/` | the Python package and its `msizer` command |
+| `specs/` | sizing specifications, which read their rows and corners from the limits files in `signoff/` |
 | `layout/` | layout checks run with KLayout |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/design_review.rst` | the design review's findings and the test or run that covers each |
