@@ -204,3 +204,34 @@ def test_cli_reports_a_garbled_spec(tmp_path):
                             text=True, cwd=ROOT)
     assert result.returncode == 1
     assert "is garbled" in result.stderr
+
+
+# Extra capacitance is set by the weakest corner
+
+def test_extra_capacitance_follows_the_weaker_corner_in_either_order(default_spec, monkeypatch):
+    names = [entry.name for entry in default_spec.corners]
+    load = sizing.mim_units(default_spec.load, default_spec.topology["mim_side_max_um"])
+    parasitic = 0.1e-12
+
+    def fake(gm_weak, gm_strong):
+        def predict_all(design, corners):
+            extra = design["extra"]["capacitance"]
+            result = {}
+            for index, entry in enumerate(corners):
+                gm = gm_weak if index == weak else gm_strong
+                c_out = sizing.mim_capacitance(load["side_um"], load["units"], entry.cap) + extra + parasitic
+                figures = {"gm1": gm, "c_out": c_out, "ugf": gm / (2 * math.pi * c_out)}
+                result[entry.name] = {"ngspice": figures, "silicon": figures}
+            return result
+        return predict_all
+
+    aim = default_spec.topology["ugf_aim"]
+    for weak in (1, len(names) - 1):
+        monkeypatch.setattr(sizing, "predict_all", fake(0.6e-3, 1.2e-3))
+        design = sizing.build_design(default_spec)
+        weak_corner = default_spec.corners[weak]
+        scale = sizing.mim_capacitance(load["side_um"], load["units"], weak_corner.cap) / load["capacitance"]
+        expected = (0.6e-3 / (2 * math.pi * aim) - parasitic) / scale - load["capacitance"]
+        print(f"weak corner {weak_corner.name}: extra {design['extra']['capacitance'] * 1e12:.3f} pF, "
+              f"expected {expected * 1e12:.3f} pF")
+        assert design["extra"]["capacitance"] == pytest.approx(expected, rel=0.005, abs=0)
