@@ -43,7 +43,7 @@ def table(device, pair):
 
 
 def look(device, pair, l_um, vds, current, w_um, vsb=0.0):
-    """Look one device up and return its point scaled to its width, with the row it serves named on failure."""
+    """Look one device up and return its point scaled to its width and current."""
     point = table(device, pair).lookup(l_um * 1e-6, vds, current / (w_um * 1e-6), vsb)
     width = w_um * 1e-6
     return {
@@ -91,14 +91,11 @@ def mim_units(capacitance, side_max_um):
 
 # Device sizes
 
-def fingered(name, role, device, current, l_um, density, finger_min, finger_max, multiple=1):
-    """Size a device for a current at a density, in fingers of finger_min to finger_max um."""
+def fingered(name, role, device, current, l_um, density, finger_max, multiple=1):
+    """Size a device for a current at a density, in the fewest fingers of at most finger_max um."""
     width = current * 1e6 / density
     fingers = max(multiple, math.ceil(width / finger_max / multiple - 1e-9) * multiple)
     finger = round(width / fingers / GRID_UM) * GRID_UM
-    if finger < finger_min and fingers == multiple:
-        fingers = 1 if multiple == 1 else multiple
-        finger = round(width / fingers / GRID_UM) * GRID_UM
     if finger < 0.42:
         raise SizingError(f"{name} ({role}) needs fingers of {finger:.3f} um, under the kit's 0.42 um")
     return Device(name, role, device, round(finger * fingers, 4), l_um, fingers, current)
@@ -194,7 +191,7 @@ def predict(design, corner, resistor_model):
     bias = design["bias"]
     margin = design["vdsat_margin"]
     vdd, vicm, vocm = corner.vdd, corner.vicm, corner.vocm
-    m = {name: devices[name] for name in devices}
+    m = devices
 
     # Currents from the reference
     resistance = bias_resistance(bias, corner, resistor_model)
@@ -321,7 +318,7 @@ def size_devices(spec):
     half = tail / 2
     branch = topology["fold_ratio"] * half
     sink = half + branch
-    limits = (topology["finger_min_um"], topology["finger_max_um"])
+    finger_max = topology["finger_max_um"]
 
     # Amplifier devices
     plan = [("M1", "input", half, 4), ("M2", "input", half, 4), ("M3", "tail", tail, 1),
@@ -331,11 +328,11 @@ def size_devices(spec):
     devices = {}
     for name, role, current, multiple in plan:
         entry = roles[role]
-        devices[name] = fingered(name, role, entry.device, current, entry.l_um, entry.id_per_w, *limits, multiple)
+        devices[name] = fingered(name, role, entry.device, current, entry.l_um, entry.id_per_w, finger_max, multiple)
 
     # Beta-multiplier core and mirror legs
     core = bias["device"]
-    unit = fingered("MB1", "reference diode", core, reference, bias["l_um"], bias["core_id_per_w"], *limits)
+    unit = fingered("MB1", "reference diode", core, reference, bias["l_um"], bias["core_id_per_w"], finger_max)
     bias["unit_w_um"] = unit.w_um
     ratio = int(bias["core_ratio"])
     devices["MB1"] = unit
@@ -345,9 +342,9 @@ def size_devices(spec):
     for name, role in (("MB3", "reference mirror diode"), ("MB4", "reference mirror"), ("MB5", "sink leg source"),
                        ("MB7", "VBN2 leg source")):
         devices[name] = fingered(name, role, tail_role.device, reference, tail_role.l_um, tail_role.id_per_w,
-                                 *limits)
+                                 finger_max)
     devices["MB6"] = fingered("MB6", "sink diode", sink_role.device, reference, sink_role.l_um,
-                              sink_role.id_per_w, *limits)
+                              sink_role.id_per_w, finger_max)
     devices["MB9"] = Device("MB9", "VBP2 leg sink", core, unit.w_um, unit.l_um, unit.fingers, reference)
     bias["tail_ratio"] = devices["M3"].w_um / devices["MB3"].w_um
     bias["sink_ratio"] = devices["M4"].w_um / devices["MB6"].w_um
@@ -368,7 +365,7 @@ def size_cascode_legs(devices, spec, tt, margin):
                                 pcascode.w_um, source_vsd)["vgs"]
     # Lengthen each diode until it is at least a micron wide
     legs = {}
-    limits = (spec.topology["finger_min_um"], spec.topology["finger_max_um"])
+    finger_max = spec.topology["finger_max_um"]
     for name, role, dev, voltage in (("MB8", "VBN2 diode", ncascode, vbn2), ("MB10", "VBP2 diode", pcascode, vsg_leg)):
         for length in tables.device(dev.model).lengths_um:
             if length < dev.l_um:
@@ -378,7 +375,7 @@ def size_cascode_legs(devices, spec, tt, margin):
                 break
         else:
             raise SizingError(f"{name}: no table length gives a diode of 1 um or more at {voltage:.3f} V")
-        legs[name] = fingered(name, role, dev.model, reference, length, density, *limits)
+        legs[name] = fingered(name, role, dev.model, reference, length, density, finger_max)
     return legs, {"vbn2": vbn2, "vbp2": tt.vdd - vsg_leg}
 
 

@@ -162,7 +162,7 @@ def read_spec(path, root=None):
 
     # Read the remaining sections
     topology = _section(data, "topology", "specification")
-    for key in ("fold_ratio", "vdsat_margin", "ugf_aim", "finger_min_um", "finger_max_um", "mim_side_max_um"):
+    for key in ("fold_ratio", "vdsat_margin", "ugf_aim", "finger_max_um", "mim_side_max_um"):
         _number(topology, key, "topology")
     if topology["fold_ratio"] <= 1:
         raise SpecError("topology.fold_ratio must exceed 1, so the folding current exceeds the input current")

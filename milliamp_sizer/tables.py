@@ -379,6 +379,7 @@ def build_table(name, pair, folder=TABLE_FOLDER, kit=KIT, force=False, models_ha
     models_hash = models_hash or model_stamp(kit)
     stamp = table_stamp(name, pair, models_hash, models)
     out = table_path(name, pair, folder)
+    # Keep an equal table, and rebuild one that will not load
     if not force and out.is_file():
         try:
             if Table.load(out).meta.get("stamp") == stamp:

@@ -48,6 +48,11 @@ def test_default_sizing_holds_its_budget(default_spec, default_design):
     for name in ("M1", "M2"):
         assert devices[name]["fingers"] % 4 == 0
 
+    # Keep every amplifier finger in the model bin that the tables hold
+    for name, device in devices.items():
+        if not name.startswith("MB"):
+            assert 5.0 <= device["w_um"] / device["fingers"] <= 7.0, name
+
 
 def test_every_row_is_judged_at_every_corner(default_spec, default_design):
     assert set(default_design["predictions"]) == {entry.name for entry in default_spec.corners}
@@ -167,9 +172,9 @@ def test_bias_that_eats_the_budget(default_spec):
 
 
 def test_narrow_finger_is_an_error():
-    sizing.fingered("MX", "bias", "nfet_01v8", 1e-6, 1.0, 2.3, 5.0, 7.0)
+    sizing.fingered("MX", "bias", "nfet_01v8", 1e-6, 1.0, 2.3, 7.0)
     with pytest.raises(SizingError, match="MX \\(bias\\) needs fingers of 0.41"):
-        sizing.fingered("MX", "bias", "nfet_01v8", 1e-6, 1.0, 2.44, 5.0, 7.0)
+        sizing.fingered("MX", "bias", "nfet_01v8", 1e-6, 1.0, 2.44, 7.0)
 
 
 # MIM capacitor against a hand calculation

@@ -17,7 +17,6 @@ current = 172.5e-6
 fold_ratio = 1.01
 vdsat_margin = 0.03
 ugf_aim = 22e6
-finger_min_um = 5.0
 finger_max_um = 7.0
 mim_side_max_um = 30.0
 

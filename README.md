@@ -74,11 +74,11 @@ On this machine's 8 cores `msizer tables --force` built all ten tables in 28 s t
 |---|---|
 | `limits` | the limits file, `signoff/ota_fc.limits.toml` |
 | `[budget] current` | all current from VDD at tt under ngspice's resistor model, bias included |
-| `[topology]` | the folding branch current over the input device's (above 1), the VDS margin of the sinks and the current sources over their vdsat, the unity-gain frequency aimed at the weakest corner, the finger width range and the largest MIM unit |
+| `[topology]` | the folding branch current over the input device's (above 1), the VDS margin of the sinks and the current sources over their vdsat, the unity-gain frequency aimed at the weakest corner, the widest finger and the largest MIM unit |
 | `[roles.NAME]` | device, gate length and ID/W of each amplifier role (input, tail, sink, ncascode, pcascode, source) |
 | `[bias]` | the beta-multiplier's device, length, reference current, device ratio K, density of its unit device and the width of its res_generic_nd |
 
-The sizer splits the budget into the tail, the folding branches and five bias legs of the reference current, and sizes each device as its current over its role's density, in fingers of 5 um to 7 um (the model bin that the tables hold). The input devices get a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The diodes of the VBN2 and VBP2 legs are sized at tt to hold the sinks and the current sources at their vdsat plus the margin. The extra MIM capacitance on OUT is chosen so that the weakest corner runs at the aimed unity-gain frequency.
+The sizer splits the budget into the tail, the folding branches and five bias legs of the reference current, and sizes each device as its current over its role's density, in the fewest fingers of at most 7 um. The tables hold a 5 um finger in the model bin from 5 um to 7 um, and every amplifier device of the default sizing lands in that bin, while the bias devices under 5 um wide take one narrower finger. The input devices get a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The diodes of the VBN2 and VBP2 legs are sized at tt to hold the sinks and the current sources at their vdsat plus the margin. The extra MIM capacitance on OUT is chosen so that the weakest corner runs at the aimed unity-gain frequency.
 
 At every corner, under both resistor models, the sizer then solves the beta-multiplier for its running current with the tables (`milliamp_sizer.resistors` gives the resistance ngspice simulates and the one silicon would have, with the res_xhigh_po body scaled by the kit's tc1 and tc2), and predicts from the hand model (`milliamp_sizer.model`) the gain, the unity-gain frequency, the folding, mirror and PMOS cascode poles, the phase margin, the input noise at 100 kHz with each device's share, the swing and the supply current. Each binding row is judged at its worst corner and resistor model. A budget that cannot reach the unity-gain frequency at the weakest corner, that passes the supply current limit, or that leaves the tail without headroom at vicm is an error naming the row, the corner and the shortfall. Other rows that the model predicts will miss are printed and listed in `sizing.json` under `predicted_misses`.
 
