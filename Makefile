@@ -2,13 +2,15 @@
 
 PYTHON ?= .venv/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+HDL21_VENV = .venv-hdl21
+HDL21_PACKAGES = hdl21==7.0.0 sky130-hdl21==7.0.0
 MSIZER = $(PYTHON) -m milliamp_sizer.cli
+SPEC = specs/ota_fc.toml
 PAIR = build/ota_fc_pair/ota_fc_pair
-PAIR_SOURCES = milliamp_sizer/pair.py milliamp_sizer/magic.py milliamp_sizer/cli.py
 
-.PHONY: all tables size netlist layout check-guard-ring test signoff clean
+.PHONY: all tables size netlist layout op check-guard-ring test signoff clean
 
-all: tables size netlist layout check-guard-ring
+all: tables size netlist layout op check-guard-ring
 
 # Create the project's venv
 .venv/bin/python: pyproject.toml
@@ -17,25 +19,32 @@ all: tables size netlist layout check-guard-ring
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# Create the Hdl21 venv; msizer netlist falls back to the Jinja2 template when it will not import
+$(HDL21_VENV)/installed:
+	python3 -m venv $(HDL21_VENV) && $(HDL21_VENV)/bin/pip install --quiet $(HDL21_PACKAGES) && touch $@ \
+		|| echo "make: the Hdl21 venv did not install; msizer netlist will use the Jinja2 template"
+
 # Build the gm/ID tables, which msizer skips while decks and models are unchanged
 tables: | .venv/bin/python
 	$(MSIZER) tables
 
 # Size ota_fc on the default specification
 size: tables
-	$(MSIZER) size specs/ota_fc.toml
+	$(MSIZER) size $(SPEC)
 
-netlist: $(PAIR).spice
-
-layout: $(PAIR).gds
-
-$(PAIR).spice: $(PAIR_SOURCES) | .venv/bin/python
+# Write the pair cell and the whole block from the sizing
+netlist: size | $(HDL21_VENV)/installed
 	$(MSIZER) netlist --cell ota_fc_pair
+	$(MSIZER) netlist
 
-$(PAIR).gds: $(PAIR_SOURCES) | .venv/bin/python
+layout: size
 	$(MSIZER) layout --cell ota_fc_pair
 
-check-guard-ring: $(PAIR).gds
+# Write the block's operating point at every corner
+op: netlist
+	$(MSIZER) op
+
+check-guard-ring: layout
 	$(PYTHON_EXE) layout/check_guard_ring.py $(PAIR).gds --cell ota_fc_pair
 
 test: tables netlist layout

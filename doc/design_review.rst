@@ -84,9 +84,9 @@ The second review read the plan and the specification and simulated nothing. Eac
      - Status
    * - S1
      - No bench powers the block up. A beta-multiplier also rests at zero current, and every planned bench starts from an operating point that the solver may find on the running branch even where a supply ramp would not reach it. A bias that never starts could then pass every row.
-     - Nothing. The bias and its start-up branch do not exist yet.
+     - ``benches/startup.sp`` on the schematic at all five corners (``signoff sim signoff/ota_fc.toml startup --schematic``, 2026-12-25): after ramps of 1 us and 1 ms from 0 V, and from a beta-multiplier held at zero current by ``.ic``, the supply current was back within 5 percent of its running value within 4.9 us, and OUT within 1 uV of its running value. The same bench on the sizing without its start-up branch at ss_cold stayed at zero current to the end of the run, 874 mV away at OUT, while its operating point found the running solution of 135 uA.
      - A transient bench ramps VDD from 0 V in 1 us and in 1 ms with every node discharged, at every corner including ss at -40 C and 1.71 V, and fails unless the supply current and OUT reach their running values. A planted fault that removes the start-up branch must fail it. The netlist parts (``sizer:netlist_hdl21``, ``sizer:netlist_jinja2``) carry this rule.
-     - not built yet
+     - built: the start-up bench runs in ``signoff run`` at every corner, where stretch rows make it run and goals bound its figures (20 us for each start-up, 10 mV at OUT, at least 50 uA of running current). The fault ``startup_removed`` runs in ``signoff run`` as a command fault, ``msizer sim`` on the same bench at ss_cold, because ``signoff`` cannot catch a fault on a goal or a stretch row. ``tests/test_benches.py::test_startup_bench_reads_a_known_rc`` holds the bench's settling times to a hand calculation on an RC stand-in, and ``test_startup_bench_reads_a_dead_block_as_never_settled`` checks that a block that never starts reads as never settled.
    * - S2
      - ngspice drops the temperature coefficient of the res_xhigh_po body, and the plan corrects only the supply-current prediction for it. Because gm1 follows 1/R, a unity-gain frequency that just passes at ss_cold in simulation misses in silicon, and the larger current at ss_hot eats the swing.
      - ``resistor_tc.sp``: one res_xhigh_po_0p35 of l = 20 um at tt. The simulated resistance moves by less than 0.03 percent from -40 C to 125 C. The kit's tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K^2 give 1.178 times the simulated value at -40 C and 0.784 times at 125 C.
@@ -136,7 +136,7 @@ One reviewer read the plan after the second review's fixes and the feasibility s
    * - T4
      - A start-up fault planted in the netlist alone is not caught, because the layout is drawn from the sizing and keeps the branch.
      - The fault removes the branch in the sizing, and its build remakes netlist and layout.
-     - Not yet. The fault ``startup_removed`` (``faults:startup_removed``) comes with the netlist and the start-up bench.
+     - Fault ``startup_removed`` in ``signoff run``: its patch (``tests/faults/startup_removed.patch``) drops the branch from the sizing and its build remakes the sizing and the netlist with ``make size netlist``. The layout of ``ota_fc`` does not exist yet, so the build remakes no layout. ``tests/test_netlist.py::test_sizing_without_startup_gives_a_block_without_it`` checks that both netlist paths lose the branch together.
    * - T5
      - A control-block ``save`` is lost at every ``reset``, so every length after the first would be stored as one scalar.
      - Device quantities are saved with ``.save`` lines in the deck, and a test fails any table slice that is constant along VGS.

@@ -1,23 +1,34 @@
 # msizer command line
 
 import argparse
+import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from . import pair, tables
 from .magic import run_script
 
+SIZING = Path("build/ota_fc/sizing.json")
+
 
 def _pair_params(args):
-    return pair.PairParams(finger_w_um=args.finger_w, l_um=args.l, fingers=args.fingers).validate()
+    params = pair.params_from_sizing(args.sizing)
+    overrides = {"finger_w_um": args.finger_w, "l_um": args.l, "fingers": args.fingers}
+    return replace(params, **{key: value for key, value in overrides.items() if value is not None}).validate()
 
 
 def _add_pair_options(parser):
     parser.add_argument("--cell", default=pair.CELL, choices=[pair.CELL])
     parser.add_argument("--out", default=None, help="output folder (default build/CELL)")
-    parser.add_argument("--finger-w", type=float, default=pair.PairParams.finger_w_um, help="finger width in um")
-    parser.add_argument("--l", type=float, default=pair.PairParams.l_um, help="gate length in um")
-    parser.add_argument("--fingers", type=int, default=pair.PairParams.fingers, help="fingers per device")
+    _add_sizing_option(parser)
+    parser.add_argument("--finger-w", type=float, default=None, help="finger width in um (default: the sizing's)")
+    parser.add_argument("--l", type=float, default=None, help="gate length in um (default: the sizing's)")
+    parser.add_argument("--fingers", type=int, default=None, help="fingers per device (default: the sizing's)")
+
+
+def _add_sizing_option(parser):
+    parser.add_argument("--sizing", default=str(SIZING), help=f"sizing file (default {SIZING})")
 
 
 def _prepare(args):
@@ -28,10 +39,29 @@ def _prepare(args):
 
 
 def command_netlist(args):
-    params, folder = _prepare(args)
+    if args.cell == pair.CELL:
+        params, folder = _prepare(args)
+        path = folder / f"{args.cell}.spice"
+        path.write_text(pair.schematic(params))
+        print(f"msizer netlist: wrote {path}")
+        return
+
+    from . import netlist, sizing
+
+    if any(value is not None for value in (args.finger_w, args.l, args.fingers)):
+        raise ValueError("--finger-w, --l and --fingers shape ota_fc_pair only; ota_fc takes its pair from the sizing")
+    folder = Path(args.out or f"build/{args.cell}")
     path = folder / f"{args.cell}.spice"
-    path.write_text(pair.schematic(params))
-    print(f"msizer netlist: wrote {path}")
+    used, how = netlist.write_netlist(args.sizing, path, hdl21_python=args.hdl21_python, path=args.path)
+    print(f"msizer netlist: wrote {path} {how}")
+
+    # Say in sizing.md which path wrote the netlist, when the netlist lies beside it
+    if path.parent.resolve() != Path(args.sizing).parent.resolve():
+        return
+    design = json.loads(Path(args.sizing).read_text())
+    markdown = Path(args.sizing).with_suffix(".md")
+    markdown.write_text(sizing.sizing_markdown(design, netlist={"path": used, "how": how, "file": str(path)}))
+    print(f"msizer netlist: noted the {used} path in {markdown}")
 
 
 def command_layout(args):
@@ -94,11 +124,77 @@ def command_size(args):
               f"({verdict['resistor_model']}), {state}")
 
 
+def command_op(args):
+    from . import op, spec
+
+    specification = spec.read_spec(args.spec)
+    corners = [corner for corner in specification.corners if not args.corner or corner.name in args.corner]
+    unknown = sorted(set(args.corner or []) - {corner.name for corner in specification.corners})
+    if unknown:
+        raise ValueError(f"unknown corners {', '.join(unknown)}")
+    print(f"msizer op: running {args.netlist} at {', '.join(corner.name for corner in corners)}")
+    command = "msizer op" + "".join(f" --corner {name}" for name in args.corner or [])
+    points = op.write_op(args.sizing, args.netlist, corners, args.out, command, args.jobs)
+    for name, point in points.items():
+        tail = point["devices"]["M3"]
+        print(f"  {name}: {point['idd'] * 1e6:.1f} uA, tail headroom {op.margin(tail) * 1e3:.0f} mV")
+    print(f"msizer op: wrote {args.out}")
+
+
+def _bound(text):
+    name, separator, value = text.partition("=")
+    if not separator or not name:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
+    try:
+        return name.lower(), float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} has no number after =") from None
+
+
+def command_sim(args):
+    from . import sim, spec
+
+    specification = spec.read_spec(args.spec)
+    unknown = sorted(set(args.corner or []) - {corner.name for corner in specification.corners})
+    if unknown:
+        raise ValueError(f"unknown corners {', '.join(unknown)}")
+    corners = [corner for corner in specification.corners if not args.corner or corner.name in args.corner]
+    if not Path(args.netlist).is_file():
+        raise ValueError(f"{args.netlist} does not exist; run msizer netlist first")
+    bench = Path(args.deck).stem
+    print(f"msizer sim: running {args.deck} on {args.netlist} at {', '.join(corner.name for corner in corners)}")
+    results = sim.run_bench(args.deck, args.netlist, corners, Path(args.out).parent / "runs", args.jobs)
+    for name, found in results.items():
+        print(f"  {bench} {name}: " + ", ".join(f"{key} = {value:.6g}" for key, value in found.items()))
+
+    # Merge into the results file, bench by bench and corner by corner
+    path = Path(args.out)
+    merged = json.loads(path.read_text()) if path.is_file() else {}
+    merged.setdefault(bench, {}).update(results)
+    path.write_text(json.dumps(merged, indent=1) + "\n")
+    print(f"msizer sim: wrote {path}")
+    bounds = {name: ("max", value) for name, value in args.max} | {name: ("min", value) for name, value in args.min}
+    missed = sim.missed_bounds(results, bounds)
+    for line in missed:
+        print(f"msizer sim: bound missed: {line}")
+    if missed:
+        raise RuntimeError(f"{bench} missed {len(missed)} bound(s)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="msizer", description="Size, netlist and lay out OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
-    netlist = commands.add_parser("netlist", help="write a cell's SPICE schematic")
-    _add_pair_options(netlist)
+    netlist = commands.add_parser("netlist", help="write a cell's SPICE schematic from the sizing")
+    netlist.add_argument("--cell", default="ota_fc", choices=["ota_fc", pair.CELL])
+    netlist.add_argument("--out", default=None, help="output folder (default build/CELL)")
+    _add_sizing_option(netlist)
+    netlist.add_argument("--finger-w", type=float, default=None, help="pair finger width in um (default: the sizing's)")
+    netlist.add_argument("--l", type=float, default=None, help="pair gate length in um (default: the sizing's)")
+    netlist.add_argument("--fingers", type=int, default=None, help="pair fingers per device (default: the sizing's)")
+    netlist.add_argument("--hdl21-python", default=".venv-hdl21/bin/python",
+                         help="python of the Hdl21 venv (default .venv-hdl21/bin/python)")
+    netlist.add_argument("--path", default="auto", choices=["auto", "hdl21", "jinja2"],
+                         help="netlist path: Hdl21 with the Jinja2 fallback (auto), or one of them")
     netlist.set_defaults(handler=command_netlist)
     layout = commands.add_parser("layout", help="write a cell's Magic script and run it to GDS")
     _add_pair_options(layout)
@@ -124,6 +220,26 @@ def main(argv=None):
     sizer.add_argument("spec", help="specification file, such as specs/ota_fc.toml")
     sizer.add_argument("--out", default=None, help="output folder (default build/BLOCK)")
     sizer.set_defaults(handler=command_size)
+    operating = commands.add_parser("op", help="run the block's operating point and list every device's region")
+    operating.add_argument("--spec", default="specs/ota_fc.toml", help="specification that names the corners")
+    _add_sizing_option(operating)
+    operating.add_argument("--netlist", default="build/ota_fc/ota_fc.spice", help="netlist of the block")
+    operating.add_argument("--corner", nargs="+", default=None, help="corners (default all)")
+    operating.add_argument("--out", default="build/ota_fc/op.md", help="report path")
+    operating.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: one a corner)")
+    operating.set_defaults(handler=command_op)
+    simulate = commands.add_parser("sim", help="run a bench deck on the block's netlist at its corners")
+    simulate.add_argument("deck", help="bench deck, such as benches/startup.sp")
+    simulate.add_argument("--spec", default="specs/ota_fc.toml", help="specification that names the corners")
+    simulate.add_argument("--netlist", default="build/ota_fc/ota_fc.spice", help="netlist of the block")
+    simulate.add_argument("--corner", nargs="+", default=None, help="corners (default all)")
+    simulate.add_argument("--out", default="build/ota_fc/results.json", help="results file")
+    simulate.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: one a corner)")
+    simulate.add_argument("--max", type=_bound, action="append", default=[], metavar="NAME=VALUE",
+                          help="fail when a corner prints NAME above VALUE")
+    simulate.add_argument("--min", type=_bound, action="append", default=[], metavar="NAME=VALUE",
+                          help="fail when a corner prints NAME below VALUE")
+    simulate.set_defaults(handler=command_sim)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

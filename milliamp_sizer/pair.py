@@ -1,6 +1,8 @@
 # Input pair cell ota_fc_pair
 
+import json
 from dataclasses import dataclass
+from pathlib import Path
 
 CELL = "ota_fc_pair"
 PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VSS")
@@ -59,6 +61,28 @@ class PairParams:
     @property
     def units_per_row(self):
         return self.fingers // 2
+
+
+def params_from_sizing(sizing):
+    """Return the pair geometry of M1 in a sizing (a dict or a sizing.json path)."""
+    if not isinstance(sizing, dict):
+        path = Path(sizing)
+        if not path.is_file():
+            raise ValueError(f"{path} does not exist; run msizer size first")
+        try:
+            sizing = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path} is garbled: {error}") from None
+    try:
+        first = sizing["devices"]["M1"]
+        second = sizing["devices"]["M2"]
+        fingers = int(first["fingers"])
+        params = PairParams(finger_w_um=round(first["w_um"] / fingers, 4), l_um=first["l_um"], fingers=fingers)
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise ValueError(f"the sizing gives no input pair M1: {error!r}") from None
+    if (second["w_um"], second["l_um"], second["fingers"]) != (first["w_um"], first["l_um"], first["fingers"]):
+        raise ValueError("the sizing gives M1 and M2 different sizes, which the common-centroid pair cannot draw")
+    return params.validate()
 
 
 def row_patterns(units):

@@ -16,6 +16,7 @@ BIAS_LEGS = 5
 NOISE_FREQUENCY = 1e5
 SWING_STEP = 0.005
 GRID_UM = 0.01
+MIRROR_FINGER_MIN_UM = 5.0
 
 
 class SizingError(ValueError):
@@ -305,6 +306,16 @@ ROW_FIGURES = {
 }
 
 
+def unit_finger(name, role, reference, finger_max):
+    """Return the finger width (um) that carries the reference current at a role's density."""
+    width = round(reference * 1e6 / role.id_per_w / GRID_UM) * GRID_UM
+    if not MIRROR_FINGER_MIN_UM <= width <= finger_max:
+        raise SizingError(f"{name} ({role.name}) mirrors the reference in fingers of {width:.2f} um, outside the "
+                          f"{MIRROR_FINGER_MIN_UM:g} to {finger_max:g} um of the tables' bin; set its id_per_w "
+                          f"between {reference * 1e6 / finger_max:.3g} and {reference * 1e6 / MIRROR_FINGER_MIN_UM:.3g}")
+    return round(width, 4)
+
+
 def size_devices(spec):
     """Turn the budget, the fold ratio and each role's density into devices and bias ratios."""
     topology = spec.topology
@@ -315,22 +326,34 @@ def size_devices(spec):
     if tail <= 0:
         raise SizingError(f"supply_current at tt: the bias takes {BIAS_LEGS * reference * 1e6:.3g} uA of the "
                           f"{spec.current * 1e6:.3g} uA budget")
-    half = tail / 2
-    branch = topology["fold_ratio"] * half
-    sink = half + branch
     finger_max = topology["finger_max_um"]
 
+    # Mirror the tail and sinks from the reference in whole unit fingers, so each ratio is a finger count
+    tail_role, sink_role = roles["tail"], roles["sink"]
+    tail_finger = unit_finger("M3", tail_role, reference, finger_max)
+    sink_finger = unit_finger("M4", sink_role, reference, finger_max)
+    tail_fingers = max(2, round(tail / reference))
+    tail = tail_fingers * reference
+    half = tail / 2
+    sink_fingers = math.ceil((1 + topology["fold_ratio"]) * half / reference - 1e-9)
+    sink = sink_fingers * reference
+    branch = sink - half
+
     # Amplifier devices
-    plan = [("M1", "input", half, 4), ("M2", "input", half, 4), ("M3", "tail", tail, 1),
-            ("M4", "sink", sink, 1), ("M5", "sink", sink, 1), ("M6", "ncascode", branch, 1),
+    devices = {"M1": None, "M2": None,
+               "M3": Device("M3", "tail", tail_role.device, round(tail_finger * tail_fingers, 4), tail_role.l_um,
+                            tail_fingers, tail)}
+    for name in ("M4", "M5"):
+        devices[name] = Device(name, "sink", sink_role.device, round(sink_finger * sink_fingers, 4), sink_role.l_um,
+                               sink_fingers, sink)
+    plan = [("M1", "input", half, 4), ("M2", "input", half, 4), ("M6", "ncascode", branch, 1),
             ("M7", "ncascode", branch, 1), ("M8", "pcascode", branch, 1), ("M9", "pcascode", branch, 1),
             ("M10", "source", branch, 1), ("M11", "source", branch, 1)]
-    devices = {}
     for name, role, current, multiple in plan:
         entry = roles[role]
         devices[name] = fingered(name, role, entry.device, current, entry.l_um, entry.id_per_w, finger_max, multiple)
 
-    # Beta-multiplier core and mirror legs
+    # Beta-multiplier core and mirror legs, each leg one unit finger of the device it mirrors
     core = bias["device"]
     unit = fingered("MB1", "reference diode", core, reference, bias["l_um"], bias["core_id_per_w"], finger_max)
     bias["unit_w_um"] = unit.w_um
@@ -338,16 +361,13 @@ def size_devices(spec):
     devices["MB1"] = unit
     devices["MB2"] = Device("MB2", "reference, K times MB1", core, unit.w_um * ratio, unit.l_um,
                             unit.fingers * ratio, reference)
-    tail_role, sink_role = roles["tail"], roles["sink"]
     for name, role in (("MB3", "reference mirror diode"), ("MB4", "reference mirror"), ("MB5", "sink leg source"),
                        ("MB7", "VBN2 leg source")):
-        devices[name] = fingered(name, role, tail_role.device, reference, tail_role.l_um, tail_role.id_per_w,
-                                 finger_max)
-    devices["MB6"] = fingered("MB6", "sink diode", sink_role.device, reference, sink_role.l_um,
-                              sink_role.id_per_w, finger_max)
+        devices[name] = Device(name, role, tail_role.device, tail_finger, tail_role.l_um, 1, reference)
+    devices["MB6"] = Device("MB6", "sink diode", sink_role.device, sink_finger, sink_role.l_um, 1, reference)
     devices["MB9"] = Device("MB9", "VBP2 leg sink", core, unit.w_um, unit.l_um, unit.fingers, reference)
-    bias["tail_ratio"] = devices["M3"].w_um / devices["MB3"].w_um
-    bias["sink_ratio"] = devices["M4"].w_um / devices["MB6"].w_um
+    bias["tail_ratio"] = tail_fingers
+    bias["sink_ratio"] = sink_fingers
     return devices, bias
 
 
@@ -363,20 +383,35 @@ def size_cascode_legs(devices, spec, tt, margin):
     source_vsd = look(source.model, pair, source.l_um, 0.3, branch, source.w_um)["vdsat"] + margin
     vsg_leg = source_vsd + look(pcascode.model, pair, pcascode.l_um, tt.vdd - source_vsd - tt.vocm, branch,
                                 pcascode.w_um, source_vsd)["vgs"]
-    # Lengthen each diode until it is at least a micron wide
+    # Lengthen each diode until its finger reaches the tables' bin, or to the longest table length
     legs = {}
     finger_max = spec.topology["finger_max_um"]
     for name, role, dev, voltage in (("MB8", "VBN2 diode", ncascode, vbn2), ("MB10", "VBP2 diode", pcascode, vsg_leg)):
-        for length in tables.device(dev.model).lengths_um:
-            if length < dev.l_um:
-                continue
+        lengths = [length for length in tables.device(dev.model).lengths_um if length >= dev.l_um]
+        if not lengths:
+            raise SizingError(f"{name}: no table length reaches the cascode's {dev.l_um:g} um")
+        for length in lengths:
             density = density_at_vgs(dev.model, pair, length, voltage, voltage)
-            if reference * 1e6 / density >= 1.0:
+            if reference * 1e6 / density >= MIRROR_FINGER_MIN_UM:
                 break
-        else:
-            raise SizingError(f"{name}: no table length gives a diode of 1 um or more at {voltage:.3f} V")
+        if reference * 1e6 / density < 0.42:
+            raise SizingError(f"{name}: even at {length:g} um the diode is under the kit's 0.42 um at {voltage:.3f} V")
         legs[name] = fingered(name, role, dev.model, reference, length, density, finger_max)
     return legs, {"vbn2": vbn2, "vbp2": tt.vdd - vsg_leg}
+
+
+def size_startup(spec, devices):
+    """Size the start-up injector, its pull-down (one finger of MB1) and the weak pull-up stack."""
+    startup = spec.startup
+    unit = devices["MB1"]
+    parts = {"MS1": Device("MS1", "start-up injector", startup["injector_device"], startup["injector_w_um"],
+                           startup["injector_l_um"], 1, 0.0),
+             "MS2": Device("MS2", "start-up pull-down", unit.model, round(unit.finger_w_um, 4), unit.l_um, 1, 0.0)}
+    for index in range(int(startup["pullup_stack"])):
+        name = f"MS{3 + index}"
+        parts[name] = Device(name, "start-up pull-up", startup["pullup_device"], startup["pullup_w_um"],
+                             startup["pullup_l_um"], 1, 0.0)
+    return parts
 
 
 def design_dict(devices, bias, spec, load, extra):
@@ -418,6 +453,7 @@ def build_design(spec, extra=None):
     devices, bias = size_devices(spec)
     legs, voltages = size_cascode_legs(devices, spec, tt, margin)
     devices.update(legs)
+    devices.update(size_startup(spec, devices))
     bias.update(voltages)
 
     # Set the bias resistor for the reference current at tt
@@ -487,7 +523,7 @@ def write_sizing(design, folder, spec_path):
     return folder / "sizing.json"
 
 
-def sizing_markdown(design):
+def sizing_markdown(design, netlist=None):
     lines = [f"# {design['block']} sizing", "",
              f"Written by `msizer size {design['spec']}` from the gm/ID tables.", "",
              "| device | role | model | W (um) | L (um) | fingers | current (uA) |",
@@ -516,4 +552,6 @@ def sizing_markdown(design):
             lines.append(f"| {corner_name} | {model_name} | {f['gain_db']:.1f} | {f['ugf'] / 1e6:.1f} | "
                          f"{f['pm_deg']:.1f} | {f['noise_100k'] * 1e9:.1f} | {f['swing']:.3f} | "
                          f"{f['supply'] * 1e6:.0f} |")
+    if netlist:
+        lines += ["", f"The netlist `{netlist['file']}` was written {netlist['how']}."]
     return "\n".join(lines) + "\n"

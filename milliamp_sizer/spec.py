@@ -68,6 +68,7 @@ class Spec:
     topology: dict
     roles: dict
     bias: dict
+    startup: dict
     corners: list = field(default_factory=list)
     rows: dict = field(default_factory=dict)
 
@@ -172,9 +173,21 @@ def read_spec(path, root=None):
     for key in ("device", "mirror_device"):
         if key not in bias:
             raise SpecError(f"bias lacks the key {key}")
+    startup = _section(data, "startup", "specification")
+    for key in ("injector_w_um", "injector_l_um", "pullup_w_um", "pullup_l_um", "pullup_stack"):
+        _number(startup, key, "startup")
+    if startup["pullup_stack"] != int(startup["pullup_stack"]):
+        raise SpecError(f"startup.pullup_stack must be a whole number, not {startup['pullup_stack']!r}")
+    for key in ("injector_device", "pullup_device"):
+        if key not in startup:
+            raise SpecError(f"startup lacks the key {key}")
+        try:
+            startup[key] = tables.device(startup[key]).name
+        except tables.TableError as error:
+            raise SpecError(f"startup.{key}: {error}") from None
     return Spec(
         path=path, block=data.get("block", path.stem), vdd=_number(_section(data, "supply", "specification"),
                                                                      "nominal", "supply"),
         load=_number(_section(data, "load", "specification"), "capacitance", "load"),
         current=_number(_section(data, "budget", "specification"), "current", "budget"),
-        topology=topology, roles=roles, bias=bias, corners=corners, rows=rows)
+        topology=topology, roles=roles, bias=bias, startup=startup, corners=corners, rows=rows)

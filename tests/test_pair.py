@@ -11,6 +11,7 @@ from milliamp_sizer import pair
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "ota_fc_pair" / "ota_fc_pair.gds"
+SIZING = ROOT / "build" / "ota_fc" / "sizing.json"
 
 
 def centroid(rows, letter):
@@ -101,7 +102,7 @@ def test_built_gds_matches_outline():
     assert cell is not None
     metal1 = layout.layer(68, 20)
     box = db.Region(cell.begin_shapes_rec(metal1)).bbox()
-    left, bottom, right, top = pair.outline(pair.PairParams())
+    left, bottom, right, top = pair.outline(pair.params_from_sizing(SIZING))
     assert box.left * layout.dbu == pytest.approx(left, abs=1e-3)
     assert box.right * layout.dbu == pytest.approx(right, abs=1e-3)
     assert box.bottom * layout.dbu == pytest.approx(bottom, abs=1e-3)
@@ -109,11 +110,19 @@ def test_built_gds_matches_outline():
 
 
 def test_cli_rejects_bad_size(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "milliamp_sizer.cli", "netlist", "--fingers", "6",
-                             "--out", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    result = subprocess.run([sys.executable, "-m", "milliamp_sizer.cli", "netlist", "--cell", "ota_fc_pair",
+                             "--fingers", "6", "--out", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert "fingers must be a multiple of 4" in result.stderr
     assert not (tmp_path / "ota_fc_pair.spice").exists()
+
+
+def test_cli_refuses_pair_options_for_the_block(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "milliamp_sizer.cli", "netlist", "--fingers", "8",
+                             "--out", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "shape ota_fc_pair only" in result.stderr
+    assert not (tmp_path / "ota_fc.spice").exists()
 
 
 def test_rebuild_starts_from_an_empty_cell(tmp_path):
@@ -130,6 +139,20 @@ def test_rebuild_starts_from_an_empty_cell(tmp_path):
     layout.read(str(folder / "ota_fc_pair.gds"))
     metal5 = layout.layer(72, 20)
     assert db.Region(layout.cell("ota_fc_pair").begin_shapes_rec(metal5)).is_empty()
+
+
+def test_params_from_a_broken_sizing(tmp_path):
+    with pytest.raises(ValueError, match="does not exist"):
+        pair.params_from_sizing(tmp_path / "none.json")
+    (tmp_path / "garbled.json").write_text("{ devices")
+    with pytest.raises(ValueError, match="garbled"):
+        pair.params_from_sizing(tmp_path / "garbled.json")
+    with pytest.raises(ValueError, match="no input pair"):
+        pair.params_from_sizing({"devices": {}})
+    first = {"w_um": 80.0, "l_um": 1.0, "fingers": 8}
+    with pytest.raises(ValueError, match="different sizes"):
+        pair.params_from_sizing({"devices": {"M1": first, "M2": dict(first, w_um=80.08)}})
+    assert pair.params_from_sizing({"devices": {"M1": first, "M2": dict(first)}}) == pair.PairParams(10.0, 1.0, 8)
 
 
 def test_schematic_junctions_match_extraction_convention():

@@ -36,7 +36,7 @@ def corner(specification, name):
 
 def test_default_sizing_holds_its_budget(default_spec, default_design):
     devices = default_design["devices"]
-    assert [f"M{index}" for index in range(1, 12)] == [name for name in devices if not name.startswith("MB")]
+    assert [f"M{index}" for index in range(1, 12)] == [name for name in devices if not name.startswith(("MB", "MS"))]
     figures = default_design["predictions"]["tt"]["ngspice"]
     print(f"tt: {figures['supply'] * 1e6:.1f} uA against a budget of {default_spec.current * 1e6:.1f} uA")
     assert figures["supply"] == pytest.approx(default_spec.current, rel=0.03, abs=0)
@@ -48,10 +48,15 @@ def test_default_sizing_holds_its_budget(default_spec, default_design):
     for name in ("M1", "M2"):
         assert devices[name]["fingers"] % 4 == 0
 
-    # Keep every amplifier finger in the model bin that the tables hold
+    # Keep every amplifier finger, and each bias leg that mirrors one, in the model bin that the tables hold
     for name, device in devices.items():
-        if not name.startswith("MB"):
+        if not name.startswith("MS") and name != "MB8":
             assert 5.0 <= device["w_um"] / device["fingers"] <= 7.0, name
+
+    # Mirror the tail and sinks from one reference finger each
+    assert devices["M3"]["w_um"] / devices["M3"]["fingers"] == devices["MB3"]["w_um"]
+    assert devices["M4"]["w_um"] / devices["M4"]["fingers"] == devices["MB6"]["w_um"]
+    assert devices["M3"]["current"] == pytest.approx(devices["M3"]["fingers"] * devices["MB3"]["current"], rel=1e-12, abs=0)
 
 
 def test_every_row_is_judged_at_every_corner(default_spec, default_design):

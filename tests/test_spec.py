@@ -42,6 +42,11 @@ def copy_without(tmp_path, text, old, new=""):
     ("[roles.source]", "[roles.spare]\ndevice = \"nfet_01v8\"\n[roles.source]", "unknown roles spare"),
     ("ugf_aim = 22e6\n", "", "topology lacks the key ugf_aim"),
     ("core_ratio = 4\n", "", "bias lacks the key core_ratio"),
+    ("[startup]\n", "", "lacks the section \\[startup\\]"),
+    ("pullup_stack = 4", "pullup_stack = 2.5", "pullup_stack must be a whole number"),
+    ("pullup_stack = 4", "pullup_stack = 0", "startup.pullup_stack must be positive"),
+    ('injector_device = "nfet_01v8"', 'injector_device = "nokit_fd_pr__nfet_01v8"', "startup.injector_device: unknown"),
+    ('pullup_device = "pfet_01v8"\n', "", "startup lacks the key pullup_device"),
 ])
 def test_broken_spec_names_the_key(tmp_path, old, new, message):
     print(f"expecting: {message}")

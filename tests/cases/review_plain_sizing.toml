@@ -1,6 +1,7 @@
 # Plain sizing of the design review
 
 # Every L is 1 um and each sink is 80/1 um at about 80 uA, as in finding R1
+# The reference is 5 uA, so that the tail and sinks mirror it in whole fingers of 5 um or more
 limits = "signoff/ota_fc.limits.toml"
 block = "ota_fc_review"
 
@@ -28,7 +29,7 @@ id_per_w = 0.13
 [roles.tail]
 device = "pfet_01v8"
 l_um = 1.0
-id_per_w = 1.5
+id_per_w = 0.9
 
 [roles.sink]
 device = "nfet_01v8"
@@ -54,7 +55,17 @@ id_per_w = 1.35
 device = "nfet_01v8"
 mirror_device = "pfet_01v8"
 l_um = 4.0
-reference = 2.5e-6
+reference = 5e-6
 core_ratio = 4
 core_id_per_w = 0.2
 nd_width_um = 1.0
+
+# Start-up branch: an injector from VDD into VN, held on by a weak pull-up stack until VN rises
+[startup]
+injector_device = "nfet_01v8"
+injector_w_um = 0.42
+injector_l_um = 8.0
+pullup_device = "pfet_01v8"
+pullup_w_um = 0.42
+pullup_l_um = 8.0
+pullup_stack = 4

@@ -1,0 +1,56 @@
+{#- Jinja2 template of ota_fc, the stand-in for the Hdl21 generator -#}
+{% macro mos(name, drain, gate, source, body) %}
+{% set device = devices[name] %}
+{% for finger in range(device.fingers) %}
+x{{ name }}_{{ finger }} {{ drain }} {{ gate }} {{ source }} {{ body }} sky130_fd_pr__{{ device.model }} w={{ device.finger_w }} l={{ device.l }} nf=1 ad={{ device.area }} as={{ device.area }} pd={{ device.perimeter }} ps={{ device.perimeter }}
+{% endfor %}
+{% endmacro %}
+.subckt {{ block }} VDD VSS INP INN OUT
+* Input pair cell
+xPAIR INP INN F1 F2 TAIL VSS ota_fc_pair
+
+* Tail, folding sinks and NMOS cascodes
+{{ mos("M3", "TAIL", "VP", "VDD", "VDD") -}}
+{{ mos("M4", "F1", "VBN", "VSS", "VSS") -}}
+{{ mos("M5", "F2", "VBN", "VSS", "VSS") -}}
+{{ mos("M6", "X", "VBN2", "F1", "VSS") -}}
+{{ mos("M7", "OUT", "VBN2", "F2", "VSS") }}
+
+* PMOS cascodes and the low-voltage cascode mirror
+{{ mos("M8", "X", "VBP2", "S1", "VDD") -}}
+{{ mos("M9", "OUT", "VBP2", "S2", "VDD") -}}
+{{ mos("M10", "S1", "X", "VDD", "VDD") -}}
+{{ mos("M11", "S2", "X", "VDD", "VDD") }}
+
+* Beta-multiplier core and its mirror
+{{ mos("MB1", "VN", "VN", "VSS", "VSS") -}}
+{{ mos("MB2", "VP", "VN", "RS", "VSS") -}}
+{{ mos("MB3", "VP", "VP", "VDD", "VDD") -}}
+{{ mos("MB4", "VN", "VP", "VDD", "VDD") -}}
+xRB1 RS RM VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ bias.xhigh }}
+xRB2 RM VSS VSS sky130_fd_pr__res_generic_nd w={{ bias.nd_width }} l={{ bias.nd }}
+
+* Sink, VBN2 and VBP2 legs
+{{ mos("MB5", "VBN", "VP", "VDD", "VDD") -}}
+{{ mos("MB6", "VBN", "VBN", "VSS", "VSS") -}}
+{{ mos("MB7", "VBN2", "VP", "VDD", "VDD") -}}
+{{ mos("MB8", "VBN2", "VBN2", "VSS", "VSS") -}}
+{{ mos("MB9", "VBP2", "VN", "VSS", "VSS") -}}
+{{ mos("MB10", "VBP2", "VBP2", "VDD", "VDD") -}}
+{% if "MS1" in devices %}
+
+* Start-up injector from VDD into VN, its pull-down and the pull-up stack from VDD to ST
+{{ mos("MS1", "VDD", "ST", "VN", "VSS") -}}
+{{ mos("MS2", "ST", "VN", "VSS", "VSS") -}}
+{% for name in pullups %}
+{{ mos(name, "ST" if loop.last else "SU" ~ loop.index, "VSS", "VDD" if loop.first else "SU" ~ (loop.index - 1), "VDD") -}}
+{% endfor %}
+{% endif %}
+
+* Load and extra output capacitance, top plate on OUT
+{% for prefix, bank in (("CL", load), ("CX", extra)) %}
+{% for unit in range(bank.units) %}
+x{{ prefix }}_{{ unit }} OUT VSS sky130_fd_pr__cap_mim_m3_1 w={{ bank.side }} l={{ bank.side }}
+{% endfor %}
+{% endfor %}
+.ends {{ block }}

@@ -1,0 +1,114 @@
+# Operating point of the sized block
+
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import sim
+
+PARAMETERS = ("id", "vgs", "vds", "vth", "vdsat", "gm")
+NODES = ("tail", "f1", "f2", "x", "s1", "s2", "vp", "vn", "vbn", "vbn2", "vbp2", "st")
+PAIR_DEVICES = ("M1", "M2")
+OFF_CURRENT = 1e-9
+
+
+class OpError(RuntimeError):
+    """An operating point that could not be run or read."""
+
+
+def probe(name, device):
+    """Return the ngspice name of a device's first finger inside the bench's xdut."""
+    finger = f"xpair.x{name}_0" if name in PAIR_DEVICES else f"x{name}_0"
+    return f"@m.xdut.{finger}.msky130_fd_pr__{device['model']}".lower()
+
+
+def deck(netlist, corner, devices, models=None):
+    lines = [f"ota_fc operating point at {corner.name}", sim.corner_header(corner, models),
+             f".include {Path(netlist).resolve()}", "",
+             "* Inputs at vicm, OUT held at vocm by unity feedback through a vocm - vicm shift",
+             "vdd vdd 0 {vdd}", "vcm cm 0 {vicm}", "xdut vdd 0 cm inn out ota_fc", "vshift out inn {vocm - vicm}",
+             "", ".control", "op", "let idd = -i(vdd)", "print idd v(out)"]
+    lines += [f"print v(xdut.{node})" for node in NODES]
+    for name, device in devices.items():
+        lines += [f"print {probe(name, device)}[{parameter}]" for parameter in PARAMETERS]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_point(printed, devices):
+    """Pick each device's values out of a run's figures; a missing or non-finite value is an error."""
+    def value(key):
+        if key not in printed:
+            raise OpError(f"the run printed no {key}")
+        if not math.isfinite(printed[key]):
+            raise OpError(f"the run printed {key} = {printed[key]}")
+        return printed[key]
+
+    point = {"idd": value("idd"), "out": value("v(out)"),
+             "nodes": {node: value(f"v(xdut.{node})") for node in NODES}, "devices": {}}
+    for name, device in devices.items():
+        point["devices"][name] = {parameter: value(f"{probe(name, device)}[{parameter}]") for parameter in PARAMETERS}
+    return point
+
+
+def region(values):
+    """Name a device's region from its current, VDS and vdsat, whatever its polarity."""
+    if abs(values["id"]) < OFF_CURRENT and abs(values["vgs"]) < abs(values["vth"]):
+        return "off"
+    return "saturation" if abs(values["vds"]) >= abs(values["vdsat"]) else "linear"
+
+
+def margin(values):
+    return abs(values["vds"]) - abs(values["vdsat"])
+
+
+def run_corner(netlist, corner, devices, folder):
+    log = sim.run(deck(netlist, corner, devices), folder, "op")
+    return read_point(sim.figures(log), devices)
+
+
+def run_all(netlist, corners, devices, folder, jobs=None):
+    """Run the operating point at every corner, one folder and one thread a run."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=jobs or len(corners)) as pool:
+        futures = {corner.name: pool.submit(run_corner, netlist, corner, devices, folder / f"op-{corner.name}")
+                   for corner in corners}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def markdown(points, corners, sizing, command, netlist):
+    devices = sizing["devices"]
+    lines = [f"# {sizing['block']} operating point", "",
+             f"Written by `{command}` from `{netlist}`. Each corner is one ngspice `.op` of the block with both "
+             "inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. Values are those of "
+             "each device's first finger. The margin is |VDS| less vdsat, and a device whose margin is negative is "
+             "in the linear region.", ""]
+    for corner in corners:
+        point = points[corner.name]
+        tail = point["devices"]["M3"]
+        lines += [f"## {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)", "",
+                  f"The block draws {point['idd'] * 1e6:.1f} uA from VDD and OUT rests at {point['out']:.3f} V. "
+                  f"The tail M3 has {margin(tail) * 1e3:.0f} mV of headroom over its vdsat "
+                  f"({abs(tail['vds']):.3f} V across it, vdsat {abs(tail['vdsat']):.3f} V), with TAIL at "
+                  f"{point['nodes']['tail']:.3f} V.", "",
+                  "| device | role | ID (uA) | VGS - Vth (mV) | VDS (V) | vdsat (V) | margin (mV) | region |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for name, values in point["devices"].items():
+            lines.append(f"| {name} | {devices[name]['role']} | {abs(values['id']) * 1e6:.3f} | "
+                         f"{(abs(values['vgs']) - abs(values['vth'])) * 1e3:.0f} | {abs(values['vds']):.3f} | "
+                         f"{abs(values['vdsat']):.3f} | {margin(values) * 1e3:.0f} | {region(values)} |")
+        outside = [name for name, values in point["devices"].items() if region(values) != "saturation"]
+        amplifier = [name for name in outside if not devices[name]["role"].startswith("start-up")]
+        startup = [name for name in outside if name not in amplifier]
+        lines += ["", "Not in saturation: " + (", ".join(amplifier) if amplifier else "none") +
+                  " of the amplifier and bias; " + (", ".join(startup) if startup else "none") +
+                  " of the start-up branch.", ""]
+    return "\n".join(lines)
+
+
+def write_op(sizing_path, netlist, corners, out, command, jobs=None):
+    sizing = json.loads(Path(sizing_path).read_text())
+    points = run_all(netlist, corners, sizing["devices"], Path(out).parent / "runs", jobs)
+    Path(out).write_text(markdown(points, corners, sizing, command, netlist))
+    return points

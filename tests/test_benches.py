@@ -1,0 +1,78 @@
+# Bench tests on stand-in circuits
+
+import math
+from pathlib import Path
+
+import pytest
+
+from milliamp_sizer import sim, spec
+from milliamp_sizer.sim import SimError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+TAU = 2e-6
+RAMP = 1e-6
+STEP = 200e-9
+SLACK = 20e-9
+DRAW = 100e-6
+CHARGE = 2e6
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return next(corner for corner in spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0] if corner.name == "tt")
+
+
+def test_startup_bench_reads_a_known_rc(tt, tmp_path):
+    print("running the start-up bench on an RC stand-in at tt")
+    found = sim.run_bench(ROOT / "benches" / "startup.sp", CASES / "startup_standin.sp", [tt], tmp_path)["tt"]
+    print(found)
+
+    # Hand calculation: the supply current is G VN + (VDD - VN) / R, so it is within 5 % once VDD - VN falls
+    # to a fraction f = 0.05 G / (G - 1 / R) of VDD. A charging RC reaches that tau ln(1 / f) after a step,
+    # and tau ln((tau / T) (exp(T / tau) - 1) / f) after the start of a linear ramp of T.
+    # The bench reads the first sample back inside the band, so up to one 200 ns step late, and the
+    # integration of the RC moves the crossing by a few ns.
+    fraction = 0.05 * DRAW / (DRAW - 1 / CHARGE)
+    zero = TAU * math.log(1 / fraction)
+    fast = TAU * math.log((TAU / RAMP) * math.expm1(RAMP / TAU) / fraction) - RAMP
+    for name, expected in (("settle_zero_us", zero), ("settle_fast_us", fast)):
+        assert (expected - SLACK) * 1e6 <= found[name] <= (expected + STEP + SLACK) * 1e6, name
+    assert found["settle_slow_us"] == 0
+    assert found["run_idd_ua"] == pytest.approx(DRAW * tt.vdd * 1e6, rel=1e-3, abs=0)
+    assert found["out_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_startup_bench_reads_a_dead_block_as_never_settled(tt, tmp_path):
+    dead = tmp_path / "dead.sp"
+    dead.write_text((CASES / "startup_standin.sp").read_text().replace("rcharge VDD VN 2meg", "rcharge VDD VN 2g"))
+    found = sim.run_bench(ROOT / "benches" / "startup.sp", dead, [tt], tmp_path)["tt"]
+    print(found)
+    assert found["settle_zero_us"] > 1e5 and found["settle_fast_us"] > 1e5 and found["settle_slow_us"] > 1e5
+
+
+def test_bounds_just_either_side():
+    results = {"ss_cold": {"settle_zero_us": 20.0, "run_idd_ua": 50.0}, "tt": {"settle_zero_us": 19.0, "run_idd_ua": 60.0}}
+    assert sim.missed_bounds(results, {"settle_zero_us": ("max", 20.0), "run_idd_ua": ("min", 50.0)}) == []
+    missed = sim.missed_bounds(results, {"settle_zero_us": ("max", 19.999), "run_idd_ua": ("min", 50.001)})
+    assert missed == ["settle_zero_us = 20 at ss_cold, over 19.999", "run_idd_ua = 50 at ss_cold, under 50.001"]
+    assert sim.missed_bounds({"tt": {}}, {"settle_zero_us": ("max", 20.0)}) == ["settle_zero_us at tt: not printed"]
+    assert sim.missed_bounds({"tt": {"x": math.nan}}, {"x": ("max", 1.0)}) == ["x = nan at tt, over 1"]
+
+
+def test_bench_without_title_or_figures_fails(tt, tmp_path):
+    empty = tmp_path / "empty.sp"
+    empty.write_text("\n")
+    with pytest.raises(SimError, match="no title line"):
+        sim.bench_deck(empty, CASES / "startup_standin.sp", tt)
+    silent = tmp_path / "silent.sp"
+    silent.write_text("silent bench\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SimError, match="printed no figure"):
+        sim.run_bench(silent, CASES / "startup_standin.sp", [tt], tmp_path)
+
+
+def test_failing_run_fails(tt, tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text("broken bench\nx1 a b nothing_here\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    with pytest.raises(SimError):
+        sim.run_bench(broken, CASES / "startup_standin.sp", [tt], tmp_path)

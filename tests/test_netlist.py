@@ -1,0 +1,207 @@
+# Netlist writer tests
+
+import copy
+import json
+import subprocess
+import sys
+import venv
+from pathlib import Path
+
+import pytest
+
+from milliamp_sizer import netlist, pair, sizing, spec
+from milliamp_sizer.netlist import NetlistError, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+@pytest.fixture(scope="module")
+def reference_sizing(tmp_path_factory):
+    print("sizing the default specification")
+    folder = tmp_path_factory.mktemp("sizing")
+    design = sizing.size(spec.read_spec(ROOT / "specs" / "ota_fc.toml", ROOT))
+    return sizing.write_sizing(design, folder, "specs/ota_fc.toml")
+
+
+@pytest.fixture(scope="module")
+def both_paths(reference_sizing, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlists")
+    paths = {}
+    for path in ("hdl21", "jinja2"):
+        print(f"writing the reference sizing through the {path} path")
+        out = folder / path / "ota_fc.spice"
+        used, _ = netlist.write_netlist(reference_sizing, out, hdl21_python=HDL21_PYTHON, path=path)
+        assert used == path
+        paths[path] = spice.read(out.read_text())
+    return paths
+
+
+def test_both_paths_give_the_same_circuit(both_paths):
+    hdl21 = spice.comparable(both_paths["hdl21"])
+    jinja2 = spice.comparable(both_paths["jinja2"])
+    assert set(hdl21) == set(jinja2) == {"ota_fc", "ota_fc_pair"}
+    for name in hdl21:
+        ports, instances = hdl21[name]
+        other_ports, other_instances = jinja2[name]
+        print(f"{name}: {len(instances)} instances")
+        assert ports == other_ports
+        assert sorted(instances) == sorted(other_instances)
+        for instance, value in instances.items():
+            assert value == other_instances[instance], instance
+
+
+def test_block_holds_the_sizing(both_paths, reference_sizing):
+    design = json.loads(reference_sizing.read_text())
+    block = both_paths["hdl21"]["ota_fc"]
+    cell = both_paths["hdl21"]["ota_fc_pair"]
+    assert block.ports == ("VDD", "VSS", "INP", "INN", "OUT")
+
+    # Sum each device's fingers back to the sizing's width
+    for name, device in design["devices"].items():
+        fingers = ([item for key, item in cell.instances.items() if key.upper().startswith(f"X{name}_")]
+                   if name in ("M1", "M2") else
+                   [item for key, item in block.instances.items() if key.upper().startswith(f"X{name}_")])
+        print(f"{name}: {len(fingers)} fingers")
+        assert len(fingers) == device["fingers"], name
+        assert sum(item.params["w"] for item in fingers) == pytest.approx(device["w_um"], abs=0.01 * len(fingers))
+        assert {item.params["l"] for item in fingers} == {device["l_um"]}
+        assert {item.model for item in fingers} == {KIT_PREFIX + device["model"]}
+
+    # Check the bias resistor and the MIM banks
+    bias = design["bias"]
+    assert block.instances["xRB1"].model == KIT_PREFIX + "res_xhigh_po_0p35"
+    assert block.instances["xRB1"].params == {"l": bias["xhigh_um"]}
+    assert block.instances["xRB2"].params["l"] == bias["nd_um"]
+    caps = [item for key, item in block.instances.items() if item.model == KIT_PREFIX + "cap_mim_m3_1"]
+    assert len(caps) == design["load"]["units"] + design["extra"]["units"]
+    assert {item.nodes for item in caps} == {("OUT", "VSS")}
+
+
+def test_block_has_no_ideal_element_and_no_multiplier(both_paths):
+    for path, subckts in both_paths.items():
+        for subckt in subckts.values():
+            for instance in subckt.instances.values():
+                assert instance.name[0].lower() == "x", f"{path}: {instance.name} is not a subcircuit instance"
+                assert instance.model.startswith(KIT_PREFIX) or instance.model in subckts, instance.model
+                if instance.model in subckts:
+                    assert "m" not in instance.params and "mult" not in instance.params, instance.name
+
+
+def test_pair_cell_follows_the_sizing(reference_sizing):
+    params = pair.params_from_sizing(reference_sizing)
+    first = json.loads(reference_sizing.read_text())["devices"]["M1"]
+    assert params.fingers == first["fingers"]
+    assert params.finger_w_um * params.fingers == pytest.approx(first["w_um"], abs=0.01 * params.fingers)
+
+
+# Fallback to the Jinja2 template
+
+def test_broken_hdl21_venv_falls_back_and_says_so(reference_sizing, tmp_path):
+    print("making a venv without Hdl21")
+    broken = tmp_path / "venv"
+    venv.EnvBuilder(with_pip=False).create(broken)
+    out = tmp_path / "ota_fc.spice"
+    used, how = netlist.write_netlist(reference_sizing, out, hdl21_python=broken / "bin" / "python")
+    assert used == "jinja2"
+    assert "No module named 'hdl21'" in how
+    text = out.read_text()
+    assert "* netlist path: jinja2" in text
+    assert "through the Jinja2 template" in text.splitlines()[1]
+
+
+def test_missing_hdl21_venv_falls_back_in_the_cli(reference_sizing, tmp_path):
+    folder = tmp_path / "ota_fc"
+    folder.mkdir()
+    sizing_path = folder / "sizing.json"
+    sizing_path.write_text(reference_sizing.read_text())
+    result = subprocess.run([sys.executable, "-m", "milliamp_sizer.cli", "netlist", "--sizing", str(sizing_path),
+                             "--out", str(folder), "--hdl21-python", str(tmp_path / "none" / "python")],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert "through the Jinja2 template" in result.stdout
+    assert "does not exist" in (folder / "sizing.md").read_text()
+
+
+def test_asking_for_hdl21_without_its_venv_fails(reference_sizing, tmp_path):
+    with pytest.raises(NetlistError, match="will not import"):
+        netlist.write_netlist(reference_sizing, tmp_path / "x.spice", hdl21_python=tmp_path / "python", path="hdl21")
+
+
+# Refused sizings
+
+def edited(reference_sizing, tmp_path, change):
+    design = json.loads(reference_sizing.read_text())
+    change(design)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(design))
+    return path
+
+
+@pytest.mark.parametrize("path", ["hdl21", "jinja2"])
+@pytest.mark.parametrize("change, message", [
+    (lambda design: design["devices"].update(M12=dict(design["devices"]["M11"], name="M12")), "no place for"),
+    (lambda design: design["devices"].pop("M9"), "lacks M9"),
+    (lambda design: design["devices"].pop("MS2"), "part of the start-up"),
+])
+def test_refused_sizing(reference_sizing, tmp_path, change, message, path):
+    with pytest.raises(NetlistError, match=message):
+        netlist.write_netlist(edited(reference_sizing, tmp_path, change), tmp_path / "x.spice",
+                              hdl21_python=HDL21_PYTHON, path=path)
+
+
+def test_sizing_without_startup_gives_a_block_without_it(reference_sizing, tmp_path):
+    def drop(design):
+        for name in [name for name, device in design["devices"].items() if device["role"].startswith("start-up")]:
+            design["devices"].pop(name)
+
+    path = edited(reference_sizing, tmp_path, drop)
+    texts = {}
+    for way in ("hdl21", "jinja2"):
+        out = tmp_path / way / "ota_fc.spice"
+        netlist.write_netlist(path, out, hdl21_python=HDL21_PYTHON, path=way)
+        texts[way] = spice.comparable(spice.read(out.read_text()))
+        assert not [name for name in texts[way]["ota_fc"][1] if name.startswith("xms")]
+    assert texts["hdl21"] == texts["jinja2"]
+
+
+def test_missing_or_garbled_sizing(tmp_path):
+    with pytest.raises(NetlistError, match="does not exist"):
+        netlist.write_netlist(tmp_path / "none.json", tmp_path / "x.spice")
+    garbled = tmp_path / "sizing.json"
+    garbled.write_text("{ devices")
+    with pytest.raises(NetlistError, match="garbled"):
+        netlist.write_netlist(garbled, tmp_path / "x.spice")
+
+
+# The SPICE reader
+
+def test_reader_joins_continuations_and_reads_suffixes():
+    subckts = spice.read(".subckt a P Q\n* note\nx1 P Q\n+ sky130_fd_pr__nfet_01v8 w='5' l=0.5u\n.ends a\n")
+    instance = subckts["a"].instances["x1"]
+    assert instance.nodes == ("P", "Q")
+    assert instance.params == {"w": 5.0, "l": pytest.approx(0.5e-6, rel=1e-12, abs=0)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a P\nx1 P m w='int((nf+1)/2) * w/nf * 0.29'\n.ends a\n", "not a plain number"),
+    (".subckt a P\nx1 P m w=5 l\n.ends a\n", "follows the parameters"),
+    (".subckt a P\nx1 P m w=5\n", "has no .ends"),
+    ("x1 P m w=5\n", "outside any .subckt"),
+    (".subckt a P\n.param w=5\n.ends a\n", "is not read here"),
+    (".subckt a P\nx1 P m w=5\nx1 P m w=5\n.ends a\n", "appears twice"),
+    ("+ w=5\n", "continuation with no line"),
+    (".subckt a P\n.ends b\n", "closes a"),
+])
+def test_reader_refuses_what_it_cannot_read(text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read(text)
+
+
+def test_comparable_drops_only_kit_defaults():
+    spelled = spice.read(".subckt a P\nx1 P m w=5 mult=1 m=1 sa=0\n.ends a\n")
+    plain = spice.read(".subckt a P\nx1 P m w=5\n.ends a\n")
+    doubled = spice.read(".subckt a P\nx1 P m w=5 m=2\n.ends a\n")
+    assert spice.comparable(spelled) == spice.comparable(plain)
+    assert spice.comparable(doubled) != spice.comparable(plain)

@@ -2,7 +2,7 @@
 
 milliamp-sizer turns a specification file and a current budget into a sized, netlisted, simulated and laid-out operational transconductance amplifier on SKY130 (sky130A). The first block is `ota_fc`, a PMOS-input folded-cascode OTA with a constant-gm bias and its own 2 pF load at 1.8 V. A telescopic and a fully differential variant follow.
 
-The first cell that exists is the block's input pair, `ota_fc_pair`. Its layout is Magic Tcl written by Python from the same parameters as its SPICE schematic, so the two views always agree. The sizer stands on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs. It sizes every device of `ota_fc` and its bias from the specification file and a current budget, and predicts each binding row at every corner.
+The sizer stands on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs. It sizes every device of `ota_fc`, its bias and its start-up branch from the specification file and a current budget, and predicts each binding row at every corner. The sizing is written out as the block's SPICE netlist by an Hdl21 generator, or by a Jinja2 template when Hdl21 will not import. The block's input pair, `ota_fc_pair`, is also laid out. Its layout is Magic Tcl written by Python from the same sizing as its SPICE schematic, so the two views always agree.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, run these from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the project's venv and the gm/ID tables, sizes `ota_fc` on the default specification, builds the pair's schematic and layout, and runs the guard-ring check |
+| `make` | builds the project's venvs and the gm/ID tables, sizes `ota_fc` on the default specification, writes its netlist and the pair's schematic and layout, runs the block's operating point at every corner and runs the guard-ring check |
 | `make test` | builds what the tests read and runs the tests with pytest |
 
 Then sign the design off:
@@ -28,8 +28,9 @@ The last line of that run is the verdict. Only `SIGNOFF PASS` means the design i
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 | Magic (`magic`) with the sky130A kit under `$PDK_ROOT` | drawing layouts from the kit's device generators and writing GDS |
 | KLayout's Python module in `$PYTHON_EXE` | the guard-ring check |
-| netgen, ngspice | used by `signoff` for LVS and simulation |
-| Python 3.11 with `venv` | the `msizer` command and the tests; `make` installs numpy, matplotlib, pytest and klayout into `.venv` |
+| ngspice | the tables, the operating point and `msizer sim`; `signoff` simulates with it too |
+| netgen | used by `signoff` for LVS |
+| Python 3.11 with `venv` | the `msizer` command and the tests; `make` installs numpy, matplotlib, Jinja2, pytest and klayout into `.venv`, and hdl21 7.0.0 with sky130-hdl21 7.0.0 into `.venv-hdl21` |
 
 ## gm/ID tables
 
@@ -77,29 +78,75 @@ On this machine's 8 cores `msizer tables --force` built all ten tables in 28 s t
 | `[topology]` | the folding branch current over the input device's (above 1), the VDS margin of the sinks and the current sources over their vdsat, the unity-gain frequency aimed at the weakest corner, the widest finger and the largest MIM unit |
 | `[roles.NAME]` | device, gate length and ID/W of each amplifier role (input, tail, sink, ncascode, pcascode, source) |
 | `[bias]` | the beta-multiplier's device, length, reference current, device ratio K, density of its unit device and the width of its res_generic_nd |
+| `[startup]` | device and size of the start-up injector, and device, size and count of the pull-up stack |
 
-The sizer splits the budget into the tail, the folding branches and five bias legs of the reference current, and sizes each device as its current over its role's density, in the fewest fingers of at most 7 um. The tables hold a 5 um finger in the model bin from 5 um to 7 um, and every amplifier device of the default sizing lands in that bin, while the bias devices under 5 um wide take one narrower finger. The input devices get a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The diodes of the VBN2 and VBP2 legs are sized at tt to hold the sinks and the current sources at their vdsat plus the margin. The extra MIM capacitance on OUT is chosen so that the weakest corner runs at the aimed unity-gain frequency.
+The sizer splits the budget into the tail, the folding branches and five bias legs of the reference current. The tail and the sinks are whole numbers of one unit finger each, the finger that carries the reference current at the role's density, and their bias legs are one such finger. Their ratios are then finger counts, and every finger sits in the model bin from 5 um to 7 um that the tables hold. A density that puts the unit finger outside that bin is an error that gives the densities that fit. The other devices get their current over their role's density, in the fewest fingers of at most 7 um, and the input devices a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The diodes of the VBN2 and VBP2 legs are sized at tt to hold the sinks and the current sources at their vdsat plus the margin, each lengthened until its finger reaches the tables' bin (the VBN2 diode stops at the longest table length, 8 um, and stays 2.08 um wide). The extra MIM capacitance on OUT is chosen so that the weakest corner runs at the aimed unity-gain frequency.
+
+A narrow finger has its own threshold in the kit's models. An operating point of a sizing whose mirror legs were single narrow fingers (1.67 um against the tail's 6.31 um fingers) ran the tail at 63 percent of its predicted current at tt, and with a 1.4/1.5 um VBP2 diode it held the current sources 37 mV inside their vdsat. Unit fingers and the lengthened diodes brought the tail to within 10 percent of the prediction and both sets of devices to 26 mV to 53 mV over their vdsat at every corner (`msizer op`, below).
 
 At every corner, under both resistor models, the sizer then solves the beta-multiplier for its running current with the tables (`milliamp_sizer.resistors` gives the resistance ngspice simulates and the one silicon would have, with the res_xhigh_po body scaled by the kit's tc1 and tc2), and predicts from the hand model (`milliamp_sizer.model`) the gain, the unity-gain frequency, the folding, mirror and PMOS cascode poles, the phase margin, the input noise at 100 kHz with each device's share, the swing and the supply current. Each binding row is judged at its worst corner and resistor model. A budget that cannot reach the unity-gain frequency at the weakest corner, that passes the supply current limit, or that leaves the tail without headroom at vicm is an error naming the row, the corner and the shortfall. Other rows that the model predicts will miss are printed and listed in `sizing.json` under `predicted_misses`.
 
 The hand model follows the course notes on folded-cascode and telescopic op amps (sections Load compensation and Slew rate) and CMOS Circuit Design, Layout, and Simulation (section 21.2.2). The mirror pole is gm10 over the mirror-node capacitance, with its zero at twice the pole. The swing is the output range over which gm1 times the output resistance, with each cascode's gds read from the tables at its VDS, stays within 6 dB of its peak. The input noise sums the drain noise of the input devices, the sinks and the current sources, and the cascodes add none.
 
-The run of `make size` on 2026-12-25 on the default specification predicted these worst figures:
+The run of `msizer size specs/ota_fc.toml` on 2026-12-25 on the default specification predicted these worst figures:
 
 | row | worst prediction | corner | resistor model | predicted |
 |---|---|---|---|---|
-| dc_gain | 62.5 dB | ss_hot | silicon | meets |
+| dc_gain | 62.4 dB | ss_hot | silicon | meets |
 | ugf | 22.0 MHz | ss_hot | ngspice | meets |
-| phase_margin | 56.4 deg | ff_cold | ngspice | misses by 8.6 deg |
-| input_noise | 25.01 nV/rtHz | ss_hot | ngspice | misses by 0.01 nV/rtHz |
-| supply_current | 277 uA | ff_hot | silicon | meets |
+| phase_margin | 56.6 deg | ff_cold | ngspice | misses by 8.4 deg |
+| input_noise | 25.2 nV/rtHz | ss_hot | ngspice | misses by 0.2 nV/rtHz |
+| supply_current | 281 uA | ff_hot | silicon | meets |
 | output_swing | 0.817 V | ss_hot | silicon | misses by 0.18 V |
 
-The phase margin is set by the folding pole near 100 MHz (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 4 --vds 0.12 --id-per-w 0.4` gives 6.3 fF/um of drain capacitance and gm/gds of 16, so the 234 um sink puts about 1.5 pF on the folding node at ff_cold. These predictions are not yet held to simulation, because the benches and the netlist do not exist.
+The phase margin is set by the folding pole near 100 MHz (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 4 --vds 0.12 --id-per-w 0.4` gives 6.3 fF/um of drain capacitance and gm/gds of 16, so the 237.5 um sink puts about 1.5 pF on the folding node at ff_cold. These predictions are not yet held to the loop, noise and swing benches, which do not exist yet.
+
+## Netlist
+
+`msizer netlist` (part of `make netlist`) reads `build/ota_fc/sizing.json` and writes `build/ota_fc/ota_fc.spice`: the input pair cell `ota_fc_pair` and the block `ota_fc` with ports VDD, VSS, INP, INN and OUT.
+
+| net | joins |
+|---|---|
+| TAIL | the pair's sources and well, drain of the tail M3 |
+| F1, F2 | the folding nodes: pair drains, sinks M4 and M5, sources of the NMOS cascodes M6 and M7 |
+| X | drains of M6 and M8, gates of the mirror devices M10 and M11 |
+| S1, S2 | drains of M10 and M11, sources of the PMOS cascodes M8 and M9 |
+| VP, VN | the beta-multiplier's PMOS and NMOS gates; VP also drives the tail |
+| RS, RM | the source of MB2 and the joint of res_xhigh_po_0p35 (RB1) and res_generic_nd (RB2) |
+| VBN, VBN2, VBP2 | the sink gates and the two wide-swing cascode gates |
+| ST, SU1 to SU3 | the start-up gate and the joints of its pull-up stack |
+
+Every transistor is one kit instance a finger (`nf=1`), with the junctions of an inner finger as in the tables, and every MIM unit of the load and of the extra capacitance is its own instance with its top plate on OUT. No instance of the project's own cells carries `m=`, and the block holds no ideal element. The start-up branch is an nfet injector (MS1, 0.42/8 um) from VDD into VN whose gate ST is pulled up by a stack of four 0.42/8 um pfets and pulled down by one finger of MB1 (MS2). While the bias sits at zero current, ST is high and MS1 lifts VN. Once VN runs, MS2 holds ST near VSS and MS1 is off with its gate below its source. The stack then draws about 0.34 uA at tt.
+
+The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built with sky130-hdl21's MOS, res_generic_nd and MIM primitives. The kit's `sky130_fd_pr__res_xhigh_po_0p35` is declared as an `h.ExternalModule` with ports r0, r1 and sub and parameter l. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every size and junction is given as a plain number, so the netlist holds no expression for LVS to read. When that venv does not import `hdl21` and `sky130_hdl21`, the same subcircuit comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
+
+## Operating point
+
+`msizer op` (part of `make`) runs one ngspice `.op` of the block at each corner of the specification, with both inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. It writes `build/ota_fc/op.md`, which gives for every device its current, VGS - Vth, VDS, vdsat, the margin of VDS over vdsat and its region, the tail's headroom, and the devices not in saturation. `--corner tt ss_cold` runs some corners only. Each run has its own folder under `build/ota_fc/runs/` and one thread. The model, temperature and parameter lines of a corner are those that `signoff` writes for the same corner.
+
+The run of `msizer op` on 2026-12-25 found every amplifier and bias device in saturation at all five corners. The tail has 212 mV of headroom over its vdsat at ss_cold and 402 mV at tt. The sinks sit 33 mV to 53 mV and the current sources 26 mV to 43 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
+
+## Start-up
+
+`benches/startup.sp` powers three copies of the block, each in unity feedback with its inputs at vicm. One supply ramps from 0 V in 1 us, one in 1 ms, and one is at full supply from the start with VP at VDD and VN at 0 V by `.ic`, so its beta-multiplier starts from zero current. It prints the running supply current from an operating point at full supply, the time after each ramp ends when each supply current is back within 5 percent of that value for good, and the largest distance of OUT from its running value at the end. The time is read at the first sample after the last one outside the band, so it can read up to one 200 ns step late. Each output has 1 Gohm to ground, because OUT and INN float near zero supply and the time step collapsed there at ff_hot.
+
+`signoff run` holds it at all five corners: stretch rows in `signoff/ota_fc.toml` print each figure in the specification table and make `signoff` run the bench, and goals bound their worst values (20 us for each start-up, 10 mV for OUT, at least 50 uA of running current). While designing, run one corner:
+
+```sh
+signoff sim signoff/ota_fc.toml startup --schematic --corner ss_cold
+```
+
+In the run of `signoff sim signoff/ota_fc.toml startup --schematic` on 2026-12-25 every start-up settled within 4.9 us, the slowest at ss_cold after the 1 us ramp. The planted fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the branch out of the sizing. `signoff` cannot catch a fault on a goal or a stretch row, so its command is `msizer sim`, which runs the same bench at ss_cold and fails when a figure passes its bound:
+
+```sh
+.venv/bin/msizer sim benches/startup.sp --corner ss_cold --max settle_zero_us=20
+```
+
+`msizer sim DECK` runs any bench of `benches/` on `build/ota_fc/ota_fc.spice` at the corners you name (all by default), one folder and one thread a run, prints every `name = value` it prints, merges them into `build/ota_fc/results.json`, and exits 1 when a `--max` or `--min` bound is missed or a bound's figure is missing.
 
 ## The input pair
 
-`ota_fc_pair` holds M1 (gate INP, drain D1) and M2 (gate INN, drain D2), two pfet_01v8 devices built from unit fingers. By default each device has 16 fingers of 10/1 um.
+`ota_fc_pair` holds M1 (gate INP, drain D1) and M2 (gate INN, drain D2), two pfet_01v8 devices built from unit fingers. Its size is that of M1 in `build/ota_fc/sizing.json`, which in the default sizing is 48 fingers of 6.81/0.75 um each.
 
 | port | function |
 |---|---|
@@ -110,14 +157,14 @@ The phase margin is set by the folding pole near 100 MHz (`folding_pole` in `siz
 
 The fingers are placed in two rows as a common-centroid array, ABBA over BAAB, where each letter is a unit of two fingers that share their drain. Every row ends in a dummy finger at each side, shorted to TAIL. The drains drop on metal1 to a channel of five metal2 buses between the rows and are joined at the channel's ends, D1 on the left and D2 on the right, so that both drains see the same wiring. In the extraction of `signoff run signoff/ota_fc.toml`, D1 and D2 each carry 31.87 fF of wiring capacitance. The gates are collected on metal1 buses outside each row and joined on metal2. An n-tap ring on TAIL surrounds the array inside its n-well, and a p-tap ring on VSS with metal1 surrounds the well. Every port is labelled on metal in the top cell.
 
-You can draw a different size with the same command:
+You can draw a different size with the same command, which takes what you do not give from the sizing:
 
 ```sh
 .venv/bin/msizer layout --fingers 8 --finger-w 5 --l 0.5 --out build/pair_8x5
-.venv/bin/msizer netlist --fingers 8 --finger-w 5 --l 0.5 --out build/pair_8x5
+.venv/bin/msizer netlist --cell ota_fc_pair --fingers 8 --finger-w 5 --l 0.5 --out build/pair_8x5
 ```
 
-The finger count must be a multiple of 4, the gate length at least 0.5 um and the finger width at least 1 um, both on a 0.01 um grid. Only the default size is signed off in CI.
+The finger count must be a multiple of 4, the gate length at least 0.5 um and the finger width at least 1 um, both on a 0.01 um grid. Only the size of the default sizing is signed off in CI.
 
 ## Guard-ring check
 
@@ -135,6 +182,8 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 |---|---|
 | `milliamp_sizer/` | the Python package and its `msizer` command |
 | `specs/` | sizing specifications, which read their rows and corners from the limits files in `signoff/` |
+| `milliamp_sizer/netlist/` | the Hdl21 generator, the Jinja2 template, the writer that picks between them and the SPICE reader |
+| `benches/` | ngspice benches shared by `signoff` and `msizer sim` |
 | `layout/` | layout checks run with KLayout |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/design_review.rst` | the design review's findings and the test or run that covers each |
