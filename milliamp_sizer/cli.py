@@ -13,7 +13,9 @@ SIZING = Path("build/ota_fc/sizing.json")
 
 
 def _pair_params(args):
-    params = pair.params_from_sizing(args.sizing)
+    from . import netlist
+
+    params = pair.params_from_sizing(netlist.read_sizing(args.sizing))
     overrides = {"finger_w_um": args.finger_w, "l_um": args.l, "fingers": args.fingers}
     return replace(params, **{key: value for key, value in overrides.items() if value is not None}).validate()
 

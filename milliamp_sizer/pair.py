@@ -1,8 +1,6 @@
 # Input pair cell ota_fc_pair
 
-import json
 from dataclasses import dataclass
-from pathlib import Path
 
 CELL = "ota_fc_pair"
 PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VSS")
@@ -64,15 +62,7 @@ class PairParams:
 
 
 def params_from_sizing(sizing):
-    """Return the pair geometry of M1 in a sizing (a dict or a sizing.json path)."""
-    if not isinstance(sizing, dict):
-        path = Path(sizing)
-        if not path.is_file():
-            raise ValueError(f"{path} does not exist; run msizer size first")
-        try:
-            sizing = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise ValueError(f"{path} is garbled: {error}") from None
+    """Return the pair geometry of M1 in a sizing."""
     try:
         first = sizing["devices"]["M1"]
         second = sizing["devices"]["M2"]

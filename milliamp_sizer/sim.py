@@ -1,8 +1,6 @@
 # ngspice runs of the block at a corner
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 from . import tables
@@ -53,20 +51,10 @@ def run(deck, folder, name="run"):
     tables.write_spiceinit(tables.kit_folder(), folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                env=env, stdin=subprocess.DEVNULL, timeout=1800)
-    except FileNotFoundError:
-        raise SimError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{path} ran past the 30-minute hang guard") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b|Timestep too small|aborted", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise SimError(f"{path} failed: {(errors or ['exit status ' + str(result.returncode)])[0].strip()}")
-    return log
+        return tables.run_ngspice(path, folder, f"{name}.log")
+    except tables.TableError as error:
+        raise SimError(str(error)) from None
 
 
 def figures(log):

@@ -349,7 +349,8 @@ def write_spiceinit(models, folder):
     (Path(folder) / ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
 
 
-def _run_ngspice(deck_path, folder, log_name):
+def run_ngspice(deck_path, folder, log_name):
+    """Run a deck in batch mode on one thread; a failed or erroring run raises TableError."""
     env = dict(os.environ, OMP_NUM_THREADS="1")
 
     # Hang guard only: a run that reaches it fails the build
@@ -399,7 +400,7 @@ def build_table(name, pair, folder=TABLE_FOLDER, kit=KIT, force=False, models_ha
     report(f"tables: {dev.name} {pair}: dc sweeps of {len(dev.lengths_um)} lengths")
     deck = run / "dc.sp"
     deck.write_text(dc_deck(name, pair, models))
-    _run_ngspice(deck, run, "dc.log")
+    run_ngspice(deck, run, "dc.log")
     width_m = FINGER_W_UM * 1e-6
     shape = (len(dev.lengths_um), len(VSB_VALUES), VDS_GRID.size, VGS_GRID.size)
     arrays = {key: np.empty(shape, dtype=np.float32) for key in TABLE_ARRAYS}
@@ -418,7 +419,7 @@ def build_table(name, pair, folder=TABLE_FOLDER, kit=KIT, force=False, models_ha
     biases = noise_biases(arrays, dev.lengths_um)
     deck = run / "noise.sp"
     deck.write_text(noise_deck(name, pair, models, biases))
-    noise = _parse_noise(_run_ngspice(deck, run, "noise.log"), dev.lengths_um)
+    noise = _parse_noise(run_ngspice(deck, run, "noise.log"), dev.lengths_um)
 
     # Store the table
     meta = {"format": FORMAT, "kit": kit, "device": dev.name, "model": dev.model, "pair": pair, "process": process,

@@ -90,7 +90,7 @@ def test_block_has_no_ideal_element_and_no_multiplier(both_paths):
 
 
 def test_pair_cell_follows_the_sizing(reference_sizing):
-    params = pair.params_from_sizing(reference_sizing)
+    params = pair.params_from_sizing(json.loads(reference_sizing.read_text()))
     first = json.loads(reference_sizing.read_text())["devices"]["M1"]
     assert params.fingers == first["fingers"]
     assert params.finger_w_um * params.fingers == pytest.approx(first["w_um"], abs=0.01 * params.fingers)

@@ -1,5 +1,6 @@
 # Input pair generator tests
 
+import json
 import re
 import subprocess
 import sys
@@ -102,7 +103,7 @@ def test_built_gds_matches_outline():
     assert cell is not None
     metal1 = layout.layer(68, 20)
     box = db.Region(cell.begin_shapes_rec(metal1)).bbox()
-    left, bottom, right, top = pair.outline(pair.params_from_sizing(SIZING))
+    left, bottom, right, top = pair.outline(pair.params_from_sizing(json.loads(SIZING.read_text())))
     assert box.left * layout.dbu == pytest.approx(left, abs=1e-3)
     assert box.right * layout.dbu == pytest.approx(right, abs=1e-3)
     assert box.bottom * layout.dbu == pytest.approx(bottom, abs=1e-3)
@@ -141,12 +142,7 @@ def test_rebuild_starts_from_an_empty_cell(tmp_path):
     assert db.Region(layout.cell("ota_fc_pair").begin_shapes_rec(metal5)).is_empty()
 
 
-def test_params_from_a_broken_sizing(tmp_path):
-    with pytest.raises(ValueError, match="does not exist"):
-        pair.params_from_sizing(tmp_path / "none.json")
-    (tmp_path / "garbled.json").write_text("{ devices")
-    with pytest.raises(ValueError, match="garbled"):
-        pair.params_from_sizing(tmp_path / "garbled.json")
+def test_params_from_a_broken_sizing():
     with pytest.raises(ValueError, match="no input pair"):
         pair.params_from_sizing({"devices": {}})
     first = {"w_um": 80.0, "l_um": 1.0, "fingers": 8}

@@ -350,7 +350,7 @@ def test_rebuild_only_when_decks_or_models_change(tmp_path, monkeypatch):
     def refuse(*args):
         raise RuntimeError("ngspice would run")
 
-    monkeypatch.setattr(tables, "_run_ngspice", refuse)
+    monkeypatch.setattr(tables, "run_ngspice", refuse)
     messages = []
     tables.build_table("nfet_01v8", "tt27", folder=tmp_path, report=messages.append)
     assert "unchanged" in messages[-1]

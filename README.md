@@ -118,7 +118,7 @@ The phase margin is set by the folding pole near 100 MHz (`folding_pole` in `siz
 
 Every transistor is one kit instance a finger (`nf=1`), with the junctions of an inner finger as in the tables, and every MIM unit of the load and of the extra capacitance is its own instance with its top plate on OUT. No instance of the project's own cells carries `m=`, and the block holds no ideal element. The start-up branch is an nfet injector (MS1, 0.42/8 um) from VDD into VN whose gate ST is pulled up by a stack of four 0.42/8 um pfets and pulled down by one finger of MB1 (MS2). While the bias sits at zero current, ST is high and MS1 lifts VN. Once VN runs, MS2 holds ST near VSS and MS1 is off with its gate below its source. The stack then draws about 0.34 uA at tt.
 
-The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built with sky130-hdl21's MOS, res_generic_nd and MIM primitives. The kit's `sky130_fd_pr__res_xhigh_po_0p35` is declared as an `h.ExternalModule` with ports r0, r1 and sub and parameter l. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every size and junction is given as a plain number, so the netlist holds no expression for LVS to read. When that venv does not import `hdl21` and `sky130_hdl21`, the same subcircuit comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
+The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built with sky130-hdl21's MOS, res_generic_nd and MIM primitives. The kit's `sky130_fd_pr__res_xhigh_po_0p35` is declared as an `h.ExternalModule` with ports r0, r1 and sub and parameter l. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every size and junction is given as a plain number, so the netlist holds no expression for LVS to read. Netgen, run by hand with the kit's setup on the two netlists of the default sizing on 2026-12-25, matched them uniquely with no property error, and reported property errors once one finger's width was changed in one of them. When that venv does not import `hdl21` and `sky130_hdl21`, the same subcircuit comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
 
 ## Operating point
 
