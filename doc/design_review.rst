@@ -21,17 +21,17 @@ First review
      - The folding sinks' flicker noise sets the input noise. Sinks of 80/1 um at 80 uA in weak inversion gave 34 to 48 nV/rtHz at 100 kHz over the five corners, against a limit of 25. A 160/4 um sink still gave 26.7 at ss_hot.
      - high
      - The sinks run in strong inversion with L of 4 um or more and gm4 no larger than gm1. The noise tables record each device's flicker noise, and the hand model sums flicker and thermal noise device by device.
-     - Noise-table part: ``tests/test_tables.py::test_drain_noise_of_review_sink`` looks the 80/1 um sink at 77 uA up in the tt 27 C table and holds it within 10 percent of 3.8e-22 A^2/Hz at 100 kHz, within 15 percent of 26 times 4kT(2/3)gm, and within 10 percent of a single-device ``.noise`` run at 1 kHz and 100 kHz. Sizing part: ``tests/test_sizing.py::test_plain_sizing_predicts_the_review_noise`` sizes the review's plain design (``tests/cases/review_plain_sizing.toml``, every L = 1 um, sinks of 80/1 um at 80 uA) and holds the predicted noise within 34/1.1 to 48 x 1.1 nV/rtHz at every corner, with the sinks carrying more than 80 percent of the power. The hand model gave 37.8 to 46.3 nV/rtHz. Not yet: the noise bench at every corner comes with the benches (``ota_fc:spec:input_noise``).
+     - Noise-table part: ``tests/test_tables.py::test_drain_noise_of_review_sink`` looks the 80/1 um sink at 77 uA up in the tt 27 C table and holds it within 10 percent of 3.8e-22 A^2/Hz at 100 kHz, within 15 percent of 26 times 4kT(2/3)gm, and within 10 percent of a single-device ``.noise`` run at 1 kHz and 100 kHz. Sizing part: ``tests/test_sizing.py::test_plain_sizing_predicts_the_review_noise`` sizes the review's plain design (``tests/cases/review_plain_sizing.toml``, every L = 1 um, sinks of 80/1 um at 80 uA) and holds the predicted noise within 34/1.1 to 48 x 1.1 nV/rtHz at every corner, with the sinks carrying more than 80 percent of the power. The hand model gave 37.8 to 46.3 nV/rtHz. Bench part: the noise bench (``benches/noise.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 17.2 to 25.3 nV/rtHz on the schematic, worst at ss_hot, where the default sizing predicted 25.2; the row stays open in ``ota_fc:spec:input_noise``. ``tests/test_benches.py::test_noise_bench_reads_the_thermal_noise_of_a_resistor`` holds the bench to 4kTR.
    * - R2
      - The mirror's pole-zero doublet lands on the unity-gain frequency. M10 and M11 at 160/1 um put 0.7 to 1.5 pF on the mirror node, so the mirror pole sat at 55 to 61 MHz against a unity-gain frequency of 28 to 52 MHz, and the phase margin fell to 56 to 65 deg.
      - high
      - The hand model carries the mirror pole and the sizing holds it at three times the unity-gain frequency at ff_cold. The tables add Cdd against VDS so the sizing sees drain capacitance. The unity-gain frequency is aimed at about 30 MHz. The mirror pole is gm10 over the mirror-node capacitance, not gm8 over it (second review, case 5).
-     - ``tests/test_model.py::test_folding_pole_and_mirror_doublet_against_ngspice`` holds ``folding_pole`` and ``mirror_doublet`` within 2 percent of an AC run of an ideal-element folding node and mirror path, and checks that a pole taken from gm8 misses it. The sizing predicts the mirror pole at every corner (``mirror_pole`` in ``sizing.json``), but does not yet hold it at three times the unity-gain frequency. Not yet: the loop bench at ff_cold comes with the benches (``ota_fc:spec:phase_margin``).
+     - ``tests/test_model.py::test_folding_pole_and_mirror_doublet_against_ngspice`` holds ``folding_pole`` and ``mirror_doublet`` within 2 percent of an AC run of an ideal-element folding node and mirror path, and checks that a pole taken from gm8 misses it. The sizing predicts the mirror pole at every corner (``mirror_pole`` in ``sizing.json``), but does not yet hold it at three times the unity-gain frequency. Bench part: the loop bench (``benches/loop.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the phase margin was 68.4 deg at ff_cold and 68.4 to 75.6 deg over the corners on the schematic, against 56.6 deg predicted, so the prediction is pessimistic there. The sizing does not yet hold the mirror pole at three times the unity-gain frequency.
    * - R3
      - Swing and DC gain pull against each other at ss_hot. Current-source VDS of 0.12, 0.15, 0.20 and 0.25 V gave swings of 1.03, 0.98, 0.89 and 0.81 V at gains of 55.5, 60.9, 66.8 and 69.8 dB. The 6 dB edges fell with 0.19 to 0.25 V on each cascode.
      - high
      - Swing is predicted from gds against VDS under the 6 dB rule, from tables at ss 125 C. Gain, swing, noise and phase margin are closed together at ss_hot and ff_cold before layout. If three recorded attempts fall short, the row stays unmet with its best figure.
-     - Prediction part: the sizing predicts the swing at every corner from gds against VDS in the tables under the 6 dB rule (``model.swing_6db``, tested in ``tests/test_model.py`` on known curves), and ``msizer size`` reports the worst corner. The default sizing predicts 0.82 V at ss_hot. Not yet: the swing bench at every corner comes with the benches (``ota_fc:spec:output_swing``). Attempts are recorded in the table below, which has none yet.
+     - Prediction part: the sizing predicts the swing at every corner from gds against VDS in the tables under the 6 dB rule (``model.swing_6db``, tested in ``tests/test_model.py`` on known curves), and ``msizer size`` reports the worst corner. The default sizing predicts 0.82 V at ss_hot. Bench part: the swing bench (``benches/swing.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 0.844 V at ss_hot and 0.960 V at ff_hot on the schematic, against 0.817 V predicted at ss_hot; the row stays open in ``ota_fc:spec:output_swing``. Attempts are recorded in the table below, which has none yet.
    * - R4
      - The first plan set each cascode branch equal to the input device's current, so the folding devices cut off while slewing.
      - high
@@ -41,12 +41,12 @@ First review
      - The supply current can pass 400 uA. The bias current grows 1.6 to 1.8 times from tt to ff_hot, and 1.9 times at ss with low resistors, 125 C and 1.89 V, so 230 uA at tt reaches 413 to 436 uA. ngspice also drops the temperature coefficient of the res_xhigh_po body, so silicon at 125 C draws about 28 percent more than simulated.
      - high
      - The design draws about 200 uA at tt in ngspice. The sizer applies the kit's tc1 and tc2 in its own current prediction, and the crossing study adds a run with the resistor scaled to its 125 C value. The datasheet states the ngspice limitation. The second review (case 2) extends the scaling to every row.
-     - Prediction part: ``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand`` computes the bias resistance at ff_hot by hand from the kit's tc1 and tc2 and holds the sizer's silicon figure to it within 1 percent, and holds the ratio of the predicted reference currents to the ratio of the resistances within 3 percent. The sizer judges supply current under both resistor models. Not yet: the dc bench at ff_hot comes with the benches (``ota_fc:spec:supply_current``), and the crossing run with the study (``study:corner_crossings``).
+     - Prediction part: ``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand`` computes the bias resistance at ff_hot by hand from the kit's tc1 and tc2 and holds the sizer's silicon figure to it within 1 percent, and holds the ratio of the predicted reference currents to the ratio of the resistances within 3 percent. The sizer judges supply current under both resistor models. Bench part: the dc bench (``benches/dc.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 244.9 uA at ff_hot on the schematic. Not yet: the crossing run with the silicon resistor comes with the study (``study:corner_crossings``).
    * - R6
      - A slow DC servo corrupts the loop gain and the swing. A unit-gain VCVS servo with a 0.1 Hz pole read an ideal 70 dB amplifier as 40 dB at 10 Hz, and read a 30 dB collapse of gain as 5.8 dB.
      - high
      - The loop bench has one loop, with the vocm - vicm level shift as a DC source in series with the probe. The swing bench takes the gain as the derivative of an open-loop DC transfer sweep, with no servo.
-     - Not yet. The benches (``ota_fc:spec:dc_gain``, ``ota_fc:spec:output_swing``) add the loop-bench test on an ideal 70 dB VCVS amplifier and the swing-bench test on an ideal clipping amplifier.
+     - ``benches/loop.sp`` closes one loop from OUT to INN, with the vocm - vicm shift as a DC source in series with a Tian probe, and combines a voltage-injection and a current-injection AC run. ``tests/test_benches.py::test_loop_bench_reads_a_two_pole_amplifier`` holds it to a 70 dB stand-in with poles at 10 kHz and 60 MHz: gain at 10 Hz, unity-gain frequency and phase margin within 1 percent of the analytic 70.0 dB, 28.55 MHz and 64.6 deg. ``benches/swing.sp`` sweeps the differential input in open loop, first in 50 uV steps to find where the gain passes a twentieth of its peak and then in 1 uV steps there, and takes the gain as the derivative. ``test_swing_bench_reads_a_soft_clip`` holds it to a tanh stand-in whose 6 dB window is 0.778 V wide, and ``test_swing_bench_prints_no_swing_when_the_gain_never_falls`` checks that an unbounded window prints no figure, so the row fails.
    * - R7
      - Tables at 27 C miss the corners that bind. A 400/1 um pfet at 40 uA needs a VSG of 1.010 V at tt, 1.023 V at ss 27 C and 1.142 V at ss -40 C, and the nfet's vdsat rises from 0.163 to 0.215 V at ss_hot.
      - medium
@@ -66,7 +66,7 @@ First review
      - A transient-noise check of the integrated figure cannot fit in CI, because 1 Hz resolution needs at least 1 s of transient, about 11 minutes a simulated second a corner.
      - medium
      - The trnoise cross-check covers the 100 kHz density with a few milliseconds of transient. The integrated figure is checked by integrating the ``.noise`` spectrum, and by hand from a fitted 1/f plus white model.
-     - Not yet. The benches (``sizer:trnoise_check``) add the trnoise test at tt and the integration test.
+     - ``tests/test_noise_checks.py`` at tt: ``test_transient_noise_agrees_with_the_100k_density`` drives the block in unity feedback with a trnoise source sized to the noise bench's 100 kHz density and holds the Welch density of 1 ms of OUT from 50 kHz to 200 kHz within 20 percent of it (23.2 against 21.4 nV/rtHz when written). ``test_integrated_noise_agrees_with_the_spectrum`` holds the bench's integrated figure within 2 percent of a trapezoid integration of its spectrum and within 25 percent of a 1/f plus white fit through 10 Hz and 1 MHz integrated by hand (21.47, 21.47 and 20.45 uV when written).
 
 Second review
 -------------
@@ -128,7 +128,7 @@ One reviewer read the plan after the second review's fixes and the feasibility s
    * - T2
      - Over the silicon gm1 spread the unity-gain frequency at ss_cold and the phase margin at ff_hot cannot both hold.
      - The same tc-cancelled resistor. The unity-gain frequency is sized at ss_cold and the phase margin at ff_hot as well as ff_cold.
-     - Not yet. The loop bench at every corner and crossing (``ota_fc:spec:ugf``, ``ota_fc:spec:phase_margin``, ``study:corner_crossings``).
+     - Loop-bench part: the loop bench runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the unity-gain frequency was 17.6 MHz at ss_hot and 18.1 MHz at ss_cold, under the 20 MHz limit, and the phase margin 68.4 deg at ff_cold and 72.9 deg at ff_hot. Not yet: the crossings (``study:corner_crossings``).
    * - T3
      - Predictions made with the tc-scaled resistor read 10 to 17 percent better than ``signoff``, which simulates the kit's model as ngspice evaluates it.
      - Every prediction is made under both resistor models and the worse one is kept.

@@ -16,6 +16,7 @@ STEP = 200e-9
 SLACK = 20e-9
 DRAW = 100e-6
 CHARGE = 2e6
+BOLTZMANN = 1.380649e-23
 
 
 @pytest.fixture(scope="module")
@@ -76,3 +77,77 @@ def test_failing_run_fails(tt, tmp_path):
     broken.write_text("broken bench\nx1 a b nothing_here\n.control\nop\nprint v(a)\n.endc\n.end\n")
     with pytest.raises(SimError):
         sim.run_bench(broken, CASES / "startup_standin.sp", [tt], tmp_path)
+
+
+# Benches of the specification's rows on stand-ins with known answers
+
+def bench(name, standin, corner, folder):
+    found = sim.run_bench(ROOT / "benches" / f"{name}.sp", CASES / standin, [corner], folder)[corner.name]
+    print(f"{name} on {standin}: {found}")
+    return found
+
+
+def test_loop_bench_reads_a_two_pole_amplifier(tt, tmp_path):
+    gain, first, second = 10 ** (70 / 20), 10e3, 60e6
+
+    def magnitude(frequency):
+        return gain / math.sqrt((1 + (frequency / first) ** 2) * (1 + (frequency / second) ** 2))
+
+    # Solve the unity crossing by bisection in log frequency
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    unity = math.sqrt(low * high)
+    margin = 180 - math.degrees(math.atan(unity / first)) - math.degrees(math.atan(unity / second))
+    print(f"analytic: {20 * math.log10(magnitude(10)):.3f} dB, {unity / 1e6:.3f} MHz, {margin:.2f} deg")
+
+    found = bench("loop", "loop_standin.sp", tt, tmp_path)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(magnitude(10)), rel=0.01, abs=0)
+    assert found["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.01, abs=0)
+    assert found["pm_deg"] == pytest.approx(margin, rel=0.01, abs=0)
+
+
+def test_swing_bench_reads_a_soft_clip(tt, tmp_path):
+    half_window = 0.55 / math.sqrt(2)
+    found = bench("swing", "swing_standin.sp", tt, tmp_path)
+    assert found["swing_v"] == pytest.approx(2 * half_window, rel=0.01, abs=0)
+    assert found["swing_low_v"] == pytest.approx(0.95 - half_window, abs=0.005)
+    assert found["swing_high_v"] == pytest.approx(0.95 + half_window, abs=0.005)
+    assert found["peak_gain_db"] == pytest.approx(60, abs=0.1)
+
+
+def test_swing_bench_prints_no_swing_when_the_gain_never_falls(tt, tmp_path):
+    with pytest.raises(SimError, match="printed no figure"):
+        bench("swing", "swing_unbounded.sp", tt, tmp_path)
+    assert "gain stays above half its peak" in (tmp_path / "swing-tt" / "swing.log").read_text()
+
+
+def test_slew_bench_reads_current_over_capacitance(tt, tmp_path):
+    found = bench("slew", "slew_standin.sp", tt, tmp_path)
+    assert found["slew_vus"] == pytest.approx(100e-6 / 2e-12 / 1e6, rel=0.01, abs=0)
+    assert found["slew_rise_vus"] == pytest.approx(found["slew_fall_vus"], rel=0.01, abs=0)
+
+
+def test_noise_bench_reads_the_thermal_noise_of_a_resistor(tt, tmp_path):
+    density = math.sqrt(4 * BOLTZMANN * (tt.temp + 273.15) * 10e3)
+    found = bench("noise", "noise_standin.sp", tt, tmp_path)
+    assert found["vn_100k_nv"] == pytest.approx(density * 1e9, rel=0.01, abs=0)
+    assert found["vn_10_nv"] == pytest.approx(density * 1e9, rel=0.01, abs=0)
+    assert found["vn_int_uv"] == pytest.approx(density * math.sqrt(1e6 - 1) * 1e6, rel=0.01, abs=0)
+
+
+def test_dc_bench_reads_the_supply_current(tt, tmp_path):
+    found = bench("dc", "dc_standin.sp", tt, tmp_path)
+    assert found["idd_ua"] == pytest.approx(tt.vdd / 10e3 * 1e6, rel=1e-3, abs=0)
+
+
+def test_supply_bench_refers_ripple_to_the_input(tt, tmp_path):
+    found = bench("supply", "supply_standin.sp", tt, tmp_path)
+    assert found["psrr_1m_db"] == pytest.approx(100, abs=0.1)
+    assert found["cmrr_1m_db"] == pytest.approx(80, abs=0.1)
+
+
+def test_offset_bench_reads_a_known_offset(tt, tmp_path):
+    found = bench("offset", "offset_standin.sp", tt, tmp_path)
+    assert found["vos_mv"] == pytest.approx(2.0, rel=0.001, abs=0)

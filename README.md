@@ -99,7 +99,7 @@ The run of `msizer size specs/ota_fc.toml` on 2026-12-25 on the default specific
 | supply_current | 281 uA | ff_hot | silicon | meets |
 | output_swing | 0.817 V | ss_hot | silicon | misses by 0.18 V |
 
-The phase margin is set by the folding pole near 100 MHz (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 4 --vds 0.12 --id-per-w 0.4` gives 6.3 fF/um of drain capacitance and gm/gds of 16, so the 237.5 um sink puts about 1.5 pF on the folding node at ff_cold. These predictions are not yet held to the loop, noise and swing benches, which do not exist yet.
+The phase margin is set by the folding pole near 100 MHz (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 4 --vds 0.12 --id-per-w 0.4` gives 6.3 fF/um of drain capacitance and gm/gds of 16, so the 237.5 um sink puts about 1.5 pF on the folding node at ff_cold. The benches below give the simulated figures. The hand model's phase margin is pessimistic (68.4 deg simulated at ff_cold), and its unity-gain frequency optimistic (17.6 MHz simulated at ss_hot).
 
 ## Netlist
 
@@ -125,6 +125,38 @@ The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built
 `msizer op` (part of `make`) runs one ngspice `.op` of the block at each corner of the specification, with both inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. It writes `build/ota_fc/op.md`, which gives for every device its current, VGS - Vth, VDS, vdsat, the margin of VDS over vdsat and its region, the tail's headroom, and the devices not in saturation. `--corner tt ss_cold` runs some corners only. Each run has its own folder under `build/ota_fc/runs/` and one thread. The model, temperature and parameter lines of a corner are those that `signoff` writes for the same corner.
 
 The run of `msizer op` on 2026-12-25 found every amplifier and bias device in saturation at all five corners. The tail has 212 mV of headroom over its vdsat at ss_cold and 402 mV at tt. The sinks sit 33 mV to 53 mV and the current sources 26 mV to 43 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
+
+## Benches
+
+Each row of the specification is judged by a plain ngspice deck in `benches/`. A deck instantiates `ota_fc`, feeds it from `{vdd}`, biases its inputs at `{vicm}` and prints `name = value`. It holds no models, so `signoff` and `msizer sim` run the same file.
+
+| bench | circuit | prints |
+|---|---|---|
+| `loop` | one loop from OUT to INN through the vocm - vicm shift and a Tian probe; a voltage-injection and a current-injection AC run are combined into the loop gain | `gain_db` at 10 Hz, `ugf_mhz`, `pm_deg` |
+| `noise` | `.noise` in unity feedback, referred to INP | `vn_100k_nv`, `vn_int_uv` from 1 Hz to 1 MHz, and the density at 10 Hz, 1 kHz and 1 MHz |
+| `dc` | operating point in unity feedback | `idd_ua`, all current from VDD |
+| `swing` | open-loop DC sweep of the differential input, first in 50 uV steps and then in 1 uV steps where the gain passes a twentieth of its peak; the gain is the derivative of OUT | `swing_v`, the output range around the peak where the gain stays above half its peak, with its edges and the peak gain |
+| `slew` | unity feedback, INP stepped by 0.3 V each way | `slew_vus`, the slower of the two edges between 20 and 80 percent |
+| `supply` | three copies in unity feedback with a ripple at 1 MHz on INP, on VDD and on both inputs | `psrr_1m_db` and `cmrr_1m_db`, each referred to the input through the closed-loop gain |
+| `offset` | operating point in unity feedback, one mismatch sample a run | `vos_mv`, INP - INN |
+
+`signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it, and checks the integrated noise against the spectrum and a 1/f plus white fit.
+
+The run of `signoff run signoff/ota_fc.toml --only spec,goals` on 2026-12-25 gave these figures on the schematic of the default sizing:
+
+| row | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| dc_gain (dB) | 65.24 | 64.85 | 64.15 | 65.85 | 65.21 | >= 60 |
+| ugf (MHz) | 21.44 | 17.61 | 18.13 | 26.73 | 28.33 | >= 20 |
+| phase_margin (deg) | 72.89 | 75.55 | 72.17 | 72.90 | 68.36 | >= 65 |
+| input_noise (nV/rtHz) | 21.37 | 25.32 | 18.84 | 23.36 | 17.16 | <= 25 |
+| supply_current (uA) | 179.4 | 196.2 | 135.1 | 244.9 | 173.1 | <= 400 |
+| output_swing (V) | 1.052 | 0.844 | 1.093 | 0.960 | 1.224 | >= 1.0 |
+| slew (V/us, stretch) | 13.81 | 12.67 | 9.59 | 20.24 | 15.82 | >= 50 |
+| psrr (dB, stretch) | 57.77 | 56.74 | 55.13 | 60.34 | 59.33 | >= 40 |
+| integrated_noise (uVrms, stretch) | 21.47 | 25.51 | 18.83 | 23.58 | 17.18 | <= 20 |
+
+The offset row read a sigma of 1.83 mV over its 40 samples at tt, against 2 mV. Gain, phase margin and supply current hold at every corner. The unity-gain frequency misses at the slow corners, the noise at ss_hot and the swing at the hot corners, and `signoff/pending` carries each with its worst figure.
 
 ## Start-up
 
