@@ -61,7 +61,7 @@ First review
      - The planted faults may not be caught. The cascode gm is within 6 to 16 percent of the input gm, so a noise model that swaps them stays inside 25 percent on every sweep point. Widening the cascode eight times moved the phase margin by -9 to +2 deg. A minimum-length input pair drops the gain to 53 to 61 dB, which is caught only while the worst-corner gain is under about 70 dB.
      - high
      - The agreement sweep spans cascode-branch to input current ratios from 1.2 to 3, so that gm1/gm6 spans a factor of 2 or more. The hand model predicts each fault's effect at every corner before the fault is added. A fault that is not caught stays in ``tests/faults`` and on the pending list with its figures, and the design is never moved toward a limit to catch it.
-     - Not yet for the three planted faults of the specification, which come with the parts they test (``faults:input_pair_min_length``, ``faults:cascode_widened``, ``faults:noise_model_cascode_gm``). The faults check of ``signoff run`` already runs on every landing, with the two guard-ring faults of the input pair.
+     - Faults ``input_pair_min_length`` and ``cascode_widened`` in ``signoff run``, each remade from the sizing with ``make size netlist``. Before they were added, the hand model (``sizing.predict_all`` on the patched sizing) predicted 56.0 to 59.3 dB of gain for the 0.15 um pair against 62.4 to 64.0 dB, and a phase margin 6 to 7.5 deg lower at every corner for the cascodes widened eight times. ``signoff run signoff/ota_fc.toml --only faults`` on 2026-12-25 caught the first on 55.7 to 59.3 dB of gain, every corner under 60 dB, and the second on 63.4 deg of phase margin at ff_cold, the one corner under 65 deg (the others read 67.0 to 70.5 deg, 4.5 to 5.9 deg under the clean block). Not yet: ``noise_model_cascode_gm`` comes with the agreement sweep (``faults:noise_model_cascode_gm``).
    * - R10
      - A transient-noise check of the integrated figure cannot fit in CI, because 1 Hz resolution needs at least 1 s of transient, about 11 minutes a simulated second a corner.
      - medium

@@ -12,12 +12,12 @@ from .magic import run_script
 SIZING = Path("build/ota_fc/sizing.json")
 
 
-def _pair_params(args):
+def _pair_params(args, layout):
     from . import netlist
 
     params = pair.params_from_sizing(netlist.read_sizing(args.sizing))
     overrides = {"finger_w_um": args.finger_w, "l_um": args.l, "fingers": args.fingers}
-    return replace(params, **{key: value for key, value in overrides.items() if value is not None}).validate()
+    return replace(params, **{key: value for key, value in overrides.items() if value is not None}).validate(layout)
 
 
 def _add_pair_options(parser):
@@ -33,8 +33,8 @@ def _add_sizing_option(parser):
     parser.add_argument("--sizing", default=str(SIZING), help=f"sizing file (default {SIZING})")
 
 
-def _prepare(args):
-    params = _pair_params(args)
+def _prepare(args, layout):
+    params = _pair_params(args, layout)
     folder = Path(args.out or f"build/{args.cell}")
     folder.mkdir(parents=True, exist_ok=True)
     return params, folder
@@ -42,7 +42,7 @@ def _prepare(args):
 
 def command_netlist(args):
     if args.cell == pair.CELL:
-        params, folder = _prepare(args)
+        params, folder = _prepare(args, layout=False)
         path = folder / f"{args.cell}.spice"
         path.write_text(pair.schematic(params))
         print(f"msizer netlist: wrote {path}")
@@ -67,7 +67,7 @@ def command_netlist(args):
 
 
 def command_layout(args):
-    params, folder = _prepare(args)
+    params, folder = _prepare(args, layout=True)
     script = folder / f"{args.cell}.tcl"
     script.write_text(pair.layout_tcl(params))
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 CELL = "ota_fc_pair"
 PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VSS")
 DEVICE = "sky130_fd_pr__pfet_01v8"
+KIT_L_MIN_UM = 0.15
 
 # Geometry of the kit's pfet generator with guard 0, in nm
 STRIP = 290
@@ -36,10 +37,13 @@ class PairParams:
     l_um: float = 1.0
     fingers: int = 16
 
-    def validate(self):
+    def validate(self, layout=True):
+        """Refuse a size the schematic cannot hold, or with layout=True one the generator cannot draw."""
         if self.fingers < 4 or self.fingers % 4:
             raise ValueError(f"fingers must be a multiple of 4 and at least 4, got {self.fingers}")
-        if self.l_um < 0.5:
+        if self.l_um < KIT_L_MIN_UM:
+            raise ValueError(f"l_um must be at least the kit's {KIT_L_MIN_UM} um, got {self.l_um}")
+        if layout and self.l_um < 0.5:
             raise ValueError(f"l_um must be at least 0.5 for the gate contacts to fit, got {self.l_um}")
         if self.finger_w_um < 1.0:
             raise ValueError(f"finger_w_um must be at least 1.0, got {self.finger_w_um}")
@@ -72,7 +76,7 @@ def params_from_sizing(sizing):
         raise ValueError(f"the sizing gives no input pair M1: {error!r}") from None
     if (second["w_um"], second["l_um"], second["fingers"]) != (first["w_um"], first["l_um"], first["fingers"]):
         raise ValueError("the sizing gives M1 and M2 different sizes, which the common-centroid pair cannot draw")
-    return params.validate()
+    return params.validate(layout=False)
 
 
 def row_patterns(units):
@@ -84,7 +88,7 @@ def row_patterns(units):
 
 def schematic(params):
     """Return the SPICE schematic of the pair, one instance a finger."""
-    params.validate()
+    params.validate(layout=False)
     w = params.finger_w_um
     l = params.l_um
 

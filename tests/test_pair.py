@@ -46,6 +46,14 @@ def test_length_limit():
     with pytest.raises(ValueError, match="l_um must be at least 0.5"):
         pair.PairParams(l_um=0.49).validate()
 
+    # Hold the schematic to the kit's minimum only, because the layout's limit comes from its gate contacts
+    pair.PairParams(l_um=0.15).validate(layout=False)
+    assert "L=0.15 " in pair.schematic(pair.PairParams(l_um=0.15))
+    with pytest.raises(ValueError, match="kit's 0.15 um"):
+        pair.PairParams(l_um=0.14).validate(layout=False)
+    with pytest.raises(ValueError, match="gate contacts"):
+        pair.layout_tcl(pair.PairParams(l_um=0.15))
+
 
 def test_width_limit_and_grid():
     pair.PairParams(finger_w_um=1.0).validate()

@@ -176,6 +176,19 @@ In the run of `signoff sim signoff/ota_fc.toml startup --schematic` on 2026-12-2
 
 `msizer sim DECK` runs any bench of `benches/` on `build/ota_fc/ota_fc.spice` at the corners you name (all by default), one folder and one thread a run, prints every `name = value` it prints, merges them into `build/ota_fc/results.json`, and exits 1 when a `--max` or `--min` bound is missed or a bound's figure is missing.
 
+## Planted faults
+
+`signoff run` plants each fault of `signoff/ota_fc.toml` in a copy of the project, rebuilds what it touches, and requires a check that passes on the clean copy to fail on the planted one.
+
+| fault | patch | rebuilds | must fail |
+|---|---|---|---|
+| `startup_removed` | the start-up branch left out of the sizing | `make size netlist` | `msizer sim` on the start-up bench at ss_cold |
+| `input_pair_min_length` | the input pair cut to 0.15 um in the specification | `make size netlist` | the dc_gain row on the schematic |
+| `cascode_widened` | M6 and M7 made eight times wider in the sizing | `make size netlist` | the phase_margin row on the schematic |
+| `pair_ntap_ring_gap`, `pair_ptap_ring_uncontacted` | a gap in the pair's n-tap ring, a p-tap ring without contacts | the pair's layout | the guard-ring check |
+
+In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25 every fault was caught. The 0.15 um pair read 55.7 to 59.3 dB of gain, against 56.0 to 59.3 dB that the hand model predicted. The wide cascodes read 63.4 deg of phase margin at ff_cold and 67.0 deg or more elsewhere, 4.5 to 5.9 deg under the clean block at each corner, where the hand model predicted 6 to 7.5 deg. The pair's schematic takes any length from the kit's 0.15 um, but its layout generator needs 0.5 um for the gate contacts, so the first fault cannot rebuild the pair's layout.
+
 ## The input pair
 
 `ota_fc_pair` holds M1 (gate INP, drain D1) and M2 (gate INN, drain D2), two pfet_01v8 devices built from unit fingers. Its size is that of M1 in `build/ota_fc/sizing.json`, which in the default sizing is 48 fingers of 6.81/0.75 um each.
