@@ -145,4 +145,29 @@ One reviewer read the plan after the second review's fixes and the feasibility s
 Attempts at ss_hot
 ------------------
 
-No attempt at closing gain, swing, noise and phase margin together has been made yet. Each attempt is entered here with its sizing, its figures and the run that made them.
+Each attempt at closing gain, swing, noise and phase margin together is entered here with its sizing, its figures and the run that made them. The simulated figures are the worst of the five corners on the schematic, and the predicted ones the sizer's worst under either resistor model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 12 12 12 12 12 12
+
+   * - Attempt
+     - Sizing
+     - dc_gain (dB)
+     - ugf (MHz)
+     - phase_margin (deg)
+     - input_noise (nV/rtHz)
+     - supply_current (uA)
+     - output_swing (V)
+   * - 1
+     - The default specification at commit 26521a6: the plain topology with the real bias, start-up and load, 48 x 6.81/0.75 um pair, 38 x 6.25/4 um sinks, 9 x 6.86/0.75 um NMOS cascodes, 24 x 6.84/1 um PMOS cascodes, 6 x 6.48/0.5 um mirror devices and 1.94 pF of extra MIM capacitance.
+     - 64.2 at ss_cold (predicted 62.4 at ss_hot)
+     - 17.6 at ss_hot, misses (predicted 22.0 at ss_hot)
+     - 68.4 at ff_cold (predicted 56.6 at ff_cold)
+     - 25.3 at ss_hot, misses (predicted 25.2 at ss_hot)
+     - 244.9 at ff_hot (predicted 281 at ff_hot with the silicon resistor)
+     - 0.844 at ss_hot, misses (predicted 0.817 at ss_hot)
+
+The simulated figures of attempt 1 come from ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25, and the start-up bench passed at every corner in the same run. Its swing edges at ss_hot come from ``.venv/bin/python studies/swing_edges/run.py --corner ss_hot``, which runs the swing bench with the output devices' voltages added at the two edges. The gain stays within 6 dB of its peak from 0.446 V to 1.290 V. At the low edge M5 holds 0.193 V and the NMOS cascode M7 0.253 V, 0.15 V above its vdsat of 0.104 V at vocm. At the high edge the PMOS cascode M9 holds 0.220 V, 0.095 V above its vdsat of 0.125 V, and M11 0.200 V. The four output devices take 0.87 V of the 1.71 V, and the NMOS cascode's margin over its vdsat is the largest single loss.
+
+The hand model, held to attempt 1 at ss_hot before the next attempt, put the edges at 0.439 V and 1.277 V and the swing at 0.838 V with the ngspice resistor, within 13 mV of each simulated edge and 1 percent of the swing. Its gain at vocm is 62.4 dB against a simulated peak of 64.9 dB, 2.5 dB low. Across the corners its unity-gain frequency reads 25 to 42 percent high (22.0 against 17.6 MHz at ss_hot, 25.7 against 18.1 MHz at ss_cold) and its phase margin 9 to 12 deg low, so the next attempt cannot take the model's unity-gain frequency at its word.
