@@ -20,13 +20,24 @@ def _pair_params(args, layout):
     return replace(params, **{key: value for key, value in overrides.items() if value is not None}).validate(layout)
 
 
-def _add_pair_options(parser):
-    parser.add_argument("--cell", default=pair.CELL, choices=[pair.CELL])
+def _add_pair_options(parser, cells=(pair.CELL,)):
+    parser.add_argument("--cell", default=cells[0], choices=list(cells))
     parser.add_argument("--out", default=None, help="output folder (default build/CELL)")
     _add_sizing_option(parser)
-    parser.add_argument("--finger-w", type=float, default=None, help="finger width in um (default: the sizing's)")
-    parser.add_argument("--l", type=float, default=None, help="gate length in um (default: the sizing's)")
-    parser.add_argument("--fingers", type=int, default=None, help="fingers per device (default: the sizing's)")
+    parser.add_argument("--finger-w", type=float, default=None, help="pair finger width in um (default: the sizing's)")
+    parser.add_argument("--l", type=float, default=None, help="pair gate length in um (default: the sizing's)")
+    parser.add_argument("--fingers", type=int, default=None, help="pair fingers per device (default: the sizing's)")
+
+
+def _corners(args):
+    """Return the specification's corners that --corner names, all of them by default."""
+    from . import spec
+
+    specification = spec.read_spec(args.spec)
+    unknown = sorted(set(args.corner or []) - {corner.name for corner in specification.corners})
+    if unknown:
+        raise ValueError(f"unknown corners {', '.join(unknown)}")
+    return [corner for corner in specification.corners if not args.corner or corner.name in args.corner]
 
 
 def _add_sizing_option(parser):
@@ -127,13 +138,9 @@ def command_size(args):
 
 
 def command_op(args):
-    from . import op, spec
+    from . import op
 
-    specification = spec.read_spec(args.spec)
-    corners = [corner for corner in specification.corners if not args.corner or corner.name in args.corner]
-    unknown = sorted(set(args.corner or []) - {corner.name for corner in specification.corners})
-    if unknown:
-        raise ValueError(f"unknown corners {', '.join(unknown)}")
+    corners = _corners(args)
     print(f"msizer op: running {args.netlist} at {', '.join(corner.name for corner in corners)}")
     command = "msizer op" + "".join(f" --corner {name}" for name in args.corner or [])
     points = op.write_op(args.sizing, args.netlist, corners, args.out, command, args.jobs)
@@ -154,13 +161,9 @@ def _bound(text):
 
 
 def command_sim(args):
-    from . import sim, spec
+    from . import sim
 
-    specification = spec.read_spec(args.spec)
-    unknown = sorted(set(args.corner or []) - {corner.name for corner in specification.corners})
-    if unknown:
-        raise ValueError(f"unknown corners {', '.join(unknown)}")
-    corners = [corner for corner in specification.corners if not args.corner or corner.name in args.corner]
+    corners = _corners(args)
     if not Path(args.netlist).is_file():
         raise ValueError(f"{args.netlist} does not exist; run msizer netlist first")
     bench = Path(args.deck).stem
@@ -187,12 +190,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="msizer", description="Size, netlist and lay out OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
     netlist = commands.add_parser("netlist", help="write a cell's SPICE schematic from the sizing")
-    netlist.add_argument("--cell", default="ota_fc", choices=["ota_fc", pair.CELL])
-    netlist.add_argument("--out", default=None, help="output folder (default build/CELL)")
-    _add_sizing_option(netlist)
-    netlist.add_argument("--finger-w", type=float, default=None, help="pair finger width in um (default: the sizing's)")
-    netlist.add_argument("--l", type=float, default=None, help="pair gate length in um (default: the sizing's)")
-    netlist.add_argument("--fingers", type=int, default=None, help="pair fingers per device (default: the sizing's)")
+    _add_pair_options(netlist, cells=("ota_fc", pair.CELL))
     netlist.add_argument("--hdl21-python", default=".venv-hdl21/bin/python",
                          help="python of the Hdl21 venv (default .venv-hdl21/bin/python)")
     netlist.add_argument("--path", default="auto", choices=["auto", "hdl21", "jinja2"],

@@ -2,7 +2,6 @@
 
 import json
 import math
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import sim
@@ -71,10 +70,8 @@ def run_corner(netlist, corner, devices, folder):
 def run_all(netlist, corners, devices, folder, jobs=None):
     """Run the operating point at every corner, one folder and one thread a run."""
     folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=jobs or len(corners)) as pool:
-        futures = {corner.name: pool.submit(run_corner, netlist, corner, devices, folder / f"op-{corner.name}")
-                   for corner in corners}
-        return {name: future.result() for name, future in futures.items()}
+    return sim.each_corner(lambda corner: run_corner(netlist, corner, devices, folder / f"op-{corner.name}"),
+                           corners, jobs)
 
 
 def markdown(points, corners, sizing, command, netlist):

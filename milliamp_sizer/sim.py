@@ -1,6 +1,7 @@
 # ngspice runs of the block at a corner
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import tables
@@ -75,10 +76,15 @@ def bench_deck(deck_path, netlist, corner, models=None):
     return "\n".join([lines[0], corner_header(corner, models), f".include {Path(netlist).resolve()}", *lines[1:]]) + "\n"
 
 
+def each_corner(function, corners, jobs=None):
+    """Call function(corner) for every corner in parallel and return the results by corner name."""
+    with ThreadPoolExecutor(max_workers=jobs or len(corners)) as pool:
+        futures = {corner.name: pool.submit(function, corner) for corner in corners}
+        return {name: future.result() for name, future in futures.items()}
+
+
 def run_bench(deck_path, netlist, corners, folder, jobs=None):
     """Run a bench at each corner, one folder and one thread a run, and return its figures by corner."""
-    from concurrent.futures import ThreadPoolExecutor
-
     bench = Path(deck_path).stem
     folder = Path(folder)
 
@@ -89,9 +95,7 @@ def run_bench(deck_path, netlist, corners, folder, jobs=None):
             raise SimError(f"{bench} at {corner.name} printed no figure")
         return found
 
-    with ThreadPoolExecutor(max_workers=jobs or len(corners)) as pool:
-        futures = {corner.name: pool.submit(one, corner) for corner in corners}
-        return {name: future.result() for name, future in futures.items()}
+    return each_corner(one, corners, jobs)
 
 
 def missed_bounds(results, bounds):
