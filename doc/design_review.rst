@@ -21,17 +21,17 @@ First review
      - The folding sinks' flicker noise sets the input noise. Sinks of 80/1 um at 80 uA in weak inversion gave 34 to 48 nV/rtHz at 100 kHz over the five corners, against a limit of 25. A 160/4 um sink still gave 26.7 at ss_hot.
      - high
      - The sinks run in strong inversion with L of 4 um or more and gm4 no larger than gm1. The noise tables record each device's flicker noise, and the hand model sums flicker and thermal noise device by device.
-     - Noise-table part: ``tests/test_tables.py::test_drain_noise_of_review_sink`` looks the 80/1 um sink at 77 uA up in the tt 27 C table and holds it within 10 percent of 3.8e-22 A^2/Hz at 100 kHz, within 15 percent of 26 times 4kT(2/3)gm, and within 10 percent of a single-device ``.noise`` run at 1 kHz and 100 kHz. Sizing part: ``tests/test_sizing.py::test_plain_sizing_predicts_the_review_noise`` sizes the review's plain design (``tests/cases/review_plain_sizing.toml``, every L = 1 um, sinks of 80/1 um at 80 uA) and holds the predicted noise within 34/1.1 to 48 x 1.1 nV/rtHz at every corner, with the sinks carrying more than 80 percent of the power. The hand model gave 37.8 to 46.3 nV/rtHz. Bench part: the noise bench (``benches/noise.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 17.2 to 25.3 nV/rtHz on the schematic, worst at ss_hot, where the default sizing predicted 25.2; the row stays open in ``ota_fc:spec:input_noise``. ``tests/test_benches.py::test_noise_bench_reads_the_thermal_noise_of_a_resistor`` holds the bench to 4kTR.
+     - Noise-table part: ``tests/test_tables.py::test_drain_noise_of_review_sink`` looks the 80/1 um sink at 77 uA up in the tt 27 C table and holds it within 10 percent of 3.8e-22 A^2/Hz at 100 kHz, within 15 percent of 26 times 4kT(2/3)gm, and within 10 percent of a single-device ``.noise`` run at 1 kHz and 100 kHz. Sizing part: ``tests/test_sizing.py::test_plain_sizing_predicts_the_review_noise`` sizes the review's plain design (``tests/cases/review_plain_sizing.toml``, every L = 1 um, sinks of 80/1 um at 80 uA) and holds the predicted noise within 34/1.1 to 48 x 1.1 nV/rtHz at every corner, with the sinks carrying more than 80 percent of the power. The hand model gave 37.8 to 46.3 nV/rtHz. Bench part: the noise bench (``benches/noise.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 16.2 to 23.2 nV/rtHz on the schematic of attempt 2, worst at ss_hot, where the sizing predicted 23.4 (attempt 1 read 25.3 there); the row is met on the schematic and stays open in ``ota_fc:spec:input_noise`` for the extracted block. ``tests/test_benches.py::test_noise_bench_reads_the_thermal_noise_of_a_resistor`` holds the bench to 4kTR.
    * - R2
      - The mirror's pole-zero doublet lands on the unity-gain frequency. M10 and M11 at 160/1 um put 0.7 to 1.5 pF on the mirror node, so the mirror pole sat at 55 to 61 MHz against a unity-gain frequency of 28 to 52 MHz, and the phase margin fell to 56 to 65 deg.
      - high
      - The hand model carries the mirror pole and the sizing holds it at three times the unity-gain frequency at ff_cold. The tables add Cdd against VDS so the sizing sees drain capacitance. The unity-gain frequency is aimed at about 30 MHz. The mirror pole is gm10 over the mirror-node capacitance, not gm8 over it (second review, case 5).
-     - ``tests/test_model.py::test_folding_pole_and_mirror_doublet_against_ngspice`` holds ``folding_pole`` and ``mirror_doublet`` within 2 percent of an AC run of an ideal-element folding node and mirror path, and checks that a pole taken from gm8 misses it. The sizing predicts the mirror pole at every corner (``mirror_pole`` in ``sizing.json``), but does not yet hold it at three times the unity-gain frequency. Bench part: the loop bench (``benches/loop.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the phase margin was 68.4 deg at ff_cold and 68.4 to 75.6 deg over the corners on the schematic, against 56.6 deg predicted, so the prediction is pessimistic there. The sizing does not yet hold the mirror pole at three times the unity-gain frequency.
+     - ``tests/test_model.py::test_folding_pole_and_mirror_doublet_against_ngspice`` holds ``folding_pole`` and ``mirror_doublet`` within 2 percent of an AC run of an ideal-element folding node and mirror path, and checks that a pole taken from gm8 misses it. The sizing predicts the mirror pole at every corner (``mirror_pole`` in ``sizing.json``), but does not yet hold it at three times the unity-gain frequency. Bench part: the loop bench (``benches/loop.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the phase margin of attempt 2 was 66.9 deg at ff_cold and 66.9 to 73.8 deg over the corners on the schematic, against 60.5 deg predicted, so the prediction is pessimistic there. The sizing does not yet hold the mirror pole at three times the unity-gain frequency.
    * - R3
      - Swing and DC gain pull against each other at ss_hot. Current-source VDS of 0.12, 0.15, 0.20 and 0.25 V gave swings of 1.03, 0.98, 0.89 and 0.81 V at gains of 55.5, 60.9, 66.8 and 69.8 dB. The 6 dB edges fell with 0.19 to 0.25 V on each cascode.
      - high
      - Swing is predicted from gds against VDS under the 6 dB rule, from tables at ss 125 C. Gain, swing, noise and phase margin are closed together at ss_hot and ff_cold before layout. If three recorded attempts fall short, the row stays unmet with its best figure.
-     - Prediction part: the sizing predicts the swing at every corner from gds against VDS in the tables under the 6 dB rule (``model.swing_6db``, tested in ``tests/test_model.py`` on known curves), and ``msizer size`` reports the worst corner. The default sizing predicts 0.82 V at ss_hot. Bench part: the swing bench (``benches/swing.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 0.844 V at ss_hot and 0.960 V at ff_hot on the schematic, against 0.817 V predicted at ss_hot; the row stays open in ``ota_fc:spec:output_swing``. Attempts are recorded in the table below, which has none yet.
+     - Prediction part: the sizing predicts the swing at every corner from gds against VDS in the tables under the 6 dB rule (``model.swing_6db``, tested in ``tests/test_model.py`` on known curves), and ``msizer size`` reports the worst corner. The default sizing (attempt 2) predicts 0.938 V at ss_hot. Bench part: the swing bench (``benches/swing.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 0.947 V at ss_hot and 1.078 V at ff_hot on the schematic of attempt 2; the row stays open in ``ota_fc:spec:output_swing``. Attempts 1 and 2 are recorded in the table below.
    * - R4
      - The first plan set each cascode branch equal to the input device's current, so the folding devices cut off while slewing.
      - high
@@ -41,7 +41,7 @@ First review
      - The supply current can pass 400 uA. The bias current grows 1.6 to 1.8 times from tt to ff_hot, and 1.9 times at ss with low resistors, 125 C and 1.89 V, so 230 uA at tt reaches 413 to 436 uA. ngspice also drops the temperature coefficient of the res_xhigh_po body, so silicon at 125 C draws about 28 percent more than simulated.
      - high
      - The design draws about 200 uA at tt in ngspice. The sizer applies the kit's tc1 and tc2 in its own current prediction, and the crossing study adds a run with the resistor scaled to its 125 C value. The datasheet states the ngspice limitation. The second review (case 2) extends the scaling to every row.
-     - Prediction part: ``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand`` computes the bias resistance at ff_hot by hand from the kit's tc1 and tc2 and holds the sizer's silicon figure to it within 1 percent, and holds the ratio of the predicted reference currents to the ratio of the resistances within 3 percent. The sizer judges supply current under both resistor models. Bench part: the dc bench (``benches/dc.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 244.9 uA at ff_hot on the schematic. Not yet: the crossing run with the silicon resistor comes with the study (``study:corner_crossings``).
+     - Prediction part: ``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand`` computes the bias resistance at ff_hot by hand from the kit's tc1 and tc2 and holds the sizer's silicon figure to it within 1 percent, and holds the ratio of the predicted reference currents to the ratio of the resistances within 3 percent. The sizer judges supply current under both resistor models. Bench part: the dc bench (``benches/dc.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 315.2 uA at ff_hot on the schematic of attempt 2. Crossing part: ``studies/tc_scaled/run.py`` runs the dc bench with the res_xhigh_po body scaled to its 125 C value at ss with low resistors and 1.89 V, where it read 369 uA on 2026-12-25. Not yet: the rest of the crossing study (``study:corner_crossings``).
    * - R6
      - A slow DC servo corrupts the loop gain and the swing. A unit-gain VCVS servo with a 0.1 Hz pole read an ideal 70 dB amplifier as 40 dB at 10 Hz, and read a 30 dB collapse of gain as 5.8 dB.
      - high
@@ -91,7 +91,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - ngspice drops the temperature coefficient of the res_xhigh_po body, and the plan corrects only the supply-current prediction for it. Because gm1 follows 1/R, a unity-gain frequency that just passes at ss_cold in simulation misses in silicon, and the larger current at ss_hot eats the swing.
      - ``resistor_tc.sp``: one res_xhigh_po_0p35 of l = 20 um at tt. The simulated resistance moves by less than 0.03 percent from -40 C to 125 C. The kit's tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K^2 give 1.178 times the simulated value at -40 C and 0.784 times at 125 C.
      - Every hot and cold corner runs the loop, noise, swing and dc benches with the bias resistor scaled by the kit's tc1 and tc2, and every binding row must hold there. The sizer uses the same scaling throughout. The sizing (``sizer:sizing``) and the crossing study (``study:corner_crossings``) carry this rule.
-     - sizer part built: every prediction of ``msizer size`` is made under ngspice's resistor and silicon's, and the worse is kept (``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand``); the crossing study is not built yet
+     - sizer part built: every prediction of ``msizer size`` is made under ngspice's resistor and silicon's, and the worse is kept (``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand``). Bench part: ``studies/tc_scaled/run.py`` runs the loop, noise, swing and dc benches with the scaled resistor at ss_cold, ss_hot, ff_hot and one crossing; every binding row of attempt 2 held there but the swing at ss_hot. The crossing study is not built yet
    * - S3
      - The locked corners pair ss with high passives and ff with low ones, so only the crossings cover the other pairings, and the plan runs only the operating-point bench there. At ss with low resistors and low capacitors the unity-gain frequency rises while the slow devices keep their capacitance, so the phase margin can fall below 65 deg while the supply current still passes.
      - Nothing. The crossings need the whole block. The pairing of the locked corners was confirmed by reading the specification.
@@ -101,7 +101,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - The output headroom budget does not close. A sink at 82 uA held to gm/ID = 7.3 /V (so gm4 = gm1 = 0.6 mS) needs about 0.27 V, not the 0.1 V budgeted, so the four output devices need about 0.77 V of the 0.71 V available at 1.71 V. The budget also asks for current sources of L = 2 um or more where the mirror pole wants M10 and M11 near 0.5 um.
      - ``sink_headroom.sp``: nfet_01v8 of L = 4 um at ss and 125 C, sized to 58.3 um for gm/ID = 7.3 /V at 82 uA. Its vdsat is 0.252 V and it reaches 95 percent of its saturated current at VDS = 0.259 V. At 0.1 V it carries 58 percent of that current with 105 times the saturated gds.
      - Each output device is budgeted on its own, with its saturation voltage, L and noise share read from the tables at ss_hot. If the sum passes 0.71 V, the topology changes before the sizer and the block's layout generator are written. The sizing (``sizer:sizing``) carries this rule.
-     - sizer part built: each output device is looked up on its own at its corner, and the swing is predicted at every corner; the default sizing predicts 0.82 V at ss_hot, so the topology question goes to the attempts
+     - sizer part built: each output device is looked up on its own at its corner, and the swing is predicted at every corner; the default sizing predicts 0.94 V at ss_hot, and attempts 1 and 2 are recorded under Attempts at ss_hot
    * - S5
      - The plan computes the mirror pole from the cascode's gm8, but the node's conductance is gm10, passed through M8. With gm/ID of 18 on M8 and 9 on M10 the plan reports the pole twice too high. The phase error of the doublet (about 6 deg) is only 10 percent of the phase margin, so the 25 percent agreement test would pass the wrong model.
      - ``mirror_pole.sp``: the low-voltage cascode mirror at tt and 27 C with gm/ID of 9.0 on M10 and 17.1 on M8, and 1 pF added on the mirror node. The node's conductance is 0.99 times gm10 and about half of gm8. The simulated pole is 97.5 MHz, against 71.9 MHz from gm10 and 136.8 MHz from gm8 over the summed intrinsic capacitance (1.59 pF). The capacitance the node shows is 1.23 pF, and gm10 over it gives 91.9 MHz.
@@ -124,11 +124,11 @@ One reviewer read the plan after the second review's fixes and the feasibility s
    * - T1
      - With the silicon resistor at the hot corners the amplifier alone draws 397 to 566 uA, past the 400 uA limit.
      - The bias resistor is res_xhigh_po in series with about 1.7 times as much positive-tc model resistor, and the current is budgeted at the worst crossing under both resistor models.
-     - Not yet. The crossing study (``study:corner_crossings``) and the dc bench at the worst crossing (``ota_fc:spec:supply_current``).
+     - Partly: ``.venv/bin/python studies/tc_scaled/run.py`` runs the dc bench with the tc-scaled bias resistor at ss_hot, ff_hot and ss with low resistors at 125 C and 1.89 V. On 2026-12-25 attempt 2 drew 277, 343 and 369 uA there, under 400 uA. Not yet: the other crossings (``study:corner_crossings``), and the dc bench on the extracted block (``ota_fc:spec:supply_current``).
    * - T2
      - Over the silicon gm1 spread the unity-gain frequency at ss_cold and the phase margin at ff_hot cannot both hold.
      - The same tc-cancelled resistor. The unity-gain frequency is sized at ss_cold and the phase margin at ff_hot as well as ff_cold.
-     - Loop-bench part: the loop bench runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the unity-gain frequency was 17.6 MHz at ss_hot and 18.1 MHz at ss_cold, under the 20 MHz limit, and the phase margin 68.4 deg at ff_cold and 72.9 deg at ff_hot. Not yet: the crossings (``study:corner_crossings``).
+     - Loop-bench part: the loop bench runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the unity-gain frequency of attempt 2 was 21.7 MHz at ss_hot and 22.4 MHz at ss_cold, and the phase margin 66.9 deg at ff_cold and 70.8 deg at ff_hot. With the tc-scaled resistor (``studies/tc_scaled/run.py``, same day) it read 20.6 MHz at ss_cold and 70.9 deg at ff_hot, so both hold over the silicon spread of gm1; attempt 1 missed the unity-gain frequency at both slow corners. Not yet: the other crossings (``study:corner_crossings``).
    * - T3
      - Predictions made with the tc-scaled resistor read 10 to 17 percent better than ``signoff``, which simulates the kit's model as ngspice evaluates it.
      - Every prediction is made under both resistor models and the worse one is kept.
@@ -167,7 +167,144 @@ Each attempt at closing gain, swing, noise and phase margin together is entered 
      - 25.3 at ss_hot, misses (predicted 25.2 at ss_hot)
      - 244.9 at ff_hot (predicted 281 at ff_hot with the silicon resistor)
      - 0.844 at ss_hot, misses (predicted 0.817 at ss_hot)
+   * - 2
+     - The default specification of this change (variant ``attempt2`` of ``studies/attempts/variants.toml``): a 260 uA budget and a 28 MHz aim, sinks at L = 3 um and 0.5 uA/um, NMOS cascodes at 0.5 uA/um, PMOS cascodes at L = 0.5 um, mirror devices at 1.0 uA/um, the fold ratio still 1.2. 64 x 6.76/0.75 um pair, 50 x 5/3 um sinks, 20 x 6.87/0.75 um NMOS cascodes, 31 x 6.93/0.5 um PMOS cascodes, 10 x 6.87/0.5 um mirror devices and 2.05 pF of extra MIM capacitance.
+     - 61.0 at ss_cold (predicted 58.9 at ss_hot)
+     - 21.7 at ss_hot (predicted 28.0 at ss_hot)
+     - 66.9 at ff_cold (predicted 60.5 at ff_cold)
+     - 23.2 at ss_hot (predicted 23.4 at ss_hot)
+     - 315.2 at ff_hot (predicted 364 at ff_hot with the silicon resistor)
+     - 0.947 at ss_hot, misses (predicted 0.938 at ss_hot)
 
 The simulated figures of attempt 1 come from ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25, and the start-up bench passed at every corner in the same run. Its swing edges at ss_hot come from ``.venv/bin/python studies/swing_edges/run.py --corner ss_hot``, which runs the swing bench with the output devices' voltages added at the two edges. The gain stays within 6 dB of its peak from 0.446 V to 1.290 V. At the low edge M5 holds 0.193 V and the NMOS cascode M7 0.253 V, 0.15 V above its vdsat of 0.104 V at vocm. At the high edge the PMOS cascode M9 holds 0.220 V, 0.095 V above its vdsat of 0.125 V, and M11 0.200 V. The four output devices take 0.87 V of the 1.71 V, and the NMOS cascode's margin over its vdsat is the largest single loss.
 
 The hand model, held to attempt 1 at ss_hot before the next attempt, put the edges at 0.439 V and 1.277 V and the swing at 0.838 V with the ngspice resistor, within 13 mV of each simulated edge and 1 percent of the swing. Its gain at vocm is 62.4 dB against a simulated peak of 64.9 dB, 2.5 dB low. Across the corners its unity-gain frequency reads 25 to 42 percent high (22.0 against 17.6 MHz at ss_hot, 25.7 against 18.1 MHz at ss_cold) and its phase margin 9 to 12 deg low, so the next attempt cannot take the model's unity-gain frequency at its word.
+
+Attempt 2 aimed at the swing, the row that binds after attempt 1, and took back the unity-gain frequency and the noise with current. Its simulated figures come from ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25, in which the start-up bench passed at every corner (slowest 4.7 us at ss_cold). Every binding row holds at every corner on the schematic but the swing, which misses by 53 mV at ss_hot; at ff_hot it reads 1.078 V. The stretch rows read 1.14 mV of offset sigma, 12.0 V/us of slew at ss_cold, 53.3 dB of rejection at ss_cold and 23.1 uVrms of integrated noise at ss_hot.
+
+Attempt 2 follows from two findings. First, a cascode's gain halves closer to its vdsat when the device's own gain is lower. The tables at ss 125 C put the point where gm/gds falls to half its value at the operating VDS at 0.28 V for the nfet of L = 0.75 um at 0.85 uA/um (gm/gds 159), 0.24 V at 0.3 uA/um, and 0.22 V for the low-threshold nfet (gm/gds 86); for the pfet it lies at 0.35 V at L = 1 um and 0.24 V at L = 0.5 um (gm/gds 291 and 109 at 0.32 uA/um). Second, across the variants below the hand model's swing stays within 25 mV of ngspice and its gain within 2.0 dB, always low, so the sizer could screen sizings before any was simulated. Its phase margin reads 6 to 14 deg low and its unity-gain frequency 25 to 32 percent high, so each screened sizing was simulated before it was judged.
+
+The variants below were each sized by the sizer, netlisted and simulated with ``.venv/bin/python studies/attempts/run.py``, which applies each variant's settings to attempt 1's specification and runs the loop, noise and dc benches at all five corners and the swing bench at ss_hot and ff_hot. The table holds its run of 2026-12-25. Each cell gives the worst simulated figure, its corner and, in brackets, the sizer's worst prediction. The swing bench ran there with 4 uV fine steps, so its figures read up to about 10 mV under the 1 uV bench, and the study writes the Jinja2 netlist, whose gain reads up to 0.3 dB under the Hdl21 netlist that ``signoff`` runs (the listed miss ``tests/test_netlist.py::test_both_paths_simulate_alike``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Variant
+     - dc_gain (dB)
+     - ugf (MHz)
+     - phase_margin (deg)
+     - input_noise (nV/rtHz)
+     - supply_current (uA)
+     - output_swing (V)
+     - Swing edges at ss_hot (V)
+   * - ``attempt1``
+     - 64.2 at ss_cold (62.4)
+     - 17.6 at ss_hot (22), misses
+     - 68.3 at ff_cold (56.6)
+     - 25.3 at ss_hot (25.2), misses
+     - 245 at ff_hot (281)
+     - 0.84 at ss_hot (0.817), misses
+     - 0.449 to 1.289
+   * - ``more_current``
+     - 64.2 at ss_cold (62.4)
+     - 20.4 at ss_hot (26)
+     - 65.2 at ff_cold (50.8)
+     - 21.9 at ss_hot (21.8)
+     - 317 at ff_hot (364)
+     - 0.841 at ss_hot (0.817), misses
+     - 0.447 to 1.288
+   * - ``ncascode_lvt``
+     - 57.4 at ss_cold (57.2), misses
+     - 20.1 at ss_hot (26)
+     - 65.1 at ff_cold (50.9)
+     - 21.8 at ss_hot (21.8)
+     - 317 at ff_hot (364)
+     - 0.905 at ss_hot (0.888), misses
+     - 0.414 to 1.318
+   * - ``pcascode_short``
+     - 61.6 at ss_cold (59.6)
+     - 20.3 at ss_hot (26)
+     - 65.5 at ff_cold (57.3)
+     - 22 at ss_hot (21.8)
+     - 317 at ff_hot (364)
+     - 0.891 at ss_hot (0.894), misses
+     - 0.428 to 1.318
+   * - ``both_low_gain``
+     - 56.2 at ss_cold (55.9), misses
+     - 20 at ss_hot (26)
+     - 65.4 at ff_cold (57.3)
+     - 21.8 at ss_hot (21.8)
+     - 317 at ff_hot (364)
+     - 0.941 at ss_hot (0.941), misses
+     - 0.403 to 1.344
+   * - ``both_low_gain_long_source``
+     - 56.5 at ss_cold (56), misses
+     - 19.7 at ss_hot (26), misses
+     - 59.3 at ff_cold (49.7), misses
+     - 21 at ss_hot (20.9)
+     - 317 at ff_hot (364)
+     - 0.944 at ss_hot (0.942), misses
+     - 0.407 to 1.352
+   * - ``wide_cascodes``
+     - 60.4 at ss_cold (58.9)
+     - 20.1 at ss_hot (26)
+     - 61.2 at ff_cold (49.4), misses
+     - 21.6 at ss_hot (21.5)
+     - 316 at ff_hot (364)
+     - 0.975 at ss_hot (0.99), misses
+     - 0.400 to 1.375
+   * - ``wide_ncascodes``
+     - 60.1 at ss_cold (58.8)
+     - 20.1 at ss_hot (26)
+     - 61.7 at ff_cold (54.1), misses
+     - 21.5 at ss_hot (21.5)
+     - 316 at ff_hot (364)
+     - 0.965 at ss_hot (0.97), misses
+     - 0.392 to 1.356
+   * - ``short_sinks``
+     - 60.7 at ss_cold (58.9)
+     - 20.4 at ss_hot (26)
+     - 68.2 at ff_cold (62.5)
+     - 23.2 at ss_hot (23.4)
+     - 315 at ff_hot (364)
+     - 0.938 at ss_hot (0.938), misses
+     - 0.403 to 1.341
+   * - ``short_sinks_wide``
+     - 60.5 at ss_cold (58.8)
+     - 20.2 at ss_hot (26)
+     - 66.3 at ff_cold (60.5)
+     - 22.1 at ss_hot (22.3)
+     - 338 at ff_hot (392)
+     - 0.954 at ss_hot (0.956), misses
+     - 0.391 to 1.345
+   * - ``short_sinks_wide_aim``
+     - 60.5 at ss_cold (58.8)
+     - 21.6 at ss_hot (28)
+     - 64.8 at ff_cold (58.4), misses
+     - 22.1 at ss_hot (22.3)
+     - 338 at ff_hot (392)
+     - 0.954 at ss_hot (0.956), misses
+     - 0.391 to 1.345
+   * - ``short_sinks_aim``
+     - 60.7 at ss_cold (58.9)
+     - 20.7 at ss_hot (26.5)
+     - 67.9 at ff_cold (62)
+     - 23.2 at ss_hot (23.4)
+     - 315 at ff_hot (364)
+     - 0.938 at ss_hot (0.938), misses
+     - 0.403 to 1.341
+   * - ``attempt2`` (the default specification)
+     - 60.7 at ss_cold (58.9)
+     - 21.7 at ss_hot (28)
+     - 66.9 at ff_cold (60.5)
+     - 23.2 at ss_hot (23.4)
+     - 315 at ff_hot (364)
+     - 0.938 at ss_hot (0.938), misses
+     - 0.403 to 1.341
+
+The swing edges of attempt 2 at ss_hot come from ``.venv/bin/python studies/swing_edges/run.py --corner ss_hot`` (2026-12-25). The gain stays within 6 dB of its peak from 0.393 V to 1.340 V, against 0.386 V and 1.342 V predicted with the ngspice resistor. At the low edge the sink M5 holds 0.185 V and the NMOS cascode M7 0.209 V, 0.12 V above its vdsat of 0.088 V at vocm (0.15 V in attempt 1). At the high edge the PMOS cascode M9 holds 0.189 V, 0.09 V above its vdsat of 0.099 V, and M11 0.181 V. The four output devices now take 0.76 V of the 1.71 V, against 0.87 V in attempt 1. The peak open-loop gain is 61.7 dB against 58.9 dB predicted.
+
+The tc-scaled runs of cases T1 to T3 (``.venv/bin/python studies/tc_scaled/run.py --jobs 4``, 2026-12-25) ran attempt 2 with the res_xhigh_po body scaled to its silicon value at ss_cold, ss_hot, ff_hot and ss with low resistors at 125 C and 1.89 V. Every binding row held there but the swing at ss_hot (0.932 V): the gain read 60.9 to 62.8 dB, the unity-gain frequency 20.6 MHz at ss_cold and more elsewhere, the phase margin 70.9 to 73.9 deg, the noise 18.2 to 22.5 nV/rtHz and the supply current 369 uA at the low-resistor crossing, the highest, against 400. The aim of 28 MHz comes from this run: with 26.5 MHz an earlier form of attempt 2 (fold ratio 1.1) read 19.7 MHz at ss_cold here. The full crossing study is still open in ``study:corner_crossings``.
+
+Attempt 2 misses the swing by 53 mV, and no variant that kept the gain above 60 dB and the phase margin above 65 deg at every corner reached 1.0 V at ss_hot. The swing row stays open with this figure. Gain boosting (attempt 3) is left to its own issue and review.

@@ -383,7 +383,7 @@ def size_cascode_legs(devices, spec, tt, margin):
     source_vsd = look(source.model, pair, source.l_um, 0.3, branch, source.w_um)["vdsat"] + margin
     vsg_leg = source_vsd + look(pcascode.model, pair, pcascode.l_um, tt.vdd - source_vsd - tt.vocm, branch,
                                 pcascode.w_um, source_vsd)["vgs"]
-    # Lengthen each diode until its finger reaches the tables' bin, or to the longest table length
+    # Lengthen each diode until every finger reaches the tables' bin, or to the longest table length
     legs = {}
     finger_max = spec.topology["finger_max_um"]
     for name, role, dev, voltage in (("MB8", "VBN2 diode", ncascode, vbn2), ("MB10", "VBP2 diode", pcascode, vsg_leg)):
@@ -392,7 +392,8 @@ def size_cascode_legs(devices, spec, tt, margin):
             raise SizingError(f"{name}: no table length reaches the cascode's {dev.l_um:g} um")
         for length in lengths:
             density = density_at_vgs(dev.model, pair, length, voltage, voltage)
-            if reference * 1e6 / density >= MIRROR_FINGER_MIN_UM:
+            width = reference * 1e6 / density
+            if width / math.ceil(width / finger_max) >= MIRROR_FINGER_MIN_UM:
                 break
         if reference * 1e6 / density < 0.42:
             raise SizingError(f"{name}: even at {length:g} um the diode is under the kit's 0.42 um at {voltage:.3f} V")

@@ -41,6 +41,9 @@ LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8
 DEVICES = {
     "nfet_01v8": Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", +1, LENGTHS_UM),
     "pfet_01v8": Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", -1, LENGTHS_UM),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", +1, LENGTHS_UM),
+    # Take the kit's shortest low-threshold pfet, 0.35 um
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", -1, LENGTHS_UM[3:]),
 }
 
 # Sweep grid, in volts, as magnitudes for both polarities
@@ -263,7 +266,10 @@ def noise_biases(arrays, lengths_um):
     for index, length in enumerate(lengths_um):
         density = arrays["id_w"][index, 0, column]
         top = density[-1]
-        targets = np.geomspace(DENSITY_FLOOR, top, NOISE_DENSITIES)
+
+        # Start above the leakage at VGS = 0, which passes the floor for a low-threshold pfet at ff125
+        bottom = max(DENSITY_FLOOR, 1.05 * float(density[0]))
+        targets = np.geomspace(bottom, top, NOISE_DENSITIES)
 
         # Aim a hair inside both ends, so that every lookup density is bracketed
         targets[0] *= 0.99

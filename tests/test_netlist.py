@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import netlist, pair, sizing, spec
+from milliamp_sizer import netlist, pair, sim, sizing, spec
 from milliamp_sizer.netlist import NetlistError, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,6 +50,25 @@ def test_both_paths_give_the_same_circuit(both_paths):
         assert sorted(instances) == sorted(other_instances)
         for instance, value in instances.items():
             assert value == other_instances[instance], instance
+
+
+# Listed miss: the two paths, equal after parsing, do not simulate alike. The gain at ss_cold moved by
+# 0.26 dB on the default sizing of attempt 2; removing the quotes around the Hdl21 netlist's values alone
+# moved it to the Jinja2 figure, and one device alone gives the same operating point either way.
+@pytest.mark.xfail(strict=True, reason="listed miss: the quoted Hdl21 netlist and the plain Jinja2 netlist "
+                                       "simulate 0.26 dB apart in gain at ss_cold; cause not found")
+def test_both_paths_simulate_alike(reference_sizing, tmp_path):
+    parsed = spec.read_spec(ROOT / "specs" / "ota_fc.toml", ROOT)
+    corner = next(entry for entry in parsed.corners if entry.name == "ss_cold")
+    gains = {}
+    for path in ("hdl21", "jinja2"):
+        out = tmp_path / path / "ota_fc.spice"
+        netlist.write_netlist(reference_sizing, out, hdl21_python=HDL21_PYTHON, path=path)
+        print(f"running the loop bench at ss_cold on the {path} netlist")
+        found = sim.run_bench(ROOT / "benches" / "loop.sp", out, [corner], tmp_path / path / "runs")
+        gains[path] = found["ss_cold"]["gain_db"]
+        print(f"  gain {gains[path]:.3f} dB")
+    assert gains["hdl21"] == pytest.approx(gains["jinja2"], abs=0.05)
 
 
 def test_block_holds_the_sizing(both_paths, reference_sizing):

@@ -171,7 +171,8 @@ def test_large_budget_names_the_current_excess(default_spec):
 
 def test_bias_that_eats_the_budget(default_spec):
     greedy = copy.deepcopy(default_spec)
-    greedy.bias = dict(greedy.bias, reference=41e-6)
+    # Take a reference just past a fifth of the budget, so that the five bias legs take all of it
+    greedy.bias = dict(greedy.bias, reference=default_spec.current / sizing.BIAS_LEGS * 1.002)
     with pytest.raises(SizingError, match="supply_current at tt: the bias takes"):
         sizing.size(greedy)
 

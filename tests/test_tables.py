@@ -47,6 +47,8 @@ DIRECT_POINTS = [
     ("nfet_01v8", "ss-40", 0.5, 0.55, 2.0),
     ("pfet_01v8", "tt27", 1.0, 0.55, 0.5),
     ("pfet_01v8", "ss-40", 1.0, 0.55, 0.5),
+    ("nfet_01v8_lvt", "ss125", 0.75, 0.55, 0.5),
+    ("pfet_01v8_lvt", "ff125", 0.5, 0.55, 0.5),
 ]
 
 
@@ -151,6 +153,26 @@ def test_plot_drawn(name, pair):
 
 
 # Lookup limits
+
+# Noise biases start above the leakage at VGS = 0
+
+def synthetic_densities(leakage):
+    """Return table arrays whose ID/W rises exponentially from the given leakage at VGS = 0."""
+    shape = (1, len(tables.VSB_VALUES), tables.VDS_GRID.size, tables.VGS_GRID.size)
+    curve = leakage * np.exp(tables.VGS_GRID / 0.08)
+    return {"id_w": np.broadcast_to(curve, shape).copy()}
+
+
+@pytest.mark.parametrize("leakage, first", [(0.001, tables.DENSITY_FLOOR * 0.99), (0.05, 0.05 * 1.05 * 0.99)])
+def test_noise_biases_start_above_the_leakage(leakage, first):
+    print(f"picking noise biases over a curve that leaks {leakage} uA/um at VGS = 0")
+    (length, vgs), = tables.noise_biases(synthetic_densities(leakage), [1.0])
+    found = leakage * np.exp(vgs[0] / 0.08)
+    print(f"  first bias at VGS = {vgs[0]:.4f} V, {found:.4g} uA/um against {first:.4g}")
+    assert len(vgs) == tables.NOISE_DENSITIES
+    assert vgs[0] > 0
+    assert found == pytest.approx(first, rel=1e-3)
+
 
 def test_density_floor():
     table = built_table("nfet_01v8", "tt27")

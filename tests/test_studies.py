@@ -1,0 +1,103 @@
+# Tests of the study scripts' helpers: the tc-scaled netlist copy and the variants' settings
+
+import importlib.util
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(relative):
+    """Import a study script as a module."""
+    path = ROOT / relative
+    loaded = importlib.util.spec_from_file_location(path.parent.name + "_run", path)
+    module = importlib.util.module_from_spec(loaded)
+    loaded.loader.exec_module(module)
+    return module
+
+
+tc_scaled = load("studies/tc_scaled/run.py")
+attempts = load("studies/attempts/run.py")
+
+HDL21 = """* two resistors
+.subckt ota_fc VDD VSS INP INN OUT
+xRB1
++ RS RM VSS 
++ sky130_fd_pr__res_xhigh_po_0p35
++ l='1.18' 
+
+xRB2
++ RM VSS VSS 
++ sky130_fd_pr__res_generic_nd
++ w='1' l='124.98' m='1' 
+.ends ota_fc
+"""
+
+NETLIST = """* two resistors
+.subckt ota_fc VDD VSS INP INN OUT
+xRB1 RS RM VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.18
+xRB2 RM VSS VSS sky130_fd_pr__res_generic_nd w=1 l=124.98
+.ends ota_fc
+"""
+
+
+# Scaled netlist copy
+
+@pytest.mark.parametrize("netlist, written", [(NETLIST, "l={}\n"), (HDL21, "l='{}' \n")])
+@pytest.mark.parametrize("factor, expected", [(1.178, "1.39"), (0.784, "0.9251")])
+def test_resistor_body_is_scaled(tmp_path, netlist, written, factor, expected):
+    print(f"scaling the res_xhigh_po body of 1.18 um by {factor}")
+    source = tmp_path / "in.spice"
+    source.write_text(netlist)
+    before, after = tc_scaled.scaled_netlist(source, factor, tmp_path / "out.spice")
+    text = (tmp_path / "out.spice").read_text()
+    assert before == 1.18 and after == pytest.approx(1.18 * factor)
+    assert written.format(expected) in text
+    # Leave the model resistor and every other line alone
+    assert text.replace(written.format(expected), written.format("1.18")) == netlist
+
+
+@pytest.mark.parametrize("text", [NETLIST.replace("xRB1", "xRX1"), NETLIST.replace("l=1.18", "l=1.18 m=2"),
+                                  NETLIST + NETLIST.splitlines(keepends=True)[2], HDL21.replace("l='1.18' ", ""),
+                                  HDL21.replace("_0p35", "_0p69")])
+def test_missing_or_doubled_resistor_fails(tmp_path, text):
+    source = tmp_path / "in.spice"
+    source.write_text(text)
+    with pytest.raises(SystemExit, match="expected one res_xhigh_po_0p35"):
+        tc_scaled.scaled_netlist(source, 0.784, tmp_path / "out.spice")
+
+
+def test_scale_by_temperature():
+    # Scale up at the cold end and down at the hot end, as the kit's positive tc1 makes the body
+    corners = tc_scaled.corners(ROOT / "signoff" / "ota_fc.limits.toml")
+    assert [corner.name for corner in corners] == list(tc_scaled.CHOSEN)
+    factors = {corner.name: tc_scaled.SCALE[corner.temp] for corner in corners}
+    assert factors["ss_cold"] > 1 > factors["ss_hot"] == factors["ff_hot"] == factors["ss_lowres_hot_hv"]
+    extra = corners[-1]
+    assert (extra.process, extra.vdd, extra.temp, extra.res) == ("ss", 1.89, 125.0, "low")
+
+
+# Variants' settings
+
+def test_settings_applied_and_written_back():
+    default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
+    changed = attempts.apply(default, {"roles.sink.l_um": 4.0, "budget.current": 2e-4})
+    assert changed["roles"]["sink"]["l_um"] == 4.0 and changed["budget"]["current"] == 2e-4
+    assert default["budget"]["current"] != 2e-4, "the default must not change"
+    assert tomllib.loads("\n".join(attempts.dump(changed))) == changed
+
+
+@pytest.mark.parametrize("key", ["roles.sinks.l_um", "budget.currents"])
+def test_unknown_setting_fails(key):
+    default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
+    with pytest.raises(SystemExit, match="has no"):
+        attempts.apply(default, {key: 1.0})
+
+
+def test_listed_attempt2_is_the_default_specification():
+    listed = tomllib.loads((ROOT / "studies" / "attempts" / "variants.toml").read_text())
+    default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
+    variant = next(v for v in listed["variant"] if v["name"] == "attempt2")
+    assert attempts.apply(attempts.apply(default, listed["base"]), variant["set"]) == default

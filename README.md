@@ -34,7 +34,7 @@ The last line of that run is the verdict. Only `SIGNOFF PASS` means the design i
 
 ## gm/ID tables
 
-`msizer tables` (or `make tables`) characterises `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` with the kit's combined ngspice models at the five process and temperature pairs of the specification.
+`msizer tables` (or `make tables`) characterises `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and their low-threshold forms `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt` with the kit's combined ngspice models at the five process and temperature pairs of the specification. The specification may give any of the four to a role.
 
 | pair | process | temperature |
 |---|---|---|
@@ -44,7 +44,7 @@ The last line of that run is the verdict. Only `SIGNOFF PASS` means the design i
 | `ff-40` | ff | -40 C |
 | `ff125` | ff | 125 C |
 
-Each table is one ngspice deck that holds one 5 um finger for each of 13 lengths from 0.15 um to 8 um, and sweeps VGS from 0 to 1.8 V in 10 mV steps and VDS from 20 mV to 1.8 V in 20 mV steps at VSB of 0, 0.2 and 0.4 V. Voltages and currents are magnitudes for both devices. The finger has the junctions that Magic extracts for an inner finger (ad = as = 0.145 W, pd = ps = W + 0.29 um). A second deck runs `.noise` at VDS = 0.3 V, where the current sources sit, at five current densities a length from 20 nA/um to the top of the sweep, and records the drain-current noise at 1 kHz, 10 kHz, 100 kHz and 1 MHz. The decks run in parallel, each in its own folder under `build/tables/runs/` on one thread, and the results go to `build/tables/DEVICE_PAIR.npz` with a plot beside each (`DEVICE_PAIR.png`: gm/ID against ID/W, gm/gds and fT against gm/ID, one curve a length, at |VDS| = 0.9 V). A table is rebuilt only when its deck, the table code or a file of the kit's combined models has changed, and `--force` rebuilds it anyway.
+Each table is one ngspice deck that holds one 5 um finger for each of 13 lengths from 0.15 um to 8 um (10 lengths from the kit's shortest 0.35 um for the low-threshold pfet), and sweeps VGS from 0 to 1.8 V in 10 mV steps and VDS from 20 mV to 1.8 V in 20 mV steps at VSB of 0, 0.2 and 0.4 V. Voltages and currents are magnitudes for both devices. The finger has the junctions that Magic extracts for an inner finger (ad = as = 0.145 W, pd = ps = W + 0.29 um). A second deck runs `.noise` at VDS = 0.3 V, where the current sources sit, at five current densities a length from 20 nA/um to the top of the sweep (from 5 percent above the current at VGS = 0 where that is higher, as for the short low-threshold pfet at ff125), and records the drain-current noise at 1 kHz, 10 kHz, 100 kHz and 1 MHz. The decks run in parallel, each in its own folder under `build/tables/runs/` on one thread, and the results go to `build/tables/DEVICE_PAIR.npz` with a plot beside each (`DEVICE_PAIR.png`: gm/ID against ID/W, gm/gds and fT against gm/ID, one curve a length, at |VDS| = 0.9 V). A table is rebuilt only when its deck, the table code or a file of the kit's combined models has changed, and `--force` rebuilds it anyway.
 
 Every length is a separate device with a literal size, because the kit's model bins meet exactly at W = 5 um and at most of the table's lengths. A parameter-valued L (the usual `alterparam` loop) lands in the lower of two bins there, while a netlist or an extraction with a literal size lands in the upper one, and at ss -40 C the two disagree on gds by 6 percent. Each run folder's `.spiceinit` also sets `num_threads=1`, because this ngspice ignores `OMP_NUM_THREADS` and starts a second, spinning thread. With eight runs at once, that thread made each run ten times slower.
 
@@ -56,16 +56,16 @@ Look a point up by its current density:
 
 | option | meaning |
 |---|---|
-| `DEVICE` | `nfet_01v8` or `pfet_01v8`, with or without the `sky130_fd_pr__` prefix |
+| `DEVICE` | `nfet_01v8`, `pfet_01v8`, `nfet_01v8_lvt` or `pfet_01v8_lvt`, with or without the `sky130_fd_pr__` prefix |
 | `--pair` | one of the five pairs |
-| `--l` | gate length in um, from 0.15 to 8, interpolated in log L between the table's lengths |
+| `--l` | gate length in um, from 0.15 to 8 (0.35 to 8 for the low-threshold pfet), interpolated in log L between the table's lengths |
 | `--vds` | drain-source voltage magnitude in V, from 0.02 to 1.8 |
 | `--id-per-w` | drain current density in uA/um, at least 0.02 (20 nA/um) |
 | `--vsb` | source-body voltage magnitude in V, from 0 to 0.4 (default 0) |
 
 It prints VGS, gm/ID, gm/gds, gm/W, Cgg/W (intrinsic gate capacitance plus the three overlaps), Cdd/W (intrinsic drain capacitance, gate-drain overlap and the drain junction), vth, vdsat, and the drain noise per um of width at the four frequencies. The noise is interpolated as SID/gm^2 over log density and scaled by the point's gm^2, so it stands for VDS = 0.3 V at any VDS you give. Lookups go by ID/W because the pfet's gm/ID is not monotonic in VSG at ss -40 C (at L = 1 um it reaches 21 /V at three values of VSG). A density below 20 nA/um or above the sweep, an L, VDS or VSB outside the table, a missing or garbled table, an unknown device and any kit other than sky130A are errors. In Python, `milliamp_sizer.tables.lookup()` takes the same point in SI units (L in m, ID/W in A/m, which equals uA/um).
 
-On this machine's 8 cores `msizer tables --force` built all ten tables in 28 s to 35 s. `python studies/table_speed/run.py` times one table against a plain loop that starts ngspice once per bias point, in the same run. Its run on 2026-12-25 built the nfet tt27 table (635,310 DC points and 65 noise points) in 15.0 s, against 2.83 s a point for the loop, a ratio of about 120,000.
+On this machine's 8 cores `msizer tables --force` built all twenty tables in 41 s on 2026-12-25, 55 s with the plots (the ten of the two standard devices took 28 s to 35 s before the low-threshold devices were added). `python studies/table_speed/run.py` times one table against a plain loop that starts ngspice once per bias point, in the same run. Its run on 2026-12-25 built the nfet tt27 table (635,310 DC points and 65 noise points) in 15.0 s, against 2.83 s a point for the loop, a ratio of about 120,000.
 
 ## Sizing
 
@@ -80,7 +80,7 @@ On this machine's 8 cores `msizer tables --force` built all ten tables in 28 s t
 | `[bias]` | the beta-multiplier's device, length, reference current, device ratio K, density of its unit device and the width of its res_generic_nd |
 | `[startup]` | device and size of the start-up injector, and device, size and count of the pull-up stack |
 
-The sizer splits the budget into the tail, the folding branches and five bias legs of the reference current. The tail and the sinks are whole numbers of one unit finger each, the finger that carries the reference current at the role's density, and their bias legs are one such finger. Their ratios are then finger counts, and every finger sits in the model bin from 5 um to 7 um that the tables hold. A density that puts the unit finger outside that bin is an error that gives the densities that fit. The other devices get their current over their role's density, in the fewest fingers of at most 7 um, and the input devices a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The diodes of the VBN2 and VBP2 legs are sized at tt to hold the sinks and the current sources at their vdsat plus the margin, each lengthened until its finger reaches the tables' bin (the VBN2 diode stops at the longest table length, 8 um, and stays 2.08 um wide). The extra MIM capacitance on OUT is chosen so that the weakest corner runs at the aimed unity-gain frequency.
+The sizer splits the budget into the tail, the folding branches and five bias legs of the reference current. The tail and the sinks are whole numbers of one unit finger each, the finger that carries the reference current at the role's density, and their bias legs are one such finger. Their ratios are then finger counts, and every finger sits in the model bin from 5 um to 7 um that the tables hold. A density that puts the unit finger outside that bin is an error that gives the densities that fit. The other devices get their current over their role's density, in the fewest fingers of at most 7 um, and the input devices a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The diodes of the VBN2 and VBP2 legs are sized at tt to hold the sinks and the current sources at their vdsat plus the margin, each lengthened until every one of its fingers reaches the tables' bin (the VBP2 diode of the default sizing is two 5.29/4 um fingers; the VBN2 diode stops at the longest table length, 8 um, and stays 2.59 um wide). The extra MIM capacitance on OUT is chosen so that the weakest corner runs at the aimed unity-gain frequency.
 
 A narrow finger has its own threshold in the kit's models. An operating point of a sizing whose mirror legs were single narrow fingers (1.67 um against the tail's 6.31 um fingers) ran the tail at 63 percent of its predicted current at tt, and with a 1.4/1.5 um VBP2 diode it held the current sources 37 mV inside their vdsat. Unit fingers and the lengthened diodes brought the tail to within 10 percent of the prediction and both sets of devices to 26 mV to 53 mV over their vdsat at every corner (`msizer op`, below).
 
@@ -92,14 +92,14 @@ The run of `msizer size specs/ota_fc.toml` on 2026-12-25 on the default specific
 
 | row | worst prediction | corner | resistor model | predicted |
 |---|---|---|---|---|
-| dc_gain | 62.4 dB | ss_hot | silicon | meets |
-| ugf | 22.0 MHz | ss_hot | ngspice | meets |
-| phase_margin | 56.6 deg | ff_cold | ngspice | misses by 8.4 deg |
-| input_noise | 25.2 nV/rtHz | ss_hot | ngspice | misses by 0.2 nV/rtHz |
-| supply_current | 281 uA | ff_hot | silicon | meets |
-| output_swing | 0.817 V | ss_hot | silicon | misses by 0.18 V |
+| dc_gain | 58.9 dB | ss_hot | ngspice | misses by 1.1 dB |
+| ugf | 28.0 MHz | ss_hot | ngspice | meets |
+| phase_margin | 60.5 deg | ff_cold | ngspice | misses by 4.5 deg |
+| input_noise | 23.4 nV/rtHz | ss_hot | ngspice | meets |
+| supply_current | 364 uA | ff_hot | silicon | meets |
+| output_swing | 0.938 V | ss_hot | silicon | misses by 0.062 V |
 
-The phase margin is set by the folding pole near 100 MHz (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 4 --vds 0.12 --id-per-w 0.4` gives 6.3 fF/um of drain capacitance and gm/gds of 16, so the 237.5 um sink puts about 1.5 pF on the folding node at ff_cold. The benches below give the simulated figures. The hand model's phase margin is pessimistic (68.4 deg simulated at ff_cold), and its unity-gain frequency optimistic (17.6 MHz simulated at ss_hot).
+The default specification is attempt 2 of the design review (section Attempts at ss_hot of `doc/design_review.rst`), which traded the cascodes' own gain for swing. The phase margin is set by the folding pole, near 150 MHz at ff_cold (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 3 --vds 0.12 --id-per-w 0.5` gives 4.8 fF/um of drain capacitance and gm/gds of 16, so the 250 um sink puts about 1.2 pF on the folding node at ff_cold. The benches below give the simulated figures. The hand model's gain and phase margin are pessimistic (61.0 dB at ss_cold and 66.9 deg at ff_cold simulated), and its unity-gain frequency optimistic (21.7 MHz simulated at ss_hot), which the 28 MHz aim allows for. `studies/attempts/` sizes and simulates the variants that led to attempt 2, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
 
 ## Netlist
 
@@ -124,7 +124,7 @@ The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built
 
 `msizer op` (part of `make`) runs one ngspice `.op` of the block at each corner of the specification, with both inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. It writes `build/ota_fc/op.md`, which gives for every device its current, VGS - Vth, VDS, vdsat, the margin of VDS over vdsat and its region, the tail's headroom, and the devices not in saturation. `--corner tt ss_cold` runs some corners only. Each run has its own folder under `build/ota_fc/runs/` and one thread. The model, temperature and parameter lines of a corner are those that `signoff` writes for the same corner.
 
-The run of `msizer op` on 2026-12-25 found every amplifier and bias device in saturation at all five corners. The tail has 212 mV of headroom over its vdsat at ss_cold and 402 mV at tt. The sinks sit 33 mV to 53 mV and the current sources 26 mV to 43 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
+The run of `msizer op` on 2026-12-25 found every amplifier and bias device in saturation at all five corners. The tail has 212 mV of headroom over its vdsat at ss_cold and 402 mV at tt. The sinks sit 32 mV to 51 mV and the current sources 24 mV to 45 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
 
 ## Benches
 
@@ -142,21 +142,21 @@ Each row of the specification is judged by a plain ngspice deck in `benches/`. A
 
 `signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it, and checks the integrated noise against the spectrum and a 1/f plus white fit.
 
-The run of `signoff run signoff/ota_fc.toml --only spec,goals` on 2026-12-25 gave these figures on the schematic of the default sizing:
+The run of `signoff run signoff/ota_fc.toml --only spec,goals` on 2026-12-25 gave these figures on the schematic of the default sizing (attempt 2):
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| dc_gain (dB) | 65.24 | 64.85 | 64.15 | 65.85 | 65.21 | >= 60 |
-| ugf (MHz) | 21.44 | 17.61 | 18.13 | 26.73 | 28.33 | >= 20 |
-| phase_margin (deg) | 72.89 | 75.55 | 72.17 | 72.90 | 68.36 | >= 65 |
-| input_noise (nV/rtHz) | 21.37 | 25.32 | 18.84 | 23.36 | 17.16 | <= 25 |
-| supply_current (uA) | 179.4 | 196.2 | 135.1 | 244.9 | 173.1 | <= 400 |
-| output_swing (V) | 1.052 | 0.844 | 1.093 | 0.960 | 1.224 | >= 1.0 |
-| slew (V/us, stretch) | 13.81 | 12.67 | 9.59 | 20.24 | 15.82 | >= 50 |
-| psrr (dB, stretch) | 57.77 | 56.74 | 55.13 | 60.34 | 59.33 | >= 40 |
-| integrated_noise (uVrms, stretch) | 21.47 | 25.51 | 18.83 | 23.58 | 17.18 | <= 20 |
+| dc_gain (dB) | 61.92 | 61.65 | 61.02 | 62.52 | 62.04 | >= 60 |
+| ugf (MHz) | 26.33 | 21.70 | 22.35 | 32.69 | 34.76 | >= 20 |
+| phase_margin (deg) | 71.32 | 73.80 | 70.87 | 70.82 | 66.94 | >= 65 |
+| input_noise (nV/rtHz) | 19.89 | 23.24 | 17.65 | 21.58 | 16.18 | <= 25 |
+| supply_current (uA) | 230.2 | 252.3 | 172.9 | 315.2 | 221.8 | <= 400 |
+| output_swing (V) | 1.150 | 0.947 | 1.175 | 1.078 | 1.320 | >= 1.0 |
+| slew (V/us, stretch) | 17.37 | 16.05 | 12.05 | 25.57 | 20.03 | >= 50 |
+| psrr (dB, stretch) | 55.91 | 55.03 | 53.33 | 58.48 | 57.37 | >= 40 |
+| integrated_noise (uVrms, stretch) | 19.64 | 23.07 | 17.33 | 21.43 | 15.89 | <= 20 |
 
-The offset row read a sigma of 1.83 mV over its 40 samples at tt, against 2 mV. Gain, phase margin and supply current hold at every corner. The unity-gain frequency misses at the slow corners, the noise at ss_hot and the swing at the hot corners, and `signoff/pending` carries each with its worst figure.
+The offset row read a sigma of 1.14 mV over its 40 samples at tt, against 2 mV. Every binding row holds at every corner but the swing, which misses at ss_hot, and `signoff/pending` carries it with its worst figure. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
 
 ## Start-up
 
@@ -168,7 +168,7 @@ The offset row read a sigma of 1.83 mV over its 40 samples at tt, against 2 mV. 
 signoff sim signoff/ota_fc.toml startup --schematic --corner ss_cold
 ```
 
-In the run of `signoff sim signoff/ota_fc.toml startup --schematic` on 2026-12-25 every start-up settled within 4.9 us, the slowest at ss_cold after the 1 us ramp. The planted fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the branch out of the sizing. `signoff` cannot catch a fault on a goal or a stretch row, so its command is `msizer sim`, which runs the same bench at ss_cold and fails when a figure passes its bound:
+In the run of `signoff run signoff/ota_fc.toml --only spec,goals` on 2026-12-25 every start-up of the default sizing settled within 4.7 us, the slowest at ss_cold after the 1 us ramp. The planted fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the branch out of the sizing. `signoff` cannot catch a fault on a goal or a stretch row, so its command is `msizer sim`, which runs the same bench at ss_cold and fails when a figure passes its bound:
 
 ```sh
 .venv/bin/msizer sim benches/startup.sp --corner ss_cold --max settle_zero_us=20
