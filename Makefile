@@ -8,9 +8,9 @@ MSIZER = $(PYTHON) -m milliamp_sizer.cli
 SPEC = specs/ota_fc.toml
 PAIR = build/ota_fc_pair/ota_fc_pair
 
-.PHONY: all tables size netlist layout op check-guard-ring test signoff clean
+.PHONY: all tables size netlist layout op sweep report check-guard-ring test signoff clean
 
-all: tables size netlist layout op check-guard-ring
+all: tables size netlist layout op sweep check-guard-ring
 
 # Create the project's venv
 .venv/bin/python: pyproject.toml
@@ -43,6 +43,14 @@ layout: size
 # Write the block's operating point at every corner
 op: netlist
 	$(MSIZER) op
+
+# Hold the hand model against ngspice on the 30 sizings of the agreement sweep
+sweep: tables | $(HDL21_VENV)/installed
+	$(MSIZER) sweep
+
+# Set every prediction against the schematic's simulation at every corner
+report: netlist
+	$(MSIZER) report
 
 check-guard-ring: layout
 	$(PYTHON_EXE) layout/check_guard_ring.py $(PAIR).gds --cell ota_fc_pair

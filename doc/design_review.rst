@@ -26,7 +26,7 @@ First review
      - The mirror's pole-zero doublet lands on the unity-gain frequency. M10 and M11 at 160/1 um put 0.7 to 1.5 pF on the mirror node, so the mirror pole sat at 55 to 61 MHz against a unity-gain frequency of 28 to 52 MHz, and the phase margin fell to 56 to 65 deg.
      - high
      - The hand model carries the mirror pole and the sizing holds it at three times the unity-gain frequency at ff_cold. The tables add Cdd against VDS so the sizing sees drain capacitance. The unity-gain frequency is aimed at about 30 MHz. The mirror pole is gm10 over the mirror-node capacitance, not gm8 over it (second review, case 5).
-     - ``tests/test_model.py::test_folding_pole_and_mirror_doublet_against_ngspice`` holds ``folding_pole`` and ``mirror_doublet`` within 2 percent of an AC run of an ideal-element folding node and mirror path, and checks that a pole taken from gm8 misses it. The sizing predicts the mirror pole at every corner (``mirror_pole`` in ``sizing.json``), but does not yet hold it at three times the unity-gain frequency. Bench part: the loop bench (``benches/loop.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the phase margin of attempt 2 was 66.9 deg at ff_cold and 66.9 to 73.8 deg over the corners on the schematic, against 60.5 deg predicted, so the prediction is pessimistic there. The sizing does not yet hold the mirror pole at three times the unity-gain frequency.
+     - ``tests/test_model.py::test_folding_pole_and_mirror_doublet_against_ngspice`` holds ``folding_pole`` and ``mirror_doublet`` within 2 percent of an AC run of an ideal-element folding node and mirror path, and checks that a pole taken from gm8 misses it. The sizing predicts the mirror pole at every corner (``mirror_pole`` in ``sizing.json``), but does not yet hold it at three times the unity-gain frequency. Bench part: the loop bench (``benches/loop.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the phase margin of attempt 2 was 66.9 deg at ff_cold and 66.9 to 73.8 deg over the corners on the schematic, against 60.5 deg predicted, so the prediction is pessimistic there. The sizing does not yet hold the mirror pole at three times the unity-gain frequency. ``msizer report`` measures both poles on the block, from where |v| at F2 and at X falls 3 dB with an AC current injected there and OUT held at AC ground. Its run of 2026-12-25 put the folding pole 61 to 108 percent and the mirror pole 35 to 63 percent above the hand model's at the five corners, so both predictions are pessimistic, while the predicted phase margin lay within 1.7 percent of the loop bench's.
    * - R3
      - Swing and DC gain pull against each other at ss_hot. Current-source VDS of 0.12, 0.15, 0.20 and 0.25 V gave swings of 1.03, 0.98, 0.89 and 0.81 V at gains of 55.5, 60.9, 66.8 and 69.8 dB. The 6 dB edges fell with 0.19 to 0.25 V on each cascode.
      - high
@@ -61,7 +61,7 @@ First review
      - The planted faults may not be caught. The cascode gm is within 6 to 16 percent of the input gm, so a noise model that swaps them stays inside 25 percent on every sweep point. Widening the cascode eight times moved the phase margin by -9 to +2 deg. A minimum-length input pair drops the gain to 53 to 61 dB, which is caught only while the worst-corner gain is under about 70 dB.
      - high
      - The agreement sweep spans cascode-branch to input current ratios from 1.2 to 3, so that gm1/gm6 spans a factor of 2 or more. The hand model predicts each fault's effect at every corner before the fault is added. A fault that is not caught stays in ``tests/faults`` and on the pending list with its figures, and the design is never moved toward a limit to catch it.
-     - Faults ``input_pair_min_length`` and ``cascode_widened`` in ``signoff run``, each remade from the sizing with ``make size netlist``. Before they were added, the hand model (``sizing.predict_all`` on the patched sizing) predicted 56.0 to 59.3 dB of gain for the 0.15 um pair against 62.4 to 64.0 dB, and a phase margin 6 to 7.5 deg lower at every corner for the cascodes widened eight times. ``signoff run signoff/ota_fc.toml --only faults`` on 2026-12-25 caught the first on 55.7 to 59.3 dB of gain, every corner under 60 dB, and the second on 63.4 deg of phase margin at ff_cold, the one corner under 65 deg (the others read 67.0 to 70.5 deg, 4.5 to 5.9 deg under the clean block). Not yet: ``noise_model_cascode_gm`` comes with the agreement sweep (``faults:noise_model_cascode_gm``).
+     - Faults ``input_pair_min_length`` and ``cascode_widened`` in ``signoff run``, each remade from the sizing with ``make size netlist``. Before they were added, the hand model (``sizing.predict_all`` on the patched sizing) predicted 56.0 to 59.3 dB of gain for the 0.15 um pair against 62.4 to 64.0 dB, and a phase margin 6 to 7.5 deg lower at every corner for the cascodes widened eight times. ``signoff run signoff/ota_fc.toml --only faults`` on 2026-12-25 caught the first on 55.7 to 59.3 dB of gain, every corner under 60 dB, and the second on 63.4 deg of phase margin at ff_cold, the one corner under 65 deg (the others read 67.0 to 70.5 deg, 4.5 to 5.9 deg under the clean block). On attempt 2, the full ``signoff run signoff/ota_fc.toml`` of a clean-clone CI run on 2026-12-25 caught them on 54.3 to 57.1 dB of gain and on 51.0 to 59.6 deg of phase margin, every corner past its bound. Fault ``noise_model_cascode_gm`` (``tests/faults/noise_model_cascode_gm.patch``) refers the predicted noise to the input through the NMOS cascode's gm, and its command is the agreement sweep (``msizer sweep``), which must fail. The sweep's grid runs the fold ratio from 1.2 to 3.0, so gm1 over gm7 spans 0.28 to 0.74 over its 30 points. Before the fault was added, the sweep's sizings predicted with the fault's noise model put 29 of the 30 points past 25 percent, 24 to 71 percent under the simulated noise, while the clean sweep of 2026-12-25 held the noise within 4 percent on every point. ``tests/test_sweep.py`` tests the sweep's counting and verdict.
    * - R10
      - A transient-noise check of the integrated figure cannot fit in CI, because 1 Hz resolution needs at least 1 s of transient, about 11 minutes a simulated second a corner.
      - medium
@@ -106,7 +106,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - The plan computes the mirror pole from the cascode's gm8, but the node's conductance is gm10, passed through M8. With gm/ID of 18 on M8 and 9 on M10 the plan reports the pole twice too high. The phase error of the doublet (about 6 deg) is only 10 percent of the phase margin, so the 25 percent agreement test would pass the wrong model.
      - ``mirror_pole.sp``: the low-voltage cascode mirror at tt and 27 C with gm/ID of 9.0 on M10 and 17.1 on M8, and 1 pF added on the mirror node. The node's conductance is 0.99 times gm10 and about half of gm8. The simulated pole is 97.5 MHz, against 71.9 MHz from gm10 and 136.8 MHz from gm8 over the summed intrinsic capacitance (1.59 pF). The capacitance the node shows is 1.23 pF, and gm10 over it gives 91.9 MHz.
      - The hand model takes the mirror pole as gm10 over the mirror-node capacitance and checks the prediction against one ngspice run. The agreement sweep compares excess phase (90 deg less the phase margin) rather than the phase margin. The hand model (``sizer:hand_model``) and the agreement sweep (``sizer:agreement_sweep``) carry this rule.
-     - hand-model part built: ``mirror_doublet`` takes gm10 and is held to an ideal-element AC run; the check against the mirror study's transistor circuit and the excess-phase comparison come with the agreement sweep (``sizer:agreement_sweep``)
+     - hand-model part built: ``mirror_doublet`` takes gm10 and is held to an ideal-element AC run. The agreement sweep (``msizer sweep``) compares excess phase, and held it within 9 percent on all 30 points on 2026-12-25. ``tests/test_mirror_pole.py`` runs the low-voltage cascode mirror of the default sizing in ngspice at tt: the node's conductance is 0.81 mS against gm10 of 0.84 mS and gm8 of 1.11 mS, so the node follows gm10, but the simulated corner of |v(X)| lies at 648 MHz against the 306 MHz that the model predicts, because the current M10 returns through M8 lags by the charging of M8's source node. That comparison is a listed miss (a strict xfail), and the mirror's share of the excess phase is small enough that the sweep agrees anyway.
 
 Review of the changed plan
 --------------------------
@@ -308,3 +308,5 @@ The swing edges of attempt 2 at ss_hot come from ``.venv/bin/python studies/swin
 The tc-scaled runs of cases T1 to T3 (``.venv/bin/python studies/tc_scaled/run.py --jobs 4``, 2026-12-25) ran attempt 2 with the res_xhigh_po body scaled to its silicon value at ss_cold, ss_hot, ff_hot and ss with low resistors at 125 C and 1.89 V. Every binding row held there but the swing at ss_hot (0.932 V): the gain read 60.9 to 62.8 dB, the unity-gain frequency 20.6 MHz at ss_cold and more elsewhere, the phase margin 70.9 to 73.9 deg, the noise 18.2 to 22.5 nV/rtHz and the supply current 369 uA at the low-resistor crossing, the highest, against 400. The aim of 28 MHz comes from this run: with 26.5 MHz an earlier form of attempt 2 (fold ratio 1.1) read 19.7 MHz at ss_cold here. The full crossing study is still open in ``study:corner_crossings``.
 
 Attempt 2 misses the swing by 53 mV, and no variant that kept the gain above 60 dB and the phase margin above 65 deg at every corner reached 1.0 V at ss_hot. The swing row stays open with this figure. Gain boosting (attempt 3) is left to its own issue and review.
+
+The predictions in the rows of attempts 1 and 2 come from the hand model as it stood when each was run. The agreement sweep then led to two corrections: the output capacitance now counts the inverting input's gate, which the unity-feedback loop hangs on OUT, and the pole at M9's source comes with a zero at twice its frequency, because only the mirrored half of the signal passes M9. For attempt 2 the corrected model predicts 24.6 MHz at ss_hot and 68.1 deg at ff_cold against 21.7 MHz and 66.9 deg simulated. The aim was lowered from 28 MHz to 24.62 MHz with it, which leaves the sizing and the netlist of attempt 2 unchanged.

@@ -186,6 +186,37 @@ def command_sim(args):
         raise RuntimeError(f"{bench} missed {len(missed)} bound(s)")
 
 
+def command_sweep(args):
+    from . import sweep
+
+    print(f"msizer sweep: {len(sweep.grid())} points at {sweep.CORNER} from {args.spec}")
+    rows, summary = sweep.run(args.spec, Path.cwd(), args.out, args.jobs)
+    path = sweep.write(rows, summary, args.out)
+    for figure, entry in summary["figures"].items():
+        largest = entry["largest"]
+        text = f", largest difference {largest[3]:+.0%} at {largest[0]}" if largest else ""
+        print(f"  {figure}: {entry['within']} of {entry['of']} within {sweep.TOLERANCE:.0%}{text}")
+    print(f"msizer sweep: wrote {path}")
+    if not summary["passed"]:
+        failed = [figure for figure, entry in summary["figures"].items() if entry["within"] < sweep.REQUIRED]
+        broken = [name for name, _ in summary["broken"]]
+        print(f"msizer sweep: agreement failed: under {sweep.REQUIRED} points within for "
+              f"{', '.join(failed) or 'no figure'}; points not compared: {', '.join(broken) or 'none'}")
+        raise RuntimeError("the agreement sweep failed")
+
+
+def command_report(args):
+    from . import report
+
+    corners = _corners(args)
+    command = "msizer report" + "".join(f" --corner {name}" for name in args.corner or [])
+    path, rows = report.write_report(args.sizing, args.netlist, corners, args.out, command, args.jobs)
+    past = [row for row in rows if report.past_limit(row["difference"])]
+    print(f"msizer report: wrote {path}, {len(past)} of {len(rows)} figures past {report.LIMIT:g} percent")
+    for row in past:
+        print(f"  {row['figure'].key} at {row['corner']}: {row['difference']:+.1f} percent")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="msizer", description="Size, netlist and lay out OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -240,6 +271,19 @@ def main(argv=None):
     simulate.add_argument("--min", type=_bound, action="append", default=[], metavar="NAME=VALUE",
                           help="fail when a corner prints NAME below VALUE")
     simulate.set_defaults(handler=command_sim)
+    reporter = commands.add_parser("report", help="set every predicted figure against its simulation at each corner")
+    reporter.add_argument("--spec", default="specs/ota_fc.toml", help="specification that names the corners")
+    _add_sizing_option(reporter)
+    reporter.add_argument("--netlist", default="build/ota_fc/ota_fc.spice", help="netlist of the block")
+    reporter.add_argument("--out", default="build/ota_fc", help="folder of report.md, its plots and its runs")
+    reporter.add_argument("--corner", nargs="+", default=None, help="corners (default all)")
+    reporter.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    reporter.set_defaults(handler=command_report)
+    agreement = commands.add_parser("sweep", help="hold the hand model against ngspice on a grid of 30 sizings")
+    agreement.add_argument("--spec", default="specs/ota_fc.toml", help="specification the points start from")
+    agreement.add_argument("--out", default="build/sweep", help="run folder and report")
+    agreement.add_argument("--jobs", type=int, default=None, help="parallel points (default: one a core)")
+    agreement.set_defaults(handler=command_sweep)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

@@ -59,6 +59,19 @@ def unity_gain_frequency(gm, cl):
     return _positive("gm", gm) / (2 * math.pi * _positive("cl", cl))
 
 
+def feedback_input_capacitance(cgg, cgd):
+    """Return the capacitance that the inverting input device puts on OUT in unity feedback.
+
+    The gate-drain part counts whole, because the folding node barely moves. The rest goes to the
+    tail and the well, which follow half the input, so it counts half.
+    """
+    _non_negative("cgg", cgg)
+    _non_negative("cgd", cgd)
+    if cgd > cgg:
+        raise ModelError(f"cgd of {cgd:.4g} F exceeds cgg of {cgg:.4g} F")
+    return (cgg + cgd) / 2
+
+
 def pole(gm, c):
     """Return the pole in Hz of a node of conductance gm (S) and capacitance c (F)."""
     return _positive("gm", gm) / (2 * math.pi * _positive("c", c))
@@ -83,6 +96,16 @@ def mirror_doublet(gm_mirror, c_mirror):
     at twice the pole.
     """
     frequency = _positive("gm_mirror", gm_mirror) / (2 * math.pi * _positive("c_mirror", c_mirror))
+    return frequency, 2 * frequency
+
+
+def output_cascode_doublet(gm_cascode, gmbs_cascode, c_source):
+    """Return (pole, zero) in Hz of the source node of the output-side PMOS cascode M9.
+
+    Only the mirrored half of the signal passes M9, while the other half reaches OUT through the
+    NMOS cascode, so the node's pole comes with a zero at twice its frequency, as in the mirror.
+    """
+    frequency = folding_pole(gm_cascode, gmbs_cascode, c_source)
     return frequency, 2 * frequency
 
 

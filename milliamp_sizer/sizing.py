@@ -50,6 +50,7 @@ def look(device, pair, l_um, vds, current, w_um, vsb=0.0):
     return {
         "vgs": point.vgs, "gm": point.gm_w * width, "gds": point.gds_w * width,
         "gmbs": point.gmbs_id * current, "cgg": point.cgg_w * width, "cdd": point.cdd_w * width,
+        "cgd": point.cgd_w * width,
         "vdsat": point.vdsat, "vth": point.vth, "gm_id": point.gm_id,
         "sid": {frequency: value * width for frequency, value in point.noise_sid_w.items()},
     }
@@ -245,13 +246,13 @@ def predict(design, corner, resistor_model):
     load = mim_capacitance(design["load"]["side_um"], design["load"]["units"], corner.cap)
     extra = (mim_capacitance(design["extra"]["side_um"], design["extra"]["units"], corner.cap)
              if design["extra"]["units"] else 0.0)
-    c_out = load + extra + m7["cdd"] + m9["cdd"]
+    c_out = load + extra + m7["cdd"] + m9["cdd"] + model.feedback_input_capacitance(m1["cgg"], m1["cgd"])
     ugf = model.unity_gain_frequency(m1["gm"], c_out)
     c_fold = m1["cdd"] + m4["cdd"] + m7["cgg"] + m7["cdd"]
     fold_pole = model.folding_pole(m7["gm"], m7["gmbs"], c_fold)
     mirror_pole, mirror_zero = model.mirror_doublet(m10["gm"], 2 * m10["cgg"] + m8["cdd"])
-    cascode_pole = model.folding_pole(m9["gm"], m9["gmbs"], m10["cdd"] + m9["cgg"] + m9["cdd"])
-    margin_deg = model.phase_margin(ugf, (fold_pole, mirror_pole, cascode_pole), (mirror_zero,))
+    cascode_pole, cascode_zero = model.output_cascode_doublet(m9["gm"], m9["gmbs"], m10["cdd"] + m9["cgg"] + m9["cdd"])
+    margin_deg = model.phase_margin(ugf, (fold_pole, mirror_pole, cascode_pole), (mirror_zero, cascode_zero))
 
     # Noise at 100 kHz
     drain_noise = {"input": m1["sid"][NOISE_FREQUENCY], "sink": m4["sid"][NOISE_FREQUENCY],
@@ -273,6 +274,7 @@ def predict(design, corner, resistor_model):
         "tail_headroom": tail_vsd - m3["vdsat"], "m8_vsd": m10["vgs"] - source_vsd, "m8_vdsat": m8["vdsat"],
         "gain_db": model.db(gain), "r_out": r_out, "c_out": c_out, "ugf": ugf, "fold_pole": fold_pole,
         "mirror_pole": mirror_pole, "mirror_zero": mirror_zero, "cascode_pole": cascode_pole,
+        "cascode_zero": cascode_zero,
         "pm_deg": margin_deg, "noise_100k": noise, "noise_shares": shares,
         "swing_low": low, "swing_high": high, "swing": high - low,
         "supply": supply, "slew": slew,

@@ -1,5 +1,7 @@
 # Sizing specification reader
 
+import copy
+import json
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -191,3 +193,34 @@ def read_spec(path, root=None):
         load=_number(_section(data, "load", "specification"), "capacitance", "load"),
         current=_number(_section(data, "budget", "specification"), "current", "budget"),
         topology=topology, roles=roles, bias=bias, startup=startup, corners=corners, rows=rows)
+
+
+def with_settings(data, settings):
+    """Return a copy of a specification's data with each dotted key of settings set."""
+    data = copy.deepcopy(data)
+    for dotted, value in settings.items():
+        *sections, key = dotted.split(".")
+        table = data
+        for section in sections:
+            if not isinstance(table.get(section), dict):
+                raise SpecError(f"the specification has no section {section} for the key {dotted}")
+            table = table[section]
+        if key not in table:
+            raise SpecError(f"the specification has no key {dotted}")
+        table[key] = value
+    return data
+
+
+def to_toml(data, prefix=""):
+    """Write a specification's data back as TOML lines: scalars first, then each table."""
+    lines = []
+    scalars = {key: value for key, value in data.items() if not isinstance(value, dict)}
+    if prefix and scalars:
+        lines.append(f"[{prefix}]")
+    for key, value in scalars.items():
+        lines.append(f"{key} = {json.dumps(value) if isinstance(value, str) else repr(value)}")
+    for key, value in data.items():
+        if isinstance(value, dict):
+            lines.append("")
+            lines.extend(to_toml(value, f"{prefix}.{key}" if prefix else key))
+    return lines

@@ -79,6 +79,27 @@ def test_telescopic_input_window_example():
 
 # Slew and the folding current (finding R4)
 
+def test_output_cascode_doublet_by_hand():
+    # Take 1 mS plus 0.2 mS over 1 pF: 191.0 MHz, with the zero an octave above
+    pole, zero = model.output_cascode_doublet(1e-3, 0.2e-3, 1e-12)
+    assert pole == pytest.approx(1.2e-3 / (2 * math.pi * 1e-12), rel=1e-12)
+    assert pole == pytest.approx(190.99e6, rel=1e-4)
+    assert zero == pytest.approx(2 * pole, rel=1e-12)
+    with pytest.raises(ModelError, match="c_fold"):
+        model.output_cascode_doublet(1e-3, 0.0, 0.0)
+
+
+def test_feedback_input_capacitance():
+    # Count the gate-drain part whole and the rest half
+    assert model.feedback_input_capacitance(1.0e-12, 0.2e-12) == pytest.approx(0.6e-12, rel=1e-12)
+    assert model.feedback_input_capacitance(1.0e-12, 0.0) == pytest.approx(0.5e-12, rel=1e-12)
+    assert model.feedback_input_capacitance(1.0e-12, 1.0e-12) == pytest.approx(1.0e-12, rel=1e-12)
+    with pytest.raises(ModelError, match="exceeds cgg"):
+        model.feedback_input_capacitance(1.0e-12, 1.001e-12)
+    with pytest.raises(ModelError, match="cgd"):
+        model.feedback_input_capacitance(1.0e-12, -1e-15)
+
+
 def test_slew_takes_the_smaller_current():
     print("checking slew with the fold below and above the tail current")
     hold("fold below tail", model.slew_rate(100e-6, 80e-6, 2e-12), 40e6, 1e-9)

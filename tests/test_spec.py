@@ -40,7 +40,7 @@ def copy_without(tmp_path, text, old, new=""):
      "roles.sink.device: unknown device nokit_fd_pr__nfet_01v8"),
     ("fold_ratio = 1.2", "fold_ratio = 1.0", "fold_ratio must exceed 1"),
     ("[roles.source]", "[roles.spare]\ndevice = \"nfet_01v8\"\n[roles.source]", "unknown roles spare"),
-    ("ugf_aim = 28e6\n", "", "topology lacks the key ugf_aim"),
+    ("ugf_aim = 24.62e6\n", "", "topology lacks the key ugf_aim"),
     ("core_ratio = 4\n", "", "bias lacks the key core_ratio"),
     ("[startup]\n", "", "lacks the section \\[startup\\]"),
     ("pullup_stack = 4", "pullup_stack = 2.5", "pullup_stack must be a whole number"),

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from milliamp_sizer import spec
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -83,21 +85,21 @@ def test_scale_by_temperature():
 
 def test_settings_applied_and_written_back():
     default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
-    changed = attempts.apply(default, {"roles.sink.l_um": 4.0, "budget.current": 2e-4})
+    changed = spec.with_settings(default, {"roles.sink.l_um": 4.0, "budget.current": 2e-4})
     assert changed["roles"]["sink"]["l_um"] == 4.0 and changed["budget"]["current"] == 2e-4
     assert default["budget"]["current"] != 2e-4, "the default must not change"
-    assert tomllib.loads("\n".join(attempts.dump(changed))) == changed
+    assert tomllib.loads("\n".join(spec.to_toml(changed))) == changed
 
 
 @pytest.mark.parametrize("key", ["roles.sinks.l_um", "budget.currents"])
 def test_unknown_setting_fails(key):
     default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
-    with pytest.raises(SystemExit, match="has no"):
-        attempts.apply(default, {key: 1.0})
+    with pytest.raises(spec.SpecError, match="has no"):
+        spec.with_settings(default, {key: 1.0})
 
 
 def test_listed_attempt2_is_the_default_specification():
     listed = tomllib.loads((ROOT / "studies" / "attempts" / "variants.toml").read_text())
     default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
     variant = next(v for v in listed["variant"] if v["name"] == "attempt2")
-    assert attempts.apply(attempts.apply(default, listed["base"]), variant["set"]) == default
+    assert spec.with_settings(spec.with_settings(default, listed["base"]), variant["set"]) == default

@@ -1,8 +1,6 @@
 # Size, netlist and simulate each variant of ota_fc in variants.toml, and print its worst figures
 
 import argparse
-import copy
-import json
 import os
 import sys
 import tomllib
@@ -19,37 +17,6 @@ SWING_STEP = ("dc vid $&start $&stop 1u", "dc vid $&start $&stop 4u")
 SWING_CORNERS = ("ss_hot", "ff_hot")
 
 
-def apply(data, settings):
-    """Set each dotted key of settings in a copy of the specification's data."""
-    data = copy.deepcopy(data)
-    for dotted, value in settings.items():
-        *sections, key = dotted.split(".")
-        table = data
-        for section in sections:
-            if section not in table:
-                raise SystemExit(f"run.py: the specification has no section {section} for the key {dotted}")
-            table = table[section]
-        if key not in table:
-            raise SystemExit(f"run.py: the specification has no key {dotted}")
-        table[key] = value
-    return data
-
-
-def dump(data, prefix=""):
-    """Write the specification's data back as TOML: scalars first, then each table."""
-    lines = []
-    scalars = {key: value for key, value in data.items() if not isinstance(value, dict)}
-    if prefix and scalars:
-        lines.append(f"[{prefix}]")
-    for key, value in scalars.items():
-        lines.append(f"{key} = {json.dumps(value) if isinstance(value, str) else repr(value)}")
-    for key, value in data.items():
-        if isinstance(value, dict):
-            lines.append("")
-            lines.extend(dump(value, f"{prefix}.{key}" if prefix else key))
-    return lines
-
-
 def fast_swing(folder):
     """Copy the swing bench with the fine sweep in 4 uV steps in place of 1 uV."""
     text = (ROOT / "benches" / "swing.sp").read_text()
@@ -62,10 +29,10 @@ def fast_swing(folder):
 
 def prepare(variant, default, base, folder):
     """Size and netlist one variant, and return its specification and sizing."""
-    data = apply(apply(default, base), variant["set"])
+    data = spec.with_settings(spec.with_settings(default, base), variant["set"])
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "ota_fc.toml"
-    path.write_text("\n".join(dump(data)) + "\n")
+    path.write_text("\n".join(spec.to_toml(data)) + "\n")
     parsed = spec.read_spec(path, ROOT)
     design = sizing.size(parsed)
     sizing_path = sizing.write_sizing(design, folder, path)

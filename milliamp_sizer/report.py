@@ -1,0 +1,661 @@
+# Prediction against simulation report
+
+import json
+import math
+import os
+import re
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import op, sim
+from .netlist import spice
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+LIMIT = 25.0
+NOISE_FREQUENCY = 1e5
+AMPLIFIER = ("M1", "M4", "M7", "M9", "M10")
+GROUPS = {"input": ("M1", "M2"), "sink": ("M4", "M5"), "source": ("M10", "M11")}
+GROUP_LABELS = {"input": "input pair M1/M2", "sink": "sinks M4/M5", "source": "current sources M10/M11"}
+POLE_NODES = {"fold_pole": "F2", "mirror_pole": "X"}
+NETLIST_PATH = re.compile(r"^\*\s*netlist path:\s*(\S+)\s*$")
+SUBCIRCUIT = "ota_fc"
+HALF_POWER = 1 / math.sqrt(2)
+
+# Lines of the benches that the report's copies extend; a bench without one of them cannot be reported
+LOOP_EDITS = (("let loop_phase = 180 / pi * cph(loop_gain)",
+               "let loop_phase = 180 / pi * cph(loop_gain)\nset wr_singlescale\nwrdata loop_curve.txt loop_db loop_phase"),)
+NOISE_EDITS = (("noise v(out) vinp dec 50 1 1meg", "noise v(out) vinp dec 50 1 1meg 1"),
+               ("setplot noise1", "setplot noise1\nset filetype=binary\nwrite noise_devices.raw"))
+SWING_EDITS = (("  print swing_v swing_low_v swing_high_v peak_gain_db",
+                "  print swing_v swing_low_v swing_high_v peak_gain_db\n  set wr_singlescale\n"
+                "  wrdata swing_curve.txt v(out) gain"),)
+
+# The block in unity feedback at its operating point, OUT held at AC ground, driven by the
+# current source that pole_netlist puts inside the block
+POLE_DECK = """ota_fc pole at node NODE, driven inside the block with OUT at AC ground
+vdd vdd 0 {vdd}
+vinp inp 0 {vicm}
+xdut vdd 0 inp inn out ota_fc
+vshift out inn {vocm - vicm}
+
+* Hold OUT at AC ground with 1 F, which an operating point does not see
+cground out 0 1
+
+.control
+ac dec 100 10k 100g
+let magnitude = mag(v(xdut.NODE))
+let relative = magnitude / magnitude[0]
+let flat_decade = relative[100]
+meas ac half_power when relative = HALF fall=1
+let pole_hz = half_power
+print pole_hz flat_decade
+.endc
+
+.end
+"""
+
+
+class ReportError(RuntimeError):
+    """A report that lacks a figure, a line, a file or a section, and so cannot be written."""
+
+
+@dataclass(frozen=True)
+class Figure:
+    key: str
+    label: str
+    unit: str
+    scale: float
+    section: str
+
+
+FIGURES = (
+    *(Figure(f"gm{name[1:]}", f"gm of {name}", "mS", 1e3, "Transconductance") for name in AMPLIFIER),
+    Figure("ugf", "unity-gain frequency", "MHz", 1e-6, "Loop"),
+    Figure("pm_deg", "phase margin", "deg", 1.0, "Loop"),
+    Figure("excess_phase", "excess phase", "deg", 1.0, "Loop"),
+    Figure("gain_db", "gain", "dB", 1.0, "Loop"),
+    Figure("fold_pole", "folding pole (F2)", "MHz", 1e-6, "Poles"),
+    Figure("mirror_pole", "mirror pole (X)", "MHz", 1e-6, "Poles"),
+    Figure("swing_low", "swing low edge", "V", 1.0, "Swing"),
+    Figure("swing_high", "swing high edge", "V", 1.0, "Swing"),
+    Figure("swing", "swing", "V", 1.0, "Swing"),
+    Figure("noise_100k", "input noise at 100 kHz", "nV/rtHz", 1e9, "Noise"),
+    *(Figure(f"noise_{group}", f"share of the {label}", "nV/rtHz", 1e9, "Noise")
+      for group, label in GROUP_LABELS.items()),
+    Figure("supply", "supply current", "uA", 1e6, "Supply current"),
+)
+SECTIONS = tuple(dict.fromkeys(figure.section for figure in FIGURES))
+HEADINGS = ("## Summary", "## Past 25 percent", *(f"## {section}" for section in SECTIONS))
+
+
+# Differences
+
+def difference(predicted, simulated):
+    """Return how far the simulation lies from the prediction, in percent of the prediction."""
+    for name, value in (("prediction", predicted), ("simulation", simulated)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ReportError(f"the {name} {value!r} is not a finite number")
+    if predicted == 0:
+        raise ReportError("a prediction of zero has no difference in percent")
+    return 100 * (simulated - predicted) / abs(predicted)
+
+
+def past_limit(percent):
+    return abs(percent) > LIMIT
+
+
+def difference_cell(percent):
+    text = f"{percent:+.1f}"
+    return f"**{text} !**" if past_limit(percent) else text
+
+
+# Readers
+
+def netlist_path(netlist):
+    """Return the netlist path (hdl21 or jinja2) named in a netlist's header."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ReportError(f"{netlist} does not exist; run msizer netlist first")
+    for line in netlist.read_text().splitlines():
+        match = NETLIST_PATH.match(line.strip())
+        if match:
+            if match.group(1) not in ("hdl21", "jinja2"):
+                raise ReportError(f"{netlist} names an unknown netlist path {match.group(1)}")
+            return match.group(1)
+    raise ReportError(f"{netlist} has no '* netlist path:' line, so the report cannot say which path wrote it")
+
+
+def check_netlist(netlist, devices):
+    """Fail unless every device of the sizing has its finger count, width and length in the netlist."""
+    try:
+        subckts = spice.read(Path(netlist).read_text())
+    except spice.SpiceError as error:
+        raise ReportError(f"{netlist}: {error}") from None
+    for name, device in devices.items():
+        cell = "ota_fc_pair" if name in op.PAIR_DEVICES else SUBCIRCUIT
+        if cell not in subckts:
+            raise ReportError(f"{netlist} has no subcircuit {cell}")
+        fingers = [instance for key, instance in subckts[cell].instances.items()
+                   if re.fullmatch(rf"x{name}_\d+", key, re.IGNORECASE)]
+        width = sum(instance.params.get("w", 0.0) for instance in fingers)
+        lengths = {instance.params.get("l") for instance in fingers}
+        if (len(fingers) != device["fingers"] or not math.isclose(width, device["w_um"], rel_tol=1e-3)
+                or lengths != {device["l_um"]}):
+            raise ReportError(f"{netlist} holds {name} as {len(fingers)} fingers, {width:g} um wide and "
+                              f"{', '.join(map(str, sorted(lengths, key=str)))} um long, where the sizing has "
+                              f"{device['fingers']}, {device['w_um']:g} um and {device['l_um']:g} um; "
+                              "run msizer netlist on this sizing first")
+
+
+def read_figures(log, names, what):
+    """Pick the named figures out of a run's log; a missing, doubled, garbled or non-finite one fails."""
+    found = {}
+    for line in log.splitlines():
+        name, separator, _ = line.partition("=")
+        name = name.strip().lower()
+        if not separator or name not in names:
+            continue
+        match = sim.FIGURE.match(line)
+        if not match:
+            raise ReportError(f"{what}: unparsed line '{line.strip()}'")
+        if name in found:
+            raise ReportError(f"{what} printed {name} twice")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise ReportError(f"{what} printed {name} = {value}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ReportError(f"{what} printed no {', '.join(missing)}")
+    return found
+
+
+def read_columns(path, columns, what):
+    """Read a wrdata file of a known column count; a missing, empty or non-finite file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{what} wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ReportError(f"{what}: unparsed line in {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise ReportError(f"{what}: {path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
+                          f"not rows of {columns}")
+    if not np.all(np.isfinite(data)):
+        raise ReportError(f"{what}: {path} holds a value that is not finite")
+    return data
+
+
+def read_raw(path):
+    """Read a real, binary ngspice raw file into a vector for each variable name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} was not written")
+    head, marker, body = path.read_bytes().partition(b"Binary:\n")
+    if not marker:
+        raise ReportError(f"{path} is not a binary ngspice raw file")
+    lines = head.decode(errors="replace").splitlines()
+    fields = {}
+    for index, line in enumerate(lines):
+        key, separator, value = line.partition(":")
+        if separator and key in ("Flags", "No. Variables", "No. Points"):
+            fields[key] = value.strip()
+        if line.strip() == "Variables:":
+            first = index + 1
+            break
+    else:
+        raise ReportError(f"{path} has no variable list")
+    if fields.get("Flags") != "real" or "No. Variables" not in fields or "No. Points" not in fields:
+        raise ReportError(f"{path} is not a real raw file with its variable and point counts")
+    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    names = []
+    for line in lines[first:first + count]:
+        words = line.split()
+        if len(words) < 2 or words[0] != str(len(names)):
+            raise ReportError(f"{path}: unparsed variable line '{line.strip()}'")
+        names.append(words[1])
+    if len(names) != count:
+        raise ReportError(f"{path} lists {len(names)} of its {count} variables")
+    values = np.frombuffer(body, dtype="<f8")
+    if values.size != count * points:
+        raise ReportError(f"{path} holds {values.size} values, not {count} variables of {points} points")
+    table = values.reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def device_noise(vectors, name):
+    """Return one device's output noise density; ngspice names a MOS onoise.NAME and a resistor onoise_NAME."""
+    found = [vectors[key] for key in (f"onoise.{name}", f"onoise_{name}") if key in vectors]
+    if len(found) != 1:
+        raise ReportError(f"the noise run has {'no' if not found else 'two'} output noise vectors of {name}")
+    return found[0]
+
+
+def group_noise(vectors, groups):
+    """Sum each group's output noise power and refer it to the input by the bench's own gain."""
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise ReportError(f"the noise run has no {name}")
+    if not np.all(vectors["inoise_spectrum"] > 0):
+        raise ReportError("the noise run's input-referred spectrum is not positive")
+    gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+    shares = {}
+    for group, names in groups.items():
+        if not names:
+            raise ReportError(f"noise group {group} has no devices")
+        power = sum(device_noise(vectors, name) ** 2 for name in names)
+        shares[group] = np.sqrt(power) / gain
+    return shares
+
+
+def noise_at(vectors, vector, frequency=NOISE_FREQUENCY):
+    """Return a noise vector's value at a frequency that must be on the run's grid."""
+    frequencies = vectors["frequency"]
+    index = int(np.argmin(np.abs(frequencies / frequency - 1)))
+    if abs(frequencies[index] / frequency - 1) > 1e-6:
+        raise ReportError(f"the noise run's grid misses {frequency:g} Hz")
+    return float(vector[index])
+
+
+def block_groups(devices):
+    """Name every finger of each device group as ngspice names it inside the bench's xdut."""
+    groups = {}
+    for group, members in GROUPS.items():
+        groups[group] = []
+        for name in members:
+            if name not in devices:
+                raise ReportError(f"the sizing has no device {name}")
+            device = devices[name]
+            cell = "xpair." if name in op.PAIR_DEVICES else ""
+            groups[group] += [f"m.xdut.{cell}x{name}_{finger}.msky130_fd_pr__{device['model']}".lower()
+                              for finger in range(device["fingers"])]
+    return groups
+
+
+# Bench copies and pole decks
+
+def edited_bench(name, edits, folder):
+    """Copy a bench into the report's folder with lines added; each line it extends must be there once."""
+    text = (BENCHES / f"{name}.sp").read_text()
+    lines = text.splitlines()
+    for old, new in edits:
+        if lines.count(old) != 1:
+            raise ReportError(f"benches/{name}.sp has {lines.count(old)} lines '{old.strip()}', not one")
+        lines[lines.index(old)] = new
+    path = Path(folder) / f"{name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pole_netlist(netlist, node, path):
+    """Copy the block's netlist with an AC current source into node inside the ota_fc subcircuit."""
+    lines = Path(netlist).read_text().splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"\s*\.subckt\s+{SUBCIRCUIT}(\s|$)", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise ReportError(f"{netlist} holds {len(starts)} subcircuits {SUBCIRCUIT}, not one")
+    end = next((index for index in range(starts[0] + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        raise ReportError(f"{netlist}: the subcircuit {SUBCIRCUIT} has no .ends")
+    words = {word.upper() for line in lines[starts[0] + 1:end] if not line.lstrip().startswith("*")
+             for word in line.replace("+", " ").split()}
+    if node.upper() not in words:
+        raise ReportError(f"{netlist}: the subcircuit {SUBCIRCUIT} has no node {node}")
+    lines.insert(end, f"ireport_{node.lower()} 0 {node} dc 0 ac 1")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_pole(netlist, corner, node, folder):
+    """Return the frequency at which |v(node)| falls 3 dB below its low-frequency value."""
+    folder = Path(folder)
+    block = pole_netlist(netlist, node, folder / f"block_{node.lower()}.spice")
+    deck = folder / f"pole_{node.lower()}_bench.sp"
+    deck.write_text(POLE_DECK.replace("NODE", node.lower()).replace("HALF", f"{HALF_POWER:.10f}"))
+    what = f"the {node} pole run at {corner.name}"
+    log = sim.run(sim.bench_deck(deck, block, corner), folder, f"pole_{node.lower()}")
+    found = read_figures(log, ("pole_hz", "flat_decade"), what)
+
+    # Refuse a node that is not flat a decade above the start, where its low-frequency value is read
+    if abs(found["flat_decade"] - 1) > 0.01:
+        raise ReportError(f"{what}: |v({node})| moves {abs(found['flat_decade'] - 1) * 100:.1f} percent in the "
+                          "first decade, so it has no low-frequency value")
+    return found["pole_hz"]
+
+
+def run_noise(netlist, corner, folder, groups, bench):
+    """Run the noise bench copy and return its figures, its spectrum and each group's input noise."""
+    folder = Path(folder)
+    what = f"the noise run at {corner.name}"
+    log = sim.run(sim.bench_deck(bench, netlist, corner), folder, "noise")
+    found = read_figures(log, ("vn_100k_nv",), what)
+    vectors = read_raw(folder / "noise_devices.raw")
+    shares = group_noise(vectors, groups)
+    return {"vn_100k_nv": found["vn_100k_nv"], "frequency": vectors["frequency"],
+            "total": vectors["inoise_spectrum"], "groups": shares,
+            "at_100k": {group: noise_at(vectors, share) for group, share in shares.items()},
+            "total_100k": noise_at(vectors, vectors["inoise_spectrum"])}
+
+
+# Runs
+
+def run_all(sizing, netlist, corners, folder, jobs=None, report=print):
+    """Run every deck the report needs at every corner, one folder and one thread a run."""
+    folder = Path(folder)
+    devices = sizing["devices"]
+    benches = folder / "benches"
+    loop = edited_bench("loop", LOOP_EDITS, benches)
+    noise = edited_bench("noise", NOISE_EDITS, benches)
+    swing = edited_bench("swing", SWING_EDITS, benches)
+    groups = block_groups(devices)
+
+    def bench(path, corner, names, data=None):
+        run = folder / f"{path.stem}-{corner.name}"
+        what = f"the {path.stem} run at {corner.name}"
+        log = sim.run(sim.bench_deck(path, netlist, corner), run, path.stem)
+        found = read_figures(log, names, what)
+        if data:
+            found["curve"] = read_columns(run / data[0], data[1], what)
+        return found
+
+    def runs_of(corner):
+        return {
+            "swing": lambda: bench(swing, corner, ("swing_v", "swing_low_v", "swing_high_v", "peak_gain_db"),
+                                   ("swing_curve.txt", 3)),
+            "loop": lambda: bench(loop, corner, ("gain_db", "ugf_mhz", "pm_deg"), ("loop_curve.txt", 3)),
+            "noise": lambda: run_noise(netlist, corner, folder / f"noise-{corner.name}", groups, noise),
+            "dc": lambda: bench(BENCHES / "dc.sp", corner, ("idd_ua",)),
+            "op": lambda: op.run_corner(netlist, corner, devices, folder / f"op-{corner.name}"),
+            **{key: (lambda node=node: run_pole(netlist, corner, node, folder / f"pole_{node.lower()}-{corner.name}"))
+               for key, node in POLE_NODES.items()},
+        }
+
+    # Start the slow swing sweeps first
+    tasks = [(corner.name, name, function) for corner in corners for name, function in runs_of(corner).items()]
+    tasks.sort(key=lambda task: task[1] != "swing")
+    workers = jobs or os.cpu_count() or 1
+    report(f"msizer report: {len(tasks)} ngspice runs on {workers} workers in {folder}")
+    start = time.monotonic()
+    results, failures = {corner.name: {} for corner in corners}, []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function): (corner, name) for corner, name, function in tasks}
+        for future in as_completed(futures):
+            corner, name = futures[future]
+            try:
+                results[corner][name] = future.result()
+                report(f"  {name} at {corner} done at {time.monotonic() - start:.0f} s")
+            except (RuntimeError, ValueError, OSError) as error:
+                failures.append(f"{name} at {corner}: {error}")
+                report(f"  {name} at {corner} FAILED: {error}")
+    if failures:
+        raise ReportError(f"{len(failures)} run(s) failed: " + "; ".join(sorted(failures)))
+    return results
+
+
+def simulated_figures(runs, devices):
+    """Turn one corner's runs into the report's figures in SI units."""
+    point = runs["op"]["devices"]
+    loop, noise = runs["loop"], runs["noise"]
+    values = {f"gm{name[1:]}": abs(point[name]["gm"]) * devices[name]["fingers"] for name in AMPLIFIER}
+    values.update({
+        "ugf": loop["ugf_mhz"] * 1e6, "pm_deg": loop["pm_deg"], "excess_phase": 90 - loop["pm_deg"],
+        "gain_db": loop["gain_db"],
+        **{key: runs[key] for key in POLE_NODES},
+        "swing_low": runs["swing"]["swing_low_v"], "swing_high": runs["swing"]["swing_high_v"],
+        "swing": runs["swing"]["swing_v"],
+        "noise_100k": noise["vn_100k_nv"] * 1e-9,
+        **{f"noise_{group}": value for group, value in noise["at_100k"].items()},
+        "supply": runs["dc"]["idd_ua"] * 1e-6,
+    })
+    return values
+
+
+def predicted_figures(prediction, corner, model):
+    """Pick the report's figures out of one corner's prediction; a missing one fails."""
+    def value(key, table=prediction):
+        if key not in table:
+            raise ReportError(f"the sizing has no prediction {key} at {corner} ({model} resistor)")
+        return table[key]
+
+    shares = value("noise_shares")
+    values = {key: value(key) for key in ("gm1", "gm4", "gm7", "gm9", "gm10", "ugf", "pm_deg", "gain_db",
+                                          "fold_pole", "mirror_pole", "swing_low", "swing_high", "swing",
+                                          "noise_100k", "supply")}
+    values["excess_phase"] = 90 - values["pm_deg"]
+    values.update({f"noise_{group}": value(group, shares) for group in GROUPS})
+    return values
+
+
+# Markdown
+
+def compare(predictions, simulations, corners):
+    """Set each figure's prediction against its simulation at every corner; a missing figure fails."""
+    rows = []
+    for figure in FIGURES:
+        for corner in corners:
+            entry = {"figure": figure, "corner": corner}
+            for name, source in (("ngspice", predictions[corner]["ngspice"]),
+                                 ("silicon", predictions[corner]["silicon"]), ("simulated", simulations[corner])):
+                if figure.key not in source:
+                    raise ReportError(f"no {name} {figure.key} at {corner}")
+                entry[name] = source[figure.key]
+            try:
+                entry["difference"] = difference(entry["ngspice"], entry["simulated"])
+            except ReportError as error:
+                raise ReportError(f"{figure.key} at {corner}: {error}") from None
+            rows.append(entry)
+    return rows
+
+
+def _number(value, figure):
+    """Give a figure in its unit to four significant digits, without an exponent."""
+    scaled = value * figure.scale
+    if scaled == 0:
+        return "0"
+    return f"{scaled:.{max(0, 3 - math.floor(math.log10(abs(scaled))))}f}"
+
+
+def markdown(rows, corners, context, noise, plots):
+    """Write the report; a section or a row that does not come out fails."""
+    lines = [f"# {context['block']} prediction against simulation", "",
+             f"Written by `{context['command']}` from `{context['sizing']}` and `{context['netlist']}`, whose "
+             f"netlist was written by the **{context['path']}** path. Each prediction is the hand model's under "
+             "ngspice's resistor model, with the silicon resistor beside it. Each simulation is a run of the "
+             "schematic at the corner. The difference is the simulation less the prediction, in percent of the "
+             f"prediction, and is bold with a ! past {LIMIT:g} percent.", ""]
+
+    # Sum up the differences
+    lines += ["## Summary", "", "Difference in percent of the ngspice-resistor prediction.", "",
+              "| figure | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    by_key = {(row["figure"].key, row["corner"]): row for row in rows}
+    for figure in FIGURES:
+        cells = [difference_cell(by_key[figure.key, corner]["difference"]) for corner in corners]
+        lines.append(f"| {figure.label} | {figure.unit} | " + " | ".join(cells) + " |")
+
+    # List every figure past the limit
+    past = [row for row in rows if past_limit(row["difference"])]
+    lines += ["", "## Past 25 percent", ""]
+    if past:
+        lines += ["| corner | figure | predicted | simulated | difference (%) |", "|---|---|---|---|---|"]
+        for row in sorted(past, key=lambda row: -abs(row["difference"])):
+            figure = row["figure"]
+            lines.append(f"| {row['corner']} | {figure.label} ({figure.unit}) | {_number(row['ngspice'], figure)} | "
+                         f"{_number(row['simulated'], figure)} | {difference_cell(row['difference'])} |")
+    else:
+        lines.append(f"No figure lies more than {LIMIT:g} percent from its prediction.")
+
+    # Give each section its table
+    for section in SECTIONS:
+        lines += ["", f"## {section}", ""]
+        if section in plots:
+            lines += [f"![{section}]({plots[section]})", ""]
+        if section == "Noise":
+            lines += ["The simulated shares are each group's output noise at 100 kHz, summed over the fingers of "
+                      "both devices and referred to INP by the noise bench's own gain. The rest of the input noise "
+                      "comes from the cascodes, the tail and the bias:", "",
+                      "| corner | rest (nV/rtHz) | rest, share of the noise power (%) |", "|---|---|---|"]
+            for corner in corners:
+                total = noise[corner]["total_100k"]
+                rest = max(total ** 2 - sum(value ** 2 for value in noise[corner]["at_100k"].values()), 0.0)
+                lines.append(f"| {corner} | {math.sqrt(rest) * 1e9:.2f} | {100 * rest / total ** 2:.1f} |")
+            lines.append("")
+        lines += ["| figure | corner | predicted, ngspice R | predicted, silicon R | simulated | difference (%) |",
+                  "|---|---|---|---|---|---|"]
+        for row in rows:
+            figure = row["figure"]
+            if figure.section == section:
+                lines.append(f"| {figure.label} ({figure.unit}) | {row['corner']} | {_number(row['ngspice'], figure)} | "
+                             f"{_number(row['silicon'], figure)} | {_number(row['simulated'], figure)} | "
+                             f"{difference_cell(row['difference'])} |")
+    text = "\n".join(lines) + "\n"
+    check_sections(text, corners)
+    return text
+
+
+def check_sections(text, corners):
+    """Fail on a report that lacks a heading or a figure's row at a corner."""
+    lines = text.splitlines()
+    missing = [heading for heading in HEADINGS if heading not in lines]
+    for figure in FIGURES:
+        for corner in corners:
+            if not any(line.startswith(f"| {figure.label} ({figure.unit}) | {corner} |") for line in lines):
+                missing.append(f"{figure.key} at {corner}")
+    if missing:
+        raise ReportError(f"the report lacks {', '.join(missing)}")
+
+
+# Plots
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_loop(curves, path):
+    plt = _pyplot()
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(8, 7), sharex=True)
+    for corner, data in curves.items():
+        gain_axis.semilogx(data[:, 0], data[:, 1], label=corner)
+        phase_axis.semilogx(data[:, 0], data[:, 2], label=corner)
+    gain_axis.axhline(0, color="black", linewidth=0.8)
+    phase_axis.axhline(-180, color="black", linewidth=0.8)
+    gain_axis.set_ylabel("loop gain (dB)")
+    phase_axis.set_ylabel("loop phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    for axis in (gain_axis, phase_axis):
+        axis.grid(True, which="both", alpha=0.3)
+    gain_axis.legend()
+    figure.suptitle("ota_fc loop gain in unity feedback")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_noise(noise, predictions, path):
+    plt = _pyplot()
+    figure, axes = plt.subplots(1, len(noise), figsize=(3.8 * len(noise) + 0.6, 4.4), sharey=True, squeeze=False)
+    for axis, (corner, data) in zip(axes[0], noise.items()):
+        axis.loglog(data["frequency"], data["total"] * 1e9, color="black", label="total")
+        axis.plot(NOISE_FREQUENCY, predictions[corner]["noise_100k"] * 1e9, "x", color="black")
+        for group, density in data["groups"].items():
+            line, = axis.loglog(data["frequency"], density * 1e9, label=GROUP_LABELS[group])
+            axis.plot(NOISE_FREQUENCY, predictions[corner][f"noise_{group}"] * 1e9, "x", color=line.get_color())
+        axis.axvline(NOISE_FREQUENCY, color="grey", linestyle=":")
+        axis.set_title(corner)
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0][0].set_ylabel("input-referred noise (nV/rtHz)")
+    axes[0][0].legend(fontsize=7)
+    figure.suptitle("ota_fc input-referred noise by device group, x the prediction at 100 kHz")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_swing(swings, path):
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=(8, 5))
+    for corner, found in swings.items():
+        data = found["curve"]
+        line, = axis.plot(data[:, 1], 20 * np.log10(np.maximum(data[:, 2], 1e-3)), label=corner)
+        for edge in (found["swing_low_v"], found["swing_high_v"]):
+            axis.axvline(edge, color=line.get_color(), linestyle=":")
+        axis.hlines(found["peak_gain_db"] - 20 * math.log10(2), found["swing_low_v"], found["swing_high_v"],
+                    color=line.get_color(), linestyle="--")
+    axis.set_xlabel("OUT (V)")
+    axis.set_ylabel("open-loop gain (dB)")
+    axis.set_title("ota_fc open-loop gain against output, 6 dB window dotted")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# Whole report
+
+def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=print):
+    """Run every deck, compare and write report.md with its plots into out; return the report's path."""
+    sizing_path, netlist, out = Path(sizing_path), Path(netlist), Path(out)
+    path = netlist_path(netlist)
+    if not sizing_path.is_file():
+        raise ReportError(f"{sizing_path} does not exist; run msizer size first")
+    sizing = json.loads(sizing_path.read_text())
+    for key in ("block", "devices", "predictions"):
+        if key not in sizing:
+            raise ReportError(f"{sizing_path} has no {key}")
+    names = [corner.name for corner in corners]
+    predictions = {}
+    for name in names:
+        if name not in sizing["predictions"]:
+            raise ReportError(f"{sizing_path} holds no prediction at {name}")
+        predictions[name] = {model: predicted_figures(sizing["predictions"][name].get(model, {}), name, model)
+                             for model in ("ngspice", "silicon")}
+    report(f"msizer report: {netlist} ({path} path) at {', '.join(names)}")
+
+    # Clear the last report and its runs, so that nothing of them can stand in for this one
+    plots = {"Loop": "report_loop.png", "Noise": "report_noise.png", "Swing": "report_swing.png"}
+    for stale in ("report.md", *plots.values()):
+        (out / stale).unlink(missing_ok=True)
+    folder = out / "report_runs"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+
+    # Run on a copy, so that a netlist written during the runs cannot mix into them
+    check_netlist(netlist, sizing["devices"])
+    copy = folder / netlist.name
+    copy.write_text(netlist.read_text())
+    check_netlist(copy, sizing["devices"])
+
+    # Simulate and compare
+    runs = run_all(sizing, copy, corners, folder, jobs, report)
+    simulations = {name: simulated_figures(runs[name], sizing["devices"]) for name in names}
+    rows = compare(predictions, simulations, names)
+
+    # Draw the plots beside the report
+    plot_loop({name: runs[name]["loop"]["curve"] for name in names}, out / plots["Loop"])
+    plot_noise({name: runs[name]["noise"] for name in names}, {name: predictions[name]["ngspice"] for name in names},
+               out / plots["Noise"])
+    plot_swing({name: runs[name]["swing"] for name in names}, out / plots["Swing"])
+    for plot in plots.values():
+        if not (out / plot).is_file() or (out / plot).stat().st_size == 0:
+            raise ReportError(f"the plot {out / plot} was not written")
+
+    context = {"block": sizing["block"], "command": command, "sizing": sizing_path,
+               "netlist": netlist, "path": path}
+    text = markdown(rows, names, context, {name: runs[name]["noise"] for name in names}, plots)
+    target = out / "report.md"
+    target.write_text(text)
+    return target, rows

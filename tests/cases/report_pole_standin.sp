@@ -1,0 +1,13 @@
+* Stand-in for ota_fc in the report's pole runs: F2 is 10 kohm with 1 pF, X is 0.5 mS with 2 pF
+* The pair cell comes first with a node F2 of its own, which the injected source must miss
+.subckt ota_fc_pair INP INN D1 F2 TAIL VSS
+rpair F2 VSS 1k
+.ends ota_fc_pair
+
+.subckt ota_fc VDD VSS INP INN OUT
+eamp OUT VSS INP INN 1000
+rfold F2 VSS 10k
+cfold F2 VSS 1p
+gmirror X VDD X VDD 0.5m
+cmirror X VDD 2p
+.ends ota_fc

@@ -1,0 +1,258 @@
+# Report tests
+
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from milliamp_sizer import report, spec
+from milliamp_sizer.report import ReportError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+BUILD = ROOT / "build" / "ota_fc"
+BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return next(corner for corner in spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0] if corner.name == "tt")
+
+
+# Differences and marks
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mark_just_either_side_of_25_percent(sign):
+    print(f"simulation {'over' if sign > 0 else 'under'} the prediction")
+    inside = report.difference(100.0, 100.0 + sign * 24.99)
+    past = report.difference(100.0, 100.0 + sign * 25.01)
+    print(f"  {inside:+.2f} percent: {report.difference_cell(inside)}; {past:+.2f} percent: {report.difference_cell(past)}")
+    assert inside == pytest.approx(sign * 24.99) and past == pytest.approx(sign * 25.01)
+    assert not report.past_limit(inside) and "**" not in report.difference_cell(inside)
+    assert report.past_limit(past) and report.difference_cell(past).startswith("**")
+
+
+def test_difference_keeps_its_sign_for_a_negative_prediction():
+    assert report.difference(-2.0, -1.0) == pytest.approx(50.0)
+    assert report.difference(-2.0, -3.0) == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("predicted, simulated", [(0.0, 1.0), (1.0, math.nan), (math.inf, 1.0), (1.0, None)])
+def test_zero_or_broken_values_have_no_difference(predicted, simulated):
+    with pytest.raises(ReportError):
+        report.difference(predicted, simulated)
+
+
+# Figures read from a run
+
+LOG = "Doing analysis at TEMP = 27.000000\nunity = 2.6e+07\ngain_db = 6.192422e+01\nugf_mhz = 2.633424e+01\npm_deg = 7.1323e+01\n"
+
+
+def test_figures_read_from_a_log():
+    found = report.read_figures(LOG, ("gain_db", "ugf_mhz", "pm_deg"), "loop")
+    print(found)
+    assert found == {"gain_db": 61.92422, "ugf_mhz": 26.33424, "pm_deg": 71.323}
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOG.replace("pm_deg = 7.1323e+01\n", ""), "printed no pm_deg"),
+    (LOG.replace("7.1323e+01", "7.13.23"), "unparsed line"),
+    (LOG.replace("7.1323e+01", "nan"), "unparsed line"),
+    (LOG.replace("7.1323e+01", "7.1323e+01 deg"), "unparsed line"),
+    (LOG + "pm_deg = 70\n", "twice"),
+    (LOG.replace("7.1323e+01", "1e999"), "pm_deg = inf"),
+])
+def test_missing_or_garbled_figure_fails(log, message):
+    with pytest.raises(ReportError, match=message) as error:
+        report.read_figures(log, ("gain_db", "ugf_mhz", "pm_deg"), "loop")
+    print(error.value)
+
+
+def test_missing_simulated_figure_fails_the_comparison():
+    figures = {figure.key: 1.0 for figure in report.FIGURES}
+    predictions = {"tt": {"ngspice": figures, "silicon": figures}}
+    rows = report.compare(predictions, {"tt": dict(figures)}, ["tt"])
+    assert len(rows) == len(report.FIGURES) and all(row["difference"] == 0 for row in rows)
+    for key in ("fold_pole", "noise_sink", "supply"):
+        broken = {name: value for name, value in figures.items() if name != key}
+        with pytest.raises(ReportError, match=f"no simulated {key} at tt"):
+            report.compare(predictions, {"tt": broken}, ["tt"])
+        print(f"without {key}: fails")
+    with pytest.raises(ReportError, match="swing at tt"):
+        report.compare(predictions, {"tt": dict(figures, swing=math.nan)}, ["tt"])
+
+
+def test_missing_prediction_fails():
+    prediction = json.loads((BUILD / "sizing.json").read_text())["predictions"]["tt"]["ngspice"]
+    assert report.predicted_figures(prediction, "tt", "ngspice")["excess_phase"] == pytest.approx(90 - prediction["pm_deg"])
+    with pytest.raises(ReportError, match="no prediction mirror_pole at tt"):
+        report.predicted_figures({key: value for key, value in prediction.items() if key != "mirror_pole"}, "tt", "ngspice")
+
+
+def test_missing_section_or_row_fails():
+    figures = {figure.key: 1.0 for figure in report.FIGURES}
+    rows = report.compare({"tt": {"ngspice": figures, "silicon": figures}}, {"tt": figures}, ["tt"])
+    noise = {"tt": {"total_100k": 2e-8, "at_100k": {group: 1e-8 for group in report.GROUPS}}}
+    text = report.markdown(rows, ["tt"], {"block": "ota_fc", "command": "msizer report", "sizing": "s", "netlist": "n",
+                                          "path": "hdl21"}, noise, {"Loop": "report_loop.png"})
+    print(f"report of {len(text.splitlines())} lines")
+    with pytest.raises(ReportError, match="## Poles"):
+        report.check_sections(text.replace("## Poles", "## Other"), ["tt"])
+    row = next(line for line in text.splitlines() if line.startswith("| gm of M7 (mS) | tt |"))
+    with pytest.raises(ReportError, match="gm7 at tt"):
+        report.check_sections(text.replace(row + "\n", ""), ["tt"])
+
+
+# Netlist path line
+
+@pytest.mark.parametrize("path", ["hdl21", "jinja2"])
+def test_netlist_path_is_read(tmp_path, path):
+    netlist = tmp_path / "ota_fc.spice"
+    netlist.write_text(f"* ota_fc\n* netlist path: {path}\n.subckt ota_fc VDD VSS INP INN OUT\n.ends\n")
+    assert report.netlist_path(netlist) == path
+
+
+@pytest.mark.parametrize("header", ["* ota_fc\n", "* ota_fc\n* netlist path: verilog\n", "* ota_fc\n* netlist path:\n"])
+def test_netlist_without_its_path_line_fails(tmp_path, header):
+    netlist = tmp_path / "ota_fc.spice"
+    netlist.write_text(header + ".subckt ota_fc VDD VSS INP INN OUT\n.ends\n")
+    with pytest.raises(ReportError, match="netlist path") as error:
+        report.netlist_path(netlist)
+    print(error.value)
+    with pytest.raises(ReportError, match="does not exist"):
+        report.netlist_path(tmp_path / "missing.spice")
+
+
+def test_built_netlist_names_its_path():
+    assert report.netlist_path(BUILD / "ota_fc.spice") in ("hdl21", "jinja2")
+
+
+# Poles
+
+def test_pole_of_a_hand_case(tt, tmp_path):
+    # Hand calculation: F2 is 10 kohm with 1 pF and X is 0.5 mS with 2 pF, each a single pole
+    expected = {"F2": 1 / (2 * math.pi * 10e3 * 1e-12), "X": 0.5e-3 / (2 * math.pi * 2e-12)}
+    for node, pole in expected.items():
+        found = report.run_pole(CASES / "report_pole_standin.sp", tt, node, tmp_path / node)
+        print(f"{node}: {found / 1e6:.3f} MHz against {pole / 1e6:.3f} MHz by hand")
+        assert found == pytest.approx(pole, rel=0.01)
+
+
+def test_pole_source_goes_into_the_block_only(tmp_path):
+    copy = report.pole_netlist(CASES / "report_pole_standin.sp", "F2", tmp_path / "block.spice")
+    lines = copy.read_text().splitlines()
+    inserted = lines.index("ireport_f2 0 F2 dc 0 ac 1")
+    assert lines[inserted + 1] == ".ends ota_fc" and lines[inserted - 1] == "cmirror X VDD 2p"
+    with pytest.raises(ReportError, match="no node S9"):
+        report.pole_netlist(CASES / "report_pole_standin.sp", "S9", tmp_path / "none.spice")
+    pair_only = tmp_path / "pair_only.spice"
+    pair_only.write_text(".subckt ota_fc_pair INP INN D1 F2 TAIL VSS\nr1 F2 VSS 1k\n.ends\n")
+    with pytest.raises(ReportError, match="0 subcircuits ota_fc"):
+        report.pole_netlist(pair_only, "F2", tmp_path / "other.spice")
+
+
+# Noise shares
+
+def test_noise_shares_of_two_resistor_groups(tt, tmp_path):
+    bench = report.edited_bench("noise", report.NOISE_EDITS, tmp_path / "benches")
+    groups = {"series": ["r.xdut.rseries"], "shunt": ["r.xdut.rshunt_0", "r.xdut.rshunt_1"]}
+    found = report.run_noise(CASES / "report_noise_standin.sp", tt, tmp_path / "run", groups, bench)
+
+    # Hand calculation: the series 10 kohm is at the input itself, and the shunt 30 kohm's noise
+    # current works into 10 kohm || 30 kohm, which the divider's 0.75 refers to 10 kohm at the input
+    four_kt = 4 * BOLTZMANN * (tt.temp + 273.15)
+    series = math.sqrt(four_kt * 10e3)
+    shunt = math.sqrt(four_kt / 30e3) * 10e3
+    for group, expected in (("series", series), ("shunt", shunt)):
+        print(f"{group}: {found['at_100k'][group] * 1e9:.4f} nV/rtHz against {expected * 1e9:.4f} by hand")
+        assert found["at_100k"][group] == pytest.approx(expected, rel=1e-3)
+    assert found["total_100k"] == pytest.approx(math.hypot(series, shunt), rel=1e-3)
+    assert found["vn_100k_nv"] == pytest.approx(math.hypot(series, shunt) * 1e9, rel=1e-3)
+    assert np.allclose(found["groups"]["shunt"], shunt, rtol=1e-3)
+
+    # A finger the run does not hold fails
+    vectors = report.read_raw(tmp_path / "run" / "noise_devices.raw")
+    with pytest.raises(ReportError, match="no output noise vectors of r.xdut.rshunt_2"):
+        report.group_noise(vectors, {"shunt": ["r.xdut.rshunt_0", "r.xdut.rshunt_2"]})
+
+
+def test_truncated_raw_file_fails(tt, tmp_path):
+    bench = report.edited_bench("noise", report.NOISE_EDITS, tmp_path / "benches")
+    report.run_noise(CASES / "report_noise_standin.sp", tt, tmp_path / "run", {"series": ["r.xdut.rseries"]}, bench)
+    raw = tmp_path / "run" / "noise_devices.raw"
+    raw.write_bytes(raw.read_bytes()[:-8])
+    with pytest.raises(ReportError, match="holds .* values"):
+        report.read_raw(raw)
+    with pytest.raises(ReportError, match="was not written"):
+        report.read_raw(tmp_path / "run" / "missing.raw")
+
+
+# Bench copies
+
+def test_bench_copy_without_its_line_fails(tmp_path, monkeypatch):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "loop.sp").write_text((ROOT / "benches" / "loop.sp").read_text().replace("let loop_phase", "let phase"))
+    monkeypatch.setattr(report, "BENCHES", benches)
+    with pytest.raises(ReportError, match="has 0 lines"):
+        report.edited_bench("loop", report.LOOP_EDITS, tmp_path / "copies")
+
+
+def test_bench_copies_keep_the_benches_and_add_their_data(tmp_path):
+    for name, edits in (("loop", report.LOOP_EDITS), ("noise", report.NOISE_EDITS), ("swing", report.SWING_EDITS)):
+        original = (ROOT / "benches" / f"{name}.sp").read_text()
+        copy = report.edited_bench(name, edits, tmp_path).read_text()
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == original
+        assert ("wrdata" in copy or "write noise_devices.raw" in copy) and len(copy) > len(original)
+        print(f"{name}: {len(copy) - len(original)} characters added")
+
+
+# The block at tt, without the swing sweep, which alone takes about 11 minutes
+
+def test_block_noise_groups_and_poles_at_tt(tt, tmp_path):
+    sizing = json.loads((BUILD / "sizing.json").read_text())
+    netlist = BUILD / "ota_fc.spice"
+    groups = report.block_groups(sizing["devices"])
+    bench = report.edited_bench("noise", report.NOISE_EDITS, tmp_path / "benches")
+    print("running the noise and the two pole runs of the block at tt")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        noise = pool.submit(report.run_noise, netlist, tt, tmp_path / "noise", groups, bench)
+        poles = {key: pool.submit(report.run_pole, netlist, tt, node, tmp_path / node) for key, node in report.POLE_NODES.items()}
+        noise, poles = noise.result(), {key: future.result() for key, future in poles.items()}
+    prediction = sizing["predictions"]["tt"]["ngspice"]
+    for group, value in noise["at_100k"].items():
+        print(f"  {group}: {value * 1e9:.2f} nV/rtHz, predicted {prediction['noise_shares'][group] * 1e9:.2f}")
+        assert 0 < value < noise["total_100k"]
+    for key, value in poles.items():
+        print(f"  {key}: {value / 1e6:.1f} MHz, predicted {prediction[key] / 1e6:.1f}")
+        assert 1e6 < value < 1e11
+    assert sum(len(names) for names in groups.values()) == 2 * sum(sizing["devices"][name]["fingers"] for name in ("M1", "M4", "M10"))
+
+
+def test_netlist_of_another_sizing_fails(tmp_path):
+    devices = json.loads((BUILD / "sizing.json").read_text())["devices"]
+    report.check_netlist(BUILD / "ota_fc.spice", devices)
+    text = (BUILD / "ota_fc.spice").read_text()
+    fewer = tmp_path / "fewer.spice"
+    fewer.write_text(text.replace("XM1_1 ", "XM1_1b ", 1).replace("XM1_1b", "* XM1_1", 1))
+    with pytest.raises(ReportError, match="holds M1 as"):
+        report.check_netlist(fewer, devices)
+    longer = dict(devices, M7=dict(devices["M7"], l_um=devices["M7"]["l_um"] * 2))
+    with pytest.raises(ReportError, match="holds M7 as") as error:
+        report.check_netlist(BUILD / "ota_fc.spice", longer)
+    print(error.value)
+
+
+def test_command_fails_on_a_netlist_without_its_path_line(tmp_path, capsys):
+    from milliamp_sizer import cli
+
+    netlist = tmp_path / "ota_fc.spice"
+    netlist.write_text((BUILD / "ota_fc.spice").read_text().replace("* netlist path: ", "* path: "))
+    code = cli.main(["report", "--netlist", str(netlist), "--out", str(tmp_path / "out"), "--corner", "tt"])
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert code == 1 and "netlist path" in error and not (tmp_path / "out" / "report.md").exists()
+    assert cli.main(["report", "--corner", "nowhere", "--out", str(tmp_path / "out")]) == 1

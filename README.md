@@ -86,20 +86,20 @@ A narrow finger has its own threshold in the kit's models. An operating point of
 
 At every corner, under both resistor models, the sizer then solves the beta-multiplier for its running current with the tables (`milliamp_sizer.resistors` gives the resistance ngspice simulates and the one silicon would have, with the res_xhigh_po body scaled by the kit's tc1 and tc2), and predicts from the hand model (`milliamp_sizer.model`) the gain, the unity-gain frequency, the folding, mirror and PMOS cascode poles, the phase margin, the input noise at 100 kHz with each device's share, the swing and the supply current. Each binding row is judged at its worst corner and resistor model. A budget that cannot reach the unity-gain frequency at the weakest corner, that passes the supply current limit, or that leaves the tail without headroom at vicm is an error naming the row, the corner and the shortfall. Other rows that the model predicts will miss are printed and listed in `sizing.json` under `predicted_misses`.
 
-The hand model follows the course notes on folded-cascode and telescopic op amps (sections Load compensation and Slew rate) and CMOS Circuit Design, Layout, and Simulation (section 21.2.2). The mirror pole is gm10 over the mirror-node capacitance, with its zero at twice the pole. The swing is the output range over which gm1 times the output resistance, with each cascode's gds read from the tables at its VDS, stays within 6 dB of its peak. The input noise sums the drain noise of the input devices, the sinks and the current sources, and the cascodes add none.
+The hand model follows the course notes on folded-cascode and telescopic op amps (sections Load compensation and Slew rate) and CMOS Circuit Design, Layout, and Simulation (section 21.2.2). The output capacitance is the load, the extra MIM capacitance, the drains of M7 and M9, and the gate of the inverting input device, which the unity-feedback loop hangs on OUT (its gate-drain part whole and the rest half, because the tail follows half the input). The mirror pole is gm10 over the mirror-node capacitance, with its zero at twice the pole. The pole at the source of the output-side PMOS cascode M9 also comes with a zero at twice its frequency, because only the mirrored half of the signal passes M9. The swing is the output range over which gm1 times the output resistance, with each cascode's gds read from the tables at its VDS, stays within 6 dB of its peak. The input noise sums the drain noise of the input devices, the sinks and the current sources, and the cascodes add none.
 
 The run of `msizer size specs/ota_fc.toml` on 2026-12-25 on the default specification predicted these worst figures:
 
 | row | worst prediction | corner | resistor model | predicted |
 |---|---|---|---|---|
 | dc_gain | 58.9 dB | ss_hot | ngspice | misses by 1.1 dB |
-| ugf | 28.0 MHz | ss_hot | ngspice | meets |
-| phase_margin | 60.5 deg | ff_cold | ngspice | misses by 4.5 deg |
+| ugf | 24.6 MHz | ss_hot | ngspice | meets |
+| phase_margin | 68.1 deg | ff_cold | ngspice | meets |
 | input_noise | 23.4 nV/rtHz | ss_hot | ngspice | meets |
 | supply_current | 364 uA | ff_hot | silicon | meets |
 | output_swing | 0.938 V | ss_hot | silicon | misses by 0.062 V |
 
-The default specification is attempt 2 of the design review (section Attempts at ss_hot of `doc/design_review.rst`), which traded the cascodes' own gain for swing. The phase margin is set by the folding pole, near 150 MHz at ff_cold (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 3 --vds 0.12 --id-per-w 0.5` gives 4.8 fF/um of drain capacitance and gm/gds of 16, so the 250 um sink puts about 1.2 pF on the folding node at ff_cold. The benches below give the simulated figures. The hand model's gain and phase margin are pessimistic (61.0 dB at ss_cold and 66.9 deg at ff_cold simulated), and its unity-gain frequency optimistic (21.7 MHz simulated at ss_hot), which the 28 MHz aim allows for. `studies/attempts/` sizes and simulates the variants that led to attempt 2, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
+The default specification is attempt 2 of the design review (section Attempts at ss_hot of `doc/design_review.rst`), which traded the cascodes' own gain for swing. The phase margin is set by the folding pole, near 150 MHz at ff_cold (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 3 --vds 0.12 --id-per-w 0.5` gives 4.8 fF/um of drain capacitance and gm/gds of 16, so the 250 um sink puts about 1.2 pF on the folding node at ff_cold. The benches below give the simulated figures. The hand model's gain is pessimistic (61.0 dB simulated at ss_cold), its phase margin 1.2 deg optimistic (66.9 deg simulated at ff_cold), and its unity-gain frequency 13 percent optimistic (21.7 MHz simulated at ss_hot), which the 24.62 MHz aim allows for. `studies/attempts/` sizes and simulates the variants that led to attempt 2, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
 
 ## Netlist
 
@@ -176,6 +176,69 @@ In the run of `signoff run signoff/ota_fc.toml --only spec,goals` on 2026-12-25 
 
 `msizer sim DECK` runs any bench of `benches/` on `build/ota_fc/ota_fc.spice` at the corners you name (all by default), one folder and one thread a run, prints every `name = value` it prints, merges them into `build/ota_fc/results.json`, and exits 1 when a `--max` or `--min` bound is missed or a bound's figure is missing.
 
+## Report
+
+`msizer report` sets every figure that the sizer predicts against a simulation of the schematic at every corner of the specification. Once `make size netlist` has written the sizing and the netlist, run it from the repository's root:
+
+```sh
+.venv/bin/msizer report
+```
+
+It writes `build/ota_fc/report.md` with three plots beside it. `report_loop.png` shows the loop gain and phase against frequency, one curve a corner. `report_noise.png` shows the input-referred noise density against frequency with each device group's part, and marks the predictions at 100 kHz. `report_swing.png` shows the open-loop gain against OUT and marks each corner's 6 dB window. The last lines of the run list every figure more than 25 percent from its prediction.
+
+| option | meaning |
+|---|---|
+| `--sizing` | sizing file (default `build/ota_fc/sizing.json`) |
+| `--netlist` | netlist of the block (default `build/ota_fc/ota_fc.spice`) |
+| `--out` | folder of the report, its plots and its runs (default `build/ota_fc`) |
+| `--corner` | corners to run, such as `--corner tt ss_hot` (default all of the specification's) |
+| `--jobs` | ngspice runs at once (default one a core) |
+| `--spec` | specification that names the corners (default `specs/ota_fc.toml`) |
+
+Each corner takes seven ngspice runs, each in its own folder under `build/ota_fc/report_runs/` on one thread. The loop, noise and swing benches are copied there with lines added that write their curves, and the copies keep every line of the benches that `signoff` runs, so their figures are the benches' own. The dc bench runs unchanged, and the operating point is that of `msizer op`. The report runs on a copy of the netlist, and refuses a netlist whose fingers, widths or lengths differ from the sizing's.
+
+| figure | prediction in `sizing.json` | simulation |
+|---|---|---|
+| gm of M1, M4, M7, M9 and M10 | `gm1`, `gm4`, `gm7`, `gm9`, `gm10` | the operating point's gm of the first finger times the finger count |
+| unity-gain frequency, phase margin, gain | `ugf`, `pm_deg`, `gain_db` | the loop bench's `ugf_mhz`, `pm_deg` and `gain_db` |
+| excess phase | 90 deg less `pm_deg` | 90 deg less the loop bench's `pm_deg` |
+| folding pole, mirror pole | `fold_pole`, `mirror_pole` | the pole runs at F2 and X |
+| swing edges and swing | `swing_low`, `swing_high`, `swing` | the swing bench's `swing_low_v`, `swing_high_v` and `swing_v` |
+| input noise at 100 kHz | `noise_100k` | the noise bench's `vn_100k_nv` |
+| shares of the input pair, the sinks and the current sources | `noise_shares` | the noise bench's per-device noise at 100 kHz |
+| supply current | `supply` | the dc bench's `idd_ua` |
+
+A pole run copies the netlist with an AC current source from ground into F2 or X inside `ota_fc`, holds the block in unity feedback at its operating point with 1 F from OUT to ground, and reads the frequency where |v(node)| falls to 0.707 of its value at 10 kHz. A node whose value moves more than 1 percent in the first decade fails the run, because it has no low-frequency value to fall from. Neither node falls straight from its low-frequency value. At tt the impedance at F2 first rises by 26 percent near 25 MHz, and that at X by 23 percent near 220 MHz. For the noise shares, the noise bench's copy runs its `.noise` with a points-per-summary argument, so that ngspice keeps each device's output noise in the plot `noise1`. The report adds the noise power of every finger of M1 and M2, of M4 and M5, and of M10 and M11, and refers each sum to INP by the gain the bench itself uses, the ratio of its output to its input noise. What the three groups leave, from the cascodes, the tail and the bias, is listed below the noise table.
+
+The report opens with a summary of the differences, figure by figure and corner by corner, and a table of every figure past 25 percent. A table for each group of figures follows, with these columns:
+
+| column | meaning |
+|---|---|
+| figure | the predicted figure, with its unit |
+| corner | the corner of the specification |
+| predicted, ngspice R | the hand model's figure with the bias resistor that ngspice simulates |
+| predicted, silicon R | the same with the resistor that silicon would have, whose xhigh_po body follows the kit's tc1 and tc2 |
+| simulated | the figure from the schematic's run at the corner |
+| difference (%) | the simulation less the ngspice-resistor prediction, in percent of the prediction, in bold with a ! past 25 percent either way |
+
+The report also names the netlist path, hdl21 or jinja2, from the netlist's header. A netlist without that line, a run that fails, a figure that a run does not print or prints garbled, a curve or noise file that is missing or short, a missing prediction and a missing section each stop the report with exit code 1 and a message that names what is missing. The last report and its runs are removed first, so a failed run leaves no report behind.
+
+The run of `.venv/bin/msizer report` on 2026-12-25 on the default sizing took 13 min 17 s on 8 cores. The swing runs took nearly all of it, from 77 s at ff_hot to 795 s at ss_cold, while the other 30 runs were done 28 s after the start. Its loop, noise, swing and dc figures are those of the sign-off run in the section Benches. Ten of its 95 figures lie past 25 percent, and all ten are poles. Both poles lie above their predictions at every corner, the folding pole by 61 to 108 percent and the mirror pole by 35 to 63 percent, yet the phase margin agrees within 1.7 percent at every corner. The predicted currents run high, most at ss_cold, where the supply current, the gm of every amplifier device and the unity-gain frequency are 14 to 21 percent under their predictions.
+
+| figure | corner | predicted, ngspice R | simulated | difference (%) |
+|---|---|---|---|---|
+| folding pole (MHz) | ff_hot | 155.3 | 323.4 | **+108.3 !** |
+| folding pole (MHz) | ss_cold | 123.3 | 198.8 | **+61.2 !** |
+| mirror pole (MHz) | ff_hot | 324.5 | 529.4 | **+63.2 !** |
+| mirror pole (MHz) | ss_cold | 294.7 | 398.3 | **+35.2 !** |
+| unity-gain frequency (MHz) | ss_cold | 28.38 | 22.35 | -21.2 |
+| gm of M9 (mS) | ss_cold | 1.114 | 0.9045 | -18.8 |
+| supply current (uA) | ss_cold | 212.5 | 172.9 | -18.7 |
+| gain (dB) | ff_hot | 59.16 | 62.52 | +5.7 |
+| input noise at 100 kHz (nV/rtHz) | ff_cold | 17.19 | 16.18 | -5.9 |
+| swing (V) | ff_hot | 1.103 | 1.078 | -2.2 |
+| phase margin (deg) | ff_cold | 68.12 | 66.94 | -1.7 |
+
 ## Planted faults
 
 `signoff run` plants each fault of `signoff/ota_fc.toml` in a copy of the project, rebuilds what it touches, and requires a check that passes on the clean copy to fail on the planted one.
@@ -186,8 +249,34 @@ In the run of `signoff run signoff/ota_fc.toml --only spec,goals` on 2026-12-25 
 | `input_pair_min_length` | the input pair cut to 0.15 um in the specification | `make size netlist` | the dc_gain row on the schematic |
 | `cascode_widened` | M6 and M7 made eight times wider in the sizing | `make size netlist` | the phase_margin row on the schematic |
 | `pair_ntap_ring_gap`, `pair_ptap_ring_uncontacted` | a gap in the pair's n-tap ring, a p-tap ring without contacts | the pair's layout | the guard-ring check |
+| `noise_model_cascode_gm` | the noise model refers the drain noise to the input through the NMOS cascode's gm instead of the input device's | nothing; the sweep sizes its own points | `msizer sweep` |
 
-In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25 every fault was caught. The 0.15 um pair read 55.7 to 59.3 dB of gain, against 56.0 to 59.3 dB that the hand model predicted. The wide cascodes read 63.4 deg of phase margin at ff_cold and 67.0 deg or more elsewhere, 4.5 to 5.9 deg under the clean block at each corner, where the hand model predicted 6 to 7.5 deg. The pair's schematic takes any length from the kit's 0.15 um, but its layout generator needs 0.5 um for the gate contacts, so the first fault cannot rebuild the pair's layout.
+In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25, on the sizing of attempt 1, every fault was caught. The 0.15 um pair read 55.7 to 59.3 dB of gain, against 56.0 to 59.3 dB that the hand model predicted. The wide cascodes read 63.4 deg of phase margin at ff_cold and 67.0 deg or more elsewhere, 4.5 to 5.9 deg under the clean block at each corner, where the hand model predicted 6 to 7.5 deg. The pair's schematic takes any length from the kit's 0.15 um, but its layout generator needs 0.5 um for the gate contacts, so the first fault cannot rebuild the pair's layout. On the default sizing (attempt 2) the full `signoff run signoff/ota_fc.toml` of a clean-clone CI run on 2026-12-25 caught the 0.15 um pair on 54.3 to 57.1 dB and the wide cascodes on 51.0 to 59.6 deg, every corner past its bound. Before `noise_model_cascode_gm` was added, the sweep's own sizings predicted with the fault's noise model put 29 of the 30 points past 25 percent, from 24 to 71 percent under the simulated noise.
+
+## Agreement sweep
+
+`msizer sweep` (part of `make`) holds the hand model against ngspice over a spread of designs. It sizes 30 points from the default specification on a fixed grid, netlists each, and simulates each at tt on the schematic with the loop and noise benches and an operating point. Each point runs in its own folder under `build/sweep/` with one thread a run, and as many points run at once as there are cores (`--jobs` sets fewer).
+
+| axis | values |
+|---|---|
+| current budget | 200, 240 and 280 uA |
+| load and cascode length | 2 pF with the default cascodes, 1 pF with both cascodes at L = 1 um |
+| fold ratio (cascode-branch over input current) | 1.2, 1.65, 2.1, 2.55 and 3.0 |
+
+Every point aims at 24 MHz at its weakest corner, and gm1 over the NMOS cascode's gm spans 0.28 to 0.74 over the grid. The sweep compares four figures: gm1 (the operating point's gm of M1 times its fingers), the unity-gain frequency, the excess phase (90 deg less the phase margin) and the input noise at 100 kHz. A figure agrees at a point when the prediction lies within 25 percent of the simulation, and the sweep passes when each figure agrees on at least 24 points. A point that fails to size or simulate, or a figure that is missing or not a finite number, fails the sweep and never counts as agreement. It writes `build/sweep/sweep.md` with every point and every miss, and `sweep.json`, and exits with 1 and the line `msizer sweep: agreement failed` when it fails.
+
+The run of `.venv/bin/msizer sweep --jobs 8` on 2026-12-25 passed:
+
+| figure | points within 25 percent | largest difference |
+|---|---|---|
+| gm1 | 30 of 30 | +9 percent (i280_standard_f3) |
+| unity-gain frequency | 30 of 30 | +18 percent (i280_standard_f1.2) |
+| excess phase | 30 of 30 | -9 percent (i200_standard_f3) |
+| input noise at 100 kHz | 30 of 30 | +4 percent (i200_high_gain_f3) |
+
+The first run of the same grid put the excess phase within 25 percent on only 15 points: every point with 1 um cascodes read 31 to 32 percent high. The hand model had taken the pole at M9's source as a whole pole, although only the mirrored half of the signal passes M9, so it now comes with a zero at twice its frequency, as the mirror pole does. The model also now counts the inverting input's gate capacitance on OUT, which the unity-feedback loop adds and which had left its unity-gain frequency 25 to 42 percent high on the default sizing. 
+
+As a benchmark rather than a timed test, `time .venv/bin/msizer sweep` took 4 min 21 s of wall time on this machine's 8 cores on 2026-12-25, with 7 min 21 s of user time, because sizing a point runs in Python and holds one core. For the tables, `python studies/table_speed/run.py` sets `msizer tables` against a plain loop that starts ngspice once a bias point in the same run, and gave a ratio of about 120,000 (section gm/ID tables).
 
 ## The input pair
 
