@@ -61,7 +61,7 @@ First review
      - The planted faults may not be caught. The cascode gm is within 6 to 16 percent of the input gm, so a noise model that swaps them stays inside 25 percent on every sweep point. Widening the cascode eight times moved the phase margin by -9 to +2 deg. A minimum-length input pair drops the gain to 53 to 61 dB, which is caught only while the worst-corner gain is under about 70 dB.
      - high
      - The agreement sweep spans cascode-branch to input current ratios from 1.2 to 3, so that gm1/gm6 spans a factor of 2 or more. The hand model predicts each fault's effect at every corner before the fault is added. A fault that is not caught stays in ``tests/faults`` and on the pending list with its figures, and the design is never moved toward a limit to catch it.
-     - Faults ``input_pair_min_length`` and ``cascode_widened`` in ``signoff run``, each remade from the sizing with ``make size netlist``. Before they were added, the hand model (``sizing.predict_all`` on the patched sizing) predicted 56.0 to 59.3 dB of gain for the 0.15 um pair against 62.4 to 64.0 dB, and a phase margin 6 to 7.5 deg lower at every corner for the cascodes widened eight times. ``signoff run signoff/ota_fc.toml --only faults`` on 2026-12-25 caught the first on 55.7 to 59.3 dB of gain, every corner under 60 dB, and the second on 63.4 deg of phase margin at ff_cold, the one corner under 65 deg (the others read 67.0 to 70.5 deg, 4.5 to 5.9 deg under the clean block). On attempt 2, the full ``signoff run signoff/ota_fc.toml`` of a clean-clone CI run on 2026-12-25 caught them on 54.3 to 57.1 dB of gain and on 51.0 to 59.6 deg of phase margin, every corner past its bound. Fault ``noise_model_cascode_gm`` (``tests/faults/noise_model_cascode_gm.patch``) refers the predicted noise to the input through the NMOS cascode's gm, and its command is the agreement sweep (``msizer sweep``), which must fail. The sweep's grid runs the fold ratio from 1.2 to 3.0, so gm1 over gm7 spans 0.28 to 0.74 over its 30 points. Before the fault was added, the sweep's sizings predicted with the fault's noise model put 29 of the 30 points past 25 percent, 24 to 71 percent under the simulated noise, while the clean sweep of 2026-12-25 held the noise within 4 percent on every point. ``tests/test_sweep.py`` tests the sweep's counting and verdict.
+     - Faults ``input_pair_min_length`` and ``cascode_widened`` in ``signoff run``, each remade from the sizing with ``make size netlist``. Before they were added, the hand model (``sizing.predict_all`` on the patched sizing) predicted 56.0 to 59.3 dB of gain for the 0.15 um pair against 62.4 to 64.0 dB, and a phase margin 6 to 7.5 deg lower at every corner for the cascodes widened eight times. ``signoff run signoff/ota_fc.toml --only faults`` on 2026-12-25 caught the first on 55.7 to 59.3 dB of gain, every corner under 60 dB, and the second on 63.4 deg of phase margin at ff_cold, the one corner under 65 deg (the others read 67.0 to 70.5 deg, 4.5 to 5.9 deg under the clean block). On attempt 2, the full ``signoff run signoff/ota_fc.toml`` of a clean-clone CI run on 2026-12-25 caught them on 54.3 to 57.1 dB of gain and on 51.0 to 59.6 deg of phase margin, every corner past its bound. Fault ``noise_model_cascode_gm`` (``tests/faults/noise_model_cascode_gm.patch``) refers the predicted noise to the input through the NMOS cascode's gm, and its command is the agreement sweep (``msizer sweep``), which must fail. The sweep's grid runs the fold ratio from 1.2 to 3.0, so gm1 over gm7 spans 0.28 to 0.74 over its 30 points. Before the fault was added, the sweep's sizings predicted with the fault's noise model put 29 of the 30 points past 25 percent, 24 to 71 percent under the simulated noise, while the clean sweep of 2026-12-25 held the noise within 4 percent on every point. In the clean-clone CI run of 2026-12-25 ``signoff run`` caught the fault: the planted sweep held the noise within 25 percent on 1 of 30 points, as predicted, and failed. ``tests/test_sweep.py`` tests the sweep's counting and verdict.
    * - R10
      - A transient-noise check of the integrated figure cannot fit in CI, because 1 Hz resolution needs at least 1 s of transient, about 11 minutes a simulated second a corner.
      - medium

@@ -111,16 +111,22 @@ def judge(rows, tolerance=TOLERANCE, required=REQUIRED):
     return summary
 
 
+def size_and_netlist(data, root, folder, path="auto"):
+    """Write a specification's data to folder, size it and netlist it; return the spec, sizing and netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spec_path = folder / "ota_fc.toml"
+    spec_path.write_text("\n".join(spec.to_toml(data)) + "\n")
+    parsed = spec.read_spec(spec_path, root)
+    design = sizing.size(parsed)
+    sizing_path = sizing.write_sizing(design, folder, spec_path)
+    spice = folder / "ota_fc.spice"
+    netlist.write_netlist(sizing_path, spice, path=path)
+    return parsed, design, spice
+
+
 def run_point(name, settings, default, root, folder):
     """Size, netlist and simulate one point at tt, and return its compared figures."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "ota_fc.toml"
-    path.write_text("\n".join(spec.to_toml(spec.with_settings(default, settings))) + "\n")
-    parsed = spec.read_spec(path, root)
-    design = sizing.size(parsed)
-    sizing_path = sizing.write_sizing(design, folder, path)
-    spice = folder / "ota_fc.spice"
-    netlist.write_netlist(sizing_path, spice)
+    parsed, design, spice = size_and_netlist(spec.with_settings(default, settings), root, folder)
     corner = next(entry for entry in parsed.corners if entry.name == CORNER)
 
     # Run the loop and noise benches and the operating point

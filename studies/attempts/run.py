@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from milliamp_sizer import netlist, sim, sizing, spec  # noqa: E402
+from milliamp_sizer import sim, spec, sweep  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 SWING_STEP = ("dc vid $&start $&stop 1u", "dc vid $&start $&stop 4u")
@@ -30,13 +30,7 @@ def fast_swing(folder):
 def prepare(variant, default, base, folder):
     """Size and netlist one variant, and return its specification and sizing."""
     data = spec.with_settings(spec.with_settings(default, base), variant["set"])
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "ota_fc.toml"
-    path.write_text("\n".join(spec.to_toml(data)) + "\n")
-    parsed = spec.read_spec(path, ROOT)
-    design = sizing.size(parsed)
-    sizing_path = sizing.write_sizing(design, folder, path)
-    netlist.write_netlist(sizing_path, folder / "ota_fc.spice", path="jinja2")
+    parsed, design, _ = sweep.size_and_netlist(data, ROOT, folder, path="jinja2")
     return parsed, design, data == default
 
 
