@@ -1,14 +1,13 @@
 # milliamp-sizer build
 
 PYTHON ?= .venv/bin/python
-PYTHON_EXE ?= /opt/eda/bin/python3
 HDL21_VENV = .venv-hdl21
 HDL21_PACKAGES = hdl21==7.0.0 sky130-hdl21==7.0.0
 MSIZER = $(PYTHON) -m milliamp_sizer.cli
 SPEC = specs/ota_fc.toml
 PAIR = build/ota_fc_pair/ota_fc_pair
 
-.PHONY: all tables size netlist layout op sweep report check-guard-ring test signoff clean
+.PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring test signoff clean
 
 all: tables size netlist layout op sweep check-guard-ring
 
@@ -52,10 +51,14 @@ sweep: tables | $(HDL21_VENV)/installed
 report: netlist
 	$(MSIZER) report
 
-check-guard-ring: layout
+# Stop the targets that run KLayout's Python before they build anything when PYTHON_EXE is not set
+check-python-exe:
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set; point it at the Python that has the klayout module))
+
+check-guard-ring: check-python-exe layout
 	$(PYTHON_EXE) layout/check_guard_ring.py $(PAIR).gds --cell ota_fc_pair
 
-test: tables netlist layout
+test: check-python-exe tables netlist layout
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -v
 
 signoff: netlist layout

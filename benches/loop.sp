@@ -23,6 +23,12 @@ let cross = 2 * (ac1.volt_x * i(vprobe) - ac1.volt_i * v(x)) + ac1.volt_x + i(vp
 let loop_gain = -cross / (1 + cross)
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
+
+* Write the loop gain curve for msizer report
+set wr_singlescale
+wrdata loop_curve.txt loop_db loop_phase
+
+* Measure the gain at 10 Hz, the unity-gain frequency and the phase margin
 meas ac gain_at_10 find loop_db at=10
 meas ac unity when loop_db=0 fall=1
 meas ac phase_at_unity find loop_phase at=unity

@@ -22,6 +22,9 @@ rleak_zero out_zero 0 1g
 * Hold the third block's beta-multiplier at zero current until the transient starts
 .ic v(xzero.vp)={vdd} v(xzero.vn)=0
 
+* Put 0.1 fF from every node to ground, because the nodes of two blocks near zero supply collapsed the time step
+.options cshunt=1e-16
+
 .control
 * Take the running supply current and output from the operating point at full supply
 op

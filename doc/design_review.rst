@@ -310,3 +310,23 @@ The tc-scaled runs of cases T1 to T3 (``.venv/bin/python studies/tc_scaled/run.p
 Attempt 2 misses the swing by 53 mV, and no variant that kept the gain above 60 dB and the phase margin above 65 deg at every corner reached 1.0 V at ss_hot. The swing row stays open with this figure. Gain boosting (attempt 3) is left to its own issue and review.
 
 The predictions in the rows of attempts 1 and 2 come from the hand model as it stood when each was run. The agreement sweep then led to two corrections: the output capacitance now counts the inverting input's gate, which the unity-feedback loop hangs on OUT, and the pole at M9's source comes with a zero at twice its frequency, because only the mirrored half of the signal passes M9. For attempt 2 the corrected model predicts 24.6 MHz at ss_hot and 68.1 deg at ff_cold against 21.7 MHz and 66.9 deg simulated. The aim was lowered from 28 MHz to 24.62 MHz with it, which leaves the sizing and the netlist of attempt 2 unchanged.
+
+The simulated figures of attempts 1 and 2 above come from the Hdl21 netlist as it then stood, whose quoted sizes put the 5 um sinks and the 0.5 um PMOS devices in other model bins than the tables, the Jinja2 netlist and an extraction (case U2 below). On the netlist with plain sizes, ``signoff run signoff/ota_fc.toml --only spec,goals -j 4`` on 2026-12-25 read attempt 2 at 60.7 dB of gain at ss_cold, 21.7 MHz at ss_hot, 66.9 deg at ff_cold, 23.2 nV/rtHz at ss_hot, 315.2 uA at ff_hot and 0.939 V of swing at ss_hot, which misses by 61 mV. The variants table was run on Jinja2 netlists, which already used the right bins, and its attempt 2 row reads the same 0.938 V.
+
+Third turn
+----------
+
+The plan's third turn checked its swing attempts by simulation before they were filed. Case U2 below is the bench half of that turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Covered by
+   * - U2
+     - The swing bench's slowness is not the open loop. A closed-loop servo form of the bench (OUT held by a servo of gain 1e3 on INN) gave the same window as the open-loop bench at ss_hot (0.946 V against 0.947 V) in 10 minutes, with gmin stepping at every point (11 of 11 in a 10 mV sweep). With default tolerances its derivative read the peak gain 3 dB low.
+     - Find the cause by bisecting the netlist and the run settings. The swing bench keeps its measure and converges at each point, and each bench takes at most 60 s a corner.
+     - ``studies/convergence/run.py`` bisects a closed-loop sweep of eleven points at ss_hot. In its run of 2026-12-25 every structural variant (both netlist paths, one instance a role, no MIM units, ideal resistors, bias replaced by sources) and the models of every corner but ff_hot needed gmin stepping at 9 to 11 of the 11 points, while the kit's start-up file without ``ngbehavior=hsa`` and a transient over the same levels needed it only for the initial operating point. The cause is ngspice's ``.dc`` in HSPICE compatibility mode, which solves every point as a cold operating point, and the kit and ``signoff`` both set that mode. ``benches/swing.sp`` now ramps the output level in a transient, holds OUT by unity feedback through the level shift, and takes the gain as the first-order difference of OUT over INP - INN on a 1 us grid. On the same netlist at ss_hot it read the edges 0.3 mV and 0.8 mV from the open-loop bench's (``.venv/bin/python studies/convergence/swing_compare.py --corner ss_hot tt``, 2026-12-25, 0.1 mV and 0.8 mV at tt). ``tests/test_benches.py`` holds it to the soft-clip stand-in, to a stand-in whose gain outside a window sits at 490 (window read within 1 mV of the hand calculation) or 510 (no window, no figure) against a peak of 1000, and to itself with ten times tighter tolerances on the block at tt (edges within 0.5 mV). The bench times before and after are in the README's section Benches. The same search found that the Hdl21 netlist's quoted sizes put the 5 um sinks and the 0.5 um PMOS devices in other model bins than the Jinja2 netlist and an extraction, and that it dropped the kit's diffusion squares; both are mended, and ``tests/test_netlist.py::test_both_paths_simulate_alike`` passes.

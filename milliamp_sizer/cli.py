@@ -189,9 +189,19 @@ def command_sim(args):
 def command_sweep(args):
     from . import sweep
 
-    print(f"msizer sweep: {len(sweep.grid())} points at {sweep.CORNER} from {args.spec}")
-    rows, summary = sweep.run(args.spec, Path.cwd(), args.out, args.jobs)
-    path = sweep.write(rows, summary, args.out)
+    points = sweep.grid()
+    print(f"msizer sweep: {len(points)} points at {sweep.CORNER} from {args.spec}")
+
+    # Read the last result back while every input is unchanged, and judge it again
+    parts = sweep.inputs(args.spec, Path.cwd(), points)
+    rows, reason = (None, "--force asks for a whole run") if args.force else sweep.stored(args.out, parts, points)
+    if rows is None:
+        print(f"msizer sweep: {reason}; running every point")
+        rows, summary = sweep.run(args.spec, Path.cwd(), args.out, args.jobs, points)
+    else:
+        print(f"msizer sweep: inputs unchanged since {Path(args.out) / sweep.RESULT}; reading its result")
+        summary = sweep.judge(rows)
+    path = sweep.write(rows, summary, args.out, parts)
     for figure, entry in summary["figures"].items():
         largest = entry["largest"]
         text = f", largest difference {largest[3]:+.0%} at {largest[0]}" if largest else ""
@@ -210,7 +220,10 @@ def command_report(args):
 
     corners = _corners(args)
     command = "msizer report" + "".join(f" --corner {name}" for name in args.corner or [])
-    path, rows = report.write_report(args.sizing, args.netlist, corners, args.out, command, args.jobs)
+    if args.bench_runs:
+        command += f" --bench-runs {args.bench_runs}"
+    path, rows = report.write_report(args.sizing, args.netlist, corners, args.out, command, args.jobs,
+                                     bench_runs=args.bench_runs)
     past = [row for row in rows if report.past_limit(row["difference"])]
     print(f"msizer report: wrote {path}, {len(past)} of {len(rows)} figures past {report.LIMIT:g} percent")
     for row in past:
@@ -278,11 +291,15 @@ def main(argv=None):
     reporter.add_argument("--out", default="build/ota_fc", help="folder of report.md, its plots and its runs")
     reporter.add_argument("--corner", nargs="+", default=None, help="corners (default all)")
     reporter.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    reporter.add_argument("--bench-runs", default=None, metavar="DIR",
+                          help="read the loop, noise, swing and dc runs from the spec folder that signoff run left, "
+                               "such as build/signoff/ota_fc/spec, instead of running them")
     reporter.set_defaults(handler=command_report)
     agreement = commands.add_parser("sweep", help="hold the hand model against ngspice on a grid of 30 sizings")
     agreement.add_argument("--spec", default="specs/ota_fc.toml", help="specification the points start from")
     agreement.add_argument("--out", default="build/sweep", help="run folder and report")
     agreement.add_argument("--jobs", type=int, default=None, help="parallel points (default: one a core)")
+    agreement.add_argument("--force", action="store_true", help="run every point even when no input has changed")
     agreement.set_defaults(handler=command_sweep)
     args = parser.parse_args(argv)
     try:

@@ -24,16 +24,29 @@ GROUP_LABELS = {"input": "input pair M1/M2", "sink": "sinks M4/M5", "source": "c
 POLE_NODES = {"fold_pole": "F2", "mirror_pole": "X"}
 NETLIST_PATH = re.compile(r"^\*\s*netlist path:\s*(\S+)\s*$")
 SUBCIRCUIT = "ota_fc"
+CELLS = (SUBCIRCUIT, "ota_fc_pair")
 HALF_POWER = 1 / math.sqrt(2)
 
-# Lines of the benches that the report's copies extend; a bench without one of them cannot be reported
-LOOP_EDITS = (("let loop_phase = 180 / pi * cph(loop_gain)",
-               "let loop_phase = 180 / pi * cph(loop_gain)\nset wr_singlescale\nwrdata loop_curve.txt loop_db loop_phase"),)
+# Benches whose runs the report reads, with the figures each prints and the curve each writes beside its log
+BENCH_FIGURES = {
+    "loop": ("gain_db", "ugf_mhz", "pm_deg"),
+    "noise": ("vn_100k_nv",),
+    "swing": ("swing_v", "swing_low_v", "swing_high_v", "peak_gain_db"),
+    "dc": ("idd_ua",),
+}
+BENCH_NAMES = ", ".join(list(BENCH_FIGURES)[:-1]) + " and " + list(BENCH_FIGURES)[-1]
+CURVES = {"loop": ("loop_curve.txt", 3), "swing": ("swing_curve.txt", 3)}
+NOISE_FILE = "noise_devices.raw"
+
+# Lines of the noise bench that the report's noise-share copy extends. The bench itself keeps no device noise,
+# because every finger's noise at every frequency is about 15 MB a run.
 NOISE_EDITS = (("noise v(out) vinp dec 50 1 1meg", "noise v(out) vinp dec 50 1 1meg 1"),
-               ("setplot noise1", "setplot noise1\nset filetype=binary\nwrite noise_devices.raw"))
-SWING_EDITS = (("  print swing_v swing_low_v swing_high_v peak_gain_db",
-                "  print swing_v swing_low_v swing_high_v peak_gain_db\n  set wr_singlescale\n"
-                "  wrdata swing_curve.txt v(out) gain"),)
+               ("setplot noise1", f"setplot noise1\nset filetype=binary\nwrite {NOISE_FILE}"))
+
+# Files of one run in the folders that signoff run leaves, DIR/BENCH/CORNER
+SIGNOFF_LOG = "run.log"
+SIGNOFF_DECK = "run.sp"
+SIGNOFF_CELLS = "cells.spice"
 
 # The block in unity feedback at its operating point, OUT held at AC ground, driven by the
 # current source that pole_netlist puts inside the block
@@ -278,21 +291,7 @@ def block_groups(devices):
     return groups
 
 
-# Bench copies and pole decks
-
-def edited_bench(name, edits, folder):
-    """Copy a bench into the report's folder with lines added; each line it extends must be there once."""
-    text = (BENCHES / f"{name}.sp").read_text()
-    lines = text.splitlines()
-    for old, new in edits:
-        if lines.count(old) != 1:
-            raise ReportError(f"benches/{name}.sp has {lines.count(old)} lines '{old.strip()}', not one")
-        lines[lines.index(old)] = new
-    path = Path(folder) / f"{name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
+# Pole decks
 
 def pole_netlist(netlist, node, path):
     """Copy the block's netlist with an AC current source into node inside the ota_fc subcircuit."""
@@ -333,54 +332,181 @@ def run_pole(netlist, corner, node, folder):
     return found["pole_hz"]
 
 
-def run_noise(netlist, corner, folder, groups, bench):
-    """Run the noise bench copy and return its figures, its spectrum and each group's input noise."""
-    folder = Path(folder)
-    what = f"the noise run at {corner.name}"
-    log = sim.run(sim.bench_deck(bench, netlist, corner), folder, "noise")
-    found = read_figures(log, ("vn_100k_nv",), what)
-    vectors = read_raw(folder / "noise_devices.raw")
+# Bench runs
+
+def noise_results(path, groups):
+    """Read a noise run's device noise file into its spectrum and each group's input noise."""
+    vectors = read_raw(path)
     shares = group_noise(vectors, groups)
-    return {"vn_100k_nv": found["vn_100k_nv"], "frequency": vectors["frequency"],
-            "total": vectors["inoise_spectrum"], "groups": shares,
+    return {"frequency": vectors["frequency"], "total": vectors["inoise_spectrum"], "groups": shares,
             "at_100k": {group: noise_at(vectors, share) for group, share in shares.items()},
             "total_100k": noise_at(vectors, vectors["inoise_spectrum"])}
 
 
+def bench_results(bench, log, folder, what):
+    """Read one run of a bench, its figures from its log and its curve from its folder."""
+    found = read_figures(log, BENCH_FIGURES[bench], what)
+    if bench in CURVES:
+        name, columns = CURVES[bench]
+        found["curve"] = read_columns(Path(folder) / name, columns, what)
+    return found
+
+
+def run_bench(bench, netlist, corner, folder):
+    """Run a bench of benches/ unchanged at a corner in its own folder and read its results."""
+    folder = Path(folder)
+    log = sim.run(sim.bench_deck(BENCHES / f"{bench}.sp", netlist, corner), folder, bench)
+    return bench_results(bench, log, folder, f"the {bench} run at {corner.name}")
+
+
+def noise_share_bench(folder):
+    """Copy the noise bench with the lines that keep and write every device's noise."""
+    lines = (BENCHES / "noise.sp").read_text().splitlines()
+    for old, new in NOISE_EDITS:
+        if lines.count(old) != 1:
+            raise ReportError(f"benches/noise.sp has {lines.count(old)} lines '{old}', not one")
+        lines[lines.index(old)] = new
+    path = Path(folder) / "noise_shares.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_noise_shares(bench, netlist, corner, folder, groups):
+    """Run the noise-share copy at a corner and return its figures, its spectrum and each group's share."""
+    folder = Path(folder)
+    log = sim.run(sim.bench_deck(bench, netlist, corner), folder, "noise_shares")
+    found = read_figures(log, BENCH_FIGURES["noise"], f"the noise-share run at {corner.name}")
+    return found | noise_results(folder / NOISE_FILE, groups)
+
+
+# Sign-off runs
+
+def normalized(line):
+    return " ".join(line.lower().split())
+
+
+def cell_lines(path, cell):
+    """Return a subcircuit's ports and its lines by instance name, in lower case with single spaces."""
+    try:
+        lines = [line for _, line in spice.logical_lines(Path(path).read_text())]
+    except spice.SpiceError as error:
+        raise ReportError(f"{path}: {error}") from None
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise ReportError(f"{path} holds {len(starts)} subcircuits {cell}, not one")
+    end = next((index for index in range(starts[0] + 1, len(lines)) if lines[index].split()[0].lower() == ".ends"),
+               None)
+    if end is None:
+        raise ReportError(f"{path}: the subcircuit {cell} has no .ends")
+    ports = normalized(" ".join(lines[starts[0]].split()[2:]))
+    instances = {}
+    for line in lines[starts[0] + 1:end]:
+        name = line.split()[0].lower()
+        if name in instances:
+            raise ReportError(f"{path}: the subcircuit {cell} holds {name} twice")
+        instances[name] = normalized(line)
+    return ports, instances
+
+
+def check_same_cells(cells, netlist, shown=None):
+    """Fail unless a run's cells hold ota_fc and ota_fc_pair with the ports and instance lines of the netlist."""
+    shown = shown or netlist
+    for cell in CELLS:
+        (ports, instances), (expected_ports, expected) = cell_lines(cells, cell), cell_lines(netlist, cell)
+        if ports != expected_ports:
+            raise ReportError(f"{cells} holds {cell} with ports '{ports}', where {shown} has '{expected_ports}'")
+        differences = [f"{name} reads '{instances.get(name, 'nothing')}' there and '{expected.get(name, 'nothing')}' "
+                       f"in {shown}" for name in sorted(set(instances) | set(expected))
+                       if instances.get(name) != expected.get(name)]
+        if differences:
+            raise ReportError(f"{cells} holds another {cell} than {shown}: {len(differences)} instance lines differ, "
+                              f"first {differences[0]}")
+
+
+def deck_lines(text):
+    """Return a deck's statements in lower case with single spaces, continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        line = normalized(line)
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def check_bench_deck(deck, bench):
+    """Fail unless a run's deck holds every line of the bench in order, so that a run of an older bench is refused."""
+    wanted = deck_lines("\n".join(Path(bench).read_text().splitlines()[1:]))
+    held = iter(deck_lines(Path(deck).read_text()))
+    for line in wanted:
+        if not any(line == found for found in held):
+            raise ReportError(f"{deck} was not run from the current {Path(bench).name}: it lacks the line '{line}' "
+                              "or holds it out of order; run signoff run again")
+
+
+def read_bench_runs(folder, netlist, corners, shown=None):
+    """Read the loop, noise, swing and dc runs that signoff run left in folder, as DIR/BENCH/CORNER."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ReportError(f"the sign-off runs {folder} do not exist; run signoff run first")
+    results = {corner.name: {} for corner in corners}
+    for bench in BENCH_FIGURES:
+        files = [SIGNOFF_LOG, SIGNOFF_DECK, SIGNOFF_CELLS, CURVES[bench][0] if bench in CURVES else None]
+        for corner in corners:
+            run = folder / bench / corner.name
+            if not run.is_dir():
+                raise ReportError(f"the sign-off runs in {folder} have no {bench} run at {corner.name}: "
+                                  f"{run} does not exist")
+
+            # Refuse a run that lacks a file, ran another bench or simulated another block
+            for name in filter(None, files):
+                if not (run / name).is_file():
+                    raise ReportError(f"the sign-off {bench} run at {corner.name} has no {name} in {run}")
+            check_bench_deck(run / SIGNOFF_DECK, BENCHES / f"{bench}.sp")
+            check_same_cells(run / SIGNOFF_CELLS, netlist, shown)
+
+            log = (run / SIGNOFF_LOG).read_text(errors="replace")
+            what = f"the sign-off {bench} run at {corner.name} ({run / SIGNOFF_LOG})"
+            results[corner.name][bench] = bench_results(bench, log, run, what)
+    return results
+
+
 # Runs
 
-def run_all(sizing, netlist, corners, folder, jobs=None, report=print):
-    """Run every deck the report needs at every corner, one folder and one thread a run."""
+def run_all(sizing, netlist, corners, folder, jobs=None, report=print, bench_runs=None, shown=None):
+    """Run every deck the report needs at every corner, one folder and one thread a run.
+
+    With bench_runs, the loop, noise, swing and dc figures come from the runs that signoff run left there, and
+    only the operating point, the pole runs and the noise-share runs are simulated. Without it, the noise figure
+    comes from the noise-share run, which is the noise bench with each device's noise kept.
+    """
     folder = Path(folder)
     devices = sizing["devices"]
-    benches = folder / "benches"
-    loop = edited_bench("loop", LOOP_EDITS, benches)
-    noise = edited_bench("noise", NOISE_EDITS, benches)
-    swing = edited_bench("swing", SWING_EDITS, benches)
     groups = block_groups(devices)
+    shares_bench = noise_share_bench(folder / "benches")
 
-    def bench(path, corner, names, data=None):
-        run = folder / f"{path.stem}-{corner.name}"
-        what = f"the {path.stem} run at {corner.name}"
-        log = sim.run(sim.bench_deck(path, netlist, corner), run, path.stem)
-        found = read_figures(log, names, what)
-        if data:
-            found["curve"] = read_columns(run / data[0], data[1], what)
-        return found
+    # Read the sign-off runs before any simulation, so that a missing or stale one fails at once
+    read = {}
+    if bench_runs:
+        read = read_bench_runs(bench_runs, netlist, corners, shown)
+        report(f"msizer report: read the {BENCH_NAMES} runs at {len(corners)} corners from {bench_runs}")
 
     def runs_of(corner):
-        return {
-            "swing": lambda: bench(swing, corner, ("swing_v", "swing_low_v", "swing_high_v", "peak_gain_db"),
-                                   ("swing_curve.txt", 3)),
-            "loop": lambda: bench(loop, corner, ("gain_db", "ugf_mhz", "pm_deg"), ("loop_curve.txt", 3)),
-            "noise": lambda: run_noise(netlist, corner, folder / f"noise-{corner.name}", groups, noise),
-            "dc": lambda: bench(BENCHES / "dc.sp", corner, ("idd_ua",)),
+        runs = {
             "op": lambda: op.run_corner(netlist, corner, devices, folder / f"op-{corner.name}"),
+            "noise_shares": lambda: run_noise_shares(shares_bench, netlist, corner,
+                                                     folder / f"noise_shares-{corner.name}", groups),
             **{key: (lambda node=node: run_pole(netlist, corner, node, folder / f"pole_{node.lower()}-{corner.name}"))
                for key, node in POLE_NODES.items()},
         }
+        if not bench_runs:
+            runs.update({bench: (lambda bench=bench: run_bench(bench, netlist, corner, folder / f"{bench}-{corner.name}"))
+                         for bench in BENCH_FIGURES if bench != "noise"})
+        return runs
 
-    # Start the slow swing sweeps first
+    # Start the swing runs first, the slowest of a corner
     tasks = [(corner.name, name, function) for corner in corners for name, function in runs_of(corner).items()]
     tasks.sort(key=lambda task: task[1] != "swing")
     workers = jobs or os.cpu_count() or 1
@@ -399,6 +525,11 @@ def run_all(sizing, netlist, corners, folder, jobs=None, report=print):
                 report(f"  {name} at {corner} FAILED: {error}")
     if failures:
         raise ReportError(f"{len(failures)} run(s) failed: " + "; ".join(sorted(failures)))
+    # Join each corner's noise figure, its own or the sign-off's, to the shares of its noise-share run
+    for name, found in results.items():
+        found.update(read.get(name, {}))
+        shares = found.pop("noise_shares")
+        found["noise"] = shares | found.get("noise", {})
     return results
 
 
@@ -465,6 +596,16 @@ def _number(value, figure):
     return f"{scaled:.{max(0, 3 - math.floor(math.log10(abs(scaled))))}f}"
 
 
+def source(context):
+    """Say where the bench figures came from, the report's own runs or the sign-off runs it read."""
+    if not context["bench_runs"]:
+        return (f"The {BENCH_NAMES} figures come from the report's own runs of the benches in `{context['runs']}`, "
+                "as do the operating point, the pole runs and the noise shares.")
+    return (f"The {BENCH_NAMES} figures come from the sign-off runs in `{context['bench_runs']}`, whose "
+            f"`cells.spice` holds the same ota_fc and ota_fc_pair as `{context['netlist']}`. The operating point, "
+            f"the pole runs and the noise shares are the report's own, in `{context['runs']}`.")
+
+
 def markdown(rows, corners, context, noise, plots):
     """Write the report; a section or a row that does not come out fails."""
     lines = [f"# {context['block']} prediction against simulation", "",
@@ -472,7 +613,7 @@ def markdown(rows, corners, context, noise, plots):
              f"netlist was written by the **{context['path']}** path. Each prediction is the hand model's under "
              "ngspice's resistor model, with the silicon resistor beside it. Each simulation is a run of the "
              "schematic at the corner. The difference is the simulation less the prediction, in percent of the "
-             f"prediction, and is bold with a ! past {LIMIT:g} percent.", ""]
+             f"prediction, and is bold with a ! past {LIMIT:g} percent.", "", source(context), ""]
 
     # Sum up the differences
     lines += ["## Summary", "", "Difference in percent of the ngspice-resistor prediction.", "",
@@ -606,8 +747,8 @@ def plot_swing(swings, path):
 
 # Whole report
 
-def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=print):
-    """Run every deck, compare and write report.md with its plots into out; return the report's path."""
+def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=print, bench_runs=None):
+    """Run every deck, or read the bench runs from bench_runs, compare and write report.md with its plots into out."""
     sizing_path, netlist, out = Path(sizing_path), Path(netlist), Path(out)
     path = netlist_path(netlist)
     if not sizing_path.is_file():
@@ -640,7 +781,7 @@ def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=
     check_netlist(copy, sizing["devices"])
 
     # Simulate and compare
-    runs = run_all(sizing, copy, corners, folder, jobs, report)
+    runs = run_all(sizing, copy, corners, folder, jobs, report, bench_runs, shown=netlist)
     simulations = {name: simulated_figures(runs[name], sizing["devices"]) for name in names}
     rows = compare(predictions, simulations, names)
 
@@ -654,7 +795,7 @@ def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=
             raise ReportError(f"the plot {out / plot} was not written")
 
     context = {"block": sizing["block"], "command": command, "sizing": sizing_path,
-               "netlist": netlist, "path": path}
+               "netlist": netlist, "path": path, "runs": folder, "bench_runs": bench_runs}
     text = markdown(rows, names, context, {name: runs[name]["noise"] for name in names}, plots)
     target = out / "report.md"
     target.write_text(text)

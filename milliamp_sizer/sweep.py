@@ -1,18 +1,25 @@
 # Agreement sweep of the hand model against ngspice
 
+import hashlib
 import json
 import math
 import os
+import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import netlist, op, sim, sizing, spec
+import numpy as np
+
+from . import netlist, op, sim, sizing, spec, tables
 
 TOLERANCE = 0.25
 REQUIRED = 24
 CORNER = "tt"
 UGF_AIM = 24e6
+PACKAGE = Path(__file__).parent
+BENCHES = ("loop", "noise")
+RESULT = "sweep.json"
 
 # Grid: current budgets, then loads with their cascode lengths, then fold ratios
 BUDGETS = (200e-6, 240e-6, 280e-6)
@@ -130,8 +137,8 @@ def run_point(name, settings, default, root, folder):
     corner = next(entry for entry in parsed.corners if entry.name == CORNER)
 
     # Run the loop and noise benches and the operating point
-    loop = sim.run_bench(root / "benches" / "loop.sp", spice, [corner], folder / "runs", jobs=1)[CORNER]
-    noise = sim.run_bench(root / "benches" / "noise.sp", spice, [corner], folder / "runs", jobs=1)[CORNER]
+    loop, noise = (sim.run_bench(root / "benches" / f"{bench}.sp", spice, [corner], folder / "runs", jobs=1)[CORNER]
+                   for bench in BENCHES)
     point = op.run_corner(spice, corner, design["devices"], folder / "runs" / f"op-{CORNER}")
     gm1 = point["devices"]["M1"]["gm"] * design["devices"]["M1"]["fingers"]
     return compare(design["predictions"][CORNER]["ngspice"], loop, noise, gm1)
@@ -196,9 +203,166 @@ def markdown(rows, summary, tolerance=TOLERANCE, required=REQUIRED):
     return "\n".join(lines) + "\n"
 
 
-def write(rows, summary, out):
+def write(rows, summary, out, parts=None):
+    """Write sweep.md and sweep.json, stamped with the inputs' digests when they are given."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sweep.md").write_text(markdown(rows, summary))
-    (out / "sweep.json").write_text(json.dumps({"rows": rows, "summary": summary}, indent=1, default=str))
+    result = {"rows": rows, "summary": summary}
+    if parts is not None:
+        result = {"stamp": stamp(parts), "inputs": parts, **result}
+
+    # Replace the result whole, so that an interrupted write leaves no half a file
+    partial = out / f"{RESULT}.partial"
+    partial.write_text(json.dumps(result, indent=1, default=str))
+    partial.replace(out / RESULT)
     return out / "sweep.md"
+
+
+def digest(data):
+    if isinstance(data, str):
+        data = data.encode()
+    return hashlib.sha256(data).hexdigest()
+
+
+def file_digest(path):
+    """Return the digest of a file's bytes, or a note that it cannot be read."""
+    try:
+        return digest(Path(path).read_bytes())
+    except FileNotFoundError:
+        return "missing"
+    except OSError as error:
+        return f"unreadable: {error.strerror}"
+
+
+def package_digest(package=PACKAGE):
+    """Return one digest over every .py and .j2 file of the package, in order of relative path."""
+    package = Path(package)
+    files = {path.relative_to(package).as_posix(): path for path in package.rglob("*")
+             if path.suffix in (".py", ".j2") and path.is_file()}
+    return digest("".join(f"{name}\0{file_digest(files[name])}\n" for name in sorted(files)))
+
+
+def limits_path(spec_path, root):
+    """Return the limits file that a specification names, or None when it names none."""
+    try:
+        data = tomllib.loads(Path(spec_path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError):
+        return None
+    return Path(root) / data["limits"] if isinstance(data.get("limits"), str) else None
+
+
+def hdl21_state(python):
+    """Return the Hdl21 venv's versions, or the reason it will not import, as the netlist step sees them."""
+    try:
+        versions, reason = netlist.hdl21_status(python)
+    except OSError as error:
+        versions, reason = None, f"{type(error).__name__}: {error.strerror}"
+    return json.dumps({"versions": versions, "reason": reason}, sort_keys=True)
+
+
+def table_stamps(root):
+    """Return each table's own stamp, or a note that it is missing or will not open."""
+    stamps = {}
+    for name in tables.DEVICES:
+        for pair in tables.PAIRS:
+            path = tables.table_path(name, pair, Path(root) / tables.TABLE_FOLDER)
+
+            # Read only the table's meta, because loading its arrays takes seconds
+            try:
+                with np.load(path, allow_pickle=False) as archive:
+                    stamps[path.name] = json.loads(str(archive["meta"])).get("stamp", "unstamped")
+            except FileNotFoundError:
+                stamps[path.name] = "missing"
+            except Exception as error:  # any table that will not open is an input of its own
+                stamps[path.name] = f"garbled: {type(error).__name__}"
+    return json.dumps(stamps, sort_keys=True)
+
+
+def model_state():
+    try:
+        return tables.model_stamp()
+    except tables.TableError as error:
+        return f"unavailable: {error}"
+
+
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        return f"unavailable: {type(error).__name__}"
+    return result.stdout
+
+
+def inputs(spec_path, root, points=None, package=PACKAGE, hdl21_python=netlist.HDL21_PYTHON):
+    """Return a digest of each input that can change a figure of the sweep, by name.
+
+    The run folder and the number of parallel points are left out, because neither changes a figure,
+    and every path is taken relative to the project, so that a copy of the project keeps its stamp.
+    """
+    root = Path(root)
+    limits = limits_path(spec_path, root)
+    parts = {
+        "package": package_digest(package),
+        "spec": file_digest(spec_path),
+        "limits": file_digest(limits) if limits else "not named",
+        "benches": digest(json.dumps({bench: file_digest(root / "benches" / f"{bench}.sp") for bench in BENCHES},
+                                     sort_keys=True)),
+        "hdl21": digest(hdl21_state(hdl21_python)),
+        "tables": digest(table_stamps(root)),
+        "models": digest(model_state()),
+        "ngspice": digest(ngspice_version()),
+        "grid": digest(json.dumps({"corner": CORNER, "points": points or grid()}, sort_keys=True)),
+    }
+    return parts
+
+
+def stamp(parts):
+    """Return the one digest over every input's digest."""
+    return digest(json.dumps(parts, sort_keys=True))
+
+
+def complete(rows, points):
+    """Tell whether stored rows hold one result for each point, in order, each its figures or its error."""
+    if not isinstance(rows, list) or len(rows) != len(points):
+        return False
+    for row, (name, _) in zip(rows, points):
+        if not isinstance(row, dict) or row.get("name") != name:
+            return False
+        if isinstance(row.get("error"), str) and row["error"]:
+            continue
+        figures = row.get("figures")
+        if not isinstance(figures, dict) or any(figure not in figures for figure in FIGURES):
+            return False
+    return True
+
+
+def stored(out, parts, points=None):
+    """Return the last result's rows when its stamp equals that of parts, or None and why it must run.
+
+    Only the rows are returned: the caller judges them again, so that a stored verdict is never trusted.
+    """
+    path = Path(out) / RESULT
+    points = points or grid()
+
+    # Read the last result
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        return None, f"no earlier result in {path}"
+    except (OSError, UnicodeDecodeError, ValueError):
+        return None, f"{path} is garbled"
+    if not isinstance(data, dict) or not isinstance(data.get("stamp"), str):
+        return None, f"{path} carries no stamp"
+
+    # Compare its stamp and name the inputs that changed
+    if data["stamp"] != stamp(parts):
+        previous = data.get("inputs") if isinstance(data.get("inputs"), dict) else {}
+        changed = [name for name in parts if previous.get(name) != parts[name]]
+        return None, f"inputs changed since {path} ({', '.join(changed) or 'stamp'})"
+
+    # Check that every point has its result
+    if not complete(data.get("rows"), points):
+        return None, f"{path} holds no complete result"
+    return data["rows"], ""

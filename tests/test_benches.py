@@ -123,6 +123,59 @@ def test_swing_bench_prints_no_swing_when_the_gain_never_falls(tt, tmp_path):
     assert "gain stays above half its peak" in (tmp_path / "swing-tt" / "swing.log").read_text()
 
 
+def window_standin(outer, x):
+    """Return OUT and the gain of the swing_window stand-in at INP - INN = x."""
+    half, width = 0.5e-3, 10e-6
+    out = 0.95 + outer * x + (1000 - outer) * width / 2 * (math.log(math.cosh((x + half) / width))
+                                                           - math.log(math.cosh((x - half) / width)))
+    gain = outer + (1000 - outer) / 2 * (math.tanh((x + half) / width) - math.tanh((x - half) / width))
+    return out, gain
+
+
+@pytest.mark.parametrize("outer", (490, 510))
+def test_swing_bench_edges_just_either_side_of_half_gain(tt, tmp_path, outer):
+    standin = tmp_path / "swing_window.sp"
+    standin.write_text((CASES / "swing_window.sp").read_text().replace("OUTER", str(outer)))
+    print(f"running the swing bench on a gain of 1000 inside about 0.45 V to 1.45 V and {outer} outside")
+    if outer > 500:
+        with pytest.raises(SimError, match="printed no figure"):
+            sim.run_bench(ROOT / "benches" / "swing.sp", standin, [tt], tmp_path)
+        return
+    found = sim.run_bench(ROOT / "benches" / "swing.sp", standin, [tt], tmp_path)["tt"]
+    print(found)
+
+    # Find by hand where the gain falls to half its peak of 1000, by bisection on x past each side
+    edges = []
+    for sign in (-1, 1):
+        inside, outside = 0.0, sign * 1e-3
+        for _ in range(60):
+            middle = (inside + outside) / 2
+            inside, outside = (middle, outside) if window_standin(outer, middle)[1] > 500 else (inside, middle)
+        edges.append(window_standin(outer, inside)[0])
+    print(f"by hand: edges at {edges[0]:.5f} V and {edges[1]:.5f} V")
+    assert found["swing_low_v"] == pytest.approx(edges[0], abs=0.001)
+    assert found["swing_high_v"] == pytest.approx(edges[1], abs=0.001)
+    assert found["swing_v"] == pytest.approx(edges[1] - edges[0], abs=0.002)
+    assert found["peak_gain_db"] == pytest.approx(60, abs=0.01)
+
+
+def test_swing_bench_tolerances_are_tight_enough(tt, tmp_path):
+    netlist = ROOT / "build" / "ota_fc" / "ota_fc.spice"
+    deck = (ROOT / "benches" / "swing.sp").read_text()
+    tight = deck.replace("reltol=1e-6 vntol=1e-9 abstol=1e-14", "reltol=1e-7 vntol=1e-10 abstol=1e-15")
+    tight = tight.replace("tran 1u 2m", "tran 0.25u 2m")
+    assert tight.count("1e-7") == 1 and "0.25u" in tight
+    (tmp_path / "tight.sp").write_text(tight)
+    found = {}
+    for name, path in (("bench", ROOT / "benches" / "swing.sp"), ("tight", tmp_path / "tight.sp")):
+        print(f"running the swing bench on the block at tt, {name} tolerances")
+        found[name] = sim.run_bench(path, netlist, [tt], tmp_path / name)["tt"]
+        print(found[name])
+    for edge in ("swing_low_v", "swing_high_v"):
+        assert found["bench"][edge] == pytest.approx(found["tight"][edge], abs=0.5e-3)
+    assert found["bench"]["peak_gain_db"] == pytest.approx(found["tight"]["peak_gain_db"], abs=0.01)
+
+
 def test_slew_bench_reads_current_over_capacitance(tt, tmp_path):
     found = bench("slew", "slew_standin.sp", tt, tmp_path)
     assert found["slew_vus"] == pytest.approx(100e-6 / 2e-12 / 1e6, rel=0.01, abs=0)

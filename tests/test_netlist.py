@@ -52,11 +52,6 @@ def test_both_paths_give_the_same_circuit(both_paths):
             assert value == other_instances[instance], instance
 
 
-# Listed miss: the two paths, equal after parsing, do not simulate alike. The gain at ss_cold moved by
-# 0.26 dB on the default sizing of attempt 2; removing the quotes around the Hdl21 netlist's values alone
-# moved it to the Jinja2 figure, and one device alone gives the same operating point either way.
-@pytest.mark.xfail(strict=True, reason="listed miss: the quoted Hdl21 netlist and the plain Jinja2 netlist "
-                                       "simulate 0.26 dB apart in gain at ss_cold; cause not found")
 def test_both_paths_simulate_alike(reference_sizing, tmp_path):
     parsed = spec.read_spec(ROOT / "specs" / "ota_fc.toml", ROOT)
     corner = next(entry for entry in parsed.corners if entry.name == "ss_cold")
@@ -224,3 +219,11 @@ def test_comparable_drops_only_kit_defaults():
     doubled = spice.read(".subckt a P\nx1 P m w=5 m=2\n.ends a\n")
     assert spice.comparable(spelled) == spice.comparable(plain)
     assert spice.comparable(doubled) != spice.comparable(plain)
+
+
+def test_comparable_keeps_diffusion_squares_off_the_kit_default():
+    plain = spice.comparable(spice.read(".subckt a P\nx1 P m w=5\n.ends a\n"))
+    for squares, default in ((0.028, True), (0.0280001, True), (0.0281, False), (0, False)):
+        spelled = spice.comparable(spice.read(f".subckt a P\nx1 P m w=5 nrd={squares} nrs={squares}\n.ends a\n"))
+        print(f"nrd = nrs = {squares} on a 5 um finger: {'kit default' if spelled == plain else 'kept'}")
+        assert (spelled == plain) == default

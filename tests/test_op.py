@@ -95,13 +95,26 @@ def tt_point(tmp_path_factory):
     return op.run_corner(folder / "ota_fc.spice", tt, design["devices"], folder / "run"), design, tt
 
 
+def diffusion_drop(device, values):
+    """Return the most that a finger's drain and source diffusion can drop, from the kit's squares and sheet."""
+    width = device["w_um"] / device["fingers"]
+    squares = 2 * 0.14 / width
+    sheet = 361 / width + 1489
+    return abs(values["id"]) * squares * sheet
+
+
 def test_device_voltages_agree_with_node_voltages(tt_point):
-    result, _, tt = tt_point
+    result, design, tt = tt_point
     nodes, devices = result["nodes"], result["devices"]
-    assert abs(devices["M4"]["vds"]) == pytest.approx(nodes["f1"], abs=1e-6)
-    assert abs(devices["M3"]["vds"]) == pytest.approx(tt.vdd - nodes["tail"], abs=1e-6)
-    assert abs(devices["M10"]["vds"]) == pytest.approx(tt.vdd - nodes["s1"], abs=1e-6)
-    assert abs(devices["M6"]["vgs"]) == pytest.approx(nodes["vbn2"] - nodes["f1"], abs=1e-6)
+
+    # Hold each device's own voltage under the node voltages by no more than its diffusion's drop, with 3 uV for
+    # the printed digits
+    for name, quantity, across in (("M4", "vds", nodes["f1"]), ("M3", "vds", tt.vdd - nodes["tail"]),
+                                   ("M10", "vds", tt.vdd - nodes["s1"]), ("M6", "vgs", nodes["vbn2"] - nodes["f1"])):
+        drop = diffusion_drop(design["devices"][name], devices[name])
+        inside = abs(devices[name][quantity])
+        print(f"{name}: |{quantity}| {inside:.6f} V across nodes at {across:.6f} V, diffusion drop up to {drop * 1e6:.1f} uV")
+        assert -3e-6 <= across - inside <= drop + 3e-6, name
     assert result["out"] == pytest.approx(tt.vocm, abs=0.01)
 
 

@@ -2,6 +2,7 @@
 
 import json
 import math
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -96,9 +97,12 @@ def test_missing_section_or_row_fails():
     figures = {figure.key: 1.0 for figure in report.FIGURES}
     rows = report.compare({"tt": {"ngspice": figures, "silicon": figures}}, {"tt": figures}, ["tt"])
     noise = {"tt": {"total_100k": 2e-8, "at_100k": {group: 1e-8 for group in report.GROUPS}}}
-    text = report.markdown(rows, ["tt"], {"block": "ota_fc", "command": "msizer report", "sizing": "s", "netlist": "n",
-                                          "path": "hdl21"}, noise, {"Loop": "report_loop.png"})
+    context = {"block": "ota_fc", "command": "msizer report", "sizing": "s", "netlist": "n", "path": "hdl21",
+               "runs": "r", "bench_runs": None}
+    text = report.markdown(rows, ["tt"], context, noise, {"Loop": "report_loop.png"})
     print(f"report of {len(text.splitlines())} lines")
+    assert "from the report's own runs of the benches in `r`" in text
+    assert "from the sign-off runs in `spec`" in report.markdown(rows, ["tt"], dict(context, bench_runs="spec"), noise, {})
     with pytest.raises(ReportError, match="## Poles"):
         report.check_sections(text.replace("## Poles", "## Other"), ["tt"])
     row = next(line for line in text.splitlines() if line.startswith("| gm of M7 (mS) | tt |"))
@@ -157,9 +161,9 @@ def test_pole_source_goes_into_the_block_only(tmp_path):
 # Noise shares
 
 def test_noise_shares_of_two_resistor_groups(tt, tmp_path):
-    bench = report.edited_bench("noise", report.NOISE_EDITS, tmp_path / "benches")
     groups = {"series": ["r.xdut.rseries"], "shunt": ["r.xdut.rshunt_0", "r.xdut.rshunt_1"]}
-    found = report.run_noise(CASES / "report_noise_standin.sp", tt, tmp_path / "run", groups, bench)
+    bench = report.noise_share_bench(tmp_path / "benches")
+    found = report.run_noise_shares(bench, CASES / "report_noise_standin.sp", tt, tmp_path / "run", groups)
 
     # Hand calculation: the series 10 kohm is at the input itself, and the shunt 30 kohm's noise
     # current works into 10 kohm || 30 kohm, which the divider's 0.75 refers to 10 kohm at the input
@@ -180,46 +184,38 @@ def test_noise_shares_of_two_resistor_groups(tt, tmp_path):
 
 
 def test_truncated_raw_file_fails(tt, tmp_path):
-    bench = report.edited_bench("noise", report.NOISE_EDITS, tmp_path / "benches")
-    report.run_noise(CASES / "report_noise_standin.sp", tt, tmp_path / "run", {"series": ["r.xdut.rseries"]}, bench)
+    bench = report.noise_share_bench(tmp_path / "benches")
+    report.run_noise_shares(bench, CASES / "report_noise_standin.sp", tt, tmp_path / "run", {"series": ["r.xdut.rseries"]})
     raw = tmp_path / "run" / "noise_devices.raw"
     raw.write_bytes(raw.read_bytes()[:-8])
+    print(f"cut 8 bytes off {raw.name}")
     with pytest.raises(ReportError, match="holds .* values"):
         report.read_raw(raw)
     with pytest.raises(ReportError, match="was not written"):
         report.read_raw(tmp_path / "run" / "missing.raw")
 
 
-# Bench copies
+# Benches
 
-def test_bench_copy_without_its_line_fails(tmp_path, monkeypatch):
-    benches = tmp_path / "benches"
-    benches.mkdir()
-    (benches / "loop.sp").write_text((ROOT / "benches" / "loop.sp").read_text().replace("let loop_phase", "let phase"))
-    monkeypatch.setattr(report, "BENCHES", benches)
-    with pytest.raises(ReportError, match="has 0 lines"):
-        report.edited_bench("loop", report.LOOP_EDITS, tmp_path / "copies")
-
-
-def test_bench_copies_keep_the_benches_and_add_their_data(tmp_path):
-    for name, edits in (("loop", report.LOOP_EDITS), ("noise", report.NOISE_EDITS), ("swing", report.SWING_EDITS)):
-        original = (ROOT / "benches" / f"{name}.sp").read_text()
-        copy = report.edited_bench(name, edits, tmp_path).read_text()
-        assert (ROOT / "benches" / f"{name}.sp").read_text() == original
-        assert ("wrdata" in copy or "write noise_devices.raw" in copy) and len(copy) > len(original)
-        print(f"{name}: {len(copy) - len(original)} characters added")
+def test_benches_write_what_the_report_reads(tmp_path):
+    for bench, (name, _) in report.CURVES.items():
+        assert f"wrdata {name} " in (report.BENCHES / f"{bench}.sp").read_text()
+        print(f"{bench}.sp writes {name}")
+    noise = report.noise_share_bench(tmp_path / "benches").read_text().splitlines()
+    assert "noise v(out) vinp dec 50 1 1meg 1" in noise and f"write {report.NOISE_FILE}" in noise
+    print(f"the noise-share copy keeps each device's noise and writes {report.NOISE_FILE}")
 
 
-# The block at tt, without the swing sweep, which alone takes about 11 minutes
+# The block at tt
 
 def test_block_noise_groups_and_poles_at_tt(tt, tmp_path):
     sizing = json.loads((BUILD / "sizing.json").read_text())
     netlist = BUILD / "ota_fc.spice"
     groups = report.block_groups(sizing["devices"])
-    bench = report.edited_bench("noise", report.NOISE_EDITS, tmp_path / "benches")
     print("running the noise and the two pole runs of the block at tt")
     with ThreadPoolExecutor(max_workers=3) as pool:
-        noise = pool.submit(report.run_noise, netlist, tt, tmp_path / "noise", groups, bench)
+        bench = report.noise_share_bench(tmp_path / "benches")
+        noise = pool.submit(report.run_noise_shares, bench, netlist, tt, tmp_path / "noise", groups)
         poles = {key: pool.submit(report.run_pole, netlist, tt, node, tmp_path / node) for key, node in report.POLE_NODES.items()}
         noise, poles = noise.result(), {key: future.result() for key, future in poles.items()}
     prediction = sizing["predictions"]["tt"]["ngspice"]
@@ -256,3 +252,100 @@ def test_command_fails_on_a_netlist_without_its_path_line(tmp_path, capsys):
     print(error.strip())
     assert code == 1 and "netlist path" in error and not (tmp_path / "out" / "report.md").exists()
     assert cli.main(["report", "--corner", "nowhere", "--out", str(tmp_path / "out")]) == 1
+
+
+# Sign-off runs read from their folder, DIR/BENCH/CORNER, with hand-written logs and files
+
+SIGNOFF_LOGS = {
+    "loop": "gain_at_10          =  6.192422e+01\nunity               =  2.633424e+07\n"
+            "phase_at_unity      =  -1.086770e+02 at= 2.633424e+07\ngain_db = 6.1924220000e+01\nugf_mhz = 2.6334240000e+01\npm_deg = 7.1323000000e+01\n",
+    "noise": "No. of Data Rows : 301\nvn_100k_nv = 1.9886891529e+01\nvn_int_uv = 1.9638032969e+01\n",
+    "swing": "vdd#branch                        -0.000207479\nswing_v = 1.1512159875e+00\n"
+             "swing_low_v = 3.3288420715e-01\nswing_high_v = 1.4841001947e+00\npeak_gain_db = 6.1929474354e+01\n",
+    "dc": "idd_ua = 2.3022323822e+02\n",
+}
+# The stand-in block with its case, spacing and line breaks changed and comments added, all of which the check ignores
+RESTYLED = {"eamp OUT VSS INP INN 1000": "* gain stage\nEAMP  out vss\n+ inp INN   1000 $ open loop",
+            "rfold F2 VSS 10k": "RFOLD f2 VSS 10K\n"}
+
+
+def write_signoff_runs(folder, corners):
+    """Lay out a complete set of sign-off runs of the pole stand-in, as signoff run leaves them."""
+    cells = (CASES / "report_pole_standin.sp").read_text()
+    curve = "\n".join(f"{index:e} {0.1 * index:e} {1000 - index:e}" for index in range(1, 11)) + "\n"
+    for bench, log in SIGNOFF_LOGS.items():
+        deck = (report.BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+        for corner in corners:
+            run = folder / bench / corner
+            run.mkdir(parents=True)
+            (run / "run.log").write_text(f"\nCircuit: * run at {corner}\n\nDoing analysis at TEMP = 27.000000\n{log}"
+                                         "Note: Simulation executed from .control section\n")
+            (run / "run.sp").write_text(f"* run at {corner}\n.include cells.spice\n" + "\n".join(line.strip() for line in deck))
+            restyled = cells
+            if bench == "swing":
+                for old, new in RESTYLED.items():
+                    restyled = restyled.replace(old, new)
+            (run / "cells.spice").write_text(restyled)
+            if bench in report.CURVES:
+                (run / report.CURVES[bench][0]).write_text(curve)
+
+
+@pytest.fixture
+def signoff_runs(tmp_path):
+    corners = [corner for corner in spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0]
+               if corner.name in ("tt", "ss_hot")]
+    folder = tmp_path / "spec"
+    write_signoff_runs(folder, [corner.name for corner in corners])
+    return lambda: report.read_bench_runs(folder, CASES / "report_pole_standin.sp", corners), folder
+
+
+def test_sign_off_runs_give_their_figures(signoff_runs):
+    read, _ = signoff_runs
+    found = read()
+    print(f"read {', '.join(found['tt'])} at {', '.join(found)}")
+    for corner in ("tt", "ss_hot"):
+        runs = found[corner]
+        assert runs["loop"]["gain_db"] == 61.92422 and runs["loop"]["pm_deg"] == 71.323
+        assert runs["swing"]["swing_low_v"] == 0.33288420715 and runs["dc"]["idd_ua"] == 230.22323822
+        assert runs["noise"]["vn_100k_nv"] == 19.886891529
+        assert runs["loop"]["curve"].shape == runs["swing"]["curve"].shape == (10, 3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda folder: shutil.rmtree(folder / "swing" / "ss_hot"), "have no swing run at ss_hot"),
+    (lambda folder: (folder / "loop" / "tt" / "loop_curve.txt").unlink(), "loop run at tt has no loop_curve.txt"),
+    (lambda folder: (folder / "dc" / "tt" / "run.log").unlink(), "dc run at tt has no run.log"),
+    (lambda folder: replace_in(folder / "loop" / "ss_hot" / "run.log", "7.1323000000e+01", "7.13.23"),
+     "unparsed line 'pm_deg = 7.13.23'"),
+    (lambda folder: replace_in(folder / "dc" / "tt" / "run.log", "idd_ua = ", "idd = "), "printed no idd_ua"),
+    (lambda folder: replace_in(folder / "noise" / "tt" / "cells.spice", "rfold F2 VSS 10k", "rfold F2 VSS 12k"),
+     "noise/tt/cells.spice holds another ota_fc than .*rfold reads 'rfold f2 vss 12k'"),
+    (lambda folder: replace_in(folder / "dc" / "ss_hot" / "cells.spice", "rpair F2 VSS 1k", "rpair F1 VSS 1k"),
+     "holds another ota_fc_pair than .*rpair"),
+    (lambda folder: replace_in(folder / "swing" / "tt" / "run.sp", "wrdata swing_curve.txt", "* wrdata swing_curve.txt"),
+     "was not run from the current swing.sp"),
+], ids=["missing corner", "missing curve", "missing log", "garbled figure", "missing figure",
+        "other instance", "other pair instance", "older bench"])
+def test_broken_sign_off_run_fails(signoff_runs, change, message):
+    read, folder = signoff_runs
+    change(folder)
+    with pytest.raises(ReportError, match=message) as error:
+        read()
+    print(str(error.value)[:160])
+
+
+def replace_in(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+
+
+def test_command_fails_on_missing_sign_off_runs(tmp_path, capsys):
+    from milliamp_sizer import cli
+
+    out = tmp_path / "out"
+    code = cli.main(["report", "--bench-runs", str(tmp_path / "spec"), "--corner", "tt", "--out", str(out)])
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert code == 1 and f"the sign-off runs {tmp_path / 'spec'} do not exist" in error
+    assert not (out / "report.md").exists() and not list((out / "report_runs").glob("op-*"))

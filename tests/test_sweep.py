@@ -1,11 +1,16 @@
 # Tests of the agreement sweep's comparison and verdict
 
+import json
 import math
+import shutil
+from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import sweep
+from milliamp_sizer import cli, netlist, sweep
 from milliamp_sizer.sweep import SweepError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def rows_with(within_count, total=30, figure="noise", fraction=0.3):
@@ -136,3 +141,186 @@ def test_report_lists_every_point_and_every_miss():
     assert text.count("- noise at p") == 5
     assert "p29 could not be compared" in text
     assert text.rstrip().endswith("The sweep failed.")
+
+
+# Stamp of the inputs
+
+@pytest.fixture
+def quick_probes(monkeypatch):
+    """Answer the Hdl21 venv and ngspice probes at once, as a fixed install would."""
+    monkeypatch.setattr(netlist, "hdl21_status", lambda python: ({"hdl21": "7.0.0", "sky130-hdl21": "7.0.0"}, ""))
+    monkeypatch.setattr(sweep, "ngspice_version", lambda: "ngspice-45")
+
+
+@pytest.fixture
+def project(tmp_path, quick_probes):
+    """Copy the package, the specification, its limits and the benches into a scratch project."""
+    shutil.copytree(sweep.PACKAGE, tmp_path / "milliamp_sizer", ignore=shutil.ignore_patterns("__pycache__"))
+    for relative in ("specs/ota_fc.toml", "signoff/ota_fc.limits.toml", "benches/loop.sp", "benches/noise.sp"):
+        (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / relative, tmp_path / relative)
+    return tmp_path
+
+
+def project_stamp(root):
+    return sweep.stamp(sweep.inputs(root / "specs/ota_fc.toml", root, package=root / "milliamp_sizer"))
+
+
+def flip_byte(path):
+    """Change one byte of a file in place."""
+    data = bytearray(path.read_bytes())
+    data[len(data) // 2] ^= 0x01
+    path.write_bytes(bytes(data))
+
+
+def test_stamp_is_equal_while_nothing_changes(project):
+    print("stamping an unchanged scratch project twice")
+    assert project_stamp(project) == project_stamp(project)
+
+
+@pytest.mark.parametrize("relative", ["milliamp_sizer/model.py", "milliamp_sizer/netlist/ota_fc.spice.j2",
+                                      "specs/ota_fc.toml", "signoff/ota_fc.limits.toml", "benches/noise.sp"])
+def test_stamp_changes_with_one_byte_of_an_input(project, relative):
+    print(f"changing one byte of {relative}")
+    before = project_stamp(project)
+    flip_byte(project / relative)
+    assert project_stamp(project) != before
+
+
+def test_stamp_changes_with_the_spec_and_the_hdl21_venv(project, monkeypatch):
+    print("setting the budget in the specification, then breaking the Hdl21 venv")
+    before = project_stamp(project)
+    path = project / "specs/ota_fc.toml"
+    path.write_text(path.read_text().replace("current = 260e-6", "current = 261e-6"))
+    changed = project_stamp(project)
+    assert changed != before
+    monkeypatch.setattr(netlist, "hdl21_status", lambda python: (None, "No module named 'hdl21'"))
+    assert project_stamp(project) != changed
+
+
+def test_stamp_ignores_files_other_than_py_and_j2(project):
+    print("adding a cache file to the package")
+    before = project_stamp(project)
+    (project / "milliamp_sizer/notes.txt").write_text("scratch\n")
+    assert project_stamp(project) == before
+
+
+# Reading a stored result back
+
+class FakeSimulation:
+    """Stand in for the sizing and ngspice runs of a point, and count the points it runs."""
+
+    def __init__(self, failing=False):
+        self.calls = 0
+        self.failing = failing
+
+    def __call__(self, name, settings, default, root, folder):
+        self.calls += 1
+        figures = {figure: (1.0, 1.0) for figure in sweep.FIGURES}
+
+        # Miss the noise on the ten points at 200 uA, which leaves it 20 of 30
+        if self.failing and settings["budget.current"] == 200e-6:
+            figures["noise"] = (1.4, 1.0)
+        return figures
+
+
+@pytest.fixture
+def sweep_in(tmp_path, monkeypatch, quick_probes):
+    """Run msizer sweep from the project root into a scratch folder, with a fake simulation."""
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "sweep"
+
+    def run_sweep(*extra, simulation=None):
+        simulation = simulation or FakeSimulation()
+        monkeypatch.setattr(sweep, "run_point", simulation)
+        code = cli.main(["sweep", "--out", str(out), "--jobs", "2", *extra])
+        return code, simulation.calls
+
+    return out, run_sweep
+
+
+def test_a_stored_pass_is_read_back_without_simulating(sweep_in, capsys):
+    print("running the sweep, then running it again with nothing changed")
+    out, run_sweep = sweep_in
+    assert run_sweep() == (0, 30)
+    first = capsys.readouterr().out
+    assert run_sweep() == (0, 0)
+    second = capsys.readouterr().out
+    assert f"msizer sweep: inputs unchanged since {out / 'sweep.json'}; reading its result" in second
+
+    # Print the same summary and verdict as the whole run
+    summary = [line for line in first.splitlines() if line.startswith("  ")]
+    assert len(summary) == len(sweep.FIGURES)
+    assert summary == [line for line in second.splitlines() if line.startswith("  ")]
+    assert (out / "sweep.md").is_file()
+
+
+def test_a_stored_failure_still_fails(sweep_in, capsys):
+    print("running a failing sweep, then reading it back")
+    out, run_sweep = sweep_in
+    assert run_sweep(simulation=FakeSimulation(failing=True)) == (1, 30)
+    assert "msizer sweep: agreement failed" in capsys.readouterr().out
+    assert run_sweep() == (1, 0)
+    printed = capsys.readouterr().out
+    assert "reading its result" in printed
+    assert "msizer sweep: agreement failed: under 24 points within for noise" in printed
+
+
+def test_a_stored_verdict_is_never_trusted(sweep_in, capsys):
+    print("marking a stored failure as passed and reading it back")
+    out, run_sweep = sweep_in
+    assert run_sweep(simulation=FakeSimulation(failing=True))[0] == 1
+    path = out / "sweep.json"
+    data = json.loads(path.read_text())
+    data["summary"]["passed"] = True
+    path.write_text(json.dumps(data))
+    assert run_sweep() == (1, 0)
+    assert "msizer sweep: agreement failed" in capsys.readouterr().out
+
+
+def garble(data, path):
+    path.write_text('{"stamp": "')
+
+
+def drop_stamp(data, path):
+    del data["stamp"]
+    path.write_text(json.dumps(data))
+
+
+def change_stamp(data, path):
+    data["stamp"] = "0" * 64
+    path.write_text(json.dumps(data))
+
+
+def drop_point(data, path):
+    data["rows"].pop()
+    path.write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("spoil", [garble, drop_stamp, change_stamp, drop_point], ids=lambda spoil: spoil.__name__)
+def test_a_spoiled_result_runs_the_sweep_whole(sweep_in, capsys, spoil):
+    print(f"spoiling the stored result: {spoil.__name__}")
+    out, run_sweep = sweep_in
+    assert run_sweep() == (0, 30)
+    path = out / "sweep.json"
+    spoil(json.loads(path.read_text()), path)
+    assert run_sweep() == (0, 30)
+    assert "running every point" in capsys.readouterr().out
+    assert json.loads(path.read_text())["stamp"] == sweep.stamp(json.loads(path.read_text())["inputs"])
+
+
+def test_a_changed_input_runs_the_sweep_whole(sweep_in, capsys, monkeypatch):
+    print("changing the ngspice version between two runs")
+    out, run_sweep = sweep_in
+    assert run_sweep() == (0, 30)
+    monkeypatch.setattr(sweep, "ngspice_version", lambda: "ngspice-46")
+    assert run_sweep() == (0, 30)
+    assert f"inputs changed since {out / 'sweep.json'} (ngspice)" in capsys.readouterr().out
+
+
+def test_force_runs_the_sweep_whole(sweep_in, capsys):
+    print("running the sweep, then again with --force")
+    out, run_sweep = sweep_in
+    assert run_sweep() == (0, 30)
+    assert run_sweep("--force") == (0, 30)
+    assert "--force asks for a whole run; running every point" in capsys.readouterr().out

@@ -5,10 +5,12 @@ import sys
 
 import hdl21 as h
 import sky130_hdl21 as sky
+from vlsirtools.netlist.spice import SpiceNetlister
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT")
 PAIR_PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VSS")
 STRIP_UM = 0.29
+KIT_SQUARES_UM = 0.14
 
 # Drain, gate, source and body of every amplifier and bias device
 TERMINALS = {
@@ -54,6 +56,19 @@ Pair = h.ExternalModule(
     paramtype=h.HasNoParams)
 
 
+class LiteralSpiceNetlister(SpiceNetlister):
+    """SPICE netlister that writes a plain number bare and quotes only a true expression."""
+
+    # Write sizes as literals, because ngspice reads a quoted size as an expression and then bins it
+    # like a parameter: a 5 um finger lands in the kit's 3 to 5 um bin instead of its 5 to 7 um one
+    def format_expression(self, expr):
+        try:
+            float(expr)
+        except ValueError:
+            return f"'{expr}'"
+        return str(expr)
+
+
 def um(value):
     return round(float(value), 4)
 
@@ -63,8 +78,11 @@ def mos_params(device):
     width = um(device["w_um"] / device["fingers"])
     area = um(width * STRIP_UM / 2)
     perimeter = um(width + STRIP_UM)
+
+    # Write the kit's own diffusion squares, because sky130-hdl21 would otherwise write 0.29 / w as an expression
+    squares = float(format(KIT_SQUARES_UM / width, ".6g"))
     return sky.Sky130MosParams(w=width, l=um(device["l_um"]), nf=1, ad=area, As=area, pd=perimeter,
-                               ps=perimeter, nrd=0, nrs=0)
+                               ps=perimeter, nrd=squares, nrs=squares)
 
 
 def pullup_terminals(index, stack):
@@ -130,7 +148,7 @@ def build(sizing):
 
 def main():
     sizing = json.loads(open(sys.argv[1]).read())
-    h.netlist(build(sizing), sys.stdout, fmt="spice")
+    LiteralSpiceNetlister(dest=sys.stdout).write_package(h.to_proto(build(sizing)))
 
 
 if __name__ == "__main__":

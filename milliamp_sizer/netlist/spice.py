@@ -1,5 +1,6 @@
 # SPICE subcircuit reader
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -7,7 +8,8 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 
 # Kit defaults that a writer may or may not spell out
-DEFAULTS = {"nrd": 0.0, "nrs": 0.0, "sa": 0.0, "sb": 0.0, "sd": 0.0, "mult": 1.0, "m": 1.0, "mf": 1.0}
+KIT_SQUARES_UM = 0.14
+DEFAULTS = {"sa": 0.0, "sb": 0.0, "sd": 0.0, "mult": 1.0, "m": 1.0, "mf": 1.0}
 
 
 class SpiceError(ValueError):
@@ -121,6 +123,13 @@ def parse_instance(tokens, where):
     return Instance(name, tuple(positional), "", params)
 
 
+def kit_squares(key, value, params):
+    """Tell whether nrd or nrs holds the kit's own default of 0.14 / w diffusion squares."""
+    if key not in ("nrd", "nrs") or "w" not in params:
+        return False
+    return math.isclose(value, KIT_SQUARES_UM / params["w"], rel_tol=1e-5)
+
+
 def comparable(subckts):
     """Return a case-free form of the subcircuits with spelled-out kit defaults dropped."""
     result = {}
@@ -128,7 +137,7 @@ def comparable(subckts):
         instances = {}
         for instance in subckt.instances.values():
             params = {key: value for key, value in instance.params.items()
-                      if not (key in DEFAULTS and value == DEFAULTS[key])}
+                      if not (key in DEFAULTS and value == DEFAULTS[key]) and not kit_squares(key, value, instance.params)}
             instances[instance.name.lower()] = (tuple(node.lower() for node in instance.nodes),
                                                 instance.model.lower(), params)
         result[subckt.name.lower()] = (tuple(port.lower() for port in subckt.ports), instances)

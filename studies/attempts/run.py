@@ -13,18 +13,7 @@ sys.path.insert(0, str(ROOT))
 from milliamp_sizer import sim, spec, sweep  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-SWING_STEP = ("dc vid $&start $&stop 1u", "dc vid $&start $&stop 4u")
 SWING_CORNERS = ("ss_hot", "ff_hot")
-
-
-def fast_swing(folder):
-    """Copy the swing bench with the fine sweep in 4 uV steps in place of 1 uV."""
-    text = (ROOT / "benches" / "swing.sp").read_text()
-    if SWING_STEP[0] not in text:
-        raise SystemExit(f"run.py: benches/swing.sp no longer has the line '{SWING_STEP[0]}'")
-    path = folder / "swing_fast.sp"
-    path.write_text(text.replace(*SWING_STEP))
-    return path
 
 
 def prepare(variant, default, base, folder):
@@ -46,7 +35,7 @@ def main():
     variants = [v for v in listed["variant"] if not args.only or v["name"] in args.only]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    swing_deck = fast_swing(out)
+    swing_deck = ROOT / "benches" / "swing.sp"
 
     # Size and netlist every variant
     prepared = {}
@@ -94,7 +83,7 @@ def main():
         label = name + (" (the default specification)" if prepared[name][2] else "")
         print(f"| {label} | " + " | ".join(cells) + f" | {edges['swing_low_v']:.3f} to {edges['swing_high_v']:.3f} |")
     print("\nEach cell is the worst simulated figure, its corner and the sizer's worst prediction in brackets;"
-          " bold misses the bound. The swing is from the swing bench with 4 uV fine steps at ss_hot and ff_hot only.")
+          " bold misses the bound. The swing is from the swing bench at ss_hot and ff_hot only.")
 
 
 if __name__ == "__main__":

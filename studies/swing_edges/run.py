@@ -11,7 +11,9 @@ sys.path.insert(0, str(ROOT))
 from milliamp_sizer import op, sim, spec  # noqa: E402
 
 MARKER = "  print swing_v swing_low_v swing_high_v peak_gain_db"
-EDGE_PRINTS = """  let m5_vds_at_low_v = v(xdut.f2)[low]
+EDGE_PRINTS = """  let low = below + 1
+  let high = above - 1
+  let m5_vds_at_low_v = v(xdut.f2)[low]
   let m7_vds_at_low_v = v(out)[low] - v(xdut.f2)[low]
   let m9_vsd_at_high_v = v(xdut.s2)[high] - v(out)[high]
   let m11_vsd_at_high_v = v(vdd)[high] - v(xdut.s2)[high]

@@ -13,6 +13,8 @@ On a fresh machine of the project's kind, run these from the repository's root:
 | `make` | builds the project's venvs and the gm/ID tables, sizes `ota_fc` on the default specification, writes its netlist and the pair's schematic and layout, runs the block's operating point at every corner and runs the guard-ring check |
 | `make test` | builds what the tests read and runs the tests with pytest |
 
+Both need `PDK_ROOT` (the folder that holds `sky130A`) and `PYTHON_EXE` (a Python with the `klayout` module) in the environment. `make test` and the guard-ring check stop at once without `PYTHON_EXE`, and `.ci/run` stops before its first step, naming each variable that is not set.
+
 Then sign the design off:
 
 ```sh
@@ -118,7 +120,7 @@ The default specification is attempt 2 of the design review (section Attempts at
 
 Every transistor is one kit instance a finger (`nf=1`), with the junctions of an inner finger as in the tables, and every MIM unit of the load and of the extra capacitance is its own instance with its top plate on OUT. No instance of the project's own cells carries `m=`, and the block holds no ideal element. The start-up branch is an nfet injector (MS1, 0.42/8 um) from VDD into VN whose gate ST is pulled up by a stack of four 0.42/8 um pfets and pulled down by one finger of MB1 (MS2). While the bias sits at zero current, ST is high and MS1 lifts VN. Once VN runs, MS2 holds ST near VSS and MS1 is off with its gate below its source. The stack then draws about 0.34 uA at tt.
 
-The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built with sky130-hdl21's MOS, res_generic_nd and MIM primitives. The kit's `sky130_fd_pr__res_xhigh_po_0p35` is declared as an `h.ExternalModule` with ports r0, r1 and sub and parameter l. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every size and junction is given as a plain number, so the netlist holds no expression for LVS to read. Netgen, run by hand with the kit's setup on the two netlists of the default sizing on 2026-12-25, matched them uniquely with no property error, and reported property errors once one finger's width was changed in one of them. When that venv does not import `hdl21` and `sky130_hdl21`, the same subcircuit comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
+The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built with sky130-hdl21's MOS, res_generic_nd and MIM primitives. The kit's `sky130_fd_pr__res_xhigh_po_0p35` is declared as an `h.ExternalModule` with ports r0, r1 and sub and parameter l. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every size and junction is given as a plain number, so the netlist holds no expression for LVS to read. The generator writes them through its own SPICE netlister, because Hdl21's own quotes every value (`w='5'`) and ngspice bins a quoted size like a parameter. A 5 um finger then landed in the kit's 3 um to 5 um model bin instead of the 5 um to 7 um bin that the tables, the Jinja2 path and an extraction use, and the 0.5 um PMOS devices crossed the bin edge in L. It also writes the kit's default of 0.14 / w diffusion squares for `nrd` and `nrs`, where sky130-hdl21 would write an expression of its own. `tests/test_netlist.py::test_both_paths_simulate_alike` holds the loop gain of the two paths at ss_cold within 0.05 dB (60.761 against 60.743 dB when written), and `studies/convergence/paths.py` compares the vth, gds and gm of every finger. Netgen, run by hand with the kit's setup on the two netlists of the default sizing on 2026-12-25, matched them uniquely with no property error, and reported property errors once one finger's width was changed in one of them. When that venv does not import `hdl21` and `sky130_hdl21`, the same subcircuit comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
 
 ## Operating point
 
@@ -135,32 +137,57 @@ Each row of the specification is judged by a plain ngspice deck in `benches/`. A
 | `loop` | one loop from OUT to INN through the vocm - vicm shift and a Tian probe; a voltage-injection and a current-injection AC run are combined into the loop gain | `gain_db` at 10 Hz, `ugf_mhz`, `pm_deg` |
 | `noise` | `.noise` in unity feedback, referred to INP | `vn_100k_nv`, `vn_int_uv` from 1 Hz to 1 MHz, and the density at 10 Hz, 1 kHz and 1 MHz |
 | `dc` | operating point in unity feedback | `idd_ua`, all current from VDD |
-| `swing` | open-loop DC sweep of the differential input, first in 50 uV steps and then in 1 uV steps where the gain passes a twentieth of its peak; the gain is the derivative of OUT | `swing_v`, the output range around the peak where the gain stays above half its peak, with its edges and the peak gain |
+| `swing` | OUT held by unity feedback through a shift that ramps its level from 0.05 V to 50 mV under VDD in a 2 ms transient; on a 1 us grid the gain is the step of OUT over the step of INP - INN | `swing_v`, the output range around the peak where the gain stays above half its peak, with its edges and the peak gain |
 | `slew` | unity feedback, INP stepped by 0.3 V each way | `slew_vus`, the slower of the two edges between 20 and 80 percent |
 | `supply` | three copies in unity feedback with a ripple at 1 MHz on INP, on VDD and on both inputs | `psrr_1m_db` and `cmrr_1m_db`, each referred to the input through the closed-loop gain |
 | `offset` | operating point in unity feedback, one mismatch sample a run | `vos_mv`, INP - INN |
 
-`signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it, and checks the integrated noise against the spectrum and a 1/f plus white fit.
+`signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier and a gain of 1000 that turns to 490 or 510 outside a window for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it, and checks the integrated noise against the spectrum and a 1/f plus white fit.
 
-The run of `signoff run signoff/ota_fc.toml --only spec,goals` on 2026-12-25 gave these figures on the schematic of the default sizing (attempt 2):
+The run of `signoff run signoff/ota_fc.toml --only spec,goals -j 4` on 2026-12-25, with the Hdl21 netlist's sizes written as plain numbers, gave these figures on the schematic of the default sizing (attempt 2):
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| dc_gain (dB) | 61.92 | 61.65 | 61.02 | 62.52 | 62.04 | >= 60 |
-| ugf (MHz) | 26.33 | 21.70 | 22.35 | 32.69 | 34.76 | >= 20 |
-| phase_margin (deg) | 71.32 | 73.80 | 70.87 | 70.82 | 66.94 | >= 65 |
-| input_noise (nV/rtHz) | 19.89 | 23.24 | 17.65 | 21.58 | 16.18 | <= 25 |
-| supply_current (uA) | 230.2 | 252.3 | 172.9 | 315.2 | 221.8 | <= 400 |
-| output_swing (V) | 1.150 | 0.947 | 1.175 | 1.078 | 1.320 | >= 1.0 |
-| slew (V/us, stretch) | 17.37 | 16.05 | 12.05 | 25.57 | 20.03 | >= 50 |
-| psrr (dB, stretch) | 55.91 | 55.03 | 53.33 | 58.48 | 57.37 | >= 40 |
-| integrated_noise (uVrms, stretch) | 19.64 | 23.07 | 17.33 | 21.43 | 15.89 | <= 20 |
+| dc_gain (dB) | 61.90 | 61.31 | 60.74 | 62.85 | 62.28 | >= 60 |
+| ugf (MHz) | 26.34 | 21.70 | 22.34 | 32.69 | 34.76 | >= 20 |
+| phase_margin (deg) | 71.30 | 73.77 | 70.85 | 70.82 | 66.92 | >= 65 |
+| input_noise (nV/rtHz) | 19.86 | 23.21 | 17.63 | 21.56 | 16.16 | <= 25 |
+| supply_current (uA) | 230.3 | 252.4 | 172.9 | 315.2 | 221.8 | <= 400 |
+| output_swing (V) | 1.151 | 0.939 | 1.136 | 1.074 | 1.316 | >= 1.0 |
+| slew (V/us, stretch) | 17.38 | 16.05 | 12.04 | 25.58 | 20.05 | >= 50 |
+| psrr (dB, stretch) | 55.91 | 54.93 | 53.20 | 58.58 | 57.48 | >= 40 |
+| integrated_noise (uVrms, stretch) | 19.61 | 23.03 | 17.31 | 21.41 | 15.87 | <= 20 |
 
-The offset row read a sigma of 1.14 mV over its 40 samples at tt, against 2 mV. Every binding row holds at every corner but the swing, which misses at ss_hot, and `signoff/pending` carries it with its worst figure. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
+The offset row read a sigma of 1.57 mV over its 40 samples at tt, against 2 mV. Every binding row holds at every corner but the swing, which misses at ss_hot, and `signoff/pending` carries it with its worst figure. The earlier run of the same day, on the Hdl21 netlist with quoted sizes, read 61.02 dB of gain at ss_cold, 0.947 V of swing at ss_hot and an offset sigma of 1.14 mV. The difference is the model bins of the 5 um sinks and the 0.5 um PMOS devices (section Netlist), which now match the tables, the Jinja2 path and an extraction. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
+
+### Convergence and bench times
+
+Every deck of the project runs in ngspice's HSPICE compatibility mode, because the kit's start-up file and `signoff` both set `ngbehavior=hsa`. In that mode a `.dc` sweep solves every point as a cold operating point, and a cold start of this block needs gmin stepping at four of the five corners. The old open-loop swing bench therefore needed gmin stepping at nearly all of its 2600 to 3000 points at those corners. The swing bench now sweeps in a transient, which starts each time point from the last one, and its tolerances (`reltol=1e-6 vntol=1e-9 abstol=1e-14`) are held by a test that tightens them ten times on the block at tt and moves each edge by less than 0.5 mV. On the same netlist at ss_hot it read the edges at 0.4032 V and 1.3420 V, against 0.4035 V and 1.3412 V from the open-loop bench. `studies/convergence/README.md` gives the runs that found the cause.
+
+The run of `.venv/bin/python studies/convergence/bench_times.py --jobs 4` on 2026-12-25 ran every bench at every corner in one run, as it stood at commit f67d862 (before) and as it stands now (after). Before is the old bench on the Hdl21 netlist with quoted sizes, after is the current bench on the current netlist. Each figure is the CPU time in seconds of one ngspice run on one thread, model loading included. Every bench now stays under 60 s a corner, the start-up bench the closest at 50 s. The other benches also load in half the time, because ngspice keeps only the model bins that literal sizes pick.
+
+| bench | form | tt | ss_hot | ss_cold | ff_hot | ff_cold | worst |
+|---|---|---|---|---|---|---|---|
+| dc | before | 2.5 | 2.4 | 2.4 | 2.3 | 2.5 | 2.5 |
+| dc | after | 1.1 | 1.1 | 1.2 | 0.9 | 1.1 | 1.2 |
+| loop | before | 3.0 | 3.0 | 3.3 | 2.8 | 2.9 | 3.3 |
+| loop | after | 1.5 | 1.6 | 1.8 | 1.3 | 1.6 | 1.8 |
+| noise | before | 2.7 | 2.7 | 2.8 | 2.8 | 2.9 | 2.9 |
+| noise | after | 1.3 | 1.3 | 1.4 | 1.1 | 1.3 | 1.4 |
+| offset | before | 3.2 | 2.6 | 2.7 | 2.5 | 2.7 | 3.2 |
+| offset | after | 1.1 | 1.1 | 1.2 | 0.9 | 1.0 | 1.2 |
+| slew | before | 12.0 | 12.2 | 11.9 | 11.6 | 11.9 | 12.2 |
+| slew | after | 10.2 | 10.8 | 10.5 | 10.3 | 10.7 | 10.8 |
+| startup | before | 59.6 | 51.6 | 59.4 | 56.3 | 52.5 | 59.6 |
+| startup | after | 44.5 | 44.5 | 49.1 | 50.3 | 45.2 | 50.3 |
+| supply | before | 15.7 | 12.3 | 14.8 | 14.9 | 19.1 | 19.1 |
+| supply | after | 3.5 | 3.6 | 3.8 | 2.8 | 3.6 | 3.8 |
+| swing | before | 539.9 | 512.6 | 712.5 | 73.1 | 600.8 | 712.5 |
+| swing | after | 5.5 | 5.4 | 5.5 | 5.5 | 5.3 | 5.5 |
 
 ## Start-up
 
-`benches/startup.sp` powers three copies of the block, each in unity feedback with its inputs at vicm. One supply ramps from 0 V in 1 us, one in 1 ms, and one is at full supply from the start with VP at VDD and VN at 0 V by `.ic`, so its beta-multiplier starts from zero current. It prints the running supply current from an operating point at full supply, the time after each ramp ends when each supply current is back within 5 percent of that value for good, and the largest distance of OUT from its running value at the end. The time is read at the first sample after the last one outside the band, so it can read up to one 200 ns step late. Each output has 1 Gohm to ground, because OUT and INN float near zero supply and the time step collapsed there at ff_hot.
+`benches/startup.sp` powers three copies of the block, each in unity feedback with its inputs at vicm. One supply ramps from 0 V in 1 us, one in 1 ms, and one is at full supply from the start with VP at VDD and VN at 0 V by `.ic`, so its beta-multiplier starts from zero current. It prints the running supply current from an operating point at full supply, the time after each ramp ends when each supply current is back within 5 percent of that value for good, and the largest distance of OUT from its running value at the end. The time is read at the first sample after the last one outside the band, so it can read up to one 200 ns step late. Each output has 1 Gohm to ground, because OUT and INN float near zero supply and the time step collapsed there at ff_hot. The deck also puts 0.1 fF from every node to ground (`.options cshunt=1e-16`). Without it, once the netlist's 5 um fingers took their proper model bin, the time step collapsed at 1.8 ps at ff_hot while the fast and slow blocks both sat near zero supply, and either block alone with the third ran through.
 
 `signoff run` holds it at all five corners: stretch rows in `signoff/ota_fc.toml` print each figure in the specification table and make `signoff` run the bench, and goals bound their worst values (20 us for each start-up, 10 mV for OUT, at least 50 uA of running current). While designing, run one corner:
 
@@ -194,8 +221,11 @@ It writes `build/ota_fc/report.md` with three plots beside it. `report_loop.png`
 | `--corner` | corners to run, such as `--corner tt ss_hot` (default all of the specification's) |
 | `--jobs` | ngspice runs at once (default one a core) |
 | `--spec` | specification that names the corners (default `specs/ota_fc.toml`) |
+| `--bench-runs` | the `spec` folder that `signoff run` leaves, such as `build/signoff/ota_fc/spec`, whose loop, noise, swing and dc runs the report reads instead of running them |
 
-Each corner takes seven ngspice runs, each in its own folder under `build/ota_fc/report_runs/` on one thread. The loop, noise and swing benches are copied there with lines added that write their curves, and the copies keep every line of the benches that `signoff` runs, so their figures are the benches' own. The dc bench runs unchanged, and the operating point is that of `msizer op`. The report runs on a copy of the netlist, and refuses a netlist whose fingers, widths or lengths differ from the sizing's.
+Each corner takes seven ngspice runs, each in its own folder under `build/ota_fc/report_runs/` on one thread. The loop, swing and dc benches run unchanged, the same files that `signoff` runs. The loop bench writes `loop_curve.txt` and the swing bench `swing_curve.txt`, so every run of a bench leaves the curve that the report plots. The noise figures and each device group's share come from a copy of the noise bench that keeps every device's noise and writes it to `noise_devices.raw`. The bench itself does not, because that file is about 15 MB a run. The operating point is that of `msizer op`. The report runs on a copy of the netlist, and refuses a netlist whose fingers, widths or lengths differ from the sizing's.
+
+When `signoff run` has just simulated the same netlist, you can give the report its runs with `--bench-runs build/signoff/ota_fc/spec`, as CI does. The report then reads the loop, noise, swing and dc figures and curves of every corner from `DIR/BENCH/CORNER/` and runs only the operating point, the two pole runs and the noise-share run, so that no bench runs twice on the same netlist at the same corner. It refuses a missing corner folder, a missing `run.log`, `cells.spice` or curve file, and a figure that the log does not print or prints garbled. It also refuses a run whose `cells.spice` holds an `ota_fc` or `ota_fc_pair` whose ports or instance lines differ from the netlist's, comments, blank lines, case and spacing aside, and a run whose `run.sp` lacks a line of the current bench, which was made with an older bench. The report says in its opening lines where its bench figures came from.
 
 | figure | prediction in `sizing.json` | simulation |
 |---|---|---|
@@ -223,21 +253,21 @@ The report opens with a summary of the differences, figure by figure and corner 
 
 The report also names the netlist path, hdl21 or jinja2, from the netlist's header. A netlist without that line, a run that fails, a figure that a run does not print or prints garbled, a curve or noise file that is missing or short, a missing prediction and a missing section each stop the report with exit code 1 and a message that names what is missing. The last report and its runs are removed first, so a failed run leaves no report behind.
 
-The run of `.venv/bin/msizer report` on 2026-12-25 on the default sizing took 13 min 17 s on 8 cores. The swing runs took nearly all of it, from 77 s at ff_hot to 795 s at ss_cold, while the other 30 runs were done 28 s after the start. Its loop, noise, swing and dc figures are those of the sign-off run in the section Benches. Ten of its 95 figures lie past 25 percent, and all ten are poles. Both poles lie above their predictions at every corner, the folding pole by 61 to 108 percent and the mirror pole by 35 to 63 percent, yet the phase margin agrees within 1.7 percent at every corner. The predicted currents run high, most at ss_cold, where the supply current, the gm of every amplifier device and the unity-gain frequency are 14 to 21 percent under their predictions.
+The run of `.venv/bin/msizer report --jobs 4 --out build/report_own` on 2026-12-25 on the default sizing took 20 s, against 13 min 17 s with the old swing bench, and `.venv/bin/msizer report --bench-runs build/signoff/ota_fc/spec --jobs 4` on the sign-off runs of the section Benches took 10 s. The two reports set out the same figures, and their loop, noise, swing and dc figures are those of the sign-off run in the section Benches. Ten of the 95 figures lie past 25 percent, and all ten are poles. Both poles lie above their predictions at every corner, the folding pole by 61 to 108 percent and the mirror pole by 35 to 63 percent, yet the phase margin agrees within 1.8 percent at every corner. The predicted currents run high, most at ss_cold, where the supply current, the gm of every amplifier device and the unity-gain frequency are 14 to 21 percent under their predictions.
 
 | figure | corner | predicted, ngspice R | simulated | difference (%) |
 |---|---|---|---|---|
-| folding pole (MHz) | ff_hot | 155.3 | 323.4 | **+108.3 !** |
-| folding pole (MHz) | ss_cold | 123.3 | 198.8 | **+61.2 !** |
-| mirror pole (MHz) | ff_hot | 324.5 | 529.4 | **+63.2 !** |
-| mirror pole (MHz) | ss_cold | 294.7 | 398.3 | **+35.2 !** |
-| unity-gain frequency (MHz) | ss_cold | 28.38 | 22.35 | -21.2 |
-| gm of M9 (mS) | ss_cold | 1.114 | 0.9045 | -18.8 |
-| supply current (uA) | ss_cold | 212.5 | 172.9 | -18.7 |
-| gain (dB) | ff_hot | 59.16 | 62.52 | +5.7 |
-| input noise at 100 kHz (nV/rtHz) | ff_cold | 17.19 | 16.18 | -5.9 |
-| swing (V) | ff_hot | 1.103 | 1.078 | -2.2 |
-| phase margin (deg) | ff_cold | 68.12 | 66.94 | -1.7 |
+| folding pole (MHz) | ff_hot | 155.3 | 323.0 | **+108.1 !** |
+| folding pole (MHz) | ss_cold | 123.3 | 198.7 | **+61.1 !** |
+| mirror pole (MHz) | ff_hot | 324.5 | 530.4 | **+63.5 !** |
+| mirror pole (MHz) | ss_cold | 294.7 | 396.4 | **+34.5 !** |
+| unity-gain frequency (MHz) | ss_cold | 28.38 | 22.34 | -21.3 |
+| gm of M9 (mS) | ss_cold | 1.114 | 0.9035 | -18.9 |
+| supply current (uA) | ss_cold | 212.5 | 172.9 | -18.6 |
+| gain (dB) | ff_hot | 59.16 | 62.85 | +6.2 |
+| input noise at 100 kHz (nV/rtHz) | ff_cold | 17.19 | 16.16 | -6.0 |
+| swing (V) | ff_hot | 1.103 | 1.074 | -2.6 |
+| phase margin (deg) | ff_cold | 68.12 | 66.92 | -1.8 |
 
 ## Planted faults
 
@@ -264,6 +294,8 @@ In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25, on 
 | fold ratio (cascode-branch over input current) | 1.2, 1.65, 2.1, 2.55 and 3.0 |
 
 Every point aims at 24 MHz at its weakest corner, and gm1 over the NMOS cascode's gm spans 0.28 to 0.74 over the grid. The sweep compares four figures: gm1 (the operating point's gm of M1 times its fingers), the unity-gain frequency, the excess phase (90 deg less the phase margin) and the input noise at 100 kHz. A figure agrees at a point when the prediction lies within 25 percent of the simulation, and the sweep passes when each figure agrees on at least 24 points. A point that fails to size or simulate, or a figure that is missing or not a finite number, fails the sweep and never counts as agreement. It writes `build/sweep/sweep.md` with every point and every miss, and `sweep.json`, and exits with 1 and the line `msizer sweep: agreement failed` when it fails.
+
+The sweep keeps its result while its inputs are unchanged. `sweep.json` carries a stamp over every `.py` and `.j2` file of the package, the specification and its limits file, the loop and noise benches, the Hdl21 venv's versions, the tables' own stamps, the kit's model files, the ngspice version and the grid; when the stamp is equal and every point has its result, the sweep prints `msizer sweep: inputs unchanged since build/sweep/sweep.json; reading its result` and judges the stored figures again, so a stored failure still fails. A changed input or a missing, garbled or stamp-less `sweep.json` runs every point, and `--force` runs every point anyway.
 
 The run of `.venv/bin/msizer sweep --jobs 8` on 2026-12-25 passed:
 
@@ -325,4 +357,8 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 | `tests/` | pytest tests, with the planted faults that `signoff run` applies in `tests/faults/` |
 | `build/` | everything built, never committed |
 
-CI runs `bash .ci/run`, which installs what it uses, runs `make test`, builds every netlist and layout with `make`, runs `signoff run signoff/ota_fc.toml` and prints `signoff/pending`.
+## Continuous integration
+
+CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's own bench runs with `msizer report --bench-runs build/signoff/ota_fc/spec`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. No deck runs twice on the same netlist at the same corner. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
+
+CI_BUDGET
