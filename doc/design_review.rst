@@ -46,7 +46,7 @@ First review
      - A slow DC servo corrupts the loop gain and the swing. A unit-gain VCVS servo with a 0.1 Hz pole read an ideal 70 dB amplifier as 40 dB at 10 Hz, and read a 30 dB collapse of gain as 5.8 dB.
      - high
      - The loop bench has one loop, with the vocm - vicm level shift as a DC source in series with the probe. The swing bench takes the gain as the derivative of an open-loop DC transfer sweep, with no servo.
-     - ``benches/loop.sp`` closes one loop from OUT to INN, with the vocm - vicm shift as a DC source in series with a Tian probe, and combines a voltage-injection and a current-injection AC run. ``tests/test_benches.py::test_loop_bench_reads_a_two_pole_amplifier`` holds it to a 70 dB stand-in with poles at 10 kHz and 60 MHz: gain at 10 Hz, unity-gain frequency and phase margin within 1 percent of the analytic 70.0 dB, 28.55 MHz and 64.6 deg. ``benches/swing.sp`` sweeps the differential input in open loop, first in 50 uV steps to find where the gain passes a twentieth of its peak and then in 1 uV steps there, and takes the gain as the derivative. ``test_swing_bench_reads_a_soft_clip`` holds it to a tanh stand-in whose 6 dB window is 0.778 V wide, and ``test_swing_bench_prints_no_swing_when_the_gain_never_falls`` checks that an unbounded window prints no figure, so the row fails.
+     - ``benches/loop.sp`` closes one loop from OUT to INN, with the vocm - vicm shift as a DC source in series with a Tian probe, and combines a voltage-injection and a current-injection AC run. ``tests/test_benches.py::test_loop_bench_reads_a_two_pole_amplifier`` holds it to a 70 dB stand-in with poles at 10 kHz and 60 MHz: gain at 10 Hz, unity-gain frequency and phase margin within 1 percent of the analytic 70.0 dB, 28.55 MHz and 64.6 deg. ``benches/swing.sp`` first swept the differential input in open loop and took the gain as the derivative. Since case U2 it holds OUT at a level ramped in a transient, by unity feedback through the level shift with no filter in the loop, and takes the gain as the step of OUT over the step of INP - INN, both read from the nodes themselves, so the feedback sets the level but cannot change the gain it reads. On the same netlist it read the edges within 0.8 mV of the open-loop bench at ss_hot and tt. ``test_swing_bench_reads_a_soft_clip`` holds it to a tanh stand-in whose 6 dB window is 0.778 V wide, and ``test_swing_bench_prints_no_swing_when_the_gain_never_falls`` checks that an unbounded window prints no figure, so the row fails.
    * - R7
      - Tables at 27 C miss the corners that bind. A 400/1 um pfet at 40 uA needs a VSG of 1.010 V at tt, 1.023 V at ss 27 C and 1.142 V at ss -40 C, and the nfet's vdsat rises from 0.163 to 0.215 V at ss_hot.
      - medium

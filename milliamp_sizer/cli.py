@@ -222,8 +222,10 @@ def command_report(args):
     command = "msizer report" + "".join(f" --corner {name}" for name in args.corner or [])
     if args.bench_runs:
         command += f" --bench-runs {args.bench_runs}"
+    if args.op_points:
+        command += f" --op-points {args.op_points}"
     path, rows = report.write_report(args.sizing, args.netlist, corners, args.out, command, args.jobs,
-                                     bench_runs=args.bench_runs)
+                                     bench_runs=args.bench_runs, op_points=args.op_points)
     past = [row for row in rows if report.past_limit(row["difference"])]
     print(f"msizer report: wrote {path}, {len(past)} of {len(rows)} figures past {report.LIMIT:g} percent")
     for row in past:
@@ -294,6 +296,9 @@ def main(argv=None):
     reporter.add_argument("--bench-runs", default=None, metavar="DIR",
                           help="read the loop, noise, swing and dc runs from the spec folder that signoff run left, "
                                "such as build/signoff/ota_fc/spec, instead of running them")
+    reporter.add_argument("--op-points", default=None, metavar="FILE",
+                          help="read the operating points that msizer op kept for the same netlist, such as "
+                               "build/ota_fc/op.json, instead of running them")
     reporter.set_defaults(handler=command_report)
     agreement = commands.add_parser("sweep", help="hold the hand model against ngspice on a grid of 30 sizings")
     agreement.add_argument("--spec", default="specs/ota_fc.toml", help="specification the points start from")

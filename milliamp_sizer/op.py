@@ -1,5 +1,6 @@
 # Operating point of the sized block
 
+import hashlib
 import json
 import math
 from pathlib import Path
@@ -104,8 +105,49 @@ def markdown(points, corners, sizing, command, netlist):
     return "\n".join(lines)
 
 
+def netlist_digest(netlist):
+    return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+
+
 def write_op(sizing_path, netlist, corners, out, command, jobs=None):
     sizing = json.loads(Path(sizing_path).read_text())
     points = run_all(netlist, corners, sizing["devices"], Path(out).parent / "runs", jobs)
     Path(out).write_text(markdown(points, corners, sizing, command, netlist))
+
+    # Keep the points with the netlist's digest, so that msizer report can read them instead of running them again
+    kept = {"netlist_sha256": netlist_digest(netlist), "points": points}
+    Path(out).with_suffix(".json").write_text(json.dumps(kept, indent=1))
+    return points
+
+
+def read_points(path, netlist, corners, devices):
+    """Read the points that msizer op kept; another netlist's, a missing corner or a missing value fails."""
+    path = Path(path)
+    try:
+        kept = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise OpError(f"{path} does not exist; run msizer op first") from None
+    except (OSError, ValueError) as error:
+        raise OpError(f"{path} is garbled: {error}") from None
+    if not isinstance(kept, dict) or not isinstance(kept.get("points"), dict):
+        raise OpError(f"{path} holds no points")
+    if kept.get("netlist_sha256") != netlist_digest(netlist):
+        raise OpError(f"{path} holds the points of another netlist than {netlist}; run msizer op again")
+    points = {}
+    for corner in corners:
+        point = kept["points"].get(corner.name)
+        if not isinstance(point, dict):
+            raise OpError(f"{path} holds no point at {corner.name}")
+
+        # Check every value as a fresh run's is checked
+        printed = {"idd": point.get("idd"), "v(out)": point.get("out")}
+        printed |= {f"v(xdut.{node})": (point.get("nodes") or {}).get(node) for node in NODES}
+        for name, device in devices.items():
+            values = (point.get("devices") or {}).get(name) or {}
+            printed |= {f"{probe(name, device)}[{key}]": values.get(key) for key in PARAMETERS}
+        try:
+            points[corner.name] = read_point({key: value for key, value in printed.items()
+                                              if isinstance(value, (int, float))}, devices)
+        except OpError as error:
+            raise OpError(f"{path} at {corner.name}: {error}") from None
     return points

@@ -475,12 +475,13 @@ def read_bench_runs(folder, netlist, corners, shown=None):
 
 # Runs
 
-def run_all(sizing, netlist, corners, folder, jobs=None, report=print, bench_runs=None, shown=None):
+def run_all(sizing, netlist, corners, folder, jobs=None, report=print, bench_runs=None, shown=None, op_points=None):
     """Run every deck the report needs at every corner, one folder and one thread a run.
 
     With bench_runs, the loop, noise, swing and dc figures come from the runs that signoff run left there, and
     only the operating point, the pole runs and the noise-share runs are simulated. Without it, the noise figure
-    comes from the noise-share run, which is the noise bench with each device's noise kept.
+    comes from the noise-share run, which is the noise bench with each device's noise kept. With op_points, the
+    operating points are those that msizer op kept for the same netlist.
     """
     folder = Path(folder)
     devices = sizing["devices"]
@@ -492,15 +493,24 @@ def run_all(sizing, netlist, corners, folder, jobs=None, report=print, bench_run
     if bench_runs:
         read = read_bench_runs(bench_runs, netlist, corners, shown)
         report(f"msizer report: read the {BENCH_NAMES} runs at {len(corners)} corners from {bench_runs}")
+    if op_points:
+        try:
+            read_points = op.read_points(op_points, netlist, corners, devices)
+        except op.OpError as error:
+            raise ReportError(str(error)) from None
+        for name, point in read_points.items():
+            read.setdefault(name, {})["op"] = point
+        report(f"msizer report: read the operating points at {len(corners)} corners from {op_points}")
 
     def runs_of(corner):
         runs = {
-            "op": lambda: op.run_corner(netlist, corner, devices, folder / f"op-{corner.name}"),
             "noise_shares": lambda: run_noise_shares(shares_bench, netlist, corner,
                                                      folder / f"noise_shares-{corner.name}", groups),
             **{key: (lambda node=node: run_pole(netlist, corner, node, folder / f"pole_{node.lower()}-{corner.name}"))
                for key, node in POLE_NODES.items()},
         }
+        if not op_points:
+            runs["op"] = lambda: op.run_corner(netlist, corner, devices, folder / f"op-{corner.name}")
         if not bench_runs:
             runs.update({bench: (lambda bench=bench: run_bench(bench, netlist, corner, folder / f"{bench}-{corner.name}"))
                          for bench in BENCH_FIGURES if bench != "noise"})
@@ -597,13 +607,18 @@ def _number(value, figure):
 
 
 def source(context):
-    """Say where the bench figures came from, the report's own runs or the sign-off runs it read."""
-    if not context["bench_runs"]:
-        return (f"The {BENCH_NAMES} figures come from the report's own runs of the benches in `{context['runs']}`, "
-                "as do the operating point, the pole runs and the noise shares.")
-    return (f"The {BENCH_NAMES} figures come from the sign-off runs in `{context['bench_runs']}`, whose "
-            f"`cells.spice` holds the same ota_fc and ota_fc_pair as `{context['netlist']}`. The operating point, "
-            f"the pole runs and the noise shares are the report's own, in `{context['runs']}`.")
+    """Say where the simulated figures came from, the report's own runs or the runs it read."""
+    if context["bench_runs"]:
+        text = (f"The {BENCH_NAMES} figures come from the sign-off runs in `{context['bench_runs']}`, whose "
+                f"`cells.spice` holds the same ota_fc and ota_fc_pair as `{context['netlist']}`.")
+    else:
+        text = f"The {BENCH_NAMES} figures come from the report's own runs of the benches in `{context['runs']}`."
+    if context["op_points"]:
+        text += (f" The operating points are those that msizer op kept in `{context['op_points']}` for the same "
+                 "netlist.")
+    else:
+        text += " The operating points are the report's own runs."
+    return text + f" The pole runs and the noise shares are the report's own, in `{context['runs']}`."
 
 
 def markdown(rows, corners, context, noise, plots):
@@ -747,7 +762,7 @@ def plot_swing(swings, path):
 
 # Whole report
 
-def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=print, bench_runs=None):
+def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=print, bench_runs=None, op_points=None):
     """Run every deck, or read the bench runs from bench_runs, compare and write report.md with its plots into out."""
     sizing_path, netlist, out = Path(sizing_path), Path(netlist), Path(out)
     path = netlist_path(netlist)
@@ -781,7 +796,7 @@ def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=
     check_netlist(copy, sizing["devices"])
 
     # Simulate and compare
-    runs = run_all(sizing, copy, corners, folder, jobs, report, bench_runs, shown=netlist)
+    runs = run_all(sizing, copy, corners, folder, jobs, report, bench_runs, shown=netlist, op_points=op_points)
     simulations = {name: simulated_figures(runs[name], sizing["devices"]) for name in names}
     rows = compare(predictions, simulations, names)
 
@@ -795,7 +810,7 @@ def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=
             raise ReportError(f"the plot {out / plot} was not written")
 
     context = {"block": sizing["block"], "command": command, "sizing": sizing_path,
-               "netlist": netlist, "path": path, "runs": folder, "bench_runs": bench_runs}
+               "netlist": netlist, "path": path, "runs": folder, "bench_runs": bench_runs, "op_points": op_points}
     text = markdown(rows, names, context, {name: runs[name]["noise"] for name in names}, plots)
     target = out / "report.md"
     target.write_text(text)

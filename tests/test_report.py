@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from milliamp_sizer import report, spec
+from milliamp_sizer import op, report, spec
 from milliamp_sizer.report import ReportError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,7 +98,7 @@ def test_missing_section_or_row_fails():
     rows = report.compare({"tt": {"ngspice": figures, "silicon": figures}}, {"tt": figures}, ["tt"])
     noise = {"tt": {"total_100k": 2e-8, "at_100k": {group: 1e-8 for group in report.GROUPS}}}
     context = {"block": "ota_fc", "command": "msizer report", "sizing": "s", "netlist": "n", "path": "hdl21",
-               "runs": "r", "bench_runs": None}
+               "runs": "r", "bench_runs": None, "op_points": None}
     text = report.markdown(rows, ["tt"], context, noise, {"Loop": "report_loop.png"})
     print(f"report of {len(text.splitlines())} lines")
     assert "from the report's own runs of the benches in `r`" in text
@@ -349,3 +349,58 @@ def test_command_fails_on_missing_sign_off_runs(tmp_path, capsys):
     print(error.strip())
     assert code == 1 and f"the sign-off runs {tmp_path / 'spec'} do not exist" in error
     assert not (out / "report.md").exists() and not list((out / "report_runs").glob("op-*"))
+
+
+# Operating points kept by msizer op
+
+def kept_points(path, netlist, corners, devices, change=None):
+    """Write the file that msizer op keeps, with one value a corner, and apply a change to its data."""
+    point = {"idd": 230e-6, "out": 0.9, "nodes": {node: 0.5 for node in op.NODES},
+             "devices": {name: {key: 1e-4 for key in op.PARAMETERS} for name in devices}}
+    kept = {"netlist_sha256": op.netlist_digest(netlist), "points": {corner.name: json.loads(json.dumps(point))
+                                                                       for corner in corners}}
+    if change:
+        change(kept)
+    path.write_text(json.dumps(kept))
+    return path
+
+
+@pytest.fixture
+def kept(tmp_path):
+    corners = [corner for corner in spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0]
+               if corner.name in ("tt", "ss_hot")]
+    devices = {"M1": {"model": "pfet_01v8"}, "M4": {"model": "nfet_01v8"}}
+    netlist = tmp_path / "ota_fc.spice"
+    netlist.write_text(".subckt ota_fc VDD VSS INP INN OUT\n.ends ota_fc\n")
+    return tmp_path, netlist, corners, devices
+
+
+def test_kept_points_are_read_back(kept):
+    folder, netlist, corners, devices = kept
+    points = op.read_points(kept_points(folder / "op.json", netlist, corners, devices), netlist, corners, devices)
+    print(f"read {', '.join(points)} with {len(points['tt']['devices'])} devices")
+    assert set(points) == {"tt", "ss_hot"} and points["ss_hot"]["devices"]["M4"]["gm"] == 1e-4
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda kept: kept.update(netlist_sha256="0" * 64), "points of another netlist"),
+    (lambda kept: kept["points"].pop("ss_hot"), "no point at ss_hot"),
+    (lambda kept: kept["points"]["tt"]["devices"]["M1"].pop("gm"), "at tt: the run printed no @m.xdut.xpair.xm1_0"),
+    (lambda kept: kept["points"]["tt"]["nodes"].update(x="0.7 V"), r"at tt: the run printed no v\(xdut.x\)"),
+], ids=["other netlist", "missing corner", "missing value", "garbled value"])
+def test_kept_points_that_cannot_serve_fail(kept, change, message):
+    folder, netlist, corners, devices = kept
+    path = kept_points(folder / "op.json", netlist, corners, devices, change)
+    with pytest.raises(op.OpError, match=message) as error:
+        op.read_points(path, netlist, corners, devices)
+    print(str(error.value)[:140])
+
+
+def test_missing_or_garbled_kept_points_fail(kept):
+    folder, netlist, corners, devices = kept
+    with pytest.raises(op.OpError, match="does not exist; run msizer op first"):
+        op.read_points(folder / "missing.json", netlist, corners, devices)
+    (folder / "garbled.json").write_text('{"netlist_sha256": ')
+    with pytest.raises(op.OpError, match="is garbled"):
+        op.read_points(folder / "garbled.json", netlist, corners, devices)
+    print("a missing and a garbled file both fail")

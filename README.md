@@ -124,7 +124,7 @@ The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built
 
 ## Operating point
 
-`msizer op` (part of `make`) runs one ngspice `.op` of the block at each corner of the specification, with both inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. It writes `build/ota_fc/op.md`, which gives for every device its current, VGS - Vth, VDS, vdsat, the margin of VDS over vdsat and its region, the tail's headroom, and the devices not in saturation. `--corner tt ss_cold` runs some corners only. Each run has its own folder under `build/ota_fc/runs/` and one thread. The model, temperature and parameter lines of a corner are those that `signoff` writes for the same corner.
+`msizer op` (part of `make`) runs one ngspice `.op` of the block at each corner of the specification, with both inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. It writes `build/ota_fc/op.md`, and keeps the points with the netlist's SHA-256 in `build/ota_fc/op.json` for `msizer report`. The table gives for every device its current, VGS - Vth, VDS, vdsat, the margin of VDS over vdsat and its region, the tail's headroom, and the devices not in saturation. `--corner tt ss_cold` runs some corners only. Each run has its own folder under `build/ota_fc/runs/` and one thread. The model, temperature and parameter lines of a corner are those that `signoff` writes for the same corner.
 
 The run of `msizer op` on 2026-12-25 found every amplifier and bias device in saturation at all five corners. The tail has 212 mV of headroom over its vdsat at ss_cold and 402 mV at tt. The sinks sit 32 mV to 51 mV and the current sources 24 mV to 45 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
 
@@ -162,7 +162,7 @@ The offset row read a sigma of 1.57 mV over its 40 samples at tt, against 2 mV. 
 
 ### Convergence and bench times
 
-Every deck of the project runs in ngspice's HSPICE compatibility mode, because the kit's start-up file and `signoff` both set `ngbehavior=hsa`. In that mode a `.dc` sweep solves every point as a cold operating point, and a cold start of this block needs gmin stepping at four of the five corners. The old open-loop swing bench therefore needed gmin stepping at nearly all of its 2600 to 3000 points at those corners. The swing bench now sweeps in a transient, which starts each time point from the last one, and its tolerances (`reltol=1e-6 vntol=1e-9 abstol=1e-14`) are held by a test that tightens them ten times on the block at tt and moves each edge by less than 0.5 mV. On the same netlist at ss_hot it read the edges at 0.4032 V and 1.3420 V, against 0.4035 V and 1.3412 V from the open-loop bench. `studies/convergence/README.md` gives the runs that found the cause.
+Every deck of the project runs in ngspice's HSPICE compatibility mode, because the kit's start-up file and `signoff` both set `ngbehavior=hsa`. In that mode a `.dc` sweep solves every point as a cold operating point, and a cold start of this block needs gmin stepping at four of the five corners. The old open-loop swing bench therefore needed gmin stepping at nearly all of its 2600 to 3000 points at those corners. The swing bench now sweeps in a transient, which starts each time point from the last one, and its tolerances (`reltol=1e-6 vntol=1e-9 abstol=1e-14`) are held by a test that tightens them ten times on the block at tt and moves each edge by less than 0.5 mV. On the same netlist at ss_hot it read the edges at 0.4032 V and 1.3420 V, against 0.4035 V and 1.3412 V from the open-loop bench (`.venv/bin/python studies/convergence/swing_compare.py --corner ss_hot tt`, 2026-12-25). `studies/convergence/README.md` gives the runs that found the cause.
 
 The run of `.venv/bin/python studies/convergence/bench_times.py --jobs 4` on 2026-12-25 ran every bench at every corner in one run, as it stood at commit f67d862 (before) and as it stands now (after). Before is the old bench on the Hdl21 netlist with quoted sizes, after is the current bench on the current netlist. Each figure is the CPU time in seconds of one ngspice run on one thread, model loading included. Every bench now stays under 60 s a corner, the start-up bench the closest at 50 s. The other benches also load in half the time, because ngspice keeps only the model bins that literal sizes pick.
 
@@ -222,10 +222,11 @@ It writes `build/ota_fc/report.md` with three plots beside it. `report_loop.png`
 | `--jobs` | ngspice runs at once (default one a core) |
 | `--spec` | specification that names the corners (default `specs/ota_fc.toml`) |
 | `--bench-runs` | the `spec` folder that `signoff run` leaves, such as `build/signoff/ota_fc/spec`, whose loop, noise, swing and dc runs the report reads instead of running them |
+| `--op-points` | the points that `msizer op` keeps beside its table, such as `build/ota_fc/op.json`, which the report reads instead of running the operating point |
 
 Each corner takes seven ngspice runs, each in its own folder under `build/ota_fc/report_runs/` on one thread. The loop, swing and dc benches run unchanged, the same files that `signoff` runs. The loop bench writes `loop_curve.txt` and the swing bench `swing_curve.txt`, so every run of a bench leaves the curve that the report plots. The noise figures and each device group's share come from a copy of the noise bench that keeps every device's noise and writes it to `noise_devices.raw`. The bench itself does not, because that file is about 15 MB a run. The operating point is that of `msizer op`. The report runs on a copy of the netlist, and refuses a netlist whose fingers, widths or lengths differ from the sizing's.
 
-When `signoff run` has just simulated the same netlist, you can give the report its runs with `--bench-runs build/signoff/ota_fc/spec`, as CI does. The report then reads the loop, noise, swing and dc figures and curves of every corner from `DIR/BENCH/CORNER/` and runs only the operating point, the two pole runs and the noise-share run, so that no bench runs twice on the same netlist at the same corner. It refuses a missing corner folder, a missing `run.log`, `cells.spice` or curve file, and a figure that the log does not print or prints garbled. It also refuses a run whose `cells.spice` holds an `ota_fc` or `ota_fc_pair` whose ports or instance lines differ from the netlist's, comments, blank lines, case and spacing aside, and a run whose `run.sp` lacks a line of the current bench, which was made with an older bench. The report says in its opening lines where its bench figures came from.
+When `signoff run` has just simulated the same netlist, you can give the report its runs with `--bench-runs build/signoff/ota_fc/spec`, as CI does. The report then reads the loop, noise, swing and dc figures and curves of every corner from `DIR/BENCH/CORNER/` and runs only the operating point, the two pole runs and the noise-share run. It refuses a missing corner folder, a missing `run.log`, `cells.spice` or curve file, and a figure that the log does not print or prints garbled. It also refuses a run whose `cells.spice` holds an `ota_fc` or `ota_fc_pair` whose ports or instance lines differ from the netlist's, comments, blank lines, case and spacing aside, and a run whose `run.sp` lacks a line of the current bench, which was made with an older bench. With `--op-points build/ota_fc/op.json` the report also reads the operating points that `msizer op` kept, with the SHA-256 of the netlist they were run on, and refuses them for another netlist, a missing corner or a missing value. The report says in its opening lines where its figures came from.
 
 | figure | prediction in `sizing.json` | simulation |
 |---|---|---|
@@ -359,6 +360,20 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 
 ## Continuous integration
 
-CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's own bench runs with `msizer report --bench-runs build/signoff/ota_fc/spec`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. No deck runs twice on the same netlist at the same corner. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
+CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests, no deck runs twice on the same netlist at the same corner. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
 
-CI_BUDGET
+The whole run must finish in 25 minutes. The table gives each step's budget and its time in the clean-clone run of `bash .ci/run` on 2026-12-25 (commit e13f0e2, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks.
+
+| step | budget | clean-clone run |
+|---|---|---|
+| Debian packages, EDA tools, Python venv | 2 min | 17 s |
+| `make tables` | 2 min | 67 s |
+| `make test` (netlists, the pair's layout and pytest) | 6 min | 323 s |
+| `make sweep` | 4 min | 192 s |
+| `make` | 1 min | 9 s |
+| `signoff run`: DRC, LVS, extraction and the specification's benches | 3 min | 91 s |
+| `signoff run`: the six planted faults | 5 min | 225 s |
+| `msizer report` on the sign-off's runs | 1 min | 7 s |
+| whole run | 25 min | 925 s |
+
+The same run before the benches converged at every point took about 35 minutes (2079 s on commit f67d862), 1051 s of it in the sign-off's specification check.

@@ -35,7 +35,7 @@ The table is from `.venv/bin/python studies/convergence/run.py --jobs 4` on 2026
 
 ## The fix
 
-The swing bench (`benches/swing.sp`) now ramps the level of OUT across the supply in a 2 ms transient, with OUT held by unity feedback through the shift. It resamples the run on a 1 us grid and takes the gain as the first-order difference of OUT over that of INP - INN. It converges at every time point, and only its initial operating point uses gmin stepping. SWING_COMPARE `bench_times.py` (below) timed every bench at every corner before and after in one run, and the README's section Benches gives its table. The old swing bench took 73 s of CPU at ff_hot, where a cold start converges without gmin stepping, and 513 s to 713 s at the other corners, and the new one 5.3 s to 5.5 s.
+The swing bench (`benches/swing.sp`) now ramps the level of OUT across the supply in a 2 ms transient, with OUT held by unity feedback through the shift. It resamples the run on a 1 us grid and takes the gain as the first-order difference of OUT over that of INP - INN. It converges at every time point, and only its initial operating point uses gmin stepping. The run of `.venv/bin/python studies/convergence/swing_compare.py --corner ss_hot tt` on 2026-12-25 ran the open-loop bench and the new one on the same netlist. At ss_hot the open-loop bench read the edges at 0.40346 V and 1.34116 V and the new bench at 0.40318 V and 1.34196 V, 0.28 mV and 0.80 mV apart, and at tt they were 0.10 mV and 0.80 mV apart. That run took 9 min 34 s, nearly all of it the open-loop bench. `bench_times.py` (below) timed every bench at every corner before and after in one run, and the README's section Benches gives its table. The old swing bench took 73 s of CPU at ff_hot, where a cold start converges without gmin stepping, and 513 s to 713 s at the other corners, and the new one 5.3 s to 5.5 s.
 
 Its tolerances are `reltol=1e-6 vntol=1e-9 abstol=1e-14`, because each 1 us step moves INP - INN by about a microvolt. `tests/test_benches.py::test_swing_bench_tolerances_are_tight_enough` runs the block at tt with these tolerances and with ten times tighter ones and a four times finer grid, and holds the edges within 0.5 mV. A quadratic derivative overshot by 15 percent where a stand-in's gain turned sharply, and so did a difference over ngspice's own short steps there, which is why the bench resamples and takes first-order differences.
 
