@@ -31,7 +31,7 @@ First review
      - Swing and DC gain pull against each other at ss_hot. Current-source VDS of 0.12, 0.15, 0.20 and 0.25 V gave swings of 1.03, 0.98, 0.89 and 0.81 V at gains of 55.5, 60.9, 66.8 and 69.8 dB. The 6 dB edges fell with 0.19 to 0.25 V on each cascode.
      - high
      - Swing is predicted from gds against VDS under the 6 dB rule, from tables at ss 125 C. Gain, swing, noise and phase margin are closed together at ss_hot and ff_cold before layout. If three recorded attempts fall short, the row stays unmet with its best figure.
-     - Prediction part: the sizing predicts the swing at every corner from gds against VDS in the tables under the 6 dB rule (``model.swing_6db``, tested in ``tests/test_model.py`` on known curves), and ``msizer size`` reports the worst corner. The default sizing (attempt 2) predicts 0.938 V at ss_hot. Bench part: the swing bench (``benches/swing.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 it read 0.947 V at ss_hot and 1.078 V at ff_hot on the schematic of attempt 2; the row stays open in ``ota_fc:spec:output_swing``. Attempts 1 and 2 are recorded in the table below.
+     - Prediction part: the sizing predicts the swing at every corner from gds against VDS in the tables under the 6 dB rule (``model.swing_6db``, tested in ``tests/test_model.py`` on known curves), and ``msizer size`` reports the worst corner. The default sizing (attempt 2) predicts 0.938 V at ss_hot. Bench part: the swing bench (``benches/swing.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals -j 4`` on 2026-12-25, on the netlist with plain sizes (case U2), it read 0.939 V at ss_hot and 1.074 V at ff_hot on the schematic of attempt 2 (0.947 V at ss_hot with quoted sizes); the row stays open in ``ota_fc:spec:output_swing``. Attempts 1 and 2 are recorded in the table below.
    * - R4
      - The first plan set each cascode branch equal to the input device's current, so the folding devices cut off while slewing.
      - high

@@ -101,7 +101,7 @@ The run of `msizer size specs/ota_fc.toml` on 2026-12-25 on the default specific
 | supply_current | 364 uA | ff_hot | silicon | meets |
 | output_swing | 0.938 V | ss_hot | silicon | misses by 0.062 V |
 
-The default specification is attempt 2 of the design review (section Attempts at ss_hot of `doc/design_review.rst`), which traded the cascodes' own gain for swing. The phase margin is set by the folding pole, near 150 MHz at ff_cold (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 3 --vds 0.12 --id-per-w 0.5` gives 4.8 fF/um of drain capacitance and gm/gds of 16, so the 250 um sink puts about 1.2 pF on the folding node at ff_cold. The benches below give the simulated figures. The hand model's gain is pessimistic (61.0 dB simulated at ss_cold), its phase margin 1.2 deg optimistic (66.9 deg simulated at ff_cold), and its unity-gain frequency 13 percent optimistic (21.7 MHz simulated at ss_hot), which the 24.62 MHz aim allows for. `studies/attempts/` sizes and simulates the variants that led to attempt 2, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
+The default specification is attempt 2 of the design review (section Attempts at ss_hot of `doc/design_review.rst`), which traded the cascodes' own gain for swing. The phase margin is set by the folding pole, near 150 MHz at ff_cold (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 3 --vds 0.12 --id-per-w 0.5` gives 4.8 fF/um of drain capacitance and gm/gds of 16, so the 250 um sink puts about 1.2 pF on the folding node at ff_cold. The benches below give the simulated figures. The hand model's gain is pessimistic (60.7 dB simulated at ss_cold), its phase margin 1.2 deg optimistic (66.9 deg simulated at ff_cold), and its unity-gain frequency 13 percent optimistic (21.7 MHz simulated at ss_hot), which the 24.62 MHz aim allows for. `studies/attempts/` sizes and simulates the variants that led to attempt 2, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
 
 ## Netlist
 
@@ -362,18 +362,18 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 
 CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests, no deck runs twice on the same netlist at the same corner. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
 
-The whole run must finish in 25 minutes. The table gives each step's budget and its time in the clean-clone run of `bash .ci/run` on 2026-12-25 (commit e13f0e2, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks.
+The whole run must finish in 25 minutes. The table gives each step's budget and its time in the clean-clone run of `bash .ci/run` on 2026-12-25 (commit 7ad7e2b, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks.
 
 | step | budget | clean-clone run |
 |---|---|---|
-| Debian packages, EDA tools, Python venv | 2 min | 17 s |
-| `make tables` | 2 min | 67 s |
-| `make test` (netlists, the pair's layout and pytest) | 6 min | 323 s |
-| `make sweep` | 4 min | 192 s |
+| Debian packages, EDA tools, Python venv | 2 min | 15 s |
+| `make tables` | 2 min | 58 s |
+| `make test` (netlists, the pair's layout and pytest) | 6 min | 338 s |
+| `make sweep` | 4 min | 194 s |
 | `make` | 1 min | 9 s |
 | `signoff run`: DRC, LVS, extraction and the specification's benches | 3 min | 91 s |
-| `signoff run`: the six planted faults | 5 min | 225 s |
-| `msizer report` on the sign-off's runs | 1 min | 7 s |
-| whole run | 25 min | 925 s |
+| `signoff run`: the six planted faults | 5 min | 237 s |
+| `msizer report` on the sign-off's runs and the kept operating points | 1 min | 6 s |
+| whole run | 25 min | 943 s |
 
 The same run before the benches converged at every point took about 35 minutes (2079 s on commit f67d862), 1051 s of it in the sign-off's specification check.

@@ -32,20 +32,20 @@ The run on 2026-12-25 on the sizing of attempt 1 of `doc/design_review.rst` prin
 
 The NMOS cascode M7 reaches the low edge 0.15 V above its vdsat, the largest single loss of the 0.87 V that the four output devices take at 1.71 V.
 
-The run on 2026-12-25 on the default sizing of attempt 2 printed:
+The run on 2026-12-25 on the default sizing of attempt 2, with the swing bench that holds OUT in a transient and the Hdl21 netlist's sizes written as plain numbers, printed:
 
 | figure | simulated | predicted (ngspice resistor) | predicted (silicon resistor) |
 |---|---|---|---|
-| low edge (V) | 0.393 | 0.386 | 0.394 |
-| high edge (V) | 1.340 | 1.342 | 1.332 |
-| swing (V) | 0.947 | 0.956 | 0.938 |
-| peak open-loop gain (dB) | 61.7 | 58.9 | 59.1 |
+| low edge (V) | 0.403 | 0.386 | 0.394 |
+| high edge (V) | 1.342 | 1.342 | 1.332 |
+| swing (V) | 0.939 | 0.956 | 0.938 |
+| peak open-loop gain (dB) | 61.3 | 58.9 | 59.1 |
 
 | device | VDS at vocm (V) | vdsat at vocm (V) | VDS at its edge (V) |
 |---|---|---|---|
-| M5 | 0.189 | 0.143 | 0.185 |
-| M7 | 0.711 | 0.088 | 0.209 |
-| M9 | 0.625 | 0.099 | 0.189 |
-| M11 | 0.185 | 0.147 | 0.181 |
+| M5 | 0.189 | 0.142 | 0.185 |
+| M7 | 0.711 | 0.088 | 0.219 |
+| M9 | 0.626 | 0.099 | 0.189 |
+| M11 | 0.184 | 0.148 | 0.180 |
 
-The four output devices take 0.76 V of the 1.71 V, 0.11 V less than in attempt 1. The NMOS cascode still reaches its edge 0.12 V above its vdsat, the largest single loss.
+The four output devices take 0.77 V of the 1.71 V, 0.10 V less than in attempt 1. The NMOS cascode still reaches its edge 0.13 V above its vdsat, the largest single loss. The earlier run of attempt 2, with the open-loop bench on the netlist with quoted sizes, read the edges at 0.393 V and 1.340 V (0.947 V).
