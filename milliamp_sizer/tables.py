@@ -347,12 +347,16 @@ def table_stamp(name, pair, models_hash, models):
     return digest.hexdigest()
 
 
-def write_spiceinit(models, folder):
-    """Copy the kit's ngspice start-up file into a run folder, held to one thread."""
+def spiceinit_text(models):
+    """Return the kit's ngspice start-up file, held to one thread."""
     # Set num_threads, because this ngspice ignores OMP_NUM_THREADS and its spinning second
     # thread made eight parallel runs ten times slower
-    text = (Path(models) / "spinit").read_text()
-    (Path(folder) / ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
+    return (Path(models) / "spinit").read_text().rstrip("\n") + "\nset num_threads=1\n"
+
+
+def write_spiceinit(models, folder):
+    """Copy the kit's ngspice start-up file into a run folder, held to one thread."""
+    (Path(folder) / ".spiceinit").write_text(spiceinit_text(models))
 
 
 def run_ngspice(deck_path, folder, log_name):

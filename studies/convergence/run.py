@@ -28,7 +28,7 @@ BIAS_INSTANCE = re.compile(r"^x(MB|MS|RB)\d", re.I)
 
 def kit_spiceinit():
     """Return the kit's ngspice start-up file held to one thread, as every run of the project has it."""
-    return (tables.kit_folder() / "spinit").read_text().rstrip("\n") + "\nset num_threads=1\n"
+    return tables.spiceinit_text(tables.kit_folder())
 
 
 def run_folder(folder, spiceinit):
