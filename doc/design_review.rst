@@ -313,6 +313,8 @@ The predictions in the rows of attempts 1 and 2 come from the hand model as it s
 
 The simulated figures of attempts 1 and 2 above come from the Hdl21 netlist as it then stood, whose quoted sizes put the 5 um sinks and the 0.5 um PMOS devices in other model bins than the tables, the Jinja2 netlist and an extraction (case U2 below). On the netlist with plain sizes, ``signoff run signoff/ota_fc.toml --only spec,goals -j 4`` on 2026-12-25 read attempt 2 at 60.7 dB of gain at ss_cold, 21.7 MHz at ss_hot, 66.9 deg at ff_cold, 23.2 nV/rtHz at ss_hot, 315.2 uA at ff_hot and 0.939 V of swing at ss_hot, which misses by 61 mV. The variants table was run on Jinja2 netlists, which already used the right bins, and its attempt 2 row reads the same 0.938 V.
 
+Gain boosting was the plan's candidate for attempt 3 and is dropped (case U1 in the section Third turn). ``.venv/bin/python studies/gain_boost/run.py`` ran the swing bench on 2026-12-26 on attempt 2 with ideal boosters of gain 30 on the four cascodes M6 to M9, each driven against its source node's rest voltage. At ss_hot the peak gain rose from 61.3 dB to 89.4 dB, while the window narrowed from 0.939 V to 0.786 V as its low edge rose from 0.403 V to 0.555 V. At tt it went from 1.151 V to 1.146 V. The window is judged against the peak gain, and the boosters raise the gain near the edges by no more than at the peak, so gain boosting cannot close the swing row.
+
 Third turn
 ----------
 
@@ -326,6 +328,10 @@ The plan's third turn checked its swing attempts by simulation before they were 
      - Failing case
      - Rule for the part
      - Covered by
+   * - U1
+     - Gain boosting cannot widen a swing window that is judged against the peak gain. The plan's third swing attempt put ideal boosters of gain 30 on all four cascodes of attempt 2, each gate driven against the rest voltage of its source node. At ss_hot the review read the peak gain rising from 61.7 to 89.8 dB and the 6 dB window moving only from 0.946 V to 0.948 V (edges 0.394 V and 1.340 V to 0.390 V and 1.338 V). Boosting multiplies the output resistance of both sides by the same loop gain, so the relative fall of gm ro near each edge does not change.
+     - Attempt 3 is the best point of a search of the design space, simulated at every corner. Gain boosting is recorded as a dropped candidate with its run in the section Attempts at ss_hot.
+     - ``.venv/bin/python studies/gain_boost/run.py`` copies the netlist of attempt 2 and moves the gates of the cascodes M6 to M9 to ideal boosters of gain 30, each driven against the rest voltage of F1, F2, S1 or S2 from an operating point of the plain block at the same corner. It checks that the boosted block rests where the plain one does, and runs the unchanged swing bench on both netlists at ss_hot and tt. In its run of 2026-12-26 the peak gain rose from 61.3 dB to 89.4 dB at ss_hot and the window narrowed from 0.939 V (0.403 V to 1.342 V) to 0.786 V (0.555 V to 1.340 V). At tt the peak rose from 61.9 dB to 90.0 dB and the window went from 1.151 V to 1.146 V. A 1 Hz AC run with OUT held at each edge read the gain within 0.1 dB of 6 dB under the gain at the peak. The window widens at neither corner, so the finding stands, but on the present bench the low edge at ss_hot moves 0.15 V inward instead of staying where it was.
    * - U2
      - The swing bench's slowness is not the open loop. A closed-loop servo form of the bench (OUT held by a servo of gain 1e3 on INN) gave the same window as the open-loop bench at ss_hot (0.946 V against 0.947 V) in 10 minutes, with gmin stepping at every point (11 of 11 in a 10 mV sweep). With default tolerances its derivative read the peak gain 3 dB low.
      - Find the cause by bisecting the netlist and the run settings. The swing bench keeps its measure and converges at each point, and each bench takes at most 60 s a corner.

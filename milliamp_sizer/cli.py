@@ -51,12 +51,31 @@ def _prepare(args, layout):
     return params, folder
 
 
+def _pair_sizing(args, params):
+    """Return the sizing with the command line's pair overrides in M1 and M2."""
+    from . import netlist
+
+    design = netlist.read_sizing(args.sizing)
+    for name in pair.PAIR_DEVICES:
+        device = design["devices"][name]
+        if args.finger_w is not None or args.fingers is not None:
+            device["fingers"] = params.fingers
+            device["w_um"] = params.finger_w_um * params.fingers
+        if args.l is not None:
+            device["l_um"] = params.l_um
+    return design
+
+
 def command_netlist(args):
+    from .netlist.check import check_netlist
+
     if args.cell == pair.CELL:
         params, folder = _prepare(args, layout=False)
         path = folder / f"{args.cell}.spice"
         path.write_text(pair.schematic(params))
         print(f"msizer netlist: wrote {path}")
+        check_netlist(path, _pair_sizing(args, params), pair.PAIR_DEVICES)
+        print(f"msizer netlist: {path} holds M1 and M2 of {args.sizing}")
         return
 
     from . import netlist, sizing
@@ -67,6 +86,7 @@ def command_netlist(args):
     path = folder / f"{args.cell}.spice"
     used, how = netlist.write_netlist(args.sizing, path, hdl21_python=args.hdl21_python, path=args.path)
     print(f"msizer netlist: wrote {path} {how}")
+    print(f"msizer netlist: {path} holds every device of {args.sizing}")
 
     # Say in sizing.md which path wrote the netlist, when the netlist lies beside it
     if path.parent.resolve() != Path(args.sizing).parent.resolve():
@@ -215,6 +235,47 @@ def command_sweep(args):
         raise RuntimeError("the agreement sweep failed")
 
 
+def command_explore(args):
+    import tomllib
+
+    from . import explore, spec
+
+    points = explore.search(args.spec, Path.cwd(), count=args.count, seed=args.seed, jobs=args.jobs,
+                            budget_max=args.budget_max, budget_min=args.budget_min)
+    rows = spec.read_spec(args.spec).rows
+    command = f"msizer explore {args.spec} --count {args.count} --seed {args.seed}"
+    for option, value in (("--budget-min", args.budget_min), ("--budget-max", args.budget_max)):
+        if value is not None and (option != "--budget-min" or value != explore.BUDGET_LOW):
+            command += f" {option} {value:g}"
+    if args.simulate:
+        command += f" --simulate {args.simulate}"
+
+    # Write the tables before a row that no point meets stops the command
+    try:
+        explore.check_rows(points, rows)
+    except explore.ExploreError:
+        explore.write(points, rows, args.out, command)
+        raise
+    candidates = None
+    sized = [point for point in points if not point.get("error")]
+    if args.simulate:
+        base = tomllib.loads(Path(args.spec).read_text())
+        candidates = explore.simulate(sized[:args.simulate], base, Path.cwd(), args.out, args.jobs)
+    explore.write(points, rows, args.out, command, candidates)
+    print(f"msizer explore: wrote {Path(args.out) / 'ranked.md'}, front.md, front.png and points.json"
+          + (" and candidates.md" if candidates else ""))
+    best = sized[0]
+    print(f"msizer explore: best point {best['index']} scores {best['score']:+.4f}, binding at "
+          f"{best['binding'][0]} {best['binding'][1]}")
+    for name, (corner_name, entry, index) in explore.unmet_rows(points, rows).items():
+        print(f"  {name}: no point meets it at every corner together with the others; the best, point {index}, "
+              f"reads {entry['value']:.4g} {explore.sizing.ROW_FIGURES[name][2]} at {corner_name}")
+    for candidate in candidates or []:
+        relative, name, corner_name = candidate["score"]
+        print(f"  {candidate['name']} (point {candidate['point']['index']}): simulated {relative:+.4f}, "
+              f"binding at {name} {corner_name}")
+
+
 def command_report(args):
     from . import report
 
@@ -300,6 +361,19 @@ def main(argv=None):
                           help="read the operating points that msizer op kept for the same netlist, such as "
                                "build/ota_fc/op.json, instead of running them")
     reporter.set_defaults(handler=command_report)
+    search = commands.add_parser("explore", help="search the design space for the sizing with the most margin")
+    search.add_argument("spec", help="specification file the search starts from, such as specs/ota_fc.toml")
+    search.add_argument("--count", type=int, default=800, help="points to size and predict (default 800)")
+    search.add_argument("--seed", type=int, default=1, help="seed of the search (default 1)")
+    search.add_argument("--budget-max", type=float, default=None, metavar="A",
+                        help="cap the current budget below the supply row's bound, in A")
+    search.add_argument("--budget-min", type=float, default=150e-6, metavar="A",
+                        help="least current budget to try, in A (default 150e-6)")
+    search.add_argument("--simulate", type=int, default=0, metavar="K",
+                        help="netlist the best K points and run loop, noise, swing and dc at every corner")
+    search.add_argument("--out", default="build/explore", help="output folder (default build/explore)")
+    search.add_argument("--jobs", type=int, default=None, help="parallel points and runs (default: cores)")
+    search.set_defaults(handler=command_explore)
     agreement = commands.add_parser("sweep", help="hold the hand model against ngspice on a grid of 30 sizings")
     agreement.add_argument("--spec", default="specs/ota_fc.toml", help="specification the points start from")
     agreement.add_argument("--out", default="build/sweep", help="run folder and report")

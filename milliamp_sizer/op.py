@@ -17,6 +17,10 @@ class OpError(RuntimeError):
     """An operating point that could not be run or read."""
 
 
+# Roles of the replica stacks' lower devices, which are sized to run in the linear region
+LINEAR_ROLES = ("sink replica", "source replica")
+
+
 def probe(name, device):
     """Return the ngspice name of a device's first finger inside the bench's xdut."""
     finger = f"xpair.x{name}_0" if name in PAIR_DEVICES else f"x{name}_0"
@@ -97,11 +101,15 @@ def markdown(points, corners, sizing, command, netlist):
                          f"{(abs(values['vgs']) - abs(values['vth'])) * 1e3:.0f} | {abs(values['vds']):.3f} | "
                          f"{abs(values['vdsat']):.3f} | {margin(values) * 1e3:.0f} | {region(values)} |")
         outside = [name for name, values in point["devices"].items() if region(values) != "saturation"]
-        amplifier = [name for name in outside if not devices[name]["role"].startswith("start-up")]
-        startup = [name for name in outside if name not in amplifier]
+        stacks = [name for name in outside if devices[name]["role"].endswith(LINEAR_ROLES)]
+        amplifier = [name for name in outside if not devices[name]["role"].startswith("start-up")
+                     and name not in stacks]
+        startup = [name for name in outside if name not in amplifier and name not in stacks]
         lines += ["", "Not in saturation: " + (", ".join(amplifier) if amplifier else "none") +
                   " of the amplifier and bias; " + (", ".join(startup) if startup else "none") +
-                  " of the start-up branch.", ""]
+                  " of the start-up branch." +
+                  (f" The replica stacks' lower devices ({', '.join(stacks)}) run in the linear region by design."
+                   if stacks else ""), ""]
     return "\n".join(lines)
 
 

@@ -2,10 +2,11 @@
 
 from dataclasses import dataclass
 
+from .tables import DEVICES
+
 CELL = "ota_fc_pair"
 PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VSS")
-DEVICE = "sky130_fd_pr__pfet_01v8"
-KIT_L_MIN_UM = 0.15
+PAIR_DEVICES = ("M1", "M2")
 
 # Geometry of the kit's pfet generator with guard 0, in nm
 STRIP = 290
@@ -36,13 +37,19 @@ class PairParams:
     finger_w_um: float = 10.0
     l_um: float = 1.0
     fingers: int = 16
+    model: str = "pfet_01v8"
 
     def validate(self, layout=True):
         """Refuse a size the schematic cannot hold, or with layout=True one the generator cannot draw."""
+        if self.model not in DEVICES:
+            raise ValueError(f"model must be one of {', '.join(DEVICES)}, got {self.model!r}")
+        if layout and DEVICES[self.model].polarity > 0:
+            raise ValueError(f"the layout draws a PMOS pair in an n-well and cannot draw {self.model}")
         if self.fingers < 4 or self.fingers % 4:
             raise ValueError(f"fingers must be a multiple of 4 and at least 4, got {self.fingers}")
-        if self.l_um < KIT_L_MIN_UM:
-            raise ValueError(f"l_um must be at least the kit's {KIT_L_MIN_UM} um, got {self.l_um}")
+        shortest = DEVICES[self.model].lengths_um[0]
+        if self.l_um < shortest:
+            raise ValueError(f"l_um must be at least the kit's {shortest} um for {self.model}, got {self.l_um}")
         if layout and self.l_um < 0.5:
             raise ValueError(f"l_um must be at least 0.5 for the gate contacts to fit, got {self.l_um}")
         if self.finger_w_um < 1.0:
@@ -51,6 +58,10 @@ class PairParams:
             if abs(value * 100 - round(value * 100)) > 1e-6:
                 raise ValueError(f"{name} must be on a 0.01 um grid, got {value}")
         return self
+
+    @property
+    def kit_model(self):
+        return DEVICES[self.model].model
 
     @property
     def w_nm(self):
@@ -66,16 +77,20 @@ class PairParams:
 
 
 def params_from_sizing(sizing):
-    """Return the pair geometry of M1 in a sizing."""
+    """Return the pair geometry and model of M1 in a sizing."""
     try:
         first = sizing["devices"]["M1"]
         second = sizing["devices"]["M2"]
         fingers = int(first["fingers"])
-        params = PairParams(finger_w_um=round(first["w_um"] / fingers, 4), l_um=first["l_um"], fingers=fingers)
+        params = PairParams(finger_w_um=round(first["w_um"] / fingers, 4), l_um=first["l_um"], fingers=fingers,
+                            model=first["model"])
     except (KeyError, TypeError, ZeroDivisionError) as error:
         raise ValueError(f"the sizing gives no input pair M1: {error!r}") from None
     if (second["w_um"], second["l_um"], second["fingers"]) != (first["w_um"], first["l_um"], first["fingers"]):
         raise ValueError("the sizing gives M1 and M2 different sizes, which the common-centroid pair cannot draw")
+    if second.get("model") != first["model"]:
+        raise ValueError(f"the sizing gives M1 a {first['model']} and M2 a {second.get('model')}, "
+                         "which one pair cell cannot hold")
     return params.validate(layout=False)
 
 
@@ -96,14 +111,14 @@ def schematic(params):
     area = w * STRIP / 2000
     perimeter = w + STRIP / 1000
     lines = [
-        f"* {CELL}: PMOS input pair, {params.fingers} fingers of {w:g}/{l:g} um per device",
+        f"* {CELL}: input pair of {params.kit_model}, {params.fingers} fingers of {w:g}/{l:g} um per device",
         "* Written by milliamp_sizer.pair from the same parameters as the layout.",
         f".subckt {CELL} {' '.join(PORTS)}",
     ]
     for device, drain, gate in (("M1", "D1", "INP"), ("M2", "D2", "INN")):
         for finger in range(params.fingers):
             lines.append(
-                f"X{device}_{finger} {drain} {gate} TAIL TAIL {DEVICE} L={l:g} W={w:g} nf=1 "
+                f"X{device}_{finger} {drain} {gate} TAIL TAIL {params.kit_model} L={l:g} W={w:g} nf=1 "
                 f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
             )
     lines.append(f".ends {CELL}")
@@ -184,7 +199,7 @@ def _draw(params, gds_name):
     # Make the device cells
     tcl.emit("drc off")
     tcl.emit(f"load {CELL}")
-    generator = f"magic::gencell_makecell sky130::{DEVICE}"
+    generator = f"magic::gencell_makecell sky130::{params.kit_model}"
     common = f"w {params.finger_w_um:g} l {params.l_um:g} guard 0 viasrc 0 viadrn 0 viagate 0 full_metal 1"
     tcl.emit(f"set unit_top [{generator} nf 2 topc 1 botc 0 {common}]")
     tcl.emit(f"set unit_bottom [{generator} nf 2 topc 0 botc 1 {common}]")

@@ -15,6 +15,7 @@ RESISTOR_MODELS = ("ngspice", "silicon")
 BIAS_LEGS = 5
 NOISE_FREQUENCY = 1e5
 SWING_STEP = 0.005
+COARSE = 4
 GRID_UM = 0.01
 MIRROR_FINGER_MIN_UM = 5.0
 
@@ -115,6 +116,60 @@ def density_at_vgs(device, pair, l_um, vgs, vds, vsb=0.0):
     return float(np.exp(np.interp(vgs, data["vgs"], np.log(np.maximum(data["id_w"][index, body, column], 1e-30)))))
 
 
+def _curve_at_length(device, pair, index, vds, vsb):
+    curves = table(device, pair)._slice(index, min(max(vds, tables.VDS_STEP), tables.VDS_MAX), min(vsb, 0.4))
+    return np.log(np.maximum(curves["id_w"], 1e-30))
+
+
+def _length_weights(device, pair, l_um):
+    """Return (index, weight) pairs that interpolate a length in log L between the tables' lengths."""
+    lengths = table(device, pair).data["l"] * 1e6
+    if not lengths[0] - 1e-9 <= l_um <= lengths[-1] + 1e-9:
+        raise SizingError(f"{device}: L = {l_um:g} um is outside the tables' {lengths[0]:g} to {lengths[-1]:g} um")
+    upper = int(np.searchsorted(lengths, l_um - 1e-9))
+    if abs(lengths[upper] - l_um) <= 1e-9:
+        return [(upper, 1.0)]
+    fraction = math.log(l_um / lengths[upper - 1]) / math.log(lengths[upper] / lengths[upper - 1])
+    return [(upper - 1, 1 - fraction), (upper, fraction)]
+
+
+def density_at(device, pair, l_um, vgs, vds, vsb=0.0):
+    """Return the ID/W (A/m) of a device at vgs and vds, in saturation or in the linear region."""
+    vgs_grid = table(device, pair).data["vgs"]
+    log_density = sum(weight * float(np.interp(vgs, vgs_grid, _curve_at_length(device, pair, index, vds, vsb)))
+                      for index, weight in _length_weights(device, pair, l_um))
+    return math.exp(log_density)
+
+
+def gate_voltage(device, pair, l_um, vds, current, w_um, vsb=0.0):
+    """Return the VGS at which a device carries current at vds, without the noise tables' density bounds."""
+    density = current / (w_um * 1e-6)
+    vgs_grid = table(device, pair).data["vgs"]
+    total = 0.0
+    for index, weight in _length_weights(device, pair, l_um):
+        curve = _curve_at_length(device, pair, index, vds, vsb)
+        if not curve[0] < math.log(density) < curve[-1]:
+            raise SizingError(f"{device} at L = {l_um:g} um cannot carry {density:.3g} uA/um at VDS = {vds:.3f} V "
+                              f"within the tables' VGS")
+        total += weight * float(np.interp(math.log(density), curve, vgs_grid))
+    return total
+
+
+def solve(function, low, high, what):
+    """Bisect function for its zero between low and high, which must bracket it."""
+    f_low, f_high = function(low), function(high)
+    if f_low * f_high > 0:
+        raise SizingError(f"{what} has no solution between {low:g} and {high:g} V")
+    for _ in range(30):
+        middle = (low + high) / 2
+        f_middle = function(middle)
+        if (f_middle > 0) == (f_low > 0):
+            low, f_low = middle, f_middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 # Beta-multiplier reference
 
 def reference_current(bias, pair, resistance):
@@ -191,7 +246,6 @@ def predict(design, corner, resistor_model):
     pair = corner.pair
     devices = design["devices"]
     bias = design["bias"]
-    margin = design["vdsat_margin"]
     vdd, vicm, vocm = corner.vdd, corner.vicm, corner.vocm
     m = devices
 
@@ -211,8 +265,7 @@ def predict(design, corner, resistor_model):
         dev = m[name]
         return look(dev["model"], pair, dev["l_um"], vds, current, dev["w_um"], vsb)
 
-    sink_sat = device_point("M4", 0.3, sink)["vdsat"]
-    fold = sink_sat + margin
+    fold, source_vsd, vbn2, vsg_leg = cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm, corner.name)
     m4 = device_point("M4", fold, sink)
 
     # Input pair and tail
@@ -229,8 +282,6 @@ def predict(design, corner, resistor_model):
     m3 = device_point("M3", tail_vsd, tail)
 
     # Current sources and cascodes
-    source_sat = device_point("M10", 0.3, branch)["vdsat"]
-    source_vsd = source_sat + margin
     m10 = device_point("M10", source_vsd, branch)
     m7 = device_point("M7", max(vocm - fold, 0.02), branch, vsb=min(fold, 0.4))
     m9 = device_point("M9", max(vdd - source_vsd - vocm, 0.02), branch, vsb=min(source_vsd, 0.4))
@@ -271,6 +322,7 @@ def predict(design, corner, resistor_model):
         "reference": reference, "tail": tail, "branch": branch, "sink": sink,
         "gm1": m1["gm"], "gm_id1": m1["gm_id"], "gm4": m4["gm"], "gm7": m7["gm"], "gm9": m9["gm"],
         "gm10": m10["gm"], "fold_node": fold, "tail_node": tail_node, "source_vsd": source_vsd,
+        "vbn2": vbn2, "vbp2": vdd - vsg_leg, "sink_margin": fold - m4["vdsat"], "source_margin": source_vsd - m10["vdsat"],
         "tail_headroom": tail_vsd - m3["vdsat"], "m8_vsd": m10["vgs"] - source_vsd, "m8_vdsat": m8["vdsat"],
         "gain_db": model.db(gain), "r_out": r_out, "c_out": c_out, "ugf": ugf, "fold_pole": fold_pole,
         "mirror_pole": mirror_pole, "mirror_zero": mirror_zero, "cascode_pole": cascode_pole,
@@ -281,19 +333,46 @@ def predict(design, corner, resistor_model):
     }
 
 
-def swing_edges(m, pair, m1, m4, m10, fold, vdd, source_vsd, branch):
-    """Sweep the output and return the 6 dB edges of gm1 times the output resistance."""
+def swing_edges(m, pair, m1, m4, m10, fold, vdd, source_vsd, branch, full=False):
+    """Sweep the output and return the 6 dB edges of gm1 times the output resistance.
+
+    The gain is taken on a coarse grid first and then on the fine grid only around the peak and the two
+    crossings, which gives the fine grid's edges for a gain with one peak; full=True takes every point.
+    """
     ncascode, pcascode = m["M7"], m["M9"]
     top = vdd - source_vsd
     outputs = np.arange(fold + 0.02, top - 0.02 + 1e-9, SWING_STEP)
-    gains = []
-    for out in outputs:
-        down = look(ncascode["model"], pair, ncascode["l_um"], out - fold, branch, ncascode["w_um"], min(fold, 0.4))
-        up = look(pcascode["model"], pair, pcascode["l_um"], top - out, branch, pcascode["w_um"], min(source_vsd, 0.4))
-        r_down = model.cascode_resistance(down["gm"], down["gmbs"], down["gds"], 1 / (m4["gds"] + m1["gds"]))
-        r_up = model.cascode_resistance(up["gm"], up["gmbs"], up["gds"], 1 / m10["gds"])
-        gains.append(model.dc_gain(m1["gm"], model.output_resistance(r_up, r_down)))
-    return model.swing_6db(outputs, np.array(gains))
+    gains = {}
+
+    def gain(index):
+        if index not in gains:
+            out = outputs[index]
+            down = look(ncascode["model"], pair, ncascode["l_um"], out - fold, branch, ncascode["w_um"], min(fold, 0.4))
+            up = look(pcascode["model"], pair, pcascode["l_um"], top - out, branch, pcascode["w_um"],
+                      min(source_vsd, 0.4))
+            r_down = model.cascode_resistance(down["gm"], down["gmbs"], down["gds"], 1 / (m4["gds"] + m1["gds"]))
+            r_up = model.cascode_resistance(up["gm"], up["gmbs"], up["gds"], 1 / m10["gds"])
+            gains[index] = model.dc_gain(m1["gm"], model.output_resistance(r_up, r_down))
+        return gains[index]
+
+    last = outputs.size - 1
+    if full or outputs.size < 3 * COARSE:
+        indices = range(outputs.size)
+    else:
+        # Take the coarse grid, then the fine grid around its peak and each coarse crossing of half the peak
+        coarse = sorted(set(range(0, last, COARSE)) | {last})
+        values = [gain(index) for index in coarse]
+        peak = coarse[int(np.argmax(values))]
+        for index in range(max(peak - COARSE, 0), min(peak + COARSE, last) + 1):
+            gain(index)
+        half = max(gains.values()) / 2
+        for position in range(len(coarse) - 1):
+            low, high = coarse[position], coarse[position + 1]
+            if (gains[low] >= half) != (gains[high] >= half):
+                for index in range(max(low - COARSE, 0), min(high + COARSE, last) + 1):
+                    gain(index)
+        indices = sorted(gains)
+    return model.swing_6db(outputs[list(indices)], np.array([gain(index) for index in indices]))
 
 
 # Sizing
@@ -309,13 +388,19 @@ ROW_FIGURES = {
 
 
 def unit_finger(name, role, reference, finger_max):
-    """Return the finger width (um) that carries the reference current at a role's density."""
-    width = round(reference * 1e6 / role.id_per_w / GRID_UM) * GRID_UM
-    if not MIRROR_FINGER_MIN_UM <= width <= finger_max:
-        raise SizingError(f"{name} ({role.name}) mirrors the reference in fingers of {width:.2f} um, outside the "
-                          f"{MIRROR_FINGER_MIN_UM:g} to {finger_max:g} um of the tables' bin; set its id_per_w "
-                          f"between {reference * 1e6 / finger_max:.3g} and {reference * 1e6 / MIRROR_FINGER_MIN_UM:.3g}")
-    return round(width, 4)
+    """Return the finger width (um) and finger count of the unit that carries the reference at a role's density.
+
+    A unit wider than one finger is split into equal fingers, each within the tables' bin.
+    """
+    width = reference * 1e6 / role.id_per_w
+    fingers = max(1, math.floor(width / MIRROR_FINGER_MIN_UM + 1e-9))
+    finger = round(width / fingers / GRID_UM) * GRID_UM
+    if not MIRROR_FINGER_MIN_UM - 1e-9 <= finger <= finger_max + 1e-9:
+        raise SizingError(f"{name} ({role.name}) mirrors the reference in a unit of {width:.2f} um, which no count of "
+                          f"fingers from {MIRROR_FINGER_MIN_UM:g} to {finger_max:g} um (the tables' bin) makes up; "
+                          f"set its id_per_w to at most {reference * 1e6 / MIRROR_FINGER_MIN_UM:.3g} and outside the "
+                          f"gaps between whole counts of fingers")
+    return round(finger, 4), fingers
 
 
 def size_devices(spec):
@@ -332,22 +417,22 @@ def size_devices(spec):
 
     # Mirror the tail and sinks from the reference in whole unit fingers, so each ratio is a finger count
     tail_role, sink_role = roles["tail"], roles["sink"]
-    tail_finger = unit_finger("M3", tail_role, reference, finger_max)
-    sink_finger = unit_finger("M4", sink_role, reference, finger_max)
-    tail_fingers = max(2, round(tail / reference))
-    tail = tail_fingers * reference
+    tail_finger, tail_unit = unit_finger("M3", tail_role, reference, finger_max)
+    sink_finger, sink_unit = unit_finger("M4", sink_role, reference, finger_max)
+    tail_units = max(2, round(tail / reference))
+    tail = tail_units * reference
     half = tail / 2
-    sink_fingers = math.ceil((1 + topology["fold_ratio"]) * half / reference - 1e-9)
-    sink = sink_fingers * reference
+    sink_units = math.ceil((1 + topology["fold_ratio"]) * half / reference - 1e-9)
+    sink = sink_units * reference
     branch = sink - half
 
     # Amplifier devices
     devices = {"M1": None, "M2": None,
-               "M3": Device("M3", "tail", tail_role.device, round(tail_finger * tail_fingers, 4), tail_role.l_um,
-                            tail_fingers, tail)}
+               "M3": Device("M3", "tail", tail_role.device, round(tail_finger * tail_unit * tail_units, 4),
+                            tail_role.l_um, tail_unit * tail_units, tail)}
     for name in ("M4", "M5"):
-        devices[name] = Device(name, "sink", sink_role.device, round(sink_finger * sink_fingers, 4), sink_role.l_um,
-                               sink_fingers, sink)
+        devices[name] = Device(name, "sink", sink_role.device, round(sink_finger * sink_unit * sink_units, 4),
+                               sink_role.l_um, sink_unit * sink_units, sink)
     plan = [("M1", "input", half, 4), ("M2", "input", half, 4), ("M6", "ncascode", branch, 1),
             ("M7", "ncascode", branch, 1), ("M8", "pcascode", branch, 1), ("M9", "pcascode", branch, 1),
             ("M10", "source", branch, 1), ("M11", "source", branch, 1)]
@@ -365,16 +450,69 @@ def size_devices(spec):
                             unit.fingers * ratio, reference)
     for name, role in (("MB3", "reference mirror diode"), ("MB4", "reference mirror"), ("MB5", "sink leg source"),
                        ("MB7", "VBN2 leg source")):
-        devices[name] = Device(name, role, tail_role.device, tail_finger, tail_role.l_um, 1, reference)
-    devices["MB6"] = Device("MB6", "sink diode", sink_role.device, sink_finger, sink_role.l_um, 1, reference)
+        devices[name] = Device(name, role, tail_role.device, round(tail_finger * tail_unit, 4), tail_role.l_um,
+                               tail_unit, reference)
+    devices["MB6"] = Device("MB6", "sink diode", sink_role.device, round(sink_finger * sink_unit, 4), sink_role.l_um,
+                            sink_unit, reference)
     devices["MB9"] = Device("MB9", "VBP2 leg sink", core, unit.w_um, unit.l_um, unit.fingers, reference)
-    bias["tail_ratio"] = tail_fingers
-    bias["sink_ratio"] = sink_fingers
+    bias["tail_ratio"] = tail_units
+    bias["sink_ratio"] = sink_units
     return devices, bias
 
 
-def size_cascode_legs(devices, spec, tt, margin):
-    """Size the wide-swing diodes that set VBN2 and VBP2 at tt."""
+def _diode_leg(name, role, dev, pair, reference, voltage, finger_max):
+    """Size a diode that shows voltage at the reference current, lengthened until its fingers reach the bin."""
+    lengths = [length for length in tables.device(dev.model).lengths_um if length >= dev.l_um]
+    if not lengths:
+        raise SizingError(f"{name}: no table length reaches the cascode's {dev.l_um:g} um")
+    for length in lengths:
+        density = density_at_vgs(dev.model, pair, length, voltage, voltage)
+        width = reference * 1e6 / density
+        if width / math.ceil(width / finger_max) >= MIRROR_FINGER_MIN_UM:
+            break
+    if reference * 1e6 / density < 0.42:
+        raise SizingError(f"{name}: even at {length:g} um the diode is under the kit's 0.42 um at {voltage:.3f} V")
+    return fingered(name, role, dev.model, reference, length, density, finger_max)
+
+
+def _replica_legs(names, cascode, current_source, pair, reference, gate, finger_max):
+    """Size a replica stack: the cascode's replica as a diode over the current source's replica in the linear region.
+
+    The cascode replica runs near the cascode's density, so its VGS follows the cascode's at every corner.
+    The lower device takes the source's model, with its gate on the stack's top, and is sized so that its
+    VDS equals the source's vdsat plus the margin at tt.
+    """
+    top_name, top_role, bottom_name, bottom_role = names
+
+    # Draw the cascode replica in the cascode's own fingers, so both fall in the same model bin
+    finger = cascode.w_um / cascode.fingers
+    count = max(1, round(reference / cascode.current * cascode.fingers))
+    top = Device(top_name, top_role, cascode.model, round(finger * count, 4), cascode.l_um, count, reference)
+    middle = solve(lambda voltage: voltage + replica_vgs(top, pair, reference, voltage) - gate, 0.005, gate - 0.05,
+                   f"{top_name}'s source voltage at tt")
+
+    # Lengthen the source replica until its fingers reach the tables' bin, because a narrow device strays from them
+    lengths = [length for length in tables.device(current_source.model).lengths_um if length >= current_source.l_um]
+    for length in lengths:
+        density = density_at(current_source.model, pair, length, gate, middle)
+        width = reference * 1e6 / density
+        if width / math.ceil(width / finger_max) >= MIRROR_FINGER_MIN_UM:
+            break
+    bottom = fingered(bottom_name, bottom_role, current_source.model, reference, length, density, finger_max)
+    return top, bottom, middle
+
+
+def replica_vgs(top, pair, reference, vsb):
+    """Return the VGS of a diode-connected cascode replica carrying the reference with its source at vsb."""
+    vgs = 0.6
+    for _ in range(3):
+        vgs = gate_voltage(top.model, pair, top.l_um, vgs, reference, top.w_um, vsb)
+    return vgs
+
+
+def size_cascode_legs(devices, spec, tt, margin, source_margin=None):
+    """Size the legs that set VBN2 and VBP2 at tt, as long diodes or as replica stacks."""
+    source_margin = margin if source_margin is None else source_margin
     pair = tt.pair
     reference = spec.bias["reference"]
     sink, ncascode = devices["M4"], devices["M6"]
@@ -382,25 +520,59 @@ def size_cascode_legs(devices, spec, tt, margin):
     branch = ncascode.current
     fold = look(sink.model, pair, sink.l_um, 0.3, sink.current, sink.w_um)["vdsat"] + margin
     vbn2 = fold + look(ncascode.model, pair, ncascode.l_um, tt.vocm - fold, branch, ncascode.w_um, fold)["vgs"]
-    source_vsd = look(source.model, pair, source.l_um, 0.3, branch, source.w_um)["vdsat"] + margin
+    source_vsd = look(source.model, pair, source.l_um, 0.3, branch, source.w_um)["vdsat"] + source_margin
     vsg_leg = source_vsd + look(pcascode.model, pair, pcascode.l_um, tt.vdd - source_vsd - tt.vocm, branch,
                                 pcascode.w_um, source_vsd)["vgs"]
-    # Lengthen each diode until every finger reaches the tables' bin, or to the longest table length
-    legs = {}
     finger_max = spec.topology["finger_max_um"]
-    for name, role, dev, voltage in (("MB8", "VBN2 diode", ncascode, vbn2), ("MB10", "VBP2 diode", pcascode, vsg_leg)):
-        lengths = [length for length in tables.device(dev.model).lengths_um if length >= dev.l_um]
-        if not lengths:
-            raise SizingError(f"{name}: no table length reaches the cascode's {dev.l_um:g} um")
-        for length in lengths:
-            density = density_at_vgs(dev.model, pair, length, voltage, voltage)
-            width = reference * 1e6 / density
-            if width / math.ceil(width / finger_max) >= MIRROR_FINGER_MIN_UM:
-                break
-        if reference * 1e6 / density < 0.42:
-            raise SizingError(f"{name}: even at {length:g} um the diode is under the kit's 0.42 um at {voltage:.3f} V")
-        legs[name] = fingered(name, role, dev.model, reference, length, density, finger_max)
-    return legs, {"vbn2": vbn2, "vbp2": tt.vdd - vsg_leg}
+    voltages = {"vbn2": vbn2, "vbp2": tt.vdd - vsg_leg}
+    if spec.topology.get("cascode_bias", "diode") == "diode":
+        legs = {"MB8": _diode_leg("MB8", "VBN2 diode", ncascode, pair, reference, vbn2, finger_max),
+                "MB10": _diode_leg("MB10", "VBP2 diode", pcascode, pair, reference, vsg_leg, finger_max)}
+        return legs, voltages
+
+    # Stack each cascode's replica on a replica of its current source
+    legs = {}
+    for names, cascode, current_source, gate, key in (
+            (("MB8", "VBN2 cascode replica", "MB11", "VBN2 sink replica"), ncascode, sink, vbn2, "rn"),
+            (("MB10", "VBP2 cascode replica", "MB12", "VBP2 source replica"), pcascode, source, vsg_leg, "rp")):
+        top, bottom, middle = _replica_legs(names, cascode, current_source, pair, reference, gate, finger_max)
+        legs[top.name], legs[bottom.name] = top, bottom
+        voltages[key] = middle
+    return legs, voltages
+
+
+def cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm, where):
+    """Return (fold, source_vsd, vbn2, vsg_leg): where the bias legs hold the folding and source nodes at a corner."""
+    ncascode, pcascode = m["M7"], m["M9"]
+
+    # Find the gate voltages the legs give at this reference current
+    if "MB11" in m:
+        top, bottom = Device(**m["MB8"]), m["MB11"]
+        middle = solve(lambda voltage: density_at(bottom["model"], pair, bottom["l_um"],
+                                                  voltage + replica_vgs(top, pair, reference, voltage), voltage)
+                       * bottom["w_um"] * 1e-6 - reference, 0.005, 0.6, f"the VBN2 replica stack at {where}")
+        vbn2 = middle + replica_vgs(top, pair, reference, middle)
+        top, bottom = Device(**m["MB10"]), m["MB12"]
+        middle = solve(lambda voltage: density_at(bottom["model"], pair, bottom["l_um"],
+                                                  voltage + replica_vgs(top, pair, reference, voltage), voltage)
+                       * bottom["w_um"] * 1e-6 - reference, 0.005, 0.6, f"the VBP2 replica stack at {where}")
+        vsg_leg = middle + replica_vgs(top, pair, reference, middle)
+    else:
+        vbn2 = replica_vgs(Device(**m["MB8"]), pair, reference, 0.0)
+        vsg_leg = replica_vgs(Device(**m["MB10"]), pair, reference, 0.0)
+
+    # Walk each cascode's source to where its VGS closes the loop
+    fold = source_vsd = 0.15
+    for _ in range(6):
+        fold = vbn2 - gate_voltage(ncascode["model"], pair, ncascode["l_um"], vocm - fold, branch,
+                                   ncascode["w_um"], min(max(fold, 0.0), 0.4))
+        source_vsd = vsg_leg - gate_voltage(pcascode["model"], pair, pcascode["l_um"], vdd - source_vsd - vocm, branch,
+                                            pcascode["w_um"], min(max(source_vsd, 0.0), 0.4))
+    for name, value in (("folding node", fold), ("source node", source_vsd)):
+        if value < 0.02:
+            raise SizingError(f"output_swing at {where}: the cascode bias leaves the {name} {value * 1e3:.0f} mV from "
+                              f"its rail")
+    return fold, source_vsd, vbn2, vsg_leg
 
 
 def size_startup(spec, devices):
@@ -420,6 +592,8 @@ def size_startup(spec, devices):
 def design_dict(devices, bias, spec, load, extra):
     return {
         "block": spec.block, "vdsat_margin": spec.topology["vdsat_margin"],
+        "source_margin": spec.topology.get("source_margin", spec.topology["vdsat_margin"]),
+        "cascode_bias": spec.topology.get("cascode_bias", "diode"),
         "devices": {name: asdict(dev) for name, dev in devices.items()},
         "bias": bias, "load": load, "extra": extra,
     }
@@ -448,13 +622,13 @@ def judge(predictions, rows):
 
 
 def build_design(spec, extra=None):
-    """Size every device and the bias resistor; with extra=None, pick the extra capacitance for the UGF aim."""
+    """Size every device and the bias resistor; with no extra capacitance given, pick it for the UGF aim."""
     tt = next((corner for corner in spec.corners if corner.process == "tt"), None)
     if tt is None:
         raise SizingError("the specification has no tt corner to size at")
     margin = spec.topology["vdsat_margin"]
     devices, bias = size_devices(spec)
-    legs, voltages = size_cascode_legs(devices, spec, tt, margin)
+    legs, voltages = size_cascode_legs(devices, spec, tt, margin, spec.topology.get("source_margin"))
     devices.update(legs)
     devices.update(size_startup(spec, devices))
     bias.update(voltages)
@@ -470,6 +644,8 @@ def build_design(spec, extra=None):
     bias["resistance"] = resistance
     bias["xhigh_um"], bias["nd_um"], bias["nd_share"] = resistor_lengths(resistance, bias)
     load = mim_units(spec.load, spec.topology["mim_side_max_um"])
+    if extra is None:
+        extra = spec.topology.get("extra_capacitance")
     if extra is not None:
         return design_dict(devices, bias, spec, load, mim_units(extra, spec.topology["mim_side_max_um"]))
 

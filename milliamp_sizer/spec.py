@@ -10,6 +10,7 @@ from pathlib import Path
 from . import tables
 
 ROLES = ("input", "tail", "sink", "ncascode", "pcascode", "source")
+CASCODE_BIAS_FORMS = ("diode", "replica")
 BINDING_ROWS = ("dc_gain", "ugf", "phase_margin", "input_noise", "supply_current", "output_swing")
 
 
@@ -139,8 +140,12 @@ def read_limits(path):
 
 def read_spec(path, root=None):
     """Read a sizing specification and the limits file it names."""
+    return parse_spec(_read_toml(path, "specification"), path, root)
+
+
+def parse_spec(data, path, root=None):
+    """Check a specification's data, read as if from path, and read the limits file it names."""
     path = Path(path)
-    data = _read_toml(path, "specification")
     root = Path(root) if root else Path.cwd()
     if "limits" not in data or not isinstance(data["limits"], str):
         raise SpecError(f"specification {path} lacks the key limits")
@@ -165,8 +170,21 @@ def read_spec(path, root=None):
 
     # Read the remaining sections
     topology = _section(data, "topology", "specification")
-    for key in ("fold_ratio", "vdsat_margin", "ugf_aim", "finger_max_um", "mim_side_max_um"):
+    for key in ("fold_ratio", "vdsat_margin", "finger_max_um", "mim_side_max_um"):
         _number(topology, key, "topology")
+
+    # Take the extra output capacitance as given, or find it from the unity-gain aim
+    if "extra_capacitance" in topology:
+        _number(topology, "extra_capacitance", "topology", positive=False)
+        if topology["extra_capacitance"] < 0:
+            raise SpecError(f"topology.extra_capacitance must not be negative, not {topology['extra_capacitance']!r}")
+    else:
+        _number(topology, "ugf_aim", "topology")
+    if "source_margin" in topology:
+        _number(topology, "source_margin", "topology")
+    if topology.get("cascode_bias", "diode") not in CASCODE_BIAS_FORMS:
+        raise SpecError(f"topology.cascode_bias must be one of {', '.join(CASCODE_BIAS_FORMS)}, "
+                        f"not {topology['cascode_bias']!r}")
     if topology["fold_ratio"] <= 1:
         raise SpecError("topology.fold_ratio must exceed 1, so the folding current exceeds the input current")
     bias = _section(data, "bias", "specification")

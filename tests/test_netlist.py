@@ -2,6 +2,7 @@
 
 import copy
 import json
+import re
 import subprocess
 import sys
 import venv
@@ -9,8 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import netlist, pair, sim, sizing, spec
-from milliamp_sizer.netlist import NetlistError, spice
+from milliamp_sizer import netlist, pair, sim, sizing, spec, tables
+from milliamp_sizer.netlist import NetlistError, check, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
@@ -108,6 +109,90 @@ def test_pair_cell_follows_the_sizing(reference_sizing):
     first = json.loads(reference_sizing.read_text())["devices"]["M1"]
     assert params.fingers == first["fingers"]
     assert params.finger_w_um * params.fingers == pytest.approx(first["w_um"], abs=0.01 * params.fingers)
+
+
+# The input pair's model
+
+@pytest.mark.parametrize("path", ["hdl21", "jinja2"])
+@pytest.mark.parametrize("model", list(tables.DEVICES))
+def test_input_model_reaches_the_pair_cell(reference_sizing, tmp_path, model, path):
+    def name_model(design):
+        for name in pair.PAIR_DEVICES:
+            design["devices"][name]["model"] = model
+
+    print(f"netlisting an input pair of {model} through the {path} path")
+    design_path = edited(reference_sizing, tmp_path, name_model)
+    out = tmp_path / "ota_fc.spice"
+    used, _ = netlist.write_netlist(design_path, out, hdl21_python=HDL21_PYTHON, path=path)
+    assert used == path
+    cell = spice.read(out.read_text())[pair.CELL]
+    assert {instance.model for instance in cell.instances.values()} == {KIT_PREFIX + model}
+    check.check_netlist(out, json.loads(design_path.read_text()))
+
+
+# The netlist check
+
+@pytest.fixture(scope="module")
+def checked_netlist(reference_sizing, tmp_path_factory):
+    print("writing the reference sizing through the jinja2 path for the check")
+    out = tmp_path_factory.mktemp("checked") / "ota_fc.spice"
+    netlist.write_netlist(reference_sizing, out, path="jinja2")
+    return out
+
+
+def toggle_lvt(line):
+    model = next(token for token in line.split() if token.startswith(KIT_PREFIX))
+    other = model[:-len("_lvt")] if model.endswith("_lvt") else model + "_lvt"
+    return [line.replace(model, other)]
+
+
+def nudge(field):
+    def change(line):
+        return [re.sub(rf"\b{field}=(\S+)", lambda found: f"{field}={float(found.group(1)) + 0.01:.10g}", line,
+                       flags=re.IGNORECASE)]
+    return change
+
+
+def spare(line):
+    return [line, "xSPARE_0" + line[line.index(" "):]]
+
+
+@pytest.mark.parametrize("instance, change, message", [
+    ("xM4_1", toggle_lvt, r"M4 finger 1 \(xM4_1\): model is sky130_fd_pr__\w+ in the netlist, sky130_fd_pr__"),
+    ("XM1_2", nudge("w"), r"M1 finger 2 \(XM1_2\): w is [\d.]+ in the netlist, [\d.]+ in the sizing"),
+    ("xMB2_1", nudge("l"), r"MB2 finger 1 \(xMB2_1\): l is [\d.]+ in the netlist, [\d.]+ in the sizing"),
+    ("xM6_1", lambda line: [], r"M6 finger 1 \(xM6_1\) is missing from ota_fc"),
+    ("xM4_1", spare, r"xSPARE_0 in ota_fc is a sky130_fd_pr__\w+ that no device of the sizing accounts for"),
+], ids=["model", "w", "l", "missing-finger", "extra-transistor"])
+def test_check_refuses_an_edited_netlist(checked_netlist, reference_sizing, tmp_path, instance, change, message):
+    lines = checked_netlist.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.split()[:1] == [instance])
+    lines[index:index + 1] = change(lines[index])
+    out = tmp_path / "ota_fc.spice"
+    out.write_text("\n".join(lines) + "\n")
+    print(f"checking a netlist with {instance} edited")
+    with pytest.raises(NetlistError, match=message):
+        check.check_netlist(out, json.loads(reference_sizing.read_text()))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("xM4_1 ", "xM4_1 F1 w=5 l ", 1), "does not parse"),
+    (lambda text: text.replace(".ends ota_fc_pair", ""), "does not parse"),
+    (lambda text: text.split(".ends ota_fc_pair")[1], "has no subcircuit ota_fc_pair"),
+    (lambda text: text.replace("xPAIR ", "xPAIR2 INP INN F1 F2 TAIL VSS ota_fc_pair\nxPAIR ", 1),
+     "places ota_fc_pair 2 times"),
+], ids=["garbled-line", "open-subcircuit", "missing-pair-cell", "pair-placed-twice"])
+def test_check_refuses_a_broken_netlist(checked_netlist, reference_sizing, tmp_path, edit, message):
+    out = tmp_path / "ota_fc.spice"
+    out.write_text(edit(checked_netlist.read_text()))
+    print(f"checking a netlist that should fail with {message!r}")
+    with pytest.raises(NetlistError, match=message):
+        check.check_netlist(out, json.loads(reference_sizing.read_text()))
+
+
+def test_check_refuses_a_missing_netlist(reference_sizing, tmp_path):
+    with pytest.raises(NetlistError, match="cannot be read"):
+        check.check_netlist(tmp_path / "none.spice", json.loads(reference_sizing.read_text()))
 
 
 # Fallback to the Jinja2 template

@@ -54,6 +54,10 @@ def test_length_limit():
     with pytest.raises(ValueError, match="gate contacts"):
         pair.layout_tcl(pair.PairParams(l_um=0.15))
 
+    # Hold the low-threshold pfet to its own shortest length
+    with pytest.raises(ValueError, match="kit's 0.35 um for pfet_01v8_lvt"):
+        pair.PairParams(l_um=0.25, model="pfet_01v8_lvt").validate(layout=False)
+
 
 def test_width_limit_and_grid():
     pair.PairParams(finger_w_um=1.0).validate()
@@ -153,10 +157,60 @@ def test_rebuild_starts_from_an_empty_cell(tmp_path):
 def test_params_from_a_broken_sizing():
     with pytest.raises(ValueError, match="no input pair"):
         pair.params_from_sizing({"devices": {}})
-    first = {"w_um": 80.0, "l_um": 1.0, "fingers": 8}
+    first = {"model": "pfet_01v8", "w_um": 80.0, "l_um": 1.0, "fingers": 8}
     with pytest.raises(ValueError, match="different sizes"):
         pair.params_from_sizing({"devices": {"M1": first, "M2": dict(first, w_um=80.08)}})
     assert pair.params_from_sizing({"devices": {"M1": first, "M2": dict(first)}}) == pair.PairParams(10.0, 1.0, 8)
+
+
+def test_params_carry_the_sizing_model():
+    first = {"model": "pfet_01v8_lvt", "w_um": 80.0, "l_um": 1.0, "fingers": 8}
+    params = pair.params_from_sizing({"devices": {"M1": first, "M2": dict(first)}})
+    assert params == pair.PairParams(10.0, 1.0, 8, "pfet_01v8_lvt")
+    assert " sky130_fd_pr__pfet_01v8_lvt L=1 W=10 " in pair.schematic(params)
+    assert "gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt " in pair.layout_tcl(params)
+    unnamed = {key: value for key, value in first.items() if key != "model"}
+    with pytest.raises(ValueError, match="no input pair M1: KeyError\\('model'\\)"):
+        pair.params_from_sizing({"devices": {"M1": unnamed, "M2": dict(unnamed)}})
+
+
+def test_pair_of_two_models_is_refused():
+    first = {"model": "pfet_01v8", "w_um": 80.0, "l_um": 1.0, "fingers": 8}
+    with pytest.raises(ValueError, match="M1 a pfet_01v8 and M2 a pfet_01v8_lvt"):
+        pair.params_from_sizing({"devices": {"M1": first, "M2": dict(first, model="pfet_01v8_lvt")}})
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__pfet_01v8", "nokit_pfet"])
+def test_unknown_model_is_refused(model):
+    print(f"rejecting the model {model}")
+    with pytest.raises(ValueError, match="model must be one of nfet_01v8, pfet_01v8"):
+        pair.PairParams(model=model).validate(layout=False)
+
+
+@pytest.mark.parametrize("model", ["nfet_01v8", "nfet_01v8_lvt"])
+def test_layout_refuses_an_nmos_pair(model):
+    params = pair.PairParams(model=model)
+    assert f" sky130_fd_pr__{model} " in pair.schematic(params)
+    with pytest.raises(ValueError, match=f"PMOS pair in an n-well and cannot draw {model}"):
+        params.validate(layout=True)
+    with pytest.raises(ValueError, match="PMOS pair in an n-well"):
+        pair.layout_tcl(params)
+
+
+def test_cli_checks_the_pair_cell_with_overrides(tmp_path):
+    design = json.loads(SIZING.read_text())
+    for name in pair.PAIR_DEVICES:
+        design["devices"][name]["model"] = "pfet_01v8_lvt"
+    sizing_path = tmp_path / "sizing.json"
+    sizing_path.write_text(json.dumps(design))
+    for overrides in ([], ["--fingers", "8", "--l", "1"]):
+        print(f"netlisting the low-threshold pair with {' '.join(overrides) or 'the sizing alone'}")
+        result = subprocess.run([sys.executable, "-m", "milliamp_sizer.cli", "netlist", "--cell", "ota_fc_pair",
+                                 "--sizing", str(sizing_path), "--out", str(tmp_path), *overrides],
+                                capture_output=True, text=True, cwd=ROOT)
+        assert result.returncode == 0, result.stderr
+        assert "holds M1 and M2" in result.stdout
+        assert "sky130_fd_pr__pfet_01v8_lvt" in (tmp_path / "ota_fc_pair.spice").read_text()
 
 
 def test_schematic_junctions_match_extraction_convention():

@@ -183,6 +183,20 @@ def test_narrow_finger_is_an_error():
         sizing.fingered("MX", "bias", "nfet_01v8", 1e-6, 1.0, 2.44, 7.0)
 
 
+@pytest.mark.parametrize("density, finger, fingers", [(0.5, 5.0, 1), (0.36, 6.94, 1), (0.2, 6.25, 2),
+                                                      (0.125, 5.0, 4), (0.06, 5.21, 8)])
+def test_mirror_unit_splits_into_fingers_of_the_bin(density, finger, fingers):
+    role = spec.Role("sink", "nfet_01v8", 3.0, density)
+    assert sizing.unit_finger("M4", role, 2.5e-6, 7.0) == (pytest.approx(finger), fingers)
+
+
+@pytest.mark.parametrize("density", [0.51, 0.3, 0.175])
+def test_mirror_unit_between_whole_finger_counts_is_an_error(density):
+    role = spec.Role("sink", "nfet_01v8", 3.0, density)
+    with pytest.raises(SizingError, match="M4 \\(sink\\) mirrors the reference in a unit of"):
+        sizing.unit_finger("M4", role, 2.5e-6, 7.0)
+
+
 # MIM capacitor against a hand calculation
 
 def test_mim_capacitance_by_hand():

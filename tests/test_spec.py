@@ -41,6 +41,9 @@ def copy_without(tmp_path, text, old, new=""):
     ("fold_ratio = 1.2", "fold_ratio = 1.0", "fold_ratio must exceed 1"),
     ("[roles.source]", "[roles.spare]\ndevice = \"nfet_01v8\"\n[roles.source]", "unknown roles spare"),
     ("ugf_aim = 24.62e6\n", "", "topology lacks the key ugf_aim"),
+    ("ugf_aim = 24.62e6\n", "extra_capacitance = -1e-13\n", "extra_capacitance must not be negative"),
+    ('cascode_bias = "diode"', 'cascode_bias = "cascoded"', "cascode_bias must be one of diode, replica"),
+    ("source_margin = 0.03", "source_margin = 0", "topology.source_margin must be positive"),
     ("core_ratio = 4\n", "", "bias lacks the key core_ratio"),
     ("[startup]\n", "", "lacks the section \\[startup\\]"),
     ("pullup_stack = 4", "pullup_stack = 2.5", "pullup_stack must be a whole number"),
@@ -53,6 +56,11 @@ def test_broken_spec_names_the_key(tmp_path, old, new, message):
     path = copy_without(tmp_path, DEFAULT.read_text(), old, new)
     with pytest.raises(SpecError, match=message):
         spec.read_spec(path, ROOT)
+
+
+def test_extra_capacitance_takes_the_place_of_the_aim(tmp_path):
+    path = copy_without(tmp_path, DEFAULT.read_text(), "ugf_aim = 24.62e6\n", "extra_capacitance = 0.0\n")
+    assert spec.read_spec(path, ROOT).topology["extra_capacitance"] == 0.0
 
 
 def test_fold_ratio_just_past_one_is_accepted(tmp_path):

@@ -36,6 +36,13 @@ TERMINALS = {
     "MS1": ("VDD", "ST", "VN", "VSS"),
     "MS2": ("ST", "VN", "VSS", "VSS"),
 }
+# Replica stacks that take the place of the two cascode-leg diodes
+REPLICA_TERMINALS = {
+    "MB8": ("VBN2", "VBN2", "RN", "VSS"),
+    "MB11": ("RN", "VBN2", "VSS", "VSS"),
+    "MB10": ("VBP2", "VBP2", "RP", "VDD"),
+    "MB12": ("RP", "VBP2", "VDD", "VDD"),
+}
 PULLUP_ROLE = "start-up pull-up"
 PAIR_DEVICES = ("M1", "M2")
 PRIMITIVES = {"nfet_01v8": sky.primitives.NMOS_1p8V_STD, "pfet_01v8": sky.primitives.PMOS_1p8V_STD,
@@ -117,6 +124,8 @@ def build(sizing):
             continue
         if name in pullups:
             terminals = pullup_terminals(pullups.index(name), len(pullups))
+        elif name in REPLICA_TERMINALS and {"MB11", "MB12"} <= set(devices):
+            terminals = REPLICA_TERMINALS[name]
         elif name in TERMINALS:
             terminals = TERMINALS[name]
         else:

@@ -30,13 +30,23 @@ xPAIR INP INN F1 F2 TAIL VSS ota_fc_pair
 xRB1 RS RM VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ bias.xhigh }}
 xRB2 RM VSS VSS sky130_fd_pr__res_generic_nd w={{ bias.nd_width }} l={{ bias.nd }}
 
-* Sink, VBN2 and VBP2 legs
+* Sink, VBN2 and VBP2 legs, each cascode leg a diode or a replica stack
 {{ mos("MB5", "VBN", "VP", "VDD", "VDD") -}}
 {{ mos("MB6", "VBN", "VBN", "VSS", "VSS") -}}
 {{ mos("MB7", "VBN2", "VP", "VDD", "VDD") -}}
+{% if "MB11" in devices %}
+{{ mos("MB8", "VBN2", "VBN2", "RN", "VSS") -}}
+{{ mos("MB11", "RN", "VBN2", "VSS", "VSS") -}}
+{% else %}
 {{ mos("MB8", "VBN2", "VBN2", "VSS", "VSS") -}}
+{% endif %}
 {{ mos("MB9", "VBP2", "VN", "VSS", "VSS") -}}
+{% if "MB12" in devices %}
+{{ mos("MB10", "VBP2", "VBP2", "RP", "VDD") -}}
+{{ mos("MB12", "RP", "VBP2", "VDD", "VDD") -}}
+{% else %}
 {{ mos("MB10", "VBP2", "VBP2", "VDD", "VDD") -}}
+{% endif %}
 {% if "MS1" in devices %}
 
 * Start-up injector from VDD into VN, its pull-down and the pull-up stack from VDD to ST

@@ -1,0 +1,138 @@
+# Netlist check against the sizing
+
+import re
+from pathlib import Path
+
+from .. import pair
+from . import NetlistError, spice
+
+KIT_PREFIX = "sky130_fd_pr__"
+TRANSISTOR_PREFIXES = (KIT_PREFIX + "nfet", KIT_PREFIX + "pfet")
+TOLERANCE_UM = 1e-6
+MULTIPLIERS = ("nf", "m", "mult")
+SHOWN = 8
+
+
+def check_netlist(path, sizing, names=None):
+    """Raise NetlistError where a written netlist disagrees with the sizing's devices, or with those named."""
+    path = Path(path)
+    cells = read_cells(path)
+    block, devices = sizing_devices(sizing, names)
+    problems = []
+    accounted = set()
+    checked = set()
+
+    # Find each device's fingers in its own cell
+    for name, device in devices.items():
+        cell = pair.CELL if name in pair.PAIR_DEVICES else block
+        checked.add(cell.lower())
+        if cell.lower() not in cells:
+            raise NetlistError(f"{path} has no subcircuit {cell}, which should hold {name}")
+        instances = cells[cell.lower()]
+        pattern = re.compile(rf"x{re.escape(name.lower())}_\d+")
+        count = sum(1 for key in instances if pattern.fullmatch(key))
+        if count != device["fingers"]:
+            problems.append(f"{name} has {count} instances in {cell} but {device['fingers']} fingers in the sizing")
+        for finger in range(device["fingers"]):
+            key = f"x{name.lower()}_{finger}"
+            if key not in instances:
+                problems.append(f"{name} finger {finger} (x{name}_{finger}) is missing from {cell}")
+                continue
+            accounted.add((cell.lower(), key))
+            problems.extend(compare(name, finger, instances[key], device))
+
+    # Refuse a transistor that no sizing device accounts for
+    for cell, instances in cells.items():
+        for key, instance in instances.items():
+            model = model_of(instance)
+            if model.lower().startswith(TRANSISTOR_PREFIXES) and (cell, key) not in accounted:
+                problems.append(f"{instance.name} in {cell} is a {model} that no device of the sizing accounts for")
+
+    # Require the block to place the pair cell once when both are checked
+    if checked == {block.lower(), pair.CELL.lower()}:
+        placed = [key for key, instance in cells[block.lower()].items() if instance.model.lower() == pair.CELL.lower()]
+        if len(placed) != 1:
+            problems.append(f"{block} places {pair.CELL} {len(placed)} times instead of once")
+
+    # Report the first disagreements
+    if problems:
+        shown = "; ".join(problems[:SHOWN])
+        more = f"; and {len(problems) - SHOWN} more" if len(problems) > SHOWN else ""
+        raise NetlistError(f"{path} disagrees with the sizing: {shown}{more}")
+
+
+def read_cells(path):
+    """Return each subcircuit's instances by lower-case name, under the subcircuit's lower-case name."""
+    try:
+        subckts = spice.read(path.read_text())
+    except OSError as error:
+        raise NetlistError(f"{path} cannot be read: {error}") from None
+    except spice.SpiceError as error:
+        raise NetlistError(f"{path} does not parse: {error}") from None
+    cells = {}
+    for subckt in subckts.values():
+        if subckt.name.lower() in cells:
+            raise NetlistError(f"{path} defines {subckt.name} twice when case is ignored")
+        instances = {}
+        for instance in subckt.instances.values():
+            if instance.name.lower() in instances:
+                raise NetlistError(f"{path} holds {instance.name} twice in {subckt.name} when case is ignored")
+            instances[instance.name.lower()] = instance
+        cells[subckt.name.lower()] = instances
+    return cells
+
+
+def sizing_devices(sizing, names):
+    """Return the block's name and the named devices' model, finger width, length and finger count."""
+    try:
+        block = sizing["block"]
+        every = sizing["devices"]
+        names = list(every) if names is None else list(names)
+    except (KeyError, TypeError) as error:
+        raise NetlistError(f"the sizing gives no block and devices to check: {error!r}") from None
+    if not isinstance(block, str):
+        raise NetlistError(f"the sizing's block is {block!r}, not a cell name")
+    devices = {}
+    for name in names:
+        try:
+            device = every[name]
+            fingers = device["fingers"]
+            if not isinstance(fingers, int) or fingers < 1:
+                raise ValueError(f"fingers is {fingers!r}")
+            devices[name] = {"model": KIT_PREFIX + device["model"], "fingers": fingers,
+                             "w": round(device["w_um"] / fingers, 4), "l": float(device["l_um"])}
+        except (KeyError, TypeError, ValueError) as error:
+            raise NetlistError(f"the sizing gives no usable {name}: {error!r}") from None
+    return block, devices
+
+
+def model_of(instance):
+    # Take the last node of a bare element, because the reader keeps only a subcircuit call's model apart
+    if instance.model or not instance.nodes:
+        return instance.model
+    return instance.nodes[-1]
+
+
+def compare(name, finger, instance, device):
+    """Return the differences between one finger and the sizing."""
+    problems = []
+    where = f"{name} finger {finger} ({instance.name})"
+    if instance.model.lower() != device["model"].lower():
+        problems.append(f"{where}: model is {instance.model or 'missing'} in the netlist, {device['model']} in the sizing")
+    for field in ("w", "l"):
+        value = instance.params.get(field)
+        if value is None:
+            problems.append(f"{where}: {field} is missing in the netlist, {text(device[field])} in the sizing")
+        elif abs(value - device[field]) > TOLERANCE_UM:
+            problems.append(f"{where}: {field} is {text(value)} in the netlist, {text(device[field])} in the sizing")
+
+    # Refuse a multiplier, because it would widen the finger past the sizing's width
+    for field in MULTIPLIERS:
+        value = instance.params.get(field, 1.0)
+        if value != 1.0:
+            problems.append(f"{where}: {field} is {text(value)} in the netlist, 1 for one finger")
+    return problems
+
+
+def text(value):
+    return format(value, ".10g")

@@ -1,0 +1,204 @@
+# Design-space search tests
+
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from milliamp_sizer import explore, netlist, op, sizing, spec
+from milliamp_sizer.explore import ExploreError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "ota_fc.toml"
+CORNERS = ("tt", "ss_hot")
+GOOD = {"gain_db": 62.0, "ugf": 25e6, "pm_deg": 70.0, "noise_100k": 20e-9, "supply": 300e-6, "swing": 1.1}
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return spec.read_spec(SPEC, ROOT).rows
+
+
+def predictions(**changes):
+    """Return predictions at two corners under both resistor models, with changes as (corner, model): figures."""
+    result = {corner: {name: dict(GOOD) for name in sizing.RESISTOR_MODELS} for corner in CORNERS}
+    for where, figures in changes.items():
+        corner, name = where.split("__")
+        result[corner][name].update(figures)
+    return result
+
+
+def point(index, margins):
+    worst = explore.score(margins)
+    return {"index": index, "settings": {}, "margins": margins, "score": worst[0], "binding": [worst[1], worst[2]]}
+
+
+# Margins and ranking
+
+def test_margins_are_relative_to_each_limit(rows):
+    margins = explore.relative_margins(predictions(ss_hot__silicon={"swing": 0.95, "gain_db": 61.2}), rows)
+
+    # Take swing 50 mV short of 1 V as -5 percent, and 1.2 dB over 60 dB as +2 percent
+    assert margins["output_swing"]["ss_hot"]["relative"] == pytest.approx(-0.05)
+    assert margins["output_swing"]["ss_hot"]["model"] == "silicon"
+    assert margins["dc_gain"]["ss_hot"]["relative"] == pytest.approx(0.02)
+    assert margins["input_noise"]["tt"]["relative"] == pytest.approx(0.2)
+    assert margins["supply_current"]["tt"]["relative"] == pytest.approx(0.25)
+    worst = explore.score(margins)
+    print(f"worst {worst}")
+    assert worst[1:] == ("output_swing", "ss_hot")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_ranking_takes_the_larger_worst_margin_in_either_order(rows, order):
+    weak = point(0, explore.relative_margins(predictions(tt__ngspice={"pm_deg": 66.0}), rows))
+    strong = point(1, explore.relative_margins(predictions(ss_hot__ngspice={"noise_100k": 23e-9}), rows))
+    failed = {"index": 2, "settings": {}, "error": "ugf at tt: no room"}
+    points = [(weak, strong)[order[0]], failed, (weak, strong)[order[1]]]
+    ranked = explore.rank(points)
+    print(f"order {[entry['index'] for entry in ranked]}, scores {weak['score']:.4f} and {strong['score']:.4f}")
+    assert [entry["index"] for entry in ranked] == [1, 0, 2]
+
+    # Take the worse resistor model at a corner in either order
+    for first, second in (("ngspice", "silicon"), ("silicon", "ngspice")):
+        margins = explore.relative_margins(predictions(**{f"tt__{first}": {"ugf": 21e6},
+                                                          f"tt__{second}": {"ugf": 22e6}}), rows)
+        assert margins["ugf"]["tt"]["model"] == first
+
+
+def test_point_just_past_a_limit_is_ranked_as_missing_it(rows):
+    under = point(0, explore.relative_margins(predictions(ss_hot__silicon={"swing": 0.9995}), rows))
+    over = point(1, explore.relative_margins(predictions(ss_hot__silicon={"swing": 1.0005}), rows))
+    assert under["score"] < 0 < over["score"]
+    assert [entry["index"] for entry in explore.rank([under, over])] == [1, 0]
+    assert set(explore.unmet_rows([under], rows)) == {"output_swing"}
+    assert explore.unmet_rows([under, over], rows) == {}
+
+    # Keep the supply row's sense: 400.2 uA misses and 399.8 uA holds
+    high = point(2, explore.relative_margins(predictions(tt__ngspice={"supply": 400.2e-6}), rows))
+    low = point(3, explore.relative_margins(predictions(tt__ngspice={"supply": 399.8e-6}), rows))
+    assert high["score"] < 0 < low["score"]
+
+
+@pytest.mark.parametrize("figures", [{"swing": math.nan}, {"gain_db": math.inf}])
+def test_figure_that_is_not_finite_fails(rows, figures):
+    with pytest.raises(ExploreError, match="is"):
+        explore.relative_margins(predictions(tt__ngspice=figures), rows)
+
+
+def test_front_keeps_only_unbeaten_points(rows):
+    wide = point(0, explore.relative_margins(predictions(ss_hot__ngspice={"swing": 1.02, "gain_db": 58.0}), rows))
+    gainy = point(1, explore.relative_margins(predictions(ss_hot__ngspice={"swing": 0.95, "gain_db": 61.0}), rows))
+    beaten = point(2, explore.relative_margins(predictions(ss_hot__ngspice={"swing": 0.94, "gain_db": 60.5}), rows))
+    assert [entry["index"] for entry in explore.front([beaten, gainy, wide])] == [1, 0]
+
+
+def test_simulated_margins_refuse_a_missing_bench_or_figure(rows):
+    runs = {"loop": {"tt": {"gain_db": 61.0, "ugf_mhz": 25.0, "pm_deg": 70.0}},
+            "noise": {"tt": {"vn_100k_nv": 20.0}}, "dc": {"tt": {"idd_ua": 300.0}}}
+    with pytest.raises(ExploreError, match="swing bench did not run"):
+        explore.simulated_margins(runs, rows)
+    runs["swing"] = {"tt": {"swing_low_v": 0.3}}
+    with pytest.raises(ExploreError, match="printed no swing_v"):
+        explore.simulated_margins(runs, rows)
+    runs["swing"] = {"tt": {"swing_v": 1.1}}
+    margins = explore.simulated_margins(runs, rows)
+    assert margins["output_swing"]["tt"]["relative"] == pytest.approx(0.1)
+
+
+# The search
+
+def test_count_bounds_the_search_and_the_seed_fixes_it():
+    first = explore.search(SPEC, ROOT, count=6, seed=3, jobs=2)
+    second = explore.search(SPEC, ROOT, count=6, seed=3, jobs=2)
+    print(f"scores {[entry.get('score') for entry in first]}")
+    assert sorted(entry["index"] for entry in first) == list(range(6))
+    assert [entry["settings"] for entry in first] == [entry["settings"] for entry in second]
+    assert len({json.dumps(entry["settings"], sort_keys=True) for entry in first}) == 6
+
+    # Hold the base point, which the search sizes first, to the sizer's own prediction
+    base = next(entry for entry in first if entry["index"] == 0)
+    design = sizing.size(spec.read_spec(SPEC, ROOT))
+    assert base["margins"]["output_swing"]["ss_hot"]["value"] == pytest.approx(design["rows"]["output_swing"]["worst"],
+                                                                               abs=1e-9)
+
+
+@pytest.mark.parametrize("count", [0, -2, 1.5, True])
+def test_count_that_is_not_a_positive_whole_number_fails(count):
+    with pytest.raises(ExploreError, match="count"):
+        explore.search(SPEC, ROOT, count=count)
+
+
+def test_garbled_spec_fails(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("limits = [\n")
+    with pytest.raises(ExploreError, match="cannot be read"):
+        explore.search(garbled, ROOT, count=2)
+
+
+def test_budget_that_meets_no_row_names_the_row_and_corner(tmp_path):
+    command = [sys.executable, "-m", "milliamp_sizer.cli", "explore", str(SPEC), "--count", "6", "--jobs", "2",
+               "--budget-min", "40e-6", "--budget-max", "45e-6", "--out", str(tmp_path)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 1
+    assert result.stderr.startswith("msizer: error: ")
+    assert re.search(r"ugf at ss_(hot|cold): no point of the search meets it; the best, point \d+, reads [\d.]+ MHz",
+                     result.stderr)
+    assert (tmp_path / "ranked.md").is_file()
+
+
+# Replica bias
+
+@pytest.fixture(scope="module")
+def replica(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("replica")
+    data = explore.apply(tomllib.loads(SPEC.read_text()), {"topology.cascode_bias": "replica"})
+    parsed = spec.parse_spec(data, SPEC, ROOT)
+    design = sizing.size(parsed)
+    sizing_path = sizing.write_sizing(design, folder, SPEC)
+    netlists = {}
+    for path in ("hdl21", "jinja2"):
+        print(f"writing the replica sizing through the {path} path")
+        netlists[path] = folder / path / "ota_fc.spice"
+        netlist.write_netlist(sizing_path, netlists[path], path=path)
+    return parsed, design, netlists, folder
+
+
+def test_replica_stacks_reach_both_netlist_paths(replica):
+    _, design, netlists, _ = replica
+    texts = {path: netlist.spice.comparable(netlist.spice.read(file.read_text())) for path, file in netlists.items()}
+    assert texts["hdl21"] == texts["jinja2"]
+    instances = texts["jinja2"]["ota_fc"][1]
+    assert instances["xmb8_0"][0] == ("vbn2", "vbn2", "rn", "vss")
+    assert instances["xmb11_0"][0] == ("rn", "vbn2", "vss", "vss")
+    assert instances["xmb10_0"][0] == ("vbp2", "vbp2", "rp", "vdd")
+    assert instances["xmb12_0"][0] == ("rp", "vbp2", "vdd", "vdd")
+    assert design["devices"]["MB11"]["model"] == design["devices"]["M4"]["model"]
+    assert design["devices"]["MB12"]["model"] == design["devices"]["M10"]["model"]
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
+def test_replica_bias_tracks_the_hand_model_in_simulation(replica, corner_name):
+    parsed, design, netlists, folder = replica
+    corner = next(entry for entry in parsed.corners if entry.name == corner_name)
+    point = op.run_corner(netlists["hdl21"], corner, design["devices"], folder / f"op-{corner_name}")
+    predicted = design["predictions"][corner_name]["ngspice"]
+    fold = point["nodes"]["f2"]
+    source = corner.vdd - point["nodes"]["s2"]
+    print(f"{corner_name}: folding node {fold:.4f} V against {predicted['fold_node']:.4f} V, source node "
+          f"{source:.4f} V against {predicted['source_vsd']:.4f} V, VBN2 {point['nodes']['vbn2']:.4f} V against "
+          f"{predicted['vbn2']:.4f} V")
+
+    # Hold each node within 10 mV, which a factor of 2 in the margin or a swapped leg would break
+    assert fold == pytest.approx(predicted["fold_node"], abs=0.010)
+    assert source == pytest.approx(predicted["source_vsd"], abs=0.010)
+    assert point["nodes"]["vbn2"] == pytest.approx(predicted["vbn2"], abs=0.010)
+    assert point["nodes"]["vbp2"] == pytest.approx(predicted["vbp2"], abs=0.010)
+    assert op.region(point["devices"]["MB11"]) == "linear"
+    assert op.region(point["devices"]["M4"]) == "saturation"

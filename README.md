@@ -120,6 +120,8 @@ The default specification is attempt 2 of the design review (section Attempts at
 
 Every transistor is one kit instance a finger (`nf=1`), with the junctions of an inner finger as in the tables, and every MIM unit of the load and of the extra capacitance is its own instance with its top plate on OUT. No instance of the project's own cells carries `m=`, and the block holds no ideal element. The start-up branch is an nfet injector (MS1, 0.42/8 um) from VDD into VN whose gate ST is pulled up by a stack of four 0.42/8 um pfets and pulled down by one finger of MB1 (MS2). While the bias sits at zero current, ST is high and MS1 lifts VN. Once VN runs, MS2 holds ST near VSS and MS1 is off with its gate below its source. The stack then draws about 0.34 uA at tt.
 
+Once the netlist is written, `msizer netlist` reads it back with the project's SPICE reader and holds it against the sizing (`milliamp_sizer/netlist/check.py`). Every device of `sizing.json` must appear as exactly its `fingers` instances, `xNAME_0` upward, with M1 and M2 in `ota_fc_pair` and the others in `ota_fc`. Each instance must carry the sizing's model, a width of `w_um / fingers` rounded to 4 decimals and the sizing's length, within 1e-6 um, and no `nf`, `m` or `mult` other than 1. The block must place `ota_fc_pair` once, and no kit nfet or pfet may stand in the netlist that the sizing does not list. A disagreement, a missing subcircuit or a line that the reader cannot parse fails the command with exit code 1 and a message that names the device, the finger and both values. The netlist that failed is left in place for you to read. `msizer netlist --cell ota_fc_pair` checks M1 and M2 the same way, with any `--fingers`, `--finger-w` and `--l` in place of the sizing's.
+
 The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built with sky130-hdl21's MOS, res_generic_nd and MIM primitives. The kit's `sky130_fd_pr__res_xhigh_po_0p35` is declared as an `h.ExternalModule` with ports r0, r1 and sub and parameter l. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every size and junction is given as a plain number, so the netlist holds no expression for LVS to read. The generator writes them through its own SPICE netlister, because Hdl21's own quotes every value (`w='5'`) and ngspice bins a quoted size like a parameter. A 5 um finger then landed in the kit's 3 um to 5 um model bin instead of the 5 um to 7 um bin that the tables, the Jinja2 path and an extraction use, and the 0.5 um PMOS devices crossed the bin edge in L. It also writes the kit's default of 0.14 / w diffusion squares for `nrd` and `nrs`, where sky130-hdl21 would write an expression of its own. `tests/test_netlist.py::test_both_paths_simulate_alike` holds the loop gain of the two paths at ss_cold within 0.05 dB (60.761 against 60.743 dB when written), and `studies/convergence/paths.py` compares the vth, gds and gm of every finger. Netgen, run by hand with the kit's setup on the two netlists of the default sizing on 2026-12-25, matched them uniquely with no property error, and reported property errors once one finger's width was changed in one of them. When that venv does not import `hdl21` and `sky130_hdl21`, the same subcircuit comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
 
 ## Operating point
@@ -313,7 +315,7 @@ As a benchmark rather than a timed test, `time .venv/bin/msizer sweep` took 4 mi
 
 ## The input pair
 
-`ota_fc_pair` holds M1 (gate INP, drain D1) and M2 (gate INN, drain D2), two pfet_01v8 devices built from unit fingers. Its size is that of M1 in `build/ota_fc/sizing.json`, which in the default sizing is 48 fingers of 6.81/0.75 um each.
+`ota_fc_pair` holds M1 (gate INP, drain D1) and M2 (gate INN, drain D2), built from unit fingers of the model that the sizing gives M1. A sizing that gives M2 another model or size is refused. Its size is that of M1 in `build/ota_fc/sizing.json`, which in the default sizing is 48 fingers of 6.81/0.75 um each.
 
 | port | function |
 |---|---|
@@ -331,7 +333,7 @@ You can draw a different size with the same command, which takes what you do not
 .venv/bin/msizer netlist --cell ota_fc_pair --fingers 8 --finger-w 5 --l 0.5 --out build/pair_8x5
 ```
 
-The finger count must be a multiple of 4, the gate length at least 0.5 um and the finger width at least 1 um, both on a 0.01 um grid. Only the size of the default sizing is signed off in CI.
+The finger count must be a multiple of 4, the gate length at least 0.5 um and the finger width at least 1 um, both on a 0.01 um grid. The schematic takes any of the four devices and a gate length down to the kit's shortest for the model (0.35 um for `pfet_01v8_lvt`, 0.15 um for the others). The layout draws `pfet_01v8` or `pfet_01v8_lvt` with the kit's Magic generator of that model and refuses an nfet, because the pair is drawn in an n-well. Only the size of the default sizing is signed off in CI.
 
 ## Guard-ring check
 
@@ -349,7 +351,7 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 |---|---|
 | `milliamp_sizer/` | the Python package and its `msizer` command |
 | `specs/` | sizing specifications, which read their rows and corners from the limits files in `signoff/` |
-| `milliamp_sizer/netlist/` | the Hdl21 generator, the Jinja2 template, the writer that picks between them and the SPICE reader |
+| `milliamp_sizer/netlist/` | the Hdl21 generator, the Jinja2 template, the writer that picks between them, the SPICE reader and the check of a netlist against the sizing |
 | `benches/` | ngspice benches shared by `signoff` and `msizer sim` |
 | `layout/` | layout checks run with KLayout |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
