@@ -260,7 +260,8 @@ def command_explore(args):
     sized = [point for point in points if not point.get("error")]
     if args.simulate:
         base = tomllib.loads(Path(args.spec).read_text())
-        candidates = explore.simulate(sized[:args.simulate], base, Path.cwd(), args.out, args.jobs)
+        candidates = explore.simulate(explore.choose(points, args.simulate), base, Path.cwd(), args.out, args.jobs)
+        candidates = explore.simulated_order(candidates)
     explore.write(points, rows, args.out, command, candidates)
     print(f"msizer explore: wrote {Path(args.out) / 'ranked.md'}, front.md, front.png and points.json"
           + (" and candidates.md" if candidates else ""))
@@ -272,8 +273,12 @@ def command_explore(args):
               f"reads {entry['value']:.4g} {explore.sizing.ROW_FIGURES[name][2]} at {corner_name}")
     for candidate in candidates or []:
         relative, name, corner_name = candidate["score"]
+        missed = [row for row, by_corner in candidate["simulated"].items()
+                  if any(entry["relative"] < 0 for entry in by_corner.values())]
         print(f"  {candidate['name']} (point {candidate['point']['index']}): simulated {relative:+.4f}, "
-              f"binding at {name} {corner_name}")
+              f"binding at {name} {corner_name}, misses {', '.join(missed) or 'no row'}")
+    if candidates:
+        print(f"msizer explore: the best simulated candidate is {candidates[0]['name']}")
 
 
 def command_report(args):

@@ -33,6 +33,7 @@ SEED = 1
 COUNT = 800
 
 # Candidate runs
+FRONT_CANDIDATES = 2
 BENCHES = ("loop", "noise", "swing", "dc")
 OUTPUT = Path("build/explore")
 
@@ -370,6 +371,46 @@ def search(spec_path, root=None, count=COUNT, seed=SEED, jobs=None, budget_max=N
 
 # Candidate runs
 
+def structure(point):
+    """Return a point's devices, lengths and bias form, which tell its neighbours from other designs."""
+    settings = point["settings"]
+    return (tuple((settings[f"roles.{role}.device"], settings[f"roles.{role}.l_um"]) for role in spec.ROLES),
+            settings["topology.cascode_bias"])
+
+
+def held_front(points, row_name="output_swing"):
+    """Return the front's points at which every row but row_name holds, widest swing first."""
+    held = [point for point in front(points, row_name) if next_binding(point["margins"], row_name)[0] >= 0]
+    return sorted(held, key=lambda point: -row_worst(point["margins"], row_name)[1]["relative"])
+
+
+def choose(ranked, count, front_count=FRONT_CANDIDATES):
+    """Pick count sized points: the front's widest points that hold every other row, then the best points.
+
+    Among the best points each new structure is taken before a second point of one already taken.
+    """
+    sized = [point for point in ranked if not point.get("error")]
+    chosen = held_front(sized)[:min(front_count, count)] if front_count else []
+    seen = {structure(point) for point in chosen}
+    for point in sized:
+        if len(chosen) < count and structure(point) not in seen and point not in chosen:
+            chosen.append(point)
+            seen.add(structure(point))
+    for point in sized:
+        if len(chosen) < count and point not in chosen:
+            chosen.append(point)
+    return chosen
+
+
+def simulated_order(candidates):
+    """Order simulated candidates by the rows they miss, fewest first, and then by their worst margin."""
+    def key(candidate):
+        missed = sum(1 for by_corner in candidate["simulated"].values()
+                     if any(entry["relative"] < 0 for entry in by_corner.values()))
+        return (missed, -candidate["score"][0])
+    return sorted(candidates, key=key)
+
+
 def candidate_data(base, point):
     return apply(base, point["settings"])
 
@@ -502,9 +543,13 @@ def write(points, rows, out, command, candidates=None, plot=True):
     # Predicted against simulated
     if candidates:
         lines = ["# Candidates simulated", "",
-                 f"Written by `{command}`. Each candidate was netlisted and run on the loop, noise, swing and dc benches "
-                 "at every corner. Each cell gives the simulated figure and, in brackets, the hand model's under the "
-                 "worse resistor model.", ""]
+                 f"Written by `{command}`. The candidates are the two widest points of the swing front at which the "
+                 "hand model holds every other row, and then the best points of the search, each new arrangement of "
+                 "devices and lengths taken before a second point of one already taken. Each was netlisted and run "
+                 "on the loop, noise, swing and dc benches at every corner, and they are listed by the rows they "
+                 "miss, fewest first, and then by their worst margin, so the first is the best simulated candidate. "
+                 "Each cell gives the simulated figure and, in brackets, the hand model's under the worse resistor "
+                 "model.", ""]
         for candidate in candidates:
             point = candidate["point"]
             relative, row_name, corner_name = candidate["score"]

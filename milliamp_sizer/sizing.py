@@ -16,6 +16,8 @@ BIAS_LEGS = 5
 NOISE_FREQUENCY = 1e5
 SWING_STEP = 0.005
 COARSE = 4
+LEG_UNITS = 3
+MIRROR_PASSES = 4
 GRID_UM = 0.01
 MIRROR_FINGER_MIN_UM = 5.0
 
@@ -144,15 +146,33 @@ def density_at(device, pair, l_um, vgs, vds, vsb=0.0):
 def gate_voltage(device, pair, l_um, vds, current, w_um, vsb=0.0):
     """Return the VGS at which a device carries current at vds, without the noise tables' density bounds."""
     density = current / (w_um * 1e-6)
-    vgs_grid = table(device, pair).data["vgs"]
+    data = table(device, pair)
+    vgs_grid = data.data["vgs"]
+    vds = min(max(vds, tables.VDS_STEP), tables.VDS_MAX)
     total = 0.0
     for index, weight in _length_weights(device, pair, l_um):
-        curve = _curve_at_length(device, pair, index, vds, vsb)
-        if not curve[0] < math.log(density) < curve[-1]:
-            raise SizingError(f"{device} at L = {l_um:g} um cannot carry {density:.3g} uA/um at VDS = {vds:.3f} V "
-                              f"within the tables' VGS")
-        total += weight * float(np.interp(math.log(density), curve, vgs_grid))
+        for row, row_weight in data._vsb_rows(min(max(vsb, 0.0), 0.4)):
+            if row_weight < 1e-12:
+                continue
+            curve = np.log(np.maximum(data._row(index, vds, row)["id_w"], 1e-30))
+            if not curve[0] < math.log(density) < curve[-1]:
+                raise SizingError(f"{device} at L = {l_um:g} um cannot carry {density:.3g} uA/um at VDS = {vds:.3f} V "
+                                  f"within the tables' VGS")
+            total += weight * row_weight * float(np.interp(math.log(density), curve, vgs_grid))
     return total
+
+
+def diode_vgs(device, pair, current, vsb=0.0):
+    """Return the VGS of a diode-connected device carrying current with its source at vsb."""
+    vgs = 0.6
+    for _ in range(3):
+        vgs = gate_voltage(device.model, pair, device.l_um, vgs, current, device.w_um, vsb)
+    return vgs
+
+
+def mirror_current(device, pair, vgs, vds):
+    """Return the current of a mirror output device (a sizing entry) at its gate and drain voltages."""
+    return density_at(device["model"], pair, device["l_um"], vgs, vds) * device["w_um"] * 1e-6
 
 
 def solve(function, low, high, what):
@@ -252,25 +272,40 @@ def predict(design, corner, resistor_model):
     # Currents from the reference
     resistance = bias_resistance(bias, corner, resistor_model)
     reference = reference_current(bias, pair, resistance)
+
+    def device_point(name, vds, current, vsb=0.0):
+        dev = m[name]
+        return look(dev["model"], pair, dev["l_um"], vds, current, dev["w_um"], vsb)
+
+    # Read the tail and the sinks at their own drain voltages, because their diodes sit at VGS
+    tail_gate = diode_vgs(Device(**m["MB3"]), pair, reference)
+    sink_gate = diode_vgs(Device(**m["MB6"]), pair, reference)
     tail = reference * bias["tail_ratio"]
     sink = reference * bias["sink_ratio"]
+    tail_vsd = vdd - vicm - device_point("M1", 0.5, tail / 2)["vgs"]
+    for _ in range(MIRROR_PASSES):
+        half = tail / 2
+        branch = sink - half
+        if branch <= 0:
+            raise SizingError(f"slew at {corner.name}: the sinks carry {sink * 1e6:.3g} uA, less than the input's "
+                              f"{half * 1e6:.3g} uA")
+        fold, source_vsd, vbn2, vsg_leg = cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm,
+                                                             corner.name)
+        tail_node = vicm + device_point("M1", max(vdd - tail_vsd - fold, 0.02), half)["vgs"]
+        tail_vsd = vdd - tail_node
+        if tail_vsd < 0.02:
+            raise SizingError(f"headroom at {corner.name}: the tail has {tail_vsd:.3f} V across it at vicm {vicm:g} V")
+        tail = mirror_current(m["M3"], pair, tail_gate, tail_vsd)
+        sink = mirror_current(m["M4"], pair, sink_gate, fold)
     half = tail / 2
     branch = sink - half
     if branch <= 0:
         raise SizingError(f"slew at {corner.name}: the sinks carry {sink * 1e6:.3g} uA, less than the input's "
                           f"{half * 1e6:.3g} uA")
-
-    # Folding sinks and node
-    def device_point(name, vds, current, vsb=0.0):
-        dev = m[name]
-        return look(dev["model"], pair, dev["l_um"], vds, current, dev["w_um"], vsb)
-
     fold, source_vsd, vbn2, vsg_leg = cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm, corner.name)
     m4 = device_point("M4", fold, sink)
 
     # Input pair and tail
-    guess = device_point("M1", 0.5, half)
-    tail_node = vicm + guess["vgs"]
     m1 = device_point("M1", max(tail_node - fold, 0.02), half)
     tail_node = vicm + m1["vgs"]
     if tail_node - fold < 0.02:
@@ -315,7 +350,8 @@ def predict(design, corner, resistor_model):
     low, high = swing_edges(m, pair, m1, m4, m10, fold, vdd, source_vsd, branch)
 
     # Supply current and slew
-    supply = tail + 2 * branch + BIAS_LEGS * reference
+    legs = BIAS_LEGS - 2 + bias.get("vbn2_units", 1) + bias.get("vbp2_units", 1)
+    supply = tail + 2 * branch + legs * reference
     slew = model.slew_rate(tail, branch, c_out)
     return {
         "corner": corner.name, "resistor_model": resistor_model, "resistance": resistance,
@@ -403,15 +439,47 @@ def unit_finger(name, role, reference, finger_max):
     return round(finger, 4), fingers
 
 
-def size_devices(spec):
-    """Turn the budget, the fold ratio and each role's density into devices and bias ratios."""
+def mirror_shares(spec, reference, tail_unit, sink_unit):
+    """Return what one tail unit and one sink unit carry at tt, as fractions of the reference.
+
+    Each diode sits at VGS while its mirror's output sits near vdsat (the sinks) or across the tail's
+    headroom, so each unit carries less than the reference. The sinks' drain is taken at vdsat plus the margin.
+    """
+    tt = next((corner for corner in spec.corners if corner.process == "tt"), None)
+    if tt is None:
+        raise SizingError("the specification has no tt corner to size at")
+    pair = tt.pair
+    shares = []
+    for role, (finger, count), drain in (("tail", tail_unit, None), ("sink", sink_unit, None)):
+        entry = spec.roles[role]
+        unit = Device(role, role, entry.device, finger * count, entry.l_um, count, reference)
+        gate = diode_vgs(unit, pair, reference)
+        if role == "tail":
+            entry_input = spec.roles["input"]
+            drain = tt.vdd - tt.vicm - table(entry_input.device, pair).lookup(
+                entry_input.l_um * 1e-6, 0.5, entry_input.id_per_w).vgs
+        else:
+            drain = table(entry.device, pair).lookup(entry.l_um * 1e-6, 0.3, entry.id_per_w).vdsat + \
+                spec.topology["vdsat_margin"]
+        if drain < tables.VDS_STEP:
+            raise SizingError(f"headroom at tt: the {role} has {drain:.3f} V across it")
+        shares.append(mirror_current({"model": unit.model, "l_um": unit.l_um, "w_um": unit.w_um}, pair, gate, drain)
+                      / reference)
+    return shares
+
+
+def size_devices(spec, legs=BIAS_LEGS):
+    """Turn the budget, the fold ratio and each role's density into devices and bias ratios.
+
+    legs counts the reference currents that the bias draws from the budget.
+    """
     topology = spec.topology
     roles = spec.roles
     bias = dict(spec.bias)
     reference = bias["reference"]
-    tail = (spec.current - BIAS_LEGS * reference) / (1 + topology["fold_ratio"])
+    tail = (spec.current - legs * reference) / (1 + topology["fold_ratio"])
     if tail <= 0:
-        raise SizingError(f"supply_current at tt: the bias takes {BIAS_LEGS * reference * 1e6:.3g} uA of the "
+        raise SizingError(f"supply_current at tt: the bias takes {legs * reference * 1e6:.3g} uA of the "
                           f"{spec.current * 1e6:.3g} uA budget")
     finger_max = topology["finger_max_um"]
 
@@ -419,11 +487,12 @@ def size_devices(spec):
     tail_role, sink_role = roles["tail"], roles["sink"]
     tail_finger, tail_unit = unit_finger("M3", tail_role, reference, finger_max)
     sink_finger, sink_unit = unit_finger("M4", sink_role, reference, finger_max)
-    tail_units = max(2, round(tail / reference))
-    tail = tail_units * reference
+    tail_share, sink_share = mirror_shares(spec, reference, (tail_finger, tail_unit), (sink_finger, sink_unit))
+    tail_units = max(2, round(tail / (reference * tail_share)))
+    tail = tail_units * reference * tail_share
     half = tail / 2
-    sink_units = math.ceil((1 + topology["fold_ratio"]) * half / reference - 1e-9)
-    sink = sink_units * reference
+    sink_units = math.ceil((1 + topology["fold_ratio"]) * half / (reference * sink_share) - 1e-9)
+    sink = sink_units * reference * sink_share
     branch = sink - half
 
     # Amplifier devices
@@ -460,22 +529,20 @@ def size_devices(spec):
     return devices, bias
 
 
-def _diode_leg(name, role, dev, pair, reference, voltage, finger_max):
-    """Size a diode that shows voltage at the reference current, lengthened until its fingers reach the bin."""
+def _diode_leg(name, role, dev, pair, current, voltage, finger_max):
+    """Size a diode that shows voltage at current, lengthened until its fingers reach the bin; None if none does."""
     lengths = [length for length in tables.device(dev.model).lengths_um if length >= dev.l_um]
     if not lengths:
         raise SizingError(f"{name}: no table length reaches the cascode's {dev.l_um:g} um")
     for length in lengths:
         density = density_at_vgs(dev.model, pair, length, voltage, voltage)
-        width = reference * 1e6 / density
+        width = current * 1e6 / density
         if width / math.ceil(width / finger_max) >= MIRROR_FINGER_MIN_UM:
-            break
-    if reference * 1e6 / density < 0.42:
-        raise SizingError(f"{name}: even at {length:g} um the diode is under the kit's 0.42 um at {voltage:.3f} V")
-    return fingered(name, role, dev.model, reference, length, density, finger_max)
+            return fingered(name, role, dev.model, current, length, density, finger_max)
+    return None
 
 
-def _replica_legs(names, cascode, current_source, pair, reference, gate, finger_max):
+def _replica_legs(names, cascode, current_source, pair, reference, gate, finger_max, last=False):
     """Size a replica stack: the cascode's replica as a diode over the current source's replica in the linear region.
 
     The cascode replica runs near the cascode's density, so its VGS follows the cascode's at every corner.
@@ -488,7 +555,7 @@ def _replica_legs(names, cascode, current_source, pair, reference, gate, finger_
     finger = cascode.w_um / cascode.fingers
     count = max(1, round(reference / cascode.current * cascode.fingers))
     top = Device(top_name, top_role, cascode.model, round(finger * count, 4), cascode.l_um, count, reference)
-    middle = solve(lambda voltage: voltage + replica_vgs(top, pair, reference, voltage) - gate, 0.005, gate - 0.05,
+    middle = solve(lambda voltage: voltage + diode_vgs(top, pair, reference, voltage) - gate, 0.005, gate - 0.05,
                    f"{top_name}'s source voltage at tt")
 
     # Lengthen the source replica until its fingers reach the tables' bin, because a narrow device strays from them
@@ -498,16 +565,11 @@ def _replica_legs(names, cascode, current_source, pair, reference, gate, finger_
         width = reference * 1e6 / density
         if width / math.ceil(width / finger_max) >= MIRROR_FINGER_MIN_UM:
             break
+    else:
+        if not last:
+            return None
     bottom = fingered(bottom_name, bottom_role, current_source.model, reference, length, density, finger_max)
     return top, bottom, middle
-
-
-def replica_vgs(top, pair, reference, vsb):
-    """Return the VGS of a diode-connected cascode replica carrying the reference with its source at vsb."""
-    vgs = 0.6
-    for _ in range(3):
-        vgs = gate_voltage(top.model, pair, top.l_um, vgs, reference, top.w_um, vsb)
-    return vgs
 
 
 def size_cascode_legs(devices, spec, tt, margin, source_margin=None):
@@ -525,41 +587,62 @@ def size_cascode_legs(devices, spec, tt, margin, source_margin=None):
                                 pcascode.w_um, source_vsd)["vgs"]
     finger_max = spec.topology["finger_max_um"]
     voltages = {"vbn2": vbn2, "vbp2": tt.vdd - vsg_leg}
-    if spec.topology.get("cascode_bias", "diode") == "diode":
-        legs = {"MB8": _diode_leg("MB8", "VBN2 diode", ncascode, pair, reference, vbn2, finger_max),
-                "MB10": _diode_leg("MB10", "VBP2 diode", pcascode, pair, reference, vsg_leg, finger_max)}
-        return legs, voltages
+    replica = spec.topology.get("cascode_bias", "diode") == "replica"
 
-    # Stack each cascode's replica on a replica of its current source
+    # Give each leg the fewest units of the reference that bring its devices into the tables' bin
     legs = {}
-    for names, cascode, current_source, gate, key in (
-            (("MB8", "VBN2 cascode replica", "MB11", "VBN2 sink replica"), ncascode, sink, vbn2, "rn"),
-            (("MB10", "VBP2 cascode replica", "MB12", "VBP2 source replica"), pcascode, source, vsg_leg, "rp")):
-        top, bottom, middle = _replica_legs(names, cascode, current_source, pair, reference, gate, finger_max)
-        legs[top.name], legs[bottom.name] = top, bottom
-        voltages[key] = middle
+    plans = ((("MB8", "VBN2 diode", "MB11", "VBN2 sink replica"), ncascode, sink, vbn2, "rn", "vbn2_units"),
+             (("MB10", "VBP2 diode", "MB12", "VBP2 source replica"), pcascode, source, vsg_leg, "rp", "vbp2_units"))
+    for names, cascode, current_source, gate, key, units_key in plans:
+        for units in range(1, LEG_UNITS + 1):
+            last = units == LEG_UNITS
+            if replica:
+                found = _replica_legs((names[0], names[1].replace("diode", "cascode replica"), *names[2:]), cascode,
+                                      current_source, pair, reference * units, gate, finger_max, last)
+                if found:
+                    top, bottom, middle = found
+                    legs[top.name], legs[bottom.name] = top, bottom
+                    voltages[key] = middle
+            else:
+                found = _diode_leg(names[0], names[1], cascode, pair, reference * units, gate, finger_max)
+                if found is None and last:
+                    found = _narrow_diode(names[0], names[1], cascode, pair, reference, gate, finger_max)
+                    units = 1
+                if found:
+                    legs[found.name] = found
+            if found:
+                voltages[units_key] = units
+                break
     return legs, voltages
+
+
+def _narrow_diode(name, role, dev, pair, current, voltage, finger_max):
+    """Size a diode at the longest table length when no count of units brings it into the bin."""
+    length = tables.device(dev.model).lengths_um[-1]
+    density = density_at_vgs(dev.model, pair, length, voltage, voltage)
+    if current * 1e6 / density < 0.42:
+        raise SizingError(f"{name}: even at {length:g} um the diode is under the kit's 0.42 um at {voltage:.3f} V")
+    return fingered(name, role, dev.model, current, length, density, finger_max)
 
 
 def cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm, where):
     """Return (fold, source_vsd, vbn2, vsg_leg): where the bias legs hold the folding and source nodes at a corner."""
     ncascode, pcascode = m["M7"], m["M9"]
 
-    # Find the gate voltages the legs give at this reference current
+    # Find the gate voltages the legs give at this reference current, each leg carrying its units of it
+    currents = {"n": reference * bias.get("vbn2_units", 1), "p": reference * bias.get("vbp2_units", 1)}
     if "MB11" in m:
-        top, bottom = Device(**m["MB8"]), m["MB11"]
-        middle = solve(lambda voltage: density_at(bottom["model"], pair, bottom["l_um"],
-                                                  voltage + replica_vgs(top, pair, reference, voltage), voltage)
-                       * bottom["w_um"] * 1e-6 - reference, 0.005, 0.6, f"the VBN2 replica stack at {where}")
-        vbn2 = middle + replica_vgs(top, pair, reference, middle)
-        top, bottom = Device(**m["MB10"]), m["MB12"]
-        middle = solve(lambda voltage: density_at(bottom["model"], pair, bottom["l_um"],
-                                                  voltage + replica_vgs(top, pair, reference, voltage), voltage)
-                       * bottom["w_um"] * 1e-6 - reference, 0.005, 0.6, f"the VBP2 replica stack at {where}")
-        vsg_leg = middle + replica_vgs(top, pair, reference, middle)
+        gates = {}
+        for side, top_name, bottom_name in (("n", "MB8", "MB11"), ("p", "MB10", "MB12")):
+            top, bottom, current = Device(**m[top_name]), m[bottom_name], currents[side]
+            middle = solve(lambda voltage: density_at(bottom["model"], pair, bottom["l_um"],
+                                                      voltage + diode_vgs(top, pair, current, voltage), voltage)
+                           * bottom["w_um"] * 1e-6 - current, 0.005, 0.6, f"the VB{side.upper()}2 replica stack at {where}")
+            gates[side] = middle + diode_vgs(top, pair, current, middle)
+        vbn2, vsg_leg = gates["n"], gates["p"]
     else:
-        vbn2 = replica_vgs(Device(**m["MB8"]), pair, reference, 0.0)
-        vsg_leg = replica_vgs(Device(**m["MB10"]), pair, reference, 0.0)
+        vbn2 = diode_vgs(Device(**m["MB8"]), pair, currents["n"], 0.0)
+        vsg_leg = diode_vgs(Device(**m["MB10"]), pair, currents["p"], 0.0)
 
     # Walk each cascode's source to where its VGS closes the loop
     fold = source_vsd = 0.15
@@ -629,6 +712,16 @@ def build_design(spec, extra=None):
     margin = spec.topology["vdsat_margin"]
     devices, bias = size_devices(spec)
     legs, voltages = size_cascode_legs(devices, spec, tt, margin, spec.topology.get("source_margin"))
+
+    # Take the legs' extra units of the reference out of the budget, and size again
+    units = voltages["vbn2_units"] + voltages["vbp2_units"]
+    if units > 2:
+        devices, bias = size_devices(spec, BIAS_LEGS - 2 + units)
+        legs, voltages = size_cascode_legs(devices, spec, tt, margin, spec.topology.get("source_margin"))
+    for name, key in (("MB7", "vbn2_units"), ("MB9", "vbp2_units")):
+        leg = devices[name]
+        devices[name] = Device(leg.name, leg.role, leg.model, round(leg.w_um * voltages[key], 4), leg.l_um,
+                               leg.fingers * voltages[key], leg.current * voltages[key])
     devices.update(legs)
     devices.update(size_startup(spec, devices))
     bias.update(voltages)

@@ -52,6 +52,7 @@ VGS_MAX = 1.8
 VDS_STEP = 0.02
 VDS_MAX = 1.8
 VSB_VALUES = (0.0, 0.2, 0.4)
+BODY_POTENTIAL = 0.85  # V, twice the Fermi potential
 
 # Unit finger, with the strip-sharing junctions that Magic extracts for an inner finger
 FINGER_W_UM = 5.0
@@ -532,16 +533,23 @@ class Table:
                              f"format {meta.get('format')}")
         return cls(meta, data, path)
 
-    def _slice(self, index, vds, vsb):
-        """Return per-width curves over VGS at one L, interpolated to vds and vsb."""
-        curves = {}
-        vds_grid, vsb_grid = self.data["vds"], self.data["vsb"]
-        j = min(max(int(np.searchsorted(vds_grid, vds)) - 1, 0), vds_grid.size - 2)
+    def _vsb_rows(self, vsb):
+        """Return the VSB rows around vsb and their weights, taken in the square root of the surface potential.
+
+        The body effect follows that root, so a straight line in VSB misplaces VGS by 2 to 3 mV between rows.
+        """
+        vsb_grid = self.data["vsb"]
         k = min(max(int(np.searchsorted(vsb_grid, vsb)) - 1, 0), vsb_grid.size - 2)
+        root = [math.sqrt(BODY_POTENTIAL + value) for value in (vsb, vsb_grid[k], vsb_grid[k + 1])]
+        u = (root[0] - root[1]) / (root[2] - root[1])
+        return ((k, 1 - u), (k + 1, u))
+
+    def _row(self, index, vds, k):
+        """Return per-width curves over VGS at one L and one VSB row, interpolated to vds."""
+        vds_grid = self.data["vds"]
+        j = min(max(int(np.searchsorted(vds_grid, vds)) - 1, 0), vds_grid.size - 2)
         t = (vds - vds_grid[j]) / (vds_grid[j + 1] - vds_grid[j])
-        u = (vsb - vsb_grid[k]) / (vsb_grid[k + 1] - vsb_grid[k])
-        rows = (slice(k, k + 2), slice(j, j + 2))
-        data = {key: self.data[key][index][rows].astype(float) for key in TABLE_ARRAYS}
+        data = {key: self.data[key][index][k, j:j + 2].astype(float) for key in TABLE_ARRAYS}
         id_w = data["id_w"]
         per_width = {
             "id_w": id_w,
@@ -554,13 +562,28 @@ class Table:
             "vth": data["vth"],
             "vdsat": data["vdsat"],
         }
-        for key, values in per_width.items():
-            curves[key] = ((1 - u) * ((1 - t) * values[0, 0] + t * values[0, 1])
-                           + u * ((1 - t) * values[1, 0] + t * values[1, 1]))
+        return {key: (1 - t) * values[0] + t * values[1] for key, values in per_width.items()}
+
+    def _slice(self, index, vds, vsb):
+        """Return per-width curves over VGS at one L, interpolated to vds and vsb, ID/W in its logarithm."""
+        rows = [(self._row(index, vds, k), weight) for k, weight in self._vsb_rows(vsb) if weight >= 1e-12]
+        curves = {key: sum(weight * curve[key] for curve, weight in rows) for key in rows[0][0]}
+        curves["id_w"] = np.exp(sum(weight * np.log(np.maximum(curve["id_w"], 1e-30)) for curve, weight in rows))
         return curves
 
     def _at_length(self, index, vds, vsb, id_w):
-        curves = self._slice(index, vds, vsb)
+        """Look one density up at one L, inverting each VSB row on its own and blending the results."""
+        blended = {}
+        for k, weight in self._vsb_rows(vsb):
+            if weight < 1e-12:
+                continue
+            values = self._at_row(index, vds, k, id_w)
+            for key, value in values.items():
+                blended[key] = blended.get(key, 0.0) + weight * value
+        return self._with_noise(index, blended, id_w)
+
+    def _at_row(self, index, vds, k, id_w):
+        curves = self._row(index, vds, k)
         vgs_grid = self.data["vgs"]
         if id_w > curves["id_w"][-1]:
             raise TableError(f"ID/W of {id_w:.4g} uA/um is above the table's top of {curves['id_w'][-1]:.4g} uA/um "
@@ -569,7 +592,9 @@ class Table:
         values = {key: float(np.interp(vgs, vgs_grid, curve)) for key, curve in curves.items()}
         values["vgs"] = vgs
         values["id_w"] = id_w
+        return values
 
+    def _with_noise(self, index, values, id_w):
         # Scale the recorded noise by gm^2, interpolating SID/gm^2 over log density
         densities = self.data["noise_id_w"][index]
         if not densities[0] <= id_w <= densities[-1]:

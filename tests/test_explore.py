@@ -182,6 +182,13 @@ def test_replica_stacks_reach_both_netlist_paths(replica):
     assert design["devices"]["MB11"]["model"] == design["devices"]["M4"]["model"]
     assert design["devices"]["MB12"]["model"] == design["devices"]["M10"]["model"]
 
+    # Keep every finger of both stacks in the model bin that the tables hold
+    for name in ("MB8", "MB10", "MB11", "MB12"):
+        device = design["devices"][name]
+        print(f"{name}: {device['fingers']} x {device['w_um'] / device['fingers']:.2f}/{device['l_um']:g} um at "
+              f"{device['current'] * 1e6:.2f} uA")
+        assert 5.0 <= device["w_um"] / device["fingers"] <= 7.0, name
+
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
 def test_replica_bias_tracks_the_hand_model_in_simulation(replica, corner_name):
@@ -202,3 +209,54 @@ def test_replica_bias_tracks_the_hand_model_in_simulation(replica, corner_name):
     assert point["nodes"]["vbp2"] == pytest.approx(predicted["vbp2"], abs=0.010)
     assert op.region(point["devices"]["MB11"]) == "linear"
     assert op.region(point["devices"]["M4"]) == "saturation"
+
+
+# Candidates
+
+def test_choose_takes_each_structure_before_repeating_one():
+    def entry(index, sink_length):
+        settings = {f"roles.{role}.device": "nfet_01v8" for role in spec.ROLES}
+        settings |= {f"roles.{role}.l_um": 1.0 for role in spec.ROLES}
+        settings["roles.sink.l_um"] = sink_length
+        settings["topology.cascode_bias"] = "diode"
+        return {"index": index, "settings": settings, "score": -0.01 * index}
+    ranked = [entry(0, 3.0), entry(1, 3.0), entry(2, 4.0), entry(3, 3.0)]
+    assert [point["index"] for point in explore.choose(ranked, 2, front_count=0)] == [0, 2]
+    assert [point["index"] for point in explore.choose(ranked, 3, front_count=0)] == [0, 2, 1]
+
+
+def test_choose_takes_the_widest_front_point_that_holds_every_other_row(rows):
+    settings = {f"roles.{role}.{field}": value for role in spec.ROLES
+                for field, value in (("device", "nfet_01v8"), ("l_um", 1.0))} | {"topology.cascode_bias": "diode"}
+
+    def entry(index, **figures):
+        made = point(index, explore.relative_margins(predictions(ss_hot__ngspice=figures), rows))
+        made["settings"] = settings
+        return made
+
+    # Rank the balanced point first; the front's widest point that holds gain still comes first
+    balanced = entry(0, swing=0.97, gain_db=59.0)
+    holding = entry(1, swing=0.93, gain_db=60.2)
+    narrow = entry(2, swing=0.90, gain_db=60.5)
+    ranked = explore.rank([narrow, holding, balanced])
+    assert [entry["index"] for entry in ranked] == [0, 1, 2]
+    assert [entry["index"] for entry in explore.held_front(ranked)] == [1, 2]
+    assert [entry["index"] for entry in explore.choose(ranked, 2, front_count=1)] == [1, 0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_best_simulated_candidate_misses_fewest_rows_in_either_order(rows, order):
+    def candidate(name, **figures):
+        runs = {"loop": {"tt": {"gain_db": 61.0, "ugf_mhz": 25.0, "pm_deg": 70.0}},
+                "noise": {"tt": {"vn_100k_nv": 20.0}}, "dc": {"tt": {"idd_ua": 300.0}}, "swing": {"tt": {"swing_v": 1.1}}}
+        for key, value in figures.items():
+            bench = next(bench for bench, by_corner in runs.items() if key in by_corner["tt"])
+            runs[bench]["tt"][key] = value
+        simulated = explore.simulated_margins(runs, rows)
+        return {"name": name, "simulated": simulated, "score": explore.score(simulated)}
+
+    # Prefer one row missed by 4 percent to two rows missed by 0.2 and 3 percent
+    one = candidate("one", swing_v=0.96)
+    two = candidate("two", swing_v=0.97, gain_db=59.9)
+    pair = (one, two)
+    assert [entry["name"] for entry in explore.simulated_order([pair[order[0]], pair[order[1]]])] == ["one", "two"]

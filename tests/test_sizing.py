@@ -23,6 +23,15 @@ def default_spec():
 
 
 @pytest.fixture(scope="module")
+def aimed_spec(default_spec):
+    """Return the default specification with its extra capacitance found from a 24 MHz aim."""
+    aimed = copy.deepcopy(default_spec)
+    aimed.topology = {key: value for key, value in aimed.topology.items() if key != "extra_capacitance"}
+    aimed.topology["ugf_aim"] = 24e6
+    return aimed
+
+
+@pytest.fixture(scope="module")
 def default_design(default_spec):
     print("sizing the default specification")
     return sizing.size(default_spec)
@@ -50,13 +59,16 @@ def test_default_sizing_holds_its_budget(default_spec, default_design):
 
     # Keep every amplifier finger, and each bias leg that mirrors one, in the model bin that the tables hold
     for name, device in devices.items():
-        if not name.startswith("MS") and name != "MB8":
+        if not name.startswith("MS"):
             assert 5.0 <= device["w_um"] / device["fingers"] <= 7.0, name
 
-    # Mirror the tail and sinks from one reference finger each
+    # Mirror the tail and sinks from one reference finger each, each finger carrying a little less than its diode
     assert devices["M3"]["w_um"] / devices["M3"]["fingers"] == devices["MB3"]["w_um"]
     assert devices["M4"]["w_um"] / devices["M4"]["fingers"] == devices["MB6"]["w_um"]
-    assert devices["M3"]["current"] == pytest.approx(devices["M3"]["fingers"] * devices["MB3"]["current"], rel=1e-12, abs=0)
+    for name, diode in (("M3", "MB3"), ("M4", "MB6")):
+        share = devices[name]["current"] / (devices[name]["fingers"] * devices[diode]["current"])
+        print(f"{name} carries {share:.3f} of its fingers' reference")
+        assert 0.85 < share < 1.0
 
 
 def test_every_row_is_judged_at_every_corner(default_spec, default_design):
@@ -76,7 +88,11 @@ def test_plain_sizing_predicts_the_review_noise():
     plain = spec.read_spec(CASES / "review_plain_sizing.toml", ROOT)
     design = sizing.build_design(plain, extra=2e-12)
     sink = design["devices"]["M4"]
-    assert (sink["w_um"], sink["l_um"]) == (pytest.approx(80, rel=0.01, abs=0), 1.0)
+
+    # Hold the review's 1 um sinks at about 80 uA, which take 85 um because each finger carries less than its diode
+    print(f"sinks {sink['w_um']:g}/{sink['l_um']:g} um at {sink['current'] * 1e6:.1f} uA")
+    assert sink["l_um"] == 1.0
+    assert sink["current"] == pytest.approx(80e-6, rel=0.1, abs=0)
     for name, by_model in sizing.predict_all(design, plain.corners).items():
         figures = by_model["ngspice"]
         noise = figures["noise_100k"] * 1e9
@@ -154,8 +170,8 @@ def test_judge_just_past_each_bound(default_spec):
 
 # Budgets that cannot be met
 
-def test_small_budget_names_the_ugf_shortfall(default_spec):
-    starved = copy.deepcopy(default_spec)
+def test_small_budget_names_the_ugf_shortfall(aimed_spec):
+    starved = copy.deepcopy(aimed_spec)
     starved.current = 90e-6
     with pytest.raises(SizingError, match=r"ugf at ss_\w+: [0-9.]+ MHz with no extra capacitance, [0-9.]+ MHz short"):
         sizing.size(starved)
@@ -233,7 +249,8 @@ def test_cli_reports_a_garbled_spec(tmp_path):
 
 # Extra capacitance is set by the weakest corner
 
-def test_extra_capacitance_follows_the_weaker_corner_in_either_order(default_spec, monkeypatch):
+def test_extra_capacitance_follows_the_weaker_corner_in_either_order(aimed_spec, monkeypatch):
+    default_spec = aimed_spec
     names = [entry.name for entry in default_spec.corners]
     load = sizing.mim_units(default_spec.load, default_spec.topology["mim_side_max_um"])
     parasitic = 0.1e-12
@@ -260,3 +277,32 @@ def test_extra_capacitance_follows_the_weaker_corner_in_either_order(default_spe
         print(f"weak corner {weak_corner.name}: extra {design['extra']['capacitance'] * 1e12:.3f} pF, "
               f"expected {expected * 1e12:.3f} pF")
         assert design["extra"]["capacitance"] == pytest.approx(expected, rel=0.005, abs=0)
+
+
+# Mirror currents at their own drain voltages, against an operating point
+
+def test_mirror_currents_and_cascode_nodes_match_an_operating_point(default_spec, default_design, tmp_path):
+    from milliamp_sizer import netlist, op
+
+    sizing_path = sizing.write_sizing(default_design, tmp_path, "specs/ota_fc.toml")
+    spice = tmp_path / "ota_fc.spice"
+    netlist.write_netlist(sizing_path, spice, path="jinja2")
+    tt = corner(default_spec, "tt")
+    point = op.run_corner(spice, tt, default_design["devices"], tmp_path / "op")
+    predicted = default_design["predictions"]["tt"]["ngspice"]
+    devices = default_design["devices"]
+    for name, key in (("M3", "tail"), ("M5", "sink")):
+        simulated = abs(point["devices"][name]["id"]) * devices[name]["fingers"]
+        nominal = devices[name]["fingers"] * devices["MB3" if name == "M3" else "MB6"]["current"]
+        print(f"{name}: {simulated * 1e6:.2f} uA simulated, {predicted[key] * 1e6:.2f} uA predicted, "
+              f"{nominal * 1e6:.2f} uA at the diode's own share")
+
+        # Hold each within 3 percent, half the 6 percent that the sinks lose to their low drain voltage
+        assert predicted[key] == pytest.approx(simulated, rel=0.03, abs=0)
+
+    # Hold the folding and source nodes that the cascode legs set within 5 mV of their 30 mV margins
+    nodes = point["nodes"]
+    print(f"F2 {nodes['f2']:.4f} V against {predicted['fold_node']:.4f} V, VDD - S2 {tt.vdd - nodes['s2']:.4f} V against "
+          f"{predicted['source_vsd']:.4f} V")
+    assert predicted["fold_node"] == pytest.approx(nodes["f2"], abs=0.005)
+    assert predicted["source_vsd"] == pytest.approx(tt.vdd - nodes["s2"], abs=0.005)

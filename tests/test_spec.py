@@ -19,7 +19,7 @@ def test_default_spec_reads_the_locked_limits():
     assert specification.rows["input_noise"].maximum == 25
     assert {corner.vicm for corner in specification.corners} == {0.3}
     assert specification.corners[1].pair == "ss125"
-    assert specification.roles["sink"].device == "nfet_01v8"
+    assert specification.roles["sink"].device == "nfet_01v8_lvt"
 
 
 def copy_without(tmp_path, text, old, new=""):
@@ -33,17 +33,17 @@ def copy_without(tmp_path, text, old, new=""):
     ('limits = "signoff/ota_fc.limits.toml"\n', "", "lacks the key limits"),
     ('limits = "signoff/ota_fc.limits.toml"', 'limits = "signoff/none.limits.toml"', "does not exist"),
     ("[budget]\n", "", "lacks the section \\[budget\\]"),
-    ("current = 260e-6", "current = -1", "budget.current must be positive"),
-    ("current = 260e-6", 'current = "lots"', "budget.current must be a number"),
+    ("current = 238.443e-6", "current = -1", "budget.current must be positive"),
+    ("current = 238.443e-6", 'current = "lots"', "budget.current must be a number"),
     ("l_um = 3.0\nid_per_w = 0.5", "id_per_w = 0.5", "roles.sink lacks the key l_um"),
-    ('device = "nfet_01v8"\nl_um = 3.0\nid_per_w = 0.5', 'device = "nokit_fd_pr__nfet_01v8"\nl_um = 3.0\nid_per_w = 0.5',
+    ('device = "nfet_01v8_lvt"\nl_um = 3.0\nid_per_w = 0.5', 'device = "nokit_fd_pr__nfet_01v8"\nl_um = 3.0\nid_per_w = 0.5',
      "roles.sink.device: unknown device nokit_fd_pr__nfet_01v8"),
     ("fold_ratio = 1.2", "fold_ratio = 1.0", "fold_ratio must exceed 1"),
     ("[roles.source]", "[roles.spare]\ndevice = \"nfet_01v8\"\n[roles.source]", "unknown roles spare"),
-    ("ugf_aim = 24.62e6\n", "", "topology lacks the key ugf_aim"),
-    ("ugf_aim = 24.62e6\n", "extra_capacitance = -1e-13\n", "extra_capacitance must not be negative"),
+    ("extra_capacitance = 2.0648e-12\n", "", "topology lacks the key ugf_aim"),
+    ("extra_capacitance = 2.0648e-12", "extra_capacitance = -1e-13", "extra_capacitance must not be negative"),
     ('cascode_bias = "diode"', 'cascode_bias = "cascoded"', "cascode_bias must be one of diode, replica"),
-    ("source_margin = 0.03", "source_margin = 0", "topology.source_margin must be positive"),
+    ("source_margin = 0.0293", "source_margin = 0", "topology.source_margin must be positive"),
     ("core_ratio = 4\n", "", "bias lacks the key core_ratio"),
     ("[startup]\n", "", "lacks the section \\[startup\\]"),
     ("pullup_stack = 4", "pullup_stack = 2.5", "pullup_stack must be a whole number"),
@@ -58,8 +58,13 @@ def test_broken_spec_names_the_key(tmp_path, old, new, message):
         spec.read_spec(path, ROOT)
 
 
-def test_extra_capacitance_takes_the_place_of_the_aim(tmp_path):
-    path = copy_without(tmp_path, DEFAULT.read_text(), "ugf_aim = 24.62e6\n", "extra_capacitance = 0.0\n")
+def test_aim_takes_the_place_of_the_extra_capacitance(tmp_path):
+    path = copy_without(tmp_path, DEFAULT.read_text(), "extra_capacitance = 2.0648e-12\n", "ugf_aim = 24e6\n")
+    assert spec.read_spec(path, ROOT).topology["ugf_aim"] == 24e6
+
+
+def test_extra_capacitance_of_zero_is_accepted(tmp_path):
+    path = copy_without(tmp_path, DEFAULT.read_text(), "extra_capacitance = 2.0648e-12", "extra_capacitance = 0.0")
     assert spec.read_spec(path, ROOT).topology["extra_capacitance"] == 0.0
 
 

@@ -98,8 +98,21 @@ def test_unknown_setting_fails(key):
         spec.with_settings(default, {key: 1.0})
 
 
-def test_listed_attempt2_is_the_default_specification():
+def test_listed_attempt2_is_the_study_s_copy_of_attempt_2():
     listed = tomllib.loads((ROOT / "studies" / "attempts" / "variants.toml").read_text())
-    default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
+    default = tomllib.loads((ROOT / "studies" / "attempts" / "attempt2.toml").read_text())
     variant = next(v for v in listed["variant"] if v["name"] == "attempt2")
     assert spec.with_settings(spec.with_settings(default, listed["base"]), variant["set"]) == default
+
+
+def test_listed_attempt3_is_the_default_specification():
+    from milliamp_sizer import explore
+
+    listed = tomllib.loads((ROOT / "studies" / "attempt3" / "variants.toml").read_text())
+    default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
+    variant = next(v for v in listed["variant"] if v["name"] == "attempt3")
+    assert explore.apply(default, variant["set"]) == default
+
+    # Hold every setting that the search moves to the variant, so that none is left to the default
+    searched = explore.base_settings(default, ROOT / "specs" / "ota_fc.toml", ROOT)
+    assert set(variant["set"]) == set(searched)

@@ -77,6 +77,23 @@ def test_lookup_matches_direct_operating_point(tmp_path, name, pair, l_um, vds, 
     assert point.vdsat == pytest.approx(direct["vdsat"], rel=0.02, abs=0)
 
 
+# Body effect between the tables' VSB points
+
+@pytest.mark.parametrize("name, pair, l_um, vds, density, vsb", [
+    ("nfet_01v8", "tt27", 4.0, 0.6, 0.0466, 0.054),
+    ("nfet_01v8", "ss125", 0.75, 0.6, 0.5, 0.15),
+    ("pfet_01v8", "tt27", 0.5, 0.75, 0.32, 0.1),
+])
+def test_lookup_between_vsb_points_matches_direct_operating_point(tmp_path, name, pair, l_um, vds, density, vsb):
+    point = built_table(name, pair).lookup(l_um * 1e-6, vds, density, vsb)
+    print(f"running {name} {pair} at VSB = {vsb} V directly in ngspice")
+    direct = run_case(tmp_path, "device_op.sp", **device_values(name, pair, l_um, vds, density, 20.0, 4, vsb))
+    print(f"  vgs: table {point.vgs:.4f} V, direct {direct['vgs']:.4f} V")
+
+    # Hold VGS within 1.5 mV, which straight-line interpolation in VSB misses by 2 to 3 mV
+    assert point.vgs == pytest.approx(direct["vgs"], abs=1.5e-3)
+
+
 # Noise of the review's weak-inversion sink (finding R1)
 
 def test_drain_noise_of_review_sink(tmp_path):

@@ -31,7 +31,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args()
     listed = tomllib.loads(Path(args.variants).read_text())
-    default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
+    default = tomllib.loads((HERE / "attempt2.toml").read_text())
     variants = [v for v in listed["variant"] if not args.only or v["name"] in args.only]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -15,7 +15,9 @@ capacitance = 2e-12
 current = 172.5e-6
 
 [topology]
-fold_ratio = 1.01
+# The folding current sits 10 percent over the input current, so it stays over it at every corner with each
+# mirror read at its own drain voltage
+fold_ratio = 1.1
 vdsat_margin = 0.03
 ugf_aim = 22e6
 finger_max_um = 7.0

@@ -65,7 +65,7 @@ Look a point up by its current density:
 | `--id-per-w` | drain current density in uA/um, at least 0.02 (20 nA/um) |
 | `--vsb` | source-body voltage magnitude in V, from 0 to 0.4 (default 0) |
 
-It prints VGS, gm/ID, gm/gds, gm/W, Cgg/W (intrinsic gate capacitance plus the three overlaps), Cdd/W (intrinsic drain capacitance, gate-drain overlap and the drain junction), vth, vdsat, and the drain noise per um of width at the four frequencies. The noise is interpolated as SID/gm^2 over log density and scaled by the point's gm^2, so it stands for VDS = 0.3 V at any VDS you give. Lookups go by ID/W because the pfet's gm/ID is not monotonic in VSG at ss -40 C (at L = 1 um it reaches 21 /V at three values of VSG). A density below 20 nA/um or above the sweep, an L, VDS or VSB outside the table, a missing or garbled table, an unknown device and any kit other than sky130A are errors. In Python, `milliamp_sizer.tables.lookup()` takes the same point in SI units (L in m, ID/W in A/m, which equals uA/um).
+It prints VGS, gm/ID, gm/gds, gm/W, Cgg/W (intrinsic gate capacitance plus the three overlaps), Cdd/W (intrinsic drain capacitance, gate-drain overlap and the drain junction), vth, vdsat, and the drain noise per um of width at the four frequencies. The noise is interpolated as SID/gm^2 over log density and scaled by the point's gm^2, so it stands for VDS = 0.3 V at any VDS you give. Lookups go by ID/W because the pfet's gm/ID is not monotonic in VSG at ss -40 C (at L = 1 um it reaches 21 /V at three values of VSG). Between two VSB points a lookup finds the point at the density in each VSB row and blends the two in the square root of 0.85 V + VSB, which the body effect follows. A straight line in VSB had put VGS up to 4 mV low between the rows, and three points between them now lie within 1 mV of a direct ngspice operating point (`tests/test_tables.py::test_lookup_between_vsb_points_matches_direct_operating_point`). A density below 20 nA/um or above the sweep, an L, VDS or VSB outside the table, a missing or garbled table, an unknown device and any kit other than sky130A are errors. In Python, `milliamp_sizer.tables.lookup()` takes the same point in SI units (L in m, ID/W in A/m, which equals uA/um).
 
 On this machine's 8 cores `msizer tables --force` built all twenty tables in 41 s on 2026-12-25, 55 s with the plots (the ten of the two standard devices took 28 s to 35 s before the low-threshold devices were added). `python studies/table_speed/run.py` times one table against a plain loop that starts ngspice once per bias point, in the same run. Its run on 2026-12-25 built the nfet tt27 table (635,310 DC points and 65 noise points) in 15.0 s, against 2.83 s a point for the loop, a ratio of about 120,000.
 
@@ -77,16 +77,25 @@ On this machine's 8 cores `msizer tables --force` built all twenty tables in 41 
 |---|---|
 | `limits` | the limits file, `signoff/ota_fc.limits.toml` |
 | `[budget] current` | all current from VDD at tt under ngspice's resistor model, bias included |
-| `[topology]` | the folding branch current over the input device's (above 1), the VDS margin of the sinks and the current sources over their vdsat, the unity-gain frequency aimed at the weakest corner, the widest finger and the largest MIM unit |
+| `[topology]` | the folding branch current over the input device's (`fold_ratio`, above 1), the VDS margin of the sinks over their vdsat (`vdsat_margin`) and of the current sources (`source_margin`, the sinks' when left out), the form of the cascode bias legs (`cascode_bias`, `"diode"` or `"replica"`), the extra output capacitance (`extra_capacitance` in F) or the unity-gain frequency aimed at the weakest corner (`ugf_aim`) from which the sizer finds it, the widest finger and the largest MIM unit |
 | `[roles.NAME]` | device, gate length and ID/W of each amplifier role (input, tail, sink, ncascode, pcascode, source) |
 | `[bias]` | the beta-multiplier's device, length, reference current, device ratio K, density of its unit device and the width of its res_generic_nd |
 | `[startup]` | device and size of the start-up injector, and device, size and count of the pull-up stack |
 
-The sizer splits the budget into the tail, the folding branches and five bias legs of the reference current. The tail and the sinks are whole numbers of one unit finger each, the finger that carries the reference current at the role's density, and their bias legs are one such finger. Their ratios are then finger counts, and every finger sits in the model bin from 5 um to 7 um that the tables hold. A density that puts the unit finger outside that bin is an error that gives the densities that fit. The other devices get their current over their role's density, in the fewest fingers of at most 7 um, and the input devices a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The diodes of the VBN2 and VBP2 legs are sized at tt to hold the sinks and the current sources at their vdsat plus the margin, each lengthened until every one of its fingers reaches the tables' bin (the VBP2 diode of the default sizing is two 5.29/4 um fingers; the VBN2 diode stops at the longest table length, 8 um, and stays 2.59 um wide). The extra MIM capacitance on OUT is chosen so that the weakest corner runs at the aimed unity-gain frequency.
+The sizer splits the budget into the tail, the folding branches and the bias legs, each leg one or more units of the reference current. The tail and the sinks are whole numbers of a mirror unit, the fingers that carry the reference current at the role's density, and their bias legs are one such unit. A unit is one finger, or several equal fingers when the density asks for more than 7 um, and every finger sits in the model bin from 5 um to 7 um that the tables hold. A density whose unit no whole count of such fingers makes up (from 7 um to 10 um, or from 14 um to 15 um) is an error. Each unit's diode sits at VGS while the tail sits across its headroom and the sinks sit near vdsat, so a sink finger carries about 7 percent less than its diode at tt. The sizer reads that share from the tables at tt and counts the units so that the tail, the folding branches (`fold_ratio` times the input device's current) and the budget hold in current, not only in finger ratios. The other devices get their current over their role's density, in the fewest fingers of at most 7 um, and the input devices a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The extra MIM capacitance on OUT is the specification's `extra_capacitance`, or else the one that runs the weakest corner at the aimed unity-gain frequency.
+
+The legs that set VBN2 and VBP2 are sized at tt to hold the sinks and the current sources at their vdsat plus their margins, in one of two forms:
+
+| `cascode_bias` | VBN2 leg (VBP2 leg alike) |
+|---|---|
+| `"diode"` | a diode (MB8) at the NMOS cascode's model, lengthened over the tables' lengths until its fingers reach the bin |
+| `"replica"` | a replica of the NMOS cascode (MB8, in the cascode's own fingers, gate and drain on VBN2) over a device of the sink's model (MB11, gate on VBN2) that runs in the linear region, sized so that its VDS is the sinks' vdsat plus the margin; the cascode replica's VGS follows the cascode's over process and temperature |
+
+A leg that cannot reach the bin at the reference current takes two or three units of it (the default sizing's VBN2 diode is one 5.17/8 um finger at 5 uA), because a narrow device strays from the tables by about 10 mV of VGS, and only a leg that no count brings into the bin stays narrow. `msizer op` lists MB11 and MB12 as running in the linear region by design.
 
 A narrow finger has its own threshold in the kit's models. An operating point of a sizing whose mirror legs were single narrow fingers (1.67 um against the tail's 6.31 um fingers) ran the tail at 63 percent of its predicted current at tt, and with a 1.4/1.5 um VBP2 diode it held the current sources 37 mV inside their vdsat. Unit fingers and the lengthened diodes brought the tail to within 10 percent of the prediction and both sets of devices to 26 mV to 53 mV over their vdsat at every corner (`msizer op`, below).
 
-At every corner, under both resistor models, the sizer then solves the beta-multiplier for its running current with the tables (`milliamp_sizer.resistors` gives the resistance ngspice simulates and the one silicon would have, with the res_xhigh_po body scaled by the kit's tc1 and tc2), and predicts from the hand model (`milliamp_sizer.model`) the gain, the unity-gain frequency, the folding, mirror and PMOS cascode poles, the phase margin, the input noise at 100 kHz with each device's share, the swing and the supply current. Each binding row is judged at its worst corner and resistor model. A budget that cannot reach the unity-gain frequency at the weakest corner, that passes the supply current limit, or that leaves the tail without headroom at vicm is an error naming the row, the corner and the shortfall. Other rows that the model predicts will miss are printed and listed in `sizing.json` under `predicted_misses`.
+At every corner, under both resistor models, the sizer then solves the beta-multiplier for its running current with the tables (`milliamp_sizer.resistors` gives the resistance ngspice simulates and the one silicon would have, with the res_xhigh_po body scaled by the kit's tc1 and tc2), reads the tail and the sinks at their own drain voltages, solves the cascode legs for the folding and source nodes, and predicts from the hand model (`milliamp_sizer.model`) the gain, the unity-gain frequency, the folding, mirror and PMOS cascode poles, the phase margin, the input noise at 100 kHz with each device's share, the swing and the supply current. Each binding row is judged at its worst corner and resistor model. A budget that cannot reach the unity-gain frequency at the weakest corner, that passes the supply current limit, or that leaves the tail without headroom at vicm is an error naming the row, the corner and the shortfall. Other rows that the model predicts will miss are printed and listed in `sizing.json` under `predicted_misses`.
 
 The hand model follows the course notes on folded-cascode and telescopic op amps (sections Load compensation and Slew rate) and CMOS Circuit Design, Layout, and Simulation (section 21.2.2). The output capacitance is the load, the extra MIM capacitance, the drains of M7 and M9, and the gate of the inverting input device, which the unity-feedback loop hangs on OUT (its gate-drain part whole and the rest half, because the tail follows half the input). The mirror pole is gm10 over the mirror-node capacitance, with its zero at twice the pole. The pole at the source of the output-side PMOS cascode M9 also comes with a zero at twice its frequency, because only the mirrored half of the signal passes M9. The swing is the output range over which gm1 times the output resistance, with each cascode's gds read from the tables at its VDS, stays within 6 dB of its peak. The input noise sums the drain noise of the input devices, the sinks and the current sources, and the cascodes add none.
 
