@@ -36,7 +36,7 @@ First review
      - The first plan set each cascode branch equal to the input device's current, so the folding devices cut off while slewing.
      - high
      - The cascode branch carries at least 1.2 times the input device's current, and the sinks carry the sum.
-     - ``tests/test_model.py::test_slew_refuses_a_fold_at_or_below_the_input_current`` refuses a folding current equal to the input device's and accepts one 0.1 percent above it. The specification reader refuses a fold ratio of 1 (``tests/test_spec.py``), and ``tests/test_sizing.py::test_default_sizing_holds_its_budget`` holds the folding current above 1.15 times the input current at every predicted corner.
+     - ``tests/test_model.py::test_slew_refuses_a_fold_at_or_below_the_input_current`` refuses a folding current equal to the input device's and accepts one 0.1 percent above it. The specification reader refuses a fold ratio of 1 (``tests/test_spec.py``), and ``tests/test_sizing.py::test_default_sizing_holds_its_budget`` holds the folding current above 1.15 times the input current at every predicted corner. The sizer reads each sink at its own drain voltage since attempt 3, because attempt 2's sinks, sized in finger ratios alone, carried 1.13 times the input current at tt in simulation (section Attempts at ss_hot); ``tests/test_sizing.py::test_mirror_currents_and_cascode_nodes_match_an_operating_point`` holds the predicted sink and tail currents within 3 percent of an operating point.
    * - R5
      - The supply current can pass 400 uA. The bias current grows 1.6 to 1.8 times from tt to ff_hot, and 1.9 times at ss with low resistors, 125 C and 1.89 V, so 230 uA at tt reaches 413 to 436 uA. ngspice also drops the temperature coefficient of the res_xhigh_po body, so silicon at 125 C draws about 28 percent more than simulated.
      - high
@@ -124,11 +124,11 @@ One reviewer read the plan after the second review's fixes and the feasibility s
    * - T1
      - With the silicon resistor at the hot corners the amplifier alone draws 397 to 566 uA, past the 400 uA limit.
      - The bias resistor is res_xhigh_po in series with about 1.7 times as much positive-tc model resistor, and the current is budgeted at the worst crossing under both resistor models.
-     - Partly: ``.venv/bin/python studies/tc_scaled/run.py`` runs the dc bench with the tc-scaled bias resistor at ss_hot, ff_hot and ss with low resistors at 125 C and 1.89 V. On 2026-12-25 attempt 2 drew 277, 343 and 369 uA there, under 400 uA. Not yet: the other crossings (``study:corner_crossings``), and the dc bench on the extracted block (``ota_fc:spec:supply_current``).
+     - Partly: ``.venv/bin/python studies/tc_scaled/run.py`` runs the dc bench with the tc-scaled bias resistor at ss_hot, ff_hot and ss with low resistors at 125 C and 1.89 V. On 2026-12-26 attempt 3 drew 291, 362 and 388 uA there, under 400 uA (attempt 2 drew 277, 343 and 369 uA on 2026-12-25). Not yet: the other crossings (``study:corner_crossings``), and the dc bench on the extracted block (``ota_fc:spec:supply_current``).
    * - T2
      - Over the silicon gm1 spread the unity-gain frequency at ss_cold and the phase margin at ff_hot cannot both hold.
      - The same tc-cancelled resistor. The unity-gain frequency is sized at ss_cold and the phase margin at ff_hot as well as ff_cold.
-     - Loop-bench part: the loop bench runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the unity-gain frequency of attempt 2 was 21.7 MHz at ss_hot and 22.4 MHz at ss_cold, and the phase margin 66.9 deg at ff_cold and 70.8 deg at ff_hot. With the tc-scaled resistor (``studies/tc_scaled/run.py``, same day) it read 20.6 MHz at ss_cold and 70.9 deg at ff_hot, so both hold over the silicon spread of gm1; attempt 1 missed the unity-gain frequency at both slow corners. Not yet: the other crossings (``study:corner_crossings``).
+     - Loop-bench part: the loop bench runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-26 the unity-gain frequency of attempt 3 was 22.8 MHz at ss_hot and 23.2 MHz at ss_cold, and the phase margin 69.9 deg at ff_cold and 73.8 deg at ff_hot. With the tc-scaled resistor (``studies/tc_scaled/run.py``, same day) it read 21.3 MHz at ss_cold and 73.8 deg at ff_hot, so both hold over the silicon spread of gm1; attempt 1 missed the unity-gain frequency at both slow corners. Not yet: the other crossings (``study:corner_crossings``).
    * - T3
      - Predictions made with the tc-scaled resistor read 10 to 17 percent better than ``signoff``, which simulates the kit's model as ngspice evaluates it.
      - Every prediction is made under both resistor models and the worse one is kept.
@@ -168,13 +168,21 @@ Each attempt at closing gain, swing, noise and phase margin together is entered 
      - 244.9 at ff_hot (predicted 281 at ff_hot with the silicon resistor)
      - 0.844 at ss_hot, misses (predicted 0.817 at ss_hot)
    * - 2
-     - The default specification of this change (variant ``attempt2`` of ``studies/attempts/variants.toml``): a 260 uA budget and a 28 MHz aim, sinks at L = 3 um and 0.5 uA/um, NMOS cascodes at 0.5 uA/um, PMOS cascodes at L = 0.5 um, mirror devices at 1.0 uA/um, the fold ratio still 1.2. 64 x 6.76/0.75 um pair, 50 x 5/3 um sinks, 20 x 6.87/0.75 um NMOS cascodes, 31 x 6.93/0.5 um PMOS cascodes, 10 x 6.87/0.5 um mirror devices and 2.05 pF of extra MIM capacitance.
+     - The default specification until attempt 3 (variant ``attempt2`` of ``studies/attempts/variants.toml``, kept as ``studies/attempts/attempt2.toml``): a 260 uA budget and a 28 MHz aim, sinks at L = 3 um and 0.5 uA/um, NMOS cascodes at 0.5 uA/um, PMOS cascodes at L = 0.5 um, mirror devices at 1.0 uA/um, the fold ratio still 1.2. 64 x 6.76/0.75 um pair, 50 x 5/3 um sinks, 20 x 6.87/0.75 um NMOS cascodes, 31 x 6.93/0.5 um PMOS cascodes, 10 x 6.87/0.5 um mirror devices and 2.05 pF of extra MIM capacitance.
      - 61.0 at ss_cold (predicted 58.9 at ss_hot)
      - 21.7 at ss_hot (predicted 28.0 at ss_hot)
      - 66.9 at ff_cold (predicted 60.5 at ff_cold)
      - 23.2 at ss_hot (predicted 23.4 at ss_hot)
      - 315.2 at ff_hot (predicted 364 at ff_hot with the silicon resistor)
      - 0.947 at ss_hot, misses (predicted 0.938 at ss_hot)
+   * - 3
+     - The default specification of this change (variant ``attempt3`` of ``studies/attempt3/variants.toml``): the widest point of the swing front of ``msizer explore studies/attempts/attempt2.toml --simulate 8`` at which the hand model holds every other row, with the sinks' margin raised from 30 mV to 37.5 mV. A 238.4 uA budget, the fold ratio 1.2 in current, 56 x 6.92/0.5 um pair, 48 x 5/3 um low-threshold sinks, 22 x 6.92/0.75 um NMOS cascodes, 33 x 6.96/0.75 um PMOS cascodes, 9 x 6.96/0.35 um mirror devices, long-diode cascode legs and 2.06 pF of extra MIM capacitance.
+     - 60.7 at ss_cold (predicted 61.2 at ss_cold)
+     - 22.8 at ss_hot (predicted 24.1 at ss_hot)
+     - 69.9 at ff_cold (predicted 66.9 at ff_cold)
+     - 19.2 at ss_hot (predicted 19.8 at ss_hot)
+     - 332.1 at ff_hot (predicted 348 at ff_hot with the silicon resistor)
+     - 0.943 at ss_hot, misses (predicted 0.901 at ss_hot with the silicon resistor, 0.922 with ngspice's)
 
 The simulated figures of attempt 1 come from ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25, and the start-up bench passed at every corner in the same run. Its swing edges at ss_hot come from ``.venv/bin/python studies/swing_edges/run.py --corner ss_hot``, which runs the swing bench with the output devices' voltages added at the two edges. The gain stays within 6 dB of its peak from 0.446 V to 1.290 V. At the low edge M5 holds 0.193 V and the NMOS cascode M7 0.253 V, 0.15 V above its vdsat of 0.104 V at vocm. At the high edge the PMOS cascode M9 holds 0.220 V, 0.095 V above its vdsat of 0.125 V, and M11 0.200 V. The four output devices take 0.87 V of the 1.71 V, and the NMOS cascode's margin over its vdsat is the largest single loss.
 
@@ -294,7 +302,7 @@ The variants below were each sized by the sizer, netlisted and simulated with ``
      - 315 at ff_hot (364)
      - 0.938 at ss_hot (0.938), misses
      - 0.403 to 1.341
-   * - ``attempt2`` (the default specification)
+   * - ``attempt2`` (the default specification until attempt 3)
      - 60.7 at ss_cold (58.9)
      - 21.7 at ss_hot (28)
      - 66.9 at ff_cold (60.5)
@@ -307,7 +315,7 @@ The swing edges of attempt 2 at ss_hot come from ``.venv/bin/python studies/swin
 
 The tc-scaled runs of cases T1 to T3 (``.venv/bin/python studies/tc_scaled/run.py --jobs 4``, 2026-12-25) ran attempt 2 with the res_xhigh_po body scaled to its silicon value at ss_cold, ss_hot, ff_hot and ss with low resistors at 125 C and 1.89 V. Every binding row held there but the swing at ss_hot (0.932 V): the gain read 60.9 to 62.8 dB, the unity-gain frequency 20.6 MHz at ss_cold and more elsewhere, the phase margin 70.9 to 73.9 deg, the noise 18.2 to 22.5 nV/rtHz and the supply current 369 uA at the low-resistor crossing, the highest, against 400. The aim of 28 MHz comes from this run: with 26.5 MHz an earlier form of attempt 2 (fold ratio 1.1) read 19.7 MHz at ss_cold here. The full crossing study is still open in ``study:corner_crossings``.
 
-Attempt 2 misses the swing by 53 mV, and no variant that kept the gain above 60 dB and the phase margin above 65 deg at every corner reached 1.0 V at ss_hot. The swing row stays open with this figure. Gain boosting (attempt 3) is left to its own issue and review.
+Attempt 2 misses the swing by 53 mV, and no variant that kept the gain above 60 dB and the phase margin above 65 deg at every corner reached 1.0 V at ss_hot. The swing row stayed open with this figure, and attempt 3 below came from a search of the design space.
 
 The predictions in the rows of attempts 1 and 2 come from the hand model as it stood when each was run. The agreement sweep then led to two corrections: the output capacitance now counts the inverting input's gate, which the unity-feedback loop hangs on OUT, and the pole at M9's source comes with a zero at twice its frequency, because only the mirrored half of the signal passes M9. For attempt 2 the corrected model predicts 24.6 MHz at ss_hot and 68.1 deg at ff_cold against 21.7 MHz and 66.9 deg simulated. The aim was lowered from 28 MHz to 24.62 MHz with it, which leaves the sizing and the netlist of attempt 2 unchanged.
 
@@ -315,10 +323,60 @@ The simulated figures of attempts 1 and 2 above come from the Hdl21 netlist as i
 
 Gain boosting was the plan's candidate for attempt 3 and is dropped (case U1 in the section Third turn). ``.venv/bin/python studies/gain_boost/run.py`` ran the swing bench on 2026-12-26 on attempt 2 with ideal boosters of gain 30 on the four cascodes M6 to M9, each driven against its source node's rest voltage. At ss_hot the peak gain rose from 61.3 dB to 89.4 dB, while the window narrowed from 0.939 V to 0.786 V as its low edge rose from 0.403 V to 0.555 V. At tt it went from 1.151 V to 1.146 V. The window is judged against the peak gain, and the boosters raise the gain near the edges by no more than at the peak, so gain boosting cannot close the swing row.
 
+Attempt 3 is a point of the sizer's design-space search (``msizer explore``, section Design-space search of the project's guide). Before the search ran, the hand model was held to operating points of the block and corrected in three places, because the search ranks points by the model alone:
+
+- Each mirror is read at its own drain voltage. The sink and tail diodes sit at VGS while the sinks sit near vdsat, so a sink finger of attempt 2 carried 6.5 percent less than its diode at tt (``msizer op``: 109.2 uA in the sinks against 116.5 uA at the diode's current). In simulation attempt 2 drew 230 uA of its 260 uA budget at tt, and its folding branches carried 1.13 times the input current, not 1.2. The sizer now counts mirror units so that the budget and the fold ratio hold in current, and the model reads every mirror output from the tables at its own voltages. ``tests/test_sizing.py::test_mirror_currents_and_cascode_nodes_match_an_operating_point`` holds the tail and sink currents of the default sizing within 3 percent of an operating point.
+- The tables are blended between their VSB rows in the square root of 0.85 V plus VSB, after each row is looked up at the device's density. A straight line in VSB had put VGS up to 4 mV low at the body voltages of the beta-multiplier and the cascodes, and the reference current 7 percent high.
+- A cascode leg that cannot reach the tables' 5 um bin at the reference current takes two or three units of it. The 2.59 um VBN2 diode of attempt 2 showed 10 mV more VGS in simulation than the tables, which put the folding node 8 mV to 10 mV above the model's and the sinks at 39 mV to 46 mV over their vdsat instead of 30 mV. With the diode at 5.17 um and 5 uA, on attempt 2's settings, the model placed the folding node within 2 mV of an operating point at every corner.
+
+With these, the model's gain on the best-ranked candidates below reads within 0.5 dB of the simulated gain at ss_cold, where on the candidates of a first search it had read 2.6 dB to 3.0 dB low, and its swing at ss_hot within 6 mV. On the front candidate, whose PMOS cascodes are 0.75 um long, the gain reads 0.6 dB high and the swing 38 mV low. ``msizer explore studies/attempts/attempt2.toml --simulate 8`` (seed 1, 800 points, 2026-12-26), which starts from attempt 2, ranked every point by its worst margin over the binding rows and corners under both resistor models, and then simulated its two widest front points that the model held on every other row and its six best-ranked points of new structure. No point of the search, predicted or simulated, holds both the gain and a 1.0 V swing: the model's front gives up about 0.4 dB of gain at ss_cold for each 10 mV of swing at ss_hot. Every simulated candidate missed the gain at ss_cold and the swing at ss_hot. ``.venv/bin/python studies/attempt3/run.py --jobs 4`` (2026-12-26) then ran two of the candidates again, with one step taken by hand, on the loop, noise, swing and dc benches at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Variant
+     - dc_gain (dB)
+     - ugf (MHz)
+     - phase_margin (deg)
+     - input_noise (nV/rtHz)
+     - supply_current (uA)
+     - output_swing (V)
+   * - ``best_candidate`` (point 781, the search's best simulated candidate)
+     - 58.26 at ss_cold (57.81), misses
+     - 22.36 at ss_hot (24.18)
+     - 68.15 at ff_cold (65.65)
+     - 19.11 at ss_hot (19.43)
+     - 330.2 at ff_hot (346.5)
+     - 0.967 at ss_hot (0.973), misses
+   * - ``front_candidate`` (point 668, the widest front point that the model holds on every other row)
+     - 59.41 at ss_cold (60), misses
+     - 22.45 at ss_hot (24.14)
+     - 69.59 at ff_cold (66.07)
+     - 19.25 at ss_hot (19.66)
+     - 330.3 at ff_hot (346.8)
+     - 0.952 at ss_hot (0.914), misses
+   * - ``attempt3`` (point 668 with the sinks' margin at 37.5 mV)
+     - 60.69 at ss_cold (61.17)
+     - 22.82 at ss_hot (24.13)
+     - 69.89 at ff_cold (66.94)
+     - 19.24 at ss_hot (19.83)
+     - 332.1 at ff_hot (348.5)
+     - 0.943 at ss_hot (0.901), misses
+   * - ``attempt3_replica`` (attempt 3 with replica-stack cascode legs)
+     - 58.05 at ss_cold (58.44), misses
+     - 22.19 at ss_cold (24.13)
+     - 69.65 at ff_cold (64.79)
+     - 19.33 at ss_hot (20.07)
+     - 337.6 at ff_hot (354.7)
+     - 0.923 at ss_hot (0.864), misses
+
+Each cell gives the worst simulated figure, its corner and, in brackets, the sizer's worst prediction under either resistor model. The front candidate missed the gain by 0.59 dB at ss_cold, where the model had read it at 60.0 dB, so its sinks were moved further over their vdsat. A 5 mV step held the gain by 0.28 dB on the specification's corners, but by nothing (59.998 dB at ss_cold) in the tc-scaled runs of ``studies/tc_scaled/``, so the step was taken at 7.5 mV. It gave back 1.28 dB of gain for 9 mV of swing, and attempt 3 holds every binding row at every corner on the schematic but the swing. ``signoff run signoff/ota_fc.toml --only spec,goals -j 4`` (2026-12-26) read it at 60.69 dB at ss_cold, 22.82 MHz at ss_hot, 69.89 deg at ff_cold, 19.24 nV/rtHz at ss_hot, 332.1 uA at ff_hot and 0.943 V of swing at ss_hot, 57 mV short. The start-up bench passed at every corner (slowest 3.97 us at ss_cold). The stretch rows read 1.97 mV of offset sigma (the pair is now 0.5 um long), 12.1 V/us of slew, 53.2 dB of rejection and 20.6 uVrms of integrated noise. The tc-scaled runs (``.venv/bin/python studies/tc_scaled/run.py --jobs 4``, 2026-12-26) held every row but the swing (0.926 V at ss_hot), with 60.4 dB at ss_cold and 388 uA at the low-resistor crossing. Its swing is the widest of the three attempts that hold every other row, so it is the default specification, and the swing row stays open with it. The replica stacks hold the folding node within 1 mV of the model on the default sizing (``tests/test_explore.py::test_replica_bias_tracks_the_hand_model_in_simulation``), but ``attempt3_replica`` read 2.6 dB less gain at ss_cold than the long diodes, a loss not traced further here, so attempt 3 keeps the long diodes.
+
 Third turn
 ----------
 
-The plan's third turn checked its swing attempts by simulation before they were filed. Case U2 below is the bench half of that turn.
+The plan's third turn checked its swing attempts by simulation before they were filed. Case U1 below is the swing attempt and case U2 the bench.
 
 .. list-table::
    :header-rows: 1

@@ -21,8 +21,9 @@ PACKAGE = Path(__file__).parent
 BENCHES = ("loop", "noise")
 RESULT = "sweep.json"
 
-# Grid: current budgets, then loads with their cascode lengths, then fold ratios
-BUDGETS = (200e-6, 240e-6, 280e-6)
+# Grid: current budgets, then loads with their cascode lengths, then fold ratios. The least budget still reaches
+# the unity-gain frequency at a fold ratio of 3, and the largest keeps the worst crossing's supply current in limits.
+BUDGETS = (190e-6, 220e-6, 250e-6)
 LOADS = ((2e-12, "standard", None), (1e-12, "high_gain", 1.0))
 FOLD_RATIOS = (1.2, 1.65, 2.1, 2.55, 3.0)
 
@@ -49,6 +50,13 @@ def grid():
                     settings["roles.pcascode.l_um"] = cascode_l
                 points.append((name, settings))
     return points
+
+
+def aimed(data):
+    """Return a specification's data that finds its extra capacitance from an aim, which each point then sets."""
+    topology = {key: value for key, value in data["topology"].items() if key != "extra_capacitance"}
+    topology.setdefault("ugf_aim", UGF_AIM)
+    return dict(data, topology=topology)
 
 
 def finite(value, what):
@@ -146,7 +154,7 @@ def run_point(name, settings, default, root, folder):
 
 def run(spec_path, root, out, jobs=None, points=None):
     """Run every point of the grid, one thread a run, and return the rows and their summary."""
-    default = tomllib.loads(Path(spec_path).read_text())
+    default = aimed(tomllib.loads(Path(spec_path).read_text()))
     points = points or grid()
     out = Path(out)
 

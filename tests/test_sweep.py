@@ -191,7 +191,9 @@ def test_stamp_changes_with_the_spec_and_the_hdl21_venv(project, monkeypatch):
     print("setting the budget in the specification, then breaking the Hdl21 venv")
     before = project_stamp(project)
     path = project / "specs/ota_fc.toml"
-    path.write_text(path.read_text().replace("current = 260e-6", "current = 261e-6"))
+    text = path.read_text()
+    assert "current = 238.443e-6" in text
+    path.write_text(text.replace("current = 238.443e-6", "current = 239e-6"))
     changed = project_stamp(project)
     assert changed != before
     monkeypatch.setattr(netlist, "hdl21_status", lambda python: (None, "No module named 'hdl21'"))

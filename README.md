@@ -91,7 +91,7 @@ The legs that set VBN2 and VBP2 are sized at tt to hold the sinks and the curren
 | `"diode"` | a diode (MB8) at the NMOS cascode's model, lengthened over the tables' lengths until its fingers reach the bin |
 | `"replica"` | a replica of the NMOS cascode (MB8, in the cascode's own fingers, gate and drain on VBN2) over a device of the sink's model (MB11, gate on VBN2) that runs in the linear region, sized so that its VDS is the sinks' vdsat plus the margin; the cascode replica's VGS follows the cascode's over process and temperature |
 
-A leg that cannot reach the bin at the reference current takes two or three units of it (the default sizing's VBN2 diode is one 5.17/8 um finger at 5 uA), because a narrow device strays from the tables by about 10 mV of VGS, and only a leg that no count brings into the bin stays narrow. `msizer op` lists MB11 and MB12 as running in the linear region by design.
+A leg that cannot reach the bin at the reference current takes two or three units of it (the default sizing's VBN2 diode is one 5.38/8 um finger at 5 uA), because a narrow device strays from the tables by about 10 mV of VGS, and only a leg that no count brings into the bin stays narrow. `msizer op` lists MB11 and MB12 as running in the linear region by design.
 
 A narrow finger has its own threshold in the kit's models. An operating point of a sizing whose mirror legs were single narrow fingers (1.67 um against the tail's 6.31 um fingers) ran the tail at 63 percent of its predicted current at tt, and with a 1.4/1.5 um VBP2 diode it held the current sources 37 mV inside their vdsat. Unit fingers and the lengthened diodes brought the tail to within 10 percent of the prediction and both sets of devices to 26 mV to 53 mV over their vdsat at every corner (`msizer op`, below).
 
@@ -99,18 +99,69 @@ At every corner, under both resistor models, the sizer then solves the beta-mult
 
 The hand model follows the course notes on folded-cascode and telescopic op amps (sections Load compensation and Slew rate) and CMOS Circuit Design, Layout, and Simulation (section 21.2.2). The output capacitance is the load, the extra MIM capacitance, the drains of M7 and M9, and the gate of the inverting input device, which the unity-feedback loop hangs on OUT (its gate-drain part whole and the rest half, because the tail follows half the input). The mirror pole is gm10 over the mirror-node capacitance, with its zero at twice the pole. The pole at the source of the output-side PMOS cascode M9 also comes with a zero at twice its frequency, because only the mirrored half of the signal passes M9. The swing is the output range over which gm1 times the output resistance, with each cascode's gds read from the tables at its VDS, stays within 6 dB of its peak. The input noise sums the drain noise of the input devices, the sinks and the current sources, and the cascodes add none.
 
-The run of `msizer size specs/ota_fc.toml` on 2026-12-25 on the default specification predicted these worst figures:
+The run of `msizer size specs/ota_fc.toml` on 2026-12-26 on the default specification predicted these worst figures:
 
 | row | worst prediction | corner | resistor model | predicted |
 |---|---|---|---|---|
-| dc_gain | 58.9 dB | ss_hot | ngspice | misses by 1.1 dB |
-| ugf | 24.6 MHz | ss_hot | ngspice | meets |
-| phase_margin | 68.1 deg | ff_cold | ngspice | meets |
-| input_noise | 23.4 nV/rtHz | ss_hot | ngspice | meets |
-| supply_current | 364 uA | ff_hot | silicon | meets |
-| output_swing | 0.938 V | ss_hot | silicon | misses by 0.062 V |
+| dc_gain | 61.2 dB | ss_cold | silicon | meets |
+| ugf | 24.1 MHz | ss_hot | ngspice | meets |
+| phase_margin | 66.9 deg | ff_cold | silicon | meets |
+| input_noise | 19.8 nV/rtHz | ss_hot | ngspice | meets |
+| supply_current | 348 uA | ff_hot | silicon | meets |
+| output_swing | 0.901 V | ss_hot | silicon | misses by 0.099 V |
 
-The default specification is attempt 2 of the design review (section Attempts at ss_hot of `doc/design_review.rst`), which traded the cascodes' own gain for swing. The phase margin is set by the folding pole, near 150 MHz at ff_cold (`folding_pole` in `sizing.json`). In moderate inversion, 30 mV above the model's vdsat still leaves a sink near triode. `msizer lookup nfet_01v8 --pair ff-40 --l 3 --vds 0.12 --id-per-w 0.5` gives 4.8 fF/um of drain capacitance and gm/gds of 16, so the 250 um sink puts about 1.2 pF on the folding node at ff_cold. The benches below give the simulated figures. The hand model's gain is pessimistic (60.7 dB simulated at ss_cold), its phase margin 1.2 deg optimistic (66.9 deg simulated at ff_cold), and its unity-gain frequency 13 percent optimistic (21.7 MHz simulated at ss_hot), which the 24.62 MHz aim allows for. `studies/attempts/` sizes and simulates the variants that led to attempt 2, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
+The default specification is attempt 3 of the design review (section Attempts at ss_hot of `doc/design_review.rst`): the widest point of the design-space search's swing front at which the hand model holds every other row, with its sinks 7.5 mV further over their vdsat. The benches below give the simulated figures. Against them the hand model reads the gain 0.5 dB high (60.7 dB simulated at ss_cold), the phase margin 3.0 deg low (69.9 deg at ff_cold), the unity-gain frequency 6 percent high (22.8 MHz at ss_hot) and the swing at ss_hot 42 mV low under the silicon resistor and 21 mV low under ngspice's (0.943 V simulated). `studies/attempts/` sizes and simulates the variants that led to attempt 2, `studies/attempt3/` the candidates toward attempt 3, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
+
+## Design-space search
+
+`msizer explore specs/ota_fc.toml` searches the settings of a specification for the sizing with the most margin. Each point is sized and predicted by the hand model at every corner under both resistor models, and scored by its worst margin over the six binding rows and five corners, each margin taken relative to its limit (swing 50 mV short of 1.0 V scores -0.05, gain 1.2 dB over 60 dB +0.02). These settings are searched:
+
+| setting | range |
+|---|---|
+| each role's device | the two devices of its polarity, standard and low-threshold |
+| each role's length | the tables' lengths from 0.35 um (from 0.5 um for the input pair, which its layout needs) |
+| each role's ID/W | 0.05 to 2 uA/um; the tail and sinks in mirror units of one to six fingers of 5 um to 7 um |
+| `fold_ratio` | 1.2 to 3 |
+| `vdsat_margin`, `source_margin` | 10 mV to 80 mV |
+| `cascode_bias` | `"diode"` or `"replica"` |
+| `extra_capacitance` | 0 to 4 pF |
+| `[budget] current` | 150 uA up to the budget at which the specification's own point draws the supply row's 400 uA at its worst crossing under both resistor models |
+
+The search sizes `--count` points (default 800) from `--seed` (default 1), so the same command gives the same points. The first is the specification's own point and a quarter are drawn at random. The rest move one or more settings of the eight best points found so far, by less as the search goes on, and a point drawn twice is moved again so that no point is sized twice. It runs as many points at once as there are cores (`--jobs` sets fewer) and prints its progress after each 64. A point that cannot be sized, such as a mirror unit between whole finger counts or a device outside the tables, is kept with its reason and ranked last. `--budget-max` and `--budget-min` narrow the budgets.
+
+It writes to `build/explore/` (`--out` elsewhere):
+
+| file | holds |
+|---|---|
+| `ranked.md` | the 20 best points with their worst figure of each row and where, their bias form, fold ratio, budget and extra capacitance, the devices of the best ten, and the reasons of the points that could not be sized |
+| `front.md`, `front.png` | the front of the worst swing against the worst margin of the other rows: the points that no other point beats on both |
+| `points.json` | every point with its settings, margins and predicted figures |
+| `candidates.md`, `candidates.json` | with `--simulate K`, the simulated and predicted figures of K candidates at every corner |
+
+`--simulate K` netlists K candidates and runs the loop, noise, swing and dc benches at every corner, one thread a run. The candidates are the two widest front points at which the model holds every other row, and then the best-ranked points, each new arrangement of devices and lengths taken before a second point of one already taken. They are listed by the rows they miss in simulation, fewest first, and then by their worst simulated margin, and the command names the first. When some row is met at every corner by no point of the search, the command writes its tables, prints `msizer: error:` with each such row, its worst corner and the best point's figure, and exits with 1.
+
+The run of `time .venv/bin/msizer explore specs/ota_fc.toml` on 2026-12-26 took 1 min 41 s of wall time on this machine's 8 cores, with 10 min 42 s of user time, and printed:
+
+```
+msizer explore: 800 points from seed 1, budgets 150.0 to 273.7 uA
+msizer explore: 64 of 800 points (base and random), best -0.099 (output_swing at ss_hot)
+msizer explore: 128 of 800 points (random), best -0.099 (output_swing at ss_hot)
+msizer explore: 192 of 800 points (random), best -0.099 (output_swing at ss_hot)
+msizer explore: 256 of 800 points (random), best -0.099 (output_swing at ss_hot)
+msizer explore: 320 of 800 points (local), best -0.070 (dc_gain at ss_cold)
+msizer explore: 384 of 800 points (local), best -0.040 (output_swing at ss_hot)
+msizer explore: 448 of 800 points (local), best -0.040 (output_swing at ss_hot)
+msizer explore: 512 of 800 points (local), best -0.034 (dc_gain at ss_cold)
+msizer explore: 576 of 800 points (local), best -0.032 (dc_gain at ss_cold)
+msizer explore: 640 of 800 points (local), best -0.031 (dc_gain at ss_cold)
+msizer explore: 704 of 800 points (local), best -0.031 (dc_gain at ss_cold)
+msizer explore: 768 of 800 points (local), best -0.031 (dc_gain at ss_cold)
+msizer explore: 800 of 800 points (local), best -0.029 (dc_gain at ss_cold)
+msizer explore: wrote build/explore/ranked.md, front.md, front.png and points.json
+msizer explore: best point 784 scores -0.0295, binding at dc_gain ss_cold
+```
+
+No point holds both the gain and a 1.0 V swing. The run of `msizer explore studies/attempts/attempt2.toml --simulate 8` on 2026-12-26, which starts from attempt 2, took about 3.5 min, and every one of its eight simulated candidates missed the gain at ss_cold and the swing at ss_hot. Attempt 3 of the design review is the widest front candidate with its sinks 7.5 mV further over their vdsat (`studies/attempt3/`).
 
 ## Netlist
 
@@ -125,6 +176,7 @@ The default specification is attempt 2 of the design review (section Attempts at
 | VP, VN | the beta-multiplier's PMOS and NMOS gates; VP also drives the tail |
 | RS, RM | the source of MB2 and the joint of res_xhigh_po_0p35 (RB1) and res_generic_nd (RB2) |
 | VBN, VBN2, VBP2 | the sink gates and the two wide-swing cascode gates |
+| RN, RP | with replica stacks only: the joints of MB8 and MB11 and of MB10 and MB12 |
 | ST, SU1 to SU3 | the start-up gate and the joints of its pull-up stack |
 
 Every transistor is one kit instance a finger (`nf=1`), with the junctions of an inner finger as in the tables, and every MIM unit of the load and of the extra capacitance is its own instance with its top plate on OUT. No instance of the project's own cells carries `m=`, and the block holds no ideal element. The start-up branch is an nfet injector (MS1, 0.42/8 um) from VDD into VN whose gate ST is pulled up by a stack of four 0.42/8 um pfets and pulled down by one finger of MB1 (MS2). While the bias sits at zero current, ST is high and MS1 lifts VN. Once VN runs, MS2 holds ST near VSS and MS1 is off with its gate below its source. The stack then draws about 0.34 uA at tt.
@@ -137,7 +189,7 @@ The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built
 
 `msizer op` (part of `make`) runs one ngspice `.op` of the block at each corner of the specification, with both inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. It writes `build/ota_fc/op.md`, and keeps the points with the netlist's SHA-256 in `build/ota_fc/op.json` for `msizer report`. The table gives for every device its current, VGS - Vth, VDS, vdsat, the margin of VDS over vdsat and its region, the tail's headroom, and the devices not in saturation. `--corner tt ss_cold` runs some corners only. Each run has its own folder under `build/ota_fc/runs/` and one thread. The model, temperature and parameter lines of a corner are those that `signoff` writes for the same corner.
 
-The run of `msizer op` on 2026-12-25 found every amplifier and bias device in saturation at all five corners. The tail has 212 mV of headroom over its vdsat at ss_cold and 402 mV at tt. The sinks sit 32 mV to 51 mV and the current sources 24 mV to 45 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
+The run of `msizer op` on 2026-12-26 found every amplifier and bias device in saturation at all five corners. The tail has 238 mV of headroom over its vdsat at ss_cold and 439 mV at tt. The sinks sit 29 mV to 47 mV and the current sources 19 mV to 27 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
 
 ## Benches
 
@@ -155,21 +207,21 @@ Each row of the specification is judged by a plain ngspice deck in `benches/`. A
 
 `signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier and a gain of 1000 that turns to 490 or 510 outside a window for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it, and checks the integrated noise against the spectrum and a 1/f plus white fit.
 
-The run of `signoff run signoff/ota_fc.toml --only spec,goals -j 4` on 2026-12-25, with the Hdl21 netlist's sizes written as plain numbers, gave these figures on the schematic of the default sizing (attempt 2):
+The run of `signoff run signoff/ota_fc.toml --only spec,goals -j 4` on 2026-12-26 gave these figures on the schematic of the default sizing (attempt 3):
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| dc_gain (dB) | 61.90 | 61.31 | 60.74 | 62.85 | 62.28 | >= 60 |
-| ugf (MHz) | 26.34 | 21.70 | 22.34 | 32.69 | 34.76 | >= 20 |
-| phase_margin (deg) | 71.30 | 73.77 | 70.85 | 70.82 | 66.92 | >= 65 |
-| input_noise (nV/rtHz) | 19.86 | 23.21 | 17.63 | 21.56 | 16.16 | <= 25 |
-| supply_current (uA) | 230.3 | 252.4 | 172.9 | 315.2 | 221.8 | <= 400 |
-| output_swing (V) | 1.151 | 0.939 | 1.136 | 1.074 | 1.316 | >= 1.0 |
-| slew (V/us, stretch) | 17.38 | 16.05 | 12.04 | 25.58 | 20.05 | >= 50 |
-| psrr (dB, stretch) | 55.91 | 54.93 | 53.20 | 58.58 | 57.48 | >= 40 |
-| integrated_noise (uVrms, stretch) | 19.61 | 23.03 | 17.31 | 21.41 | 15.87 | <= 20 |
+| dc_gain (dB) | 61.48 | 60.74 | 60.69 | 62.13 | 62.06 | >= 60 |
+| ugf (MHz) | 27.60 | 22.82 | 23.18 | 35.18 | 36.91 | >= 20 |
+| phase_margin (deg) | 74.13 | 76.31 | 73.42 | 73.79 | 69.89 | >= 65 |
+| input_noise (nV/rtHz) | 15.86 | 19.24 | 13.76 | 17.63 | 12.46 | <= 25 |
+| supply_current (uA) | 240.9 | 264.6 | 179.4 | 332.1 | 231.9 | <= 400 |
+| output_swing (V) | 1.140 | 0.943 | 1.163 | 1.068 | 1.303 | >= 1.0 |
+| slew (V/us, stretch) | 17.31 | 16.06 | 12.06 | 25.80 | 19.90 | >= 50 |
+| psrr (dB, stretch) | 55.68 | 54.76 | 53.21 | 58.35 | 57.34 | >= 40 |
+| integrated_noise (uVrms, stretch) | 17.14 | 20.60 | 14.82 | 19.09 | 13.57 | <= 20 |
 
-The offset row read a sigma of 1.57 mV over its 40 samples at tt, against 2 mV. Every binding row holds at every corner but the swing, which misses at ss_hot, and `signoff/pending` carries it with its worst figure. The earlier run of the same day, on the Hdl21 netlist with quoted sizes, read 61.02 dB of gain at ss_cold, 0.947 V of swing at ss_hot and an offset sigma of 1.14 mV. The difference is the model bins of the 5 um sinks and the 0.5 um PMOS devices (section Netlist), which now match the tables, the Jinja2 path and an extraction. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
+The offset row read a sigma of 1.97 mV over its 40 samples at tt, against 2 mV, with the 0.5 um pair of attempt 3 (attempt 2's 0.75 um pair read 1.57 mV). Every binding row holds at every corner but the swing, which misses at ss_hot by 57 mV, and `signoff/pending` carries it with its worst figure. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
 
 ### Convergence and bench times
 
@@ -265,21 +317,20 @@ The report opens with a summary of the differences, figure by figure and corner 
 
 The report also names the netlist path, hdl21 or jinja2, from the netlist's header. A netlist without that line, a run that fails, a figure that a run does not print or prints garbled, a curve or noise file that is missing or short, a missing prediction and a missing section each stop the report with exit code 1 and a message that names what is missing. The last report and its runs are removed first, so a failed run leaves no report behind.
 
-The run of `.venv/bin/msizer report --jobs 4 --out build/report_own` on 2026-12-25 on the default sizing took 20 s, against 13 min 17 s with the old swing bench, and `.venv/bin/msizer report --bench-runs build/signoff/ota_fc/spec --jobs 4` on the sign-off runs of the section Benches took 10 s. The two reports set out the same figures, and their loop, noise, swing and dc figures are those of the sign-off run in the section Benches. Ten of the 95 figures lie past 25 percent, and all ten are poles. Both poles lie above their predictions at every corner, the folding pole by 61 to 108 percent and the mirror pole by 35 to 63 percent, yet the phase margin agrees within 1.8 percent at every corner. The predicted currents run high, most at ss_cold, where the supply current, the gm of every amplifier device and the unity-gain frequency are 14 to 21 percent under their predictions.
+The run of `.venv/bin/msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json --jobs 2` on 2026-12-26, on the sign-off runs of the section Benches and the operating points of `msizer op`, took 17 s. (On 2026-12-25 a report that ran its own benches took 20 s, against 13 min 17 s with the old swing bench.) Ten of the 95 figures lie past 25 percent, and all ten are poles. Both poles lie above their predictions at every corner, the folding pole by 91 to 112 percent and the mirror pole by 37 to 49 percent, yet the phase margin agrees within 4.2 percent at every corner. Since the sizer reads each mirror at its own drain voltage the currents agree within 3.3 percent, where they had run 14 to 21 percent high at ss_cold on attempt 2.
 
 | figure | corner | predicted, ngspice R | simulated | difference (%) |
 |---|---|---|---|---|
-| folding pole (MHz) | ff_hot | 155.3 | 323.0 | **+108.1 !** |
-| folding pole (MHz) | ss_cold | 123.3 | 198.7 | **+61.1 !** |
-| mirror pole (MHz) | ff_hot | 324.5 | 530.4 | **+63.5 !** |
-| mirror pole (MHz) | ss_cold | 294.7 | 396.4 | **+34.5 !** |
-| unity-gain frequency (MHz) | ss_cold | 28.38 | 22.34 | -21.3 |
-| gm of M9 (mS) | ss_cold | 1.114 | 0.9035 | -18.9 |
-| supply current (uA) | ss_cold | 212.5 | 172.9 | -18.6 |
-| gain (dB) | ff_hot | 59.16 | 62.85 | +6.2 |
-| input noise at 100 kHz (nV/rtHz) | ff_cold | 17.19 | 16.16 | -6.0 |
-| swing (V) | ff_hot | 1.103 | 1.074 | -2.6 |
-| phase margin (deg) | ff_cold | 68.12 | 66.92 | -1.8 |
+| folding pole (MHz) | ff_hot | 181.0 | 383.6 | **+111.9 !** |
+| folding pole (MHz) | ss_cold | 111.3 | 212.1 | **+90.6 !** |
+| mirror pole (MHz) | ff_hot | 450.6 | 670.6 | **+48.8 !** |
+| mirror pole (MHz) | ss_cold | 375.6 | 512.7 | **+36.5 !** |
+| unity-gain frequency (MHz) | ss_cold | 26.33 | 23.18 | -12.0 |
+| supply current (uA) | ff_hot | 321.4 | 332.1 | +3.3 |
+| gain (dB) | ff_hot | 63.95 | 62.13 | -2.8 |
+| input noise at 100 kHz (nV/rtHz) | ss_hot | 19.83 | 19.24 | -3.0 |
+| swing (V) | ss_hot | 0.9215 | 0.9429 | +2.3 |
+| phase margin (deg) | ff_cold | 67.07 | 69.89 | +4.2 |
 
 ## Planted faults
 
@@ -301,26 +352,28 @@ In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25, on 
 
 | axis | values |
 |---|---|
-| current budget | 200, 240 and 280 uA |
+| current budget | 190, 220 and 250 uA |
 | load and cascode length | 2 pF with the default cascodes, 1 pF with both cascodes at L = 1 um |
 | fold ratio (cascode-branch over input current) | 1.2, 1.65, 2.1, 2.55 and 3.0 |
 
-Every point aims at 24 MHz at its weakest corner, and gm1 over the NMOS cascode's gm spans 0.28 to 0.74 over the grid. The sweep compares four figures: gm1 (the operating point's gm of M1 times its fingers), the unity-gain frequency, the excess phase (90 deg less the phase margin) and the input noise at 100 kHz. A figure agrees at a point when the prediction lies within 25 percent of the simulation, and the sweep passes when each figure agrees on at least 24 points. A point that fails to size or simulate, or a figure that is missing or not a finite number, fails the sweep and never counts as agreement. It writes `build/sweep/sweep.md` with every point and every miss, and `sweep.json`, and exits with 1 and the line `msizer sweep: agreement failed` when it fails.
+Every point aims at 24 MHz at its weakest corner, in place of the default's own extra capacitance, and gm1 over the NMOS cascode's gm spans 0.27 to 0.71 over the grid. The budgets are currents drawn at tt, and 250 uA is the largest that keeps every point's supply current at its worst crossing under 400 uA. The sweep compares four figures: gm1 (the operating point's gm of M1 times its fingers), the unity-gain frequency, the excess phase (90 deg less the phase margin) and the input noise at 100 kHz. A figure agrees at a point when the prediction lies within 25 percent of the simulation, and the sweep passes when each figure agrees on at least 24 points. A point that fails to size or simulate, or a figure that is missing or not a finite number, fails the sweep and never counts as agreement. It writes `build/sweep/sweep.md` with every point and every miss, and `sweep.json`, and exits with 1 and the line `msizer sweep: agreement failed` when it fails.
 
 The sweep keeps its result while its inputs are unchanged. `sweep.json` carries a stamp over every `.py` and `.j2` file of the package, the specification and its limits file, the loop and noise benches, the Hdl21 venv's versions, the tables' own stamps, the kit's model files, the ngspice version and the grid; when the stamp is equal and every point has its result, the sweep prints `msizer sweep: inputs unchanged since build/sweep/sweep.json; reading its result` and judges the stored figures again, so a stored failure still fails. A changed input or a missing, garbled or stamp-less `sweep.json` runs every point, and `--force` runs every point anyway.
 
-The run of `.venv/bin/msizer sweep --jobs 8` on 2026-12-25 passed:
+The run of `.venv/bin/msizer sweep --jobs 5` on 2026-12-26 passed:
 
 | figure | points within 25 percent | largest difference |
 |---|---|---|
-| gm1 | 30 of 30 | +9 percent (i280_standard_f3) |
-| unity-gain frequency | 30 of 30 | +18 percent (i280_standard_f1.2) |
-| excess phase | 30 of 30 | -9 percent (i200_standard_f3) |
-| input noise at 100 kHz | 30 of 30 | +4 percent (i200_high_gain_f3) |
+| gm1 | 30 of 30 | +0.4 percent (i250_standard_f3) |
+| unity-gain frequency | 30 of 30 | +9 percent (i250_high_gain_f1.2) |
+| excess phase | 30 of 30 | +20 percent (i190_high_gain_f1.2) |
+| input noise at 100 kHz | 30 of 30 | +5 percent (i220_high_gain_f3) |
+
+The run of 2026-12-25, before the sizer read each mirror at its own drain voltage, had put gm1 up to 9 percent and the unity-gain frequency up to 18 percent high.
 
 The first run of the same grid put the excess phase within 25 percent on only 15 points: every point with 1 um cascodes read 31 to 32 percent high. The hand model had taken the pole at M9's source as a whole pole, although only the mirrored half of the signal passes M9, so it now comes with a zero at twice its frequency, as the mirror pole does. The model also now counts the inverting input's gate capacitance on OUT, which the unity-feedback loop adds and which had left its unity-gain frequency 25 to 42 percent high on the default sizing. 
 
-As a benchmark rather than a timed test, `time .venv/bin/msizer sweep` took 4 min 21 s of wall time on this machine's 8 cores on 2026-12-25, with 7 min 21 s of user time, because sizing a point runs in Python and holds one core. For the tables, `python studies/table_speed/run.py` sets `msizer tables` against a plain loop that starts ngspice once a bias point in the same run, and gave a ratio of about 120,000 (section gm/ID tables).
+As a benchmark rather than a timed test, `time .venv/bin/msizer sweep --jobs 5` took 1 min 50 s of wall time on this machine's 8 cores on 2026-12-26, with 4 min 18 s of user time. For the tables, `python studies/table_speed/run.py` sets `msizer tables` against a plain loop that starts ngspice once a bias point in the same run, and gave a ratio of about 120,000 (section gm/ID tables).
 
 ## The input pair
 

@@ -1,6 +1,6 @@
 # Variants toward attempt 2
 
-Attempt 1 of the design review missed the unity-gain frequency, the noise and the swing at ss_hot. This study sizes, netlists and simulates a list of variants of the default specification, so that each step toward attempt 2 is judged on every binding row at every corner and not on the hand model alone. `variants.toml` holds attempt 1's settings as a base and each variant's own settings, a dotted key naming a section and key of `specs/ota_fc.toml`. The variant `attempt2` is the default specification, and a test holds it to that.
+Attempt 1 of the design review missed the unity-gain frequency, the noise and the swing at ss_hot. This study sizes, netlists and simulates a list of variants of the default specification, so that each step toward attempt 2 is judged on every binding row at every corner and not on the hand model alone. `variants.toml` holds attempt 1's settings as a base and each variant's own settings, a dotted key naming a section and key of `specs/ota_fc.toml`. The variants start from `attempt2.toml`, a copy of the default specification as it stood until attempt 3, and a test holds the variant `attempt2` to that copy. The sizer has since been corrected to read each mirror at its own drain voltage (section Attempts at ss_hot of the design review), so a run of this study now sizes each variant with more sink fingers than the table below, which was made before.
 
 For each variant the script runs the sizer, writes the netlist through the Jinja2 template, and runs the loop, noise and dc benches at all five corners and the swing bench at ss_hot and ff_hot. The swing bench runs unchanged. The table below was made with the earlier open-loop swing bench, whose fine sweep this study ran in 4 uV steps instead of 1 uV, which read the swing up to about 10 mV low. Each run has its own folder under `build/attempts/` and one thread.
 

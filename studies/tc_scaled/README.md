@@ -23,15 +23,17 @@ From the repository root, after `make netlist`, run:
 
 ## Result
 
-The run of `.venv/bin/python studies/tc_scaled/run.py --jobs 4` on 2026-12-25 on the default sizing (attempt 2 of the design review) printed:
+The run of `.venv/bin/python studies/tc_scaled/run.py --jobs 4` on 2026-12-26 on the default sizing (attempt 3 of the design review) printed:
 
 | row | ss_cold | ss_hot | ff_hot | ss_lowres_hot_hv | bound |
 |---|---|---|---|---|---|
-| dc_gain (dB) | 60.9 | 61.7 | 62.6 | 62.8 | >= 60 |
-| ugf (MHz) | 20.6 | 23.6 | 35.3 | 30.8 | >= 20 |
-| phase_margin (deg) | 71 | 73.8 | 70.9 | 73.9 | >= 65 |
-| input_noise (nV/rtHz) | 18.2 | 22.5 | 21 | 20.4 | <= 25 |
-| supply_current (uA) | 159 | 277 | 343 | 369 | <= 400 |
-| output_swing (V) | 1.18 | **0.932** | 1.06 | 1.04 | >= 1 |
+| dc_gain (dB) | 60.4 | 60.9 | 62.3 | 62.4 | >= 60 |
+| ugf (MHz) | 21.3 | 24.9 | 38.1 | 32.8 | >= 20 |
+| phase_margin (deg) | 73.5 | 76.3 | 73.8 | 76.4 | >= 65 |
+| input_noise (nV/rtHz) | 14.3 | 18.5 | 17 | 16.3 | <= 25 |
+| supply_current (uA) | 165 | 291 | 362 | 388 | <= 400 |
+| output_swing (V) | 1.17 | **0.926** | 1.05 | 1.03 | >= 1 |
 
-A figure in bold misses its bound. Every row holds at every run but the swing at ss_hot, which also misses on the specification's own corners. The earlier form of attempt 2, with a fold ratio of 1.1 and a 26.5 MHz aim, read 19.7 MHz at ss_cold in the same study, and the aim was raised to 28 MHz for it.
+A figure in bold misses its bound. Every row holds at every run but the swing at ss_hot, which also misses on the specification's own corners. The same study on a first form of attempt 3, with the sinks 5 mV nearer their vdsat, read 59.998 dB at ss_cold, and the sinks' margin was raised to 37.5 mV for it.
+
+The run of 2026-12-25 on attempt 2 held every row there but the swing at ss_hot (0.932 V), with 369 uA at the low-resistor crossing.
