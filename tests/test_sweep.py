@@ -220,8 +220,8 @@ class FakeSimulation:
         self.calls += 1
         figures = {figure: (1.0, 1.0) for figure in sweep.FIGURES}
 
-        # Miss the noise on the ten points at 200 uA, which leaves it 20 of 30
-        if self.failing and settings["budget.current"] == 200e-6:
+        # Miss the noise on the ten points at the least budget, which leaves it 20 of 30
+        if self.failing and settings["budget.current"] == sweep.BUDGETS[0]:
             figures["noise"] = (1.4, 1.0)
         return figures
 
