@@ -268,13 +268,9 @@ def command_explore(args):
     best = sized[0]
     print(f"msizer explore: best point {best['index']} scores {best['score']:+.4f}, binding at "
           f"{best['binding'][0]} {best['binding'][1]}")
-    for name, (corner_name, entry, index) in explore.unmet_rows(points, rows).items():
-        print(f"  {name}: no point meets it at every corner together with the others; the best, point {index}, "
-              f"reads {entry['value']:.4g} {explore.sizing.ROW_FIGURES[name][2]} at {corner_name}")
     for candidate in candidates or []:
         relative, name, corner_name = candidate["score"]
-        missed = [row for row, by_corner in candidate["simulated"].items()
-                  if any(entry["relative"] < 0 for entry in by_corner.values())]
+        missed = explore.missed_rows(candidate["simulated"])
         print(f"  {candidate['name']} (point {candidate['point']['index']}): simulated {relative:+.4f}, "
               f"binding at {name} {corner_name}, misses {', '.join(missed) or 'no row'}")
     if candidates:

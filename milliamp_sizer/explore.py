@@ -1,7 +1,6 @@
 # Design-space search of ota_fc
 
 import concurrent.futures
-import copy
 import json
 import math
 import os
@@ -43,20 +42,6 @@ class ExploreError(ValueError):
 
 
 # Specification data
-
-def apply(data, settings):
-    """Return a copy of a specification's data with each dotted key of settings set, adding optional keys."""
-    data = copy.deepcopy(data)
-    for dotted, value in settings.items():
-        *sections, key = dotted.split(".")
-        table = data
-        for section in sections:
-            if not isinstance(table.get(section), dict):
-                raise ExploreError(f"the specification has no section {section} for the key {dotted}")
-            table = table[section]
-        table[key] = value
-    return data
-
 
 def polarity(device):
     return tables.device(device).polarity
@@ -262,16 +247,17 @@ def check_rows(points, rows):
         raise ExploreError(f"none of the {len(points)} points could be sized; the first reason: {reasons[0]}")
     missed = []
     for row_name, (corner_name, entry, index) in unmet_rows(points, rows).items():
-        if all(explore_missed(point, row_name) for point in sized):
-            unit = sizing.ROW_FIGURES[row_name][2]
-            missed.append(f"{row_name} at {corner_name}: no point of the search meets it; the best, point {index}, "
-                          f"reads {entry['value']:.4g} {unit} ({entry['relative'] * 100:+.1f} percent of the limit)")
+        unit = sizing.ROW_FIGURES[row_name][2]
+        missed.append(f"{row_name} at {corner_name}: no point of the search meets it; the best, point {index}, "
+                      f"reads {entry['value']:.4g} {unit} ({entry['relative'] * 100:+.1f} percent of the limit)")
     if missed:
         raise ExploreError("; ".join(missed))
 
 
-def explore_missed(point, row_name):
-    return row_worst(point["margins"], row_name)[1]["relative"] < 0
+def missed_rows(margins):
+    """Return the rows that miss their limit at some corner."""
+    return [row_name for row_name, by_corner in margins.items()
+            if any(entry["relative"] < 0 for entry in by_corner.values())]
 
 
 # Evaluation
@@ -281,7 +267,7 @@ def evaluate(job):
     index, settings, base, spec_path, root = job
     point = {"index": index, "settings": settings}
     try:
-        parsed = spec.parse_spec(apply(base, settings), spec_path, root)
+        parsed = spec.parse_spec(spec.with_settings(base, settings, add=True), spec_path, root)
         design = sizing.build_design(parsed)
         predictions = sizing.predict_all(design, parsed.corners)
         for corner_name, by_model in predictions.items():
@@ -405,14 +391,12 @@ def choose(ranked, count, front_count=FRONT_CANDIDATES):
 def simulated_order(candidates):
     """Order simulated candidates by the rows they miss, fewest first, and then by their worst margin."""
     def key(candidate):
-        missed = sum(1 for by_corner in candidate["simulated"].values()
-                     if any(entry["relative"] < 0 for entry in by_corner.values()))
-        return (missed, -candidate["score"][0])
+        return (len(missed_rows(candidate["simulated"])), -candidate["score"][0])
     return sorted(candidates, key=key)
 
 
 def candidate_data(base, point):
-    return apply(base, point["settings"])
+    return spec.with_settings(base, point["settings"], add=True)
 
 
 def simulate(points, base, root, out, jobs=None, report=print):

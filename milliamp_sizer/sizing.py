@@ -529,8 +529,11 @@ def size_devices(spec, legs=BIAS_LEGS):
     return devices, bias
 
 
-def _diode_leg(name, role, dev, pair, current, voltage, finger_max):
-    """Size a diode that shows voltage at current, lengthened until its fingers reach the bin; None if none does."""
+def _diode_leg(name, role, dev, pair, current, voltage, finger_max, narrow=False):
+    """Size a diode that shows voltage at current, lengthened until its fingers reach the bin.
+
+    When no length brings it into the bin it is None, or with narrow=True the diode at the longest length.
+    """
     lengths = [length for length in tables.device(dev.model).lengths_um if length >= dev.l_um]
     if not lengths:
         raise SizingError(f"{name}: no table length reaches the cascode's {dev.l_um:g} um")
@@ -539,7 +542,11 @@ def _diode_leg(name, role, dev, pair, current, voltage, finger_max):
         width = current * 1e6 / density
         if width / math.ceil(width / finger_max) >= MIRROR_FINGER_MIN_UM:
             return fingered(name, role, dev.model, current, length, density, finger_max)
-    return None
+    if not narrow:
+        return None
+    if current * 1e6 / density < 0.42:
+        raise SizingError(f"{name}: even at {length:g} um the diode is under the kit's 0.42 um at {voltage:.3f} V")
+    return fingered(name, role, dev.model, current, length, density, finger_max)
 
 
 def _replica_legs(names, cascode, current_source, pair, reference, gate, finger_max, last=False):
@@ -591,22 +598,26 @@ def size_cascode_legs(devices, spec, tt, margin, source_margin=None):
 
     # Give each leg the fewest units of the reference that bring its devices into the tables' bin
     legs = {}
-    plans = ((("MB8", "VBN2 diode", "MB11", "VBN2 sink replica"), ncascode, sink, vbn2, "rn", "vbn2_units"),
-             (("MB10", "VBP2 diode", "MB12", "VBP2 source replica"), pcascode, source, vsg_leg, "rp", "vbp2_units"))
-    for names, cascode, current_source, gate, key, units_key in plans:
+    plans = ((("MB8", "VBN2 diode", "VBN2 cascode replica", "MB11", "VBN2 sink replica"), ncascode, sink, vbn2, "rn",
+              "vbn2_units"),
+             (("MB10", "VBP2 diode", "VBP2 cascode replica", "MB12", "VBP2 source replica"), pcascode, source, vsg_leg,
+              "rp", "vbp2_units"))
+    for (top_name, diode_role, replica_role, bottom_name, bottom_role), cascode, current_source, gate, key, units_key \
+            in plans:
         for units in range(1, LEG_UNITS + 1):
             last = units == LEG_UNITS
             if replica:
-                found = _replica_legs((names[0], names[1].replace("diode", "cascode replica"), *names[2:]), cascode,
-                                      current_source, pair, reference * units, gate, finger_max, last)
+                found = _replica_legs((top_name, replica_role, bottom_name, bottom_role), cascode, current_source, pair,
+                                      reference * units, gate, finger_max, last)
                 if found:
                     top, bottom, middle = found
                     legs[top.name], legs[bottom.name] = top, bottom
                     voltages[key] = middle
             else:
-                found = _diode_leg(names[0], names[1], cascode, pair, reference * units, gate, finger_max)
+                found = _diode_leg(top_name, diode_role, cascode, pair, reference * units, gate, finger_max)
                 if found is None and last:
-                    found = _narrow_diode(names[0], names[1], cascode, pair, reference, gate, finger_max)
+                    # Keep a diode that no count brings into the bin at one unit, narrow
+                    found = _diode_leg(top_name, diode_role, cascode, pair, reference, gate, finger_max, narrow=True)
                     units = 1
                 if found:
                     legs[found.name] = found
@@ -614,15 +625,6 @@ def size_cascode_legs(devices, spec, tt, margin, source_margin=None):
                 voltages[units_key] = units
                 break
     return legs, voltages
-
-
-def _narrow_diode(name, role, dev, pair, current, voltage, finger_max):
-    """Size a diode at the longest table length when no count of units brings it into the bin."""
-    length = tables.device(dev.model).lengths_um[-1]
-    density = density_at_vgs(dev.model, pair, length, voltage, voltage)
-    if current * 1e6 / density < 0.42:
-        raise SizingError(f"{name}: even at {length:g} um the diode is under the kit's 0.42 um at {voltage:.3f} V")
-    return fingered(name, role, dev.model, current, length, density, finger_max)
 
 
 def cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm, where):

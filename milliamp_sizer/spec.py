@@ -213,8 +213,11 @@ def parse_spec(data, path, root=None):
         topology=topology, roles=roles, bias=bias, startup=startup, corners=corners, rows=rows)
 
 
-def with_settings(data, settings):
-    """Return a copy of a specification's data with each dotted key of settings set."""
+def with_settings(data, settings, add=False):
+    """Return a copy of a specification's data with each dotted key of settings set.
+
+    With add=True a key that the section lacks is added, for the optional keys of [topology].
+    """
     data = copy.deepcopy(data)
     for dotted, value in settings.items():
         *sections, key = dotted.split(".")
@@ -223,7 +226,7 @@ def with_settings(data, settings):
             if not isinstance(table.get(section), dict):
                 raise SpecError(f"the specification has no section {section} for the key {dotted}")
             table = table[section]
-        if key not in table:
+        if key not in table and not add:
             raise SpecError(f"the specification has no key {dotted}")
         table[key] = value
     return data

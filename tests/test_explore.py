@@ -158,7 +158,7 @@ def test_budget_that_meets_no_row_names_the_row_and_corner(tmp_path):
 @pytest.fixture(scope="module")
 def replica(tmp_path_factory):
     folder = tmp_path_factory.mktemp("replica")
-    data = explore.apply(tomllib.loads(SPEC.read_text()), {"topology.cascode_bias": "replica"})
+    data = spec.with_settings(tomllib.loads(SPEC.read_text()), {"topology.cascode_bias": "replica"}, add=True)
     parsed = spec.parse_spec(data, SPEC, ROOT)
     design = sizing.size(parsed)
     sizing_path = sizing.write_sizing(design, folder, SPEC)

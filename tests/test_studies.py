@@ -111,8 +111,18 @@ def test_listed_attempt3_is_the_default_specification():
     listed = tomllib.loads((ROOT / "studies" / "attempt3" / "variants.toml").read_text())
     default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
     variant = next(v for v in listed["variant"] if v["name"] == "attempt3")
-    assert explore.apply(default, variant["set"]) == default
+    assert spec.with_settings(default, variant["set"], add=True) == default
 
     # Hold every setting that the search moves to the variant, so that none is left to the default
     searched = explore.base_settings(default, ROOT / "specs" / "ota_fc.toml", ROOT)
     assert set(variant["set"]) == set(searched)
+
+
+def test_optional_key_is_added_only_when_asked():
+    default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
+    with pytest.raises(spec.SpecError, match="has no key topology.ugf_aim"):
+        spec.with_settings(default, {"topology.ugf_aim": 24e6})
+    added = spec.with_settings(default, {"topology.ugf_aim": 24e6}, add=True)
+    assert added["topology"]["ugf_aim"] == 24e6 and "ugf_aim" not in default["topology"]
+    with pytest.raises(spec.SpecError, match="has no section"):
+        spec.with_settings(default, {"nosection.key": 1.0}, add=True)
