@@ -5,7 +5,7 @@ HDL21_VENV = .venv-hdl21
 HDL21_PACKAGES = hdl21==7.0.0 sky130-hdl21==7.0.0
 MSIZER = $(PYTHON) -m milliamp_sizer.cli
 SPEC = specs/ota_fc.toml
-PAIR = build/ota_fc_pair/ota_fc_pair
+CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload
 
 .PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring test signoff clean
 
@@ -31,13 +31,16 @@ tables: | .venv/bin/python
 size: tables
 	$(MSIZER) size $(SPEC)
 
-# Write the pair cell and the whole block from the sizing
+# Write the three cells and the block that places them from the sizing
 netlist: size | $(HDL21_VENV)/installed
 	$(MSIZER) netlist --cell ota_fc_pair
+	$(MSIZER) netlist --cell ota_fc_nfold
+	$(MSIZER) netlist --cell ota_fc_pload
 	$(MSIZER) netlist
 
+# Draw each cell of the block from the sizing
 layout: size
-	$(MSIZER) layout --cell ota_fc_pair
+	for cell in $(CELLS); do $(MSIZER) layout --cell $$cell || exit 1; done
 
 # Write the block's operating point at every corner
 op: netlist
@@ -56,7 +59,7 @@ check-python-exe:
 	$(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set; point it at the Python that has the klayout module))
 
 check-guard-ring: check-python-exe layout
-	$(PYTHON_EXE) layout/check_guard_ring.py $(PAIR).gds --cell ota_fc_pair
+	for cell in $(CELLS); do $(PYTHON_EXE) layout/check_guard_ring.py build/$$cell/$$cell.gds --cell $$cell || exit 1; done
 
 test: check-python-exe tables netlist layout
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -v

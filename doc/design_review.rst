@@ -176,7 +176,7 @@ Each attempt at closing gain, swing, noise and phase margin together is entered 
      - 315.2 at ff_hot (predicted 364 at ff_hot with the silicon resistor)
      - 0.947 at ss_hot, misses (predicted 0.938 at ss_hot)
    * - 3
-     - The default specification of this change (variant ``attempt3`` of ``studies/attempt3/variants.toml``): the widest point of the swing front of ``msizer explore studies/attempts/attempt2.toml --simulate 8`` at which the hand model holds every other row, with the sinks' margin raised from 30 mV to 37.5 mV. A 238.4 uA budget, the fold ratio 1.2 in current, 56 x 6.92/0.5 um pair, 48 x 5/3 um low-threshold sinks, 22 x 6.92/0.75 um NMOS cascodes, 33 x 6.96/0.75 um PMOS cascodes, 9 x 6.96/0.35 um mirror devices, long-diode cascode legs and 2.06 pF of extra MIM capacitance.
+     - The default specification of this change (variant ``attempt3`` of ``studies/attempt3/variants.toml``): the widest point of the swing front of ``msizer explore studies/attempts/attempt2.toml --simulate 8`` at which the hand model holds every other row, with the sinks' margin raised from 30 mV to 37.5 mV. A 238.4 uA budget, the fold ratio 1.2 in current, 56 x 6.92/0.5 um pair, 48 x 5/3 um low-threshold sinks, 22 x 6.92/0.75 um NMOS cascodes, 33 x 6.96/0.75 um PMOS cascodes, 9 x 6.96/0.35 um mirror devices (12 x 5.23/0.35 um since the cells were laid out), long-diode cascode legs and 2.06 pF of extra MIM capacitance.
      - 60.7 at ss_cold (predicted 61.2 at ss_cold)
      - 22.8 at ss_hot (predicted 24.1 at ss_hot)
      - 69.9 at ff_cold (predicted 66.9 at ff_cold)
@@ -372,6 +372,8 @@ With these, the model's gain on the best-ranked candidates below reads within 0.
      - 0.923 at ss_hot (0.864), misses
 
 Each cell gives the worst simulated figure, its corner and, in brackets, the sizer's worst prediction under either resistor model. The front candidate missed the gain by 0.59 dB at ss_cold, where the model had read it at 60.0 dB, so its sinks were moved further over their vdsat. A 5 mV step held the gain by 0.28 dB on the specification's corners, but by nothing (59.998 dB at ss_cold) in the tc-scaled runs of ``studies/tc_scaled/``, so the step was taken at 7.5 mV. It gave back 1.28 dB of gain for 9 mV of swing, and attempt 3 holds every binding row at every corner on the schematic but the swing. ``signoff run signoff/ota_fc.toml --only spec,goals -j 4`` (2026-12-26) read it at 60.69 dB at ss_cold, 22.82 MHz at ss_hot, 69.89 deg at ff_cold, 19.24 nV/rtHz at ss_hot, 332.1 uA at ff_hot and 0.943 V of swing at ss_hot, 57 mV short. The start-up bench passed at every corner (slowest 3.97 us at ss_cold). The stretch rows read 1.97 mV of offset sigma (the pair is now 0.5 um long), 12.1 V/us of slew, 53.2 dB of rejection and 20.6 uVrms of integrated noise. The tc-scaled runs (``.venv/bin/python studies/tc_scaled/run.py --jobs 4``, 2026-12-26) held every row but the swing (0.926 V at ss_hot), with 60.4 dB at ss_cold and 388 uA at the low-resistor crossing. Its swing is the widest of the three attempts that hold every other row, so it is the default specification, and the swing row stays open with it. The replica stacks hold the folding node within 1 mV of the model on the default sizing (``tests/test_explore.py::test_replica_bias_tracks_the_hand_model_in_simulation``), but ``attempt3_replica`` read 2.6 dB less gain at ss_cold than the long diodes, a loss not traced further here, so attempt 3 keeps the long diodes.
+
+The layout of the mirror devices M10 and M11 as a common-centroid array needs a multiple of four fingers, so the sizer now gives them 12 fingers of 5.23 um (62.76 um) in place of 9 of 6.98 um (62.82 um). ``signoff run signoff/ota_fc.toml --only spec,goals -j 3`` (2026-12-26) read the re-fingered block at 60.60 dB at ss_cold (0.09 dB less), 22.82 MHz at ss_hot, 69.85 deg at ff_cold, 19.24 nV/rtHz at ss_hot, 332.1 uA at ff_hot and 0.943 V of swing at ss_hot. The same run of the hierarchical netlist, which places the three cells, gave the same figures of every binding row at every corner, the largest difference 1.6 uV of swing at ss_cold. Only the offset and the start-up times moved (1.882 mV of offset sigma against 1.979 mV, start-up up to 0.5 us apart), because ngspice draws each finger's mismatch and picks its time steps in the order of the netlist's lines, and a flat netlist put in the hierarchy's order gives the hierarchy's figures exactly.
 
 Third turn
 ----------

@@ -1,4 +1,4 @@
-# Guard-ring check of the PMOS input pair
+# Guard-ring check of PMOS and NMOS cells
 
 import argparse
 import gzip
@@ -51,7 +51,9 @@ def finish(code, reason=None):
 
 def parse_args(argv):
     parser = ArgumentParser(
-        description="Check the n-tap and p-tap guard rings of a PMOS input pair."
+        description="Check that a closed, contacted n-tap ring inside a closed, contacted p-tap ring "
+        "surrounds the PMOS gates of a cell, and that a closed, contacted p-tap ring surrounds "
+        "its NMOS gates."
     )
     parser.add_argument("gds", help="GDS file to check")
     parser.add_argument(
@@ -209,11 +211,15 @@ def contact_report(ring, licon, gap_dbu):
     return cuts.count(), bare
 
 
-def check_ring(db, label, shapes, gates, also_inside, also_label, licon, gap_dbu, dbu):
-    """Check one kind of ring, print its result and return (passed, reason, ring or None)."""
+def check_ring(db, label, shapes, kind, gates, also_inside, also_label, licon, gap_dbu, dbu):
+    """Check the ring of one label around the gates of one kind, print its result and return (passed, reason, ring or None)."""
+    heading = f"{label} ring around the {kind} gates"
+    held = f"{gates.count()} {kind} gate(s)"
+    if also_label:
+        held += f" and the {also_label}"
     if shapes.is_empty():
         reason = f"{label} ring missing: no {label} shapes found"
-        print(f"{label} ring: FAIL, {reason}", flush=True)
+        print(f"{heading}: FAIL, {reason}", flush=True)
         return False, reason, None
     enclosing, best, closed = find_rings(db, shapes, gates, also_inside)
     if closed == 0:
@@ -221,14 +227,14 @@ def check_ring(db, label, shapes, gates, also_inside, also_label, licon, gap_dbu
             f"{label} ring not closed: {shapes.count()} {label} shape(s) "
             f"in {fmt_box(shapes.bbox(), dbu)} um, none with a hole"
         )
-        print(f"{label} ring: FAIL, {reason}", flush=True)
+        print(f"{heading}: FAIL, {reason}", flush=True)
         return False, reason, None
     if not enclosing:
         ring, stray, others_out = best
         parts = []
         if not stray.is_empty():
             parts.append(
-                f"{stray.count()} PMOS gate(s) at {fmt_boxes(stray, dbu)} um"
+                f"{stray.count()} {kind} gate(s) at {fmt_boxes(stray, dbu)} um"
             )
         if others_out:
             parts.append(f"the {also_label}")
@@ -237,7 +243,7 @@ def check_ring(db, label, shapes, gates, also_inside, also_label, licon, gap_dbu
             + " and ".join(parts)
             + " outside its hole"
         )
-        print(f"{label} ring: FAIL, {reason}", flush=True)
+        print(f"{heading}: FAIL, {reason}", flush=True)
         return False, reason, ring
     first_reason = None
     for ring in enclosing:
@@ -254,8 +260,8 @@ def check_ring(db, label, shapes, gates, also_inside, also_label, licon, gap_dbu
             )
         else:
             print(
-                f"{label} ring: PASS, {where}, closed, encloses "
-                f"{gates.count()} PMOS gate(s), {cuts} licon1 contacts, "
+                f"{heading}: PASS, {where}, closed, encloses "
+                f"{held}, {cuts} licon1 contacts, "
                 f"no contact-free stretch over {gap_um:.3f} um",
                 flush=True,
             )
@@ -264,8 +270,8 @@ def check_ring(db, label, shapes, gates, also_inside, also_label, licon, gap_dbu
             first_reason = reason
             gaps = "the whole ring" if cuts == 0 else bare.count()
             print(
-                f"{label} ring: FAIL, {where}, closed, encloses "
-                f"{gates.count()} PMOS gate(s), {cuts} licon1 contacts, "
+                f"{heading}: FAIL, {where}, closed, encloses "
+                f"{held}, {cuts} licon1 contacts, "
                 f"contact-free: {gaps}",
                 flush=True,
             )
@@ -304,44 +310,65 @@ def run(argv):
     nsdm = flat_region(db, layout, cell, NSDM)
     psdm = flat_region(db, layout, cell, PSDM)
 
-    # Find the PMOS gates
-    gates = (poly & diff).overlapping(nwell)
-    if gates.is_empty():
+    # Sort the gates by well
+    gates = poly & diff
+    pmos = gates.overlapping(nwell)
+    nmos = gates.not_overlapping(nwell)
+    if pmos.is_empty() and nmos.is_empty():
         raise CheckError(
-            f"no PMOS gates (poly 66/20 AND diff 65/20 inside nwell 64/20) "
-            f"in cell {cell.name}"
+            f"no PMOS gates (poly 66/20 AND diff 65/20 inside nwell 64/20) and no NMOS gates "
+            f"(poly 66/20 AND diff 65/20 outside nwell) in cell {cell.name}"
         )
-    print(
-        f"found {gates.count()} PMOS gate(s) in {fmt_box(gates.bbox(), dbu)} um, "
-        f"{licon.count()} licon1 cut(s)",
-        flush=True,
-    )
+    for kind, found in (("PMOS", pmos), ("NMOS", nmos)):
+        if found.is_empty():
+            print(f"found no {kind} gates", flush=True)
+        else:
+            print(
+                f"found {found.count()} {kind} gate(s) in {fmt_box(found.bbox(), dbu)} um",
+                flush=True,
+            )
 
-    # Check the n-tap ring, then the p-tap ring around it
+    # Split the taps by implant and well
     ntap = tap & nsdm & nwell
     ptap = (tap & psdm) - nwell
     print(
-        f"found {ntap.count()} n-tap shape(s) and {ptap.count()} p-tap shape(s)",
+        f"found {licon.count()} licon1 cut(s), {ntap.count()} n-tap shape(s) "
+        f"and {ptap.count()} p-tap shape(s)",
         flush=True,
     )
+    results = []
 
-    n_ok, n_reason, n_ring = check_ring(
-        db, "n-tap", ntap, gates, db.Region(), "", licon, gap_dbu, dbu
-    )
-    p_ok, p_reason, _ = check_ring(
-        db,
-        "p-tap",
-        ptap,
-        gates,
-        n_ring if n_ring is not None else db.Region(),
-        "n-tap ring",
-        licon,
-        gap_dbu,
-        dbu,
-    )
-    reasons = [reason for reason in (n_reason, p_reason) if reason]
-    if n_ok and p_ok:
+    # Check the n-tap ring around the PMOS gates, then the p-tap ring around it
+    if not pmos.is_empty():
+        n_ok, n_reason, n_ring = check_ring(
+            db, "n-tap", ntap, "PMOS", pmos, db.Region(), "", licon, gap_dbu, dbu
+        )
+        results.append((n_ok, n_reason))
+        p_ok, p_reason, _ = check_ring(
+            db,
+            "p-tap",
+            ptap,
+            "PMOS",
+            pmos,
+            n_ring if n_ring is not None else db.Region(),
+            "n-tap ring",
+            licon,
+            gap_dbu,
+            dbu,
+        )
+        results.append((p_ok, p_reason))
+
+    # Check the p-tap ring around the NMOS gates
+    if not nmos.is_empty():
+        ok, reason, _ = check_ring(
+            db, "p-tap", ptap, "NMOS", nmos, db.Region(), "", licon, gap_dbu, dbu
+        )
+        results.append((ok, reason))
+
+    # Report each reason once, because both kinds of gate can fail on one p-tap ring
+    if all(ok for ok, _ in results):
         finish(EXIT_PASS)
+    reasons = dict.fromkeys(reason for _, reason in results if reason)
     finish(EXIT_FAIL, "; ".join(reasons))
 
 

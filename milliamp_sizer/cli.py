@@ -78,12 +78,27 @@ def command_netlist(args):
         print(f"msizer netlist: {path} holds M1 and M2 of {args.sizing}")
         return
 
-    from . import netlist, sizing
+    from . import cells, layout, netlist, sizing
 
     if any(value is not None for value in (args.finger_w, args.l, args.fingers)):
-        raise ValueError("--finger-w, --l and --fingers shape ota_fc_pair only; ota_fc takes its pair from the sizing")
+        raise ValueError(f"--finger-w, --l and --fingers shape ota_fc_pair only; {args.cell} takes its sizes from "
+                         "the sizing")
     folder = Path(args.out or f"build/{args.cell}")
     path = folder / f"{args.cell}.spice"
+
+    # Write a cell of the amplifier from the same parameters as its layout
+    if args.cell in cells.CELLS:
+        design = netlist.read_sizing(args.sizing)
+        text = layout.schematic(cells.build(args.cell, design, drawing=False))
+        folder.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"msizer netlist: wrote {path}")
+        devices = cells.devices_of(args.cell)
+        check_netlist(path, design, devices)
+        print(f"msizer netlist: {path} holds {', '.join(devices)} of {args.sizing}")
+        return
+
+    # Write the block with its cells
     used, how = netlist.write_netlist(args.sizing, path, hdl21_python=args.hdl21_python, path=args.path)
     print(f"msizer netlist: wrote {path} {how}")
     print(f"msizer netlist: {path} holds every device of {args.sizing}")
@@ -98,9 +113,21 @@ def command_netlist(args):
 
 
 def command_layout(args):
-    params, folder = _prepare(args, layout=True)
+    from . import cells, layout, netlist
+
+    folder = Path(args.out or f"build/{args.cell}")
+    if args.cell == pair.CELL:
+        params, folder = _prepare(args, layout=True)
+        cell = pair.cell(params)
+    elif any(value is not None for value in (args.finger_w, args.l, args.fingers)):
+        raise ValueError(f"--finger-w, --l and --fingers shape ota_fc_pair only; {args.cell} takes its sizes "
+                         "from the sizing")
+    else:
+        cell = cells.build(args.cell, netlist.read_sizing(args.sizing))
+    folder.mkdir(parents=True, exist_ok=True)
+    drawing = layout.build(cell)
     script = folder / f"{args.cell}.tcl"
-    script.write_text(pair.layout_tcl(params))
+    script.write_text(drawing.tcl)
 
     # Remove the last run's views, because Magic's load would draw over a saved cell
     for stale in [*folder.glob("*.mag"), folder / f"{args.cell}.gds"]:
@@ -110,8 +137,9 @@ def command_layout(args):
     gds = folder / f"{args.cell}.gds"
     if not gds.is_file():
         raise RuntimeError(f"Magic wrote no {gds}; see {folder / 'magic.log'}")
-    left, bottom, right, top = pair.outline(params)
-    print(f"msizer layout: wrote {gds}, {right - left:.3f} x {top - bottom:.3f} um to the outer edge of the p-tap ring")
+    left, bottom, right, top = drawing.outline
+    print(f"msizer layout: wrote {gds}, {right - left:.3f} x {top - bottom:.3f} um ({drawing.area_um2:.0f} um2) to "
+          f"the outer edge of its p-tap ring, {drawing.fingers} fingers and {drawing.dummies} dummies")
 
 
 def command_tables(args):
@@ -298,14 +326,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="msizer", description="Size, netlist and lay out OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
     netlist = commands.add_parser("netlist", help="write a cell's SPICE schematic from the sizing")
-    _add_pair_options(netlist, cells=("ota_fc", pair.CELL))
+    _add_pair_options(netlist, cells=("ota_fc", pair.CELL, "ota_fc_nfold", "ota_fc_pload"))
     netlist.add_argument("--hdl21-python", default=".venv-hdl21/bin/python",
                          help="python of the Hdl21 venv (default .venv-hdl21/bin/python)")
     netlist.add_argument("--path", default="auto", choices=["auto", "hdl21", "jinja2"],
                          help="netlist path: Hdl21 with the Jinja2 fallback (auto), or one of them")
     netlist.set_defaults(handler=command_netlist)
     layout = commands.add_parser("layout", help="write a cell's Magic script and run it to GDS")
-    _add_pair_options(layout)
+    _add_pair_options(layout, cells=(pair.CELL, "ota_fc_nfold", "ota_fc_pload"))
     layout.set_defaults(handler=command_layout)
     build = commands.add_parser("tables", help="build the gm/ID and noise tables of the kit's MOS devices")
     build.add_argument("--device", nargs="+", default=list(tables.DEVICES), help="devices (default all)")

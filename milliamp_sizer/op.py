@@ -5,11 +5,10 @@ import json
 import math
 from pathlib import Path
 
-from . import sim
+from . import cells, sim
 
 PARAMETERS = ("id", "vgs", "vds", "vth", "vdsat", "gm")
 NODES = ("tail", "f1", "f2", "x", "s1", "s2", "vp", "vn", "vbn", "vbn2", "vbp2", "st")
-PAIR_DEVICES = ("M1", "M2")
 OFF_CURRENT = 1e-9
 
 
@@ -23,8 +22,12 @@ LINEAR_ROLES = ("sink replica", "source replica")
 
 def probe(name, device):
     """Return the ngspice name of a device's first finger inside the bench's xdut."""
-    finger = f"xpair.x{name}_0" if name in PAIR_DEVICES else f"x{name}_0"
-    return f"@m.xdut.{finger}.msky130_fd_pr__{device['model']}".lower()
+    return f"@m.xdut.{cells.path_of(name)}x{name}_0.msky130_fd_pr__{device['model']}".lower()
+
+
+def node_probe(node):
+    """Return the ngspice name of a block node's voltage inside the bench's xdut."""
+    return f"v(xdut.{cells.node_path(node)})"
 
 
 def deck(netlist, corner, devices, models=None):
@@ -33,7 +36,7 @@ def deck(netlist, corner, devices, models=None):
              "* Inputs at vicm, OUT held at vocm by unity feedback through a vocm - vicm shift",
              "vdd vdd 0 {vdd}", "vcm cm 0 {vicm}", "xdut vdd 0 cm inn out ota_fc", "vshift out inn {vocm - vicm}",
              "", ".control", "op", "let idd = -i(vdd)", "print idd v(out)"]
-    lines += [f"print v(xdut.{node})" for node in NODES]
+    lines += [f"print {node_probe(node)}" for node in NODES]
     for name, device in devices.items():
         lines += [f"print {probe(name, device)}[{parameter}]" for parameter in PARAMETERS]
     lines += [".endc", ".end", ""]
@@ -50,7 +53,7 @@ def read_point(printed, devices):
         return printed[key]
 
     point = {"idd": value("idd"), "out": value("v(out)"),
-             "nodes": {node: value(f"v(xdut.{node})") for node in NODES}, "devices": {}}
+             "nodes": {node: value(node_probe(node)) for node in NODES}, "devices": {}}
     for name, device in devices.items():
         point["devices"][name] = {parameter: value(f"{probe(name, device)}[{parameter}]") for parameter in PARAMETERS}
     return point
@@ -149,7 +152,7 @@ def read_points(path, netlist, corners, devices):
 
         # Check every value as a fresh run's is checked
         printed = {"idd": point.get("idd"), "v(out)": point.get("out")}
-        printed |= {f"v(xdut.{node})": (point.get("nodes") or {}).get(node) for node in NODES}
+        printed |= {node_probe(node): (point.get("nodes") or {}).get(node) for node in NODES}
         for name, device in devices.items():
             values = (point.get("devices") or {}).get(name) or {}
             printed |= {f"{probe(name, device)}[{key}]": values.get(key) for key in PARAMETERS}

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cells as block_cells
 from . import op, sim
 from .netlist import spice
 
@@ -24,7 +25,7 @@ GROUP_LABELS = {"input": "input pair M1/M2", "sink": "sinks M4/M5", "source": "c
 POLE_NODES = {"fold_pole": "F2", "mirror_pole": "X"}
 NETLIST_PATH = re.compile(r"^\*\s*netlist path:\s*(\S+)\s*$")
 SUBCIRCUIT = "ota_fc"
-CELLS = (SUBCIRCUIT, "ota_fc_pair")
+CELLS = (SUBCIRCUIT, *block_cells.CELL_NAMES)
 HALF_POWER = 1 / math.sqrt(2)
 
 # Benches whose runs the report reads, with the figures each prints and the curve each writes beside its log
@@ -150,7 +151,7 @@ def check_netlist(netlist, devices):
     except spice.SpiceError as error:
         raise ReportError(f"{netlist}: {error}") from None
     for name, device in devices.items():
-        cell = "ota_fc_pair" if name in op.PAIR_DEVICES else SUBCIRCUIT
+        cell = block_cells.cell_of(name) or SUBCIRCUIT
         if cell not in subckts:
             raise ReportError(f"{netlist} has no subcircuit {cell}")
         fingers = [instance for key, instance in subckts[cell].instances.items()
@@ -284,9 +285,8 @@ def block_groups(devices):
         for name in members:
             if name not in devices:
                 raise ReportError(f"the sizing has no device {name}")
-            device = devices[name]
-            cell = "xpair." if name in op.PAIR_DEVICES else ""
-            groups[group] += [f"m.xdut.{cell}x{name}_{finger}.msky130_fd_pr__{device['model']}".lower()
+            device, inside = devices[name], block_cells.path_of(name)
+            groups[group] += [f"m.xdut.{inside}x{name}_{finger}.msky130_fd_pr__{device['model']}".lower()
                               for finger in range(device["fingers"])]
     return groups
 
@@ -410,7 +410,7 @@ def cell_lines(path, cell):
 
 
 def check_same_cells(cells, netlist, shown=None):
-    """Fail unless a run's cells hold ota_fc and ota_fc_pair with the ports and instance lines of the netlist."""
+    """Fail unless a run's cells hold ota_fc and each of its cells with the ports and instance lines of the netlist."""
     shown = shown or netlist
     for cell in CELLS:
         (ports, instances), (expected_ports, expected) = cell_lines(cells, cell), cell_lines(netlist, cell)
@@ -610,7 +610,7 @@ def source(context):
     """Say where the simulated figures came from, the report's own runs or the runs it read."""
     if context["bench_runs"]:
         text = (f"The {BENCH_NAMES} figures come from the sign-off runs in `{context['bench_runs']}`, whose "
-                f"`cells.spice` holds the same ota_fc and ota_fc_pair as `{context['netlist']}`.")
+                f"`cells.spice` holds the same {', '.join(CELLS[:-1])} and {CELLS[-1]} as `{context['netlist']}`.")
     else:
         text = f"The {BENCH_NAMES} figures come from the report's own runs of the benches in `{context['runs']}`."
     if context["op_points"]:

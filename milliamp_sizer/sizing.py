@@ -502,9 +502,10 @@ def size_devices(spec, legs=BIAS_LEGS):
     for name in ("M4", "M5"):
         devices[name] = Device(name, "sink", sink_role.device, round(sink_finger * sink_unit * sink_units, 4),
                                sink_role.l_um, sink_unit * sink_units, sink)
+    # Give the common-centroid pairs whole shared-drain units in each of two rows, so fingers come in fours
     plan = [("M1", "input", half, 4), ("M2", "input", half, 4), ("M6", "ncascode", branch, 1),
             ("M7", "ncascode", branch, 1), ("M8", "pcascode", branch, 1), ("M9", "pcascode", branch, 1),
-            ("M10", "source", branch, 1), ("M11", "source", branch, 1)]
+            ("M10", "source", branch, 4), ("M11", "source", branch, 4)]
     for name, role, current, multiple in plan:
         entry = roles[role]
         devices[name] = fingered(name, role, entry.device, current, entry.l_um, entry.id_per_w, finger_max, multiple)

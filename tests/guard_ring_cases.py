@@ -30,6 +30,17 @@ PAIR_X = (-1.5, 1.5)
 # Gate place inside the well but outside the n-tap ring
 OUTSIDE_NTAP_X = 4.8
 
+# NMOS cell, with no well
+NMOS_X = (-1.5, 1.5)
+NMOS_RING_OUTER = (-4.0, -3.0, 4.0, 3.0)
+# Gate place just clear of the NMOS ring and its implant, used on either side
+OUTSIDE_NMOS_RING_X = 5.5
+
+# NMOS devices below the pair, inside or outside an outer p-tap ring around both
+MIXED_OUTER = (-9.0, -11.5, 9.0, 7.5)
+MIXED_NMOS_Y = -8.5
+OUTSIDE_MIXED_Y = -13.5
+
 # Left edge of the cut that starts a contact-free stretch
 STRETCH_START = -1.0
 
@@ -46,6 +57,26 @@ class PairCase:
     # Give the bottom side of "ntap" or "ptap" a contact-free stretch of this length in um
     stretch: tuple = None
     top: str = "pair"
+
+
+@dataclass(frozen=True)
+class NmosCase:
+    """One synthetic NMOS layout in one p-tap ring; the defaults give a good cell."""
+
+    gate_xs: tuple = NMOS_X
+    gap: bool = False
+    cuts: bool = True
+    # Give the bottom side of the ring a contact-free stretch of this length in um
+    stretch: float = None
+    top: str = "nmos"
+
+
+@dataclass(frozen=True)
+class MixedCase:
+    """A pair with its rings beside NMOS devices; the defaults put both in an outer p-tap ring."""
+
+    pair: PairCase = PairCase(top="mixed")
+    nmos_outside: bool = False
 
 
 def to_dbu(value):
@@ -123,6 +154,25 @@ def make_pfet(layout):
     return cell
 
 
+def make_nfet(layout):
+    """An nfet subcell: n+ diffusion, a poly gate across it, two contacts."""
+    cell = layout.create_cell("nfet")
+    cell.shapes(layout.layer(*DIFF)).insert(box(-0.6, -1.0, 0.6, 1.0))
+    cell.shapes(layout.layer(*NSDM)).insert(box(-0.725, -1.125, 0.725, 1.125))
+    cell.shapes(layout.layer(*POLY)).insert(box(-0.15, -1.3, 0.15, 1.3))
+    cuts = cell.shapes(layout.layer(*LICON1))
+    cuts.insert(cut_at(-0.4, 0.0))
+    cuts.insert(cut_at(0.4, 0.0))
+    return cell
+
+
+def place(top, device, xs, y=0.0):
+    """Place one instance of device at each x, all at height y, in um."""
+    for x in xs:
+        trans = db.Trans(db.Vector(to_dbu(x), to_dbu(y)))
+        top.insert(db.CellInstArray(device.cell_index(), trans))
+
+
 def add_ring(layout, top, outer, implant, gap, cuts, stretch_length):
     tap = ring_region(outer)
     if gap:
@@ -147,10 +197,8 @@ def build_pair(case=PairCase(), layout=None):
         layout = db.Layout()
         layout.dbu = DBU
     top = layout.create_cell(case.top)
-    pfet = make_pfet(layout) if case.gate_xs else None
-    for x in case.gate_xs:
-        trans = db.Trans(db.Vector(to_dbu(x), 0))
-        top.insert(db.CellInstArray(pfet.cell_index(), trans))
+    if case.gate_xs:
+        place(top, make_pfet(layout), case.gate_xs)
     top.shapes(layout.layer(*NWELL)).insert(box(*NWELL_BOX))
     stretch_ring, stretch_length = case.stretch or (None, None)
     add_ring(
@@ -164,11 +212,46 @@ def build_pair(case=PairCase(), layout=None):
     return layout
 
 
+def build_nmos(case=NmosCase()):
+    """Build case into a new layout; return the layout."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(case.top)
+    if case.gate_xs:
+        place(top, make_nfet(layout), case.gate_xs)
+    add_ring(layout, top, NMOS_RING_OUTER, PSDM, case.gap, case.cuts, case.stretch)
+    return layout
+
+
+def build_mixed(case=MixedCase()):
+    """Build case into a new layout; return the layout."""
+    layout = build_pair(case.pair)
+    top = layout.cell(case.pair.top)
+    y = OUTSIDE_MIXED_Y if case.nmos_outside else MIXED_NMOS_Y
+    place(top, make_nfet(layout), NMOS_X, y)
+    add_ring(layout, top, MIXED_OUTER, PSDM, False, True, None)
+    return layout
+
+
+def write_layout(path, layout):
+    path = Path(path)
+    layout.write(str(path))
+    return path
+
+
 def write_pair(path, case=PairCase()):
     """Write case as a GDS file at path; return the path."""
-    path = Path(path)
-    build_pair(case).write(str(path))
-    return path
+    return write_layout(path, build_pair(case))
+
+
+def write_nmos(path, case=NmosCase()):
+    """Write case as a GDS file at path; return the path."""
+    return write_layout(path, build_nmos(case))
+
+
+def write_mixed(path, case=MixedCase()):
+    """Write case as a GDS file at path; return the path."""
+    return write_layout(path, build_mixed(case))
 
 
 def write_two_tops(path):
@@ -176,6 +259,4 @@ def write_two_tops(path):
     layout = build_pair(PairCase())
     stray = layout.create_cell("stray")
     stray.shapes(layout.layer(*POLY)).insert(box(0.0, 0.0, 1.0, 1.0))
-    path = Path(path)
-    layout.write(str(path))
-    return path
+    return write_layout(path, layout)

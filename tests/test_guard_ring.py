@@ -6,11 +6,22 @@ from pathlib import Path
 
 import pytest
 
-from guard_ring_cases import OUTSIDE_NTAP_X, PAIR_X, PairCase, write_pair, write_two_tops
+from guard_ring_cases import (
+    NMOS_X,
+    OUTSIDE_NMOS_RING_X,
+    OUTSIDE_NTAP_X,
+    PAIR_X,
+    MixedCase,
+    NmosCase,
+    PairCase,
+    write_mixed,
+    write_nmos,
+    write_pair,
+    write_two_tops,
+)
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "check_guard_ring.py"
-REAL_PAIR = "build/ota_fc_pair/ota_fc_pair.gds"
 
 PASS, FAIL, ERROR = 0, 1, 2
 GRID = 0.005
@@ -110,6 +121,61 @@ def test_no_gates_errors(tmp_path, check):
     assert "no PMOS gates" in last
 
 
+def test_good_nmos_cell_passes(tmp_path, check):
+    check(write_nmos(tmp_path / "good.gds"), PASS)
+
+
+def test_gap_in_nmos_ring_fails(tmp_path, check):
+    last = check(write_nmos(tmp_path / "g.gds", NmosCase(gap=True)), FAIL)
+    assert "p-tap ring not closed" in last
+
+
+def test_nmos_ring_without_contacts_fails(tmp_path, check):
+    last = check(write_nmos(tmp_path / "c.gds", NmosCase(cuts=False)), FAIL)
+    assert "p-tap ring" in last and "no licon1 contacts" in last
+
+
+@pytest.mark.parametrize("max_gap", [None, 0.5])
+@pytest.mark.parametrize("past", [+GRID, -GRID], ids=["longer", "shorter"])
+def test_nmos_contact_free_stretch_limit(tmp_path, check, max_gap, past):
+    gap = 1.0 if max_gap is None else max_gap
+    case = NmosCase(stretch=round(2 * gap + past, 3))
+    args = [] if max_gap is None else ["--max-gap-um", str(max_gap)]
+    last = check(write_nmos(tmp_path / "s.gds", case), FAIL if past > 0 else PASS, *args)
+    if past > 0:
+        assert "contact-free stretch" in last
+
+
+# Put the stray gate first and last in the gate list
+@pytest.mark.parametrize("side", [-1, +1], ids=["left", "right"])
+def test_nmos_gate_outside_ring_fails(tmp_path, check, side):
+    case = NmosCase(gate_xs=tuple(sorted(NMOS_X + (side * OUTSIDE_NMOS_RING_X,))))
+    last = check(write_nmos(tmp_path / "o.gds", case), FAIL)
+    assert "p-tap ring" in last and "1 NMOS gate(s)" in last
+
+
+def test_cell_with_no_gates_errors(tmp_path, check):
+    last = check(write_nmos(tmp_path / "n.gds", NmosCase(gate_xs=())), ERROR)
+    assert "no PMOS gates" in last and "no NMOS gates" in last
+
+
+def test_pair_and_nmos_in_outer_ring_pass(tmp_path, check):
+    check(write_mixed(tmp_path / "m.gds"), PASS)
+
+
+def test_nmos_outside_outer_ring_fails(tmp_path, check):
+    last = check(write_mixed(tmp_path / "m.gds", MixedCase(nmos_outside=True)), FAIL)
+    assert "p-tap ring" in last and f"{len(NMOS_X)} NMOS gate(s)" in last
+    assert "PMOS" not in last
+
+
+def test_mixed_cell_lists_the_ntap_reason_first(tmp_path, check):
+    case = MixedCase(pair=PairCase(ntap_gap=True, top="mixed"), nmos_outside=True)
+    last = check(write_mixed(tmp_path / "m.gds", case), FAIL)
+    assert last.startswith("GUARD RING FAIL: n-tap ring not closed")
+    assert f"{len(NMOS_X)} NMOS gate(s)" in last
+
+
 def test_several_top_cells_need_cell_option(tmp_path, check):
     path = write_two_tops(tmp_path / "two.gds")
     assert "several top cells" in check(path, ERROR)
@@ -117,8 +183,9 @@ def test_several_top_cells_need_cell_option(tmp_path, check):
     assert "no cell named" in check(path, ERROR, "--cell", "absent")
 
 
-def test_real_pair_cell(check):
-    gds = ROOT / REAL_PAIR
+@pytest.mark.parametrize("cell", ["ota_fc_pair", "ota_fc_nfold", "ota_fc_pload"])
+def test_real_cells(check, cell):
+    gds = ROOT / "build" / cell / f"{cell}.gds"
     if not gds.is_file():
-        pytest.fail(f"{REAL_PAIR} missing: run make layout first")
+        pytest.fail(f"{gds} missing: run make layout first")
     check(gds, PASS)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import netlist, pair, sim, sizing, spec, tables
+from milliamp_sizer import cells, cli, layout, netlist, pair, sim, sizing, spec, tables
 from milliamp_sizer.netlist import NetlistError, check, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,7 +42,7 @@ def both_paths(reference_sizing, tmp_path_factory):
 def test_both_paths_give_the_same_circuit(both_paths):
     hdl21 = spice.comparable(both_paths["hdl21"])
     jinja2 = spice.comparable(both_paths["jinja2"])
-    assert set(hdl21) == set(jinja2) == {"ota_fc", "ota_fc_pair"}
+    assert set(hdl21) == set(jinja2) == {"ota_fc", *cells.CELL_NAMES}
     for name in hdl21:
         ports, instances = hdl21[name]
         other_ports, other_instances = jinja2[name]
@@ -70,15 +70,21 @@ def test_both_paths_simulate_alike(reference_sizing, tmp_path):
 def test_block_holds_the_sizing(both_paths, reference_sizing):
     design = json.loads(reference_sizing.read_text())
     block = both_paths["hdl21"]["ota_fc"]
-    cell = both_paths["hdl21"]["ota_fc_pair"]
     assert block.ports == ("VDD", "VSS", "INP", "INN", "OUT")
 
-    # Sum each device's fingers back to the sizing's width
+    # Place each cell once, on the nets that cells.py gives it
+    for name, entry in cells.CELLS.items():
+        placed = [item for item in block.instances.values() if item.model == name]
+        print(f"{name}: placed as {', '.join(item.name for item in placed)}")
+        assert [item.name for item in placed] == [entry["instance"]]
+        assert placed[0].nodes == tuple(entry["ports"].values())
+        assert both_paths["hdl21"][name].ports == tuple(entry["ports"])
+
+    # Sum each device's fingers in its own cell back to the sizing's width
     for name, device in design["devices"].items():
-        fingers = ([item for key, item in cell.instances.items() if key.upper().startswith(f"X{name}_")]
-                   if name in ("M1", "M2") else
-                   [item for key, item in block.instances.items() if key.upper().startswith(f"X{name}_")])
-        print(f"{name}: {len(fingers)} fingers")
+        holder = both_paths["hdl21"][cells.cell_of(name) or "ota_fc"]
+        fingers = [item for key, item in holder.instances.items() if key.upper().startswith(f"X{name}_")]
+        print(f"{name}: {len(fingers)} fingers in {holder.name}")
         assert len(fingers) == device["fingers"], name
         assert sum(item.params["w"] for item in fingers) == pytest.approx(device["w_um"], abs=0.01 * len(fingers))
         assert {item.params["l"] for item in fingers} == {device["l_um"]}
@@ -158,12 +164,13 @@ def spare(line):
 
 
 @pytest.mark.parametrize("instance, change, message", [
-    ("xM4_1", toggle_lvt, r"M4 finger 1 \(xM4_1\): model is sky130_fd_pr__\w+ in the netlist, sky130_fd_pr__"),
+    ("XM4_1", toggle_lvt, r"M4 finger 1 \(XM4_1\): model is sky130_fd_pr__\w+ in the netlist, sky130_fd_pr__"),
     ("XM1_2", nudge("w"), r"M1 finger 2 \(XM1_2\): w is [\d.]+ in the netlist, [\d.]+ in the sizing"),
     ("xMB2_1", nudge("l"), r"MB2 finger 1 \(xMB2_1\): l is [\d.]+ in the netlist, [\d.]+ in the sizing"),
-    ("xM6_1", lambda line: [], r"M6 finger 1 \(xM6_1\) is missing from ota_fc"),
-    ("xM4_1", spare, r"xSPARE_0 in ota_fc is a sky130_fd_pr__\w+ that no device of the sizing accounts for"),
-], ids=["model", "w", "l", "missing-finger", "extra-transistor"])
+    ("XM6_1", lambda line: [], r"M6 finger 1 \(xM6_1\) is missing from ota_fc_nfold"),
+    ("XM4_1", spare, r"xSPARE_0 in ota_fc_nfold is a sky130_fd_pr__\w+ that no device of the sizing accounts for"),
+    ("xMB1_0", spare, r"xSPARE_0 in ota_fc is a sky130_fd_pr__\w+ that no device of the sizing accounts for"),
+], ids=["model", "w", "l", "missing-finger", "extra-transistor-in-cell", "extra-transistor-in-block"])
 def test_check_refuses_an_edited_netlist(checked_netlist, reference_sizing, tmp_path, instance, change, message):
     lines = checked_netlist.read_text().splitlines()
     index = next(number for number, line in enumerate(lines) if line.split()[:1] == [instance])
@@ -175,16 +182,36 @@ def test_check_refuses_an_edited_netlist(checked_netlist, reference_sizing, tmp_
         check.check_netlist(out, json.loads(reference_sizing.read_text()))
 
 
+def without_fingers(name):
+    def drop(text):
+        return "".join(line for line in text.splitlines(keepends=True) if not line.startswith(f"X{name}_"))
+    return drop
+
+
+NFOLD = cells.instance_line("ota_fc_nfold")
+
+
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("xM4_1 ", "xM4_1 F1 w=5 l ", 1), "does not parse"),
+    (lambda text: text.replace("XM4_1 ", "XM4_1 F1 w=5 l ", 1), "does not parse"),
     (lambda text: text.replace(".ends ota_fc_pair", ""), "does not parse"),
     (lambda text: text.split(".ends ota_fc_pair")[1], "has no subcircuit ota_fc_pair"),
     (lambda text: text.replace("xPAIR ", "xPAIR2 INP INN F1 F2 TAIL VSS ota_fc_pair\nxPAIR ", 1),
      "places ota_fc_pair 2 times"),
-], ids=["garbled-line", "open-subcircuit", "missing-pair-cell", "pair-placed-twice"])
+    (lambda text: text.replace(NFOLD, NFOLD + "\n" + NFOLD.replace("xNFOLD", "xNFOLD2"), 1),
+     "places ota_fc_nfold 2 times instead of once"),
+    (lambda text: text.replace(NFOLD, "", 1), "places ota_fc_nfold 0 times instead of once"),
+    (without_fingers("M6"), r"M6 has 0 instances in ota_fc_nfold but \d+ fingers in the sizing"),
+    (lambda text: text.replace(NFOLD, NFOLD.replace("F1 F2", "F2 F1"), 1),
+     "xNFOLD in ota_fc ties ota_fc_nfold to F2 F1 X OUT VBN VBN2 VSS instead of F1 F2 X OUT VBN VBN2 VSS"),
+    (lambda text: text.replace(".subckt ota_fc_pload TAIL VP", ".subckt ota_fc_pload VP TAIL", 1),
+     "ota_fc_pload has the ports VP TAIL X OUT VBP2 VDD VSS instead of TAIL VP X OUT VBP2 VDD VSS"),
+], ids=["garbled-line", "open-subcircuit", "missing-pair-cell", "pair-placed-twice", "nfold-placed-twice",
+        "nfold-not-placed", "nfold-without-m6", "nfold-on-swapped-nets", "pload-ports-reordered"])
 def test_check_refuses_a_broken_netlist(checked_netlist, reference_sizing, tmp_path, edit, message):
+    text = checked_netlist.read_text()
     out = tmp_path / "ota_fc.spice"
-    out.write_text(edit(checked_netlist.read_text()))
+    out.write_text(edit(text))
+    assert out.read_text() != text
     print(f"checking a netlist that should fail with {message!r}")
     with pytest.raises(NetlistError, match=message):
         check.check_netlist(out, json.loads(reference_sizing.read_text()))
@@ -193,6 +220,49 @@ def test_check_refuses_a_broken_netlist(checked_netlist, reference_sizing, tmp_p
 def test_check_refuses_a_missing_netlist(reference_sizing, tmp_path):
     with pytest.raises(NetlistError, match="cannot be read"):
         check.check_netlist(tmp_path / "none.spice", json.loads(reference_sizing.read_text()))
+
+
+# The amplifier's cells
+
+def test_hierarchical_names():
+    print("naming S1 and S2 inside ota_fc_pload and each amplifier device inside its cell")
+    assert cells.node_path("s1") == "xpload.s1"
+    assert cells.node_path("S2") == "xpload.s2"
+    assert [cells.node_path(node) for node in ("f1", "f2", "x", "tail", "vn")] == ["f1", "f2", "x", "tail", "vn"]
+    assert [cells.path_of(name) for name in ("M1", "M6", "M10", "MB2")] == ["xpair.", "xnfold.", "xpload.", ""]
+    assert [cells.cell_of(name) for name in ("M2", "M5", "M3", "MS1")] == [
+        "ota_fc_pair", "ota_fc_nfold", "ota_fc_pload", None]
+
+
+@pytest.mark.parametrize("cell", ["ota_fc_nfold", "ota_fc_pload"])
+def test_cell_netlist_follows_the_sizing(reference_sizing, tmp_path, capsys, cell):
+    print(f"writing {cell} through msizer netlist")
+    out = tmp_path / cell
+    assert cli.main(["netlist", "--cell", cell, "--sizing", str(reference_sizing), "--out", str(out)]) == 0
+    assert f"holds {', '.join(cells.devices_of(cell))} of" in capsys.readouterr().out
+    design = json.loads(reference_sizing.read_text())
+    path = out / f"{cell}.spice"
+    assert path.read_text() == layout.schematic(cells.build(cell, design, drawing=False))
+    check.check_netlist(path, design, cells.devices_of(cell))
+
+    # Find the same subcircuit in the block
+    block = tmp_path / "ota_fc.spice"
+    netlist.write_netlist(reference_sizing, block, path="jinja2")
+    alone = spice.comparable(spice.read(path.read_text()))
+    assert set(alone) == {cell}
+    assert alone[cell] == spice.comparable(spice.read(block.read_text()))[cell]
+
+
+def test_cell_netlist_refuses_overrides_and_a_broken_sizing(reference_sizing, tmp_path, capsys):
+    out = tmp_path / "nfold"
+    arguments = ["netlist", "--cell", "ota_fc_nfold", "--sizing", str(reference_sizing), "--out", str(out)]
+    assert cli.main([*arguments, "--fingers", "8"]) == 1
+    assert "shape ota_fc_pair only; ota_fc_nfold takes its sizes from the sizing" in capsys.readouterr().err
+    broken = edited(reference_sizing, tmp_path, lambda design: design["devices"].pop("M6"))
+    assert cli.main(["netlist", "--cell", "ota_fc_nfold", "--sizing", str(broken), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert "lacks M6" in error and not (out / "ota_fc_nfold.spice").exists()
 
 
 # Fallback to the Jinja2 template

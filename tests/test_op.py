@@ -36,7 +36,7 @@ def test_region_off_needs_both_a_tiny_current_and_a_gate_under_threshold():
 
 def test_missing_or_broken_values_fail():
     devices = {"M3": {"model": "pfet_01v8"}}
-    printed = {"idd": 1e-4, "v(out)": 0.9, **{f"v(xdut.{node})": 0.5 for node in op.NODES}}
+    printed = {"idd": 1e-4, "v(out)": 0.9, **{op.node_probe(node): 0.5 for node in op.NODES}}
     printed.update({f"{op.probe('M3', devices['M3'])}[{name}]": 1.0 for name in op.PARAMETERS})
     assert op.read_point(printed, devices)["devices"]["M3"]["vds"] == 1.0
     for key, value in (("idd", None), ("v(xdut.tail)", None), (f"{op.probe('M3', devices['M3'])}[vdsat]", math.nan)):
@@ -47,6 +47,18 @@ def test_missing_or_broken_values_fail():
             broken[key] = value
         with pytest.raises(OpError):
             op.read_point(broken, devices)
+
+
+def test_probes_name_devices_and_nodes_inside_their_cells():
+    assert op.probe("M10", {"model": "pfet_01v8"}) == "@m.xdut.xpload.xm10_0.msky130_fd_pr__pfet_01v8"
+    assert op.probe("M6", {"model": "nfet_01v8"}) == "@m.xdut.xnfold.xm6_0.msky130_fd_pr__nfet_01v8"
+    assert op.probe("M1", {"model": "pfet_01v8_lvt"}) == "@m.xdut.xpair.xm1_0.msky130_fd_pr__pfet_01v8_lvt"
+    assert op.probe("MB2", {"model": "nfet_01v8"}) == "@m.xdut.xmb2_0.msky130_fd_pr__nfet_01v8"
+    assert op.node_probe("s1") == "v(xdut.xpload.s1)" and op.node_probe("f2") == "v(xdut.f2)"
+    deck = op.deck("ota_fc.spice", spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0][0],
+                   {"M11": {"model": "pfet_01v8"}})
+    print(deck)
+    assert "print v(xdut.xpload.s2)" in deck and "print @m.xdut.xpload.xm11_0.msky130_fd_pr__pfet_01v8[gm]" in deck
 
 
 def test_figures_read_only_whole_numbers():

@@ -2,6 +2,7 @@
 
 import json
 import re
+from dataclasses import replace
 import subprocess
 import sys
 from pathlib import Path
@@ -42,17 +43,12 @@ def test_finger_count_must_fill_both_rows(fingers):
 
 
 def test_length_limit():
-    pair.PairParams(l_um=0.5).validate()
-    with pytest.raises(ValueError, match="l_um must be at least 0.5"):
-        pair.PairParams(l_um=0.49).validate()
-
-    # Hold the schematic to the kit's minimum only, because the layout's limit comes from its gate contacts
-    pair.PairParams(l_um=0.15).validate(layout=False)
+    print("drawing the pair at the kit's shortest length")
+    pair.PairParams(l_um=0.15).validate()
     assert "L=0.15 " in pair.schematic(pair.PairParams(l_um=0.15))
+    assert " l 0.15 " in pair.layout_tcl(pair.PairParams(l_um=0.15))
     with pytest.raises(ValueError, match="kit's 0.15 um"):
         pair.PairParams(l_um=0.14).validate(layout=False)
-    with pytest.raises(ValueError, match="gate contacts"):
-        pair.layout_tcl(pair.PairParams(l_um=0.15))
 
     # Hold the low-threshold pfet to its own shortest length
     with pytest.raises(ValueError, match="kit's 0.35 um for pfet_01v8_lvt"):
@@ -60,11 +56,12 @@ def test_length_limit():
 
 
 def test_width_limit_and_grid():
-    pair.PairParams(finger_w_um=1.0).validate()
-    with pytest.raises(ValueError, match="finger_w_um must be at least 1.0"):
-        pair.PairParams(finger_w_um=0.99).validate()
+    pair.PairParams(finger_w_um=5.0).validate()
+    with pytest.raises(ValueError, match="outside the tables' bin"):
+        pair.PairParams(finger_w_um=4.99).validate()
+    pair.PairParams(finger_w_um=4.99).validate(layout=False)
     with pytest.raises(ValueError, match="0.01 um grid"):
-        pair.PairParams(finger_w_um=10.005).validate()
+        pair.PairParams(finger_w_um=6.005).validate()
 
 
 def test_schematic_devices():
@@ -77,28 +74,28 @@ def test_schematic_devices():
         assert len(fingers) == 16
         assert all(d[1:6] == [drain, gate, "TAIL", "TAIL", "sky130_fd_pr__pfet_01v8"] for d in fingers)
         widths = [float(re.search(r"W=([\d.]+)", " ".join(d)).group(1)) for d in fingers]
-        assert sum(widths) == pytest.approx(160.0)
+        assert sum(widths) == pytest.approx(96.0)
     assert not re.search(r"\sm=", text)
 
 
-def test_script_places_every_unit_and_port():
+def test_script_places_every_finger_and_port():
     params = pair.PairParams()
     script = pair.layout_tcl(params)
-    assert script.count("getcell ") == 2 * (params.units_per_row + 2)
+    assert script.count("getcell ") == 2 * params.fingers + 4
     for port in pair.PORTS:
         assert re.search(rf"^label {port} c metal[12]$", script, re.MULTILINE), port
     assert "gds write ota_fc_pair.gds" in script
 
 
 def test_outline_matches_hand_calculation():
-    # Hand sum for 16 fingers of 10/1 um: the finger pitch is 1.29 um, the array
-    # with its two dummies spans 19 strips, and each side adds 0.9 um to the drain
-    # connector, 1.0 um to the gate connector, 1.1 um to the n-tap ring, 0.3 um of
-    # well, 1.0 um to the p-tap ring.
+    # Hand sum for 16 fingers of 6/1 um: the finger pitch is 1.29 um and each row with
+    # its two dummies spans 19 strips. The left side adds 0.9 um to the first drain
+    # jumper, 1.0 um to the second and 1.0 um to each of the two gate joiners. Each
+    # side adds 1.1 um to the n-tap ring, 0.3 um of well and 1.0 um to the p-tap ring.
     pitch = 1.0 + 0.29
     array = 18 * pitch + 0.29
-    width = array + 2 * (0.9 + 1.0 + 1.1 + 0.3 + 1.0)
-    rows = 2 * 10.0 + 4.2
+    width = array + 0.9 + 3 * 1.0 + 2 * (1.1 + 0.3 + 1.0)
+    rows = 2 * 6.0 + 4.2
     height = rows + 2 * (0.405 + 1.5 + 1.1 + 0.3 + 1.0)
     left, bottom, right, top = pair.outline(pair.PairParams())
     assert right - left == pytest.approx(width, abs=1e-6)
@@ -168,6 +165,7 @@ def test_params_carry_the_sizing_model():
     params = pair.params_from_sizing({"devices": {"M1": first, "M2": dict(first)}})
     assert params == pair.PairParams(10.0, 1.0, 8, "pfet_01v8_lvt")
     assert " sky130_fd_pr__pfet_01v8_lvt L=1 W=10 " in pair.schematic(params)
+    params = replace(params, finger_w_um=6.0)
     assert "gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt " in pair.layout_tcl(params)
     unnamed = {key: value for key, value in first.items() if key != "model"}
     with pytest.raises(ValueError, match="no input pair M1: KeyError\\('model'\\)"):
@@ -214,7 +212,7 @@ def test_cli_checks_the_pair_cell_with_overrides(tmp_path):
 
 
 def test_schematic_junctions_match_extraction_convention():
-    # Magic gives a finger of 10 um that shares two 0.29 um strips ad = 1.45 and pd = 10.29
+    # Magic gives a finger of 6 um that shares two 0.29 um strips ad = 0.87 and pd = 6.29
     text = pair.schematic(pair.PairParams())
     first = next(line for line in text.splitlines() if line.startswith("XM1_0 "))
-    assert "ad=1.45 as=1.45 pd=10.29 ps=10.29" in first
+    assert "ad=0.87 as=0.87 pd=6.29 ps=6.29" in first

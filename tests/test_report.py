@@ -322,10 +322,12 @@ def test_sign_off_runs_give_their_figures(signoff_runs):
      "noise/tt/cells.spice holds another ota_fc than .*rfold reads 'rfold f2 vss 12k'"),
     (lambda folder: replace_in(folder / "dc" / "ss_hot" / "cells.spice", "rpair F2 VSS 1k", "rpair F1 VSS 1k"),
      "holds another ota_fc_pair than .*rpair"),
+    (lambda folder: replace_in(folder / "loop" / "tt" / "cells.spice", "rpload X VDD 1k", "rpload X VDD 2k"),
+     "holds another ota_fc_pload than .*rpload"),
     (lambda folder: replace_in(folder / "swing" / "tt" / "run.sp", "wrdata swing_curve.txt", "* wrdata swing_curve.txt"),
      "was not run from the current swing.sp"),
 ], ids=["missing corner", "missing curve", "missing log", "garbled figure", "missing figure",
-        "other instance", "other pair instance", "older bench"])
+        "other instance", "other pair instance", "other load cell instance", "older bench"])
 def test_broken_sign_off_run_fails(signoff_runs, change, message):
     read, folder = signoff_runs
     change(folder)
@@ -387,7 +389,8 @@ def test_kept_points_are_read_back(kept):
     (lambda kept: kept["points"].pop("ss_hot"), "no point at ss_hot"),
     (lambda kept: kept["points"]["tt"]["devices"]["M1"].pop("gm"), "at tt: the run printed no @m.xdut.xpair.xm1_0"),
     (lambda kept: kept["points"]["tt"]["nodes"].update(x="0.7 V"), r"at tt: the run printed no v\(xdut.x\)"),
-], ids=["other netlist", "missing corner", "missing value", "garbled value"])
+    (lambda kept: kept["points"]["tt"]["nodes"].pop("s1"), r"at tt: the run printed no v\(xdut.xpload.s1\)"),
+], ids=["other netlist", "missing corner", "missing value", "garbled value", "missing inner node"])
 def test_kept_points_that_cannot_serve_fail(kept, change, message):
     folder, netlist, corners, devices = kept
     path = kept_points(folder / "op.json", netlist, corners, devices, change)

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from .. import pair
+from .. import cells as block_cells
 from . import NetlistError, spice
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -16,7 +16,7 @@ SHOWN = 8
 def check_netlist(path, sizing, names=None):
     """Raise NetlistError where a written netlist disagrees with the sizing's devices, or with those named."""
     path = Path(path)
-    cells = read_cells(path)
+    cells, ports = read_cells(path)
     block, devices = sizing_devices(sizing, names)
     problems = []
     accounted = set()
@@ -24,8 +24,8 @@ def check_netlist(path, sizing, names=None):
 
     # Find each device's fingers in its own cell
     for name, device in devices.items():
-        cell = pair.CELL if name in pair.PAIR_DEVICES else block
-        checked.add(cell.lower())
+        cell = block_cells.cell_of(name) or block
+        checked.add(cell)
         if cell.lower() not in cells:
             raise NetlistError(f"{path} has no subcircuit {cell}, which should hold {name}")
         instances = cells[cell.lower()]
@@ -48,11 +48,23 @@ def check_netlist(path, sizing, names=None):
             if model.lower().startswith(TRANSISTOR_PREFIXES) and (cell, key) not in accounted:
                 problems.append(f"{instance.name} in {cell} is a {model} that no device of the sizing accounts for")
 
-    # Require the block to place the pair cell once when both are checked
-    if checked == {block.lower(), pair.CELL.lower()}:
-        placed = [key for key, instance in cells[block.lower()].items() if instance.model.lower() == pair.CELL.lower()]
-        if len(placed) != 1:
-            problems.append(f"{block} places {pair.CELL} {len(placed)} times instead of once")
+    # Hold each checked cell to its own ports
+    for cell in sorted(checked - {block}):
+        wanted = tuple(block_cells.CELLS[cell]["ports"])
+        if tuple(port.upper() for port in ports[cell.lower()]) != wanted:
+            problems.append(f"{cell} has the ports {' '.join(ports[cell.lower()])} instead of {' '.join(wanted)}")
+
+    # Require the block to place each checked cell exactly once, on the nets that cells.py names
+    if block in checked:
+        for cell in sorted(checked - {block}):
+            placed = [instance for instance in cells[block.lower()].values() if instance.model.lower() == cell.lower()]
+            if len(placed) != 1:
+                problems.append(f"{block} places {cell} {len(placed)} times instead of once")
+                continue
+            wanted = tuple(block_cells.CELLS[cell]["ports"].values())
+            if tuple(node.upper() for node in placed[0].nodes) != wanted:
+                problems.append(f"{placed[0].name} in {block} ties {cell} to {' '.join(placed[0].nodes)} "
+                                f"instead of {' '.join(wanted)}")
 
     # Report the first disagreements
     if problems:
@@ -62,7 +74,7 @@ def check_netlist(path, sizing, names=None):
 
 
 def read_cells(path):
-    """Return each subcircuit's instances by lower-case name, under the subcircuit's lower-case name."""
+    """Return each subcircuit's instances by lower-case name, and its ports, under the subcircuit's lower-case name."""
     try:
         subckts = spice.read(path.read_text())
     except OSError as error:
@@ -70,6 +82,7 @@ def read_cells(path):
     except spice.SpiceError as error:
         raise NetlistError(f"{path} does not parse: {error}") from None
     cells = {}
+    ports = {}
     for subckt in subckts.values():
         if subckt.name.lower() in cells:
             raise NetlistError(f"{path} defines {subckt.name} twice when case is ignored")
@@ -79,7 +92,8 @@ def read_cells(path):
                 raise NetlistError(f"{path} holds {instance.name} twice in {subckt.name} when case is ignored")
             instances[instance.name.lower()] = instance
         cells[subckt.name.lower()] = instances
-    return cells
+        ports[subckt.name.lower()] = subckt.ports
+    return cells, ports
 
 
 def sizing_devices(sizing, names):

@@ -9,20 +9,13 @@ from vlsirtools.netlist.spice import SpiceNetlister
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT")
 PAIR_PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VSS")
+NFOLD_PORTS = ("F1", "F2", "X", "OUT", "VBN", "VBN2", "VSS")
+PLOAD_PORTS = ("TAIL", "VP", "X", "OUT", "VBP2", "VDD", "VSS")
 STRIP_UM = 0.29
 KIT_SQUARES_UM = 0.14
 
-# Drain, gate, source and body of every amplifier and bias device
+# Drain, gate, source and body of every bias and start-up device
 TERMINALS = {
-    "M3": ("TAIL", "VP", "VDD", "VDD"),
-    "M4": ("F1", "VBN", "VSS", "VSS"),
-    "M5": ("F2", "VBN", "VSS", "VSS"),
-    "M6": ("X", "VBN2", "F1", "VSS"),
-    "M7": ("OUT", "VBN2", "F2", "VSS"),
-    "M8": ("X", "VBP2", "S1", "VDD"),
-    "M9": ("OUT", "VBP2", "S2", "VDD"),
-    "M10": ("S1", "X", "VDD", "VDD"),
-    "M11": ("S2", "X", "VDD", "VDD"),
     "MB1": ("VN", "VN", "VSS", "VSS"),
     "MB2": ("VP", "VN", "RS", "VSS"),
     "MB3": ("VP", "VP", "VDD", "VDD"),
@@ -44,7 +37,7 @@ REPLICA_TERMINALS = {
     "MB12": ("RP", "VBP2", "VDD", "VDD"),
 }
 PULLUP_ROLE = "start-up pull-up"
-PAIR_DEVICES = ("M1", "M2")
+CELL_DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11")
 PRIMITIVES = {"nfet_01v8": sky.primitives.NMOS_1p8V_STD, "pfet_01v8": sky.primitives.PMOS_1p8V_STD,
               "nfet_01v8_lvt": sky.primitives.NMOS_1p8V_LOW, "pfet_01v8_lvt": sky.primitives.PMOS_1p8V_LOW}
 
@@ -61,6 +54,12 @@ XhighPo = h.ExternalModule(
 Pair = h.ExternalModule(
     name="ota_fc_pair", desc="the input pair cell", port_list=[h.Inout(name=port) for port in PAIR_PORTS],
     paramtype=h.HasNoParams)
+Nfold = h.ExternalModule(
+    name="ota_fc_nfold", desc="the folding sinks and NMOS cascodes",
+    port_list=[h.Inout(name=port) for port in NFOLD_PORTS], paramtype=h.HasNoParams)
+Pload = h.ExternalModule(
+    name="ota_fc_pload", desc="the tail, PMOS cascodes and low-voltage cascode mirror",
+    port_list=[h.Inout(name=port) for port in PLOAD_PORTS], paramtype=h.HasNoParams)
 
 
 class LiteralSpiceNetlister(SpiceNetlister):
@@ -112,15 +111,16 @@ def build(sizing):
     for name in PORTS:
         net(name)
 
-    # Input pair cell
-    first = devices["M1"]
+    # Place the amplifier's cells, the pair's drains on F1 and F2
     module.add(Pair()(INP=net("INP"), INN=net("INN"), D1=net("F1"), D2=net("F2"), TAIL=net("TAIL"),
                       VSS=net("VSS")), name="PAIR")
+    module.add(Nfold()(**{port: net(port) for port in NFOLD_PORTS}), name="NFOLD")
+    module.add(Pload()(**{port: net(port) for port in PLOAD_PORTS}), name="PLOAD")
 
-    # Transistors, one instance a finger
+    # Place the bias and start-up transistors, one instance a finger
     pullups = [name for name, device in devices.items() if device["role"] == PULLUP_ROLE]
     for name, device in devices.items():
-        if name in PAIR_DEVICES:
+        if name in CELL_DEVICES:
             continue
         if name in pullups:
             terminals = pullup_terminals(pullups.index(name), len(pullups))
@@ -136,8 +136,8 @@ def build(sizing):
         drain, gate, source, body = (net(node) for node in terminals)
         for finger in range(device["fingers"]):
             module.add(primitive(d=drain, g=gate, s=source, b=body), name=f"{name}_{finger}")
-    missing = sorted(set(TERMINALS) - set(devices) - {"MS1", "MS2"})
-    if missing or first["w_um"] != devices["M2"]["w_um"]:
+    missing = sorted((set(TERMINALS) | set(CELL_DEVICES)) - set(devices) - {"MS1", "MS2"})
+    if missing or devices["M1"]["w_um"] != devices["M2"]["w_um"]:
         raise SystemExit(f"hdl21_ota_fc: the sizing lacks {', '.join(missing) or 'an equal M2'}")
 
     # Bias resistor: res_xhigh_po in series with res_generic_nd

@@ -6,21 +6,10 @@ x{{ name }}_{{ finger }} {{ drain }} {{ gate }} {{ source }} {{ body }} sky130_f
 {% endfor %}
 {% endmacro %}
 .subckt {{ block }} VDD VSS INP INN OUT
-* Input pair cell
-xPAIR INP INN F1 F2 TAIL VSS ota_fc_pair
-
-* Tail, folding sinks and NMOS cascodes
-{{ mos("M3", "TAIL", "VP", "VDD", "VDD") -}}
-{{ mos("M4", "F1", "VBN", "VSS", "VSS") -}}
-{{ mos("M5", "F2", "VBN", "VSS", "VSS") -}}
-{{ mos("M6", "X", "VBN2", "F1", "VSS") -}}
-{{ mos("M7", "OUT", "VBN2", "F2", "VSS") }}
-
-* PMOS cascodes and the low-voltage cascode mirror
-{{ mos("M8", "X", "VBP2", "S1", "VDD") -}}
-{{ mos("M9", "OUT", "VBP2", "S2", "VDD") -}}
-{{ mos("M10", "S1", "X", "VDD", "VDD") -}}
-{{ mos("M11", "S2", "X", "VDD", "VDD") }}
+* Input pair, folding sinks with the NMOS cascodes, and tail with the PMOS cascodes and mirror
+{{ placements.ota_fc_pair }}
+{{ placements.ota_fc_nfold }}
+{{ placements.ota_fc_pload }}
 
 * Beta-multiplier core and its mirror
 {{ mos("MB1", "VN", "VN", "VSS", "VSS") -}}

@@ -9,23 +9,21 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from milliamp_sizer import netlist, sim, spec  # noqa: E402
+from milliamp_sizer import cells, netlist, sim, spec  # noqa: E402
 from run import kit_spiceinit, ngspice, quoted  # noqa: E402
 
 QUANTITIES = ("vth", "gds", "gm")
-TRANSISTOR = re.compile(r"^(x\S+) .*\bsky130_fd_pr__([np]fet_01v8\S*)", re.I)
+TRANSISTOR = re.compile(r"^(x(\w+?)_\d+) .*\bsky130_fd_pr__([np]fet_01v8\S*)", re.I)
 
 
 def probes(jinja2):
     """Name every transistor finger as ngspice names it inside the bench's xdut, from the one-line netlist."""
-    names, cell = [], None
+    names = []
     for line in jinja2.splitlines():
-        if line.lower().startswith(".subckt"):
-            cell = line.split()[1]
         match = TRANSISTOR.match(line)
         if match:
-            inside = "xdut.xpair." if cell == "ota_fc_pair" else "xdut."
-            names.append(f"@m.{inside}{match.group(1)}.msky130_fd_pr__{match.group(2)}".lower())
+            inside = cells.path_of(match.group(2).upper())
+            names.append(f"@m.xdut.{inside}{match.group(1)}.msky130_fd_pr__{match.group(3)}".lower())
     return names
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from milliamp_sizer import op, sim, spec  # noqa: E402
+from milliamp_sizer import cells, op, sim, spec  # noqa: E402
 
 GAIN = 30
 CASCODES = {"M6": ("VBN2", "F1"), "M7": ("VBN2", "F2"), "M8": ("VBP2", "S1"), "M9": ("VBP2", "S2")}
@@ -19,17 +19,16 @@ INSTANCE = re.compile(r"^x(M\d+)_\d+\b", re.I)
 REST_LIMIT_V = 1e-4
 
 
-def block_lines(text):
-    """Return the line range of the ota_fc subcircuit, from its .subckt line to its .ends."""
-    lines = text.splitlines()
+def cell_lines(lines, cell):
+    """Return the line range of a subcircuit, from its .subckt line to its .ends."""
     start = next((index for index, line in enumerate(lines)
-                  if re.match(r"^\.subckt\s+ota_fc(\s|$)", line, re.I)), None)
+                  if re.match(rf"^\.subckt\s+{cell}(\s|$)", line, re.I)), None)
     if start is None:
-        raise SystemExit("run.py: the netlist has no .subckt ota_fc")
+        raise SystemExit(f"run.py: the netlist has no .subckt {cell}")
     end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
     if end is None:
-        raise SystemExit("run.py: the ota_fc subcircuit has no .ends")
-    return lines, start, end
+        raise SystemExit(f"run.py: the {cell} subcircuit has no .ends")
+    return start, end
 
 
 def records(lines, start, end):
@@ -61,29 +60,33 @@ def rewire_gate(lines, record, gate):
 
 def boosted(text, rest):
     """Give each cascode its own gate net, driven by an ideal booster against its source's rest voltage."""
-    lines, start, end = block_lines(text)
+    lines = text.splitlines()
     counts = dict.fromkeys(CASCODES, 0)
-    for record in records(lines, start, end):
-        match = INSTANCE.match(lines[record[0]])
-        name = match.group(1).upper() if match else None
-        if name not in CASCODES:
-            continue
-        bias, source = CASCODES[name]
-        nodes = rewire_gate(lines, record, f"BOOST_{name}")
-        if [nodes[1].upper(), nodes[2].upper()] != [bias, source]:
-            raise SystemExit(f"run.py: {lines[record[0]].split()[0]} has gate {nodes[1]} and source {nodes[2]}, "
-                             f"not {bias} and {source}")
-        counts[name] += 1
+    for cell in dict.fromkeys(cells.cell_of(name) for name in CASCODES):
+        held = [name for name in CASCODES if cells.cell_of(name) == cell]
+        start, end = cell_lines(lines, cell)
+        for record in records(lines, start, end):
+            match = INSTANCE.match(lines[record[0]])
+            name = match.group(1).upper() if match else None
+            if name not in held:
+                continue
+            bias, source = CASCODES[name]
+            nodes = rewire_gate(lines, record, f"BOOST_{name}")
+            if [nodes[1].upper(), nodes[2].upper()] != [bias, source]:
+                raise SystemExit(f"run.py: {lines[record[0]].split()[0]} has gate {nodes[1]} and source {nodes[2]}, "
+                                 f"not {bias} and {source}")
+            counts[name] += 1
+
+        # Add the boosters inside the cell of their cascodes, because S1 and S2 are internal nodes of ota_fc_pload
+        added = [f"* Ideal gain boosters of gain {GAIN}, study only"]
+        for name in held:
+            bias, source = CASCODES[name]
+            added += [f"VREST_{name} REST_{name} VSS {rest[source.lower()]:.9g}",
+                      f"EBOOST_{name} BOOST_{name} {bias} REST_{name} {source} {GAIN}"]
+        lines[end:end] = added
     missing = [name for name, count in counts.items() if not count]
     if missing:
         raise SystemExit(f"run.py: the netlist has no finger of {', '.join(missing)}")
-
-    # Add the boosters inside the block
-    added = [f"* Ideal gain boosters of gain {GAIN}, study only"]
-    for name, (bias, source) in CASCODES.items():
-        added += [f"VREST_{name} REST_{name} VSS {rest[source.lower()]:.9g}",
-                  f"EBOOST_{name} BOOST_{name} {bias} REST_{name} {source} {GAIN}"]
-    lines[end:end] = added
     title = f"* Study copy with ideal gain boosters on {', '.join(CASCODES)}, never a netlist of the block"
     return "\n".join([title, *lines]) + "\n", counts
 

@@ -8,15 +8,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from milliamp_sizer import op, sim, spec  # noqa: E402
+from milliamp_sizer import cells, op, sim, spec  # noqa: E402
 
 MARKER = "  print swing_v swing_low_v swing_high_v peak_gain_db"
-EDGE_PRINTS = """  let low = below + 1
+F2 = f"v(xdut.{cells.node_path('f2')})"
+S2 = f"v(xdut.{cells.node_path('s2')})"
+EDGE_PRINTS = f"""  let low = below + 1
   let high = above - 1
-  let m5_vds_at_low_v = v(xdut.f2)[low]
-  let m7_vds_at_low_v = v(out)[low] - v(xdut.f2)[low]
-  let m9_vsd_at_high_v = v(xdut.s2)[high] - v(out)[high]
-  let m11_vsd_at_high_v = v(vdd)[high] - v(xdut.s2)[high]
+  let m5_vds_at_low_v = {F2}[low]
+  let m7_vds_at_low_v = v(out)[low] - {F2}[low]
+  let m9_vsd_at_high_v = {S2}[high] - v(out)[high]
+  let m11_vsd_at_high_v = v(vdd)[high] - {S2}[high]
   print m5_vds_at_low_v m7_vds_at_low_v m9_vsd_at_high_v m11_vsd_at_high_v"""
 OUTPUT_DEVICES = ("M5", "M7", "M9", "M11")
 

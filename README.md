@@ -2,7 +2,7 @@
 
 milliamp-sizer turns a specification file and a current budget into a sized, netlisted, simulated and laid-out operational transconductance amplifier on SKY130 (sky130A). The first block is `ota_fc`, a PMOS-input folded-cascode OTA with a constant-gm bias and its own 2 pF load at 1.8 V. A telescopic and a fully differential variant follow.
 
-The sizer stands on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs. It sizes every device of `ota_fc`, its bias and its start-up branch from the specification file and a current budget, and predicts each binding row at every corner. The sizing is written out as the block's SPICE netlist by an Hdl21 generator, or by a Jinja2 template when Hdl21 will not import. The block's input pair, `ota_fc_pair`, is also laid out. Its layout is Magic Tcl written by Python from the same sizing as its SPICE schematic, so the two views always agree.
+The sizer stands on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs. It sizes every device of `ota_fc`, its bias and its start-up branch from the specification file and a current budget, and predicts each binding row at every corner. The sizing is written out as the block's SPICE netlist by an Hdl21 generator, or by a Jinja2 template when Hdl21 will not import. The amplifier's three matched arrays, `ota_fc_pair`, `ota_fc_nfold` and `ota_fc_pload`, are also laid out. Each cell's layout is Magic Tcl written by the project's layout engine from the same parameters as its SPICE schematic, so the two views always agree.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, run these from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the project's venvs and the gm/ID tables, sizes `ota_fc` on the default specification, writes its netlist and the pair's schematic and layout, runs the block's operating point at every corner and runs the guard-ring check |
+| `make` | builds the project's venvs and the gm/ID tables, sizes `ota_fc` on the default specification, writes its netlist and each cell's schematic and layout, runs the block's operating point at every corner and runs the guard-ring check |
 | `make test` | builds what the tests read and runs the tests with pytest |
 
 Both need `PDK_ROOT` (the folder that holds `sky130A`) and `PYTHON_EXE` (a Python with the `klayout` module) in the environment. `make test` and the guard-ring check stop at once without `PYTHON_EXE`, and `.ci/run` stops before its first step, naming each variable that is not set.
@@ -119,7 +119,7 @@ The default specification is attempt 3 of the design review (section Attempts at
 | setting | range |
 |---|---|
 | each role's device | the two devices of its polarity, standard and low-threshold |
-| each role's length | the tables' lengths from 0.35 um (from 0.5 um for the input pair, which its layout needs) |
+| each role's length | the tables' lengths from 0.35 um (from 0.5 um for the input pair, the range of the searches recorded in the design review) |
 | each role's ID/W | 0.05 to 2 uA/um; the tail and sinks in mirror units of one to six fingers of 5 um to 7 um |
 | `fold_ratio` | 1.2 to 3 |
 | `vdsat_margin`, `source_margin` | 10 mV to 80 mV |
@@ -165,25 +165,27 @@ No point holds both the gain and a 1.0 V swing. The run of `msizer explore studi
 
 ## Netlist
 
-`msizer netlist` (part of `make netlist`) reads `build/ota_fc/sizing.json` and writes `build/ota_fc/ota_fc.spice`: the input pair cell `ota_fc_pair` and the block `ota_fc` with ports VDD, VSS, INP, INN and OUT.
+`msizer netlist` (part of `make netlist`) reads `build/ota_fc/sizing.json` and writes `build/ota_fc/ota_fc.spice`. It holds the three cells of the amplifier, `ota_fc_pair`, `ota_fc_nfold` and `ota_fc_pload` (section Cells and their layout), each written from the same parameters as its layout, and the block `ota_fc` with ports VDD, VSS, INP, INN and OUT. The block places the cells as xPAIR, xNFOLD and xPLOAD, and holds the bias, the start-up branch, the resistors and the capacitors at its own level. `make netlist` also writes each cell on its own as `build/CELL/CELL.spice`.
 
 | net | joins |
 |---|---|
 | TAIL | the pair's sources and well, drain of the tail M3 |
 | F1, F2 | the folding nodes: pair drains, sinks M4 and M5, sources of the NMOS cascodes M6 and M7 |
 | X | drains of M6 and M8, gates of the mirror devices M10 and M11 |
-| S1, S2 | drains of M10 and M11, sources of the PMOS cascodes M8 and M9 |
+| S1, S2 | inside `ota_fc_pload`: drains of M10 and M11, sources of the PMOS cascodes M8 and M9 |
 | VP, VN | the beta-multiplier's PMOS and NMOS gates; VP also drives the tail |
 | RS, RM | the source of MB2 and the joint of res_xhigh_po_0p35 (RB1) and res_generic_nd (RB2) |
 | VBN, VBN2, VBP2 | the sink gates and the two wide-swing cascode gates |
 | RN, RP | with replica stacks only: the joints of MB8 and MB11 and of MB10 and MB12 |
 | ST, SU1 to SU3 | the start-up gate and the joints of its pull-up stack |
 
+A bench reaches a device or a node inside a cell by its hierarchical name, such as `v(xdut.xpload.s1)` or `@m.xdut.xnfold.xm6_0.msky130_fd_pr__nfet_01v8[gm]`. `milliamp_sizer/cells.py` gives these names (`cell_of`, `path_of` and `node_path`), and `msizer op` and `msizer report` probe through it. The operating point keeps its node and device keys unchanged (`s1`, `M6`).
+
 Every transistor is one kit instance a finger (`nf=1`), with the junctions of an inner finger as in the tables, and every MIM unit of the load and of the extra capacitance is its own instance with its top plate on OUT. No instance of the project's own cells carries `m=`, and the block holds no ideal element. The start-up branch is an nfet injector (MS1, 0.42/8 um) from VDD into VN whose gate ST is pulled up by a stack of four 0.42/8 um pfets and pulled down by one finger of MB1 (MS2). While the bias sits at zero current, ST is high and MS1 lifts VN. Once VN runs, MS2 holds ST near VSS and MS1 is off with its gate below its source. The stack then draws about 0.34 uA at tt.
 
-Once the netlist is written, `msizer netlist` reads it back with the project's SPICE reader and holds it against the sizing (`milliamp_sizer/netlist/check.py`). Every device of `sizing.json` must appear as exactly its `fingers` instances, `xNAME_0` upward, with M1 and M2 in `ota_fc_pair` and the others in `ota_fc`. Each instance must carry the sizing's model, a width of `w_um / fingers` rounded to 4 decimals and the sizing's length, within 1e-6 um, and no `nf`, `m` or `mult` other than 1. The block must place `ota_fc_pair` once, and no kit nfet or pfet may stand in the netlist that the sizing does not list. A disagreement, a missing subcircuit or a line that the reader cannot parse fails the command with exit code 1 and a message that names the device, the finger and both values. The netlist that failed is left in place for you to read. `msizer netlist --cell ota_fc_pair` checks M1 and M2 the same way, with any `--fingers`, `--finger-w` and `--l` in place of the sizing's.
+Once the netlist is written, `msizer netlist` reads it back with the project's SPICE reader and holds it against the sizing (`milliamp_sizer/netlist/check.py`). Every device of `sizing.json` must appear as exactly its `fingers` instances, `xNAME_0` upward, in the cell that holds it: M1 and M2 in `ota_fc_pair`, M4 to M7 in `ota_fc_nfold`, M3 and M8 to M11 in `ota_fc_pload`, and the bias and start-up devices in `ota_fc`. Each instance must carry the sizing's model, a width of `w_um / fingers` rounded to 4 decimals and the sizing's length, within 1e-6 um, and no `nf`, `m` or `mult` other than 1. Each cell must have its own ports in order, the block must place each cell exactly once on the nets that `cells.py` names, and no kit nfet or pfet may stand in the netlist that the sizing does not list. A disagreement, a missing subcircuit or a line that the reader cannot parse fails the command with exit code 1 and a message that names the device, the finger and both values. The netlist that failed is left in place for you to read. `msizer netlist --cell ota_fc_pair` checks M1 and M2 the same way, with any `--fingers`, `--finger-w` and `--l` in place of the sizing's. `msizer netlist --cell ota_fc_nfold` and `--cell ota_fc_pload` write and check their cells from the sizing alone.
 
-The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built with sky130-hdl21's MOS, res_generic_nd and MIM primitives. The kit's `sky130_fd_pr__res_xhigh_po_0p35` is declared as an `h.ExternalModule` with ports r0, r1 and sub and parameter l. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every size and junction is given as a plain number, so the netlist holds no expression for LVS to read. The generator writes them through its own SPICE netlister, because Hdl21's own quotes every value (`w='5'`) and ngspice bins a quoted size like a parameter. A 5 um finger then landed in the kit's 3 um to 5 um model bin instead of the 5 um to 7 um bin that the tables, the Jinja2 path and an extraction use, and the 0.5 um PMOS devices crossed the bin edge in L. It also writes the kit's default of 0.14 / w diffusion squares for `nrd` and `nrs`, where sky130-hdl21 would write an expression of its own. `tests/test_netlist.py::test_both_paths_simulate_alike` holds the loop gain of the two paths at ss_cold within 0.05 dB (60.761 against 60.743 dB when written), and `studies/convergence/paths.py` compares the vth, gds and gm of every finger. Netgen, run by hand with the kit's setup on the two netlists of the default sizing on 2026-12-25, matched them uniquely with no property error, and reported property errors once one finger's width was changed in one of them. When that venv does not import `hdl21` and `sky130_hdl21`, the same subcircuit comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
+The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built with sky130-hdl21's MOS, res_generic_nd and MIM primitives. The kit's `sky130_fd_pr__res_xhigh_po_0p35` is declared as an `h.ExternalModule` with ports r0, r1 and sub and parameter l, and so are the three cells, whose subcircuits the writer puts ahead of the block. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every size and junction is given as a plain number, so the netlist holds no expression for LVS to read. The generator writes them through its own SPICE netlister, because Hdl21's own quotes every value (`w='5'`) and ngspice bins a quoted size like a parameter. A 5 um finger then landed in the kit's 3 um to 5 um model bin instead of the 5 um to 7 um bin that the tables, the Jinja2 path and an extraction use, and the 0.5 um PMOS devices crossed the bin edge in L. It also writes the kit's default of 0.14 / w diffusion squares for `nrd` and `nrs`, where sky130-hdl21 would write an expression of its own. `tests/test_netlist.py::test_both_paths_simulate_alike` holds the loop gain of the two paths at ss_cold within 0.05 dB (60.761 against 60.743 dB when written), and `studies/convergence/paths.py` compares the vth, gds and gm of every finger. Netgen, run by hand with the kit's setup on the two netlists of the default sizing on 2026-12-25, matched them uniquely with no property error, and reported property errors once one finger's width was changed in one of them. When that venv does not import `hdl21` and `sky130_hdl21`, the same subcircuit comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
 
 ## Operating point
 
@@ -221,7 +223,7 @@ The run of `signoff run signoff/ota_fc.toml --only spec,goals -j 4` on 2026-12-2
 | psrr (dB, stretch) | 55.68 | 54.76 | 53.21 | 58.35 | 57.34 | >= 40 |
 | integrated_noise (uVrms, stretch) | 17.14 | 20.60 | 14.82 | 19.09 | 13.57 | <= 20 |
 
-The offset row read a sigma of 1.97 mV over its 40 samples at tt, against 2 mV, with the 0.5 um pair of attempt 3 (attempt 2's 0.75 um pair read 1.57 mV). Every binding row holds at every corner but the swing, which misses at ss_hot by 57 mV, and `signoff/pending` carries it with its worst figure. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
+The offset row read a sigma of 1.97 mV over its 40 samples at tt, against 2 mV, with the 0.5 um pair of attempt 3 (attempt 2's 0.75 um pair read 1.57 mV). Once the netlist placed the three cells it read 1.88 mV, because the kit draws each finger's mismatch in the order of the netlist's lines, so the 40 samples are another draw. Every binding row holds at every corner but the swing, which misses at ss_hot by 57 mV, and `signoff/pending` carries it with its worst figure. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
 
 ### Convergence and bench times
 
@@ -339,12 +341,13 @@ The run of `.venv/bin/msizer report --bench-runs build/signoff/ota_fc/spec --op-
 | fault | patch | rebuilds | must fail |
 |---|---|---|---|
 | `startup_removed` | the start-up branch left out of the sizing | `make size netlist` | `msizer sim` on the start-up bench at ss_cold |
-| `input_pair_min_length` | the input pair cut to 0.15 um in the specification | `make size netlist` | the dc_gain row on the schematic |
+| `input_pair_min_length` | the input pair cut to 0.15 um in the specification | `make size netlist layout` | the dc_gain row on the schematic |
 | `cascode_widened` | M6 and M7 made eight times wider in the sizing | `make size netlist` | the phase_margin row on the schematic |
-| `pair_ntap_ring_gap`, `pair_ptap_ring_uncontacted` | a gap in the pair's n-tap ring, a p-tap ring without contacts | the pair's layout | the guard-ring check |
+| `pair_ntap_ring_gap`, `pair_ptap_ring_uncontacted` | a gap in the n-tap ring of every PMOS cell, an outer p-tap ring without contacts | the pair's layout | the guard-ring check on the pair |
+| `nfold_ptap_ring_gap` | a gap in the p-tap ring of every NMOS cell, which opens the ring around the lowest sink array | the layout of `ota_fc_nfold` | the guard-ring check on `ota_fc_nfold` |
 | `noise_model_cascode_gm` | the noise model refers the drain noise to the input through the NMOS cascode's gm instead of the input device's | nothing; the sweep sizes its own points | `msizer sweep` |
 
-In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25, on the sizing of attempt 1, every fault was caught. The 0.15 um pair read 55.7 to 59.3 dB of gain, against 56.0 to 59.3 dB that the hand model predicted. The wide cascodes read 63.4 deg of phase margin at ff_cold and 67.0 deg or more elsewhere, 4.5 to 5.9 deg under the clean block at each corner, where the hand model predicted 6 to 7.5 deg. The pair's schematic takes any length from the kit's 0.15 um, but its layout generator needs 0.5 um for the gate contacts, so the first fault cannot rebuild the pair's layout. On the default sizing (attempt 2) the full `signoff run signoff/ota_fc.toml` of a clean-clone CI run on 2026-12-25 caught the 0.15 um pair on 54.3 to 57.1 dB and the wide cascodes on 51.0 to 59.6 deg, every corner past its bound. Before `noise_model_cascode_gm` was added, the sweep's own sizings predicted with the fault's noise model put 29 of the 30 points past 25 percent, from 24 to 71 percent under the simulated noise. The clean-clone CI run of 2026-12-25 caught it: the sweep on the planted copy held the noise within 25 percent on 1 of the 30 points, the largest difference -70 percent, and printed `msizer sweep: agreement failed`.
+In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25, on the sizing of attempt 1, every fault was caught. The 0.15 um pair read 55.7 to 59.3 dB of gain, against 56.0 to 59.3 dB that the hand model predicted. The wide cascodes read 63.4 deg of phase margin at ff_cold and 67.0 deg or more elsewhere, 4.5 to 5.9 deg under the clean block at each corner, where the hand model predicted 6 to 7.5 deg. At that time the pair's layout generator needed 0.5 um for the gate contacts, so the fault rebuilt only the netlist. The layout engine now draws the pair at 0.15 um, with the diffusion broken between units of two gates, and the fault's build redraws it (DRC and LVS passed on 2026-12-26 in a `signoff run --only drc,lvs` of a configuration that held only the pair, drawn and netlisted with `--l 0.15`). On the default sizing (attempt 2) the full `signoff run signoff/ota_fc.toml` of a clean-clone CI run on 2026-12-25 caught the 0.15 um pair on 54.3 to 57.1 dB and the wide cascodes on 51.0 to 59.6 deg, every corner past its bound. Before `noise_model_cascode_gm` was added, the sweep's own sizings predicted with the fault's noise model put 29 of the 30 points past 25 percent, from 24 to 71 percent under the simulated noise. The clean-clone CI run of 2026-12-25 caught it: the sweep on the planted copy held the noise within 25 percent on 1 of the 30 points, the largest difference -70 percent, and printed `msizer sweep: agreement failed`.
 
 ## Agreement sweep
 
@@ -375,9 +378,50 @@ The first run of the same grid put the excess phase within 25 percent on only 15
 
 As a benchmark rather than a timed test, `time .venv/bin/msizer sweep --jobs 5` took 1 min 50 s of wall time on this machine's 8 cores on 2026-12-26, with 4 min 18 s of user time. For the tables, `python studies/table_speed/run.py` sets `msizer tables` against a plain loop that starts ngspice once a bias point in the same run, and gave a ratio of about 120,000 (section gm/ID tables).
 
-## The input pair
+## Cells and their layout
 
-`ota_fc_pair` holds M1 (gate INP, drain D1) and M2 (gate INN, drain D2), built from unit fingers of the model that the sizing gives M1. A sizing that gives M2 another model or size is refused. Its size is that of M1 in `build/ota_fc/sizing.json`, which in the default sizing is 48 fingers of 6.81/0.75 um each.
+The amplifier's devices are drawn as three cells, each a set of matched arrays that passes DRC and LVS on its own. The bias, the start-up branch, the resistors and the capacitors stay at the block's own level and have no layout yet.
+
+| cell | devices | ports | drawn as |
+|---|---|---|---|
+| `ota_fc_pair` | input pair M1, M2 | INP, INN, D1, D2, TAIL, VSS | one common-centroid array in an n-well on TAIL |
+| `ota_fc_nfold` | sinks M4, M5 and NMOS cascodes M6, M7 | F1, F2, X, OUT, VBN, VBN2, VSS | common-centroid sink arrays and a mirrored cascode array, in a p-tap ring on VSS |
+| `ota_fc_pload` | tail M3, PMOS cascodes M8, M9 and mirror devices M10, M11 | TAIL, VP, X, OUT, VBP2, VDD, VSS | a tail array, a common-centroid mirror array and a mirrored cascode array, in an n-well on VDD |
+
+`msizer layout --cell CELL` (part of `make layout`) writes `build/CELL/CELL.tcl` from `build/ota_fc/sizing.json`, runs it in Magic and writes `build/CELL/CELL.gds`. `msizer netlist --cell CELL` writes the cell's schematic, `build/CELL/CELL.spice`, from the same parameters.
+
+### The layout engine
+
+`milliamp_sizer/layout.py` draws every cell from data: the devices with their nets, and groups of devices in one of three styles. The engine, not the cell, decides where each finger, strip, bus and ring goes.
+
+| style | rows |
+|---|---|
+| `centroid` | two devices of one source, ABBA over BAAB, where each letter is a unit of two fingers that share their drain |
+| `mirror` | two devices of equal size, the first in the top row and the second in the bottom row |
+| `split` | one device shared out over both rows |
+
+A group is drawn as one or more arrays. An array is a bottom row, a channel of metal2 drain buses and a top row, each row built from one-finger cells of the kit's Magic generator for the device's own model, so a low-threshold device gets its implant. Neighbouring fingers share a diffusion strip where its net allows. Elsewhere, and between gate contacts of two nets that would stand closer than the poly spacing (under 0.25 um), the diffusion is broken. Each row ends in a dummy finger at each side with every terminal on the body net. It shares the end strip when that strip is the body net and stands apart otherwise. The drains drop on metal1 to their buses, and a net that both rows drain into is joined by a metal1 jumper at the channel's left end. The gates are collected on metal1 buses outside each row and joined on metal2. A group is spread over as many arrays as keep its rows under 60 um. Nets that several arrays share run on metal3 risers at the right. The inner ring (an n-tap ring on the body net inside the n-well, or a p-tap ring for an NMOS cell) runs a tap across the cell between arrays, so that no diffusion stands farther than 15 um from a tap. An n-well cell also has a p-tap ring with metal1 on VSS around its well. Every port is labelled on metal in the top cell.
+
+The engine refuses, with a message that names the cause:
+
+- a common-centroid pair whose finger count is no multiple of 4 (or of 4 times its array count),
+- a finger outside the tables' bin of 5 um to 7 um,
+- a model that the tables do not hold, or one of the wrong polarity for the cell's well,
+- a port with no metal to carry its label, and two arrays that would overlap.
+
+The sizer gives the common-centroid pairs, the input devices and the mirror devices M10 and M11, a multiple of four fingers. The sinks are a whole number of mirror units, which the sizer does not round to four, so a sizing whose sink count is no multiple of 4 cannot be drawn.
+
+In the sign-off run of 2026-12-26 on the default sizing (`signoff run signoff/ota_fc.toml --only drc,lvs,pex -v`), the three cells passed DRC, LVS and extraction:
+
+| cell | size (um) | area (um2) | fingers and dummies | wiring (fF) |
+|---|---|---|---|---|
+| `ota_fc_pair` | 54.81 x 26.65 | 1481 | 112 and 4 | 375 |
+| `ota_fc_nfold` | 68.21 x 76.56 | 5258 | 140 and 16 | 403 |
+| `ota_fc_pload` | 48.15 x 60.35 | 2933 | 131 and 12 | 590 |
+
+### The input pair
+
+`ota_fc_pair` holds M1 (gate INP, drain D1) and M2 (gate INN, drain D2) of the model that the sizing gives M1. A sizing that gives M2 another model or size is refused. In the default sizing each is 56 fingers of 6.92/0.5 um.
 
 | port | function |
 |---|---|
@@ -386,26 +430,24 @@ As a benchmark rather than a timed test, `time .venv/bin/msizer sweep --jobs 5` 
 | TAIL | common source, n-well and n-tap ring |
 | VSS | p-tap ring |
 
-The fingers are placed in two rows as a common-centroid array, ABBA over BAAB, where each letter is a unit of two fingers that share their drain. Every row ends in a dummy finger at each side, shorted to TAIL. The drains drop on metal1 to a channel of five metal2 buses between the rows and are joined at the channel's ends, D1 on the left and D2 on the right, so that both drains see the same wiring. In the extraction of `signoff run signoff/ota_fc.toml`, D1 and D2 each carry 31.87 fF of wiring capacitance. The gates are collected on metal1 buses outside each row and joined on metal2. An n-tap ring on TAIL surrounds the array inside its n-well, and a p-tap ring on VSS with metal1 surrounds the well. Every port is labelled on metal in the top cell.
-
-You can draw a different size with the same command, which takes what you do not give from the sizing:
+You can draw a different size of the pair with the same command, which takes what you do not give from the sizing:
 
 ```sh
 .venv/bin/msizer layout --fingers 8 --finger-w 5 --l 0.5 --out build/pair_8x5
 .venv/bin/msizer netlist --cell ota_fc_pair --fingers 8 --finger-w 5 --l 0.5 --out build/pair_8x5
 ```
 
-The finger count must be a multiple of 4, the gate length at least 0.5 um and the finger width at least 1 um, both on a 0.01 um grid. The schematic takes any of the four devices and a gate length down to the kit's shortest for the model (0.35 um for `pfet_01v8_lvt`, 0.15 um for the others). The layout draws `pfet_01v8` or `pfet_01v8_lvt` with the kit's Magic generator of that model and refuses an nfet, because the pair is drawn in an n-well. Only the size of the default sizing is signed off in CI.
+The finger count must be a multiple of 4 and the finger width within the tables' bin, both on a 0.01 um grid. The gate length may go down to the kit's shortest for the model (0.35 um for `pfet_01v8_lvt`, 0.15 um for the others), so the `input_pair_min_length` fault redraws the pair at 0.15 um. The schematic takes any of the four devices, and the layout refuses an nfet, because the pair is drawn in an n-well.
 
 ## Guard-ring check
 
-`layout/check_guard_ring.py` reads a GDS with KLayout and fails unless a closed ring of n-tap diffusion with contacts surrounds every PMOS gate inside the well, and a closed ring of p-tap diffusion with contacts surrounds the well. Run it as `make check-guard-ring` or directly:
+`layout/check_guard_ring.py` reads a GDS with KLayout. In a cell with PMOS gates it fails unless a closed ring of n-tap diffusion with contacts surrounds every PMOS gate inside the well, and a closed ring of p-tap diffusion with contacts surrounds the well. In a cell with NMOS gates it fails unless a closed ring of p-tap diffusion with contacts surrounds every NMOS gate. A ring that a tap crosses counts as closed when its holes hold every gate. Run it on the three cells as `make check-guard-ring` or on one directly:
 
 ```sh
-$PYTHON_EXE layout/check_guard_ring.py build/ota_fc_pair/ota_fc_pair.gds --cell ota_fc_pair
+$PYTHON_EXE layout/check_guard_ring.py build/ota_fc_nfold/ota_fc_nfold.gds --cell ota_fc_nfold
 ```
 
-A ring counts as contacted where every part of it lies within `--max-gap-um` (1 um by default) of a contact, measured as a DRC sizing of each contact, so a straight stretch between two contacts may be up to twice that long. The check exits 0 on a pass, 1 on a failed ring and 2 when it cannot run, for example on a missing or unreadable file or a cell with no PMOS gate.
+A ring counts as contacted where every part of it lies within `--max-gap-um` (1 um by default) of a contact, measured as a DRC sizing of each contact, so a straight stretch between two contacts may be up to twice that long. The check exits 0 on a pass, 1 on a failed ring and 2 when it cannot run, for example on a missing or unreadable file or a cell with no gate.
 
 ## Layout of the repository
 
@@ -415,7 +457,7 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 | `specs/` | sizing specifications, which read their rows and corners from the limits files in `signoff/` |
 | `milliamp_sizer/netlist/` | the Hdl21 generator, the Jinja2 template, the writer that picks between them, the SPICE reader and the check of a netlist against the sizing |
 | `benches/` | ngspice benches shared by `signoff` and `msizer sim` |
-| `layout/` | layout checks run with KLayout |
+| `layout/` | the guard-ring check, run with KLayout |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/design_review.rst` | the design review's findings and the test or run that covers each |
 | `studies/` | short simulation studies and benchmarks run by hand, each with its own guide and run script |
@@ -432,7 +474,7 @@ The whole run must finish in 25 minutes. The table gives each step's budget and 
 |---|---|---|
 | Debian packages, EDA tools, Python venv | 2 min | 16 s |
 | `make tables` | 2 min | 63 s |
-| `make test` (netlists, the pair's layout and pytest) | 7 min | 381 s |
+| `make test` (netlists, the cells' layouts and pytest) | 7 min | 381 s |
 | `make sweep` | 3 min | 119 s |
 | `make` | 1 min | 9 s |
 | `signoff run`: DRC, LVS, extraction and the specification's benches | 3 min | 90 s |

@@ -13,7 +13,7 @@ Vbias is the cascode's original gate bias net and Vrest the rest voltage of its 
 | M8 | PMOS | VBP2 | S1 |
 | M9 | PMOS | VBP2 | S2 |
 
-The ideal sources exist only in the study's copy of the netlist and never in the block. Every finger keeps its line, and only its gate node changes.
+The ideal sources exist only in the study's copy of the netlist and never in the block. They are placed inside the cell that holds each cascode (`ota_fc_nfold` for M6 and M7, `ota_fc_pload` for M8 and M9), because S1 and S2 are internal nodes of `ota_fc_pload`. Every finger keeps its line, and only its gate node changes.
 
 ## Running the study
 
