@@ -167,6 +167,8 @@ def check_group(cell, group):
                 (first.model, first.finger_w_um, first.l_um, first.fingers):
             raise LayoutError(f"{cell.name}: {first.name} and {other.name} differ in model or size, "
                               f"which one {group.style} array cannot draw")
+    if group.style == "split" and first.fingers < 2:
+        raise LayoutError(f"{cell.name}: {first.name} has {first.fingers} finger, too few to share out over two rows")
     if group.style == "centroid":
         if first.source != devices[1].source:
             raise LayoutError(f"{cell.name}: {first.name} and {devices[1].name} have different sources, "

@@ -89,6 +89,18 @@ def test_group_that_misses_a_device_is_refused():
         layout.build(replace(cell, devices=cell.devices + (extra,)))
 
 
+@pytest.mark.parametrize("fingers, drawn", [(1, False), (2, True)])
+def test_split_row_needs_a_finger_for_each_row(fingers, drawn):
+    lone = device("MA", fingers=fingers, source="B")
+    cell = layout.Cell("test_cell", "one device", ("DMA", "G", "B", "VSS"), (lone,), (layout.Group(("MA",), "split"),),
+                       "nwell", "B")
+    if drawn:
+        assert layout.build(cell).fingers == 2
+        return
+    with pytest.raises(layout.LayoutError, match="1 finger, too few to share out over two rows"):
+        layout.build(cell)
+
+
 def test_port_without_metal_is_refused():
     cell = replace(centroid_cell(), ports=("DMA", "DMB", "GA", "GB", "B", "VSS", "NOWHERE"))
     with pytest.raises(layout.LayoutError, match="the port NOWHERE has no metal"):
