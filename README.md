@@ -468,18 +468,18 @@ A ring counts as contacted where every part of it lies within `--max-gap-um` (1 
 
 CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests, no deck runs twice on the same netlist at the same corner. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
 
-The whole run must finish in 25 minutes. The table gives each step's budget and its time in the clean-clone run of `bash .ci/run` on 2026-12-26 (commit e4bffd1, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The tests' budget was raised from 6 to 7 minutes and the sweep's lowered from 4 to 3, because the search and the operating-point tests of attempt 3 added about 40 s to the tests while the sweep, whose grid now sizes with each mirror read at its own drain voltage, fell from 194 s to 119 s.
+The whole run must finish in 25 minutes. The table gives each step's budget and its time in the clean-clone run of `bash .ci/run` on 2026-12-26 (commit 466b9d1, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The tests' budget was raised from 6 to 7 minutes and the sweep's lowered from 4 to 3 in an earlier change, when the search and the operating-point tests of attempt 3 added about 40 s to the tests while the sweep fell from 194 s to 119 s. The three cells' layouts, their DRC, LVS and extraction, and the seventh fault added about 30 s to the run.
 
 | step | budget | clean-clone run |
 |---|---|---|
-| Debian packages, EDA tools, Python venv | 2 min | 16 s |
-| `make tables` | 2 min | 63 s |
-| `make test` (netlists, the cells' layouts and pytest) | 7 min | 381 s |
-| `make sweep` | 3 min | 119 s |
-| `make` | 1 min | 9 s |
-| `signoff run`: DRC, LVS, extraction and the specification's benches | 3 min | 90 s |
-| `signoff run`: the six planted faults | 5 min | 138 s |
+| Debian packages, EDA tools, Python venv | 2 min | 15 s |
+| `make tables` | 2 min | 58 s |
+| `make test` (netlists, the cells' layouts and pytest) | 7 min | 373 s |
+| `make sweep` | 3 min | 122 s |
+| `make` | 1 min | 11 s |
+| `signoff run`: DRC, LVS, extraction and the specification's benches | 3 min | 92 s |
+| `signoff run`: the seven planted faults | 5 min | 157 s |
 | `msizer report` on the sign-off's runs and the kept operating points | 1 min | 6 s |
-| whole run | 25 min | 817 s |
+| whole run | 25 min | 828 s |
 
 The same run before the benches converged at every point took about 35 minutes (2079 s on commit f67d862), 1051 s of it in the sign-off's specification check.
