@@ -2,12 +2,12 @@
 
 from dataclasses import dataclass
 
-from . import layout
+from . import cells, layout
 from .tables import DEVICES
 
 CELL = "ota_fc_pair"
-PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VSS")
-PAIR_DEVICES = ("M1", "M2")
+PORTS = tuple(cells.CELLS[CELL]["ports"])
+PAIR_DEVICES = cells.devices_of(CELL)
 
 
 @dataclass(frozen=True)
@@ -58,19 +58,15 @@ def params_from_sizing(sizing):
     return params.validate(layout=False)
 
 
-def row_patterns(units):
-    """Return the unit letters of the top and bottom rows (ABBA over BAAB)."""
-    return layout.row_patterns(units)
-
-
 def cell(params, drawing=True):
-    """Return the engine's cell of the pair."""
-    devices = tuple(layout.Device(name, params.model, params.finger_w_um, params.l_um, params.fingers, drain, gate,
-                                  "TAIL", "TAIL") for name, drain, gate in (("M1", "D1", "INP"), ("M2", "D2", "INN")))
+    """Return the engine's cell of the pair, with the nets and drawing of cells.py at the parameters' size."""
+    entry = cells.CELLS[CELL]
+    devices = tuple(layout.Device(name, params.model, params.finger_w_um, params.l_um, params.fingers, *terminals)
+                    for name, terminals in entry["devices"].items())
     title = (f"input pair of {params.kit_model}, {params.fingers} fingers of {params.finger_w_um:g}/{params.l_um:g} um "
              "per device")
-    return layout.validate(layout.Cell(CELL, title, PORTS, devices, (layout.Group(PAIR_DEVICES, "centroid"),),
-                                       "nwell", "TAIL"), drawing=drawing)
+    return layout.validate(layout.Cell(CELL, title, PORTS, devices, entry["groups"], entry["well"], entry["body"]),
+                           drawing=drawing)
 
 
 def schematic(params):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import pair
+from milliamp_sizer import layout, pair
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "ota_fc_pair" / "ota_fc_pair.gds"
@@ -24,7 +24,7 @@ def centroid(rows, letter):
 @pytest.mark.parametrize("units", [2, 4, 6, 8, 12])
 def test_rows_share_one_centroid(units):
     print(f"checking ABBA over BAAB with {units} units a row")
-    top, bottom = pair.row_patterns(units)
+    top, bottom = layout.row_patterns(units)
     assert len(top) == len(bottom) == units
     assert top.count("A") == top.count("B") == bottom.count("A") == units // 2
     assert all(a != b for a, b in zip(top, bottom))
@@ -32,7 +32,7 @@ def test_rows_share_one_centroid(units):
 
 
 def test_default_rows():
-    assert pair.row_patterns(8) == ("ABBAABBA", "BAABBAAB")
+    assert layout.row_patterns(8) == ("ABBAABBA", "BAABBAAB")
 
 
 @pytest.mark.parametrize("fingers", [0, 2, 14, 18])
