@@ -26,7 +26,7 @@ First review
      - The mirror's pole-zero doublet lands on the unity-gain frequency. M10 and M11 at 160/1 um put 0.7 to 1.5 pF on the mirror node, so the mirror pole sat at 55 to 61 MHz against a unity-gain frequency of 28 to 52 MHz, and the phase margin fell to 56 to 65 deg.
      - high
      - The hand model carries the mirror pole and the sizing holds it at three times the unity-gain frequency at ff_cold. The tables add Cdd against VDS so the sizing sees drain capacitance. The unity-gain frequency is aimed at about 30 MHz. The mirror pole is gm10 over the mirror-node capacitance, not gm8 over it (second review, case 5).
-     - ``tests/test_model.py::test_folding_pole_and_mirror_doublet_against_ngspice`` holds ``folding_pole`` and ``mirror_doublet`` within 2 percent of an AC run of an ideal-element folding node and mirror path, and checks that a pole taken from gm8 misses it. The sizing predicts the mirror pole at every corner (``mirror_pole`` in ``sizing.json``), but does not yet hold it at three times the unity-gain frequency. Bench part: the loop bench (``benches/loop.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the phase margin of attempt 2 was 66.9 deg at ff_cold and 66.9 to 73.8 deg over the corners on the schematic, against 60.5 deg predicted, so the prediction is pessimistic there. The sizing does not yet hold the mirror pole at three times the unity-gain frequency. ``msizer report`` measures both poles on the block, from where |v| at F2 and at X falls 3 dB with an AC current injected there and OUT held at AC ground. Its run of 2026-12-25 put the folding pole 61 to 108 percent and the mirror pole 35 to 63 percent above the hand model's at the five corners, so both predictions are pessimistic, while the predicted phase margin lay within 1.7 percent of the loop bench's.
+     - ``tests/test_model.py::test_folding_pole_and_mirror_doublet_against_ngspice`` holds ``folding_pole`` and ``mirror_doublet`` within 2 percent of an AC run of an ideal-element folding node and mirror path, and checks that a pole taken from gm8 misses it. The sizing predicts the mirror pole at every corner (``mirror_pole`` in ``sizing.json``), but does not yet hold it at three times the unity-gain frequency. Bench part: the loop bench (``benches/loop.sp``) runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-25 the phase margin of attempt 2 was 66.9 deg at ff_cold and 66.9 to 73.8 deg over the corners on the schematic, against 60.5 deg predicted, so the prediction is pessimistic there. The sizing does not yet hold the mirror pole at three times the unity-gain frequency. ``msizer report`` measures both poles on the block, from where |v| at F2 and at X falls 3 dB below its peak with an AC current injected there and OUT held at AC ground. Its run of 2026-12-25 read the fall from the 10 kHz value and put the folding pole 61 to 108 percent and the mirror pole 35 to 63 percent above the hand model's at the five corners. Finding V4 of the fourth review traced that to the reading and to the model's folding-node capacitance, and mended both.
    * - R3
      - Swing and DC gain pull against each other at ss_hot. Current-source VDS of 0.12, 0.15, 0.20 and 0.25 V gave swings of 1.03, 0.98, 0.89 and 0.81 V at gains of 55.5, 60.9, 66.8 and 69.8 dB. The 6 dB edges fell with 0.19 to 0.25 V on each cascode.
      - high
@@ -106,7 +106,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - The plan computes the mirror pole from the cascode's gm8, but the node's conductance is gm10, passed through M8. With gm/ID of 18 on M8 and 9 on M10 the plan reports the pole twice too high. The phase error of the doublet (about 6 deg) is only 10 percent of the phase margin, so the 25 percent agreement test would pass the wrong model.
      - ``mirror_pole.sp``: the low-voltage cascode mirror at tt and 27 C with gm/ID of 9.0 on M10 and 17.1 on M8, and 1 pF added on the mirror node. The node's conductance is 0.99 times gm10 and about half of gm8. The simulated pole is 97.5 MHz, against 71.9 MHz from gm10 and 136.8 MHz from gm8 over the summed intrinsic capacitance (1.59 pF). The capacitance the node shows is 1.23 pF, and gm10 over it gives 91.9 MHz.
      - The hand model takes the mirror pole as gm10 over the mirror-node capacitance and checks the prediction against one ngspice run. The agreement sweep compares excess phase (90 deg less the phase margin) rather than the phase margin. The hand model (``sizer:hand_model``) and the agreement sweep (``sizer:agreement_sweep``) carry this rule.
-     - hand-model part built: ``mirror_doublet`` takes gm10 and is held to an ideal-element AC run. The agreement sweep (``msizer sweep``) compares excess phase, and held it within 9 percent on all 30 points on 2026-12-25. ``tests/test_mirror_pole.py`` runs the low-voltage cascode mirror of the default sizing in ngspice at tt: the node's conductance is 0.81 mS against gm10 of 0.84 mS and gm8 of 1.11 mS, so the node follows gm10, but the simulated corner of |v(X)| lies at 648 MHz against the 306 MHz that the model predicts, because the current M10 returns through M8 lags by the charging of M8's source node. That comparison is a listed miss (a strict xfail), and the mirror's share of the excess phase is small enough that the sweep agrees anyway.
+     - hand-model part built: ``mirror_doublet`` takes gm10 and is held to an ideal-element AC run. The agreement sweep (``msizer sweep``) compares excess phase, and held it within 9 percent on all 30 points on 2026-12-25. ``tests/test_mirror_pole.py`` runs the low-voltage cascode mirror of the default sizing alone in ngspice at tt. The node's conductance follows gm10, not gm8. |v(X)| rises about 3 dB before it falls, because the current M10 returns through M8 lags by the charging of S1, so its 3 dB corner is read from that peak (finding V4). The model's pole for the mirror alone (gm10 over the gates of M10 and M11 and the drain of M8) then lies within 10 percent of the corner (410.1 against 413.4 MHz on 2026-12-26), and a pole from gm8 over the same capacitance (+19 percent) is caught. Read from the 1 kHz value the corner lies at 739 MHz, which had made this comparison a listed miss until then.
 
 Review of the changed plan
 --------------------------
@@ -375,6 +375,8 @@ Each cell gives the worst simulated figure, its corner and, in brackets, the siz
 
 The layout of the mirror devices M10 and M11 as a common-centroid array needs a multiple of four fingers, so the sizer now gives them 12 fingers of 5.23 um (62.76 um) in place of 9 of 6.98 um (62.82 um). ``signoff run signoff/ota_fc.toml --only spec,goals -j 3`` (2026-12-26) read the re-fingered block at 60.60 dB at ss_cold (0.09 dB less), 22.82 MHz at ss_hot, 69.85 deg at ff_cold, 19.24 nV/rtHz at ss_hot, 332.1 uA at ff_hot and 0.943 V of swing at ss_hot. The same run of the hierarchical netlist, which places the three cells, gave the same figures of every binding row at every corner, the largest difference 1.6 uV of swing at ss_cold. Only the offset and the start-up times moved (1.882 mV of offset sigma against 1.979 mV, start-up up to 0.5 us apart), because ngspice draws each finger's mismatch and picks its time steps in the order of the netlist's lines, and a flat netlist put in the hierarchy's order gives the hierarchy's figures exactly.
 
+The sizer then learned to read the bias mirrors at their own drain voltages (finding V5 of the fourth review). For attempt 3 it now sets the bias resistor 0.5 percent higher (1.12 um of res_xhigh_po_0p35 and 117.74 um of res_generic_nd, against 1.11 um and 117.15 um) and takes the sink diode's current from its leg source. The folding branch rose by 0.7 percent, and the cascodes and current sources grew with it: M6 and M7 to 153.78 um, M8 and M9 to 34 fingers (231.88 um) and M10 and M11 to 63.24 um. ``signoff run signoff/ota_fc.toml -j 3`` (2026-12-26, in a copy of the tree) read the block at 60.69 dB at ss_cold, 22.66 MHz at ss_hot, 69.86 deg at ff_cold, 19.31 nV/rtHz at ss_hot, 329.7 uA at ff_hot and 0.943 V of swing at ss_hot. The start-up bench passed at every corner, the slowest at 7.18 us after the fast ramp at ss_cold, where the block before the change took 3.97 us. The stretch rows read 1.82 mV of offset sigma, 12.0 V/us of slew, 53.2 dB of rejection and 20.7 uVrms of integrated noise.
+
 Third turn
 ----------
 
@@ -396,3 +398,38 @@ The plan's third turn checked its swing attempts by simulation before they were 
      - The swing bench's slowness is not the open loop. A closed-loop servo form of the bench (OUT held by a servo of gain 1e3 on INN) gave the same window as the open-loop bench at ss_hot (0.946 V against 0.947 V) in 10 minutes, with gmin stepping at every point (11 of 11 in a 10 mV sweep). With default tolerances its derivative read the peak gain 3 dB low.
      - Find the cause by bisecting the netlist and the run settings. The swing bench keeps its measure and converges at each point, and each bench takes at most 60 s a corner.
      - ``studies/convergence/run.py`` bisects a closed-loop sweep of eleven points at ss_hot. In its run of 2026-12-25 every structural variant (both netlist paths, one instance a role, no MIM units, ideal resistors, bias replaced by sources) and the models of every corner but ff_hot needed gmin stepping at 9 to 11 of the 11 points, while the kit's start-up file without ``ngbehavior=hsa`` and a transient over the same levels needed it only for the initial operating point. The cause is ngspice's ``.dc`` in HSPICE compatibility mode, which solves every point as a cold operating point, and the kit and ``signoff`` both set that mode. ``benches/swing.sp`` now ramps the output level in a transient, holds OUT by unity feedback through the level shift, and takes the gain as the first-order difference of OUT over INP - INN on a 1 us grid. On the same netlist at ss_hot it read the edges 0.3 mV and 0.8 mV from the open-loop bench's (``.venv/bin/python studies/convergence/swing_compare.py --corner ss_hot tt``, 2026-12-25, 0.1 mV and 0.8 mV at tt). ``tests/test_benches.py`` holds it to the soft-clip stand-in, to a stand-in whose gain outside a window sits at 490 (window read within 1 mV of the hand calculation) or 510 (no window, no figure) against a peak of 1000, and to itself with ten times tighter tolerances on the block at tt (edges within 0.5 mV). The bench times before and after are in the README's section Benches. The same search found that the Hdl21 netlist's quoted sizes put the 5 um sinks and the 0.5 um PMOS devices in other model bins than the Jinja2 netlist and an extraction, and that it dropped the kit's diffusion squares; both are mended, and ``tests/test_netlist.py::test_both_paths_simulate_alike`` passes.
+
+Fourth review
+-------------
+
+The fourth review sized seventeen variants of the specification and ran a second specification (one corner at 27 C, vicm 0.9 V, a 5 pF load) through the sizer and the search. Findings V2 to V5 are entered here with the tests and runs that cover them. V1, the search's treatment of the swing, waits for attempt 4 after the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 27 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V2
+     - Commands run a sizing against another specification without a word. A sizing made for vicm 0.9 V ran ``msizer sim benches/loop.sp --corner tt`` at vicm 0.3 V, because ``sim``, ``op`` and ``report`` read the default specification and not the one the sizing was made from.
+     - high
+     - ``msizer size`` records the specification's path and the SHA-256 of it and of its limits file in ``sizing.json``. ``netlist``, ``op``, ``sim``, ``report`` and ``layout`` take the recorded specification, and refuse another ``--spec``, a changed specification or limits file, and a sizing without the record before they write or run anything. A specification's limits path is read relative to its own folder.
+     - ``tests/test_record.py``: each of the five commands refuses another specification, ``op``, ``sim`` and ``netlist`` refuse a changed specification, a changed limits file and a sizing without the record, every refusal writes no file and starts no ngspice or Magic, and ``netlist`` passes on the recorded specification, also from another working folder and from a copy of the tree. ``tests/test_spec.py`` reads a specification's limits from another working folder and from data written two folders deeper.
+   * - V3
+     - The search cannot start when the specification's own point fails. The default input pair has no headroom at vicm 0.9 V, so ``msizer explore`` stopped in 0.3 s with the sizing's error, though points with the low-threshold pair size.
+     - medium
+     - The search keeps its own point with the reason, takes the supply row's limit as the largest budget when that point gives none, and searches on. It fails only when no point meets some row, naming each such row, and names every row when no point sizes.
+     - ``tests/test_explore.py``: a search of 128 points from ``tests/cases/spec_vicm09/ota_fc.toml`` (standard pair at vicm 0.9 V) keeps point 0 with "the tail has -0.035 V across it" and sizes 81 points, every one with ``pfet_01v8_lvt`` input devices (2026-12-26). Its best point still misses the unity-gain frequency at tt, which the test lets the search name as unmet. A search in which no point sizes names all six binding rows.
+   * - V4
+     - The folding pole was read 91 to 112 percent and the mirror pole 35 to 48 percent above the prediction at every corner of attempt 3 (142 against 284 MHz at tt).
+     - medium
+     - ``studies/pole_impedance/run.py`` decided it with the node impedance in three setups, one of them with OUT free in unity feedback. Both sides were wrong. The report read the 3 dB fall from the 10 kHz value, although the impedance first rises (by 17 to 34 percent at F2, as VBN2 follows F2, and to about twice at X, as S1 lags), and now reads it from the peak. The hand model counted M7's gate and drain capacitance on F2 where M7's source belongs (1750 fF against the 1467 fF of an operating point at tt) and left M6's drain off X. It now takes Css from the tables, adds the node's output conductance, and counts M6's drain.
+     - The study's run of 2026-12-26 puts the report's reading from the peak 1 to 20 percent above the corrected folding pole and 14 to 19 percent above the corrected mirror pole at the five corners, and within 6 percent of the reading with OUT free. With VBN2 held at AC ground, as the model assumes, F2 lies within 5 percent of the model. ``tests/test_report.py::test_block_noise_groups_and_poles_at_tt`` holds each pole at tt within 10 percent of the run with OUT free and the prediction within 25 percent of the reading. ``test_pole_of_an_impedance_that_rises_first`` holds the reading to a hand calculation of an impedance that peaks before it falls, within 1 percent. ``tests/test_tables.py::test_lookup_matches_direct_operating_point`` holds the tables' Css within 2 percent of the imaginary part of a device's source admittance in an AC run, at six points. Case S5 is mended with the same reading. What the model still leaves out is the cascode gate lines, which follow their nodes near the unity-gain frequency. The corrected model reads the phase margin 1.4 deg high at ff_cold (71.3 against 69.9 deg), where the old one read it 3.0 deg low, and the agreement sweep's excess phase lies within 13 percent on all 30 points (``msizer sweep``, 2026-12-26).
+   * - V5
+     - The supply current was predicted 25 percent low with a low-threshold tail: 274 uA against 344 uA, with the reference at 2.82 uA against 2.5 uA.
+     - medium
+     - The sizer took every PMOS mirror output of the bias at its diode's current. A low-threshold MB3 sits at a VSG well under its outputs' VSD, and their output resistance is low, so MB4 ran 11 percent over MB3 (which raised the beta-multiplier's reference) and MB5 12 percent over it. The sizer now solves the beta-multiplier with MB4's share at its own VSD and each core device at its own VDS, reads MB5, MB7 and MB9 at their drain voltages, and sets the bias resistor and the sink units for those ratios.
+     - ``tests/test_sizing.py::test_low_threshold_tail_supply_matches_an_operating_point`` sizes ``tests/cases/spec_vicm09/ota_fc_lvt_tail.toml`` (pair and tail ``pfet_01v8_lvt``, vicm 0.9 V), checks that MB4 runs more than 5 percent over MB3 in an operating point at tt, and holds the predicted supply current within 5 percent of that point (244.6 against 243.9 uA on 2026-12-26), the reference within 3 percent and the supply current within 5 percent of the 238.4 uA budget. The sizer before this change predicted 239.9 uA for the same specification against 302.7 uA simulated.

@@ -24,16 +24,21 @@ def _add_pair_options(parser, cells=(pair.CELL,)):
     parser.add_argument("--cell", default=cells[0], choices=list(cells))
     parser.add_argument("--out", default=None, help="output folder (default build/CELL)")
     _add_sizing_option(parser)
+    _add_spec_option(parser)
     parser.add_argument("--finger-w", type=float, default=None, help="pair finger width in um (default: the sizing's)")
     parser.add_argument("--l", type=float, default=None, help="pair gate length in um (default: the sizing's)")
     parser.add_argument("--fingers", type=int, default=None, help="pair fingers per device (default: the sizing's)")
 
 
-def _corners(args):
-    """Return the specification's corners that --corner names, all of them by default."""
+def _specification(args):
+    """Return the specification that the sizing records, refusing another --spec or a file changed since."""
     from . import spec
 
-    specification = spec.read_spec(args.spec)
+    return spec.recorded(args.sizing, args.spec)
+
+
+def _corners(args, specification):
+    """Return the specification's corners that --corner names, all of them by default."""
     unknown = sorted(set(args.corner or []) - {corner.name for corner in specification.corners})
     if unknown:
         raise ValueError(f"unknown corners {', '.join(unknown)}")
@@ -42,6 +47,11 @@ def _corners(args):
 
 def _add_sizing_option(parser):
     parser.add_argument("--sizing", default=str(SIZING), help=f"sizing file (default {SIZING})")
+
+
+def _add_spec_option(parser, what=""):
+    parser.add_argument("--spec", default=None,
+                        help=f"specification{what}, which must be the one the sizing records (default: that one)")
 
 
 def _prepare(args, layout):
@@ -69,6 +79,7 @@ def _pair_sizing(args, params):
 def command_netlist(args):
     from .netlist.check import check_netlist
 
+    _specification(args)
     if args.cell == pair.CELL:
         params, folder = _prepare(args, layout=False)
         path = folder / f"{args.cell}.spice"
@@ -115,6 +126,7 @@ def command_netlist(args):
 def command_layout(args):
     from . import cells, layout, netlist
 
+    _specification(args)
     folder = Path(args.out or f"build/{args.cell}")
     if args.cell == pair.CELL:
         params, folder = _prepare(args, layout=True)
@@ -165,6 +177,7 @@ def command_lookup(args):
     print(f"gm/w = {point.gm_w:.4g} uS/um")
     print(f"cgg/w = {point.cgg_w * 1e9:.4f} fF/um")
     print(f"cdd/w = {point.cdd_w * 1e9:.4f} fF/um")
+    print(f"css/w = {point.css_w * 1e9:.4f} fF/um")
     print(f"vth = {point.vth:.4f} V")
     print(f"vdsat = {point.vdsat:.4f} V")
     for frequency, density in point.noise_sid_w.items():
@@ -183,12 +196,16 @@ def command_size(args):
         state = "meets" if verdict["meets"] else f"misses by {verdict['shortfall']:.3g}"
         print(f"  {name}: worst {verdict['worst']:.4g} {verdict['unit']} at {verdict['corner']} "
               f"({verdict['resistor_model']}), {state}")
+    aim = design.get("ugf_aim")
+    if aim and not aim["meets"]:
+        print(f"  ugf_aim: {aim['aim']:g} MHz not reached, {aim['reached']:.4g} MHz at {aim['corner']} "
+              f"({aim['resistor_model']}) with no extra capacitance, a predicted miss")
 
 
 def command_op(args):
     from . import op
 
-    corners = _corners(args)
+    corners = _corners(args, _specification(args))
     print(f"msizer op: running {args.netlist} at {', '.join(corner.name for corner in corners)}")
     command = "msizer op" + "".join(f" --corner {name}" for name in args.corner or [])
     points = op.write_op(args.sizing, args.netlist, corners, args.out, command, args.jobs)
@@ -211,7 +228,7 @@ def _bound(text):
 def command_sim(args):
     from . import sim
 
-    corners = _corners(args)
+    corners = _corners(args, _specification(args))
     if not Path(args.netlist).is_file():
         raise ValueError(f"{args.netlist} does not exist; run msizer netlist first")
     bench = Path(args.deck).stem
@@ -264,11 +281,9 @@ def command_sweep(args):
 
 
 def command_explore(args):
-    import tomllib
-
     from . import explore, spec
 
-    points = explore.search(args.spec, Path.cwd(), count=args.count, seed=args.seed, jobs=args.jobs,
+    points = explore.search(args.spec, count=args.count, seed=args.seed, jobs=args.jobs,
                             budget_max=args.budget_max, budget_min=args.budget_min)
     rows = spec.read_spec(args.spec).rows
     command = f"msizer explore {args.spec} --count {args.count} --seed {args.seed}"
@@ -287,7 +302,7 @@ def command_explore(args):
     candidates = None
     sized = [point for point in points if not point.get("error")]
     if args.simulate:
-        base = tomllib.loads(Path(args.spec).read_text())
+        base = spec.read_data(args.spec)
         candidates = explore.simulate(explore.choose(points, args.simulate), base, Path.cwd(), args.out, args.jobs)
         candidates = explore.simulated_order(candidates)
     explore.write(points, rows, args.out, command, candidates)
@@ -308,7 +323,7 @@ def command_explore(args):
 def command_report(args):
     from . import report
 
-    corners = _corners(args)
+    corners = _corners(args, _specification(args))
     command = "msizer report" + "".join(f" --corner {name}" for name in args.corner or [])
     if args.bench_runs:
         command += f" --bench-runs {args.bench_runs}"
@@ -357,7 +372,7 @@ def main(argv=None):
     sizer.add_argument("--out", default=None, help="output folder (default build/BLOCK)")
     sizer.set_defaults(handler=command_size)
     operating = commands.add_parser("op", help="run the block's operating point and list every device's region")
-    operating.add_argument("--spec", default="specs/ota_fc.toml", help="specification that names the corners")
+    _add_spec_option(operating, " that names the corners")
     _add_sizing_option(operating)
     operating.add_argument("--netlist", default="build/ota_fc/ota_fc.spice", help="netlist of the block")
     operating.add_argument("--corner", nargs="+", default=None, help="corners (default all)")
@@ -366,7 +381,8 @@ def main(argv=None):
     operating.set_defaults(handler=command_op)
     simulate = commands.add_parser("sim", help="run a bench deck on the block's netlist at its corners")
     simulate.add_argument("deck", help="bench deck, such as benches/startup.sp")
-    simulate.add_argument("--spec", default="specs/ota_fc.toml", help="specification that names the corners")
+    _add_spec_option(simulate, " that names the corners")
+    _add_sizing_option(simulate)
     simulate.add_argument("--netlist", default="build/ota_fc/ota_fc.spice", help="netlist of the block")
     simulate.add_argument("--corner", nargs="+", default=None, help="corners (default all)")
     simulate.add_argument("--out", default="build/ota_fc/results.json", help="results file")
@@ -377,7 +393,7 @@ def main(argv=None):
                           help="fail when a corner prints NAME below VALUE")
     simulate.set_defaults(handler=command_sim)
     reporter = commands.add_parser("report", help="set every predicted figure against its simulation at each corner")
-    reporter.add_argument("--spec", default="specs/ota_fc.toml", help="specification that names the corners")
+    _add_spec_option(reporter, " that names the corners")
     _add_sizing_option(reporter)
     reporter.add_argument("--netlist", default="build/ota_fc/ota_fc.spice", help="netlist of the block")
     reporter.add_argument("--out", default="build/ota_fc", help="folder of report.md, its plots and its runs")

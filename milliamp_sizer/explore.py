@@ -41,6 +41,10 @@ class ExploreError(ValueError):
     """A search that cannot run, or whose current budget meets some row at no point."""
 
 
+# Reasons that a point cannot be sized, which the search keeps with the point
+SIZING_ERRORS = (sizing.SizingError, spec.SpecError, tables.TableError, model.ModelError)
+
+
 # Specification data
 
 def polarity(device):
@@ -67,10 +71,13 @@ def mirror_density(reference, fingers, finger_um):
     return round(reference * 1e6 / (fingers * finger_um), 6)
 
 
-def base_settings(base, spec_path, root):
-    """Return the base specification's own point as dotted settings, its extra capacitance made explicit."""
-    parsed = spec.parse_spec(base, spec_path, root)
-    design = sizing.build_design(parsed)
+def base_settings(base, spec_path):
+    """Return the base specification's own point as dotted settings, its extra capacitance made explicit.
+
+    A point that cannot be sized keeps the specification's own extra capacitance or UGF aim, so that its
+    evaluation gives the reason.
+    """
+    parsed = spec.parse_spec(base, spec_path)
     settings = {}
     for role in spec.ROLES:
         for field in ("device", "l_um", "id_per_w"):
@@ -80,8 +87,12 @@ def base_settings(base, spec_path, root):
     settings["topology.vdsat_margin"] = float(topology["vdsat_margin"])
     settings["topology.source_margin"] = float(topology.get("source_margin", topology["vdsat_margin"]))
     settings["topology.cascode_bias"] = topology.get("cascode_bias", "diode")
-    settings["topology.extra_capacitance"] = round(design["extra"]["capacitance"], 16)
     settings["budget.current"] = float(base["budget"]["current"])
+    try:
+        design = sizing.build_design(parsed)
+    except SIZING_ERRORS:
+        return settings
+    settings["topology.extra_capacitance"] = round(design["extra"]["capacitance"], 16)
     return settings
 
 
@@ -244,7 +255,8 @@ def check_rows(points, rows):
     sized = [point for point in points if not point.get("error")]
     if not sized:
         reasons = sorted({point["error"] for point in points})
-        raise ExploreError(f"none of the {len(points)} points could be sized; the first reason: {reasons[0]}")
+        raise ExploreError(f"none of the {len(points)} points could be sized, so no point meets "
+                           f"{', '.join(sizing.ROW_FIGURES)}; the first reason: {reasons[0]}")
     missed = []
     for row_name, (corner_name, entry, index) in unmet_rows(points, rows).items():
         unit = sizing.ROW_FIGURES[row_name][2]
@@ -264,10 +276,10 @@ def missed_rows(margins):
 
 def evaluate(job):
     """Size one point and predict every row at every corner; a point that cannot be sized records why."""
-    index, settings, base, spec_path, root = job
+    index, settings, base, spec_path = job
     point = {"index": index, "settings": settings}
     try:
-        parsed = spec.parse_spec(spec.with_settings(base, settings, add=True), spec_path, root)
+        parsed = spec.parse_spec(spec.with_settings(base, settings, add=True), spec_path)
         design = sizing.build_design(parsed)
         predictions = sizing.predict_all(design, parsed.corners)
         for corner_name, by_model in predictions.items():
@@ -275,7 +287,7 @@ def evaluate(job):
                 if figures["tail_headroom"] < 0:
                     raise sizing.SizingError(f"headroom at {corner_name}: the tail sits inside its vdsat")
         margins = relative_margins(predictions, parsed.rows)
-    except (sizing.SizingError, spec.SpecError, tables.TableError, model.ModelError) as error:
+    except SIZING_ERRORS as error:
         point["error"] = str(error)
         return point
     worst = score(margins)
@@ -287,30 +299,33 @@ def evaluate(job):
     return point
 
 
-def budget_limit(base, spec_path, root):
+def budget_limit(base, spec_path):
     """Return the largest budget that keeps the base point's worst supply current under its limit."""
-    parsed = spec.parse_spec(base, spec_path, root)
+    parsed = spec.parse_spec(base, spec_path)
     design = sizing.build_design(parsed)
     predictions = sizing.predict_all(design, parsed.corners)
     worst = max(figures["supply"] for by_model in predictions.values() for figures in by_model.values())
     return parsed.current * parsed.rows["supply_current"].maximum * 1e-6 / worst
 
 
-def search(spec_path, root=None, count=COUNT, seed=SEED, jobs=None, budget_max=None, budget_min=BUDGET_LOW,
-           report=print):
+def search(spec_path, count=COUNT, seed=SEED, jobs=None, budget_max=None, budget_min=BUDGET_LOW, report=print):
     """Search count points of the design space from a fixed seed and return them ranked."""
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise ExploreError(f"the count of points must be a positive whole number, not {count!r}")
-    root = Path(root) if root else Path.cwd()
     spec_path = Path(spec_path)
     try:
         base = tomllib.loads(spec_path.read_text())
     except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ExploreError(f"specification {spec_path} cannot be read: {error}") from None
-    spec.parse_spec(base, spec_path, root)
+    parsed = spec.parse_spec(base, spec_path)
 
-    # Bound the budget by the supply current at the worst crossing
-    budget_high = budget_limit(base, spec_path, root)
+    # Bound the budget by the supply current at the worst crossing, or by the row itself without an own point
+    try:
+        budget_high = budget_limit(base, spec_path)
+    except SIZING_ERRORS as error:
+        budget_high = parsed.rows["supply_current"].maximum * 1e-6
+        report(f"msizer explore: the largest budget is the supply_current limit of {budget_high * 1e6:.1f} uA, "
+               f"because the specification's own point cannot be sized ({error})")
     if budget_max is not None:
         budget_high = min(budget_high, budget_max)
     if budget_high <= budget_min:
@@ -331,7 +346,7 @@ def search(spec_path, root=None, count=COUNT, seed=SEED, jobs=None, budget_max=N
 
             # Start from the base point, draw at random for a quarter, then move the best points found so far
             if not points:
-                first = base_settings(base, spec_path, root)
+                first = base_settings(base, spec_path)
                 first["budget.current"] = float(np.clip(first["budget.current"], *budgets))
                 batch = [first] + [sample(rng, base, budgets) for _ in range(size - 1)]
                 phase = "base and random"
@@ -346,7 +361,7 @@ def search(spec_path, root=None, count=COUNT, seed=SEED, jobs=None, budget_max=N
                 phase = "local"
             batch = [distinct(rng, settings, seen, base, budgets) for settings in batch]
             start = len(points)
-            jobs_list = [(start + number, settings, base, spec_path, root) for number, settings in enumerate(batch)]
+            jobs_list = [(start + number, settings, base, spec_path) for number, settings in enumerate(batch)]
             points.extend(pool.map(evaluate, jobs_list))
             best = rank(points)[0]
             text = (f"best {best['score']:+.3f} ({best['binding'][0]} at {best['binding'][1]})"
@@ -400,7 +415,10 @@ def candidate_data(base, point):
 
 
 def simulate(points, base, root, out, jobs=None, report=print):
-    """Netlist each point and run the loop, noise, swing and dc benches at every corner."""
+    """Netlist each point and run the loop, noise, swing and dc benches at every corner.
+
+    base is a specification's data from spec.read_data, and root the project that holds the benches.
+    """
     from . import sweep
 
     root = Path(root)
@@ -408,7 +426,7 @@ def simulate(points, base, root, out, jobs=None, report=print):
     for number, point in enumerate(points, 1):
         folder = Path(out) / "candidates" / f"c{number}"
         report(f"msizer explore: sizing and netlisting candidate c{number} (point {point['index']})")
-        parsed, design, netlist = sweep.size_and_netlist(candidate_data(base, point), root, folder)
+        parsed, design, netlist = sweep.size_and_netlist(candidate_data(base, point), folder)
         prepared.append((f"c{number}", point, parsed, design, netlist, folder))
 
     # Run every bench at every corner, one thread a run, the swing runs first because they are the longest

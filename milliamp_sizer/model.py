@@ -77,13 +77,15 @@ def pole(gm, c):
     return _positive("gm", gm) / (2 * math.pi * _positive("c", c))
 
 
-def folding_pole(gm_cascode, gmbs_cascode, c_fold):
+def folding_pole(gm_cascode, gmbs_cascode, c_fold, g_other=0.0):
     """Return the second pole in Hz, at the folding node (drains of M1 and M4, source of M6).
 
-    The node's conductance is the NMOS cascode's gm + gmbs. See Folded-cascode and telescopic
-    op amps, Load compensation, and its first worked example.
+    The node's conductance is the NMOS cascode's gm + gmbs, plus g_other, the output conductance
+    of the devices on the node. See Folded-cascode and telescopic op amps, Load compensation, and
+    its first worked example.
     """
-    conductance = _positive("gm_cascode", gm_cascode) + _non_negative("gmbs_cascode", gmbs_cascode)
+    conductance = (_positive("gm_cascode", gm_cascode) + _non_negative("gmbs_cascode", gmbs_cascode)
+                   + _non_negative("g_other", g_other))
     return conductance / (2 * math.pi * _positive("c_fold", c_fold))
 
 

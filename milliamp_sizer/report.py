@@ -49,29 +49,28 @@ SIGNOFF_LOG = "run.log"
 SIGNOFF_DECK = "run.sp"
 SIGNOFF_CELLS = "cells.spice"
 
-# The block in unity feedback at its operating point, OUT held at AC ground, driven by the
-# current source that pole_netlist puts inside the block
-POLE_DECK = """ota_fc pole at node NODE, driven inside the block with OUT at AC ground
+# The block in unity feedback at its operating point, driven by the current source that pole_netlist
+# puts inside the block, with OUT held at AC ground unless OUT_HOLD is dropped
+POLE_DECK = """ota_fc pole at node NODE, driven inside the block
 vdd vdd 0 {vdd}
 vinp inp 0 {vicm}
 xdut vdd 0 inp inn out ota_fc
 vshift out inn {vocm - vicm}
 
 * Hold OUT at AC ground with 1 F, which an operating point does not see
-cground out 0 1
+OUT_HOLD
 
 .control
-ac dec 100 10k 100g
+ac dec POINTS 10k 100g
 let magnitude = mag(v(xdut.NODE))
-let relative = magnitude / magnitude[0]
-let flat_decade = relative[100]
-meas ac half_power when relative = HALF fall=1
-let pole_hz = half_power
-print pole_hz flat_decade
+set wr_singlescale
+wrdata POLE_CURVE magnitude
 .endc
 
 .end
 """
+POLE_POINTS = 100
+POLE_CURVE = "pole_curve.txt"
 
 
 class ReportError(RuntimeError):
@@ -293,8 +292,11 @@ def block_groups(devices):
 
 # Pole decks
 
-def pole_netlist(netlist, node, path):
-    """Copy the block's netlist with an AC current source into node inside the ota_fc subcircuit."""
+def pole_netlist(netlist, node, path, held=()):
+    """Copy the block's netlist with an AC current source into node inside the ota_fc subcircuit.
+
+    Each net of held gets 1 F to ground, which holds it at AC ground without moving the operating point.
+    """
     lines = Path(netlist).read_text().splitlines()
     starts = [index for index, line in enumerate(lines)
               if re.match(rf"\s*\.subckt\s+{SUBCIRCUIT}(\s|$)", line, re.IGNORECASE)]
@@ -306,29 +308,66 @@ def pole_netlist(netlist, node, path):
         raise ReportError(f"{netlist}: the subcircuit {SUBCIRCUIT} has no .ends")
     words = {word.upper() for line in lines[starts[0] + 1:end] if not line.lstrip().startswith("*")
              for word in line.replace("+", " ").split()}
-    if node.upper() not in words:
-        raise ReportError(f"{netlist}: the subcircuit {SUBCIRCUIT} has no node {node}")
-    lines.insert(end, f"ireport_{node.lower()} 0 {node} dc 0 ac 1")
+    for net in (node, *held):
+        if net.upper() not in words:
+            raise ReportError(f"{netlist}: the subcircuit {SUBCIRCUIT} has no node {net}")
+    lines[end:end] = [f"ireport_{node.lower()} 0 {node} dc 0 ac 1", *(f"chold_{net.lower()} {net} 0 1" for net in held)]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def run_pole(netlist, corner, node, folder):
-    """Return the frequency at which |v(node)| falls 3 dB below its low-frequency value."""
+def fall_frequency(curve, reference):
+    """Return the first frequency after the curve's peak at which it falls to reference over root 2.
+
+    The crossing is interpolated in log frequency and log magnitude; a curve that never falls so far fails.
+    """
+    frequencies, magnitudes = curve[:, 0], curve[:, 1]
+    target = reference * HALF_POWER
+    for index in range(int(np.argmax(magnitudes)), len(magnitudes) - 1):
+        upper, lower = magnitudes[index], magnitudes[index + 1]
+        if upper >= target > lower:
+            fraction = math.log(upper / target) / math.log(upper / lower)
+            return float(math.exp(math.log(frequencies[index])
+                                  + fraction * math.log(frequencies[index + 1] / frequencies[index])))
+    raise ReportError(f"the impedance never falls to {target:.4g} after its peak")
+
+
+def impedance_run(netlist, corner, node, folder, out_held=True, held=()):
+    """Run the impedance at node and read its 3 dB fall from its peak, and from its 10 kHz value.
+
+    The impedance at F2 rises before it falls, because the cascode gate line follows the node through
+    M7's gate-source capacitance, and so does that at X, because S1 inside the mirror's diode loop lags.
+    A fall read from the 10 kHz value would then lie well past the node's pole.
+    """
     folder = Path(folder)
-    block = pole_netlist(netlist, node, folder / f"block_{node.lower()}.spice")
+    block = pole_netlist(netlist, node, folder / f"block_{node.lower()}.spice", held)
     deck = folder / f"pole_{node.lower()}_bench.sp"
-    deck.write_text(POLE_DECK.replace("NODE", node.lower()).replace("HALF", f"{HALF_POWER:.10f}"))
+    deck.write_text(POLE_DECK.replace("NODE", node.lower()).replace("POINTS", str(POLE_POINTS))
+                    .replace("POLE_CURVE", POLE_CURVE)
+                    .replace("OUT_HOLD", "cground out 0 1" if out_held else "* OUT free, loaded by its own capacitors"))
     what = f"the {node} pole run at {corner.name}"
-    log = sim.run(sim.bench_deck(deck, block, corner), folder, f"pole_{node.lower()}")
-    found = read_figures(log, ("pole_hz", "flat_decade"), what)
+    sim.run(sim.bench_deck(deck, block, corner), folder, f"pole_{node.lower()}")
+    curve = read_columns(folder / POLE_CURVE, 2, what)
+    if len(curve) <= POLE_POINTS:
+        raise ReportError(f"{what}: {POLE_CURVE} holds {len(curve)} points, under a decade")
+    low = curve[0, 1]
+    peak = int(np.argmax(curve[:, 1]))
+    return {"pole_hz": fall_frequency(curve, curve[peak, 1]), "peak_hz": float(curve[peak, 0]),
+            "peak_ratio": float(curve[peak, 1] / low), "flat_decade": float(curve[POLE_POINTS, 1] / low),
+            "from_low_hz": fall_frequency(curve, low) if curve[-1, 1] < low * HALF_POWER else math.nan}
+
+
+def run_pole(netlist, corner, node, folder):
+    """Return the frequency at which |v(node)| falls 3 dB below its peak, with OUT at AC ground."""
+    found = impedance_run(netlist, corner, node, folder)
 
     # Refuse a node that is not flat a decade above the start, where its low-frequency value is read
     if abs(found["flat_decade"] - 1) > 0.01:
-        raise ReportError(f"{what}: |v({node})| moves {abs(found['flat_decade'] - 1) * 100:.1f} percent in the "
-                          "first decade, so it has no low-frequency value")
+        raise ReportError(f"the {node} pole run at {corner.name}: |v({node})| moves "
+                          f"{abs(found['flat_decade'] - 1) * 100:.1f} percent in the first decade, so it has no "
+                          "low-frequency value")
     return found["pole_hz"]
 
 

@@ -18,6 +18,7 @@ SWING_STEP = 0.005
 COARSE = 4
 LEG_UNITS = 3
 MIRROR_PASSES = 4
+BIAS_PASSES = 2
 GRID_UM = 0.01
 MIRROR_FINGER_MIN_UM = 5.0
 
@@ -53,7 +54,7 @@ def look(device, pair, l_um, vds, current, w_um, vsb=0.0):
     return {
         "vgs": point.vgs, "gm": point.gm_w * width, "gds": point.gds_w * width,
         "gmbs": point.gmbs_id * current, "cgg": point.cgg_w * width, "cdd": point.cdd_w * width,
-        "cgd": point.cgd_w * width,
+        "cgd": point.cgd_w * width, "css": point.css_w * width,
         "vdsat": point.vdsat, "vth": point.vth, "gm_id": point.gm_id,
         "sid": {frequency: value * width for frequency, value in point.noise_sid_w.items()},
     }
@@ -192,32 +193,83 @@ def solve(function, low, high, what):
 
 # Beta-multiplier reference
 
-def reference_current(bias, pair, resistance):
-    """Solve VGS(MB1) = VGS(MB2) + I R for the running current, both devices read from the tables."""
+def reference_current(bias, pair, resistance, core_share=1.0, near=None, drains=(0.5, 0.5)):
+    """Solve VGS(MB1) = VGS(MB2) + I R for MB2's current I, both devices read from the tables.
+
+    MB1 carries core_share times I, the ratio of the PMOS mirror's output MB4 to its diode MB3, and drains
+    gives the VDS of MB1 and of MB2. A current near the answer, from an earlier solve, narrows the bisection
+    when it brackets the answer.
+    """
     device, l_um = bias["device"], bias["l_um"]
     unit_w = bias["unit_w_um"]
     ratio = bias["core_ratio"]
 
     def excess(current):
-        first = look(device, pair, l_um, 0.5, current, unit_w)
+        first = look(device, pair, l_um, drains[0], current * core_share, unit_w)
         drop = current * resistance
-        second = look(device, pair, l_um, 0.5, current, unit_w * ratio, vsb=min(drop, 0.4))
+        second = look(device, pair, l_um, max(drains[1] - drop, 0.05), current, unit_w * ratio, vsb=min(drop, 0.4))
         return first["vgs"] - second["vgs"] - drop
 
     low = tables.DENSITY_FLOOR * 1.0001 * unit_w * ratio * 1e-6
     high = 5e-6 * unit_w
-    if excess(low) <= 0 or excess(high) >= 0:
+    steps = 40
+    if near is not None and low < near / 1.2 and near * 1.2 < high and excess(near / 1.2) > 0 > excess(near * 1.2):
+        low, high, steps = near / 1.2, near * 1.2, 30
+    elif excess(low) <= 0 or excess(high) >= 0:
         raise SizingError(f"the beta-multiplier has no running point between {low * 1e6:.3g} and "
                           f"{high * 1e6:.3g} uA with R = {resistance / 1e3:.3g} kohm at {pair}")
 
     # Bisect in log current
-    for _ in range(60):
+    for _ in range(steps):
         middle = math.sqrt(low * high)
         if excess(middle) > 0:
             low = middle
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def core_loop(m, bias, pair, reference, vdd):
+    """Return (share, tail_gate, core_gate): MB4's current over its diode MB3's, MB3's VSG and MB1's VGS."""
+    core, l_um, unit_w = bias["device"], bias["l_um"], bias["unit_w_um"]
+    tail_gate = diode_vgs(Device(**m["MB3"]), pair, reference)
+    share, core_gate = 1.0, 0.5
+    for _ in range(BIAS_PASSES):
+        core_gate = look(core, pair, l_um, core_gate, reference * share, unit_w)["vgs"]
+        share = mirror_current(m["MB4"], pair, tail_gate, vdd - core_gate) / reference
+    return share, tail_gate, core_gate
+
+
+def bias_point(m, bias, pair, resistance, vdd, where):
+    """Return the bias's branch currents and gate voltages, each mirror output read at its own drain voltage.
+
+    A low-threshold PMOS mirror sits at a VSG well under its outputs' VSD and has a low output resistance,
+    so each output carries 10 percent or more over its diode, and the beta-multiplier's loop raises the
+    reference further.
+    """
+    sink_diode = Device(**m["MB6"])
+
+    # Close the core's loop with MB4's share of MB3's current, each core device at its own VDS
+    share, reference, drains = 1.0, None, (0.5, 0.5)
+    for _ in range(BIAS_PASSES):
+        reference = reference_current(bias, pair, resistance, share, reference, drains)
+        share, tail_gate, core_gate = core_loop(m, bias, pair, reference, vdd)
+        drains = (core_gate, vdd - tail_gate)
+    reference = reference_current(bias, pair, resistance, share, reference, drains)
+    share, tail_gate, core_gate = core_loop(m, bias, pair, reference, vdd)
+
+    # Mirror the sink leg and the cascode legs at their diodes' voltages
+    sink_leg = reference
+    currents = {"n": reference * bias.get("vbn2_units", 1), "p": reference * share * bias.get("vbp2_units", 1)}
+    for _ in range(BIAS_PASSES):
+        sink_leg = mirror_current(m["MB5"], pair, tail_gate, vdd - diode_vgs(sink_diode, pair, sink_leg))
+        vbn2, vsg_leg = leg_gates(m, pair, currents, where)
+        currents = {"n": mirror_current(m["MB7"], pair, tail_gate, vdd - vbn2),
+                    "p": mirror_current(m["MB9"], pair, core_gate, vdd - vsg_leg)}
+    vbn2, vsg_leg = leg_gates(m, pair, currents, where)
+    return {"reference": reference, "core": reference * share, "sink_leg": sink_leg, "vbn2_leg": currents["n"],
+            "vbp2_leg": currents["p"], "tail_gate": tail_gate, "sink_gate": diode_vgs(sink_diode, pair, sink_leg),
+            "vbn2": vbn2, "vsg_leg": vsg_leg}
 
 
 def resistor_lengths(resistance, bias):
@@ -271,17 +323,17 @@ def predict(design, corner, resistor_model):
 
     # Currents from the reference
     resistance = bias_resistance(bias, corner, resistor_model)
-    reference = reference_current(bias, pair, resistance)
+    legs = bias_point(m, bias, pair, resistance, vdd, corner.name)
+    reference, tail_gate, sink_gate = legs["reference"], legs["tail_gate"], legs["sink_gate"]
+    vbn2, vsg_leg = legs["vbn2"], legs["vsg_leg"]
 
     def device_point(name, vds, current, vsb=0.0):
         dev = m[name]
         return look(dev["model"], pair, dev["l_um"], vds, current, dev["w_um"], vsb)
 
     # Read the tail and the sinks at their own drain voltages, because their diodes sit at VGS
-    tail_gate = diode_vgs(Device(**m["MB3"]), pair, reference)
-    sink_gate = diode_vgs(Device(**m["MB6"]), pair, reference)
     tail = reference * bias["tail_ratio"]
-    sink = reference * bias["sink_ratio"]
+    sink = legs["sink_leg"] * bias["sink_ratio"]
     tail_vsd = vdd - vicm - device_point("M1", 0.5, tail / 2)["vgs"]
     for _ in range(MIRROR_PASSES):
         half = tail / 2
@@ -289,8 +341,7 @@ def predict(design, corner, resistor_model):
         if branch <= 0:
             raise SizingError(f"slew at {corner.name}: the sinks carry {sink * 1e6:.3g} uA, less than the input's "
                               f"{half * 1e6:.3g} uA")
-        fold, source_vsd, vbn2, vsg_leg = cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm,
-                                                             corner.name)
+        fold, source_vsd = cascode_nodes(m, pair, vbn2, vsg_leg, branch, vdd, vocm, corner.name)
         tail_node = vicm + device_point("M1", max(vdd - tail_vsd - fold, 0.02), half)["vgs"]
         tail_vsd = vdd - tail_node
         if tail_vsd < 0.02:
@@ -302,7 +353,7 @@ def predict(design, corner, resistor_model):
     if branch <= 0:
         raise SizingError(f"slew at {corner.name}: the sinks carry {sink * 1e6:.3g} uA, less than the input's "
                           f"{half * 1e6:.3g} uA")
-    fold, source_vsd, vbn2, vsg_leg = cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm, corner.name)
+    fold, source_vsd = cascode_nodes(m, pair, vbn2, vsg_leg, branch, vdd, vocm, corner.name)
     m4 = device_point("M4", fold, sink)
 
     # Input pair and tail
@@ -334,10 +385,12 @@ def predict(design, corner, resistor_model):
              if design["extra"]["units"] else 0.0)
     c_out = load + extra + m7["cdd"] + m9["cdd"] + model.feedback_input_capacitance(m1["cgg"], m1["cgd"])
     ugf = model.unity_gain_frequency(m1["gm"], c_out)
-    c_fold = m1["cdd"] + m4["cdd"] + m7["cgg"] + m7["cdd"]
-    fold_pole = model.folding_pole(m7["gm"], m7["gmbs"], c_fold)
-    mirror_pole, mirror_zero = model.mirror_doublet(m10["gm"], 2 * m10["cgg"] + m8["cdd"])
-    cascode_pole, cascode_zero = model.output_cascode_doublet(m9["gm"], m9["gmbs"], m10["cdd"] + m9["cgg"] + m9["cdd"])
+    c_fold = m1["cdd"] + m4["cdd"] + m7["css"]
+    fold_pole = model.folding_pole(m7["gm"], m7["gmbs"], c_fold, m1["gds"] + m4["gds"] + m7["gds"])
+    m6 = device_point("M6", max(vdd - m10["vgs"] - fold, 0.02), branch, vsb=min(fold, 0.4))
+    c_mirror = 2 * m10["cgg"] + m8["cdd"] + m6["cdd"]
+    mirror_pole, mirror_zero = model.mirror_doublet(m10["gm"], c_mirror)
+    cascode_pole, cascode_zero = model.output_cascode_doublet(m9["gm"], m9["gmbs"], m10["cdd"] + m9["css"])
     margin_deg = model.phase_margin(ugf, (fold_pole, mirror_pole, cascode_pole), (mirror_zero, cascode_zero))
 
     # Noise at 100 kHz
@@ -350,8 +403,7 @@ def predict(design, corner, resistor_model):
     low, high = swing_edges(m, pair, m1, m4, m10, fold, vdd, source_vsd, branch)
 
     # Supply current and slew
-    legs = BIAS_LEGS - 2 + bias.get("vbn2_units", 1) + bias.get("vbp2_units", 1)
-    supply = tail + 2 * branch + legs * reference
+    supply = tail + 2 * branch + sum(legs[key] for key in ("reference", "core", "sink_leg", "vbn2_leg", "vbp2_leg"))
     slew = model.slew_rate(tail, branch, c_out)
     return {
         "corner": corner.name, "resistor_model": resistor_model, "resistance": resistance,
@@ -360,7 +412,8 @@ def predict(design, corner, resistor_model):
         "gm10": m10["gm"], "fold_node": fold, "tail_node": tail_node, "source_vsd": source_vsd,
         "vbn2": vbn2, "vbp2": vdd - vsg_leg, "sink_margin": fold - m4["vdsat"], "source_margin": source_vsd - m10["vdsat"],
         "tail_headroom": tail_vsd - m3["vdsat"], "m8_vsd": m10["vgs"] - source_vsd, "m8_vdsat": m8["vdsat"],
-        "gain_db": model.db(gain), "r_out": r_out, "c_out": c_out, "ugf": ugf, "fold_pole": fold_pole,
+        "gain_db": model.db(gain), "r_out": r_out, "c_out": c_out, "ugf": ugf, "c_fold": c_fold, "c_mirror": c_mirror,
+        "fold_pole": fold_pole,
         "mirror_pole": mirror_pole, "mirror_zero": mirror_zero, "cascode_pole": cascode_pole,
         "cascode_zero": cascode_zero,
         "pm_deg": margin_deg, "noise_100k": noise, "noise_shares": shares,
@@ -443,28 +496,35 @@ def mirror_shares(spec, reference, tail_unit, sink_unit):
     """Return what one tail unit and one sink unit carry at tt, as fractions of the reference.
 
     Each diode sits at VGS while its mirror's output sits near vdsat (the sinks) or across the tail's
-    headroom, so each unit carries less than the reference. The sinks' drain is taken at vdsat plus the margin.
+    headroom, so each unit carries less than its diode. The sinks' drain is taken at vdsat plus the margin.
+    The sink diode carries what its leg source, a tail unit at VDD less the diode's VGS, gives it.
     """
     tt = next((corner for corner in spec.corners if corner.process == "tt"), None)
     if tt is None:
         raise SizingError("the specification has no tt corner to size at")
     pair = tt.pair
-    shares = []
-    for role, (finger, count), drain in (("tail", tail_unit, None), ("sink", sink_unit, None)):
+    units = {}
+    for role, (finger, count) in (("tail", tail_unit), ("sink", sink_unit)):
         entry = spec.roles[role]
-        unit = Device(role, role, entry.device, finger * count, entry.l_um, count, reference)
-        gate = diode_vgs(unit, pair, reference)
-        if role == "tail":
-            entry_input = spec.roles["input"]
-            drain = tt.vdd - tt.vicm - table(entry_input.device, pair).lookup(
-                entry_input.l_um * 1e-6, 0.5, entry_input.id_per_w).vgs
-        else:
-            drain = table(entry.device, pair).lookup(entry.l_um * 1e-6, 0.3, entry.id_per_w).vdsat + \
-                spec.topology["vdsat_margin"]
-        if drain < tables.VDS_STEP:
-            raise SizingError(f"headroom at tt: the {role} has {drain:.3f} V across it")
-        shares.append(mirror_current({"model": unit.model, "l_um": unit.l_um, "w_um": unit.w_um}, pair, gate, drain)
-                      / reference)
+        units[role] = Device(role, role, entry.device, finger * count, entry.l_um, count, reference)
+    tail_gate = diode_vgs(units["tail"], pair, reference)
+    sink_diode = reference
+    for _ in range(BIAS_PASSES):
+        sink_diode = mirror_current(asdict(units["tail"]), pair, tail_gate,
+                                    tt.vdd - diode_vgs(units["sink"], pair, sink_diode))
+    gates = {"tail": tail_gate, "sink": diode_vgs(units["sink"], pair, sink_diode)}
+
+    # Read each unit at its output's drain voltage
+    entry_input, sink_entry = spec.roles["input"], spec.roles["sink"]
+    drains = {"tail": tt.vdd - tt.vicm - table(entry_input.device, pair).lookup(entry_input.l_um * 1e-6, 0.5,
+                                                                                  entry_input.id_per_w).vgs,
+              "sink": table(sink_entry.device, pair).lookup(sink_entry.l_um * 1e-6, 0.3, sink_entry.id_per_w).vdsat
+              + spec.topology["vdsat_margin"]}
+    shares = []
+    for role in ("tail", "sink"):
+        if drains[role] < tables.VDS_STEP:
+            raise SizingError(f"headroom at tt: the {role} has {drains[role]:.3f} V across it")
+        shares.append(mirror_current(asdict(units[role]), pair, gates[role], drains[role]) / reference)
     return shares
 
 
@@ -628,12 +688,8 @@ def size_cascode_legs(devices, spec, tt, margin, source_margin=None):
     return legs, voltages
 
 
-def cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm, where):
-    """Return (fold, source_vsd, vbn2, vsg_leg): where the bias legs hold the folding and source nodes at a corner."""
-    ncascode, pcascode = m["M7"], m["M9"]
-
-    # Find the gate voltages the legs give at this reference current, each leg carrying its units of it
-    currents = {"n": reference * bias.get("vbn2_units", 1), "p": reference * bias.get("vbp2_units", 1)}
+def leg_gates(m, pair, currents, where):
+    """Return (vbn2, vsg_leg), the gate voltages that the cascode legs give at their currents."""
     if "MB11" in m:
         gates = {}
         for side, top_name, bottom_name in (("n", "MB8", "MB11"), ("p", "MB10", "MB12")):
@@ -642,10 +698,13 @@ def cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm, where):
                                                       voltage + diode_vgs(top, pair, current, voltage), voltage)
                            * bottom["w_um"] * 1e-6 - current, 0.005, 0.6, f"the VB{side.upper()}2 replica stack at {where}")
             gates[side] = middle + diode_vgs(top, pair, current, middle)
-        vbn2, vsg_leg = gates["n"], gates["p"]
-    else:
-        vbn2 = diode_vgs(Device(**m["MB8"]), pair, currents["n"], 0.0)
-        vsg_leg = diode_vgs(Device(**m["MB10"]), pair, currents["p"], 0.0)
+        return gates["n"], gates["p"]
+    return diode_vgs(Device(**m["MB8"]), pair, currents["n"], 0.0), diode_vgs(Device(**m["MB10"]), pair, currents["p"], 0.0)
+
+
+def cascode_nodes(m, pair, vbn2, vsg_leg, branch, vdd, vocm, where):
+    """Return (fold, source_vsd): where the cascode gates hold the folding and source nodes at a corner."""
+    ncascode, pcascode = m["M7"], m["M9"]
 
     # Walk each cascode's source to where its VGS closes the loop
     fold = source_vsd = 0.15
@@ -658,7 +717,7 @@ def cascode_bias_point(m, bias, pair, reference, branch, vdd, vocm, where):
         if value < 0.02:
             raise SizingError(f"output_swing at {where}: the cascode bias leaves the {name} {value * 1e3:.0f} mV from "
                               f"its rail")
-    return fold, source_vsd, vbn2, vsg_leg
+    return fold, source_vsd
 
 
 def size_startup(spec, devices):
@@ -729,14 +788,17 @@ def build_design(spec, extra=None):
     devices.update(size_startup(spec, devices))
     bias.update(voltages)
 
-    # Set the bias resistor for the reference current at tt
-    core_first = look(bias["device"], tt.pair, bias["l_um"], 0.5, bias["reference"], bias["unit_w_um"])
+    # Set the bias resistor for the reference current at tt, with MB1 carrying MB4's share of it
+    reference = bias["reference"]
+    share, tail_gate, core_gate = core_loop({name: asdict(dev) for name, dev in devices.items()}, bias, tt.pair,
+                                            reference, tt.vdd)
+    core_first = look(bias["device"], tt.pair, bias["l_um"], core_gate, reference * share, bias["unit_w_um"])
     resistance = 1.0
     for _ in range(6):
-        drop = min(bias["reference"] * resistance, 0.4)
-        second = look(bias["device"], tt.pair, bias["l_um"], 0.5, bias["reference"],
+        drop = min(reference * resistance, 0.4)
+        second = look(bias["device"], tt.pair, bias["l_um"], max(tt.vdd - tail_gate - drop, 0.05), reference,
                       bias["unit_w_um"] * bias["core_ratio"], drop)
-        resistance = (core_first["vgs"] - second["vgs"]) / bias["reference"]
+        resistance = (core_first["vgs"] - second["vgs"]) / reference
     bias["resistance"] = resistance
     bias["xhigh_um"], bias["nd_um"], bias["nd_share"] = resistor_lengths(resistance, bias)
     load = mim_units(spec.load, spec.topology["mim_side_max_um"])
@@ -746,12 +808,13 @@ def build_design(spec, extra=None):
         return design_dict(devices, bias, spec, load, mim_units(extra, spec.topology["mim_side_max_um"]))
 
     # Find the extra output capacitance that holds the UGF aim at the weakest corner
+    aim = spec.topology["ugf_aim"]
     bare = predict_all(design_dict(devices, bias, spec, load, mim_units(0, 1)), spec.corners)
     needed = []
     for corner in spec.corners:
         load_here = mim_capacitance(load["side_um"], load["units"], corner.cap)
         for figures in bare[corner.name].values():
-            capacitance = figures["gm1"] / (2 * math.pi * spec.topology["ugf_aim"])
+            capacitance = figures["gm1"] / (2 * math.pi * aim)
             needed.append(((capacitance - (figures["c_out"] - load_here)) / (load_here / load["capacitance"])
                            - load["capacitance"], corner.name, figures))
     ugf_row = spec.rows["ugf"]
@@ -761,7 +824,11 @@ def build_design(spec, extra=None):
                           f"{ugf_row.minimum - weakest[0] / 1e6:.2f} MHz short of {ugf_row.minimum:g} MHz; "
                           f"raise the current budget or the input pair's gm/ID")
     least = min(item[0] for item in needed)
-    return design_dict(devices, bias, spec, load, mim_units(max(least, 0.0), spec.topology["mim_side_max_um"]))
+    design = design_dict(devices, bias, spec, load, mim_units(max(least, 0.0), spec.topology["mim_side_max_um"]))
+
+    # Mark an aim above the bare UGF at the weakest corner, which no extra capacitance can reach
+    design["ugf_aim"] = {"aim": aim * 1e-6, "unit": "MHz", "meets": least >= 0}
+    return design
 
 
 def size(spec):
@@ -784,15 +851,25 @@ def size(spec):
     design["predictions"] = predictions
     design["rows"] = verdicts
     design["predicted_misses"] = [name for name, verdict in verdicts.items() if not verdict["meets"]]
+
+    # Give the UGF aim the figure reached at the weakest corner, and list an aim that is not reached
+    if "ugf_aim" in design:
+        reached = min((figures["ugf"], corner_name, model_name) for corner_name, by_model in predictions.items()
+                      for model_name, figures in by_model.items())
+        design["ugf_aim"].update(reached=reached[0] * 1e-6, corner=reached[1], resistor_model=reached[2])
+        if not design["ugf_aim"]["meets"]:
+            design["predicted_misses"].append("ugf_aim")
     return design
 
 
 # Reports
 
 def write_sizing(design, folder, spec_path):
+    from .spec import record
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    design = dict(design, spec=str(spec_path))
+    design = dict(design, spec=str(spec_path), specification=record(spec_path, folder))
     (folder / "sizing.json").write_text(json.dumps(design, indent=1, default=float) + "\n")
     (folder / "sizing.md").write_text(sizing_markdown(design))
     return folder / "sizing.json"
@@ -813,8 +890,17 @@ def sizing_markdown(design, netlist=None):
               "", f"The load is {design['load']['units']} MIM units of {design['load']['side_um']:g} um "
               f"({design['load']['capacitance'] * 1e12:.3f} pF) and the extra output capacitance "
               f"{design['extra']['units']} units of {design['extra']['side_um']:g} um "
-              f"({design['extra']['capacitance'] * 1e12:.3f} pF), both at the nominal corner.", "",
-              "| row | worst prediction | corner | resistor model | bound | predicted |",
+              f"({design['extra']['capacitance'] * 1e12:.3f} pF), both at the nominal corner.", ""]
+    aim = design.get("ugf_aim")
+    if aim and aim["meets"]:
+        lines += [f"The extra capacitance sets the UGF at the weakest corner, {aim['corner']} under the "
+                  f"{aim['resistor_model']} resistor model, to {aim['reached']:.2f} MHz for the aim of "
+                  f"{aim['aim']:g} MHz.", ""]
+    elif aim:
+        lines += [f"The UGF aim of {aim['aim']:g} MHz is not reached and is a predicted miss. The weakest corner, "
+                  f"{aim['corner']} under the {aim['resistor_model']} resistor model, reaches {aim['reached']:.2f} MHz "
+                  "with no extra capacitance, so none is added.", ""]
+    lines += ["| row | worst prediction | corner | resistor model | bound | predicted |",
               "|---|---|---|---|---|---|"]
     for name, verdict in design["rows"].items():
         bound = f">= {verdict['min']:g}" if verdict["min"] is not None else f"<= {verdict['max']:g}"

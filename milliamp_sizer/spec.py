@@ -1,8 +1,10 @@
 # Sizing specification reader
 
 import copy
+import hashlib
 import json
 import math
+import os
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -74,6 +76,7 @@ class Spec:
     startup: dict
     corners: list = field(default_factory=list)
     rows: dict = field(default_factory=dict)
+    limits: Path | None = None
 
 
 def _read_toml(path, what):
@@ -138,18 +141,23 @@ def read_limits(path):
     return corners, rows
 
 
-def read_spec(path, root=None):
-    """Read a sizing specification and the limits file it names."""
-    return parse_spec(_read_toml(path, "specification"), path, root)
-
-
-def parse_spec(data, path, root=None):
-    """Check a specification's data, read as if from path, and read the limits file it names."""
-    path = Path(path)
-    root = Path(root) if root else Path.cwd()
+def limits_file(data, path):
+    """Return the limits file that a specification's data names, relative to the folder of path."""
     if "limits" not in data or not isinstance(data["limits"], str):
         raise SpecError(f"specification {path} lacks the key limits")
-    corners, rows = read_limits(root / data["limits"])
+    return Path(os.path.normpath(Path(path).parent / data["limits"]))
+
+
+def read_spec(path):
+    """Read a sizing specification and the limits file it names."""
+    return parse_spec(_read_toml(path, "specification"), path)
+
+
+def parse_spec(data, path):
+    """Check a specification's data, read as if from path, and read the limits file it names."""
+    path = Path(path)
+    limits = limits_file(data, path)
+    corners, rows = read_limits(limits)
 
     # Read the amplifier roles
     roles_table = _section(data, "roles", "specification")
@@ -210,7 +218,7 @@ def parse_spec(data, path, root=None):
                                                                      "nominal", "supply"),
         load=_number(_section(data, "load", "specification"), "capacitance", "load"),
         current=_number(_section(data, "budget", "specification"), "current", "budget"),
-        topology=topology, roles=roles, bias=bias, startup=startup, corners=corners, rows=rows)
+        topology=topology, roles=roles, bias=bias, startup=startup, corners=corners, rows=rows, limits=limits)
 
 
 def with_settings(data, settings, add=False):
@@ -245,3 +253,93 @@ def to_toml(data, prefix=""):
             lines.append("")
             lines.extend(to_toml(value, f"{prefix}.{key}" if prefix else key))
     return lines
+
+
+def read_data(path):
+    """Read a specification's data with its limits path made absolute, so that it can be written elsewhere."""
+    data = _read_toml(path, "specification")
+    data["limits"] = str(limits_file(data, path).absolute())
+    return data
+
+
+def write_data(data, path):
+    """Write data from read_data to path, its limits path made relative to the folder of path."""
+    path = Path(path)
+    limits = data.get("limits")
+    if not isinstance(limits, str) or not Path(limits).is_absolute():
+        raise SpecError(f"the data written to {path} names its limits file as {limits!r}, which no folder anchors; "
+                        "read it with spec.read_data")
+    path.write_text("\n".join(to_toml(dict(data, limits=os.path.relpath(limits, path.parent)))) + "\n")
+    return path
+
+
+# Record of the specification in a sizing
+
+def sha256(path, what="file"):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except FileNotFoundError:
+        raise SpecError(f"{what} {path} does not exist") from None
+    except OSError as error:
+        raise SpecError(f"{what} {path} cannot be read: {error.strerror}") from None
+
+
+def record(path, folder):
+    """Return the paths and SHA-256 of a specification and its limits file, as a sizing in folder keeps them."""
+    path = Path(path)
+    limits = limits_file(_read_toml(path, "specification"), path)
+    return {"path": str(path), "relative": os.path.relpath(path, folder), "sha256": sha256(path, "specification"),
+            "limits": {"path": str(limits), "relative": os.path.relpath(limits, folder),
+                       "sha256": sha256(limits, "limits file")}}
+
+
+def _is_record(entry):
+    keys = ("path", "relative", "sha256")
+    return (isinstance(entry, dict) and all(isinstance(entry.get(key), str) for key in keys)
+            and isinstance(entry.get("limits"), dict) and all(isinstance(entry["limits"].get(key), str) for key in keys))
+
+
+def recorded(sizing_path, given=None):
+    """Return the specification that a sizing records, once it and its limits file match the record.
+
+    given, a specification that the command line names, must be the recorded file itself.
+    """
+    sizing_path = Path(sizing_path)
+    if not sizing_path.is_file():
+        raise SpecError(f"{sizing_path} does not exist; run msizer size first")
+    try:
+        design = json.loads(sizing_path.read_text())
+    except ValueError as error:
+        raise SpecError(f"{sizing_path} is garbled: {error}") from None
+    entry = design.get("specification") if isinstance(design, dict) else None
+    if not _is_record(entry):
+        raise SpecError(f"{sizing_path} records no specification; run msizer size again")
+    named = f"{entry['path']} (sha256 {entry['sha256']})"
+
+    # Look from the sizing's folder first, which holds when the working folder moves or the tree is copied
+    candidates = [Path(os.path.normpath(sizing_path.parent / entry["relative"])), Path(entry["path"])]
+    found = next((candidate for candidate in candidates if candidate.is_file()), None)
+    if found is None:
+        raise SpecError(f"{sizing_path} was sized from {named}, which no longer exists; run msizer size again")
+
+    # Refuse another specification than the recorded one
+    if given is not None:
+        given = Path(given)
+        if not given.is_file():
+            raise SpecError(f"--spec names {given}, which does not exist, and {sizing_path} was sized from {named}")
+        if not os.path.samefile(given, found):
+            raise SpecError(f"--spec names {given} (sha256 {sha256(given)}), but {sizing_path} was sized from "
+                            f"{named}; size {given} or leave out --spec")
+
+    # Refuse a specification or limits file changed since the sizing
+    current = sha256(found, "specification")
+    if current != entry["sha256"]:
+        raise SpecError(f"specification {found} has changed since {sizing_path} was sized from {named}: it now has "
+                        f"sha256 {current}; run msizer size again")
+    limits = limits_file(_read_toml(found, "specification"), found)
+    current = sha256(limits, "limits file")
+    if current != entry["limits"]["sha256"]:
+        raise SpecError(f"limits file {limits} has changed since {sizing_path} was sized with "
+                        f"{entry['limits']['path']} (sha256 {entry['limits']['sha256']}): it now has sha256 {current}; "
+                        "run msizer size again")
+    return read_spec(found)

@@ -126,12 +126,14 @@ def judge(rows, tolerance=TOLERANCE, required=REQUIRED):
     return summary
 
 
-def size_and_netlist(data, root, folder, path="auto"):
-    """Write a specification's data to folder, size it and netlist it; return the spec, sizing and netlist."""
+def size_and_netlist(data, folder, path="auto"):
+    """Write a specification's data from spec.read_data to folder, size it and netlist it.
+
+    Return the specification, the sizing and the netlist.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    spec_path = folder / "ota_fc.toml"
-    spec_path.write_text("\n".join(spec.to_toml(data)) + "\n")
-    parsed = spec.read_spec(spec_path, root)
+    spec_path = spec.write_data(data, folder / "ota_fc.toml")
+    parsed = spec.read_spec(spec_path)
     design = sizing.size(parsed)
     sizing_path = sizing.write_sizing(design, folder, spec_path)
     spice = folder / "ota_fc.spice"
@@ -141,7 +143,7 @@ def size_and_netlist(data, root, folder, path="auto"):
 
 def run_point(name, settings, default, root, folder):
     """Size, netlist and simulate one point at tt, and return its compared figures."""
-    parsed, design, spice = size_and_netlist(spec.with_settings(default, settings), root, folder)
+    parsed, design, spice = size_and_netlist(spec.with_settings(default, settings), folder)
     corner = next(entry for entry in parsed.corners if entry.name == CORNER)
 
     # Run the loop and noise benches and the operating point
@@ -154,7 +156,7 @@ def run_point(name, settings, default, root, folder):
 
 def run(spec_path, root, out, jobs=None, points=None):
     """Run every point of the grid, one thread a run, and return the rows and their summary."""
-    default = aimed(tomllib.loads(Path(spec_path).read_text()))
+    default = aimed(spec.read_data(spec_path))
     points = points or grid()
     out = Path(out)
 
@@ -251,13 +253,12 @@ def package_digest(package=PACKAGE):
     return digest("".join(f"{name}\0{file_digest(files[name])}\n" for name in sorted(files)))
 
 
-def limits_path(spec_path, root):
+def limits_path(spec_path):
     """Return the limits file that a specification names, or None when it names none."""
     try:
-        data = tomllib.loads(Path(spec_path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError):
+        return spec.limits_file(tomllib.loads(Path(spec_path).read_text()), spec_path)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, spec.SpecError):
         return None
-    return Path(root) / data["limits"] if isinstance(data.get("limits"), str) else None
 
 
 def hdl21_state(python):
@@ -310,7 +311,7 @@ def inputs(spec_path, root, points=None, package=PACKAGE, hdl21_python=netlist.H
     and every path is taken relative to the project, so that a copy of the project keeps its stamp.
     """
     root = Path(root)
-    limits = limits_path(spec_path, root)
+    limits = limits_path(spec_path)
     parts = {
         "package": package_digest(package),
         "spec": file_digest(spec_path),

@@ -63,8 +63,9 @@ NOISE_VDS = 0.3
 NOISE_DENSITIES = 5
 NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6)
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "cgd", "vth", "vdsat", "capbd", "cgdo", "cgso", "cgbo")
-TABLE_ARRAYS = ("id_w", "gm_id", "gm_gds", "cgg_w", "cdd_w", "cgd_w", "gmbs_id", "vth", "vdsat")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "cgd", "vth", "vdsat", "capbd", "cgdo", "cgso", "cgbo", "cgs",
+              "cds", "cbs", "capbs")
+TABLE_ARRAYS = ("id_w", "gm_id", "gm_gds", "cgg_w", "cdd_w", "cgd_w", "css_w", "gmbs_id", "vth", "vdsat")
 NOISE_ARRAYS = ("noise_id_w", "noise_vgs", "noise_gm_w", "noise_sid_w")
 GRID_ARRAYS = ("l", "vsb", "vds", "vgs", "noise_freq")
 
@@ -247,6 +248,9 @@ def _table_arrays(sweeps, width_m):
     gds = np.maximum(np.abs(sweeps["gds"]), 1e-30)
     gate = sweeps["cgg"] + sweeps["cgso"] + sweeps["cgdo"] + sweeps["cgbo"]
     drain = sweeps["cdd"] + sweeps["cgdo"] + sweeps["capbd"]
+
+    # Take the source's own capacitance from its column of the charge matrix, which sums to zero
+    source = -(sweeps["cgs"] + sweeps["cds"] + sweeps["cbs"]) + sweeps["cgso"] + sweeps["capbs"]
     return {
         "id_w": sweeps["id"] / width_m,
         "gm_id": sweeps["gm"] / current,
@@ -254,6 +258,7 @@ def _table_arrays(sweeps, width_m):
         "cgg_w": gate / width_m,
         "cdd_w": drain / width_m,
         "cgd_w": np.abs(sweeps["cgd"]) / width_m,
+        "css_w": source / width_m,
         "gmbs_id": sweeps["gmbs"] / current,
         "vth": sweeps["vth"],
         "vdsat": sweeps["vdsat"],
@@ -488,6 +493,7 @@ class OperatingPoint:
     cgg_w: float
     cdd_w: float
     cgd_w: float
+    css_w: float
     gmbs_id: float
     vth: float
     vdsat: float
@@ -559,6 +565,7 @@ class Table:
             "cgg_w": data["cgg_w"],
             "cdd_w": data["cdd_w"],
             "cgd_w": data["cgd_w"],
+            "css_w": data["css_w"],
             "vth": data["vth"],
             "vdsat": data["vdsat"],
         }
@@ -641,7 +648,7 @@ class Table:
                                for frequency in first["noise"]}
         return OperatingPoint(
             vgs=values["vgs"], id_w=id_w, gm_id=values["gm_w"] / id_w, gm_gds=values["gm_w"] / values["gds_w"],
-            cgg_w=values["cgg_w"], cdd_w=values["cdd_w"], cgd_w=values["cgd_w"],
+            cgg_w=values["cgg_w"], cdd_w=values["cdd_w"], cgd_w=values["cgd_w"], css_w=values["css_w"],
             gmbs_id=values["gmbs_w"] / id_w, vth=values["vth"], vdsat=values["vdsat"], noise_sid_w=values["noise"])
 
 

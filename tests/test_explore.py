@@ -5,23 +5,25 @@ import math
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import explore, netlist, op, sizing, spec
+from milliamp_sizer import cli, explore, netlist, op, sizing, spec
 from milliamp_sizer.explore import ExploreError
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "ota_fc.toml"
+VICM09 = ROOT / "tests" / "cases" / "spec_vicm09" / "ota_fc.toml"
 CORNERS = ("tt", "ss_hot")
 GOOD = {"gain_db": 62.0, "ugf": 25e6, "pm_deg": 70.0, "noise_100k": 20e-9, "supply": 300e-6, "swing": 1.1}
 
 
 @pytest.fixture(scope="module")
 def rows():
-    return spec.read_spec(SPEC, ROOT).rows
+    return spec.read_spec(SPEC).rows
 
 
 def predictions(**changes):
@@ -114,8 +116,8 @@ def test_simulated_margins_refuse_a_missing_bench_or_figure(rows):
 # The search
 
 def test_count_bounds_the_search_and_the_seed_fixes_it():
-    first = explore.search(SPEC, ROOT, count=6, seed=3, jobs=2)
-    second = explore.search(SPEC, ROOT, count=6, seed=3, jobs=2)
+    first = explore.search(SPEC, count=6, seed=3, jobs=2)
+    second = explore.search(SPEC, count=6, seed=3, jobs=2)
     print(f"scores {[entry.get('score') for entry in first]}")
     assert sorted(entry["index"] for entry in first) == list(range(6))
     assert [entry["settings"] for entry in first] == [entry["settings"] for entry in second]
@@ -123,7 +125,7 @@ def test_count_bounds_the_search_and_the_seed_fixes_it():
 
     # Hold the base point, which the search sizes first, to the sizer's own prediction
     base = next(entry for entry in first if entry["index"] == 0)
-    design = sizing.size(spec.read_spec(SPEC, ROOT))
+    design = sizing.size(spec.read_spec(SPEC))
     assert base["margins"]["output_swing"]["ss_hot"]["value"] == pytest.approx(design["rows"]["output_swing"]["worst"],
                                                                                abs=1e-9)
 
@@ -131,14 +133,14 @@ def test_count_bounds_the_search_and_the_seed_fixes_it():
 @pytest.mark.parametrize("count", [0, -2, 1.5, True])
 def test_count_that_is_not_a_positive_whole_number_fails(count):
     with pytest.raises(ExploreError, match="count"):
-        explore.search(SPEC, ROOT, count=count)
+        explore.search(SPEC, count=count)
 
 
 def test_garbled_spec_fails(tmp_path):
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("limits = [\n")
     with pytest.raises(ExploreError, match="cannot be read"):
-        explore.search(garbled, ROOT, count=2)
+        explore.search(garbled, count=2)
 
 
 def test_budget_that_meets_no_row_names_the_row_and_corner(tmp_path):
@@ -153,13 +155,57 @@ def test_budget_that_meets_no_row_names_the_row_and_corner(tmp_path):
     assert (tmp_path / "ranked.md").is_file()
 
 
+# A search whose own point cannot be sized
+
+def test_search_keeps_an_own_point_that_cannot_be_sized_and_searches_on(capsys):
+    print("searching 128 points from the standard input pair at vicm 0.9 V")
+    start = time.monotonic()
+    points = explore.search(VICM09, count=128, seed=1, jobs=2)
+    printed = capsys.readouterr().out
+    sized = [point for point in points if not point.get("error")]
+    print(f"{len(sized)} of {len(points)} points sized in {time.monotonic() - start:.1f} s")
+    assert ("the largest budget is the supply_current limit of 400.0 uA, because the specification's own point "
+            "cannot be sized (headroom at tt: the tail has -0.035 V across it)") in printed
+
+    # Keep the own point with its reason, and find sized points with the low-threshold input pair
+    own = next(point for point in points if point["index"] == 0)
+    assert own["settings"]["roles.input.device"] == "pfet_01v8"
+    assert own["error"] == "headroom at tt: the tail has -0.035 V across it"
+    assert sized and all(point["settings"]["roles.input.device"] == "pfet_01v8_lvt" for point in sized)
+
+    # Pass the rows, or name every row that no point meets
+    rows = spec.read_spec(VICM09).rows
+    unmet = explore.unmet_rows(points, rows)
+    print(f"rows that no point meets: {', '.join(unmet) or 'none'}")
+    if unmet:
+        with pytest.raises(ExploreError) as error:
+            explore.check_rows(points, rows)
+        assert all(f"{name} at tt: no point of the search meets it" in str(error.value) for name in unmet)
+    else:
+        explore.check_rows(points, rows)
+
+
+def test_search_that_sizes_no_point_names_every_binding_row(tmp_path, capsys):
+    # Leave the bias's 12.5 uA more than every budget, so that no point sizes
+    print("searching 6 points at budgets of 10 to 12 uA")
+    code = cli.main(["explore", str(VICM09), "--count", "6", "--jobs", "2", "--budget-min", "10e-6",
+                     "--budget-max", "12e-6", "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert code == 1
+    assert error.startswith("msizer: error: none of the 6 points could be sized, so no point meets dc_gain, ugf, "
+                            "phase_margin, input_noise, supply_current, output_swing; the first reason: ")
+    assert "the bias takes 12.5 uA of the" in error
+    assert (tmp_path / "ranked.md").is_file()
+
+
 # Replica bias
 
 @pytest.fixture(scope="module")
 def replica(tmp_path_factory):
     folder = tmp_path_factory.mktemp("replica")
     data = spec.with_settings(tomllib.loads(SPEC.read_text()), {"topology.cascode_bias": "replica"}, add=True)
-    parsed = spec.parse_spec(data, SPEC, ROOT)
+    parsed = spec.parse_spec(data, SPEC)
     design = sizing.size(parsed)
     sizing_path = sizing.write_sizing(design, folder, SPEC)
     netlists = {}

@@ -43,6 +43,10 @@ def test_load_compensation_example(cl, unity, margin):
     hold("unity-gain frequency", fu, unity, 0.005)
     hold("second pole", second, 1.59e9, 0.005)
     hold("pole of the same node", model.pole(2e-3, 200e-15), 1.59e9, 0.005)
+
+    # Hand calculation: 0.5 mS of output conductance on the node raises the pole by a quarter
+    hold("second pole with the node's output conductance", model.folding_pole(2e-3, 0.0, 200e-15, 0.5e-3),
+         1.99e9, 0.005)
     hold_absolute("phase margin", model.phase_margin(fu, [second]), margin, 0.2)
 
 
@@ -278,6 +282,7 @@ NAN = float("nan")
     (model.unity_gain_frequency, (NAN, 2e-12), "gm"),
     (model.pole, (1e-3, 0.0), "c"),
     (model.folding_pole, (2e-3, -1e-4, 200e-15), "gmbs_cascode"),
+    (model.folding_pole, (2e-3, 0.0, 200e-15, -1e-4), "g_other"),
     (model.mirror_doublet, (NAN, 1.2e-12), "gm_mirror"),
     (model.phase_margin, (NAN, [1.59e9]), "fu"),
     (model.phase_margin, (79.6e6, [-1.59e9]), "poles[0]"),

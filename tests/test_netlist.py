@@ -22,7 +22,7 @@ KIT_PREFIX = "sky130_fd_pr__"
 def reference_sizing(tmp_path_factory):
     print("sizing the default specification")
     folder = tmp_path_factory.mktemp("sizing")
-    design = sizing.size(spec.read_spec(ROOT / "specs" / "ota_fc.toml", ROOT))
+    design = sizing.size(spec.read_spec(ROOT / "specs" / "ota_fc.toml"))
     return sizing.write_sizing(design, folder, "specs/ota_fc.toml")
 
 
@@ -54,7 +54,7 @@ def test_both_paths_give_the_same_circuit(both_paths):
 
 
 def test_both_paths_simulate_alike(reference_sizing, tmp_path):
-    parsed = spec.read_spec(ROOT / "specs" / "ota_fc.toml", ROOT)
+    parsed = spec.read_spec(ROOT / "specs" / "ota_fc.toml")
     corner = next(entry for entry in parsed.corners if entry.name == "ss_cold")
     gains = {}
     for path in ("hdl21", "jinja2"):

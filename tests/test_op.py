@@ -98,7 +98,7 @@ def test_corner_header_follows_the_corner():
 @pytest.fixture(scope="module")
 def tt_point(tmp_path_factory):
     folder = tmp_path_factory.mktemp("op")
-    specification = spec.read_spec(ROOT / "specs" / "ota_fc.toml", ROOT)
+    specification = spec.read_spec(ROOT / "specs" / "ota_fc.toml")
     design = sizing.size(specification)
     sizing_path = sizing.write_sizing(design, folder, "specs/ota_fc.toml")
     netlist.write_netlist(sizing_path, folder / "ota_fc.spice", hdl21_python=HDL21_PYTHON)

@@ -145,6 +145,51 @@ def test_pole_of_a_hand_case(tt, tmp_path):
         assert found == pytest.approx(pole, rel=0.01)
 
 
+def test_pole_of_an_impedance_that_rises_first(tt, tmp_path):
+    # Hand calculation: Z = (R + sL) || 1/(sC), with its zero R/L at 10 MHz and its resonance near 31.6 MHz
+    resistance, inductance, capacitance = 1e3, 15.9155e-6, 1.59155e-12
+    frequencies = np.geomspace(1e4, 1e10, 600001)
+    s = 2j * np.pi * frequencies
+    magnitude = np.abs((resistance + s * inductance) / (1 + s * capacitance * (resistance + s * inductance)))
+    peak = int(np.argmax(magnitude))
+    expected = frequencies[peak + int(np.argmax(magnitude[peak:] < magnitude[peak] / math.sqrt(2)))]
+    from_low = frequencies[peak + int(np.argmax(magnitude[peak:] < resistance / math.sqrt(2)))]
+    print(f"by hand: |Z| peaks {magnitude[peak] / resistance:.3f} times its 1 kohm at {frequencies[peak] / 1e6:.2f} MHz, "
+          f"falls 3 dB from the peak at {expected / 1e6:.3f} MHz and from 1 kohm at {from_low / 1e6:.3f} MHz")
+
+    found = report.impedance_run(CASES / "report_pole_rising.sp", tt, "F2", tmp_path)
+    print(f"run: {found['pole_hz'] / 1e6:.3f} MHz from the peak, {found['from_low_hz'] / 1e6:.3f} MHz from 10 kHz")
+    assert found["pole_hz"] == pytest.approx(expected, rel=0.01)
+    assert found["from_low_hz"] == pytest.approx(from_low, rel=0.01)
+    assert found["peak_ratio"] == pytest.approx(magnitude[peak] / resistance, rel=0.01)
+    assert abs(from_low / expected - 1) > 0.25
+
+
+def test_fall_that_never_comes_fails():
+    rising = np.array([[1e4, 1.0], [1e5, 1.5], [1e6, 2.0]])
+    with pytest.raises(ReportError, match="never falls"):
+        report.fall_frequency(rising, 2.0)
+    falling = np.array([[1e4, 2.0], [1e5, 2.0], [1e6, 1.0]])
+    # Hand calculation: 2/root 2 lies half way from 2 to 1 in log magnitude, so half a decade past 100 kHz
+    assert report.fall_frequency(falling, 2.0) == pytest.approx(10 ** 5.5, rel=1e-9)
+
+
+def test_pole_curve_missing_or_garbled_fails(tt, tmp_path, monkeypatch):
+    def writes(text):
+        def run(deck, folder, name):
+            if text is not None:
+                (Path(folder) / report.POLE_CURVE).write_text(text)
+            return ""
+        return run
+
+    for text, message in ((None, "wrote no"), ("1e4 1.0\n2e4 oops\n", "unparsed line"),
+                          ("1e4 1.0\n2e4 1.0\n", "under a decade")):
+        monkeypatch.setattr(report.sim, "run", writes(text))
+        with pytest.raises(ReportError, match=message) as error:
+            report.impedance_run(CASES / "report_pole_standin.sp", tt, "F2", tmp_path / "garbled")
+        print(f"refused: {error.value}")
+
+
 def test_pole_source_goes_into_the_block_only(tmp_path):
     copy = report.pole_netlist(CASES / "report_pole_standin.sp", "F2", tmp_path / "block.spice")
     lines = copy.read_text().splitlines()
@@ -212,19 +257,25 @@ def test_block_noise_groups_and_poles_at_tt(tt, tmp_path):
     sizing = json.loads((BUILD / "sizing.json").read_text())
     netlist = BUILD / "ota_fc.spice"
     groups = report.block_groups(sizing["devices"])
-    print("running the noise and the two pole runs of the block at tt")
+    print("running the noise, the two pole runs and the two impedance runs in unity feedback of the block at tt")
     with ThreadPoolExecutor(max_workers=3) as pool:
         bench = report.noise_share_bench(tmp_path / "benches")
         noise = pool.submit(report.run_noise_shares, bench, netlist, tt, tmp_path / "noise", groups)
         poles = {key: pool.submit(report.run_pole, netlist, tt, node, tmp_path / node) for key, node in report.POLE_NODES.items()}
+        free = {key: pool.submit(report.impedance_run, netlist, tt, node, tmp_path / f"{node}-free", out_held=False)
+                for key, node in report.POLE_NODES.items()}
         noise, poles = noise.result(), {key: future.result() for key, future in poles.items()}
+        free = {key: future.result() for key, future in free.items()}
     prediction = sizing["predictions"]["tt"]["ngspice"]
     for group, value in noise["at_100k"].items():
         print(f"  {group}: {value * 1e9:.2f} nV/rtHz, predicted {prediction['noise_shares'][group] * 1e9:.2f}")
         assert 0 < value < noise["total_100k"]
+    # Hold each pole to the impedance of its node with OUT free in unity feedback, and to the prediction
     for key, value in poles.items():
-        print(f"  {key}: {value / 1e6:.1f} MHz, predicted {prediction[key] / 1e6:.1f}")
-        assert 1e6 < value < 1e11
+        print(f"  {key}: {value / 1e6:.1f} MHz with OUT held, {free[key]['pole_hz'] / 1e6:.1f} MHz with OUT free, "
+              f"predicted {prediction[key] / 1e6:.1f}")
+        assert value == pytest.approx(free[key]["pole_hz"], rel=0.10)
+        assert prediction[key] == pytest.approx(value, rel=report.LIMIT / 100)
     assert sum(len(names) for names in groups.values()) == 2 * sum(sizing["devices"][name]["fingers"] for name in ("M1", "M4", "M10"))
 
 

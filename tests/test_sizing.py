@@ -10,16 +10,17 @@ from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import resistors, sizing, spec
+from milliamp_sizer import cli, resistors, sizing, spec
 from milliamp_sizer.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+AIMED_LVT = CASES / "spec_vicm09" / "ota_fc_lvt.toml"
 
 
 @pytest.fixture(scope="module")
 def default_spec():
-    return spec.read_spec(ROOT / "specs" / "ota_fc.toml", ROOT)
+    return spec.read_spec(ROOT / "specs" / "ota_fc.toml")
 
 
 @pytest.fixture(scope="module")
@@ -85,7 +86,7 @@ def test_every_row_is_judged_at_every_corner(default_spec, default_design):
 # Noise of the review's plain sizing (finding R1)
 
 def test_plain_sizing_predicts_the_review_noise():
-    plain = spec.read_spec(CASES / "review_plain_sizing.toml", ROOT)
+    plain = spec.read_spec(CASES / "review_plain_sizing.toml")
     design = sizing.build_design(plain, extra=2e-12)
     sink = design["devices"]["M4"]
 
@@ -279,16 +280,55 @@ def test_extra_capacitance_follows_the_weaker_corner_in_either_order(aimed_spec,
         assert design["extra"]["capacitance"] == pytest.approx(expected, rel=0.005, abs=0)
 
 
+# UGF aim that the sizing does not reach
+
+def test_aim_above_the_bare_ugf_is_a_predicted_miss(tmp_path, capsys):
+    print(f"sizing {AIMED_LVT.name}, whose 30 MHz aim lies above its bare UGF")
+    assert cli.main(["size", str(AIMED_LVT), "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    design = json.loads((tmp_path / "sizing.json").read_text())
+    aim = design["ugf_aim"]
+    print(f"aim {aim['aim']:g} MHz, reached {aim['reached']:.3f} MHz at {aim['corner']} ({aim['resistor_model']})")
+    assert "ugf_aim" in design["predicted_misses"] and not aim["meets"]
+    assert design["extra"]["units"] == 0
+    assert aim["aim"] == pytest.approx(30.0) and aim["corner"] == "tt"
+    weakest = min(by_model[aim["resistor_model"]]["ugf"] for by_model in design["predictions"].values())
+    assert aim["reached"] == pytest.approx(weakest * 1e-6) and aim["reached"] < aim["aim"]
+    assert (f"  ugf_aim: 30 MHz not reached, {aim['reached']:.4g} MHz at tt ({aim['resistor_model']}) with no extra "
+            "capacitance, a predicted miss") in printed
+    assert "The UGF aim of 30 MHz is not reached and is a predicted miss." in (tmp_path / "sizing.md").read_text()
+
+
+def test_aim_that_is_reached_is_not_listed(tmp_path, capsys):
+    print("sizing the same case with a 22 MHz aim")
+    data = spec.with_settings(spec.read_data(AIMED_LVT), {"topology.ugf_aim": 22e6})
+    (tmp_path / "spec").mkdir()
+    path = spec.write_data(data, tmp_path / "spec" / "ota_fc.toml")
+    assert cli.main(["size", str(path), "--out", str(tmp_path / "build")]) == 0
+    assert "ugf_aim" not in capsys.readouterr().out
+    design = json.loads((tmp_path / "build" / "sizing.json").read_text())
+    aim = design["ugf_aim"]
+    print(f"reached {aim['reached']:.3f} MHz with {design['extra']['capacitance'] * 1e12:.3f} pF of extra capacitance")
+    assert "ugf_aim" not in design["predicted_misses"] and aim["meets"]
+    assert design["extra"]["units"] > 0
+    assert aim["reached"] == pytest.approx(22.0, rel=0.01)
+
+
 # Mirror currents at their own drain voltages, against an operating point
 
-def test_mirror_currents_and_cascode_nodes_match_an_operating_point(default_spec, default_design, tmp_path):
+def operating_point_at_tt(specification, design, spec_path, folder):
+    """Write a sizing and its Jinja2 netlist to folder, and return the block's operating point at tt."""
     from milliamp_sizer import netlist, op
 
-    sizing_path = sizing.write_sizing(default_design, tmp_path, "specs/ota_fc.toml")
-    spice = tmp_path / "ota_fc.spice"
+    sizing_path = sizing.write_sizing(design, folder, spec_path)
+    spice = folder / "ota_fc.spice"
     netlist.write_netlist(sizing_path, spice, path="jinja2")
+    return op.run_corner(spice, corner(specification, "tt"), design["devices"], folder / "op")
+
+
+def test_mirror_currents_and_cascode_nodes_match_an_operating_point(default_spec, default_design, tmp_path):
+    point = operating_point_at_tt(default_spec, default_design, "specs/ota_fc.toml", tmp_path)
     tt = corner(default_spec, "tt")
-    point = op.run_corner(spice, tt, default_design["devices"], tmp_path / "op")
     predicted = default_design["predictions"]["tt"]["ngspice"]
     devices = default_design["devices"]
     for name, key in (("M3", "tail"), ("M5", "sink")):
@@ -306,3 +346,31 @@ def test_mirror_currents_and_cascode_nodes_match_an_operating_point(default_spec
           f"{predicted['source_vsd']:.4f} V")
     assert predicted["fold_node"] == pytest.approx(nodes["f2"], abs=0.005)
     assert predicted["source_vsd"] == pytest.approx(tt.vdd - nodes["s2"], abs=0.005)
+
+
+# A low-threshold tail and its bias mirror
+
+def test_low_threshold_tail_supply_matches_an_operating_point(tmp_path):
+    spec_path = CASES / "spec_vicm09" / "ota_fc_lvt_tail.toml"
+    print(f"sizing {spec_path.name}, whose tail and bias mirror are pfet_01v8_lvt")
+    specification = spec.read_spec(spec_path)
+    design = sizing.size(specification)
+    point = operating_point_at_tt(specification, design, spec_path, tmp_path)
+    predicted = design["predictions"]["tt"]["ngspice"]
+    devices = design["devices"]
+
+    def current(name):
+        return abs(point["devices"][name]["id"]) * devices[name]["fingers"]
+
+    # Show that the case has the mirror error: MB4 runs well over its diode MB3
+    print(f"MB4 {current('MB4') * 1e6:.3f} uA over MB3 {current('MB3') * 1e6:.3f} uA, "
+          f"MB5 {current('MB5') * 1e6:.3f} uA")
+    assert current("MB4") / current("MB3") > 1.05
+
+    # Hold the supply current within 5 percent and the reference within 3 percent
+    print(f"supply {point['idd'] * 1e6:.1f} uA simulated, {predicted['supply'] * 1e6:.1f} uA predicted, "
+          f"budget {specification.current * 1e6:.1f} uA")
+    print(f"reference {current('MB2') * 1e6:.3f} uA simulated, {predicted['reference'] * 1e6:.3f} uA predicted")
+    assert predicted["supply"] == pytest.approx(point["idd"], rel=0.05, abs=0)
+    assert predicted["reference"] == pytest.approx(current("MB2"), rel=0.03, abs=0)
+    assert point["idd"] == pytest.approx(specification.current, rel=0.05, abs=0)

@@ -1,5 +1,8 @@
 # Sizing specification tests
 
+import os
+import tomllib
+
 import pytest
 
 from milliamp_sizer import spec
@@ -9,11 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "specs" / "ota_fc.toml"
+LIMITS = ROOT / "signoff" / "ota_fc.limits.toml"
+LIMITS_LINE = 'limits = "../signoff/ota_fc.limits.toml"'
 
 
 def test_default_spec_reads_the_locked_limits():
     print("reading specs/ota_fc.toml")
-    specification = spec.read_spec(DEFAULT, ROOT)
+    specification = spec.read_spec(DEFAULT)
     assert [corner.name for corner in specification.corners] == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
     assert specification.rows["ugf"].minimum == 20
     assert specification.rows["input_noise"].maximum == 25
@@ -23,15 +28,17 @@ def test_default_spec_reads_the_locked_limits():
 
 
 def copy_without(tmp_path, text, old, new=""):
+    """Write text with old replaced, its limits path still reaching the locked limits from tmp_path."""
     path = tmp_path / "ota_fc.toml"
     assert old in text
-    path.write_text(text.replace(old, new))
+    reaching = f'limits = "{os.path.relpath(LIMITS, tmp_path)}"'
+    path.write_text(text.replace(old, new).replace(LIMITS_LINE, reaching))
     return path
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('limits = "signoff/ota_fc.limits.toml"\n', "", "lacks the key limits"),
-    ('limits = "signoff/ota_fc.limits.toml"', 'limits = "signoff/none.limits.toml"', "does not exist"),
+    (LIMITS_LINE + "\n", "", "lacks the key limits"),
+    (LIMITS_LINE, 'limits = "../signoff/none.limits.toml"', "does not exist"),
     ("[budget]\n", "", "lacks the section \\[budget\\]"),
     ("current = 238.443e-6", "current = -1", "budget.current must be positive"),
     ("current = 238.443e-6", 'current = "lots"', "budget.current must be a number"),
@@ -55,31 +62,31 @@ def test_broken_spec_names_the_key(tmp_path, old, new, message):
     print(f"expecting: {message}")
     path = copy_without(tmp_path, DEFAULT.read_text(), old, new)
     with pytest.raises(SpecError, match=message):
-        spec.read_spec(path, ROOT)
+        spec.read_spec(path)
 
 
 def test_aim_takes_the_place_of_the_extra_capacitance(tmp_path):
     path = copy_without(tmp_path, DEFAULT.read_text(), "extra_capacitance = 2.0648e-12\n", "ugf_aim = 24e6\n")
-    assert spec.read_spec(path, ROOT).topology["ugf_aim"] == 24e6
+    assert spec.read_spec(path).topology["ugf_aim"] == 24e6
 
 
 def test_extra_capacitance_of_zero_is_accepted(tmp_path):
     path = copy_without(tmp_path, DEFAULT.read_text(), "extra_capacitance = 2.0648e-12", "extra_capacitance = 0.0")
-    assert spec.read_spec(path, ROOT).topology["extra_capacitance"] == 0.0
+    assert spec.read_spec(path).topology["extra_capacitance"] == 0.0
 
 
 def test_fold_ratio_just_past_one_is_accepted(tmp_path):
     path = copy_without(tmp_path, DEFAULT.read_text(), "fold_ratio = 1.2", "fold_ratio = 1.001")
-    assert spec.read_spec(path, ROOT).topology["fold_ratio"] == 1.001
+    assert spec.read_spec(path).topology["fold_ratio"] == 1.001
 
 
 def test_garbled_spec(tmp_path):
     path = tmp_path / "bad.toml"
     path.write_text("limits = [unclosed\n")
     with pytest.raises(SpecError, match="is garbled"):
-        spec.read_spec(path, ROOT)
+        spec.read_spec(path)
     with pytest.raises(SpecError, match="does not exist"):
-        spec.read_spec(tmp_path / "none.toml", ROOT)
+        spec.read_spec(tmp_path / "none.toml")
 
 
 def test_broken_limits(tmp_path):
@@ -94,3 +101,39 @@ def test_broken_limits(tmp_path):
     path.write_text(limits.replace("min = 60\n", "", 1))
     with pytest.raises(SpecError, match="has neither min nor max"):
         spec.read_limits(path)
+
+
+# Limits path relative to the specification's folder
+
+def test_limits_are_found_from_another_working_folder(tmp_path, monkeypatch):
+    print(f"reading {DEFAULT} from {tmp_path}")
+    monkeypatch.chdir(tmp_path)
+    specification = spec.read_spec(DEFAULT)
+    assert specification.limits.resolve() == LIMITS.resolve()
+    assert [corner.name for corner in specification.corners] == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+
+
+def test_limits_relative_to_the_working_folder_are_not_read(tmp_path, monkeypatch):
+    # Name the limits as the old working-folder path, which the specification's folder does not hold
+    path = tmp_path / "ota_fc.toml"
+    path.write_text(DEFAULT.read_text().replace(LIMITS_LINE, 'limits = "signoff/ota_fc.limits.toml"'))
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SpecError, match="does not exist"):
+        spec.read_spec(path)
+
+
+def test_written_data_reaches_the_same_limits(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    data = spec.read_data(DEFAULT)
+    assert Path(data["limits"]).resolve() == LIMITS.resolve()
+    for folder in (tmp_path / "one", tmp_path / "two" / "deeper"):
+        print(f"writing the default specification's data to {folder}")
+        folder.mkdir(parents=True)
+        written = spec.write_data(data, folder / "ota_fc.toml")
+        named = tomllib.loads(written.read_text())["limits"]
+        assert not Path(named).is_absolute()
+        assert spec.read_spec(written).limits.resolve() == LIMITS.resolve()
+
+    # Refuse data whose limits path no folder anchors
+    with pytest.raises(SpecError, match="which no folder anchors"):
+        spec.write_data(tomllib.loads(DEFAULT.read_text()), tmp_path / "loose.toml")

@@ -22,6 +22,7 @@ def load(relative):
 
 tc_scaled = load("studies/tc_scaled/run.py")
 attempts = load("studies/attempts/run.py")
+pole_impedance = load("studies/pole_impedance/run.py")
 
 HDL21 = """* two resistors
 .subckt ota_fc VDD VSS INP INN OUT
@@ -114,7 +115,7 @@ def test_listed_attempt3_is_the_default_specification():
     assert spec.with_settings(default, variant["set"], add=True) == default
 
     # Hold every setting that the search moves to the variant, so that none is left to the default
-    searched = explore.base_settings(default, ROOT / "specs" / "ota_fc.toml", ROOT)
+    searched = explore.base_settings(default, ROOT / "specs" / "ota_fc.toml")
     assert set(variant["set"]) == set(searched)
 
 
@@ -126,3 +127,34 @@ def test_optional_key_is_added_only_when_asked():
     assert added["topology"]["ugf_aim"] == 24e6 and "ugf_aim" not in default["topology"]
     with pytest.raises(spec.SpecError, match="has no section"):
         spec.with_settings(default, {"nosection.key": 1.0}, add=True)
+
+
+# Devices on F2 from an operating point
+
+def test_f2_terms_by_hand_and_a_missing_print_fails(tmp_path, monkeypatch):
+    devices = {name: {"model": "nfet_01v8", "fingers": 2} for name in ("M2", "M5", "M7")}
+    quantities = ("cdd", "cgdo", "capbd", "cgs", "cds", "cbs", "cgso", "capbs", "cgg", "cgbo", "gm", "gmbs", "gds")
+    values = dict(zip(quantities, (10e-15, 1e-15, 2e-15, -30e-15, 12e-15, -5e-15, 3e-15, 4e-15, 40e-15, 0.0,
+                                   1e-3, 0.2e-3, 0.01e-3)))
+
+    def printed(dropped=None):
+        lines = []
+        for name in devices:
+            probe = f"@m.xdut.{pole_impedance.cells.path_of(name)}x{name}_0.msky130_fd_pr__nfet_01v8"
+            lines += [f"{probe}[{quantity}] = {value:g}" for quantity, value in values.items() if quantity != dropped]
+        return "\n".join(lines)
+
+    corner = spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0][0]
+    monkeypatch.setattr(pole_impedance.sim, "run", lambda deck, folder, name: printed())
+    terms, conductance = pole_impedance.f2_terms(tmp_path / "block.spice", {"devices": devices}, corner, tmp_path)
+
+    # Hand calculation, two fingers each: a drain is 2 x 13 fF, M7's source 2 x (23 + 3 + 4) fF
+    print(f"terms {terms}, conductance {conductance}")
+    assert terms["M2 drain"] == pytest.approx(26e-15) and terms["M5 drain"] == pytest.approx(26e-15)
+    assert terms["M7 source"] == pytest.approx(60e-15)
+    assert conductance["gm7 + gmbs7"] == pytest.approx(2.4e-3)
+    assert conductance["gds of M2, M5 and M7"] == pytest.approx(0.06e-3)
+
+    monkeypatch.setattr(pole_impedance.sim, "run", lambda deck, folder, name: printed("capbs"))
+    with pytest.raises(SystemExit, match="printed no"):
+        pole_impedance.f2_terms(tmp_path / "block.spice", {"devices": devices}, corner, tmp_path)

@@ -2,12 +2,14 @@
 
 import json
 import math
+import os
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import cli, netlist, sweep
+from milliamp_sizer import cli, netlist, spec, sweep
 from milliamp_sizer.sweep import SweepError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -205,6 +207,30 @@ def test_stamp_ignores_files_other_than_py_and_j2(project):
     before = project_stamp(project)
     (project / "milliamp_sizer/notes.txt").write_text("scratch\n")
     assert project_stamp(project) == before
+
+
+def test_stamp_digests_the_limits_beside_the_specification(project, monkeypatch):
+    print("stamping the scratch project from the repository's working folder")
+    monkeypatch.chdir(ROOT)
+    limits = project / "signoff/ota_fc.limits.toml"
+    assert sweep.limits_path(project / "specs/ota_fc.toml").resolve() == limits.resolve()
+    parts = sweep.inputs(project / "specs/ota_fc.toml", project, package=project / "milliamp_sizer")
+    assert parts["limits"] == sweep.file_digest(limits)
+
+
+# A point written to its own folder
+
+def test_point_folder_reaches_the_specification_s_limits(tmp_path):
+    case = ROOT / "tests" / "cases" / "spec_vicm09" / "ota_fc_lvt.toml"
+    folder = tmp_path / "runs" / "p0"
+    print(f"sizing and netlisting {case.name} in {folder}")
+    data = spec.with_settings(spec.read_data(case), {"budget.current": 220e-6})
+    parsed, design, spice = sweep.size_and_netlist(data, folder, path="jinja2")
+    written = tomllib.loads((folder / "ota_fc.toml").read_text())["limits"]
+    assert written == os.path.relpath(case.parent / "limits.toml", folder)
+    assert parsed.limits.resolve() == (case.parent / "limits.toml").resolve()
+    assert spec.recorded(folder / "sizing.json").path == folder / "ota_fc.toml"
+    assert spice.is_file() and design["rows"]["supply_current"]["worst"] < 240
 
 
 # Reading a stored result back

@@ -68,6 +68,7 @@ def test_lookup_matches_direct_operating_point(tmp_path, name, pair, l_um, vds, 
         "gds": (point.gds_w * width_m, direct["gds"]),
         "cgg": (point.cgg_w * width_m, direct["cgg"]),
         "cdd": (point.cdd_w * width_m, direct["cdd"]),
+        "css": (point.css_w * width_m, direct["css"]),
     }
     for label, (table_value, direct_value) in checks.items():
         print(f"  {label}: table {table_value:.4g}, direct {direct_value:.4g}")
@@ -300,7 +301,7 @@ def test_cli_lookup_prints_every_figure():
     result = msizer("lookup", "nfet_01v8", "--pair", "tt27", "--l", "1", "--vds", "0.6", "--id-per-w", "0.5")
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    for name in ("vgs", "gm/id", "gm/gds", "cgg/w", "cdd/w", "sid/w at 1000 Hz", "sid/w at 100000 Hz",
+    for name in ("vgs", "gm/id", "gm/gds", "cgg/w", "cdd/w", "css/w", "sid/w at 1000 Hz", "sid/w at 100000 Hz",
                  "sid/w at 1e+06 Hz"):
         assert f"\n{name} = " in "\n" + result.stdout, name
 

@@ -24,8 +24,8 @@ def main():
     args = parser.parse_args()
     listed = tomllib.loads(Path(args.variants).read_text())["variant"]
     variants = [variant for variant in listed if not args.only or variant["name"] in args.only]
-    base = tomllib.loads(SPEC.read_text())
-    rows = spec.read_spec(SPEC, ROOT).rows
+    base = spec.read_data(SPEC)
+    rows = spec.read_spec(SPEC).rows
 
     # Size, netlist and run every variant on the loop, noise, swing and dc benches at every corner
     points = [{"index": number, "settings": variant["set"]} for number, variant in enumerate(variants)]

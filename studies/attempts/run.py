@@ -19,7 +19,7 @@ SWING_CORNERS = ("ss_hot", "ff_hot")
 def prepare(variant, default, base, folder):
     """Size and netlist one variant, and return its specification and sizing."""
     data = spec.with_settings(spec.with_settings(default, base), variant["set"])
-    parsed, design, _ = sweep.size_and_netlist(data, ROOT, folder, path="jinja2")
+    parsed, design, _ = sweep.size_and_netlist(data, folder, path="jinja2")
     return parsed, design, data == default
 
 
@@ -31,7 +31,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args()
     listed = tomllib.loads(Path(args.variants).read_text())
-    default = tomllib.loads((HERE / "attempt2.toml").read_text())
+    default = spec.read_data(HERE / "attempt2.toml")
     variants = [v for v in listed["variant"] if not args.only or v["name"] in args.only]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -4,7 +4,8 @@ Single device operating point at a set drain current
 vd d 0 %(vd)s
 vg g 0 0
 vb b 0 %(vb)s
-xm1 d g 0 b %(model)s w=%(w)s l=%(l)s nf=%(nf)s ad=%(ad)s as=%(ad)s pd=%(pd)s ps=%(pd)s
+vs s 0 dc 0 ac 1
+xm1 d g s b %(model)s w=%(w)s l=%(l)s nf=%(nf)s ad=%(ad)s as=%(ad)s pd=%(pd)s ps=%(pd)s
 
 .control
 * Find the gate voltage that draws the set current
@@ -33,5 +34,10 @@ echo "cgg = $&cgg_op"
 echo "cdd = $&cdd_op"
 echo "vth = $&vth_op"
 echo "vdsat = $&vdsat_op"
+
+* Read the source's capacitance from the imaginary part of its admittance at 1 MHz, the rest at AC ground
+ac lin 1 1meg 1meg
+let css_ac = abs(imag(i(vs))) / (2 * pi * 1e6)
+echo "css = $&css_ac"
 .endc
 .end

@@ -79,6 +79,10 @@ let z_corner = z_low / sqrt(2)
 meas ac f_pole when transimpedance = z_corner fall = 1
 meas ac z_peak max transimpedance
 
+* Read the corner from the peak too, because |v(X)| rises before it falls
+let z_peak_corner = z_peak / sqrt(2)
+meas ac f_pole_peak when transimpedance = z_peak_corner fall = 1
+
 * Read the capacitance that the test current sees at X
 * The source pulls the test current out of X, so the node's admittance is -1/v(x).
 let admittance = -1 / v(x)
@@ -87,6 +91,7 @@ meas ac c_low find node_capacitance at = 1meg
 echo "z_low = $&z_low"
 echo "z_peak = $&z_peak"
 echo "f_pole = $&f_pole"
+echo "f_pole_peak = $&f_pole_peak"
 echo "c_low = $&c_low"
 .endc
 .end

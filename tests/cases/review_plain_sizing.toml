@@ -2,7 +2,7 @@
 
 # Every L is 1 um and each sink is 80/1 um at about 80 uA, as in finding R1
 # The reference is 5 uA, so that the tail and sinks mirror it in whole fingers of 5 um or more
-limits = "signoff/ota_fc.limits.toml"
+limits = "../../signoff/ota_fc.limits.toml"
 block = "ota_fc_review"
 
 [supply]

@@ -65,24 +65,24 @@ Look a point up by its current density:
 | `--id-per-w` | drain current density in uA/um, at least 0.02 (20 nA/um) |
 | `--vsb` | source-body voltage magnitude in V, from 0 to 0.4 (default 0) |
 
-It prints VGS, gm/ID, gm/gds, gm/W, Cgg/W (intrinsic gate capacitance plus the three overlaps), Cdd/W (intrinsic drain capacitance, gate-drain overlap and the drain junction), vth, vdsat, and the drain noise per um of width at the four frequencies. The noise is interpolated as SID/gm^2 over log density and scaled by the point's gm^2, so it stands for VDS = 0.3 V at any VDS you give. Lookups go by ID/W because the pfet's gm/ID is not monotonic in VSG at ss -40 C (at L = 1 um it reaches 21 /V at three values of VSG). Between two VSB points a lookup finds the point at the density in each VSB row and blends the two in the square root of 0.85 V + VSB, which the body effect follows. A straight line in VSB had put VGS up to 4 mV low between the rows, and three points between them now lie within 1 mV of a direct ngspice operating point (`tests/test_tables.py::test_lookup_between_vsb_points_matches_direct_operating_point`). A density below 20 nA/um or above the sweep, an L, VDS or VSB outside the table, a missing or garbled table, an unknown device and any kit other than sky130A are errors. In Python, `milliamp_sizer.tables.lookup()` takes the same point in SI units (L in m, ID/W in A/m, which equals uA/um).
+It prints VGS, gm/ID, gm/gds, gm/W, Cgg/W (intrinsic gate capacitance plus the three overlaps), Cdd/W (intrinsic drain capacitance, gate-drain overlap and the drain junction), Css/W (the source's own capacitance, the negative sum of the source column's gate, drain and body terms of the charge matrix, plus the gate-source overlap and the source junction), vth, vdsat, and the drain noise per um of width at the four frequencies. The noise is interpolated as SID/gm^2 over log density and scaled by the point's gm^2, so it stands for VDS = 0.3 V at any VDS you give. Lookups go by ID/W because the pfet's gm/ID is not monotonic in VSG at ss -40 C (at L = 1 um it reaches 21 /V at three values of VSG). Between two VSB points a lookup finds the point at the density in each VSB row and blends the two in the square root of 0.85 V + VSB, which the body effect follows. A straight line in VSB had put VGS up to 4 mV low between the rows, and three points between them now lie within 1 mV of a direct ngspice operating point (`tests/test_tables.py::test_lookup_between_vsb_points_matches_direct_operating_point`). A density below 20 nA/um or above the sweep, an L, VDS or VSB outside the table, a missing or garbled table, an unknown device and any kit other than sky130A are errors. In Python, `milliamp_sizer.tables.lookup()` takes the same point in SI units (L in m, ID/W in A/m, which equals uA/um).
 
 On this machine's 8 cores `msizer tables --force` built all twenty tables in 41 s on 2026-12-25, 55 s with the plots (the ten of the two standard devices took 28 s to 35 s before the low-threshold devices were added). `python studies/table_speed/run.py` times one table against a plain loop that starts ngspice once per bias point, in the same run. Its run on 2026-12-25 built the nfet tt27 table (635,310 DC points and 65 noise points) in 15.0 s, against 2.83 s a point for the loop, a ratio of about 120,000.
 
 ## Sizing
 
-`msizer size specs/ota_fc.toml` (or `make size`) sizes `ota_fc` and writes `build/ota_fc/sizing.json` and a short `build/ota_fc/sizing.md`. The specification file holds the supply, the 2 pF load, the current budget and the topology choices, and names the locked limits file, from which the sizer reads the rows, the corners, vicm and vocm.
+`msizer size specs/ota_fc.toml` (or `make size`) sizes `ota_fc` and writes `build/ota_fc/sizing.json` and a short `build/ota_fc/sizing.md`. The specification file holds the supply, the 2 pF load, the current budget and the topology choices, and names the locked limits file, from which the sizer reads the rows, the corners, vicm and vocm. The limits path is read relative to the specification's own folder, not the working folder, so `specs/ota_fc.toml` names `../signoff/ota_fc.limits.toml`.
 
 | section | holds |
 |---|---|
-| `limits` | the limits file, `signoff/ota_fc.limits.toml` |
+| `limits` | the limits file, relative to the specification's folder |
 | `[budget] current` | all current from VDD at tt under ngspice's resistor model, bias included |
 | `[topology]` | the folding branch current over the input device's (`fold_ratio`, above 1), the VDS margin of the sinks over their vdsat (`vdsat_margin`) and of the current sources (`source_margin`, the sinks' when left out), the form of the cascode bias legs (`cascode_bias`, `"diode"` or `"replica"`), the extra output capacitance (`extra_capacitance` in F) or the unity-gain frequency aimed at the weakest corner (`ugf_aim`) from which the sizer finds it, the widest finger and the largest MIM unit |
 | `[roles.NAME]` | device, gate length and ID/W of each amplifier role (input, tail, sink, ncascode, pcascode, source) |
 | `[bias]` | the beta-multiplier's device, length, reference current, device ratio K, density of its unit device and the width of its res_generic_nd |
 | `[startup]` | device and size of the start-up injector, and device, size and count of the pull-up stack |
 
-The sizer splits the budget into the tail, the folding branches and the bias legs, each leg one or more units of the reference current. The tail and the sinks are whole numbers of a mirror unit, the fingers that carry the reference current at the role's density, and their bias legs are one such unit. A unit is one finger, or several equal fingers when the density asks for more than 7 um, and every finger sits in the model bin from 5 um to 7 um that the tables hold. A density whose unit no whole count of such fingers makes up (from 7 um to 10 um, or from 14 um to 15 um) is an error. Each unit's diode sits at VGS while the tail sits across its headroom and the sinks sit near vdsat, so a sink finger carries about 7 percent less than its diode at tt. The sizer reads that share from the tables at tt and counts the units so that the tail, the folding branches (`fold_ratio` times the input device's current) and the budget hold in current, not only in finger ratios. The other devices get their current over their role's density, in the fewest fingers of at most 7 um, and the input devices a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The extra MIM capacitance on OUT is the specification's `extra_capacitance`, or else the one that runs the weakest corner at the aimed unity-gain frequency.
+The sizer splits the budget into the tail, the folding branches and the bias legs, each leg one or more units of the reference current. The tail and the sinks are whole numbers of a mirror unit, the fingers that carry the reference current at the role's density, and their bias legs are one such unit. A unit is one finger, or several equal fingers when the density asks for more than 7 um, and every finger sits in the model bin from 5 um to 7 um that the tables hold. A density whose unit no whole count of such fingers makes up (from 7 um to 10 um, or from 14 um to 15 um) is an error. Each unit's diode sits at VGS while the tail sits across its headroom and the sinks sit near vdsat, so a sink finger carries about 7 percent less than its diode at tt. The sink diode MB6 in turn carries what its leg source MB5, a tail unit, passes at VDD less MB6's VGS. The sizer reads that share from the tables at tt and counts the units so that the tail, the folding branches (`fold_ratio` times the input device's current) and the budget hold in current, not only in finger ratios. The other devices get their current over their role's density, in the fewest fingers of at most 7 um, and the input devices a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt with MB1 carrying what the PMOS mirror output MB4 passes at its own VSD, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The extra MIM capacitance on OUT is the specification's `extra_capacitance`, or else the one that runs the weakest corner at the aimed unity-gain frequency.
 
 The legs that set VBN2 and VBP2 are sized at tt to hold the sinks and the current sources at their vdsat plus their margins, in one of two forms:
 
@@ -95,22 +95,33 @@ A leg that cannot reach the bin at the reference current takes two or three unit
 
 A narrow finger has its own threshold in the kit's models. An operating point of a sizing whose mirror legs were single narrow fingers (1.67 um against the tail's 6.31 um fingers) ran the tail at 63 percent of its predicted current at tt, and with a 1.4/1.5 um VBP2 diode it held the current sources 37 mV inside their vdsat. Unit fingers and the lengthened diodes brought the tail to within 10 percent of the prediction and both sets of devices to 26 mV to 53 mV over their vdsat at every corner (`msizer op`, below).
 
-At every corner, under both resistor models, the sizer then solves the beta-multiplier for its running current with the tables (`milliamp_sizer.resistors` gives the resistance ngspice simulates and the one silicon would have, with the res_xhigh_po body scaled by the kit's tc1 and tc2), reads the tail and the sinks at their own drain voltages, solves the cascode legs for the folding and source nodes, and predicts from the hand model (`milliamp_sizer.model`) the gain, the unity-gain frequency, the folding, mirror and PMOS cascode poles, the phase margin, the input noise at 100 kHz with each device's share, the swing and the supply current. Each binding row is judged at its worst corner and resistor model. A budget that cannot reach the unity-gain frequency at the weakest corner, that passes the supply current limit, or that leaves the tail without headroom at vicm is an error naming the row, the corner and the shortfall. Other rows that the model predicts will miss are printed and listed in `sizing.json` under `predicted_misses`.
+At every corner, under both resistor models, the sizer then solves the beta-multiplier for its running current with the tables (`milliamp_sizer.resistors` gives the resistance ngspice simulates and the one silicon would have, with the res_xhigh_po body scaled by the kit's tc1 and tc2), reads every mirror output of the bias and the amplifier at its own drain voltage, solves the cascode legs for the folding and source nodes, and predicts from the hand model (`milliamp_sizer.model`) the gain, the unity-gain frequency, the folding, mirror and PMOS cascode poles, the phase margin, the input noise at 100 kHz with each device's share, the swing and the supply current. Each binding row is judged at its worst corner and resistor model. A budget that cannot reach the unity-gain frequency at the weakest corner, that passes the supply current limit, or that leaves the tail without headroom at vicm is an error naming the row, the corner and the shortfall. Other rows that the model predicts will miss are printed and listed in `sizing.json` under `predicted_misses`. The bias mirrors matter most with a low-threshold tail device. Its diode MB3 sits at a VSG well under the VSD of its outputs, and its output resistance is low. The sizer once took every mirror output of the bias at its diode's current. On `tests/cases/spec_vicm09/ota_fc_lvt_tail.toml` (input pair and tail `pfet_01v8_lvt`, vicm 0.9 V) it then predicted 239.9 uA at tt, while an operating point of the sized block read 302.7 uA, with MB4 at 11 percent and MB5 at 12 percent over MB3 and the reference at 2.82 uA against 2.5 uA (`msizer size`, `msizer netlist` and `msizer op` on 2026-12-26). The sizer now also sets the bias resistor and the sink units for those ratios. The same specification then gave a block that read 243.9 uA at tt against 244.6 uA predicted and a budget of 238.4 uA, with the reference at 2.487 uA. `tests/test_sizing.py::test_low_threshold_tail_supply_matches_an_operating_point` sizes that specification and holds the supply current within 5 percent of an operating point at tt, the reference within 3 percent and the supply current within 5 percent of the budget. An `ugf_aim` above the unity-gain frequency that the weakest corner reaches with no extra capacitance cannot be met, so none is added and `ugf_aim` joins the predicted misses. `msizer size` then prints the aim with the figure reached, its corner and its resistor model, which `sizing.json` keeps under `ugf_aim`.
 
-The hand model follows the course notes on folded-cascode and telescopic op amps (sections Load compensation and Slew rate) and CMOS Circuit Design, Layout, and Simulation (section 21.2.2). The output capacitance is the load, the extra MIM capacitance, the drains of M7 and M9, and the gate of the inverting input device, which the unity-feedback loop hangs on OUT (its gate-drain part whole and the rest half, because the tail follows half the input). The mirror pole is gm10 over the mirror-node capacitance, with its zero at twice the pole. The pole at the source of the output-side PMOS cascode M9 also comes with a zero at twice its frequency, because only the mirrored half of the signal passes M9. The swing is the output range over which gm1 times the output resistance, with each cascode's gds read from the tables at its VDS, stays within 6 dB of its peak. The input noise sums the drain noise of the input devices, the sinks and the current sources, and the cascodes add none.
+`sizing.json` also records the specification it was sized from, under `specification`:
+
+| key | holds |
+|---|---|
+| `path` | the specification's path as given to `msizer size`, which `spec` also holds |
+| `relative` | the same file, relative to the folder of `sizing.json` |
+| `sha256` | the SHA-256 of the specification file |
+| `limits` | the `path`, `relative` and `sha256` of its limits file |
+
+`msizer netlist`, `op`, `sim`, `report` and `layout` take the specification that the sizing records. They look for it from the folder of `sizing.json` first, so the record holds when you run from another folder or copy the whole tree. Their `--spec` option may only name that same file. A `--spec` that names another file, a specification or limits file whose SHA-256 differs from the record, and a sizing without the record all end the command with `msizer: error:` and exit code 1 before any file is written or any simulation starts. Run `msizer size` again after you change the specification or its limits.
+
+The hand model follows the course notes on folded-cascode and telescopic op amps (sections Load compensation and Slew rate) and CMOS Circuit Design, Layout, and Simulation (section 21.2.2). The output capacitance is the load, the extra MIM capacitance, the drains of M7 and M9, and the gate of the inverting input device, which the unity-feedback loop hangs on OUT (its gate-drain part whole and the rest half, because the tail follows half the input). The folding pole is gm7 + gmbs7, with the output conductance of M2, M5 and M7, over the capacitance of F2: the drains of M2 and M5 and the source of M7, whose own capacitance Css comes from the tables. The mirror pole is gm10 over the capacitance of X (the gates of M10 and M11 and the drains of M8 and M6), with its zero at twice the pole. The pole at the source of the output-side PMOS cascode M9 (the drain of M11 and M9's Css) also comes with a zero at twice its frequency, because only the mirrored half of the signal passes M9. Each node's cascode gate is taken at AC ground, so neither the rise of F2's impedance as VBN2 follows it nor the lag of S1 inside the mirror's diode loop is in the model (section Report). The swing is the output range over which gm1 times the output resistance, with each cascode's gds read from the tables at its VDS, stays within 6 dB of its peak. The input noise sums the drain noise of the input devices, the sinks and the current sources, and the cascodes add none.
 
 The run of `msizer size specs/ota_fc.toml` on 2026-12-26 on the default specification predicted these worst figures:
 
 | row | worst prediction | corner | resistor model | predicted |
 |---|---|---|---|---|
-| dc_gain | 61.2 dB | ss_cold | silicon | meets |
-| ugf | 24.1 MHz | ss_hot | ngspice | meets |
-| phase_margin | 66.9 deg | ff_cold | silicon | meets |
-| input_noise | 19.8 nV/rtHz | ss_hot | ngspice | meets |
-| supply_current | 348 uA | ff_hot | silicon | meets |
+| dc_gain | 61.1 dB | ss_cold | silicon | meets |
+| ugf | 23.8 MHz | ss_cold | silicon | meets |
+| phase_margin | 71.3 deg | ff_cold | silicon | meets |
+| input_noise | 19.9 nV/rtHz | ss_hot | ngspice | meets |
+| supply_current | 357 uA | ff_hot | silicon | meets |
 | output_swing | 0.901 V | ss_hot | silicon | misses by 0.099 V |
 
-The default specification is attempt 3 of the design review (section Attempts at ss_hot of `doc/design_review.rst`): the widest point of the design-space search's swing front at which the hand model holds every other row, with its sinks 7.5 mV further over their vdsat. The benches below give the simulated figures. Against them the hand model reads the gain 0.5 dB high (60.7 dB simulated at ss_cold), the phase margin 3.0 deg low (69.9 deg at ff_cold), the unity-gain frequency 6 percent high (22.8 MHz at ss_hot) and the swing at ss_hot 42 mV low under the silicon resistor and 21 mV low under ngspice's (0.943 V simulated). `studies/attempts/` sizes and simulates the variants that led to attempt 2, `studies/attempt3/` the candidates toward attempt 3, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
+The default specification is attempt 3 of the design review (section Attempts at ss_hot of `doc/design_review.rst`): the widest point of the design-space search's swing front at which the hand model holds every other row, with its sinks 7.5 mV further over their vdsat. The benches below give the simulated figures. Against them the hand model reads the gain 0.4 dB high (60.7 dB simulated at ss_cold), the phase margin 1.4 deg high (69.9 deg at ff_cold), the unity-gain frequency 7 percent high at ss_hot under ngspice's resistor (22.7 MHz simulated) and the swing at ss_hot 42 mV low under the silicon resistor and 22 mV low under ngspice's (0.943 V simulated). Before the folding-node capacitance was corrected (finding V4 of the design review) the model read the phase margin 3.0 deg low. It now reads it high, because the cascode gate lines VBN2 and VBP2 follow their nodes near the unity-gain frequency and the model holds them at AC ground. `studies/attempts/` sizes and simulates the variants that led to attempt 2, `studies/attempt3/` the candidates toward attempt 3, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
 
 ## Design-space search
 
@@ -125,9 +136,9 @@ The default specification is attempt 3 of the design review (section Attempts at
 | `vdsat_margin`, `source_margin` | 10 mV to 80 mV |
 | `cascode_bias` | `"diode"` or `"replica"` |
 | `extra_capacitance` | 0 to 4 pF |
-| `[budget] current` | 150 uA up to the budget at which the specification's own point draws the supply row's 400 uA at its worst crossing under both resistor models |
+| `[budget] current` | 150 uA up to the budget at which the specification's own point draws the supply row's 400 uA at its worst crossing under both resistor models, or up to 400 uA itself when that point cannot be sized |
 
-The search sizes `--count` points (default 800) from `--seed` (default 1), so the same command gives the same points. The first is the specification's own point and a quarter are drawn at random. The rest move one or more settings of the eight best points found so far, by less as the search goes on, and a point drawn twice is moved again so that no point is sized twice. It runs as many points at once as there are cores (`--jobs` sets fewer) and prints its progress after each 64. A point that cannot be sized, such as a mirror unit between whole finger counts or a device outside the tables, is kept with its reason and ranked last. `--budget-max` and `--budget-min` narrow the budgets.
+The search sizes `--count` points (default 800) from `--seed` (default 1), so the same command gives the same points. The first is the specification's own point and a quarter are drawn at random. The rest move one or more settings of the eight best points found so far, by less as the search goes on, and a point drawn twice is moved again so that no point is sized twice. It runs as many points at once as there are cores (`--jobs` sets fewer) and prints its progress after each 64. A point that cannot be sized, such as a mirror unit between whole finger counts or a device outside the tables, is kept with its reason and ranked last. The specification's own point is kept the same way. Its predicted supply current then cannot bound the budget, so the search takes the supply row's limit as the largest budget and prints a line saying so. This happens at vicm 0.9 V with the standard input pair, which leaves the tail no headroom, while points with the low-threshold pair still size. `--budget-max` and `--budget-min` narrow the budgets.
 
 It writes to `build/explore/` (`--out` elsewhere):
 
@@ -138,7 +149,7 @@ It writes to `build/explore/` (`--out` elsewhere):
 | `points.json` | every point with its settings, margins and predicted figures |
 | `candidates.md`, `candidates.json` | with `--simulate K`, the simulated and predicted figures of K candidates at every corner |
 
-`--simulate K` netlists K candidates and runs the loop, noise, swing and dc benches at every corner, one thread a run. The candidates are the two widest front points at which the model holds every other row, and then the best-ranked points, each new arrangement of devices and lengths taken before a second point of one already taken. They are listed by the rows they miss in simulation, fewest first, and then by their worst simulated margin, and the command names the first. When some row is met at every corner by no point of the search, the command writes its tables, prints `msizer: error:` with each such row, its worst corner and the best point's figure, and exits with 1.
+`--simulate K` netlists K candidates and runs the loop, noise, swing and dc benches at every corner, one thread a run. The candidates are the two widest front points at which the model holds every other row, and then the best-ranked points, each new arrangement of devices and lengths taken before a second point of one already taken. They are listed by the rows they miss in simulation, fewest first, and then by their worst simulated margin, and the command names the first. When some row is met at every corner by no point of the search, the command writes its tables, prints `msizer: error:` with each such row, its worst corner and the best point's figure, and exits with 1. When no point could be sized at all, the error names every binding row and the first reason. Each candidate's specification is written to its own folder with its limits path rewritten to reach the same limits file.
 
 The run of `time .venv/bin/msizer explore specs/ota_fc.toml` on 2026-12-26 took 1 min 41 s of wall time on this machine's 8 cores, with 10 min 42 s of user time, and printed:
 
@@ -189,9 +200,9 @@ The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built
 
 ## Operating point
 
-`msizer op` (part of `make`) runs one ngspice `.op` of the block at each corner of the specification, with both inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. It writes `build/ota_fc/op.md`, and keeps the points with the netlist's SHA-256 in `build/ota_fc/op.json` for `msizer report`. The table gives for every device its current, VGS - Vth, VDS, vdsat, the margin of VDS over vdsat and its region, the tail's headroom, and the devices not in saturation. `--corner tt ss_cold` runs some corners only. Each run has its own folder under `build/ota_fc/runs/` and one thread. The model, temperature and parameter lines of a corner are those that `signoff` writes for the same corner.
+`msizer op` (part of `make`) runs one ngspice `.op` of the block at each corner of the specification that the sizing records, with both inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. It writes `build/ota_fc/op.md`, and keeps the points with the netlist's SHA-256 in `build/ota_fc/op.json` for `msizer report`. The table gives for every device its current, VGS - Vth, VDS, vdsat, the margin of VDS over vdsat and its region, the tail's headroom, and the devices not in saturation. `--corner tt ss_cold` runs some corners only. Each run has its own folder under `build/ota_fc/runs/` and one thread. The model, temperature and parameter lines of a corner are those that `signoff` writes for the same corner.
 
-The run of `msizer op` on 2026-12-26 found every amplifier and bias device in saturation at all five corners. The tail has 238 mV of headroom over its vdsat at ss_cold and 439 mV at tt. The sinks sit 29 mV to 47 mV and the current sources 19 mV to 27 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
+The run of `msizer op --jobs 5` on 2026-12-26 found every amplifier and bias device in saturation at all five corners. The tail has 239 mV of headroom over its vdsat at ss_cold and 440 mV at tt. The sinks sit 29 mV to 48 mV and the current sources 19 mV to 28 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
 
 ## Benches
 
@@ -209,21 +220,21 @@ Each row of the specification is judged by a plain ngspice deck in `benches/`. A
 
 `signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier and a gain of 1000 that turns to 490 or 510 outside a window for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it, and checks the integrated noise against the spectrum and a 1/f plus white fit.
 
-The run of `signoff run signoff/ota_fc.toml --only spec,goals -j 4` on 2026-12-26 gave these figures on the schematic of the default sizing (attempt 3):
+The run of `signoff run signoff/ota_fc.toml -j 3` on 2026-12-26, in a copy of the tree, gave these figures on the schematic of the default sizing (attempt 3, as the bias correction of finding V5 re-sized it):
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| dc_gain (dB) | 61.48 | 60.74 | 60.69 | 62.13 | 62.06 | >= 60 |
-| ugf (MHz) | 27.60 | 22.82 | 23.18 | 35.18 | 36.91 | >= 20 |
-| phase_margin (deg) | 74.13 | 76.31 | 73.42 | 73.79 | 69.89 | >= 65 |
-| input_noise (nV/rtHz) | 15.86 | 19.24 | 13.76 | 17.63 | 12.46 | <= 25 |
-| supply_current (uA) | 240.9 | 264.6 | 179.4 | 332.1 | 231.9 | <= 400 |
-| output_swing (V) | 1.140 | 0.943 | 1.163 | 1.068 | 1.303 | >= 1.0 |
-| slew (V/us, stretch) | 17.31 | 16.06 | 12.06 | 25.80 | 19.90 | >= 50 |
-| psrr (dB, stretch) | 55.68 | 54.76 | 53.21 | 58.35 | 57.34 | >= 40 |
-| integrated_noise (uVrms, stretch) | 17.14 | 20.60 | 14.82 | 19.09 | 13.57 | <= 20 |
+| dc_gain (dB) | 61.47 | 60.78 | 60.69 | 62.15 | 62.03 | >= 60 |
+| ugf (MHz) | 27.40 | 22.66 | 23.01 | 34.94 | 36.64 | >= 20 |
+| phase_margin (deg) | 74.11 | 76.29 | 73.40 | 73.78 | 69.86 | >= 65 |
+| input_noise (nV/rtHz) | 15.91 | 19.31 | 13.80 | 17.70 | 12.49 | <= 25 |
+| supply_current (uA) | 239.1 | 262.7 | 178.1 | 329.7 | 230.1 | <= 400 |
+| output_swing (V) | 1.140 | 0.943 | 1.164 | 1.067 | 1.303 | >= 1.0 |
+| slew (V/us, stretch) | 17.17 | 15.96 | 11.96 | 25.63 | 19.75 | >= 50 |
+| psrr (dB, stretch) | 55.62 | 54.71 | 53.16 | 58.30 | 57.28 | >= 40 |
+| integrated_noise (uVrms, stretch) | 17.20 | 20.66 | 14.85 | 19.15 | 13.60 | <= 20 |
 
-The offset row read a sigma of 1.97 mV over its 40 samples at tt, against 2 mV, with the 0.5 um pair of attempt 3 (attempt 2's 0.75 um pair read 1.57 mV). Once the netlist placed the three cells it read 1.88 mV, because the kit draws each finger's mismatch in the order of the netlist's lines, so the 40 samples are another draw. Every binding row holds at every corner but the swing, which misses at ss_hot by 57 mV, and `signoff/pending` carries it with its worst figure. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
+The offset row read a sigma of 1.82 mV over its 40 samples at tt, against 2 mV, with the 0.5 um pair of attempt 3 (attempt 2's 0.75 um pair read 1.57 mV). The kit draws each finger's mismatch in the order of the netlist's lines, so a netlist with other lines is another draw of the 40 samples (1.97 mV for the flat netlist of attempt 3, 1.88 mV once it placed the three cells). Every binding row holds at every corner but the swing, which misses at ss_hot by 57 mV, and `signoff/pending` carries it with its worst figure. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
 
 ### Convergence and bench times
 
@@ -266,7 +277,7 @@ In the run of `signoff run signoff/ota_fc.toml --only spec,goals` on 2026-12-25 
 .venv/bin/msizer sim benches/startup.sp --corner ss_cold --max settle_zero_us=20
 ```
 
-`msizer sim DECK` runs any bench of `benches/` on `build/ota_fc/ota_fc.spice` at the corners you name (all by default), one folder and one thread a run, prints every `name = value` it prints, merges them into `build/ota_fc/results.json`, and exits 1 when a `--max` or `--min` bound is missed or a bound's figure is missing.
+`msizer sim DECK` runs any bench of `benches/` on `build/ota_fc/ota_fc.spice` at the corners you name, by default every corner of the specification that the sizing records (`--sizing`, default `build/ota_fc/sizing.json`), one folder and one thread a run, prints every `name = value` it prints, merges them into `build/ota_fc/results.json`, and exits 1 when a `--max` or `--min` bound is missed or a bound's figure is missing.
 
 ## Report
 
@@ -285,7 +296,7 @@ It writes `build/ota_fc/report.md` with three plots beside it. `report_loop.png`
 | `--out` | folder of the report, its plots and its runs (default `build/ota_fc`) |
 | `--corner` | corners to run, such as `--corner tt ss_hot` (default all of the specification's) |
 | `--jobs` | ngspice runs at once (default one a core) |
-| `--spec` | specification that names the corners (default `specs/ota_fc.toml`) |
+| `--spec` | specification that names the corners, which must be the one the sizing records (default that one) |
 | `--bench-runs` | the `spec` folder that `signoff run` leaves, such as `build/signoff/ota_fc/spec`, whose loop, noise, swing and dc runs the report reads instead of running them |
 | `--op-points` | the points that `msizer op` keeps beside its table, such as `build/ota_fc/op.json`, which the report reads instead of running the operating point |
 
@@ -304,7 +315,7 @@ When `signoff run` has just simulated the same netlist, you can give the report 
 | shares of the input pair, the sinks and the current sources | `noise_shares` | the noise bench's per-device noise at 100 kHz |
 | supply current | `supply` | the dc bench's `idd_ua` |
 
-A pole run copies the netlist with an AC current source from ground into F2 or X inside `ota_fc`, holds the block in unity feedback at its operating point with 1 F from OUT to ground, and reads the frequency where |v(node)| falls to 0.707 of its value at 10 kHz. A node whose value moves more than 1 percent in the first decade fails the run, because it has no low-frequency value to fall from. Neither node falls straight from its low-frequency value. At tt the impedance at F2 first rises by 26 percent near 25 MHz, and that at X by 23 percent near 220 MHz. For the noise shares, the noise bench's copy runs its `.noise` with a points-per-summary argument, so that ngspice keeps each device's output noise in the plot `noise1`. The report adds the noise power of every finger of M1 and M2, of M4 and M5, and of M10 and M11, and refers each sum to INP by the gain the bench itself uses, the ratio of its output to its input noise. What the three groups leave, from the cascodes, the tail and the bias, is listed below the noise table.
+A pole run copies the netlist with an AC current source from ground into F2 or X inside `ota_fc`, holds the block in unity feedback at its operating point with 1 F from OUT to ground, writes |v(node)| from 10 kHz to 100 GHz at 100 points a decade, and reads the frequency where it falls to 0.707 of its peak, interpolated in log frequency and log magnitude. Neither node's impedance falls straight from its low-frequency value. At tt the impedance at F2 first rises by 24 percent near 30 MHz, because VBN2 has no AC ground and follows F2 through M7's gate-source capacitance. That at X rises to about twice its value near 300 MHz, because the current M10 returns through M8 lags by the charging of S1. A reading from the 10 kHz value, which the report took until `studies/pole_impedance/` showed the rise, lands 29 to 56 percent further out. With OUT free in unity feedback the reading from the peak moves by at most 6 percent. A node whose value moves more than 1 percent in the first decade, a curve that never falls 3 dB below its peak, and a missing or garbled curve file fail the run. For the noise shares, the noise bench's copy runs its `.noise` with a points-per-summary argument, so that ngspice keeps each device's output noise in the plot `noise1`. The report adds the noise power of every finger of M1 and M2, of M4 and M5, and of M10 and M11, and refers each sum to INP by the gain the bench itself uses, the ratio of its output to its input noise. What the three groups leave, from the cascodes, the tail and the bias, is listed below the noise table.
 
 The report opens with a summary of the differences, figure by figure and corner by corner, and a table of every figure past 25 percent. A table for each group of figures follows, with these columns:
 
@@ -319,20 +330,20 @@ The report opens with a summary of the differences, figure by figure and corner 
 
 The report also names the netlist path, hdl21 or jinja2, from the netlist's header. A netlist without that line, a run that fails, a figure that a run does not print or prints garbled, a curve or noise file that is missing or short, a missing prediction and a missing section each stop the report with exit code 1 and a message that names what is missing. The last report and its runs are removed first, so a failed run leaves no report behind.
 
-The run of `.venv/bin/msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json --jobs 2` on 2026-12-26, on the sign-off runs of the section Benches and the operating points of `msizer op`, took 17 s. (On 2026-12-25 a report that ran its own benches took 20 s, against 13 min 17 s with the old swing bench.) Ten of the 95 figures lie past 25 percent, and all ten are poles. Both poles lie above their predictions at every corner, the folding pole by 91 to 112 percent and the mirror pole by 37 to 49 percent, yet the phase margin agrees within 4.2 percent at every corner. Since the sizer reads each mirror at its own drain voltage the currents agree within 3.3 percent, where they had run 14 to 21 percent high at ss_cold on attempt 2.
+The run of `.venv/bin/msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json --jobs 4` on 2026-12-26, on the sign-off runs of the section Benches and the operating points of `msizer op`, took 9 s. (On 2026-12-25 a report that ran its own benches took 20 s, against 13 min 17 s with the old swing bench.) None of the 95 figures lies past 25 percent. The folding pole reads 1 to 20 percent and the mirror pole 14 to 19 percent above its prediction, where the report had read them 91 to 112 and 37 to 49 percent above before the pole reading and the folding-node capacitance were corrected (`studies/pole_impedance/`). The supply current agrees within 0.7 percent at every corner, since the sizer reads the bias mirrors at their own drain voltages, and the transconductances of the amplifier's devices within 1.7 percent.
 
 | figure | corner | predicted, ngspice R | simulated | difference (%) |
 |---|---|---|---|---|
-| folding pole (MHz) | ff_hot | 181.0 | 383.6 | **+111.9 !** |
-| folding pole (MHz) | ss_cold | 111.3 | 212.1 | **+90.6 !** |
-| mirror pole (MHz) | ff_hot | 450.6 | 670.6 | **+48.8 !** |
-| mirror pole (MHz) | ss_cold | 375.6 | 512.7 | **+36.5 !** |
-| unity-gain frequency (MHz) | ss_cold | 26.33 | 23.18 | -12.0 |
-| supply current (uA) | ff_hot | 321.4 | 332.1 | +3.3 |
-| gain (dB) | ff_hot | 63.95 | 62.13 | -2.8 |
-| input noise at 100 kHz (nV/rtHz) | ss_hot | 19.83 | 19.24 | -3.0 |
-| swing (V) | ss_hot | 0.9215 | 0.9429 | +2.3 |
-| phase margin (deg) | ff_cold | 67.07 | 69.89 | +4.2 |
+| folding pole (MHz) | ss_cold | 136.1 | 163.7 | +20.3 |
+| folding pole (MHz) | ff_hot | 241.4 | 244.5 | +1.3 |
+| mirror pole (MHz) | ss_hot | 292.8 | 347.4 | +18.6 |
+| mirror pole (MHz) | ff_cold | 371.0 | 422.3 | +13.8 |
+| unity-gain frequency (MHz) | ss_cold | 25.61 | 23.01 | -10.1 |
+| supply current (uA) | ff_hot | 329.9 | 329.7 | -0.0 |
+| gain (dB) | ff_hot | 63.82 | 62.15 | -2.6 |
+| input noise at 100 kHz (nV/rtHz) | ss_hot | 19.86 | 19.31 | -2.8 |
+| swing (V) | ss_hot | 0.9210 | 0.9427 | +2.4 |
+| phase margin (deg) | ff_cold | 71.37 | 69.86 | -2.1 |
 
 ## Planted faults
 
@@ -367,10 +378,12 @@ The run of `.venv/bin/msizer sweep --jobs 5` on 2026-12-26 passed:
 
 | figure | points within 25 percent | largest difference |
 |---|---|---|
-| gm1 | 30 of 30 | +0.4 percent (i250_standard_f3) |
+| gm1 | 30 of 30 | +1 percent (i250_standard_f3) |
 | unity-gain frequency | 30 of 30 | +9 percent (i250_high_gain_f1.2) |
-| excess phase | 30 of 30 | +20 percent (i190_high_gain_f1.2) |
-| input noise at 100 kHz | 30 of 30 | +5 percent (i220_high_gain_f3) |
+| excess phase | 30 of 30 | -13 percent (i190_standard_f3) |
+| input noise at 100 kHz | 30 of 30 | +5 percent (i250_high_gain_f3) |
+
+The excess phase had read up to 20 percent high before the folding-node capacitance was corrected (finding V4 of the design review). It now reads up to 13 percent low, because the model holds the cascode gate lines at AC ground.
 
 The run of 2026-12-25, before the sizer read each mirror at its own drain voltage, had put gm1 up to 9 percent and the unity-gain frequency up to 18 percent high.
 
@@ -411,13 +424,13 @@ The engine refuses, with a message that names the cause:
 
 The sizer gives the common-centroid pairs, the input devices and the mirror devices M10 and M11, a multiple of four fingers. The sinks are a whole number of mirror units, which the sizer does not round to four, so a sizing whose sink count is no multiple of 4 cannot be drawn.
 
-In the sign-off run of 2026-12-26 on the default sizing (`signoff run signoff/ota_fc.toml --only drc,lvs,pex -v`), the three cells passed DRC, LVS and extraction:
+In the sign-off run of 2026-12-26 on the default sizing (`signoff run signoff/ota_fc.toml -j 3`, in a copy of the tree), the three cells passed DRC, LVS and extraction. The size and the fingers are those that `msizer layout` printed for the same layouts, and the area and the wiring capacitance those that `signoff run` printed:
 
 | cell | size (um) | area (um2) | fingers and dummies | wiring (fF) |
 |---|---|---|---|---|
-| `ota_fc_pair` | 54.81 x 26.65 | 1481 | 112 and 4 | 375 |
-| `ota_fc_nfold` | 68.21 x 76.56 | 5258 | 140 and 16 | 403 |
-| `ota_fc_pload` | 48.15 x 60.35 | 2933 | 131 and 12 | 590 |
+| `ota_fc_pair` | 54.81 x 26.65 | 1481 | 112 and 4 | 381 |
+| `ota_fc_nfold` | 68.21 x 76.66 | 5265 | 140 and 16 | 404 |
+| `ota_fc_pload` | 49.19 x 60.11 | 2984 | 133 and 12 | 607 |
 
 ### The input pair
 
