@@ -10,9 +10,9 @@ from milliamp_sizer import sim, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "ota_fc" / "ota_fc.spice"
-STEP = 50e-9
+STEP = 200e-9
 STOP = 1e-3
-SEGMENT = 2048
+SEGMENT = 512
 BAND = (50e3, 200e3)
 
 TRNOISE_DECK = """ota_fc driven by transient noise of a known density

@@ -218,7 +218,7 @@ Each row of the specification is judged by a plain ngspice deck in `benches/`. A
 | `supply` | three copies in unity feedback with a ripple at 1 MHz on INP, on VDD and on both inputs | `psrr_1m_db` and `cmrr_1m_db`, each referred to the input through the closed-loop gain |
 | `offset` | operating point in unity feedback, one mismatch sample a run | `vos_mv`, INP - INN |
 
-`signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier and a gain of 1000 that turns to 490 or 510 outside a window for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it, and checks the integrated noise against the spectrum and a 1/f plus white fit.
+`signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier and a gain of 1000 that turns to 490 or 510 outside a window for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it. The source steps every 200 ns, which keeps its density flat far past the 50 kHz to 200 kHz band that is compared, and the file's three tests took 80 s on 2026-12-26, where the transient test alone had taken 259 s with 50 ns steps (`pytest --durations`). The same file checks the integrated noise against the spectrum and a 1/f plus white fit.
 
 The run of `signoff run signoff/ota_fc.toml -j 3` on 2026-12-26, in a copy of the tree, gave these figures on the schematic of the default sizing (attempt 3, as the bias correction of finding V5 re-sized it):
 
