@@ -61,8 +61,22 @@ The run of `.venv/bin/python studies/pole_impedance/run.py --jobs 2` on 2026-12-
 
 Both sides were wrong.
 
-The measurement read the wrong level. Neither node's impedance falls straight from its 10 kHz value. At F2 it rises 17 to 34 percent first, because VBN2 has no AC ground and follows F2 through M7's gate-source capacitance, which lowers M7's effective gm. At X it rises to about twice its 10 kHz value, because the current M10 returns through M8 lags by the charging of S1. A fall read from the 10 kHz value therefore lands 29 to 56 percent past the fall from the peak at F2, and about 53 percent past it at X. With OUT free in unity feedback, the low-frequency value is set by the loop instead and is meaningless, yet the fall from the peak lies within 6 percent of the `out_held` reading at every corner. The report now reads each pole from the peak.
+The measurement read the wrong level. Neither node's impedance falls straight from its 10 kHz value. At F2 it rises 17 to 34 percent first, because VBN2 has no AC ground and follows F2 through M7's gate-source capacitance, which lowers M7's effective gm. At X it rises to about twice its 10 kHz value, because the current M10 returns through M8 lags by the charging of S1. A fall read from the 10 kHz value therefore lands 29 to 56 percent past the fall from the peak at F2, and 50 to 56 percent past it at X. With OUT free in unity feedback, the low-frequency value is set by the loop instead and is meaningless, yet the fall from the peak lies within 6 percent of the `out_held` reading at every corner. The report now reads each pole from the peak.
 
-The hand model's folding-node capacitance was also too large. It counted M7's gate and drain capacitance (Cgg + Cdd, 682 fF at tt) where M7's source belongs, Css from the charge matrix's source column plus the gate-source overlap and the source junction (407 fF at tt). That made the node 1750 fF against the 1467 fF that an operating point's device capacitances sum to at tt, 19 percent too large. The model now takes Css from the tables. It also adds the output conductance of M2, M5 and M7 (0.10 mS of 1.68 mS at tt) to the node's gm7 + gmbs7. At tt the folding pole moved from 142.2 MHz to 180.4 MHz. The mirror node lacked M6's drain (83 fF at tt), which moved the mirror pole from 410.8 MHz to 325.4 MHz. The PMOS cascode's source node also takes M9's Css in place of its Cgg + Cdd.
+The hand model's folding-node capacitance was also too large. It counted M7's gate and drain capacitance (Cgg + Cdd) where M7's source belongs, Css from the charge matrix's source column plus the gate-source overlap and the source junction. On attempt 3 before the change that made the node 1750 fF at tt, against 1467 fF summed from an operating point's device capacitances, 19 percent too large. The model now takes Css from the tables. It also adds the output conductance of M2, M5 and M7 to the node's gm7 + gmbs7. The study sums the operating point's devices on F2 at the first corner it runs. Its run at tt on the default sizing printed:
+
+| on F2 at tt | from the operating point |
+|---|---|
+| M2 drain | 112.9 fF |
+| M5 drain | 946.2 fF |
+| M7 source | 409.4 fF |
+| M7 gate and drain, as the old model took them | 687.2 fF |
+| the node, M7's source counted | 1468.4 fF |
+| the node in the hand model | 1477.6 fF |
+| gm7 + gmbs7 | 1.579 mS |
+| gds of M2, M5 and M7 | 0.099 mS |
+| conductance over 2 pi times the node | 181.9 MHz |
+
+The 181.9 MHz of that sum lies 1.5 percent under the 184.7 MHz that the impedance run with VBN2 held read at tt, which holds the summed capacitances to a second simulation. At tt the predicted folding pole moved from 142.2 MHz (attempt 3 before the change) to 180.4 MHz. The mirror node lacked M6's drain (83 fF at tt), and the predicted mirror pole moved from 410.8 MHz to 325.4 MHz. The PMOS cascode's source node also takes M9's Css in place of its Cgg + Cdd.
 
 With VBN2 held, the corrected folding pole lies within 5 percent of the node at every corner, so the model is right for what it assumes. The remaining +1 to +20 percent against the report's `out_held` reading comes from VBN2 following F2, which the model leaves out. The mirror pole's remaining +14 to +19 percent comes from S1, which the model also leaves out. Holding VBP2 moves the X reading further from the model, because VBP2 then no longer takes part of S1's swing.
