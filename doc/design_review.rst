@@ -422,7 +422,7 @@ The fourth review sized seventeen variants of the specification and ran a second
      - The search cannot start when the specification's own point fails. The default input pair has no headroom at vicm 0.9 V, so ``msizer explore`` stopped in 0.3 s with the sizing's error, though points with the low-threshold pair size.
      - medium
      - The search keeps its own point with the reason, takes the supply row's limit as the largest budget when that point gives none, and searches on. It fails only when no point meets some row, naming each such row, and names every row when no point sizes.
-     - ``tests/test_explore.py``: a search of 128 points from ``tests/cases/spec_vicm09/ota_fc.toml`` (standard pair at vicm 0.9 V) keeps point 0 with "the tail has -0.035 V across it" and sizes 81 points, every one with ``pfet_01v8_lvt`` input devices (2026-12-26). Its best point still misses the unity-gain frequency at tt, which the test lets the search name as unmet. A search in which no point sizes names all six binding rows.
+     - ``tests/test_explore.py``: a search of 64 points from ``tests/cases/spec_vicm09/ota_fc.toml`` (standard pair at vicm 0.9 V) keeps point 0 with "the tail has -0.035 V across it" and sizes 22 points, every one with ``pfet_01v8_lvt`` input devices (2026-12-26). Its best point still misses the unity-gain frequency at tt, which the test lets the search name as unmet. A search in which no point sizes names all six binding rows.
    * - V4
      - The folding pole was read 91 to 112 percent and the mirror pole 35 to 48 percent above the prediction at every corner of attempt 3 (142 against 284 MHz at tt).
      - medium

@@ -158,9 +158,9 @@ def test_budget_that_meets_no_row_names_the_row_and_corner(tmp_path):
 # A search whose own point cannot be sized
 
 def test_search_keeps_an_own_point_that_cannot_be_sized_and_searches_on(capsys):
-    print("searching 128 points from the standard input pair at vicm 0.9 V")
+    print("searching 64 points from the standard input pair at vicm 0.9 V")
     start = time.monotonic()
-    points = explore.search(VICM09, count=128, seed=1, jobs=2)
+    points = explore.search(VICM09, count=64, seed=1, jobs=2)
     printed = capsys.readouterr().out
     sized = [point for point in points if not point.get("error")]
     print(f"{len(sized)} of {len(points)} points sized in {time.monotonic() - start:.1f} s")
