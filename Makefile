@@ -2,14 +2,15 @@
 
 PYTHON ?= .venv/bin/python
 HDL21_VENV = .venv-hdl21
-HDL21_PACKAGES = hdl21==7.0.0 sky130-hdl21==7.0.0
+HDL21_PACKAGES = hdl21==7.0.0
 MSIZER = $(PYTHON) -m milliamp_sizer.cli
 SPEC = specs/ota_fc.toml
-CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload
+CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload ota_fc_bias ota_fc_cap
+MOS_CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload ota_fc_bias
 
-.PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring test signoff clean
+.PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring check-resistors test signoff clean
 
-all: tables size netlist layout op sweep check-guard-ring
+all: tables size netlist layout op sweep check-guard-ring check-resistors
 
 # Create the project's venv
 .venv/bin/python: pyproject.toml
@@ -31,11 +32,9 @@ tables: | .venv/bin/python
 size: tables
 	$(MSIZER) size $(SPEC)
 
-# Write the three cells and the block that places them from the sizing
+# Write the five cells and the block that places them from the sizing
 netlist: size | $(HDL21_VENV)/installed
-	$(MSIZER) netlist --cell ota_fc_pair
-	$(MSIZER) netlist --cell ota_fc_nfold
-	$(MSIZER) netlist --cell ota_fc_pload
+	for cell in $(CELLS); do $(MSIZER) netlist --cell $$cell || exit 1; done
 	$(MSIZER) netlist
 
 # Draw each cell of the block from the sizing
@@ -58,8 +57,14 @@ report: netlist
 check-python-exe:
 	$(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set; point it at the Python that has the klayout module))
 
+# Check the rings of the cells that hold MOS devices; the MIM array has none
 check-guard-ring: check-python-exe layout
-	for cell in $(CELLS); do $(PYTHON_EXE) layout/check_guard_ring.py build/$$cell/$$cell.gds --cell $$cell || exit 1; done
+	for cell in $(MOS_CELLS); do $(PYTHON_EXE) layout/check_guard_ring.py build/$$cell/$$cell.gds --cell $$cell || exit 1; done
+
+# Hold the bias resistors of the extracted bias cell to the sizing, which LVS does not read
+check-resistors: netlist layout
+	signoff extract signoff/ota_fc.toml ota_fc_bias
+	$(MSIZER) check-resistors
 
 test: check-python-exe tables netlist layout
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -v

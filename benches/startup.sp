@@ -20,7 +20,7 @@ rleak_slow out_slow 0 1g
 rleak_zero out_zero 0 1g
 
 * Hold the third block's beta-multiplier at zero current until the transient starts
-.ic v(xzero.vp)={vdd} v(xzero.vn)=0
+.ic v(xzero.vp)={vdd} v(xzero.xbias.vn)=0
 
 * Put 0.1 fF from every node to ground, because the nodes of two blocks near zero supply collapsed the time step
 .options cshunt=1e-16

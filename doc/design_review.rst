@@ -433,3 +433,33 @@ The fourth review sized seventeen variants of the specification and ran a second
      - medium
      - The sizer took every PMOS mirror output of the bias at its diode's current. A low-threshold MB3 sits at a VSG well under its outputs' VSD, and their output resistance is low, so MB4 ran 11 percent over MB3 (which raised the beta-multiplier's reference) and MB5 12 percent over it. The sizer now solves the beta-multiplier with MB4's share at its own VSD and each core device at its own VDS, reads MB5, MB7 and MB9 at their drain voltages, and sets the bias resistor and the sink units for those ratios.
      - ``tests/test_sizing.py::test_low_threshold_tail_supply_matches_an_operating_point`` sizes ``tests/cases/spec_vicm09/ota_fc_lvt_tail.toml`` (pair and tail ``pfet_01v8_lvt``, vicm 0.9 V), checks that MB4 runs more than 5 percent over MB3 in an operating point at tt, and holds the predicted supply current within 5 percent of that point (244.6 against 243.9 uA on 2026-12-26), the reference within 3 percent and the supply current within 5 percent of the 238.4 uA budget. The sizer before this change predicted 239.9 uA for the same specification against 302.7 uA simulated.
+
+Review of the layout plan
+-------------------------
+
+A reviewer then read the plan for the layout of the whole block and ran parts of it: the loop bench with extracted cells, the start-up bench with the bias moved into a cell, a MIM unit and the kit's resistor generators through DRC, LVS and extraction. Findings W2 to W4 came with the bias and capacitor cells and are entered here. W1, the wiring that attempt 4 must carry, waits for the top level and attempt 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 27 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W2
+     - The start-up gate breaks when the block gets its layout. Its ``.ic`` named ``v(xzero.vn)``, a node that moves into the bias cell, and ngspice ignores an initial condition on a missing node with only a warning, which voids the run. The goals bound ``spec.startup_*.schematic``, a name that signoff uses only while the block has no layout, and on the extracted block the bench took 111 s a corner.
+     - medium
+     - The bench sets VN inside the bias cell (``v(xzero.xbias.vn)``) and VP on the block's net, because VP is a port of ``xBIAS`` and has no node of its own inside it. The goals, the fault on the extracted block and the bench's time wait for the top level (``layout:ota_fc``).
+     - ``tests/test_benches.py`` runs the start-up bench on a stand-in whose VN lies inside an ``xBIAS`` and fails on ngspice's warning of an initial condition on a missing node. The start-up runs of the hierarchical netlist printed no such warning at any corner (``msizer sim benches/startup.sp --jobs 3``, 2026-12-26). Not yet: the goals under the extracted block's figure names, the fault caught on the extracted block and a bench under a minute a corner.
+   * - W3
+     - The resistor check meets the generator's bends. A res_generic_nd drawn by the kit's generator as six bent segments of 19.525 um is DRC-clean and extracts as 114.525 um, 2.2 percent short, so a check of the drawn parameters passes while the simulated current moves.
+     - medium
+     - The bias cell draws every resistor in straight segments joined in metal1, each on a 10 nm grid so that the generator's centred body keeps its ends, and ``msizer check-resistors`` reads the extracted netlist that ``signoff extract`` writes and holds each resistor within 1 percent of the sizing in ohms at tt. Note that signoff's LVS compares each resistor's length with the cell's schematic: a layout that drew RB1 at 80 percent of the schematic's length failed the match, so no netlist was written. The fault therefore shortens RB1 in the cell's data, where the layout and the schematic agree and only the sizing differs.
+     - ``tests/test_resistor_check.py`` holds each resistor 1.05 percent short and long (fail) and 0.95 percent (pass), reports the worse of two unequal errors first in either order, fails a missing or garbled file and a missing resistor, and compares the figure with a hand calculation. On the default cell RB1 extracts at 1.12 um (8048.1 ohm) and RB2 as twelve segments of 117.74 um in all (13892.6 ohm), both within 0.001 percent of the sizing. Fault ``bias_resistor_short`` is caught with RB1 at -20.16 percent. ``tests/test_bias_cell.py`` holds the segment shapes to the kit's generator and the segments' sum to the length.
+   * - W4
+     - The guard-ring check refuses a cell without MOS and a block with several rings. On a MIM-only cell it exits 2, which would break ``make all``, and it wants one ring around every gate of a kind, which fails on ``ota_fc`` where the pair's well on TAIL and the VDD wells are separate.
+     - medium
+     - ``make check-guard-ring`` runs the check on the four cells that hold MOS devices. The check takes the PMOS gates one n-well at a time, each well in its own contacted n-tap ring inside a contacted p-tap ring, and every NMOS gate inside a contacted p-tap ring. It still exits 2 on a layout with no gates.
+     - ``tests/test_guard_ring.py``: two wells in one shared outer ring pass; one well's open ring, a well with no ring, gates of one well split between two rings and a ring around another well's gates fail and name the well, in both drawing orders; NMOS gates in two rings pass, and fail when one ring has no contacts or a gate lies outside both; a MIM-only layout exits 2. ``test_real_cells`` passes on the four MOS cells, ``ota_fc_bias`` among them.

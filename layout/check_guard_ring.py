@@ -51,9 +51,9 @@ def finish(code, reason=None):
 
 def parse_args(argv):
     parser = ArgumentParser(
-        description="Check that a closed, contacted n-tap ring inside a closed, contacted p-tap ring "
-        "surrounds the PMOS gates of a cell, and that a closed, contacted p-tap ring surrounds "
-        "its NMOS gates."
+        description="Check that the PMOS gates of each n-well lie in one closed, contacted n-tap ring "
+        "of that well, inside a closed, contacted p-tap ring, and that every NMOS gate lies in a "
+        "closed, contacted p-tap ring."
     )
     parser.add_argument("gds", help="GDS file to check")
     parser.add_argument(
@@ -160,8 +160,8 @@ def fmt_box(box, dbu):
 
 def fmt_boxes(region, dbu):
     """Return the boxes of the first few polygons of region."""
-    boxes = [fmt_box(poly.bbox(), dbu) for poly in region.each()]
-    boxes.sort()
+    places = sorted((poly.bbox() for poly in region.each()), key=lambda b: (b.left, b.bottom, b.right, b.top))
+    boxes = [fmt_box(place, dbu) for place in places]
     text = ", ".join(boxes[:MAX_LISTED])
     if len(boxes) > MAX_LISTED:
         text += f", and {len(boxes) - MAX_LISTED} more"
@@ -174,30 +174,22 @@ def enclosed_area(db, poly):
     return db.Region(hull) - db.Region(poly)
 
 
-def find_rings(db, shapes, gates, also_inside):
-    """Return the rings around every gate (innermost first), the nearest miss and the count of closed shapes.
-
-    The nearest miss is (ring, gates left outside, whether also_inside is left outside), or None.
-    """
-    enclosing = []
-    partial = []
-    closed = 0
+def closed_rings(db, shapes):
+    """Return (ring, hole area) for every merged shape that has a hole, innermost first."""
+    rings = []
     for poly in shapes.each_merged():
-        if poly.holes() == 0:
-            continue
-        closed += 1
-        inner = enclosed_area(db, poly)
-        ring = db.Region(poly)
-        stray = gates.not_inside(inner)
-        others_out = not (also_inside - inner).is_empty()
-        if stray.is_empty() and not others_out:
-            enclosing.append((inner.area(), ring))
-        else:
-            partial.append((stray.count(), others_out, ring, stray))
-    enclosing.sort(key=lambda item: item[0])
-    partial.sort(key=lambda item: (item[0], item[1]))
-    best = (partial[0][2], partial[0][3], partial[0][1]) if partial else None
-    return [ring for _, ring in enclosing], best, closed
+        if poly.holes():
+            rings.append((db.Region(poly), enclosed_area(db, poly)))
+    rings.sort(key=lambda item: (item[1].area(), item[0].bbox().left, item[0].bbox().bottom))
+    return rings
+
+
+def union(db, regions):
+    """Return the merged sum of regions."""
+    total = db.Region()
+    for region in regions:
+        total += region
+    return total.merged()
 
 
 def contact_report(ring, licon, gap_dbu):
@@ -211,71 +203,178 @@ def contact_report(ring, licon, gap_dbu):
     return cuts.count(), bare
 
 
-def check_ring(db, label, shapes, kind, gates, also_inside, also_label, licon, gap_dbu, dbu):
-    """Check the ring of one label around the gates of one kind, print its result and return (passed, reason, ring or None)."""
-    heading = f"{label} ring around the {kind} gates"
+def contact_reason(label, ring, around, licon, gap_dbu, dbu):
+    """Return (cut count, contact-free part, reason or None) for one ring."""
+    cuts, bare = contact_report(ring, licon, gap_dbu)
+    where = f"bbox {fmt_box(ring.bbox(), dbu)} um{around}"
+    if cuts == 0:
+        return cuts, bare, f"{label} ring {where} has no licon1 contacts"
+    if not bare.is_empty():
+        return cuts, bare, (
+            f"{label} ring {where} has {bare.count()} contact-free "
+            f"stretch(es) farther than {gap_dbu * dbu:.3f} um from any licon1: "
+            f"{fmt_boxes(bare, dbu)} um"
+        )
+    return cuts, bare, None
+
+
+def missed_reason(db, label, kind, gates, rings, missed, also_label, around, dbu):
+    """Return why no single ring holds every gate (and the extra shape), naming the places."""
+    inside_some = union(db, (inner for _, inner in rings))
+    outside = gates.not_inside(inside_some)
+    holders = [(ring, inner) for ring, inner, stray, _ in missed if stray.count() < gates.count()]
+    if outside.is_empty() and len(holders) > 1 and all(not stray.is_empty() for _, _, stray, _ in missed):
+        outer = [
+            ring
+            for ring, _ in holders
+            if not any(other is not ring and not ring.inside(inner).is_empty() for other, inner in holders)
+        ]
+        return (
+            f"{gates.count()} {kind} gate(s){around} are split between {len(outer)} {label} rings "
+            f"at {fmt_boxes(union(db, outer), dbu)} um"
+        ), outer[0]
+
+    # Name the ring that leaves out the fewest gates
+    ring, _, stray, others_out = min(
+        missed, key=lambda item: (item[2].count(), item[3], item[0].bbox().left, item[0].bbox().bottom)
+    )
+    parts = []
+    if not stray.is_empty():
+        parts.append(f"{stray.count()} {kind} gate(s) at {fmt_boxes(stray, dbu)} um")
+    if others_out:
+        parts.append(f"the {also_label}")
+    return (
+        f"{label} ring {fmt_box(ring.bbox(), dbu)} um{around} leaves "
+        + " and ".join(parts)
+        + " outside its hole"
+    ), ring
+
+
+def check_ring(db, label, shapes, kind, gates, around, licon, gap_dbu, dbu,
+               also_inside=None, also_label="", foreign=None):
+    """Check one ring of label around gates (and also_inside), none of foreign inside it.
+
+    Print its result and return (passed, reason, ring or None).
+    """
+    heading = f"{label} ring{around}"
     held = f"{gates.count()} {kind} gate(s)"
     if also_label:
         held += f" and the {also_label}"
     if shapes.is_empty():
-        reason = f"{label} ring missing: no {label} shapes found"
+        reason = f"{label} ring missing{around}: no {label} shapes found"
         print(f"{heading}: FAIL, {reason}", flush=True)
         return False, reason, None
-    enclosing, best, closed = find_rings(db, shapes, gates, also_inside)
-    if closed == 0:
+    rings = closed_rings(db, shapes)
+    if not rings:
         reason = (
-            f"{label} ring not closed: {shapes.count()} {label} shape(s) "
+            f"{label} ring not closed{around}: {shapes.count()} {label} shape(s) "
             f"in {fmt_box(shapes.bbox(), dbu)} um, none with a hole"
         )
         print(f"{heading}: FAIL, {reason}", flush=True)
         return False, reason, None
+
+    # Sort the closed rings into those around everything and the misses
+    enclosing = []
+    missed = []
+    for ring, inner in rings:
+        stray = gates.not_inside(inner)
+        others_out = also_inside is not None and not (also_inside - inner).is_empty()
+        if stray.is_empty() and not others_out:
+            enclosing.append((ring, inner))
+        else:
+            missed.append((ring, inner, stray, others_out))
     if not enclosing:
-        ring, stray, others_out = best
-        parts = []
-        if not stray.is_empty():
-            parts.append(
-                f"{stray.count()} {kind} gate(s) at {fmt_boxes(stray, dbu)} um"
-            )
-        if others_out:
-            parts.append(f"the {also_label}")
-        reason = (
-            f"{label} ring {fmt_box(ring.bbox(), dbu)} um leaves "
-            + " and ".join(parts)
-            + " outside its hole"
-        )
+        reason, ring = missed_reason(db, label, kind, gates, rings, missed, also_label, around, dbu)
         print(f"{heading}: FAIL, {reason}", flush=True)
         return False, reason, ring
+
+    # Take the innermost ring that holds no foreign gate and is contacted
     first_reason = None
-    for ring in enclosing:
-        cuts, bare = contact_report(ring, licon, gap_dbu)
+    for ring, inner in enclosing:
         where = f"bbox {fmt_box(ring.bbox(), dbu)} um"
-        gap_um = gap_dbu * dbu
-        if cuts == 0:
-            reason = f"{label} ring {where} has no licon1 contacts"
-        elif not bare.is_empty():
+        cuts, bare, reason = contact_reason(label, ring, around, licon, gap_dbu, dbu)
+        intruders = foreign.inside(inner) if foreign is not None else db.Region()
+        if not intruders.is_empty():
             reason = (
-                f"{label} ring {where} has {bare.count()} contact-free "
-                f"stretch(es) farther than {gap_um:.3f} um from any licon1: "
-                f"{fmt_boxes(bare, dbu)} um"
+                f"{label} ring {where}{around} also encloses {intruders.count()} {kind} gate(s) "
+                f"of another n-well at {fmt_boxes(intruders, dbu)} um"
             )
-        else:
+        if reason is None:
             print(
                 f"{heading}: PASS, {where}, closed, encloses "
                 f"{held}, {cuts} licon1 contacts, "
-                f"no contact-free stretch over {gap_um:.3f} um",
+                f"no contact-free stretch over {gap_dbu * dbu:.3f} um",
                 flush=True,
             )
             return True, None, ring
         if first_reason is None:
             first_reason = reason
             gaps = "the whole ring" if cuts == 0 else bare.count()
+            extra = f", {intruders.count()} gate(s) of another n-well" if not intruders.is_empty() else ""
             print(
                 f"{heading}: FAIL, {where}, closed, encloses "
-                f"{held}, {cuts} licon1 contacts, "
+                f"{held}{extra}, {cuts} licon1 contacts, "
                 f"contact-free: {gaps}",
                 flush=True,
             )
-    return False, first_reason, enclosing[0]
+    return False, first_reason, enclosing[0][0]
+
+
+def check_nmos_rings(db, ptap, nmos, licon, gap_dbu, dbu):
+    """Check that every NMOS gate lies in a closed, contacted p-tap ring; print and return the reasons."""
+    heading = "p-tap ring around the NMOS gates"
+    if ptap.is_empty():
+        reason = "p-tap ring missing: no p-tap shapes found"
+        print(f"{heading}: FAIL, {reason}", flush=True)
+        return [reason]
+    rings = closed_rings(db, ptap)
+    if not rings:
+        reason = (
+            f"p-tap ring not closed: {ptap.count()} p-tap shape(s) "
+            f"in {fmt_box(ptap.bbox(), dbu)} um, none with a hole"
+        )
+        print(f"{heading}: FAIL, {reason}", flush=True)
+        return [reason]
+
+    # Test the contacts of every ring that holds NMOS gates
+    covered = []
+    failed = []
+    for ring, inner in rings:
+        held = nmos.inside(inner)
+        if held.is_empty():
+            continue
+        cuts, bare, reason = contact_reason("p-tap", ring, "", licon, gap_dbu, dbu)
+        where = f"bbox {fmt_box(ring.bbox(), dbu)} um"
+        if reason is None:
+            covered.append(inner)
+            print(
+                f"{heading}: PASS, {where}, closed, encloses {held.count()} NMOS gate(s), "
+                f"{cuts} licon1 contacts, no contact-free stretch over {gap_dbu * dbu:.3f} um",
+                flush=True,
+            )
+        else:
+            failed.append((where, held, cuts, bare, reason))
+
+    # Fail a bad ring only for the gates that no good ring holds
+    covered = union(db, covered)
+    reasons = []
+    for where, held, cuts, bare, reason in failed:
+        gaps = "the whole ring" if cuts == 0 else bare.count()
+        lost = held.not_inside(covered)
+        verdict = "FAIL" if not lost.is_empty() else "not counted, a contacted ring holds its gates"
+        print(
+            f"{heading}: {verdict}, {where}, closed, encloses {held.count()} NMOS gate(s), "
+            f"{cuts} licon1 contacts, contact-free: {gaps}",
+            flush=True,
+        )
+        if not lost.is_empty():
+            reasons.append(reason)
+    outside = nmos.not_inside(union(db, (inner for _, inner in rings)))
+    if not outside.is_empty():
+        reason = f"{outside.count()} NMOS gate(s) at {fmt_boxes(outside, dbu)} um lie in no closed p-tap ring"
+        print(f"{heading}: FAIL, {reason}", flush=True)
+        reasons.append(reason)
+    return reasons
 
 
 def run(argv):
@@ -336,39 +435,43 @@ def run(argv):
         f"and {ptap.count()} p-tap shape(s)",
         flush=True,
     )
-    results = []
+    reasons = []
 
-    # Check the n-tap ring around the PMOS gates, then the p-tap ring around it
-    if not pmos.is_empty():
-        n_ok, n_reason, n_ring = check_ring(
-            db, "n-tap", ntap, "PMOS", pmos, db.Region(), "", licon, gap_dbu, dbu
-        )
-        results.append((n_ok, n_reason))
-        p_ok, p_reason, _ = check_ring(
-            db,
-            "p-tap",
-            ptap,
-            "PMOS",
-            pmos,
-            n_ring if n_ring is not None else db.Region(),
-            "n-tap ring",
-            licon,
-            gap_dbu,
-            dbu,
-        )
-        results.append((p_ok, p_reason))
+    # Group the PMOS gates by the well that holds them
+    wells = []
+    for shape in nwell.each():
+        well = db.Region(shape)
+        held = pmos.overlapping(well)
+        if not held.is_empty():
+            wells.append((well, held))
+    wells.sort(key=lambda item: (item[0].bbox().left, item[0].bbox().bottom))
+    if wells:
+        print(f"found {len(wells)} n-well(s) holding PMOS gates", flush=True)
 
-    # Check the p-tap ring around the NMOS gates
-    if not nmos.is_empty():
+    # Check the n-tap ring in each well, then the p-tap ring around it
+    for well, held in wells:
+        place = fmt_box(well.bbox(), dbu)
+        ok, reason, n_ring = check_ring(
+            db, "n-tap", ntap & well, "PMOS", held, f" in the n-well at {place} um",
+            licon, gap_dbu, dbu, foreign=pmos.not_overlapping(well),
+        )
+        if not ok:
+            reasons.append(reason)
         ok, reason, _ = check_ring(
-            db, "p-tap", ptap, "NMOS", nmos, db.Region(), "", licon, gap_dbu, dbu
+            db, "p-tap", ptap, "PMOS", held, f" around the n-well at {place} um",
+            licon, gap_dbu, dbu,
+            also_inside=n_ring if n_ring is not None else db.Region(),
+            also_label="n-tap ring",
         )
-        results.append((ok, reason))
+        if not ok:
+            reasons.append(reason)
 
-    # Report each reason once, because both kinds of gate can fail on one p-tap ring
-    if all(ok for ok, _ in results):
+    # Check the p-tap rings around the NMOS gates
+    if not nmos.is_empty():
+        reasons += check_nmos_rings(db, ptap, nmos, licon, gap_dbu, dbu)
+
+    if not reasons:
         finish(EXIT_PASS)
-    reasons = dict.fromkeys(reason for _, reason in results if reason)
     finish(EXIT_FAIL, "; ".join(reasons))
 
 

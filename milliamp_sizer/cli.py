@@ -10,6 +10,7 @@ from . import pair, tables
 from .magic import run_script
 
 SIZING = Path("build/ota_fc/sizing.json")
+CELL_CHOICES = (pair.CELL, "ota_fc_nfold", "ota_fc_pload", "ota_fc_bias", "ota_fc_cap")
 
 
 def _pair_params(args, layout):
@@ -104,9 +105,9 @@ def command_netlist(args):
         folder.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         print(f"msizer netlist: wrote {path}")
-        devices = cells.devices_of(args.cell)
+        devices = cells.devices_of(args.cell, design)
         check_netlist(path, design, devices)
-        print(f"msizer netlist: {path} holds {', '.join(devices)} of {args.sizing}")
+        print(f"msizer netlist: {path} holds {', '.join(devices) or 'no transistor'} of {args.sizing}")
         return
 
     # Write the block with its cells
@@ -137,7 +138,12 @@ def command_layout(args):
     else:
         cell = cells.build(args.cell, netlist.read_sizing(args.sizing))
     folder.mkdir(parents=True, exist_ok=True)
-    drawing = layout.build(cell)
+    if cell.capacitors:
+        from . import mim
+
+        drawing = mim.build(cell)
+    else:
+        drawing = layout.build(cell)
     script = folder / f"{args.cell}.tcl"
     script.write_text(drawing.tcl)
 
@@ -150,8 +156,10 @@ def command_layout(args):
     if not gds.is_file():
         raise RuntimeError(f"Magic wrote no {gds}; see {folder / 'magic.log'}")
     left, bottom, right, top = drawing.outline
+    held = f"{len(cell.capacitors)} MIM units" if cell.capacitors else \
+        f"{drawing.fingers} fingers and {drawing.dummies} dummies"
     print(f"msizer layout: wrote {gds}, {right - left:.3f} x {top - bottom:.3f} um ({drawing.area_um2:.0f} um2) to "
-          f"the outer edge of its p-tap ring, {drawing.fingers} fingers and {drawing.dummies} dummies")
+          f"its outer edge, {held}")
 
 
 def command_tables(args):
@@ -337,18 +345,26 @@ def command_report(args):
         print(f"  {row['figure'].key} at {row['corner']}: {row['difference']:+.1f} percent")
 
 
+def command_check_resistors(args):
+    from . import resistor_check
+
+    code = resistor_check.run(args.extracted, args.sizing)
+    if code:
+        raise SystemExit(code)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="msizer", description="Size, netlist and lay out OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
     netlist = commands.add_parser("netlist", help="write a cell's SPICE schematic from the sizing")
-    _add_pair_options(netlist, cells=("ota_fc", pair.CELL, "ota_fc_nfold", "ota_fc_pload"))
+    _add_pair_options(netlist, cells=("ota_fc", *CELL_CHOICES))
     netlist.add_argument("--hdl21-python", default=".venv-hdl21/bin/python",
                          help="python of the Hdl21 venv (default .venv-hdl21/bin/python)")
     netlist.add_argument("--path", default="auto", choices=["auto", "hdl21", "jinja2"],
                          help="netlist path: Hdl21 with the Jinja2 fallback (auto), or one of them")
     netlist.set_defaults(handler=command_netlist)
     layout = commands.add_parser("layout", help="write a cell's Magic script and run it to GDS")
-    _add_pair_options(layout, cells=(pair.CELL, "ota_fc_nfold", "ota_fc_pload"))
+    _add_pair_options(layout, cells=CELL_CHOICES)
     layout.set_defaults(handler=command_layout)
     build = commands.add_parser("tables", help="build the gm/ID and noise tables of the kit's MOS devices")
     build.add_argument("--device", nargs="+", default=list(tables.DEVICES), help="devices (default all)")
@@ -425,6 +441,12 @@ def main(argv=None):
     agreement.add_argument("--jobs", type=int, default=None, help="parallel points (default: one a core)")
     agreement.add_argument("--force", action="store_true", help="run every point even when no input has changed")
     agreement.set_defaults(handler=command_sweep)
+    resistance = commands.add_parser("check-resistors",
+                                     help="hold the bias resistors of the extracted bias cell to the sizing at tt")
+    resistance.add_argument("--extracted", default="build/extracted/ota_fc_bias.spice",
+                            help="netlist that signoff extract wrote (default build/extracted/ota_fc_bias.spice)")
+    _add_sizing_option(resistance)
+    resistance.set_defaults(handler=command_check_resistors)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

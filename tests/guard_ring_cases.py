@@ -260,3 +260,144 @@ def write_two_tops(path):
     stray = layout.create_cell("stray")
     stray.shapes(layout.layer(*POLY)).insert(box(0.0, 0.0, 1.0, 1.0))
     return write_layout(path, layout)
+
+
+# Two regions side by side, centered at -REGION_X and +REGION_X
+REGION_X = 8.0
+SHARED_PTAP_OUTER = (-15.5, -5.5, 15.5, 5.5)
+
+# NMOS ring to the right of a PMOS region at x = 0, apart or sharing the p-tap ring's right side
+NMOS_BESIDE_X = 12.0
+NMOS_ABUT_X = PTAP_OUTER[2] - TAP_WIDTH - NMOS_RING_OUTER[0]
+
+# One wide well with two n-tap rings side by side
+WIDE_NWELL_BOX = (-10.0, -4.0, 10.0, 4.0)
+SPLIT_NTAP_OUTERS = ((-9.0, -3.0, -1.0, 3.0), (1.0, -3.0, 9.0, 3.0))
+SPLIT_GATE_X = (-5.0, 5.0)
+WIDE_PTAP_OUTER = (-11.3, -5.5, 11.3, 5.5)
+
+# A well in the hole of another well's n-tap ring
+OUTER_NWELL_BOX = (-9.0, -7.0, 9.0, 7.0)
+OUTER_NWELL_HOLE = (-4.5, -3.5, 4.5, 3.5)
+OUTER_NTAP_OUTER = (-8.5, -6.5, 8.5, 6.5)
+OUTER_GATE_X = (-6.5, 6.5)
+OUTER_PTAP_OUTER = (-10.5, -8.5, 10.5, 8.5)
+INNER_NWELL_BOX = (-3.5, -2.5, 3.5, 2.5)
+INNER_NTAP_OUTER = (-3.0, -2.0, 3.0, 2.0)
+INNER_PTAP_OUTER = (-4.3, -3.3, 4.3, 3.3)
+
+# Two NMOS rings side by side, centered at -NMOS_PAIR_X and +NMOS_PAIR_X
+NMOS_PAIR_X = 6.0
+# Gate places between the two NMOS rings and beyond the right one
+BETWEEN_NMOS_RINGS_X = 0.0
+BEYOND_NMOS_RINGS_X = 12.0
+
+# NMOS rings nested around the same gates
+NESTED_NMOS_OUTER = (-6.0, -5.0, 6.0, 5.0)
+
+# MIM capacitor layers
+CAPM = (89, 44)
+MET3 = (70, 20)
+MET4 = (71, 20)
+
+
+@dataclass(frozen=True)
+class Ring:
+    """A tap ring with its outer box in um."""
+
+    outer: tuple
+    cuts: bool = True
+    gap: bool = False
+
+
+@dataclass(frozen=True)
+class Well:
+    """An n-well with PMOS gates on y = 0 and the n-tap rings drawn in it."""
+
+    box: tuple = NWELL_BOX
+    gate_xs: tuple = PAIR_X
+    holes: tuple = ()
+    ntap_rings: tuple = (Ring(NTAP_OUTER),)
+
+
+@dataclass(frozen=True)
+class Cell:
+    """Wells, p-tap rings and NMOS gates in one top cell, drawn in order or reversed, mirrored in x or not."""
+
+    wells: tuple = ()
+    ptap_rings: tuple = ()
+    nmos_at: tuple = ()
+    reverse: bool = False
+    mirror: bool = False
+    top: str = "cell"
+
+
+def shifted(outer, dx):
+    left, bottom, right, top = outer
+    return (left + dx, bottom, right + dx, top)
+
+
+def pmos_region(x, ntap=True, ntap_gap=False, gates=PAIR_X):
+    """A well at x with its gates and, if ntap, its n-tap ring."""
+    rings = (Ring(shifted(NTAP_OUTER, x), gap=ntap_gap),) if ntap else ()
+    return Well(shifted(NWELL_BOX, x), tuple(x + gate for gate in gates), (), rings)
+
+
+def gate_box(x, y=0.0):
+    """The gate of a pfet or nfet placed at (x, y) um."""
+    return (x - 0.15, y - 1.0, x + 0.15, y + 1.0)
+
+
+def shown_box(outer, mirror=False):
+    """The box as the check prints it, after the mirror of Cell."""
+    left, bottom, right, top = outer
+    if mirror:
+        left, right = -right, -left
+    return f"({left:.3f}, {bottom:.3f}; {right:.3f}, {top:.3f})"
+
+
+def build_cell(case):
+    """Build case into a new layout; return the layout."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(case.top)
+    pfet = make_pfet(layout) if case.wells else None
+    nfet = make_nfet(layout) if case.nmos_at else None
+    steps = []
+    for well in case.wells:
+        steps.append(lambda well=well: draw_well(layout, top, pfet, well))
+    for ring in case.ptap_rings:
+        steps.append(lambda ring=ring: add_ring(layout, top, ring.outer, PSDM, ring.gap, ring.cuts, None))
+    for x, y in case.nmos_at:
+        steps.append(lambda x=x, y=y: place(top, nfet, (x,), y))
+    for step in reversed(steps) if case.reverse else steps:
+        step()
+    if case.mirror:
+        top.transform(db.Trans(db.Trans.M90))
+    return layout
+
+
+def draw_well(layout, top, pfet, well):
+    shape = db.Region(box(*well.box))
+    for hole in well.holes:
+        shape -= db.Region(box(*hole))
+    top.shapes(layout.layer(*NWELL)).insert(shape)
+    place(top, pfet, well.gate_xs)
+    for ring in well.ntap_rings:
+        add_ring(layout, top, ring.outer, NSDM, ring.gap, ring.cuts, None)
+
+
+def write_cell(path, case):
+    """Write case as a GDS file at path; return the path."""
+    return write_layout(path, build_cell(case))
+
+
+def write_mim(path):
+    """A MIM capacitor with its plates and no device."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell("mim")
+    top.shapes(layout.layer(*CAPM)).insert(box(0.0, 0.0, 10.0, 10.0))
+    top.shapes(layout.layer(*MET3)).insert(box(-1.0, -1.0, 11.0, 11.0))
+    top.shapes(layout.layer(*MET4)).insert(box(0.5, 0.5, 9.5, 9.5))
+    return write_layout(path, layout)

@@ -28,6 +28,7 @@ def test_startup_bench_reads_a_known_rc(tt, tmp_path):
     print("running the start-up bench on an RC stand-in at tt")
     found = sim.run_bench(ROOT / "benches" / "startup.sp", CASES / "startup_standin.sp", [tt], tmp_path)["tt"]
     print(found)
+    assert "IC on non-existent node" not in (tmp_path / "startup-tt" / "startup.log").read_text()
 
     # Hand calculation: the supply current is G VN + (VDD - VN) / R, so it is within 5 % once VDD - VN falls
     # to a fraction f = 0.05 G / (G - 1 / R) of VDD. A charging RC reaches that tau ln(1 / f) after a step,

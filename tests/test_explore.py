@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import cli, explore, netlist, op, sizing, spec
+from milliamp_sizer import cells, cli, explore, layout, netlist, op, sizing, spec
 from milliamp_sizer.explore import ExploreError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -220,13 +220,18 @@ def test_replica_stacks_reach_both_netlist_paths(replica):
     _, design, netlists, _ = replica
     texts = {path: netlist.spice.comparable(netlist.spice.read(file.read_text())) for path, file in netlists.items()}
     assert texts["hdl21"] == texts["jinja2"]
-    instances = texts["jinja2"]["ota_fc"][1]
+    instances = texts["jinja2"]["ota_fc_bias"][1]
     assert instances["xmb8_0"][0] == ("vbn2", "vbn2", "rn", "vss")
     assert instances["xmb11_0"][0] == ("rn", "vbn2", "vss", "vss")
     assert instances["xmb10_0"][0] == ("vbp2", "vbp2", "rp", "vdd")
     assert instances["xmb12_0"][0] == ("rp", "vbp2", "vdd", "vdd")
     assert design["devices"]["MB11"]["model"] == design["devices"]["M4"]["model"]
     assert design["devices"]["MB12"]["model"] == design["devices"]["M10"]["model"]
+
+    # Draw the bias cell with both stacks
+    drawing = layout.build(cells.build("ota_fc_bias", design))
+    print(f"ota_fc_bias with replica stacks: {drawing.fingers} fingers, {drawing.area_um2:.0f} um2")
+    assert drawing.fingers == sum(design["devices"][name]["fingers"] for name in cells.devices_of("ota_fc_bias", design))
 
     # Keep every finger of both stacks in the model bin that the tables hold
     for name in ("MB8", "MB10", "MB11", "MB12"):

@@ -177,17 +177,17 @@ def test_short_gates_of_two_nets_break_the_diffusion():
 
 def test_default_cells_hold_every_finger_of_the_sizing():
     design = sizing()
-    for name in cells.CELL_NAMES:
+    for name in [name for name in cells.CELL_NAMES if name != cells.CAP]:
         cell = cells.build(name, design)
         drawing = layout.build(cell)
-        expected = sum(design["devices"][device_name]["fingers"] for device_name in cells.devices_of(name))
+        expected = sum(design["devices"][device_name]["fingers"] for device_name in cells.devices_of(name, design))
         print(f"{name}: {drawing.fingers} fingers and {drawing.dummies} dummies, {drawing.area_um2:.0f} um2")
         assert drawing.fingers == expected
-        assert drawing.tcl.count("getcell ") == drawing.fingers + drawing.dummies
+        assert drawing.tcl.count("getcell $finger_") == drawing.fingers + drawing.dummies
         for port in cell.ports:
             assert re.search(rf"^label {port} c metal[123]$", drawing.tcl, re.MULTILINE), (name, port)
         text = layout.schematic(cell)
-        assert text.count("\nX") == expected
+        assert text.count("\nXM") == expected
         assert f".subckt {name} {' '.join(cell.ports)}" in text
 
 
@@ -203,8 +203,8 @@ def test_sink_array_is_spread_to_keep_rows_short():
 
 
 def test_unknown_cell_is_refused():
-    with pytest.raises(layout.LayoutError, match="unknown cell ota_fc_bias"):
-        cells.build("ota_fc_bias", sizing())
+    with pytest.raises(layout.LayoutError, match="unknown cell ota_fc_other"):
+        cells.build("ota_fc_other", sizing())
 
 
 def test_sizing_without_a_device_is_refused():

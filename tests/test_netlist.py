@@ -90,14 +90,25 @@ def test_block_holds_the_sizing(both_paths, reference_sizing):
         assert {item.params["l"] for item in fingers} == {device["l_um"]}
         assert {item.model for item in fingers} == {KIT_PREFIX + device["model"]}
 
-    # Check the bias resistor and the MIM banks
+    # Check the bias resistors and the MIM banks in their cells
     bias = design["bias"]
-    assert block.instances["xRB1"].model == KIT_PREFIX + "res_xhigh_po_0p35"
-    assert block.instances["xRB1"].params == {"l": bias["xhigh_um"]}
-    assert block.instances["xRB2"].params["l"] == bias["nd_um"]
-    caps = [item for key, item in block.instances.items() if item.model == KIT_PREFIX + "cap_mim_m3_1"]
+    resistors = both_paths["hdl21"]["ota_fc_bias"].instances
+    assert resistors["XRB1"].model == KIT_PREFIX + "res_xhigh_po_0p35"
+    assert resistors["XRB1"].params == {"w": 0.35, "l": bias["xhigh_um"]}
+    assert resistors["XRB1"].nodes == ("RS", "RM", "VSS")
+    assert resistors["XRB2"].params == {"w": bias["nd_width_um"], "l": bias["nd_um"]}
+    caps = list(both_paths["hdl21"]["ota_fc_cap"].instances.values())
+    assert {item.model for item in caps} == {KIT_PREFIX + "cap_mim_m3_1"}
     assert len(caps) == design["load"]["units"] + design["extra"]["units"]
     assert {item.nodes for item in caps} == {("OUT", "VSS")}
+
+
+@pytest.mark.parametrize("path", ["hdl21", "jinja2"])
+def test_block_holds_only_its_five_cells(both_paths, path):
+    block = both_paths[path]["ota_fc"]
+    print(f"{path}: ota_fc holds {', '.join(block.instances)}")
+    assert list(block.instances) == ["xPAIR", "xNFOLD", "xPLOAD", "xBIAS", "xCAP"]
+    assert [item.model for item in block.instances.values()] == list(cells.CELL_NAMES)
 
 
 def test_block_has_no_ideal_element_and_no_multiplier(both_paths):
@@ -163,14 +174,41 @@ def spare(line):
     return [line, "xSPARE_0" + line[line.index(" "):]]
 
 
+def transistor(line):
+    return [line, "xSPARE_0 OUT VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1"]
+
+
+def ideal(line):
+    return [line, "rleak OUT VSS 1g"]
+
+
 @pytest.mark.parametrize("instance, change, message", [
     ("XM4_1", toggle_lvt, r"M4 finger 1 \(XM4_1\): model is sky130_fd_pr__\w+ in the netlist, sky130_fd_pr__"),
     ("XM1_2", nudge("w"), r"M1 finger 2 \(XM1_2\): w is [\d.]+ in the netlist, [\d.]+ in the sizing"),
-    ("xMB2_1", nudge("l"), r"MB2 finger 1 \(xMB2_1\): l is [\d.]+ in the netlist, [\d.]+ in the sizing"),
+    ("XMB2_1", nudge("l"), r"MB2 finger 1 \(XMB2_1\): l is [\d.]+ in the netlist, [\d.]+ in the sizing"),
     ("XM6_1", lambda line: [], r"M6 finger 1 \(xM6_1\) is missing from ota_fc_nfold"),
     ("XM4_1", spare, r"xSPARE_0 in ota_fc_nfold is a sky130_fd_pr__\w+ that no device of the sizing accounts for"),
-    ("xMB1_0", spare, r"xSPARE_0 in ota_fc is a sky130_fd_pr__\w+ that no device of the sizing accounts for"),
-], ids=["model", "w", "l", "missing-finger", "extra-transistor-in-cell", "extra-transistor-in-block"])
+    ("XMB1_0", spare, r"xSPARE_0 in ota_fc_bias is a sky130_fd_pr__\w+ that no device of the sizing accounts for"),
+    ("xCAP", transistor, r"xSPARE_0 in ota_fc is a sky130_fd_pr__nfet_01v8 that no device of the sizing accounts for"),
+    ("xCAP", ideal, r"rleak in ota_fc is an ideal element that neither the sizing nor the cells account for"),
+    ("XMB2_0", lambda line: [line.replace(" RS VSS ", " VSS VSS ")],
+     r"MB2 finger 0 \(XMB2_0\): nodes are VP VN VSS VSS in the netlist, VP VN RS VSS in the cells"),
+    ("XRB1", nudge("l"), r"RB1 \(XRB1\) in ota_fc_bias: l is ([\d.]+) in the netlist, (?!\1)[\d.]+ in the sizing"),
+    ("XRB2", nudge("w"), r"RB2 \(XRB2\) in ota_fc_bias: w is ([\d.]+) in the netlist, (?!\1)[\d.]+ in the sizing"),
+    ("XRB1", lambda line: [line.replace("xhigh_po_0p35", "xhigh_po_0p69")],
+     r"RB1 \(XRB1\) in ota_fc_bias: model is sky130_fd_pr__res_xhigh_po_0p69 in the netlist, "
+     r"sky130_fd_pr__res_xhigh_po_0p35 in the sizing"),
+    ("XRB2", lambda line: [], r"RB2 \(xRB2\) is missing from ota_fc_bias"),
+    ("XCL_0", lambda line: [], r"ota_fc_cap holds (\d+) MIM units but the sizing has (?!\1)\d+; CL_0 \(xCL_0\) is "
+                               r"missing from ota_fc_cap"),
+    ("XCX_0", spare, r"ota_fc_cap holds (\d+) MIM units but the sizing has (?!\1)\d+.*xSPARE_0 in ota_fc_cap is a "
+                     r"sky130_fd_pr__cap_mim_m3_1 that neither the sizing nor the cells account for"),
+    ("XCX_0", nudge("l"), r"CX_0 \(XCX_0\) in ota_fc_cap: l is [\d.]+ in the netlist, [\d.]+ in the sizing"),
+    ("XCL_0", lambda line: [line + " m=2"], r"CL_0 \(XCL_0\) in ota_fc_cap: m is 2 in the netlist, 1 for one finger"),
+], ids=["model", "w", "l", "missing-finger", "extra-transistor-in-cell", "extra-transistor-in-bias",
+        "extra-transistor-in-block", "ideal-element-in-block", "bias-device-on-other-nodes", "rb1-length",
+        "rb2-width", "rb1-model", "rb2-missing", "mim-unit-missing", "mim-unit-extra", "mim-unit-length",
+        "mim-unit-multiplied"])
 def test_check_refuses_an_edited_netlist(checked_netlist, reference_sizing, tmp_path, instance, change, message):
     lines = checked_netlist.read_text().splitlines()
     index = next(number for number, line in enumerate(lines) if line.split()[:1] == [instance])
@@ -189,6 +227,18 @@ def without_fingers(name):
 
 
 NFOLD = cells.instance_line("ota_fc_nfold")
+BIAS = cells.instance_line("ota_fc_bias")
+CAP = cells.instance_line("ota_fc_cap")
+
+
+def moved_to_block(text):
+    """Move the first finger of MB1 from ota_fc_bias into the block."""
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("XMB1_0 "))
+    finger = lines.pop(index)
+    end = next(number for number, line in enumerate(lines) if line.lower() == ".ends ota_fc")
+    lines.insert(end, finger)
+    return "\n".join(lines) + "\n"
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -205,8 +255,21 @@ NFOLD = cells.instance_line("ota_fc_nfold")
      "xNFOLD in ota_fc ties ota_fc_nfold to F2 F1 X OUT VBN VBN2 VSS instead of F1 F2 X OUT VBN VBN2 VSS"),
     (lambda text: text.replace(".subckt ota_fc_pload TAIL VP", ".subckt ota_fc_pload VP TAIL", 1),
      "ota_fc_pload has the ports VP TAIL X OUT VBP2 VDD VSS instead of TAIL VP X OUT VBP2 VDD VSS"),
+    (moved_to_block, r"MB1 has (\d+) instances in ota_fc_bias but (?!\1)\d+ fingers in the sizing; "
+                     r"MB1 finger 0 \(xMB1_0\) is missing from ota_fc_bias.*"
+                     r"XMB1_0 in ota_fc is a finger of MB1, which belongs in ota_fc_bias"),
+    (lambda text: text.replace(BIAS, "", 1), "places ota_fc_bias 0 times instead of once"),
+    (lambda text: text.replace(CAP, CAP + "\n" + CAP.replace("xCAP", "xCAP2"), 1),
+     "places ota_fc_cap 2 times instead of once"),
+    (lambda text: text.replace(BIAS, BIAS.replace("VBN VBN2", "VBN2 VBN"), 1),
+     "xBIAS in ota_fc ties ota_fc_bias to VP VBN2 VBN VBP2 VDD VSS instead of VP VBN VBN2 VBP2 VDD VSS"),
+    (lambda text: text.replace(".subckt ota_fc_cap OUT VSS", ".subckt ota_fc_cap VSS OUT", 1),
+     "ota_fc_cap has the ports VSS OUT instead of OUT VSS"),
+    (lambda text: text.split(".ends ota_fc_bias")[1], "has no subcircuit ota_fc_bias"),
 ], ids=["garbled-line", "open-subcircuit", "missing-pair-cell", "pair-placed-twice", "nfold-placed-twice",
-        "nfold-not-placed", "nfold-without-m6", "nfold-on-swapped-nets", "pload-ports-reordered"])
+        "nfold-not-placed", "nfold-without-m6", "nfold-on-swapped-nets", "pload-ports-reordered",
+        "bias-device-in-block", "bias-not-placed", "cap-placed-twice", "bias-on-swapped-nets", "cap-ports-swapped",
+        "missing-bias-cell"])
 def test_check_refuses_a_broken_netlist(checked_netlist, reference_sizing, tmp_path, edit, message):
     text = checked_netlist.read_text()
     out = tmp_path / "ota_fc.spice"
@@ -217,6 +280,23 @@ def test_check_refuses_a_broken_netlist(checked_netlist, reference_sizing, tmp_p
         check.check_netlist(out, json.loads(reference_sizing.read_text()))
 
 
+def test_check_of_a_lone_cell_holds_its_passives(reference_sizing, tmp_path):
+    design = json.loads(reference_sizing.read_text())
+    for cell, old, new in (("ota_fc_cap", "XCX_0 ", "* XCX_0 "), ("ota_fc_bias", "XRB1 ", "* XRB1 ")):
+        path = tmp_path / f"{cell}.spice"
+        path.write_text(layout.schematic(cells.build(cell, design, drawing=False)).replace(old, new, 1))
+        print(f"checking {cell} alone without {old.strip()}")
+        with pytest.raises(NetlistError, match=rf"{old.strip()[1:]} \(x{old.strip()[1:]}\) is missing from {cell}"):
+            check.check_netlist(path, design, cells.devices_of(cell, design))
+
+
+def test_check_of_nothing_fails(reference_sizing, tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other A B\nr1 A B 1k\n.ends other\n")
+    with pytest.raises(NetlistError, match="checks nothing"):
+        check.check_netlist(path, json.loads(reference_sizing.read_text()), ())
+
+
 def test_check_refuses_a_missing_netlist(reference_sizing, tmp_path):
     with pytest.raises(NetlistError, match="cannot be read"):
         check.check_netlist(tmp_path / "none.spice", json.loads(reference_sizing.read_text()))
@@ -225,25 +305,30 @@ def test_check_refuses_a_missing_netlist(reference_sizing, tmp_path):
 # The amplifier's cells
 
 def test_hierarchical_names():
-    print("naming S1 and S2 inside ota_fc_pload and each amplifier device inside its cell")
+    print("naming S1 and S2 inside ota_fc_pload, the bias nets inside ota_fc_bias and each device inside its cell")
     assert cells.node_path("s1") == "xpload.s1"
     assert cells.node_path("S2") == "xpload.s2"
-    assert [cells.node_path(node) for node in ("f1", "f2", "x", "tail", "vn")] == ["f1", "f2", "x", "tail", "vn"]
-    assert [cells.path_of(name) for name in ("M1", "M6", "M10", "MB2")] == ["xpair.", "xnfold.", "xpload.", ""]
-    assert [cells.cell_of(name) for name in ("M2", "M5", "M3", "MS1")] == [
-        "ota_fc_pair", "ota_fc_nfold", "ota_fc_pload", None]
+    assert [cells.node_path(node) for node in ("f1", "f2", "x", "tail", "vp", "vbn", "vbn2", "vbp2", "out")] == [
+        "f1", "f2", "x", "tail", "vp", "vbn", "vbn2", "vbp2", "out"]
+    assert [cells.node_path(node) for node in ("vn", "RS", "rm", "rn", "rp", "st", "su1", "SU12")] == [
+        "xbias.vn", "xbias.rs", "xbias.rm", "xbias.rn", "xbias.rp", "xbias.st", "xbias.su1", "xbias.su12"]
+    assert [cells.path_of(name) for name in ("M1", "M6", "M10", "MB2", "MB11", "MB12", "MS1", "MS9")] == [
+        "xpair.", "xnfold.", "xpload.", "xbias.", "xbias.", "xbias.", "xbias.", "xbias."]
+    assert [cells.cell_of(name) for name in ("M2", "M5", "M3", "MS1", "RB2", "MB10")] == [
+        "ota_fc_pair", "ota_fc_nfold", "ota_fc_pload", "ota_fc_bias", "ota_fc_bias", "ota_fc_bias"]
 
 
-@pytest.mark.parametrize("cell", ["ota_fc_nfold", "ota_fc_pload"])
+@pytest.mark.parametrize("cell", ["ota_fc_nfold", "ota_fc_pload", "ota_fc_bias", "ota_fc_cap"])
 def test_cell_netlist_follows_the_sizing(reference_sizing, tmp_path, capsys, cell):
     print(f"writing {cell} through msizer netlist")
     out = tmp_path / cell
-    assert cli.main(["netlist", "--cell", cell, "--sizing", str(reference_sizing), "--out", str(out)]) == 0
-    assert f"holds {', '.join(cells.devices_of(cell))} of" in capsys.readouterr().out
     design = json.loads(reference_sizing.read_text())
+    devices = cells.devices_of(cell, design)
+    assert cli.main(["netlist", "--cell", cell, "--sizing", str(reference_sizing), "--out", str(out)]) == 0
+    assert f"holds {', '.join(devices) or 'no transistor'} of" in capsys.readouterr().out
     path = out / f"{cell}.spice"
     assert path.read_text() == layout.schematic(cells.build(cell, design, drawing=False))
-    check.check_netlist(path, design, cells.devices_of(cell))
+    check.check_netlist(path, design, devices)
 
     # Find the same subcircuit in the block
     block = tmp_path / "ota_fc.spice"
@@ -313,6 +398,8 @@ def edited(reference_sizing, tmp_path, change):
     (lambda design: design["devices"].update(M12=dict(design["devices"]["M11"], name="M12")), "no place for"),
     (lambda design: design["devices"].pop("M9"), "lacks M9"),
     (lambda design: design["devices"].pop("MS2"), "part of the start-up"),
+    (lambda design: design["devices"].update(MB11=dict(design["devices"]["MB8"], role="VBN2 sink replica")),
+     "only one of the replica stacks"),
 ])
 def test_refused_sizing(reference_sizing, tmp_path, change, message, path):
     with pytest.raises(NetlistError, match=message):
@@ -331,7 +418,8 @@ def test_sizing_without_startup_gives_a_block_without_it(reference_sizing, tmp_p
         out = tmp_path / way / "ota_fc.spice"
         netlist.write_netlist(path, out, hdl21_python=HDL21_PYTHON, path=way)
         texts[way] = spice.comparable(spice.read(out.read_text()))
-        assert not [name for name in texts[way]["ota_fc"][1] if name.startswith("xms")]
+        assert not [name for name in texts[way]["ota_fc_bias"][1] if name.startswith("xms")]
+        assert list(texts[way]["ota_fc"][1]) == ["xpair", "xnfold", "xpload", "xbias", "xcap"]
     assert texts["hdl21"] == texts["jinja2"]
 
 

@@ -53,8 +53,11 @@ def test_probes_name_devices_and_nodes_inside_their_cells():
     assert op.probe("M10", {"model": "pfet_01v8"}) == "@m.xdut.xpload.xm10_0.msky130_fd_pr__pfet_01v8"
     assert op.probe("M6", {"model": "nfet_01v8"}) == "@m.xdut.xnfold.xm6_0.msky130_fd_pr__nfet_01v8"
     assert op.probe("M1", {"model": "pfet_01v8_lvt"}) == "@m.xdut.xpair.xm1_0.msky130_fd_pr__pfet_01v8_lvt"
-    assert op.probe("MB2", {"model": "nfet_01v8"}) == "@m.xdut.xmb2_0.msky130_fd_pr__nfet_01v8"
+    assert op.probe("MB2", {"model": "nfet_01v8"}) == "@m.xdut.xbias.xmb2_0.msky130_fd_pr__nfet_01v8"
+    assert op.probe("MS1", {"model": "nfet_01v8"}) == "@m.xdut.xbias.xms1_0.msky130_fd_pr__nfet_01v8"
     assert op.node_probe("s1") == "v(xdut.xpload.s1)" and op.node_probe("f2") == "v(xdut.f2)"
+    assert [op.node_probe(node) for node in ("vn", "st", "vp", "vbn2")] == [
+        "v(xdut.xbias.vn)", "v(xdut.xbias.st)", "v(xdut.vp)", "v(xdut.vbn2)"]
     deck = op.deck("ota_fc.spice", spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0][0],
                    {"M11": {"model": "pfet_01v8"}})
     print(deck)

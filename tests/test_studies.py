@@ -23,6 +23,7 @@ def load(relative):
 tc_scaled = load("studies/tc_scaled/run.py")
 attempts = load("studies/attempts/run.py")
 pole_impedance = load("studies/pole_impedance/run.py")
+convergence = load("studies/convergence/run.py")
 
 HDL21 = """* two resistors
 .subckt ota_fc VDD VSS INP INN OUT
@@ -45,10 +46,17 @@ xRB2 RM VSS VSS sky130_fd_pr__res_generic_nd w=1 l=124.98
 .ends ota_fc
 """
 
+BIAS_CELL = """* two resistors in the bias cell
+.subckt ota_fc_bias VP VBN VBN2 VBP2 VDD VSS
+XRB1 RS RM VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=1.18
+XRB2 RM VSS VSS sky130_fd_pr__res_generic_nd w=1 l=124.98
+.ends ota_fc_bias
+"""
+
 
 # Scaled netlist copy
 
-@pytest.mark.parametrize("netlist, written", [(NETLIST, "l={}\n"), (HDL21, "l='{}' \n")])
+@pytest.mark.parametrize("netlist, written", [(NETLIST, "l={}\n"), (HDL21, "l='{}' \n"), (BIAS_CELL, "l={}\n")])
 @pytest.mark.parametrize("factor, expected", [(1.178, "1.39"), (0.784, "0.9251")])
 def test_resistor_body_is_scaled(tmp_path, netlist, written, factor, expected):
     print(f"scaling the res_xhigh_po body of 1.18 um by {factor}")
@@ -64,7 +72,7 @@ def test_resistor_body_is_scaled(tmp_path, netlist, written, factor, expected):
 
 @pytest.mark.parametrize("text", [NETLIST.replace("xRB1", "xRX1"), NETLIST.replace("l=1.18", "l=1.18 m=2"),
                                   NETLIST + NETLIST.splitlines(keepends=True)[2], HDL21.replace("l='1.18' ", ""),
-                                  HDL21.replace("_0p35", "_0p69")])
+                                  HDL21.replace("_0p35", "_0p69"), BIAS_CELL.replace("XRB2 RM", "xrb1 RM")])
 def test_missing_or_doubled_resistor_fails(tmp_path, text):
     source = tmp_path / "in.spice"
     source.write_text(text)
@@ -80,6 +88,28 @@ def test_scale_by_temperature():
     assert factors["ss_cold"] > 1 > factors["ss_hot"] == factors["ff_hot"] == factors["ss_lowres_hot_hv"]
     extra = corners[-1]
     assert (extra.process, extra.vdd, extra.temp, extra.res) == ("ss", 1.89, 125.0, "low")
+
+
+# Convergence study's probes and variants
+
+def test_convergence_probes_follow_the_bias_cell():
+    print(f"convergence probes: {convergence.MB2_FINGER}, {', '.join(map(convergence.node_probe, convergence.PROBES))}")
+    assert convergence.MB2_FINGER == "@m.xdut.xbias.xmb2_0.msky130_fd_pr__nfet_01v8[id]"
+    assert [convergence.node_probe(node) for node in convergence.PROBES] == [
+        "v(xdut.vp)", "v(xdut.xbias.vn)", "v(xdut.vbn)", "v(xdut.vbn2)", "v(xdut.vbp2)", "v(xdut.xbias.rs)",
+        "v(xdut.xbias.rm)"]
+
+
+def test_convergence_variants_edit_the_bias_cell():
+    text = convergence.with_ideal_resistors(BIAS_CELL, {"rs": 0.3, "rm": 0.1, "mb2": 1e-5})
+    print(text)
+    assert "RB1 RS RM 20000\n" in text and "RB2 RM VSS 10000\n" in text and "sky130_fd_pr__res" not in text
+    block = BIAS_CELL + ".subckt ota_fc VDD VSS INP INN OUT\nxBIAS VP VBN VBN2 VBP2 VDD VSS ota_fc_bias\n.ends ota_fc\n"
+    held = convergence.with_bias_sources(block, {"vp": 1.1, "vbn": 0.5, "vbn2": 0.8, "vbp2": 0.6})
+    print(held)
+    assert "RB" not in held.upper() and "xBIAS" not in held
+    assert held.splitlines()[-5:] == ["VHOLD_VP VP VSS 1.100000", "VHOLD_VBN VBN VSS 0.500000",
+                                      "VHOLD_VBN2 VBN2 VSS 0.800000", "VHOLD_VBP2 VBP2 VSS 0.600000", ".ends ota_fc"]
 
 
 # Variants' settings

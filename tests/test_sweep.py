@@ -150,7 +150,7 @@ def test_report_lists_every_point_and_every_miss():
 @pytest.fixture
 def quick_probes(monkeypatch):
     """Answer the Hdl21 venv and ngspice probes at once, as a fixed install would."""
-    monkeypatch.setattr(netlist, "hdl21_status", lambda python: ({"hdl21": "7.0.0", "sky130-hdl21": "7.0.0"}, ""))
+    monkeypatch.setattr(netlist, "hdl21_status", lambda python: ({"hdl21": "7.0.0"}, ""))
     monkeypatch.setattr(sweep, "ngspice_version", lambda: "ngspice-45")
 
 

@@ -9,16 +9,15 @@ from .. import cells, layout, pair
 GENERATOR = Path(__file__).with_name("hdl21_ota_fc.py")
 TEMPLATE = "ota_fc.spice.j2"
 HDL21_PYTHON = Path(".venv-hdl21/bin/python")
-HDL21_PACKAGES = ("hdl21", "sky130-hdl21")
+HDL21_PACKAGES = ("hdl21",)
 STRIP_UM = 0.29
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT")
 
-# Devices that the generators place by name; the pull-up stack goes by role
+# Devices that the cells place by name; the pull-up stack goes by role
 AMPLIFIER = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11")
 BIAS = ("MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MB9", "MB10")
 REPLICA = ("MB11", "MB12")
 STARTUP = ("MS1", "MS2")
-PULLUP_ROLE = "start-up pull-up"
 
 
 class NetlistError(RuntimeError):
@@ -43,7 +42,7 @@ def check_sizing(sizing):
         if key not in sizing:
             raise NetlistError(f"the sizing lacks {key}")
     devices = sizing["devices"]
-    pullups = [name for name, device in devices.items() if device.get("role") == PULLUP_ROLE]
+    pullups = [name for name, device in devices.items() if device.get("role") == cells.PULLUP_ROLE]
     unknown = sorted(set(devices) - set(AMPLIFIER) - set(BIAS) - set(REPLICA) - set(STARTUP) - set(pullups))
     if unknown:
         raise NetlistError(f"the sizing names devices that ota_fc has no place for: {', '.join(unknown)}")
@@ -62,7 +61,7 @@ def hdl21_status(python):
     python = Path(python)
     if not python.is_file():
         return None, f"{python} does not exist"
-    probe = ("import importlib.metadata as m, hdl21, sky130_hdl21; "
+    probe = ("import importlib.metadata as m, hdl21; "
              f"print(' '.join(m.version(name) for name in {HDL21_PACKAGES!r}))")
     result = subprocess.run([str(python), "-c", probe], capture_output=True, text=True)
     if result.returncode != 0:
@@ -72,8 +71,11 @@ def hdl21_status(python):
 
 
 def from_hdl21(sizing_path, python):
-    """Run the Hdl21 generator in its venv and keep its ota_fc subcircuit."""
-    result = subprocess.run([str(python), str(GENERATOR), str(sizing_path)], capture_output=True, text=True)
+    """Run the Hdl21 generator in its venv on the cells of cells.py and keep its ota_fc subcircuit."""
+    placements = [{"name": name, "instance": entry["instance"], "title": entry["title"], "ports": entry["ports"]}
+                  for name, entry in cells.CELLS.items()]
+    result = subprocess.run([str(python), str(GENERATOR), str(sizing_path), json.dumps(placements)],
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise NetlistError(f"the Hdl21 generator failed: {result.stderr.strip()}")
     lines = result.stdout.splitlines()
@@ -89,24 +91,7 @@ def text_number(value):
 
 
 def template_context(sizing):
-    devices = {}
-    for name, device in sizing["devices"].items():
-        width = round(device["w_um"] / device["fingers"], 4)
-        devices[name] = {
-            "fingers": device["fingers"], "model": device["model"], "role": device["role"],
-            "finger_w": text_number(width), "l": text_number(device["l_um"]),
-            "area": text_number(width * STRIP_UM / 2), "perimeter": text_number(width + STRIP_UM),
-        }
-    bias = sizing["bias"]
-    return {
-        "block": sizing["block"], "devices": devices,
-        "placements": {name: cells.instance_line(name) for name in cells.CELL_NAMES},
-        "pullups": [name for name, device in devices.items() if device["role"] == PULLUP_ROLE],
-        "bias": {"xhigh": text_number(bias["xhigh_um"]), "nd": text_number(bias["nd_um"]),
-                 "nd_width": text_number(bias["nd_width_um"])},
-        "load": {"units": sizing["load"]["units"], "side": text_number(sizing["load"]["side_um"])},
-        "extra": {"units": sizing["extra"]["units"], "side": text_number(sizing["extra"]["side_um"])},
-    }
+    return {"block": sizing["block"], "placements": [cells.instance_line(name) for name in cells.CELL_NAMES]}
 
 
 def from_jinja2(sizing):

@@ -13,17 +13,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from milliamp_sizer import netlist, sim, spec, tables  # noqa: E402
+from milliamp_sizer import cells, netlist, sim, spec, tables  # noqa: E402
 
 GMIN = "Starting dynamic gmin stepping"
 SOURCE = "source stepping"
 LEVELS = (0.85, 0.95, 0.01)
 PROBES = ("vp", "vn", "vbn", "vbn2", "vbp2", "rs", "rm")
-MB2_FINGER = "@m.xdut.xmb2_0.msky130_fd_pr__nfet_01v8[id]"
+MB2_FINGER = f"@m.xdut.{cells.path_of('MB2')}xmb2_0.msky130_fd_pr__nfet_01v8[id]"
 INSTANCE = re.compile(r"^(x\S+?)_(\d+) (.*)$", re.I)
 SIZE = re.compile(r"\b(w|ad|as|pd|ps)=([0-9.eE+-]+)", re.I)
 NUMBER = re.compile(r"=([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=[\s]|$)")
-BIAS_INSTANCE = re.compile(r"^x(MB|MS|RB)\d", re.I)
+BIAS_INSTANCE = re.compile(r"^x(?:(?:MB|MS|RB)\d|BIAS\s)", re.I)
+
+
+def node_probe(node):
+    """Return the ngspice name of a block node's voltage inside the bench's xdut."""
+    return f"v(xdut.{cells.node_path(node)})"
 
 
 def kit_spiceinit():
@@ -59,7 +64,7 @@ def sweep_deck(title, header, netlist, analysis):
         "dc": [f"dc vlev {start} {stop} {step}", "print v(out) v(inn)"],
         "op": [f"alter vlev {start + step * index:.3f}\nop\nprint v(out) v(inn)" for index in range(11)],
         "tran": [f"tran {step * 1e-4:g} {1e-3:g}", "print length(time)"],
-        "bias": ["alter vlev 0.9", "op", *(f"print v(xdut.{node})" for node in PROBES), f"print {MB2_FINGER}"],
+        "bias": ["alter vlev 0.9", "op", *(f"print {node_probe(node)}" for node in PROBES), f"print {MB2_FINGER}"],
     }[analysis]
     source = f"vlev lev 0 pwl(0 {start} 1m {stop})" if analysis == "tran" else f"vlev lev 0 {start}"
     return "\n".join([f"convergence study: {title}", header, f".include {netlist}",
@@ -100,15 +105,15 @@ def with_ideal_resistors(text, point):
     current = point["mb2"]
     upper = (point["rs"] - point["rm"]) / current
     lower = point["rm"] / current
-    text = re.sub(r"(?m)^xRB1 RS RM VSS .*$", f"RB1 RS RM {upper:.6g}", text)
-    return re.sub(r"(?m)^xRB2 RM VSS VSS .*$", f"RB2 RM VSS {lower:.6g}", text)
+    text = re.sub(r"(?mi)^xRB1 RS RM VSS .*$", f"RB1 RS RM {upper:.6g}", text)
+    return re.sub(r"(?mi)^xRB2 RM VSS VSS .*$", f"RB2 RM VSS {lower:.6g}", text)
 
 
 def with_bias_sources(text, point):
     """Drop the bias, start-up and resistors and hold their nodes with sources at the operating point."""
     lines = [line for line in text.splitlines() if not BIAS_INSTANCE.match(line)]
     ends = [index for index, line in enumerate(lines) if line.upper().startswith(".ENDS")]
-    sources = [f"VHOLD_{node.upper()} {node.upper()} VSS {point[node]:.6f}" for node in ("vp", "vn", "vbn", "vbn2", "vbp2")]
+    sources = [f"VHOLD_{node.upper()} {node.upper()} VSS {point[node]:.6f}" for node in ("vp", "vbn", "vbn2", "vbp2")]
     return "\n".join(lines[:ends[-1]] + sources + lines[ends[-1]:]) + "\n"
 
 
@@ -118,7 +123,7 @@ def operating_point(folder, header, text, spiceinit, fingers):
     (folder / "ota_fc.spice").write_text(text)
     log = ngspice(folder, sweep_deck("operating point", header, "ota_fc.spice", "bias"))[0]
     found = sim.figures(log)
-    point = {node: found[f"v(xdut.{node})"] for node in PROBES}
+    point = {node: found[node_probe(node)] for node in PROBES}
     point["mb2"] = found[MB2_FINGER.lower()] * fingers
     return point
 

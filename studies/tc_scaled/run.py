@@ -26,10 +26,10 @@ LENGTH = re.compile(r"(\bl=)('?)([0-9.eE+-]+)('?)")
 def scaled_netlist(netlist, factor, path):
     """Copy the netlist with the res_xhigh_po body's length multiplied by factor.
 
-    The instance is xRB1 on one line (Jinja2 path) or on continuation lines (Hdl21 path).
+    The instance is xRB1 of ota_fc_bias on one line, or on continuation lines as the flat Hdl21 netlists wrote it.
     """
     lines = Path(netlist).read_text().splitlines(keepends=True)
-    starts = [index for index, line in enumerate(lines) if line.split()[:1] == ["xRB1"]]
+    starts = [index for index, line in enumerate(lines) if [word.lower() for word in line.split()[:1]] == ["xrb1"]]
     if len(starts) != 1:
         raise SystemExit(f"run.py: expected one res_xhigh_po_0p35 instance xRB1 in {netlist}, found {len(starts)}")
     end = starts[0] + 1

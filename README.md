@@ -2,7 +2,7 @@
 
 milliamp-sizer turns a specification file and a current budget into a sized, netlisted, simulated and laid-out operational transconductance amplifier on SKY130 (sky130A). The first block is `ota_fc`, a PMOS-input folded-cascode OTA with a constant-gm bias and its own 2 pF load at 1.8 V. A telescopic and a fully differential variant follow.
 
-The sizer stands on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs. It sizes every device of `ota_fc`, its bias and its start-up branch from the specification file and a current budget, and predicts each binding row at every corner. The sizing is written out as the block's SPICE netlist by an Hdl21 generator, or by a Jinja2 template when Hdl21 will not import. The amplifier's three matched arrays, `ota_fc_pair`, `ota_fc_nfold` and `ota_fc_pload`, are also laid out. Each cell's layout is Magic Tcl written by the project's layout engine from the same parameters as its SPICE schematic, so the two views always agree.
+The sizer stands on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs. It sizes every device of `ota_fc`, its bias and its start-up branch from the specification file and a current budget, and predicts each binding row at every corner. The sizing is written out as the block's SPICE netlist by an Hdl21 generator, or by a Jinja2 template when Hdl21 will not import. The block's five cells are laid out: the amplifier's three matched arrays `ota_fc_pair`, `ota_fc_nfold` and `ota_fc_pload`, the bias cell `ota_fc_bias` and the capacitor array `ota_fc_cap`. The top level that places them is not drawn yet. Each cell's layout is Magic Tcl written by the project's layout engine from the same parameters as its SPICE schematic, so the two views always agree.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, run these from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the project's venvs and the gm/ID tables, sizes `ota_fc` on the default specification, writes its netlist and each cell's schematic and layout, runs the block's operating point at every corner and runs the guard-ring check |
+| `make` | builds the project's venvs and the gm/ID tables, sizes `ota_fc` on the default specification, writes its netlist and each cell's schematic and layout, runs the block's operating point at every corner and runs the guard-ring and bias-resistor checks |
 | `make test` | builds what the tests read and runs the tests with pytest |
 
 Both need `PDK_ROOT` (the folder that holds `sky130A`) and `PYTHON_EXE` (a Python with the `klayout` module) in the environment. `make test` and the guard-ring check stop at once without `PYTHON_EXE`, and `.ci/run` stops before its first step, naming each variable that is not set.
@@ -27,12 +27,12 @@ The last line of that run is the verdict. Only `SIGNOFF PASS` means the design i
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table; `signoff extract` also writes the extracted bias cell that the bias-resistor check reads |
 | Magic (`magic`) with the sky130A kit under `$PDK_ROOT` | drawing layouts from the kit's device generators and writing GDS |
 | KLayout's Python module in `$PYTHON_EXE` | the guard-ring check |
 | ngspice | the tables, the operating point and `msizer sim`; `signoff` simulates with it too |
 | netgen | used by `signoff` for LVS |
-| Python 3.11 with `venv` | the `msizer` command and the tests; `make` installs numpy, matplotlib, Jinja2, pytest and klayout into `.venv`, and hdl21 7.0.0 with sky130-hdl21 7.0.0 into `.venv-hdl21` |
+| Python 3.11 with `venv` | the `msizer` command and the tests; `make` installs numpy, matplotlib, Jinja2, pytest and klayout into `.venv`, and hdl21 7.0.0 into `.venv-hdl21` |
 
 ## gm/ID tables
 
@@ -176,7 +176,7 @@ No point holds both the gain and a 1.0 V swing. The run of `msizer explore studi
 
 ## Netlist
 
-`msizer netlist` (part of `make netlist`) reads `build/ota_fc/sizing.json` and writes `build/ota_fc/ota_fc.spice`. It holds the three cells of the amplifier, `ota_fc_pair`, `ota_fc_nfold` and `ota_fc_pload` (section Cells and their layout), each written from the same parameters as its layout, and the block `ota_fc` with ports VDD, VSS, INP, INN and OUT. The block places the cells as xPAIR, xNFOLD and xPLOAD, and holds the bias, the start-up branch, the resistors and the capacitors at its own level. `make netlist` also writes each cell on its own as `build/CELL/CELL.spice`.
+`msizer netlist` (part of `make netlist`) reads `build/ota_fc/sizing.json` and writes `build/ota_fc/ota_fc.spice`. It holds the five cells `ota_fc_pair`, `ota_fc_nfold`, `ota_fc_pload`, `ota_fc_bias` and `ota_fc_cap` (section Cells and their layout), each written from the same parameters as its layout, and the block `ota_fc` with ports VDD, VSS, INP, INN and OUT. The block places the cells as xPAIR, xNFOLD, xPLOAD, xBIAS and xCAP and holds nothing else. `make netlist` also writes each cell on its own as `build/CELL/CELL.spice`.
 
 | net | joins |
 |---|---|
@@ -184,19 +184,20 @@ No point holds both the gain and a 1.0 V swing. The run of `msizer explore studi
 | F1, F2 | the folding nodes: pair drains, sinks M4 and M5, sources of the NMOS cascodes M6 and M7 |
 | X | drains of M6 and M8, gates of the mirror devices M10 and M11 |
 | S1, S2 | inside `ota_fc_pload`: drains of M10 and M11, sources of the PMOS cascodes M8 and M9 |
-| VP, VN | the beta-multiplier's PMOS and NMOS gates; VP also drives the tail |
-| RS, RM | the source of MB2 and the joint of res_xhigh_po_0p35 (RB1) and res_generic_nd (RB2) |
+| VP | the beta-multiplier's PMOS gates, which also drive the tail |
+| VN | inside `ota_fc_bias`: the beta-multiplier's NMOS gates |
+| RS, RM | inside `ota_fc_bias`: the source of MB2 and the joint of res_xhigh_po_0p35 (RB1) and res_generic_nd (RB2) |
 | VBN, VBN2, VBP2 | the sink gates and the two wide-swing cascode gates |
-| RN, RP | with replica stacks only: the joints of MB8 and MB11 and of MB10 and MB12 |
-| ST, SU1 to SU3 | the start-up gate and the joints of its pull-up stack |
+| RN, RP | inside `ota_fc_bias`, with replica stacks only: the joints of MB8 and MB11 and of MB10 and MB12 |
+| ST, SU1 to SU3 | inside `ota_fc_bias`: the start-up gate and the joints of its pull-up stack |
 
-A bench reaches a device or a node inside a cell by its hierarchical name, such as `v(xdut.xpload.s1)` or `@m.xdut.xnfold.xm6_0.msky130_fd_pr__nfet_01v8[gm]`. `milliamp_sizer/cells.py` gives these names (`cell_of`, `path_of` and `node_path`), and `msizer op` and `msizer report` probe through it. The operating point keeps its node and device keys unchanged (`s1`, `M6`).
+A bench reaches a device or a node inside a cell by its hierarchical name, such as `v(xdut.xpload.s1)`, `v(xdut.xbias.vn)` or `@m.xdut.xnfold.xm6_0.msky130_fd_pr__nfet_01v8[gm]`. `milliamp_sizer/cells.py` gives these names (`cell_of`, `path_of` and `node_path`), and `msizer op` and `msizer report` probe through it. The operating point keeps its node and device keys unchanged (`s1`, `M6`).
 
 Every transistor is one kit instance a finger (`nf=1`), with the junctions of an inner finger as in the tables, and every MIM unit of the load and of the extra capacitance is its own instance with its top plate on OUT. No instance of the project's own cells carries `m=`, and the block holds no ideal element. The start-up branch is an nfet injector (MS1, 0.42/8 um) from VDD into VN whose gate ST is pulled up by a stack of four 0.42/8 um pfets and pulled down by one finger of MB1 (MS2). While the bias sits at zero current, ST is high and MS1 lifts VN. Once VN runs, MS2 holds ST near VSS and MS1 is off with its gate below its source. The stack then draws about 0.34 uA at tt.
 
-Once the netlist is written, `msizer netlist` reads it back with the project's SPICE reader and holds it against the sizing (`milliamp_sizer/netlist/check.py`). Every device of `sizing.json` must appear as exactly its `fingers` instances, `xNAME_0` upward, in the cell that holds it: M1 and M2 in `ota_fc_pair`, M4 to M7 in `ota_fc_nfold`, M3 and M8 to M11 in `ota_fc_pload`, and the bias and start-up devices in `ota_fc`. Each instance must carry the sizing's model, a width of `w_um / fingers` rounded to 4 decimals and the sizing's length, within 1e-6 um, and no `nf`, `m` or `mult` other than 1. Each cell must have its own ports in order, the block must place each cell exactly once on the nets that `cells.py` names, and no kit nfet or pfet may stand in the netlist that the sizing does not list. A disagreement, a missing subcircuit or a line that the reader cannot parse fails the command with exit code 1 and a message that names the device, the finger and both values. The netlist that failed is left in place for you to read. `msizer netlist --cell ota_fc_pair` checks M1 and M2 the same way, with any `--fingers`, `--finger-w` and `--l` in place of the sizing's. `msizer netlist --cell ota_fc_nfold` and `--cell ota_fc_pload` write and check their cells from the sizing alone.
+Once the netlist is written, `msizer netlist` reads it back with the project's SPICE reader and holds it against the sizing (`milliamp_sizer/netlist/check.py`). Every device of `sizing.json` must appear as exactly its `fingers` instances, `xNAME_0` upward, in the cell that holds it: M1 and M2 in `ota_fc_pair`, M4 to M7 in `ota_fc_nfold`, M3 and M8 to M11 in `ota_fc_pload`, and the bias and start-up devices in `ota_fc_bias`, on the nets that `cells.py` gives them. RB1 and RB2 must carry the sizing's model, width and length, and `ota_fc_cap` exactly the sizing's MIM units of the load and the extra capacitance, each with its side. Each instance must carry the sizing's model, a width of `w_um / fingers` rounded to 4 decimals and the sizing's length, within 1e-6 um, and no `nf`, `m` or `mult` other than 1. Each cell must have its own ports in order, the block must place each cell exactly once on the nets that `cells.py` names, and no kit nfet or pfet may stand in the netlist that the sizing does not list. A disagreement, a missing subcircuit or a line that the reader cannot parse fails the command with exit code 1 and a message that names the device, the finger and both values. The netlist that failed is left in place for you to read. `msizer netlist --cell ota_fc_pair` checks M1 and M2 the same way, with any `--fingers`, `--finger-w` and `--l` in place of the sizing's. `msizer netlist --cell ota_fc_nfold`, `--cell ota_fc_pload`, `--cell ota_fc_bias` and `--cell ota_fc_cap` write and check their cells from the sizing alone.
 
-The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module built with sky130-hdl21's MOS, res_generic_nd and MIM primitives. The kit's `sky130_fd_pr__res_xhigh_po_0p35` is declared as an `h.ExternalModule` with ports r0, r1 and sub and parameter l, and so are the three cells, whose subcircuits the writer puts ahead of the block. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every size and junction is given as a plain number, so the netlist holds no expression for LVS to read. The generator writes them through its own SPICE netlister, because Hdl21's own quotes every value (`w='5'`) and ngspice bins a quoted size like a parameter. A 5 um finger then landed in the kit's 3 um to 5 um model bin instead of the 5 um to 7 um bin that the tables, the Jinja2 path and an extraction use, and the 0.5 um PMOS devices crossed the bin edge in L. It also writes the kit's default of 0.14 / w diffusion squares for `nrd` and `nrs`, where sky130-hdl21 would write an expression of its own. `tests/test_netlist.py::test_both_paths_simulate_alike` holds the loop gain of the two paths at ss_cold within 0.05 dB (60.761 against 60.743 dB when written), and `studies/convergence/paths.py` compares the vth, gds and gm of every finger. Netgen, run by hand with the kit's setup on the two netlists of the default sizing on 2026-12-25, matched them uniquely with no property error, and reported property errors once one finger's width was changed in one of them. When that venv does not import `hdl21` and `sky130_hdl21`, the same subcircuit comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
+The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module that places the five cells, each declared as an `h.ExternalModule` with the ports that `cells.py` gives it, and writes the block through vlsirtools' SPICE netlister. It runs in its own venv, `.venv-hdl21`, as a subprocess. Every device of the block is written by the layout engine's schematic writer, so the two paths differ only in how the block's five instance lines are written. The generator once built the bias and the load from sky130-hdl21's primitives, and the package is no longer installed. Because Hdl21's netlister quotes every value (`w='5'`) and ngspice bins a quoted size like a parameter, the cells' sizes never pass through it. `tests/test_netlist.py::test_both_paths_simulate_alike` holds the loop gain of the two paths at ss_cold within 0.05 dB, and `studies/convergence/paths.py` compares the vth, gds and gm of every finger. When that venv does not import `hdl21`, the same block comes from the Jinja2 template `milliamp_sizer/netlist/ota_fc.spice.j2`. The netlist's header and `sizing.md` say which path ran and why. A test writes the default sizing both ways and holds the two to the same devices, nets, models and sizes, read by the project's SPICE reader rather than compared as text. `--path hdl21` or `--path jinja2` forces one path, and `--hdl21-python` points at another venv.
 
 ## Operating point
 
@@ -354,8 +355,9 @@ The run of `.venv/bin/msizer report --bench-runs build/signoff/ota_fc/spec --op-
 | `startup_removed` | the start-up branch left out of the sizing | `make size netlist` | `msizer sim` on the start-up bench at ss_cold |
 | `input_pair_min_length` | the input pair cut to 0.15 um in the specification | `make size netlist layout` | the dc_gain row on the schematic |
 | `cascode_widened` | M6 and M7 made eight times wider in the sizing | `make size netlist` | the phase_margin row on the schematic |
-| `pair_ntap_ring_gap`, `pair_ptap_ring_uncontacted` | a gap in the n-tap ring of every PMOS cell, an outer p-tap ring without contacts | the pair's layout | the guard-ring check on the pair |
-| `nfold_ptap_ring_gap` | a gap in the p-tap ring of every NMOS cell, which opens the ring around the lowest sink array | the layout of `ota_fc_nfold` | the guard-ring check on `ota_fc_nfold` |
+| `pair_ntap_ring_gap`, `pair_ptap_ring_uncontacted` | a gap in the n-tap ring of every PMOS region, an outer p-tap ring without contacts | the pair's layout | the guard-ring check on the pair |
+| `nfold_ptap_ring_gap` | a gap in the p-tap ring of every NMOS region, which opens the ring around the lowest sink array | the layout of `ota_fc_nfold` | the guard-ring check on `ota_fc_nfold` |
+| `bias_resistor_short` | RB1 drawn and written at 80 percent of the sizing's length by the bias cell's data, so the cell's layout and schematic agree | the schematic and the layout of `ota_fc_bias` | `signoff extract` of the cell and `msizer check-resistors` |
 | `noise_model_cascode_gm` | the noise model refers the drain noise to the input through the NMOS cascode's gm instead of the input device's | nothing; the sweep sizes its own points | `msizer sweep` |
 
 In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25, on the sizing of attempt 1, every fault was caught. The 0.15 um pair read 55.7 to 59.3 dB of gain, against 56.0 to 59.3 dB that the hand model predicted. The wide cascodes read 63.4 deg of phase margin at ff_cold and 67.0 deg or more elsewhere, 4.5 to 5.9 deg under the clean block at each corner, where the hand model predicted 6 to 7.5 deg. At that time the pair's layout generator needed 0.5 um for the gate contacts, so the fault rebuilt only the netlist. The layout engine now draws the pair at 0.15 um, with the diffusion broken between units of two gates, and the fault's build redraws it (DRC and LVS passed on 2026-12-26 in a `signoff run --only drc,lvs` of a configuration that held only the pair, drawn and netlisted with `--l 0.15`). On the default sizing (attempt 2) the full `signoff run signoff/ota_fc.toml` of a clean-clone CI run on 2026-12-25 caught the 0.15 um pair on 54.3 to 57.1 dB and the wide cascodes on 51.0 to 59.6 deg, every corner past its bound. Before `noise_model_cascode_gm` was added, the sweep's own sizings predicted with the fault's noise model put 29 of the 30 points past 25 percent, from 24 to 71 percent under the simulated noise. The clean-clone CI run of 2026-12-25 caught it: the sweep on the planted copy held the noise within 25 percent on 1 of the 30 points, the largest difference -70 percent, and printed `msizer sweep: agreement failed`.
@@ -393,33 +395,40 @@ As a benchmark rather than a timed test, `time .venv/bin/msizer sweep --jobs 5` 
 
 ## Cells and their layout
 
-The amplifier's devices are drawn as three cells, each a set of matched arrays that passes DRC and LVS on its own. The bias, the start-up branch, the resistors and the capacitors stay at the block's own level and have no layout yet.
+Every device of the block is drawn in one of five cells, each of which passes DRC, LVS and extraction on its own. The top level of `ota_fc`, which places and routes them, is not drawn yet.
 
 | cell | devices | ports | drawn as |
 |---|---|---|---|
 | `ota_fc_pair` | input pair M1, M2 | INP, INN, D1, D2, TAIL, VSS | one common-centroid array in an n-well on TAIL |
 | `ota_fc_nfold` | sinks M4, M5 and NMOS cascodes M6, M7 | F1, F2, X, OUT, VBN, VBN2, VSS | common-centroid sink arrays and a mirrored cascode array, in a p-tap ring on VSS |
 | `ota_fc_pload` | tail M3, PMOS cascodes M8, M9 and mirror devices M10, M11 | TAIL, VP, X, OUT, VBP2, VDD, VSS | a tail array, a common-centroid mirror array and a mirrored cascode array, in an n-well on VDD |
+| `ota_fc_bias` | beta-multiplier MB1 to MB4, leg devices MB5 to MB10 (and MB11, MB12 with replica stacks), start-up MS1 upward, resistors RB1 and RB2 | VP, VBN, VBN2, VBP2, VDD, VSS | interdigitated NMOS arrays and a resistor chain in a p-tap ring on VSS, below interdigitated PMOS arrays in an n-well on VDD |
+| `ota_fc_cap` | MIM units of the load (CL) and of the extra capacitance (CX) | OUT, VSS | a near-square array of `cap_mim_m3_1` units on one metal3 bottom plate (VSS), top plates joined on metal4 (OUT) |
 
 `msizer layout --cell CELL` (part of `make layout`) writes `build/CELL/CELL.tcl` from `build/ota_fc/sizing.json`, runs it in Magic and writes `build/CELL/CELL.gds`. `msizer netlist --cell CELL` writes the cell's schematic, `build/CELL/CELL.spice`, from the same parameters.
 
 ### The layout engine
 
-`milliamp_sizer/layout.py` draws every cell from data: the devices with their nets, and groups of devices in one of three styles. The engine, not the cell, decides where each finger, strip, bus and ring goes.
+`milliamp_sizer/layout.py` draws every transistor cell from data: the devices with their nets, the resistors, and groups of devices in one of four styles. The engine, not the cell, decides where each finger, strip, bus and ring goes. `milliamp_sizer/mim.py` draws the MIM array.
 
 | style | rows |
 |---|---|
 | `centroid` | two devices of one source, ABBA over BAAB, where each letter is a unit of two fingers that share their drain |
 | `mirror` | two devices of equal size, the first in the top row and the second in the bottom row |
 | `split` | one device shared out over both rows |
+| `interdigitated` | devices of one size and any finger counts, each shared out evenly over the rows and each row mirrored about its middle; devices of one finger each keep their order, so a series stack shares its strips |
 
-A group is drawn as one or more arrays. An array is a bottom row, a channel of metal2 drain buses and a top row, each row built from one-finger cells of the kit's Magic generator for the device's own model, so a low-threshold device gets its implant. Neighbouring fingers share a diffusion strip where its net allows. Elsewhere, and between gate contacts of two nets that would stand closer than the poly spacing (under 0.25 um), the diffusion is broken. Each row ends in a dummy finger at each side with every terminal on the body net. It shares the end strip when that strip is the body net and stands apart otherwise. The drains drop on metal1 to their buses, and a net that both rows drain into is joined by a metal1 jumper at the channel's left end. The gates are collected on metal1 buses outside each row and joined on metal2. A group is spread over as many arrays as keep its rows under 60 um. Nets that several arrays share run on metal3 risers at the right. The inner ring (an n-tap ring on the body net inside the n-well, or a p-tap ring for an NMOS cell) runs a tap across the cell between arrays, so that no diffusion stands farther than 15 um from a tap. An n-well cell also has a p-tap ring with metal1 on VSS around its well. Every port is labelled on metal in the top cell.
+A group is drawn as one or more arrays. An array is a bottom row, a channel of metal2 drain buses and a top row, each row built from one-finger cells of the kit's Magic generator for the device's own model, so a low-threshold device gets its implant. Neighbouring fingers share a diffusion strip where its net allows. Elsewhere, and between gate contacts of two nets that would stand closer than the poly spacing (under 0.25 um), the diffusion is broken. Each row ends in a dummy finger at each side with every terminal on the body net. It shares the end strip when that strip is the body net and stands apart otherwise. The drains drop on metal1 to their buses, and a net that both rows drain into is joined by a metal1 jumper at the channel's left end. The gates are collected on metal1 buses outside each row and joined on metal2. A group is spread over as many arrays as keep its rows under 60 um. Nets that several arrays share run on metal3 risers at the right. The inner ring (an n-tap ring on the body net inside the n-well, or a p-tap ring for an NMOS cell) runs a tap across the cell between arrays, so that no diffusion stands farther than 15 um from a tap. An n-well cell also has a p-tap ring with metal1 on VSS around its well. A cell of both kinds (`ota_fc_bias`) is drawn as two such regions, the NMOS region at the bottom in a p-tap ring whose top side is also the bottom side of the n-well region's outer p-tap ring, and the metal3 risers run through both. Every port is labelled on metal in the top cell.
+
+The resistors of a cell are drawn in its NMOS region as one chain from the body net, each resistor in straight vertical segments of the kit's Magic generator (guard ring off) of at most 10 um, joined alternately at the top and the bottom in metal1. The segment lengths are on a 10 nm grid and add up to the resistor's length exactly, because the generator centres each body and a half-length off the 5 nm grid would move its ends. The chain's first segment is tied to the ring in metal1, and its last end runs on metal2 to its net's riser. In the default bias cell RB2 (117.74 um) is twelve segments of 9.81 um and 9.82 um, and RB1 one segment of 1.12 um. No segment is bent, because the generator's bends extract 0.525 um short each.
 
 The engine refuses, with a message that names the cause:
 
 - a common-centroid pair whose finger count is no multiple of 4 (or of 4 times its array count),
-- a finger outside the tables' bin of 5 um to 7 um,
-- a model that the tables do not hold, or one of the wrong polarity for the cell's well,
+- a finger outside the tables' bin of 5 um to 7 um, or a start-up device, which no table sizes, under the kit's 0.42 um,
+- a resistor shorter or narrower than the kit's generator draws (0.5 um of res_xhigh_po_0p35, whose width is fixed at 0.35 um, and 2.1 um by 0.42 um of res_generic_nd), off the 0.01 um grid, or not in one chain from the body net,
+- a MIM unit side outside the kit's 2 um to 30 um,
+- a model that the tables do not hold, one of the wrong polarity for the cell's well, or a group that mixes NMOS and PMOS,
 - a port with no metal to carry its label, and two arrays that would overlap.
 
 The sizer gives the common-centroid pairs, the input devices and the mirror devices M10 and M11, a multiple of four fingers. The sinks are a whole number of mirror units, which the sizer does not round to four, so a sizing whose sink count is no multiple of 4 cannot be drawn.
@@ -454,13 +463,45 @@ The finger count must be a multiple of 4 and the finger width within the tables'
 
 ## Guard-ring check
 
-`layout/check_guard_ring.py` reads a GDS with KLayout. In a cell with PMOS gates it fails unless a closed ring of n-tap diffusion with contacts surrounds every PMOS gate inside the well, and a closed ring of p-tap diffusion with contacts surrounds the well. In a cell with NMOS gates it fails unless a closed ring of p-tap diffusion with contacts surrounds every NMOS gate. A ring that a tap crosses counts as closed when its holes hold every gate. Run it on the three cells as `make check-guard-ring` or on one directly:
+`layout/check_guard_ring.py` reads a GDS with KLayout. It takes the PMOS gates one n-well at a time, because each well is its own net (the pair's well is on TAIL, the others on VDD). Each well fails unless one closed ring of n-tap diffusion with contacts in that well surrounds all of its gates and a closed ring of p-tap diffusion with contacts surrounds that ring. Wells may share the outer ring. Gates of one well split between two n-tap rings fail, and so does an n-tap ring that also holds another well's gates. Every NMOS gate must lie inside at least one closed p-tap ring with contacts. A ring that a tap crosses counts as closed when its holes hold the gates. Every message names the well or the gates it concerns. `make check-guard-ring` runs it on the four cells that hold MOS devices, and not on `ota_fc_cap`. You can also run it on one cell directly:
 
 ```sh
 $PYTHON_EXE layout/check_guard_ring.py build/ota_fc_nfold/ota_fc_nfold.gds --cell ota_fc_nfold
 ```
 
 A ring counts as contacted where every part of it lies within `--max-gap-um` (1 um by default) of a contact, measured as a DRC sizing of each contact, so a straight stretch between two contacts may be up to twice that long. The check exits 0 on a pass, 1 on a failed ring and 2 when it cannot run, for example on a missing or unreadable file or a cell with no gate.
+
+## Bias resistor check
+
+The bias current follows the resistance of RB1 and RB2. The sign-off match holds their drawn lengths to the schematic, so a schematic written from another sizing carries its error into the layout. It also merges series segments by length, while every res_xhigh_po segment adds its own pair of heads. `msizer check-resistors` holds the two resistors of `ota_fc_bias` to the sizing in ohms. It reads the flat netlist that `signoff extract` writes for the cell and the `bias` entry of the sizing, and follows each resistor as a series chain of segments between its nets:
+
+| resistor | model | from | to | sizing keys |
+|---|---|---|---|---|
+| RB1 | `sky130_fd_pr__res_xhigh_po_0p35` | RS | RM | `xhigh_um` (width 0.35 um) |
+| RB2 | `sky130_fd_pr__res_generic_nd` | RM | VSS | `nd_um`, `nd_width_um` |
+
+`make check-resistors` (part of `make`) runs both of these steps. You can also run them from the project's root once the cell is drawn:
+
+```sh
+signoff extract signoff/ota_fc.toml ota_fc_bias
+.venv/bin/msizer check-resistors
+```
+
+`--extracted` and `--sizing` take other files than `build/extracted/ota_fc_bias.spice` and `build/ota_fc/sizing.json`. Every segment's resistance is computed at tt (nominal sheet resistance, 27 C, the ngspice model) with the kit's sheet and end resistance, and divided by any `m` or `mult`. A chain's resistance is the sum of its segments. Every res_xhigh_po segment carries its own pair of heads, so RB1 split in two reads higher than one body of the same length. The sizing's value is computed the same way from its lengths. The check prints one row per resistor (segments, total length, width, extracted and sizing resistance, error) and passes when both resistors lie within 1 percent of the sizing. The last line is `RESISTOR CHECK PASS` (exit 0) or `RESISTOR CHECK FAIL:` followed by the failing resistors, the worse first (exit 1).
+
+The check also fails, with exit 2, when it cannot run. This covers a missing or unreadable file, a line it cannot parse, a missing resistor, a resistor of another model on the chain, a chain that breaks or branches, a res_xhigh_po_0p35 or res_generic_nd segment in neither chain, and a missing sizing key. Magic names the internal nets in lower case (`rm`) and the joins between segments by position (`net_7_5_14_72`), so nets are matched without regard to case. The wire resistors of an extraction with `parasitics = "rc"` join their nets and are left out of the figure.
+
+On the default sizing's cell, `msizer check-resistors` (after `signoff extract signoff/ota_fc.toml ota_fc_bias`) found RB1 as one segment of 1.12 um and RB2 as 12 segments of 117.74 um in all, and printed 8048.1 ohm for RB1 and 13892.6 ohm for RB2 in both the extracted and the sizing column. The same figures by hand:
+
+| quantity | RB1 | RB2 |
+|---|---|---|
+| sheet resistance (ohm/sq) | 2000 | 120 |
+| body length (um) | 1.12 less the kit's trim of 0.0592 | 117.74 |
+| body width (um) | 0.35 less 0.056 and 0.0672 x 0.34 for crowding, 0.2712 | 1 plus 0.017, 1.017 |
+| squares | 3.912 | 115.77 |
+| body (ohm) | 7824.4 | 13892.6 |
+| heads (ohm) | 2 x 188.2 ohm um / (0.2712 + 1.41) um x 0.99909 at 27 C, 223.7 | none |
+| total (ohm) | 8048.1 | 13892.6 |
 
 ## Layout of the repository
 
