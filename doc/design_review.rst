@@ -377,6 +377,8 @@ The layout of the mirror devices M10 and M11 as a common-centroid array needs a 
 
 The sizer then learned to read the bias mirrors at their own drain voltages (finding V5 of the fourth review). For attempt 3 it now sets the bias resistor 0.5 percent higher (1.12 um of res_xhigh_po_0p35 and 117.74 um of res_generic_nd, against 1.11 um and 117.15 um) and takes the sink diode's current from its leg source. The folding branch rose by 0.7 percent, and the cascodes and current sources grew with it: M6 and M7 to 153.78 um, M8 and M9 to 34 fingers (231.88 um) and M10 and M11 to 63.24 um. ``signoff run signoff/ota_fc.toml -j 3`` (2026-12-26, in a copy of the tree) read the block at 60.69 dB at ss_cold, 22.66 MHz at ss_hot, 69.86 deg at ff_cold, 19.31 nV/rtHz at ss_hot, 329.7 uA at ff_hot and 0.943 V of swing at ss_hot. The start-up bench passed at every corner, the slowest at 7.18 us after the fast ramp at ss_cold, where the block before the change took 3.97 us. The stretch rows read 1.82 mV of offset sigma, 12.0 V/us of slew, 53.2 dB of rejection and 20.7 uVrms of integrated noise.
 
+The bias, the start-up branch, the resistors and the load then moved into the cells ``ota_fc_bias`` and ``ota_fc_cap``, whose schematics list the devices in the sizing's order, as the flat netlist did. The sign-off run of the clean-clone CI run of commit b131223 (2026-12-26) read every row of the specification table as the run above did: the gain, the unity-gain frequency, the phase margin, the noise, the supply current, the offset sigma, the slew and the integrated noise agree in every printed digit, the swing reads 3.8 uV lower (0.9426918 against 0.9426956 V) and the rejection 6e-6 dB lower. Only the start-up times moved, because they follow the time steps: 3.81 us against 7.18 us after the fast ramp and 4.00 us against 3.75 us from zero current, both at ss_cold.
+
 Third turn
 ----------
 
@@ -452,7 +454,7 @@ A reviewer then read the plan for the layout of the whole block and ran parts of
      - The start-up gate breaks when the block gets its layout. Its ``.ic`` named ``v(xzero.vn)``, a node that moves into the bias cell, and ngspice ignores an initial condition on a missing node with only a warning, which voids the run. The goals bound ``spec.startup_*.schematic``, a name that signoff uses only while the block has no layout, and on the extracted block the bench took 111 s a corner.
      - medium
      - The bench sets VN inside the bias cell (``v(xzero.xbias.vn)``) and VP on the block's net, because VP is a port of ``xBIAS`` and has no node of its own inside it. The goals, the fault on the extracted block and the bench's time wait for the top level (``layout:ota_fc``).
-     - ``tests/test_benches.py`` runs the start-up bench on a stand-in whose VN lies inside an ``xBIAS`` and fails on ngspice's warning of an initial condition on a missing node. The start-up runs of the hierarchical netlist printed no such warning at any corner (``msizer sim benches/startup.sp --jobs 3``, 2026-12-26). Not yet: the goals under the extracted block's figure names, the fault caught on the extracted block and a bench under a minute a corner.
+     - ``tests/test_benches.py`` runs the start-up bench on a stand-in whose VN lies inside an ``xBIAS`` and fails on ngspice's warning of an initial condition on a missing node. The start-up runs of the hierarchical netlist printed no such warning at any corner (``msizer sim benches/startup.sp --jobs 3``, 2026-12-26), and the sign-off run of the clean-clone CI run of commit b131223 read every start-up within 4.0 us. The fast ramp at ss_cold, which had taken 7.18 us after attempt 3's re-size, now takes 3.81 us. The bench's supply current had rung between +6 and -8 percent at every 200 ns step until the ringing fell inside the 5 percent band, and the junction area of 13 bias fingers written as 0.90625 in place of 0.9062 um2 alone moved the reading to 3.83 us, so that time follows the integration more than the circuit. Not yet: the goals under the extracted block's figure names, the fault caught on the extracted block and a bench under a minute a corner.
    * - W3
      - The resistor check meets the generator's bends. A res_generic_nd drawn by the kit's generator as six bent segments of 19.525 um is DRC-clean and extracts as 114.525 um, 2.2 percent short, so a check of the drawn parameters passes while the simulated current moves.
      - medium

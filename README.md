@@ -264,7 +264,7 @@ The run of `.venv/bin/python studies/convergence/bench_times.py --jobs 4` on 202
 
 ## Start-up
 
-`benches/startup.sp` powers three copies of the block, each in unity feedback with its inputs at vicm. One supply ramps from 0 V in 1 us, one in 1 ms, and one is at full supply from the start with VP at VDD and VN at 0 V by `.ic`, so its beta-multiplier starts from zero current. It prints the running supply current from an operating point at full supply, the time after each ramp ends when each supply current is back within 5 percent of that value for good, and the largest distance of OUT from its running value at the end. The time is read at the first sample after the last one outside the band, so it can read up to one 200 ns step late. Each output has 1 Gohm to ground, because OUT and INN float near zero supply and the time step collapsed there at ff_hot. The deck also puts 0.1 fF from every node to ground (`.options cshunt=1e-16`). Without it, once the netlist's 5 um fingers took their proper model bin, the time step collapsed at 1.8 ps at ff_hot while the fast and slow blocks both sat near zero supply, and either block alone with the third ran through.
+`benches/startup.sp` powers three copies of the block, each in unity feedback with its inputs at vicm. One supply ramps from 0 V in 1 us, one in 1 ms, and one is at full supply from the start with VP at VDD and VN at 0 V by `.ic`, so its beta-multiplier starts from zero current. VN lies inside the bias cell (`v(xzero.xbias.vn)`), and VP is the block's net, because it is a port of `xBIAS`. ngspice ignores an initial condition on a node that does not exist with only a warning, and `signoff` voids such a run, so a test runs the bench on a stand-in with VN inside an `xBIAS` and fails on that warning. It prints the running supply current from an operating point at full supply, the time after each ramp ends when each supply current is back within 5 percent of that value for good, and the largest distance of OUT from its running value at the end. The time is read at the first sample after the last one outside the band, so it can read up to one 200 ns step late. Each output has 1 Gohm to ground, because OUT and INN float near zero supply and the time step collapsed there at ff_hot. The deck also puts 0.1 fF from every node to ground (`.options cshunt=1e-16`). Without it, once the netlist's 5 um fingers took their proper model bin, the time step collapsed at 1.8 ps at ff_hot while the fast and slow blocks both sat near zero supply, and either block alone with the third ran through.
 
 `signoff run` holds it at all five corners: stretch rows in `signoff/ota_fc.toml` print each figure in the specification table and make `signoff` run the bench, and goals bound their worst values (20 us for each start-up, 10 mV for OUT, at least 50 uA of running current). While designing, run one corner:
 
@@ -272,7 +272,7 @@ The run of `.venv/bin/python studies/convergence/bench_times.py --jobs 4` on 202
 signoff sim signoff/ota_fc.toml startup --schematic --corner ss_cold
 ```
 
-In the run of `signoff run signoff/ota_fc.toml --only spec,goals` on 2026-12-25 every start-up of the default sizing settled within 4.7 us, the slowest at ss_cold after the 1 us ramp. The planted fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the branch out of the sizing. `signoff` cannot catch a fault on a goal or a stretch row, so its command is `msizer sim`, which runs the same bench at ss_cold and fails when a figure passes its bound:
+In the sign-off run of the clean-clone CI run of commit b131223 (2026-12-26) every start-up of the default sizing settled within 4.0 us, the slowest at ss_cold from zero current (3.81 us after the 1 us ramp). The time after the fast ramp follows the time steps more than the circuit. On the flat netlist before the bias cell it read 7.18 us at ss_cold, where the supply current rang between +6 and -8 percent of its value at every 200 ns step until the ringing fell inside the 5 percent band. Changing only the junction area of 13 bias fingers in that netlist from 0.9062 to 0.90625 um2, as the bias cell writes it, gave 3.83 us. The planted fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the branch out of the sizing. `signoff` cannot catch a fault on a goal or a stretch row, so its command is `msizer sim`, which runs the same bench at ss_cold and fails when a figure passes its bound:
 
 ```sh
 .venv/bin/msizer sim benches/startup.sp --corner ss_cold --max settle_zero_us=20
@@ -416,7 +416,7 @@ Every device of the block is drawn in one of five cells, each of which passes DR
 | `centroid` | two devices of one source, ABBA over BAAB, where each letter is a unit of two fingers that share their drain |
 | `mirror` | two devices of equal size, the first in the top row and the second in the bottom row |
 | `split` | one device shared out over both rows |
-| `interdigitated` | devices of one size and any finger counts, each shared out evenly over the rows and each row mirrored about its middle; devices of one finger each keep their order, so a series stack shares its strips |
+| `interdigitated` | devices of one size and any finger counts, each shared out evenly over the rows, with each row mirrored about its middle. Devices of one finger each keep their order, so a series stack shares its strips. |
 
 A group is drawn as one or more arrays. An array is a bottom row, a channel of metal2 drain buses and a top row, each row built from one-finger cells of the kit's Magic generator for the device's own model, so a low-threshold device gets its implant. Neighbouring fingers share a diffusion strip where its net allows. Elsewhere, and between gate contacts of two nets that would stand closer than the poly spacing (under 0.25 um), the diffusion is broken. Each row ends in a dummy finger at each side with every terminal on the body net. It shares the end strip when that strip is the body net and stands apart otherwise. The drains drop on metal1 to their buses, and a net that both rows drain into is joined by a metal1 jumper at the channel's left end. The gates are collected on metal1 buses outside each row and joined on metal2. A group is spread over as many arrays as keep its rows under 60 um. Nets that several arrays share run on metal3 risers at the right. The inner ring (an n-tap ring on the body net inside the n-well, or a p-tap ring for an NMOS cell) runs a tap across the cell between arrays, so that no diffusion stands farther than 15 um from a tap. An n-well cell also has a p-tap ring with metal1 on VSS around its well. A cell of both kinds (`ota_fc_bias`) is drawn as two such regions, the NMOS region at the bottom in a p-tap ring whose top side is also the bottom side of the n-well region's outer p-tap ring, and the metal3 risers run through both. Every port is labelled on metal in the top cell.
 
@@ -433,13 +433,17 @@ The engine refuses, with a message that names the cause:
 
 The sizer gives the common-centroid pairs, the input devices and the mirror devices M10 and M11, a multiple of four fingers. The sinks are a whole number of mirror units, which the sizer does not round to four, so a sizing whose sink count is no multiple of 4 cannot be drawn.
 
-In the sign-off run of 2026-12-26 on the default sizing (`signoff run signoff/ota_fc.toml -j 3`, in a copy of the tree), the three cells passed DRC, LVS and extraction. The size and the fingers are those that `msizer layout` printed for the same layouts, and the area and the wiring capacitance those that `signoff run` printed:
+In the sign-off run of the clean-clone CI run of commit b131223 (2026-12-26) on the default sizing, the five cells passed DRC, LVS and extraction. The size and the fingers are those that `msizer layout` printed in the same run, and the area and the wiring capacitance those that `signoff run` printed:
 
 | cell | size (um) | area (um2) | fingers and dummies | wiring (fF) |
 |---|---|---|---|---|
 | `ota_fc_pair` | 54.81 x 26.65 | 1481 | 112 and 4 | 381 |
 | `ota_fc_nfold` | 68.21 x 76.66 | 5265 | 140 and 16 | 404 |
 | `ota_fc_pload` | 49.19 x 60.11 | 2984 | 133 and 12 | 607 |
+| `ota_fc_bias` | 60.56 x 104.74 | 6384 | 26 and 20, two resistors in 13 segments | 607 |
+| `ota_fc_cap` | 48.86 x 47.32 | 2312 | four MIM units | 229 |
+
+The bias cell stacks each array and the resistor chain in a band as wide as its widest array, the 13-finger NMOS core, so much of its area lies empty beside the narrow arrays of one or a few fingers. Of the MIM array's wiring, 186 fF lies between OUT and VSS, where Magic counts the metal4 top-plate wiring over the metal3 bottom plate of each unit.
 
 ### The input pair
 
@@ -460,6 +464,20 @@ You can draw a different size of the pair with the same command, which takes wha
 ```
 
 The finger count must be a multiple of 4 and the finger width within the tables' bin, both on a 0.01 um grid. The gate length may go down to the kit's shortest for the model (0.35 um for `pfet_01v8_lvt`, 0.15 um for the others), so the `input_pair_min_length` fault redraws the pair at 0.15 um. The schematic takes any of the four devices, and the layout refuses an nfet, because the pair is drawn in an n-well.
+
+### The bias cell
+
+`ota_fc_bias` holds every bias and start-up device of the sizing and the two bias resistors. The devices that set a current ratio share an array, so each mirror output is drawn beside the diode it copies.
+
+| array | devices | matched as |
+|---|---|---|
+| NMOS core | MB1, MB2 (K times MB1), MB9 (VBP2 leg sink) and MS2 (start-up pull-down), all one unit finger of MB1 | interdigitated with dummies, MB1 at the middle of the top row and MB2 around it |
+| PMOS mirror | MB3 (diode), MB4, MB5 (VBN leg source) and MB7 (VBN2 leg source) | interdigitated with dummies |
+| single devices | MB6 (sink diode), MB8 and MB10 (cascode-leg diodes), MB11 and MB12 (replica stacks), MS1 (start-up injector) | one array each, with dummies |
+| pull-up stack | MS3 upward, in series from VDD to ST | one array, in stack order |
+| resistor chain | RB2 in twelve segments, then RB1 | straight segments joined in metal1 |
+
+The NMOS arrays and the resistors lie in the p-tap ring at the bottom, and the PMOS arrays in the n-well above. The start-up injector and the pull-ups have 0.42 um fingers, the kit's narrowest, which no table sizes, so the engine holds the start-up devices to the kit's minimum instead of the tables' bin.
 
 ## Guard-ring check
 
@@ -522,20 +540,20 @@ On the default sizing's cell, `msizer check-resistors` (after `signoff extract s
 
 CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests, no deck runs twice on the same netlist at the same corner. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
 
-The whole run must finish in 25 minutes. The table gives each step's budget and its time in two clean-clone runs of `bash .ci/run` on 2026-12-26 (commits db842cc and d574eb6, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The budgets are set in seconds and add up to the 25 minutes.
+The whole run must finish in 25 minutes. The table gives each step's budget and its time in two clean-clone runs of `bash .ci/run` on 2026-12-26 (commits d574eb6 and b131223, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The budgets are set in seconds and add up to the 25 minutes.
 
-| step | budget | run of db842cc | run of d574eb6 |
+| step | budget | run of d574eb6 | run of b131223 |
 |---|---|---|---|
-| Debian packages, EDA tools, Python venv | 40 s | 22 s | 24 s |
-| `make tables` | 140 s | 102 s | 123 s |
-| `make test` (netlists, the cells' layouts and pytest) | 470 s | 392 s | 452 s |
-| `make sweep` | 265 s | 176 s | 244 s |
-| `make` | 25 s | 14 s | 18 s |
-| `signoff run`: DRC, LVS, extraction and the specification's benches | 265 s | 184 s | 246 s |
-| `signoff run`: the seven planted faults | 275 s | 239 s | 259 s |
-| `msizer report` on the sign-off's runs and the kept operating points | 20 s | 11 s | 12 s |
-| whole run | 1500 s | 1128 s | 1361 s |
+| Debian packages, EDA tools, Python venv | 40 s | 24 s | 19 s |
+| `make tables` | 140 s | 123 s | 90 s |
+| `make test` (netlists, the cells' layouts and pytest) | 470 s | 452 s | 376 s |
+| `make sweep` | 265 s | 244 s | 200 s |
+| `make` (with the guard-ring and bias-resistor checks) | 25 s | 18 s | 21 s |
+| `signoff run`: DRC, LVS, extraction and the specification's benches | 265 s | 246 s | 208 s |
+| `signoff run`: the planted faults (seven, then eight) | 275 s | 259 s | 242 s |
+| `msizer report` on the sign-off's runs and the kept operating points | 20 s | 12 s | 10 s |
+| whole run | 1500 s | 1361 s | 1166 s |
 
-The two runs differ only in documents, yet the second took 233 s longer. The sign-off's benches, which neither commit changed, took 92 s in the run of commit 466b9d1 earlier the same day, 171 s in the first run and 228 s in the second, so most of the rise comes from this machine and not from the project. The project's own share is this. The tables' decks now also save the source's charge terms and junction. The sizer's bias solve makes each prediction about 15 percent slower. The search test of finding V3 adds about 12 s to the tests. The transient-noise cross-check now steps every 200 ns instead of 50 ns, which took 180 s off the tests.
+The second run added the bias and capacitor cells, which cost a few seconds each in `make test`, `make` and the sign-off's DRC, LVS and extraction, and the fault `bias_resistor_short`, whose build and check take about 10 s. The machine's own speed moves more than that: the sign-off's benches, which no change of the day touched, took 92 s to 228 s in runs of the same day.
 
 The same run before the benches converged at every point took about 35 minutes (2079 s on commit f67d862), 1051 s of it in the sign-off's specification check.
