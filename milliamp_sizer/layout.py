@@ -668,7 +668,8 @@ def build(cell, gds_name=None):
                 region.items.append(_Array(f"{'/'.join(group.devices)} array {index + 1}", top, bottom, body))
         if cell.resistors and well == "psub":
             region.items.append(_Chain(cell, body))
-        regions.append(region)
+        if region.items:
+            regions.append(region)
     if cell.resistors and not any(region.well == "psub" for region in regions):
         raise LayoutError(f"{cell.name}: the engine draws resistors in the substrate, not in an n-well")
     arrays = [item for region in regions for item in region.items if isinstance(item, _Array)]
@@ -692,7 +693,7 @@ def build(cell, gds_name=None):
 
     # Stack each region's parts, the n-well region's outer p-tap ring on the top side of the region below
     y = 0
-    shift = WELL_ENCLOSURE + PTAP_SPACING + RING if cell.well == "both" else 0
+    shift = WELL_ENCLOSURE + PTAP_SPACING + RING if {region.well for region in regions} == set(WELLS[:2]) else 0
     for position, region in enumerate(regions):
         if position:
             y = regions[position - 1].ceiling + PTAP_SPACING + WELL_ENCLOSURE + RING + RING_MARGIN

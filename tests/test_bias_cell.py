@@ -204,6 +204,17 @@ def test_replica_form_and_a_sizing_without_startup_are_drawn():
     layout.build(cell)
 
 
+def test_cell_of_both_kinds_with_one_kind_draws_one_region():
+    cell = cells.build("ota_fc_bias", sizing())
+    nmos = tuple(device for device in cell.devices if device.polarity > 0)
+    groups = tuple(group for group in cell.groups if cell.device(group.devices[0]).polarity > 0)
+    alone = replace(cell, devices=nmos, groups=groups, ports=("VP", "VSS"))
+    drawing = layout.build(alone)
+    print(f"NMOS half alone: {drawing.area_um2:.0f} um2")
+    assert "nwell" not in drawing.tcl
+    assert drawing.fingers == sum(device.fingers for device in nmos)
+
+
 def test_sizing_without_the_resistor_is_refused():
     design = sizing()
     del design["bias"]["nd_um"]
