@@ -250,6 +250,22 @@ def missed_reason(db, label, kind, gates, rings, missed, also_label, around, dbu
     ), ring
 
 
+def rings_or_reason(db, label, shapes, around, heading, dbu):
+    """Return the closed rings of shapes, or none and the printed reason when there is no shape or no closed one."""
+    if shapes.is_empty():
+        reason = f"{label} ring missing{around}: no {label} shapes found"
+    else:
+        rings = closed_rings(db, shapes)
+        if rings:
+            return rings, None
+        reason = (
+            f"{label} ring not closed{around}: {shapes.count()} {label} shape(s) "
+            f"in {fmt_box(shapes.bbox(), dbu)} um, none with a hole"
+        )
+    print(f"{heading}: FAIL, {reason}", flush=True)
+    return [], reason
+
+
 def check_ring(db, label, shapes, kind, gates, around, licon, gap_dbu, dbu,
                also_inside=None, also_label="", foreign=None):
     """Check one ring of label around gates (and also_inside), none of foreign inside it.
@@ -260,17 +276,8 @@ def check_ring(db, label, shapes, kind, gates, around, licon, gap_dbu, dbu,
     held = f"{gates.count()} {kind} gate(s)"
     if also_label:
         held += f" and the {also_label}"
-    if shapes.is_empty():
-        reason = f"{label} ring missing{around}: no {label} shapes found"
-        print(f"{heading}: FAIL, {reason}", flush=True)
-        return False, reason, None
-    rings = closed_rings(db, shapes)
-    if not rings:
-        reason = (
-            f"{label} ring not closed{around}: {shapes.count()} {label} shape(s) "
-            f"in {fmt_box(shapes.bbox(), dbu)} um, none with a hole"
-        )
-        print(f"{heading}: FAIL, {reason}", flush=True)
+    rings, reason = rings_or_reason(db, label, shapes, around, heading, dbu)
+    if reason:
         return False, reason, None
 
     # Sort the closed rings into those around everything and the misses
@@ -323,17 +330,8 @@ def check_ring(db, label, shapes, kind, gates, around, licon, gap_dbu, dbu,
 def check_nmos_rings(db, ptap, nmos, licon, gap_dbu, dbu):
     """Check that every NMOS gate lies in a closed, contacted p-tap ring; print and return the reasons."""
     heading = "p-tap ring around the NMOS gates"
-    if ptap.is_empty():
-        reason = "p-tap ring missing: no p-tap shapes found"
-        print(f"{heading}: FAIL, {reason}", flush=True)
-        return [reason]
-    rings = closed_rings(db, ptap)
-    if not rings:
-        reason = (
-            f"p-tap ring not closed: {ptap.count()} p-tap shape(s) "
-            f"in {fmt_box(ptap.bbox(), dbu)} um, none with a hole"
-        )
-        print(f"{heading}: FAIL, {reason}", flush=True)
+    rings, reason = rings_or_reason(db, "p-tap", ptap, "", heading, dbu)
+    if reason:
         return [reason]
 
     # Test the contacts of every ring that holds NMOS gates

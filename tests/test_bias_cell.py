@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import cells, layout, magic
+from generated import generated_shapes
+from milliamp_sizer import cells, layout
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "ota_fc" / "sizing.json"
@@ -224,31 +225,12 @@ def test_sizing_without_the_resistor_is_refused():
 
 # Second source: the kit's resistor generators
 
-def _generated(folder, call):
-    """Run one kit generator and return its saved cell's shapes by layer, in nm."""
-    script = folder / "generate.tcl"
-    script.write_text(f"load scratch\nputs \"GENERATED [{call}]\"\nwriteall force\nquit -noprompt\n")
-    log = magic.run_script(script, folder, timeout=120)
-    name = re.search(r"GENERATED (\S+)", log).group(1)
-    text = (folder / f"{name}.mag").read_text()
-    scale = re.search(r"^magscale (\d+) (\d+)$", text, re.MULTILINE)
-    unit = 10 * int(scale.group(1)) // int(scale.group(2)) if scale else 10
-    shapes = {}
-    layer = None
-    for line in text.splitlines():
-        if line.startswith("<<"):
-            layer = line.strip("<> ")
-        elif line.startswith("rect "):
-            shapes.setdefault(layer, []).append([int(value) * unit for value in line.split()[1:]])
-    return shapes
-
-
 @pytest.mark.parametrize("model, width, length, body", [("res_generic_nd", 1.0, 9.81, "ndiffres"),
                                                         ("res_generic_nd", 0.42, 2.1, "ndiffres"),
                                                         ("res_xhigh_po_0p35", 0.35, 1.12, "xpolyres")])
 def test_segment_shape_matches_the_generator(tmp_path, model, width, length, body):
     print(f"generating a {model} of {width} x {length} um")
-    shapes = _generated(tmp_path, f"magic::gencell_makecell sky130::sky130_fd_pr__{model} w {width} l {length} nx 1 "
+    shapes = generated_shapes(tmp_path, f"magic::gencell_makecell sky130::sky130_fd_pr__{model} w {width} l {length} nx 1 "
                                   "guard 0")
     part = layout.Resistor("R", model, width, length, "A", "B", "VSS")
     shape = layout.segment_shape(part)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from generated import generated_shapes
 from milliamp_sizer import cells, layout, magic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -216,33 +217,11 @@ def test_sizing_without_a_device_is_refused():
 
 # Second source: the kit's generator and Magic's extraction
 
-def _generated_cell(folder, model, l):
-    """Run the kit's one-finger generator with its contact on top and return the shapes of the saved cell, in nm."""
-    script = folder / "generate.tcl"
-    script.write_text(f"load scratch\nputs \"GENERATED [magic::gencell_makecell sky130::sky130_fd_pr__{model} nf 1 "
-                      f"topc 1 botc 0 w 5.23 l {l} guard 0 viasrc 0 viadrn 0 viagate 0 full_metal 1]\"\n"
-                      "writeall force\nquit -noprompt\n")
-    log = magic.run_script(script, folder, timeout=120)
-    name = re.search(r"GENERATED (\S+)", log).group(1)
-    text = (folder / f"{name}.mag").read_text()
-
-    # Read Magic's internal unit, 10 nm unless the file halves it
-    scale = re.search(r"^magscale (\d+) (\d+)$", text, re.MULTILINE)
-    unit = 10 * int(scale.group(1)) // int(scale.group(2)) if scale else 10
-    shapes = {}
-    layer = None
-    for line in text.splitlines():
-        if line.startswith("<<"):
-            layer = line.strip("<> ")
-        elif line.startswith("rect "):
-            shapes.setdefault(layer, []).append([int(value) * unit for value in line.split()[1:]])
-    return shapes
-
-
 @pytest.mark.parametrize("model, l", [("nfet_01v8_lvt", 3.0), ("pfet_01v8", 0.35), ("pfet_01v8", 0.15)])
 def test_gate_contact_geometry_matches_the_generator(tmp_path, model, l):
     print(f"generating one finger of {model} at {l} um")
-    shapes = _generated_cell(tmp_path, model, l)
+    shapes = generated_shapes(tmp_path, f"magic::gencell_makecell sky130::sky130_fd_pr__{model} nf 1 topc 1 botc 0 "
+                                        f"w 5.23 l {l} guard 0 viasrc 0 viadrn 0 viagate 0 full_metal 1")
     diffusion = shapes["pdiff" if model.startswith("p") else "ndiff"]
     low = min(rect[1] for rect in diffusion)
     high = max(rect[3] for rect in diffusion)
