@@ -37,9 +37,10 @@ netlist: size | $(HDL21_VENV)/installed
 	for cell in $(CELLS); do $(MSIZER) netlist --cell $$cell || exit 1; done
 	$(MSIZER) netlist
 
-# Draw each cell of the block from the sizing
+# Draw each cell of the block from the sizing, then the block that places and routes them
 layout: size
 	for cell in $(CELLS); do $(MSIZER) layout --cell $$cell || exit 1; done
+	$(MSIZER) layout --cell ota_fc
 
 # Write the block's operating point at every corner
 op: netlist

@@ -125,20 +125,28 @@ def command_netlist(args):
 
 
 def command_layout(args):
-    from . import cells, layout, netlist
+    from . import cells, layout, netlist, top
 
     _specification(args)
     folder = Path(args.out or f"build/{args.cell}")
+    cell = None
     if args.cell == pair.CELL:
         params, folder = _prepare(args, layout=True)
         cell = pair.cell(params)
     elif any(value is not None for value in (args.finger_w, args.l, args.fingers)):
         raise ValueError(f"--finger-w, --l and --fingers shape ota_fc_pair only; {args.cell} takes its sizes "
                          "from the sizing")
-    else:
+    elif args.cell != top.BLOCK:
         cell = cells.build(args.cell, netlist.read_sizing(args.sizing))
     folder.mkdir(parents=True, exist_ok=True)
-    if cell.capacitors:
+    if cell is None:
+        # Place and route the cells that make layout drew from the same sizing
+        floor = top.plan(netlist.read_sizing(args.sizing))
+        for name in top.ORDER:
+            if not (folder.parent / name / f"{name}.mag").is_file():
+                raise RuntimeError(f"no layout of {name} in {folder.parent / name}; run msizer layout --cell {name}")
+        drawing = top.build(None, floor=floor)
+    elif cell.capacitors:
         from . import mim
 
         drawing = mim.build(cell)
@@ -155,10 +163,15 @@ def command_layout(args):
     gds = folder / f"{args.cell}.gds"
     if not gds.is_file():
         raise RuntimeError(f"Magic wrote no {gds}; see {folder / 'magic.log'}")
-    left, bottom, right, top = drawing.outline
-    held = f"{len(cell.capacitors)} MIM units" if cell.capacitors else \
-        f"{drawing.fingers} fingers and {drawing.dummies} dummies"
-    print(f"msizer layout: wrote {gds}, {right - left:.3f} x {top - bottom:.3f} um ({drawing.area_um2:.0f} um2) to "
+    left, bottom, right, upper = drawing.outline
+    if cell is None:
+        held = f"{len(top.ORDER)} cells ({floor.cell_area_um2:.0f} um2 of cells) over {len(floor.tracks)} nets " \
+            f"on {1 + max(track.index for track in floor.tracks.values())} tracks"
+    elif cell.capacitors:
+        held = f"{len(cell.capacitors)} MIM units"
+    else:
+        held = f"{drawing.fingers} fingers and {drawing.dummies} dummies"
+    print(f"msizer layout: wrote {gds}, {right - left:.3f} x {upper - bottom:.3f} um ({drawing.area_um2:.0f} um2) to "
           f"its outer edge, {held}")
 
 
@@ -364,7 +377,7 @@ def main(argv=None):
                          help="netlist path: Hdl21 with the Jinja2 fallback (auto), or one of them")
     netlist.set_defaults(handler=command_netlist)
     layout = commands.add_parser("layout", help="write a cell's Magic script and run it to GDS")
-    _add_pair_options(layout, cells=CELL_CHOICES)
+    _add_pair_options(layout, cells=(*CELL_CHOICES, "ota_fc"))
     layout.set_defaults(handler=command_layout)
     build = commands.add_parser("tables", help="build the gm/ID and noise tables of the kit's MOS devices")
     build.add_argument("--device", nargs="+", default=list(tables.DEVICES), help="devices (default all)")

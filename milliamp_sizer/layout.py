@@ -569,11 +569,14 @@ def check_placements(placements):
 
 @dataclass
 class Drawing:
+    """A cell's Magic Tcl script, its outline in um and each port's pin as (layer, x1, y1, x2, y2) in nm."""
+
     tcl: str
     outline: tuple
     area_um2: float
     fingers: int
     dummies: int
+    pins: dict = field(default_factory=dict)
 
 
 class _Array:
@@ -710,13 +713,15 @@ def build(cell, gds_name=None):
     for index, item in enumerate(items):
         for net in item.nets():
             users.setdefault(net, set()).add(index)
+    # Give a riser to every net that more than one part holds, and to every port but the ring's, which carries
+    # the port to the cell's bottom edge
+    ring_net = cell.substrate
     riser_left = max(item.right for item in items) + RISER_MARGIN
     risers = {}
     for net in sorted(users, key=lambda name: min(users[name])):
-        if len(users[net]) > 1:
+        if len(users[net]) > 1 or (net in cell.ports and net != ring_net):
             risers[net] = riser_left + len(risers) * (RISER + RISER_GAP) + RISER // 2
     riser_spans = {net: [] for net in risers}
-    labels = {}
 
     # Plan each region's inner ring around the parts and the risers, the substrate ring as wide as the outer one
     content_left = min(item.left_edge() for item in items)
@@ -731,19 +736,12 @@ def build(cell, gds_name=None):
     for region in regions:
         for item in region.items:
             if isinstance(item, _Array):
-                left = _draw_array(tcl, item, index, risers, riser_spans, labels, region.body, region.ring)
+                left = _draw_array(tcl, item, index, risers, riser_spans, region.body, region.ring)
                 index += 1
             else:
-                left = item.draw(tcl, risers, riser_spans, labels, region.ring)
+                left = item.draw(tcl, risers, riser_spans, region.ring)
             placements.append(Placement(item.name, left, item.bottom, item.right, item.top))
     check_placements(placements)
-
-    # Draw the risers between the parts that share a net
-    for net, x in risers.items():
-        ys = riser_spans[net]
-        tcl.paint("metal3", x - RISER // 2, min(ys) - RISER // 2, x + RISER // 2, max(ys) + RISER // 2)
-        labels.setdefault(net, ("metal3", x - RISER // 2, min(ys) - RISER // 2, x + RISER // 2,
-                                min(ys) + RISER // 2))
 
     outline = None
     for region in regions:
@@ -787,14 +785,21 @@ def build(cell, gds_name=None):
         outline = edge if outline is None else (min(outline[0], edge[0]), min(outline[1], edge[1]),
                                                 max(outline[2], edge[2]), max(outline[3], edge[3]))
 
-    # Label the ports on metal
-    middle = (outline[1] + outline[3]) // 2
-    ring_net = cell.substrate
-    labels.setdefault(ring_net, ("metal1", outline[0], middle - BUS, outline[0] + RING, middle + BUS))
+    # Draw the risers between the parts that share a net, a port's riser on down to the cell's bottom edge
+    pins = {}
+    for net, x in risers.items():
+        ys = riser_spans[net]
+        low = outline[1] if net in cell.ports else min(ys) - RISER // 2
+        tcl.paint("metal3", x - RISER // 2, low, x + RISER // 2, max(ys) + RISER // 2)
+        if net in cell.ports:
+            pins[net] = ("metal3", x - RISER // 2, low, x + RISER // 2, low + RISER)
+
+    # Label the ports on metal: each riser at the bottom edge, and the ring's net on the bottom side of the ring
+    pins[ring_net] = ("metal1", outline[0], outline[1], outline[2], outline[1] + RING)
     for port in cell.ports:
-        if port not in labels:
+        if port not in pins:
             raise LayoutError(f"{cell.name}: the port {port} has no metal to carry its label")
-        tcl.label(port, *labels[port])
+        tcl.label(port, *pins[port])
 
     # Write the views
     tcl.emit("select top cell")
@@ -805,7 +810,8 @@ def build(cell, gds_name=None):
     height = outline[3] - outline[1]
     fingers = sum(len(row.fingers) for array in arrays for row in array.rows.values())
     dummies = sum(len(row.dummies) for array in arrays for row in array.rows.values())
-    return Drawing(tcl.text(), tuple(value / 1000 for value in outline), width * height / 1e6, fingers, dummies)
+    return Drawing(tcl.text(), tuple(value / 1000 for value in outline), width * height / 1e6, fingers, dummies,
+                   {port: pins[port] for port in cell.ports})
 
 
 @dataclass
@@ -896,7 +902,7 @@ class _Chain:
     def key(part, length):
         return f"resistor_{part.name}_{length}"
 
-    def draw(self, tcl, risers, riser_spans, labels, ring):
+    def draw(self, tcl, risers, riser_spans, ring):
         """Place the segments, join them alternately at the top and the bottom, and return the chain's left edge."""
         entry = "bottom"
         pads = []
@@ -933,7 +939,6 @@ class _Chain:
         if self.end in risers:
             tcl.via2(risers[self.end], y)
             riser_spans[self.end].append(y)
-        labels.setdefault(self.end, ("metal2", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2))
         return self.left
 
 
@@ -953,7 +958,7 @@ def _tap_ring(tcl, ring, tap, contact):
     tcl.ring("metal1", *ring, RING)
 
 
-def _draw_array(tcl, array, index, risers, riser_spans, labels, body, ring):
+def _draw_array(tcl, array, index, risers, riser_spans, body, ring):
     """Draw one array with its channel, gate buses and connections to the risers; return its left edge."""
     geometry = array.geometry
     w = array.w
@@ -1019,7 +1024,6 @@ def _draw_array(tcl, array, index, risers, riser_spans, labels, body, ring):
             right = ring[2] - RING // 2 + BUS // 2
             tcl.via(ring[2] - RING // 2, top - BUS // 2)
         tcl.paint("metal2", channel_left, top - BUS, right, top)
-        labels.setdefault(net, ("metal2", channel_left, top - BUS, channel_left + 2 * BUS, top))
 
     # Place each row's gate buses outside it and tie every run of one gate to its bus
     gate_buses = {}
@@ -1044,7 +1048,6 @@ def _draw_array(tcl, array, index, risers, riser_spans, labels, body, ring):
                 tcl.via2(risers[net], middle)
                 riser_spans[net].append(middle)
             tcl.paint("metal1", left, low_bus, right, high_bus)
-            labels.setdefault(net, ("metal1", left, low_bus, left + 2 * BUS, high_bus))
 
         length = array.length
         pad_half = max(length, POLY_PAD_MIN) // 2

@@ -27,6 +27,7 @@ COLUMN_GAP = max(0, M4_WIDE_SPACING - CONTACT_STRIP_INSET - BOTTOM_SURROUND - TO
 STRAP = 1000
 BUS = 1000
 BUS_GAP = M4_SPACING
+TAB = 1000
 
 
 @dataclass(frozen=True)
@@ -129,8 +130,8 @@ def plan(cell):
     check_placements([unit.box for unit in units])
     sheet = (0, 0, lefts[-1] + widths[-1], bottoms[-1] + heights[-1])
 
-    # Run a strap up each column's top plates to a bus above the bottom plate
-    bus_bottom = sheet[3] + BUS_GAP
+    # Run a strap down each column's top plates to a bus below the bottom plate, at the cell's bottom edge
+    bus_bottom = -BUS_GAP - BUS
     straps = []
     for column in range(columns):
         members = [unit for unit in units if unit.column == column]
@@ -140,9 +141,9 @@ def plan(cell):
             if plate[2] - left < STRAP:
                 raise LayoutError(f"{cell.name}: the top plate of {unit.capacitor.name} is narrower than the "
                                   f"{STRAP / 1000:g} um strap")
-        straps.append((left, members[0].top_plate[1], left + STRAP, bus_bottom + BUS))
+        straps.append((left, bus_bottom, left + STRAP, members[-1].top_plate[3]))
     bus = (straps[0][0], bus_bottom, straps[-1][2], bus_bottom + BUS)
-    outline = (0, 0, sheet[2], bus[3])
+    outline = (0, bus_bottom, sheet[2], sheet[3])
     return Plan(tuple(sizes), tuple(units), columns, rows, sheet, tuple(straps), bus, outline, parts[0].top,
                 parts[0].bottom)
 
@@ -175,10 +176,20 @@ def build(cell, gds_name=None):
         tcl.paint("metal4", *strap)
     tcl.paint("metal4", *array.bus)
 
-    # Label the ports on their plates' metal
+    # Bring the bottom plate down to the cell's bottom edge beside the bus, and on to metal1 there
+    bottom = array.outline[1]
+    tcl.paint("metal3", 0, bottom, TAB, 0)
+    tcl.via2(TAB // 2, bottom + TAB // 2)
+    tcl.paint("metal2", 0, bottom, TAB, bottom + TAB)
+    tcl.via(TAB // 2, bottom + TAB // 2)
+    tcl.paint("metal1", 0, bottom, TAB, bottom + TAB)
+
+    # Label the ports at the bottom edge: the top plates on the bus, the bottom plate on its metal1 tab
     bus = array.bus
-    tcl.label(array.top, "metal4", bus[0], bus[1], bus[0] + BUS, bus[3])
-    tcl.label(array.bottom, "metal3", 0, 0, BUS, BUS)
+    pins = {array.top: ("metal4", bus[0], bus[1], bus[2], bus[3]),
+            array.bottom: ("metal1", 0, bottom, TAB, bottom + TAB)}
+    for port in cell.ports:
+        tcl.label(port, *pins[port])
 
     # Write the views
     tcl.emit("select top cell")
@@ -187,4 +198,5 @@ def build(cell, gds_name=None):
     tcl.emit("quit -noprompt")
     left, bottom, right, top = array.outline
     area = (right - left) * (top - bottom) / 1e6
-    return Drawing(tcl.text(), tuple(value / 1000 for value in array.outline), area, len(array.units), 0)
+    return Drawing(tcl.text(), tuple(value / 1000 for value in array.outline), area, len(array.units), 0,
+                   {port: pins[port] for port in cell.ports})

@@ -187,6 +187,14 @@ def test_default_cells_hold_every_finger_of_the_sizing():
         assert drawing.tcl.count("getcell $finger_") == drawing.fingers + drawing.dummies
         for port in cell.ports:
             assert re.search(rf"^label {port} c metal[123]$", drawing.tcl, re.MULTILINE), (name, port)
+
+        # Put every pin on the cell's bottom edge, where the block's channel meets it: the ring's net on metal1 and
+        # every other port on its metal3 riser
+        bottom = round(drawing.outline[1] * 1000)
+        assert set(drawing.pins) == set(cell.ports)
+        for port, (layer, x1, y1, x2, y2) in drawing.pins.items():
+            assert y1 == bottom, (name, port)
+            assert layer == ("metal1" if port == cell.substrate else "metal3"), (name, port)
         text = layout.schematic(cell)
         assert text.count("\nXM") == expected
         assert f".subckt {name} {' '.join(cell.ports)}" in text

@@ -75,10 +75,16 @@ def test_default_cell_script():
     placed = re.findall(r"getcell \$unit_(\d+) child", tcl)
     assert len(placed) == len(cell.capacitors)
     assert "label OUT c metal4\nport make" in tcl
-    assert "label VSS c metal3\nport make" in tcl
+    assert "label VSS c metal1\nport make" in tcl
     assert tcl.rstrip().endswith("writeall force\ngds write ota_fc_cap.gds\nquit -noprompt")
     left, bottom, right, top = drawing.outline
     assert drawing.area_um2 == pytest.approx((right - left) * (top - bottom))
+
+    # Put both pins on the cell's bottom edge, the top plates' on metal4 and the bottom plate's on metal1
+    assert set(drawing.pins) == {"OUT", "VSS"}
+    assert drawing.pins["OUT"][0] == "metal4" and drawing.pins["VSS"][0] == "metal1"
+    for layer, x1, y1, x2, y2 in drawing.pins.values():
+        assert y1 == round(bottom * 1000)
 
 
 # Placement of unequal units
@@ -103,8 +109,10 @@ def test_unequal_units_are_placed_apart(banks):
         # Keep each column's strap inside every top plate it crosses
         strap = plan.straps[unit.column]
         plate = unit.top_plate
-        assert plate[0] <= strap[0] and strap[2] <= plate[2] and strap[1] <= plate[3]
-    assert plan.bus[1] - sheet[3] >= mim.M4_SPACING
+        assert plate[0] <= strap[0] and strap[2] <= plate[2] and strap[1] <= plate[1]
+    # Keep the bus below the sheet on the cell's bottom edge, where the block's channel meets it
+    assert sheet[1] - plan.bus[3] >= mim.M4_SPACING
+    assert plan.bus[1] == plan.outline[1]
 
 
 # Magic

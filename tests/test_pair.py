@@ -83,7 +83,7 @@ def test_script_places_every_finger_and_port():
     script = pair.layout_tcl(params)
     assert script.count("getcell ") == 2 * params.fingers + 4
     for port in pair.PORTS:
-        assert re.search(rf"^label {port} c metal[12]$", script, re.MULTILINE), port
+        assert re.search(rf"^label {port} c metal[123]$", script, re.MULTILINE), port
     assert "gds write ota_fc_pair.gds" in script
 
 
@@ -91,10 +91,12 @@ def test_outline_matches_hand_calculation():
     # Hand sum for 16 fingers of 6/1 um: the finger pitch is 1.29 um and each row with
     # its two dummies spans 19 strips. The left side adds 0.9 um to the first drain
     # jumper, 1.0 um to the second and 1.0 um to each of the two gate joiners. Each
-    # side adds 1.1 um to the n-tap ring, 0.3 um of well and 1.0 um to the p-tap ring.
+    # side adds 1.1 um to the n-tap ring, 0.3 um of well and 1.0 um to the p-tap ring. The right side holds
+    # five metal3 risers of 0.4 um, 0.4 um apart and 0.8 um from the array, one for each port but the ring's VSS.
     pitch = 1.0 + 0.29
     array = 18 * pitch + 0.29
-    width = array + 0.9 + 3 * 1.0 + 2 * (1.1 + 0.3 + 1.0)
+    risers = 0.8 + 5 * 0.4 + 4 * 0.4
+    width = array + 0.9 + 3 * 1.0 + risers + 2 * (1.1 + 0.3 + 1.0)
     rows = 2 * 6.0 + 4.2
     height = rows + 2 * (0.405 + 1.5 + 1.1 + 0.3 + 1.0)
     left, bottom, right, top = pair.outline(pair.PairParams())
