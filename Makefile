@@ -58,14 +58,15 @@ report: netlist
 check-python-exe:
 	$(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set; point it at the Python that has the klayout module))
 
-# Check the rings of the cells that hold MOS devices; the MIM array has none
+# Check the rings of the cells that hold MOS devices, then of the block, where each n-well keeps its own ring
 check-guard-ring: check-python-exe layout
-	for cell in $(MOS_CELLS); do $(PYTHON_EXE) layout/check_guard_ring.py build/$$cell/$$cell.gds --cell $$cell || exit 1; done
+	for cell in $(MOS_CELLS) ota_fc; do $(PYTHON_EXE) layout/check_guard_ring.py build/$$cell/$$cell.gds --cell $$cell || exit 1; done
 
-# Hold the bias resistors of the extracted bias cell to the sizing, which LVS does not read
+# Hold the bias resistors of the extracted bias cell and block to the sizing, which LVS does not read
 check-resistors: netlist layout
-	signoff extract signoff/ota_fc.toml ota_fc_bias
+	signoff extract signoff/ota_fc.toml ota_fc_bias ota_fc
 	$(MSIZER) check-resistors
+	$(MSIZER) check-resistors --extracted build/extracted/ota_fc.spice --instance xBIAS
 
 test: check-python-exe tables netlist layout
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -v

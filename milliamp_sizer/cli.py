@@ -350,8 +350,10 @@ def command_report(args):
         command += f" --bench-runs {args.bench_runs}"
     if args.op_points:
         command += f" --op-points {args.op_points}"
+    if args.bench_runs:
+        command += f" --extracted {args.extracted}"
     path, rows = report.write_report(args.sizing, args.netlist, corners, args.out, command, args.jobs,
-                                     bench_runs=args.bench_runs, op_points=args.op_points)
+                                     bench_runs=args.bench_runs, op_points=args.op_points, extracted=args.extracted)
     past = [row for row in rows if report.past_limit(row["difference"])]
     print(f"msizer report: wrote {path}, {len(past)} of {len(rows)} figures past {report.LIMIT:g} percent")
     for row in past:
@@ -361,7 +363,7 @@ def command_report(args):
 def command_check_resistors(args):
     from . import resistor_check
 
-    code = resistor_check.run(args.extracted, args.sizing)
+    code = resistor_check.run(args.extracted, args.sizing, instance=args.instance)
     if code:
         raise SystemExit(code)
 
@@ -434,6 +436,9 @@ def main(argv=None):
     reporter.add_argument("--op-points", default=None, metavar="FILE",
                           help="read the operating points that msizer op kept for the same netlist, such as "
                                "build/ota_fc/op.json, instead of running them")
+    reporter.add_argument("--extracted", default="build/signoff/ota_fc/netlists/ota_fc.spice", metavar="FILE",
+                          help="the extracted block that sign-off runs of the layout simulated (default "
+                               "build/signoff/ota_fc/netlists/ota_fc.spice, as signoff run leaves it)")
     reporter.set_defaults(handler=command_report)
     search = commands.add_parser("explore", help="search the design space for the sizing with the most margin")
     search.add_argument("spec", help="specification file the search starts from, such as specs/ota_fc.toml")
@@ -458,6 +463,8 @@ def main(argv=None):
                                      help="hold the bias resistors of the extracted bias cell to the sizing at tt")
     resistance.add_argument("--extracted", default="build/extracted/ota_fc_bias.spice",
                             help="netlist that signoff extract wrote (default build/extracted/ota_fc_bias.spice)")
+    resistance.add_argument("--instance", help="the bias cell's instance name when the netlist is the block's, "
+                            "whose inner nets it prefixes (xBIAS)")
     _add_sizing_option(resistance)
     resistance.set_defaults(handler=command_check_resistors)
     args = parser.parse_args(argv)

@@ -103,6 +103,10 @@ FIGURES = (
     Figure("supply", "supply current", "uA", 1e6, "Supply current"),
 )
 SECTIONS = tuple(dict.fromkeys(figure.section for figure in FIGURES))
+
+# Bench whose run gives each figure; the others come from the operating points and the report's own runs
+FIGURE_BENCHES = {"ugf": "loop", "pm_deg": "loop", "excess_phase": "loop", "gain_db": "loop", "swing_low": "swing",
+                  "swing_high": "swing", "swing": "swing", "noise_100k": "noise", "supply": "dc"}
 HEADINGS = ("## Summary", "## Past 25 percent", *(f"## {section}" for section in SECTIONS))
 
 
@@ -463,6 +467,32 @@ def check_same_cells(cells, netlist, shown=None):
                               f"first {differences[0]}")
 
 
+def subcircuits(path):
+    """Return the names of the subcircuits that a netlist defines, in lower case."""
+    try:
+        lines = [line for _, line in spice.logical_lines(Path(path).read_text())]
+    except spice.SpiceError as error:
+        raise ReportError(f"{path}: {error}") from None
+    return {line.lower().split()[1] for line in lines if line.lower().split()[:1] == [".subckt"] and len(line.split()) > 1}
+
+
+def run_netlist(cells, netlist, extracted=None, shown=None):
+    """Return which netlist a sign-off run simulated, "schematic" or "extracted"; fail on another block.
+
+    signoff simulates the schematic's cells while the block has no layout, and the extracted block, flat, once it
+    has one.
+    """
+    if set(CELLS[1:]) & subcircuits(cells):
+        check_same_cells(cells, netlist, shown)
+        return "schematic"
+    if extracted is None or not Path(extracted).is_file():
+        raise ReportError(f"{cells} holds the block flat, as extracted, and there is no extracted netlist "
+                          f"{extracted or ''} to hold it to; give --extracted")
+    if cell_lines(cells, SUBCIRCUIT) != cell_lines(extracted, SUBCIRCUIT):
+        raise ReportError(f"{cells} holds another extracted {SUBCIRCUIT} than {extracted}; run signoff run again")
+    return "extracted"
+
+
 def deck_lines(text):
     """Return a deck's statements in lower case with single spaces, continuations joined and comments dropped."""
     lines = []
@@ -485,8 +515,11 @@ def check_bench_deck(deck, bench):
                               "or holds it out of order; run signoff run again")
 
 
-def read_bench_runs(folder, netlist, corners, shown=None):
-    """Read the loop, noise, swing and dc runs that signoff run left in folder, as DIR/BENCH/CORNER."""
+def read_bench_runs(folder, netlist, corners, shown=None, extracted=None):
+    """Read the loop, noise, swing and dc runs that signoff run left in folder, as DIR/BENCH/CORNER.
+
+    Each bench's results name the netlist that its run simulated under "netlist".
+    """
     folder = Path(folder)
     if not folder.is_dir():
         raise ReportError(f"the sign-off runs {folder} do not exist; run signoff run first")
@@ -504,17 +537,18 @@ def read_bench_runs(folder, netlist, corners, shown=None):
                 if not (run / name).is_file():
                     raise ReportError(f"the sign-off {bench} run at {corner.name} has no {name} in {run}")
             check_bench_deck(run / SIGNOFF_DECK, BENCHES / f"{bench}.sp")
-            check_same_cells(run / SIGNOFF_CELLS, netlist, shown)
+            simulated = run_netlist(run / SIGNOFF_CELLS, netlist, extracted, shown)
 
             log = (run / SIGNOFF_LOG).read_text(errors="replace")
             what = f"the sign-off {bench} run at {corner.name} ({run / SIGNOFF_LOG})"
-            results[corner.name][bench] = bench_results(bench, log, run, what)
+            results[corner.name][bench] = bench_results(bench, log, run, what) | {"netlist": simulated}
     return results
 
 
 # Runs
 
-def run_all(sizing, netlist, corners, folder, jobs=None, report=print, bench_runs=None, shown=None, op_points=None):
+def run_all(sizing, netlist, corners, folder, jobs=None, report=print, bench_runs=None, shown=None, op_points=None,
+            extracted=None):
     """Run every deck the report needs at every corner, one folder and one thread a run.
 
     With bench_runs, the loop, noise, swing and dc figures come from the runs that signoff run left there, and
@@ -530,8 +564,10 @@ def run_all(sizing, netlist, corners, folder, jobs=None, report=print, bench_run
     # Read the sign-off runs before any simulation, so that a missing or stale one fails at once
     read = {}
     if bench_runs:
-        read = read_bench_runs(bench_runs, netlist, corners, shown)
-        report(f"msizer report: read the {BENCH_NAMES} runs at {len(corners)} corners from {bench_runs}")
+        read = read_bench_runs(bench_runs, netlist, corners, shown, extracted)
+        kinds = sorted({runs[bench]["netlist"] for runs in read.values() for bench in BENCH_FIGURES})
+        report(f"msizer report: read the {BENCH_NAMES} runs of the {' and '.join(kinds)} netlist at {len(corners)} "
+               f"corners from {bench_runs}")
     if op_points:
         try:
             read_points = op.read_points(op_points, netlist, corners, devices)
@@ -600,6 +636,12 @@ def simulated_figures(runs, devices):
     return values
 
 
+def figure_netlists(runs):
+    """Name the netlist behind each figure of one corner: a sign-off run's own, else the schematic."""
+    return {figure.key: runs.get(FIGURE_BENCHES.get(figure.key), {}).get("netlist", "schematic")
+            for figure in FIGURES}
+
+
 def predicted_figures(prediction, corner, model):
     """Pick the report's figures out of one corner's prediction; a missing one fails."""
     def value(key, table=prediction):
@@ -649,7 +691,8 @@ def source(context):
     """Say where the simulated figures came from, the report's own runs or the runs it read."""
     if context["bench_runs"]:
         text = (f"The {BENCH_NAMES} figures come from the sign-off runs in `{context['bench_runs']}`, whose "
-                f"`cells.spice` holds the same {', '.join(CELLS[:-1])} and {CELLS[-1]} as `{context['netlist']}`.")
+                f"`cells.spice` holds the same {', '.join(CELLS[:-1])} and {CELLS[-1]} as `{context['netlist']}` "
+                f"or, in a run of the extracted block, the same flat {SUBCIRCUIT} as `{context['extracted']}`.")
     else:
         text = f"The {BENCH_NAMES} figures come from the report's own runs of the benches in `{context['runs']}`."
     if context["op_points"]:
@@ -665,8 +708,8 @@ def markdown(rows, corners, context, noise, plots):
     lines = [f"# {context['block']} prediction against simulation", "",
              f"Written by `{context['command']}` from `{context['sizing']}` and `{context['netlist']}`, whose "
              f"netlist was written by the **{context['path']}** path. Each prediction is the hand model's under "
-             "ngspice's resistor model, with the silicon resistor beside it. Each simulation is a run of the "
-             "schematic at the corner. The difference is the simulation less the prediction, in percent of the "
+             "ngspice's resistor model, with the silicon resistor beside it. Each simulation is a run at the "
+             "corner of the netlist that its row names, the schematic or the extracted block. The difference is the simulation less the prediction, in percent of the "
              f"prediction, and is bold with a ! past {LIMIT:g} percent.", "", source(context), ""]
 
     # Sum up the differences
@@ -704,14 +747,14 @@ def markdown(rows, corners, context, noise, plots):
                 rest = max(total ** 2 - sum(value ** 2 for value in noise[corner]["at_100k"].values()), 0.0)
                 lines.append(f"| {corner} | {math.sqrt(rest) * 1e9:.2f} | {100 * rest / total ** 2:.1f} |")
             lines.append("")
-        lines += ["| figure | corner | predicted, ngspice R | predicted, silicon R | simulated | difference (%) |",
-                  "|---|---|---|---|---|---|"]
+        lines += ["| figure | corner | predicted, ngspice R | predicted, silicon R | simulated | difference (%) | "
+                  "simulated on |", "|---|---|---|---|---|---|---|"]
         for row in rows:
             figure = row["figure"]
             if figure.section == section:
                 lines.append(f"| {figure.label} ({figure.unit}) | {row['corner']} | {_number(row['ngspice'], figure)} | "
                              f"{_number(row['silicon'], figure)} | {_number(row['simulated'], figure)} | "
-                             f"{difference_cell(row['difference'])} |")
+                             f"{difference_cell(row['difference'])} | {row.get('netlist', 'schematic')} |")
     text = "\n".join(lines) + "\n"
     check_sections(text, corners)
     return text
@@ -801,7 +844,8 @@ def plot_swing(swings, path):
 
 # Whole report
 
-def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=print, bench_runs=None, op_points=None):
+def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=print, bench_runs=None, op_points=None,
+                 extracted=None):
     """Run every deck, or read the bench runs from bench_runs, compare and write report.md with its plots into out."""
     sizing_path, netlist, out = Path(sizing_path), Path(netlist), Path(out)
     path = netlist_path(netlist)
@@ -835,9 +879,12 @@ def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=
     check_netlist(copy, sizing["devices"])
 
     # Simulate and compare
-    runs = run_all(sizing, copy, corners, folder, jobs, report, bench_runs, shown=netlist, op_points=op_points)
+    runs = run_all(sizing, copy, corners, folder, jobs, report, bench_runs, shown=netlist, op_points=op_points,
+                   extracted=extracted)
     simulations = {name: simulated_figures(runs[name], sizing["devices"]) for name in names}
     rows = compare(predictions, simulations, names)
+    for row in rows:
+        row["netlist"] = figure_netlists(runs[row["corner"]])[row["figure"].key]
 
     # Draw the plots beside the report
     plot_loop({name: runs[name]["loop"]["curve"] for name in names}, out / plots["Loop"])
@@ -849,7 +896,8 @@ def write_report(sizing_path, netlist, corners, out, command, jobs=None, report=
             raise ReportError(f"the plot {out / plot} was not written")
 
     context = {"block": sizing["block"], "command": command, "sizing": sizing_path,
-               "netlist": netlist, "path": path, "runs": folder, "bench_runs": bench_runs, "op_points": op_points}
+               "netlist": netlist, "path": path, "runs": folder, "bench_runs": bench_runs, "op_points": op_points,
+               "extracted": extracted}
     text = markdown(rows, names, context, {name: runs[name]["noise"] for name in names}, plots)
     target = out / "report.md"
     target.write_text(text)

@@ -282,7 +282,15 @@ def segment_ohms(model, l_um, w_um, multiplier=1.0):
     return ohms / multiplier
 
 
-def read_sizing(path):
+def block_net(net, instance=None):
+    """Return the name of a bias cell's net in a netlist that holds the cell as instance, or as its top cell."""
+    if instance is None:
+        return net
+    ports = cells.CELLS[cells.BIAS]["ports"]
+    return ports[net] if net in ports else f"{instance}_{net}"
+
+
+def read_sizing(path, instance=None):
     """Return RB1 and RB2 at the sizing's own values, apart from the layout writer's reading of them."""
     try:
         sizing = json.loads(Path(path).read_text())
@@ -300,13 +308,14 @@ def read_sizing(path):
             raise CheckError(f"{path} has no usable bias.{key}: {value!r}")
         values[key] = float(value)
     nets = cells.CELLS[cells.BIAS]["resistors"]
-    return [Expected(name, model, *nets[name][:2], values[length], values[width] if width else XHIGH_WIDTH_UM)
+    return [Expected(name, model, *(block_net(net, instance) for net in nets[name][:2]), values[length],
+                     values[width] if width else XHIGH_WIDTH_UM)
             for name, (model, length, width) in SIZING_KEYS.items()]
 
 
-def check(extracted, sizing):
+def check(extracted, sizing, instance=None):
     """Return each bias resistor's extracted and sized resistance, and the notes on what was left out."""
-    expected = read_sizing(sizing)
+    expected = read_sizing(sizing, instance)
     netlist = read_netlist(extracted)
     results = []
     taken = set()
@@ -355,11 +364,12 @@ def verdict(results):
     return f"RESISTOR CHECK FAIL: {errors} against the sizing, past {LIMIT_PERCENT:g} percent"
 
 
-def run(extracted=EXTRACTED, sizing=SIZING, write=print):
+def run(extracted=EXTRACTED, sizing=SIZING, write=print, instance=None):
     """Print the check's table and verdict, and return 0 on a pass, 1 on a fail and 2 when it cannot run."""
-    write(f"resistor check: {extracted} against {sizing}, at tt ({CORNER} sheets, {TEMP_C:g} C, {MODEL} model)")
+    held = f", the bias cell as {instance}" if instance else ""
+    write(f"resistor check: {extracted} against {sizing}{held}, at tt ({CORNER} sheets, {TEMP_C:g} C, {MODEL} model)")
     try:
-        netlist, results, notes = check(extracted, sizing)
+        netlist, results, notes = check(extracted, sizing, instance)
     except CheckError as error:
         write(f"RESISTOR CHECK FAIL: cannot run: {error}")
         return 2

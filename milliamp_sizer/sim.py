@@ -9,6 +9,7 @@ from . import tables
 PARAMETER_FILES = {"nominal": "nom", "high": "high", "low": "low"}
 RESCAP_FILES = {"nominal": "typical", "high": "high", "low": "low"}
 FIGURE = re.compile(r"^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+INNER_NET = re.compile(r"\b([vV]\(\s*[^.()\s]+\.)([^()\s]+)(\s*\))")
 
 
 class SimError(RuntimeError):
@@ -68,12 +69,28 @@ def figures(log):
     return found
 
 
+def is_flat(netlist):
+    """Tell whether a netlist holds the block as one flat subcircuit, as an extraction writes it."""
+    text = Path(netlist).read_text()
+    return len(re.findall(r"^\s*\.subckt\s", text, re.IGNORECASE | re.MULTILINE)) == 1
+
+
+def flat_probes(text):
+    """Spell each inner net of a bench's probes as a flat extraction names it: v(xdut.x1.n) becomes v(xdut.x1_n)."""
+    return INNER_NET.sub(lambda match: match.group(1) + match.group(2).replace(".", "_") + match.group(3), text)
+
+
 def bench_deck(deck_path, netlist, corner, models=None):
     """Put a corner's header and the netlist under a bench's title line; the bench keeps the rest."""
     lines = Path(deck_path).read_text().splitlines()
     if not lines or not lines[0].strip():
         raise SimError(f"{deck_path} has no title line")
-    return "\n".join([lines[0], corner_header(corner, models), f".include {Path(netlist).resolve()}", *lines[1:]]) + "\n"
+
+    # Reach inner nets under the names that a flat extracted netlist keeps
+    body = lines[1:]
+    if is_flat(netlist):
+        body = [flat_probes(line) for line in body]
+    return "\n".join([lines[0], corner_header(corner, models), f".include {Path(netlist).resolve()}", *body]) + "\n"
 
 
 def each_corner(function, corners, jobs=None):

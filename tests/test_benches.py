@@ -45,6 +45,27 @@ def test_startup_bench_reads_a_known_rc(tt, tmp_path):
     assert found["out_error_mv"] == pytest.approx(0, abs=1e-6)
 
 
+def test_startup_bench_reaches_inner_nets_of_a_flat_netlist(tt, tmp_path):
+    # Hold the flat stand-in's VN at zero through the bench's hierarchical .ic, as on the schematic
+    print("running the start-up bench on a flat RC stand-in at tt")
+    flat = CASES / "startup_standin_flat.sp"
+    assert sim.is_flat(flat) and not sim.is_flat(CASES / "startup_standin.sp")
+    found = sim.run_bench(ROOT / "benches" / "startup.sp", flat, [tt], tmp_path)["tt"]
+    print(found)
+    log = (tmp_path / "startup-tt" / "startup.log").read_text()
+    assert "IC on non-existent node" not in log
+    fraction = 0.05 * DRAW / (DRAW - 1 / CHARGE)
+    zero = TAU * math.log(1 / fraction)
+    assert (zero - SLACK) * 1e6 <= found["settle_zero_us"] <= (zero + STEP + SLACK) * 1e6
+
+
+def test_flat_probes_join_every_inner_level():
+    for text, expected in (("v(xzero.xbias.vn)", "v(xzero.xbias_vn)"), ("v(xzero.vp)", "v(xzero.vp)"),
+                           ("V( xdut.x1.x2.n )", "V( xdut.x1_x2_n )"), ("v(out)", "v(out)"),
+                           ("i(vzero)", "i(vzero)")):
+        assert sim.flat_probes(text) == expected, text
+
+
 def test_startup_bench_reads_a_dead_block_as_never_settled(tt, tmp_path):
     dead = tmp_path / "dead.sp"
     dead.write_text((CASES / "startup_standin.sp").read_text().replace("rcharge VDD VN 2meg", "rcharge VDD VN 2g"))

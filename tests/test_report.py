@@ -102,7 +102,14 @@ def test_missing_section_or_row_fails():
     text = report.markdown(rows, ["tt"], context, noise, {"Loop": "report_loop.png"})
     print(f"report of {len(text.splitlines())} lines")
     assert "from the report's own runs of the benches in `r`" in text
-    assert "from the sign-off runs in `spec`" in report.markdown(rows, ["tt"], dict(context, bench_runs="spec"), noise, {})
+    read = report.markdown(rows, ["tt"], dict(context, bench_runs="spec", extracted="e"), noise, {})
+    assert "from the sign-off runs in `spec`" in read and "the same flat ota_fc as `e`" in read
+
+    # Name each row's netlist in its last column
+    extracted = report.markdown([dict(row, netlist="extracted") if row["figure"].key == "ugf" else row for row in rows],
+                                ["tt"], context, noise, {})
+    assert "| unity-gain frequency (MHz) | tt | 0.000001000 | 0.000001000 | 0.000001000 | +0.0 | extracted |" in extracted
+    assert "| gm of M1 (mS) | tt | 1000 | 1000 | 1000 | +0.0 | schematic |" in extracted
     with pytest.raises(ReportError, match="## Poles"):
         report.check_sections(text.replace("## Poles", "## Other"), ["tt"])
     row = next(line for line in text.splitlines() if line.startswith("| gm of M7 (mS) | tt |"))
@@ -384,6 +391,53 @@ def test_broken_sign_off_run_fails(signoff_runs, change, message):
     change(folder)
     with pytest.raises(ReportError, match=message) as error:
         read()
+    print(str(error.value)[:160])
+
+
+FLAT = "* ota_fc, extracted by Magic\n.subckt ota_fc VDD VSS INP INN OUT\neamp OUT VSS INP INN 1000\nCw0 OUT VSS 1f\n.ends\n"
+
+
+def flatten_runs(folder, benches=("loop", "dc")):
+    """Put a flat extracted block into some benches' runs, as signoff run leaves them once the layout exists."""
+    for bench in benches:
+        for run in (folder / bench).iterdir():
+            (run / "cells.spice").write_text(f"* The cells of bench {bench}\n{FLAT}")
+
+
+def test_extracted_runs_are_read_and_named(signoff_runs, tmp_path):
+    read, folder = signoff_runs
+    flatten_runs(folder)
+    extracted = tmp_path / "ota_fc.spice"
+    extracted.write_text(FLAT.replace("Cw0 OUT VSS 1f", "cw0  out vss 1F"))
+    corners = [corner for corner in spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0]
+               if corner.name in ("tt", "ss_hot")]
+    found = report.read_bench_runs(folder, CASES / "report_pole_standin.sp", corners, extracted=extracted)
+    kinds = {bench: found["tt"][bench]["netlist"] for bench in report.BENCH_FIGURES}
+    print(f"netlists at tt: {kinds}")
+    assert kinds == {"loop": "extracted", "noise": "schematic", "swing": "schematic", "dc": "extracted"}
+
+    # Name each figure's netlist: the loop's and the supply's extracted, the operating point's the schematic
+    netlists = report.figure_netlists(found["tt"])
+    assert netlists["ugf"] == netlists["pm_deg"] == netlists["supply"] == "extracted"
+    assert netlists["swing"] == netlists["noise_100k"] == netlists["gm1"] == netlists["fold_pole"] == "schematic"
+
+
+@pytest.mark.parametrize("extracted, message", [
+    (None, "holds the block flat, as extracted"),
+    ("missing", "holds the block flat, as extracted"),
+    (FLAT.replace("1f", "2f"), "holds another extracted ota_fc than"),
+], ids=["no netlist", "missing netlist", "other extraction"])
+def test_extracted_runs_without_their_netlist_fail(signoff_runs, tmp_path, extracted, message):
+    _, folder = signoff_runs
+    flatten_runs(folder, ("swing",))
+    path = None
+    if extracted is not None:
+        path = tmp_path / "ota_fc.spice"
+        if extracted != "missing":
+            path.write_text(extracted)
+    corners = [corner for corner in spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0] if corner.name == "tt"]
+    with pytest.raises(ReportError, match=message) as error:
+        report.read_bench_runs(folder, CASES / "report_pole_standin.sp", corners, extracted=path)
     print(str(error.value)[:160])
 
 

@@ -185,3 +185,23 @@ def test_command_line(tmp_path, capsys):
         "RESISTOR CHECK PASS", "RESISTOR CHECK FAIL: RB2 -2.00 percent against the sizing, past 1 percent",
         f"RESISTOR CHECK FAIL: cannot run: cannot read {tmp_path / 'absent.spice'}: [Errno 2] No such file or "
         f"directory: '{tmp_path / 'absent.spice'}'"]
+
+
+def test_block_netlist_is_read_through_the_bias_instance(tmp_path):
+    # Rename the fixture's nets as the block's extraction spells them, with the bias cell as xBIAS
+    text = re.sub(r"\bRS\b", "xbias_rs", EXTRACTED)
+    text = re.sub(r"\brm\b", "xbias_rm", text)
+    extracted = tmp_path / "block.spice"
+    extracted.write_text(text)
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text(json.dumps({"bias": SIZING}))
+    for instance, code in (("xBIAS", 0), (None, 2)):
+        lines = []
+        print(f"checking the block's netlist with the bias cell as {instance}")
+        assert resistor_check.run(extracted, sizing, write=lines.append, instance=instance) == code
+        print(f"  {lines[-1]}")
+    assert lines[-1].startswith("RESISTOR CHECK FAIL: cannot run") and "RS" in lines[-1]
+
+    # Keep the bias cell's ports under the block's own names
+    assert resistor_check.block_net("VSS", "xBIAS") == "VSS"
+    assert resistor_check.block_net("RM", "xBIAS") == "xBIAS_RM"
