@@ -136,7 +136,7 @@ One reviewer read the plan after the second review's fixes and the feasibility s
    * - T4
      - A start-up fault planted in the netlist alone is not caught, because the layout is drawn from the sizing and keeps the branch.
      - The fault removes the branch in the sizing, and its build remakes netlist and layout.
-     - Fault ``startup_removed`` in ``signoff run``: its patch (``tests/faults/startup_removed.patch``) drops the branch from the sizing and its build remakes the sizing and the netlist with ``make size netlist``. The layout of ``ota_fc`` does not exist yet, so the build remakes no layout. ``tests/test_netlist.py::test_sizing_without_startup_gives_a_block_without_it`` checks that both netlist paths lose the branch together.
+     - Fault ``startup_removed`` in ``signoff run``: its patch (``tests/faults/startup_removed.patch``) drops the branch from the sizing and its build remakes the sizing, the netlist and every layout, the top level's included, with ``make size netlist layout``. Its command extracts the block with ``signoff extract`` and runs the start-up bench on the extracted netlist at ss_cold with ``msizer sim``. In the ``signoff run signoff/ota_fc.toml`` of 2026-12-26 on commit 956099e with the goals and the pending list of this change, the planted copy never settled (every settle figure read the bench's ceiling of about 1e6 us and OUT stood 849 mV off), while the clean copy read 4.31 us after the fast ramp and 4.01 us from zero current. ``tests/test_netlist.py::test_sizing_without_startup_gives_a_block_without_it`` checks that both netlist paths lose the branch together.
    * - T5
      - A control-block ``save`` is lost at every ``reset``, so every length after the first would be stored as one scalar.
      - Device quantities are saved with ``.save`` lines in the deck, and a test fails any table slice that is constant along VGS.
@@ -453,7 +453,7 @@ A reviewer then read the plan for the layout of the whole block and ran parts of
    * - W2
      - The start-up gate breaks when the block gets its layout. Its ``.ic`` named ``v(xzero.vn)``, a node that moves into the bias cell, and ngspice ignores an initial condition on a missing node with only a warning, which voids the run. The goals bound ``spec.startup_*.schematic``, a name that signoff uses only while the block has no layout, and on the extracted block the bench took 111 s a corner.
      - medium
-     - The bench sets VN inside the bias cell (``v(xzero.xbias.vn)``) and VP on the block's net, because VP is a port of ``xBIAS`` and has no node of its own inside it. The goals, the fault on the extracted block and the bench's time wait for the top level (``layout:ota_fc``).
+     - The bench sets VN inside the bias cell (``v(xzero.xbias.vn)``) and VP on the block's net, because VP is a port of ``xBIAS`` and has no node of its own inside it. On the extracted block signoff spells the probe as the flat netlist names the net (``v(xzero.xbias_vn)``), and ``msizer sim`` does the same on any netlist that holds one subcircuit. The goals bound ``spec.startup_*``, the names that signoff gives the stretch rows once the block has a layout, and the fault ``startup_removed`` runs the bench on the extracted block.
      - ``tests/test_benches.py`` runs the start-up bench on a stand-in whose VN lies inside an ``xBIAS`` and fails on ngspice's warning of an initial condition on a missing node. The start-up runs of the hierarchical netlist printed no such warning at any corner (``msizer sim benches/startup.sp --jobs 3``, 2026-12-26), and the sign-off run of the clean-clone CI run of commit b131223 read every start-up within 4.0 us. The fast ramp at ss_cold, which had taken 7.18 us after attempt 3's re-size, now takes 3.81 us. The bench's supply current had rung between +6 and -8 percent at every 200 ns step until the ringing fell inside the 5 percent band, and the junction area of 13 bias fingers written as 0.90625 in place of 0.9062 um2 alone moved the reading to 3.83 us, so that time follows the integration more than the circuit. Not yet: the goals under the extracted block's figure names, the fault caught on the extracted block and a bench under a minute a corner.
    * - W3
      - The resistor check meets the generator's bends. A res_generic_nd drawn by the kit's generator as six bent segments of 19.525 um is DRC-clean and extracts as 114.525 um, 2.2 percent short, so a check of the drawn parameters passes while the simulated current moves.

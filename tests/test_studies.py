@@ -24,6 +24,7 @@ tc_scaled = load("studies/tc_scaled/run.py")
 attempts = load("studies/attempts/run.py")
 pole_impedance = load("studies/pole_impedance/run.py")
 convergence = load("studies/convergence/run.py")
+extracted_compare = load("studies/extracted/compare.py")
 
 HDL21 = """* two resistors
 .subckt ota_fc VDD VSS INP INN OUT
@@ -188,3 +189,48 @@ def test_f2_terms_by_hand_and_a_missing_print_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pole_impedance.sim, "run", lambda deck, folder, name: printed("capbs"))
     with pytest.raises(SystemExit, match="printed no"):
         pole_impedance.f2_terms(tmp_path / "block.spice", {"devices": devices}, corner, tmp_path)
+
+
+# Schematic against extracted figures
+
+def write_values(path, lines, netlist):
+    import csv
+
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        writer.writerows([*line, netlist] for line in lines)
+    return str(path)
+
+
+def test_compare_sets_each_corner_side_by_side(tmp_path, capsys):
+    schematic = write_values(tmp_path / "s.csv", [("ugf", "tt", 27.4, "MHz"), ("ugf", "ss_hot", 22.66, "MHz"),
+                                                  ("offset", "tt, sigma of 40 samples", 1.819, "mV")], "schematic")
+    extracted = write_values(tmp_path / "e.csv", [("ugf", "tt", 25.26, "MHz"), ("ugf", "ss_hot", 21.05, "MHz"),
+                                                  ("area", "the bounding box of ota_fc", 33718, "um2")], "extracted")
+    extracted_compare.main(["--schematic", schematic, "--extracted", extracted])
+    text = capsys.readouterr().out
+    print(text)
+    assert "| ugf | MHz | 27.4 / 25.26 |  | 22.66 / 21.05 |  |  |" in text
+    assert "| offset | mV | 1.819 / - |" in text
+    assert "area (um2) at the bounding box of ota_fc: - / 3.372e+04" in text
+
+
+@pytest.mark.parametrize("schematic_kind, extracted_kind, line, message", [
+    ("extracted", "extracted", ("ugf", "tt", 1, "MHz"), "hold runs of extracted"),
+    ("schematic", "schematic", ("ugf", "tt", 1, "MHz"), "only runs of the schematic"),
+    ("schematic", "extracted", ("ugf", "tt", "", "MHz"), "lacks value"),
+    ("schematic", "extracted", ("ugf", "tt", "2.1.3", "MHz"), "not a number"),
+])
+def test_compare_refuses_mixed_or_garbled_values(tmp_path, schematic_kind, extracted_kind, line, message):
+    schematic = write_values(tmp_path / "s.csv", [line], schematic_kind)
+    extracted = write_values(tmp_path / "e.csv", [line], extracted_kind)
+    with pytest.raises(SystemExit, match=message):
+        extracted_compare.main(["--schematic", schematic, "--extracted", extracted])
+
+
+def test_compare_refuses_a_figure_given_twice(tmp_path):
+    schematic = write_values(tmp_path / "s.csv", [("ugf", "tt", 1, "MHz"), ("ugf", "tt", 2, "MHz")], "schematic")
+    extracted = write_values(tmp_path / "e.csv", [("ugf", "tt", 1, "MHz")], "extracted")
+    with pytest.raises(SystemExit, match="given twice"):
+        extracted_compare.main(["--schematic", schematic, "--extracted", extracted])
