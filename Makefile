@@ -8,9 +8,9 @@ SPEC = specs/ota_fc.toml
 CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload ota_fc_bias ota_fc_cap
 MOS_CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload ota_fc_bias
 
-.PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring check-resistors test signoff clean
+.PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring check-resistors nodecap test signoff clean
 
-all: tables size netlist layout op sweep check-guard-ring check-resistors
+all: tables size netlist layout op sweep check-guard-ring check-resistors nodecap
 
 # Create the project's venv
 .venv/bin/python: pyproject.toml
@@ -67,6 +67,10 @@ check-resistors: netlist layout
 	signoff extract signoff/ota_fc.toml ota_fc_bias ota_fc
 	$(MSIZER) check-resistors
 	$(MSIZER) check-resistors --extracted build/extracted/ota_fc.spice --instance xBIAS
+
+# Set the wiring capacitance of the extracted block's signal nodes beside the sizer's
+nodecap: check-resistors
+	$(MSIZER) nodecap
 
 test: check-python-exe tables netlist layout
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -v

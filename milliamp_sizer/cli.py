@@ -368,6 +368,12 @@ def command_check_resistors(args):
         raise SystemExit(code)
 
 
+def command_nodecap(args):
+    from . import nodecap
+
+    nodecap.run(args.extracted, args.sizing, args.corner, args.model, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="msizer", description="Size, netlist and lay out OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -467,6 +473,17 @@ def main(argv=None):
                             "whose inner nets it prefixes (xBIAS)")
     _add_sizing_option(resistance)
     resistance.set_defaults(handler=command_check_resistors)
+    wiring = commands.add_parser("nodecap", help="set the extracted wiring capacitance of each signal node beside "
+                                 "the sizing's and estimate its cost in phase margin and UGF")
+    wiring.add_argument("--extracted", default="build/extracted/ota_fc.spice",
+                        help="block netlist that signoff extract wrote (default build/extracted/ota_fc.spice)")
+    _add_sizing_option(wiring)
+    wiring.add_argument("--corner", default="tt", help="corner of the sizing's predictions (default tt)")
+    wiring.add_argument("--model", default="ngspice", choices=["ngspice", "silicon"],
+                        help="resistor model of the predictions (default ngspice)")
+    wiring.add_argument("--out", default="build/ota_fc/nodecap.md",
+                        help="markdown table (default build/ota_fc/nodecap.md)")
+    wiring.set_defaults(handler=command_nodecap)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

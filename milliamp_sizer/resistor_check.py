@@ -6,11 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, resistors
+from . import extracted as reader
 
 EXTRACTED = Path("build/extracted/ota_fc_bias.spice")
 SIZING = Path("build/ota_fc/sizing.json")
 LIMIT_PERCENT = 1.0
-PREFIX = "sky130_fd_pr__"
 
 # Resistor corner of the comparison: nominal sheets at 27 C in the ngspice model, tt FETs
 CORNER = "nominal"
@@ -27,7 +27,7 @@ SIZING_KEYS = {"RB1": (XHIGH, "xhigh_um", None), "RB2": ("res_generic_nd", "nd_u
 RESISTOR_PARAMETERS = ("l", "w", "m", "mult")
 
 
-class CheckError(ValueError):
+class CheckError(reader.ExtractedError):
     """An input that keeps the check from running: a missing or garbled file, or a resistor that cannot be traced."""
 
 
@@ -46,25 +46,9 @@ class Segment:
 
 
 @dataclass
-class Netlist:
-    path: Path
-    cell: str
+class Netlist(reader.Netlist):
     segments: list
     others: dict
-    names: dict
-    spellings: dict
-    wires: int
-
-    def net(self, name):
-        """Return the key of a named net, which the extraction may spell in lower case."""
-        key = self.names.get(name.lower())
-        if key is None:
-            raise CheckError(f"{self.path} holds no net {name}")
-        return key
-
-    def spelling(self, key):
-        names = [self.spellings[name] for name, root in self.names.items() if root == key]
-        return min(names, key=lambda name: (len(name), name))
 
 
 @dataclass(frozen=True)
@@ -96,52 +80,19 @@ class Result:
 
 # Netlist reading
 
-def _logical_lines(path):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+"):
-            if not lines:
-                raise CheckError(f"{path} line {number} continues no line")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:]}")
-        elif line and not line.startswith("*"):
-            lines.append((number, line))
-    return lines
-
-
 def _number(path, number, text):
     try:
-        value = float(text)
-    except ValueError:
-        raise CheckError(f"{path} line {number}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CheckError(f"{path} line {number}: {text!r} is not a finite number")
-    return value
+        return reader.plain_number(text)
+    except reader.ExtractedError as error:
+        raise CheckError(f"{path} line {number}: {error}") from None
 
 
-def _instance(path, number, words):
-    """Split an X line into its nodes, its model and its parameters."""
-    positional = [word for word in words if "=" not in word]
-    parameters = {}
-    for word in words[len(positional):]:
-        key, _, value = word.partition("=")
-        if not key or not value or key.lower() in parameters:
-            raise CheckError(f"{path} line {number}: cannot read the parameter {word!r}")
-        parameters[key.lower()] = value
-    if len(positional) < 3 or len(positional) + len(parameters) != len(words):
-        raise CheckError(f"{path} line {number}: not an instance of NAME NODES MODEL PARAMETERS")
-    return positional[1:-1], positional[-1], parameters
-
-
-def _segment(path, number, name, nodes, model, parameters, key):
-    short = model[len(PREFIX):]
+def _segment(path, instance):
+    number, name, nodes, parameters = instance.line, instance.name, instance.nodes, instance.parameters
+    short = instance.model[len(reader.PREFIX):]
     if len(nodes) != 3:
         raise CheckError(f"{path} line {number}: {name} ({short}) has {len(nodes)} nodes, not 3")
-    ends = (key(nodes[0]), key(nodes[1]))
+    ends = nodes[:2]
 
     # Keep another resistor's nets only, which fail the trace if they touch a chain
     if short not in CHECKED_MODELS:
@@ -170,62 +121,19 @@ def _segment(path, number, name, nodes, model, parameters, key):
 
 
 def read_netlist(path):
-    """Read a flat extracted netlist, joining the nets that wire resistors (parasitics rc) split."""
-    path = Path(path)
-    lines = _logical_lines(path)
-    cell = None
-    ended = False
-    instances = []
-    joins = []
-    for number, line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and cell is None and len(words) >= 2:
-            cell, ports = words[1], words[2:]
-        elif head == ".ends" and cell is not None and not ended:
-            ended = True
-        elif cell is None or ended or head.startswith("."):
-            raise CheckError(f"{path} line {number} is not understood: {line}")
-        elif head[0] == "x":
-            instances.append((number, words[0], *_instance(path, number, words)))
-        elif head[0] in "cr" and len(words) == 4:
-            _number(path, number, words[3])
-            if head[0] == "r":
-                joins.append((words[1], words[2]))
-        else:
-            raise CheckError(f"{path} line {number} is not understood: {line}")
-    if cell is None or not ended:
-        raise CheckError(f"{path} holds no whole .subckt")
-
-    # Join nets through wire resistors
-    parent = {}
-    spellings = {}
-
-    def root(name):
-        spellings.setdefault(name.lower(), name)
-        name = name.lower()
-        parent.setdefault(name, name)
-        while parent[name] != name:
-            parent[name] = parent[parent[name]]
-            name = parent[name]
-        return name
-
-    for first, second in joins:
-        parent[root(first)] = root(second)
-    for node in ports + [node for _, _, nodes, _, _ in instances for node in nodes]:
-        root(node)
+    """Read a flat extracted netlist, and sort its resistor segments from the terminals of every other device."""
+    netlist = reader.read_netlist(path, CheckError)
 
     # Sort resistor segments from the terminals of every other device
     segments = []
     others = {}
-    for number, name, nodes, model, parameters in instances:
-        if model.startswith(PREFIX + "res_"):
-            segments.append(_segment(path, number, name, nodes, model, parameters, root))
+    for instance in netlist.instances:
+        if instance.model.startswith(reader.PREFIX + "res_"):
+            segments.append(_segment(netlist.path, instance))
         else:
-            for node in nodes:
-                others.setdefault(root(node), []).append(name)
-    names = {name: root(name) for name in parent}
-    return Netlist(path, cell, segments, others, names, spellings, len(joins))
+            for node in instance.nodes:
+                others.setdefault(node, []).append(instance.name)
+    return Netlist(**vars(netlist), segments=segments, others=others)
 
 
 # Chain tracing
@@ -338,8 +246,8 @@ def check(extracted, sizing, instance=None):
                              f"{', '.join(resistor.name for resistor in expected)}")
         kind = "shorted dummy" if segment.dummy else "resistor off the bias chains"
         notes.append(f"{segment.name} ({segment.model}, {ends}) left out as a {kind}")
-    if netlist.wires:
-        notes.append(f"{netlist.wires} wire resistors joined their nets, and their ohms are left out")
+    if netlist.joins:
+        notes.append(f"{netlist.joins} wire resistors joined their nets, and their ohms are left out")
     return netlist, results, notes
 
 
