@@ -439,7 +439,7 @@ The fourth review sized seventeen variants of the specification and ran a second
 Review of the layout plan
 -------------------------
 
-A reviewer then read the plan for the layout of the whole block and ran parts of it: the loop bench with extracted cells, the start-up bench with the bias moved into a cell, a MIM unit and the kit's resistor generators through DRC, LVS and extraction. Findings W2 to W4 came with the bias and capacitor cells and are entered here. W1, the wiring that attempt 4 must carry, waits for the top level and attempt 4.
+A reviewer then read the plan for the layout of the whole block and ran parts of it: the loop bench with extracted cells, the start-up bench with the bias moved into a cell, a MIM unit and the kit's resistor generators through DRC, LVS and extraction. Findings W2 to W4 came with the bias and capacitor cells and are entered here. W1, the wiring that attempt 4 must carry, waits for attempt 4, and the top level now measures that wiring node by node (``msizer nodecap``).
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +454,7 @@ A reviewer then read the plan for the layout of the whole block and ran parts of
      - The start-up gate breaks when the block gets its layout. Its ``.ic`` named ``v(xzero.vn)``, a node that moves into the bias cell, and ngspice ignores an initial condition on a missing node with only a warning, which voids the run. The goals bound ``spec.startup_*.schematic``, a name that signoff uses only while the block has no layout, and on the extracted block the bench took 111 s a corner.
      - medium
      - The bench sets VN inside the bias cell (``v(xzero.xbias.vn)``) and VP on the block's net, because VP is a port of ``xBIAS`` and has no node of its own inside it. On the extracted block signoff spells the probe as the flat netlist names the net (``v(xzero.xbias_vn)``), and ``msizer sim`` does the same on any netlist that holds one subcircuit. The goals bound ``spec.startup_*``, the names that signoff gives the stretch rows once the block has a layout, and the fault ``startup_removed`` runs the bench on the extracted block.
-     - ``tests/test_benches.py`` runs the start-up bench on a stand-in whose VN lies inside an ``xBIAS`` and fails on ngspice's warning of an initial condition on a missing node. The start-up runs of the hierarchical netlist printed no such warning at any corner (``msizer sim benches/startup.sp --jobs 3``, 2026-12-26), and the sign-off run of the clean-clone CI run of commit b131223 read every start-up within 4.0 us. The fast ramp at ss_cold, which had taken 7.18 us after attempt 3's re-size, now takes 3.81 us. The bench's supply current had rung between +6 and -8 percent at every 200 ns step until the ringing fell inside the 5 percent band, and the junction area of 13 bias fingers written as 0.90625 in place of 0.9062 um2 alone moved the reading to 3.83 us, so that time follows the integration more than the circuit. Not yet: the goals under the extracted block's figure names, the fault caught on the extracted block and a bench under a minute a corner.
+     - ``tests/test_benches.py`` runs the start-up bench on a stand-in whose VN lies inside an ``xBIAS`` and fails on ngspice's warning of an initial condition on a missing node. The start-up runs of the hierarchical netlist printed no such warning at any corner (``msizer sim benches/startup.sp --jobs 3``, 2026-12-26), and the sign-off run of the clean-clone CI run of commit b131223 read every start-up within 4.0 us. The fast ramp at ss_cold, which had taken 7.18 us after attempt 3's re-size, now takes 3.81 us. The bench's supply current had rung between +6 and -8 percent at every 200 ns step until the ringing fell inside the 5 percent band, and the junction area of 13 bias fingers written as 0.90625 in place of 0.9062 um2 alone moved the reading to 3.83 us, so that time follows the integration more than the circuit. On the extracted block the goals pass under their new names and the fault ``startup_removed`` is caught (the ``signoff run`` of 2026-12-26 on commit 956099e with this change's goals). The bench then took 88 to 115 s a corner there, because its three copies of the block in one transient cost six to seven times one copy a time point. It now starts one copy three times with a time point forced every 200 ns where the figures are read, and takes 11 to 14 s a corner, every figure within 200 ns of the old bench's but the fast ramp at ff_cold, 224 ns earlier, where the old bench's 200 ns samples read late (``signoff sim signoff/ota_fc.toml startup --corner C`` at each corner, 2026-12-26). ``tests/test_benches.py`` also runs the bench on a flat stand-in with VN as ``xbias_vn`` and fails on the same warning.
    * - W3
      - The resistor check meets the generator's bends. A res_generic_nd drawn by the kit's generator as six bent segments of 19.525 um is DRC-clean and extracts as 114.525 um, 2.2 percent short, so a check of the drawn parameters passes while the simulated current moves.
      - medium

@@ -2,7 +2,7 @@
 
 milliamp-sizer turns a specification file and a current budget into a sized, netlisted, simulated and laid-out operational transconductance amplifier on SKY130 (sky130A). The first block is `ota_fc`, a PMOS-input folded-cascode OTA with a constant-gm bias and its own 2 pF load at 1.8 V. A telescopic and a fully differential variant follow.
 
-The sizer stands on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs. It sizes every device of `ota_fc`, its bias and its start-up branch from the specification file and a current budget, and predicts each binding row at every corner. The sizing is written out as the block's SPICE netlist by an Hdl21 generator, or by a Jinja2 template when Hdl21 will not import. The block's five cells are laid out: the amplifier's three matched arrays `ota_fc_pair`, `ota_fc_nfold` and `ota_fc_pload`, the bias cell `ota_fc_bias` and the capacitor array `ota_fc_cap`. The top level that places them is not drawn yet. Each cell's layout is Magic Tcl written by the project's layout engine from the same parameters as its SPICE schematic, so the two views always agree.
+The sizer stands on gm/ID tables of the kit's `nfet_01v8` and `pfet_01v8` at the specification's five process and temperature pairs. It sizes every device of `ota_fc`, its bias and its start-up branch from the specification file and a current budget, and predicts each binding row at every corner. The sizing is written out as the block's SPICE netlist by an Hdl21 generator, or by a Jinja2 template when Hdl21 will not import. The block is laid out as five cells, the amplifier's three matched arrays `ota_fc_pair`, `ota_fc_nfold` and `ota_fc_pload`, the bias cell `ota_fc_bias` and the capacitor array `ota_fc_cap`, and a top level that places and routes them, and the specification is judged on the extracted block. Each cell's layout is Magic Tcl written by the project's layout engine from the same parameters as its SPICE schematic, so the two views always agree.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, run these from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the project's venvs and the gm/ID tables, sizes `ota_fc` on the default specification, writes its netlist and each cell's schematic and layout, runs the block's operating point at every corner and runs the guard-ring and bias-resistor checks |
+| `make` | builds the project's venvs and the gm/ID tables, sizes `ota_fc` on the default specification, writes its netlist, each cell's schematic and layout and the top level, runs the block's operating point at every corner, runs the guard-ring and bias-resistor checks, and measures the wiring capacitance of the extracted block's signal nodes |
 | `make test` | builds what the tests read and runs the tests with pytest |
 
 Both need `PDK_ROOT` (the folder that holds `sky130A`) and `PYTHON_EXE` (a Python with the `klayout` module) in the environment. `make test` and the guard-ring check stop at once without `PYTHON_EXE`, and `.ci/run` stops before its first step, naming each variable that is not set.
@@ -27,7 +27,7 @@ The last line of that run is the verdict. Only `SIGNOFF PASS` means the design i
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table; `signoff extract` also writes the extracted bias cell that the bias-resistor check reads |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table; `signoff extract` also writes the extracted bias cell and block that the bias-resistor check and `msizer nodecap` read |
 | Magic (`magic`) with the sky130A kit under `$PDK_ROOT` | drawing layouts from the kit's device generators and writing GDS |
 | KLayout's Python module in `$PYTHON_EXE` | the guard-ring check |
 | ngspice | the tables, the operating point and `msizer sim`; `signoff` simulates with it too |
@@ -262,27 +262,42 @@ The run of `.venv/bin/python studies/convergence/bench_times.py --jobs 4` on 202
 | swing | before | 539.9 | 512.6 | 712.5 | 73.1 | 600.8 | 712.5 |
 | swing | after | 5.5 | 5.4 | 5.5 | 5.5 | 5.3 | 5.5 |
 
+The start-up bench has since been rewritten to start one copy of the block three times (see Start-up), and takes 11 to 14 s a corner on the extracted block.
+
 ## Start-up
 
-`benches/startup.sp` powers three copies of the block, each in unity feedback with its inputs at vicm. One supply ramps from 0 V in 1 us, one in 1 ms, and one is at full supply from the start with VP at VDD and VN at 0 V by `.ic`, so its beta-multiplier starts from zero current. VN lies inside the bias cell (`v(xzero.xbias.vn)`), and VP is the block's net, because it is a port of `xBIAS`. ngspice ignores an initial condition on a node that does not exist with only a warning, and `signoff` voids such a run, so a test runs the bench on a stand-in with VN inside an `xBIAS` and fails on that warning. It prints the running supply current from an operating point at full supply, the time after each ramp ends when each supply current is back within 5 percent of that value for good, and the largest distance of OUT from its running value at the end. The time is read at the first sample after the last one outside the band, so it can read up to one 200 ns step late. Each output has 1 Gohm to ground, because OUT and INN float near zero supply and the time step collapsed there at ff_hot. The deck also puts 0.1 fF from every node to ground (`.options cshunt=1e-16`). Without it, once the netlist's 5 um fingers took their proper model bin, the time step collapsed at 1.8 ps at ff_hot while the fast and slow blocks both sat near zero supply, and either block alone with the third ran through.
+`benches/startup.sp` starts one copy of the block three times, in unity feedback with its inputs at vicm. The first run starts at full supply with VP at VDD and VN at 0 V by `.ic`, so its beta-multiplier starts from zero current. The second ramps the supply from 0 V in 1 us and the third in 1 ms, with VP and VN at the 0 V that they have on a discharged supply. `alterparam` and `reset` set the supply between runs. One copy runs three times because three copies in one transient took six to seven times as long a time point as one. VN lies inside the bias cell (`v(xblock.xbias.vn)`), and VP is the block's net, because it is a port of `xBIAS`. On the extracted block both `signoff` and `msizer sim` reach VN under the name that the flat netlist keeps (`v(xblock.xbias_vn)`). ngspice ignores an initial condition on a node that does not exist with only a warning, and `signoff` voids such a run, so two tests run the bench on stand-ins, one with VN inside an `xBIAS` and one flat with VN as `xbias_vn`, and fail on that warning.
 
-`signoff run` holds it at all five corners: stretch rows in `signoff/ota_fc.toml` print each figure in the specification table and make `signoff` run the bench, and goals bound their worst values (20 us for each start-up, 10 mV for OUT, at least 50 uA of running current). While designing, run one corner:
+The bench prints the running supply current from an operating point at full supply, the time after each start (after the end of each ramp) when the supply current is back within 5 percent of that value for good, and the largest distance of OUT from its running value at the end of the three runs. The time is read at the first time point after the last one outside the band. A pulse source that drives nothing forces a time point every 200 ns for the 40 us after the supply is full, so a start-up within that window reads at most 200 ns late, while elsewhere the step may grow to 10 us. The output has 1 Gohm to ground, because OUT and INN float near zero supply and the time step collapsed there at ff_hot.
 
-```sh
-signoff sim signoff/ota_fc.toml startup --schematic --corner ss_cold
-```
-
-In the sign-off run of the clean-clone CI run of commit b131223 (2026-12-26) every start-up of the default sizing settled within 4.0 us, the slowest at ss_cold from zero current (3.81 us after the 1 us ramp). The time after the fast ramp follows the time steps more than the circuit. On the flat netlist before the bias cell it read 7.18 us at ss_cold, where the supply current rang between +6 and -8 percent of its value at every 200 ns step until the ringing fell inside the 5 percent band. Changing only the junction area of 13 bias fingers in that netlist from 0.9062 to 0.90625 um2, as the bias cell writes it, gave 3.83 us. The planted fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the branch out of the sizing. `signoff` cannot catch a fault on a goal or a stretch row, so its command is `msizer sim`, which runs the same bench at ss_cold and fails when a figure passes its bound:
+`signoff run` holds it at all five corners: stretch rows in `signoff/ota_fc.toml` print each figure in the specification table and make `signoff` run the bench, and goals bound their worst values on the extracted block (`spec.startup_fast_ramp` and the others: 20 us for each start-up, 10 mV for OUT, at least 50 uA of running current). While designing, run one corner:
 
 ```sh
-.venv/bin/msizer sim benches/startup.sp --corner ss_cold --max settle_zero_us=20
+signoff sim signoff/ota_fc.toml startup --corner ss_cold
 ```
 
-`msizer sim DECK` runs any bench of `benches/` on `build/ota_fc/ota_fc.spice` at the corners you name, by default every corner of the specification that the sizing records (`--sizing`, default `build/ota_fc/sizing.json`), one folder and one thread a run, prints every `name = value` it prints, merges them into `build/ota_fc/results.json`, and exits 1 when a `--max` or `--min` bound is missed or a bound's figure is missing.
+The bench took 88 to 115 s a corner on the extracted block when it held three copies of the block with a 200 ns maximum step, and takes 11 to 14 s now (`signoff sim signoff/ota_fc.toml startup --corner C` at each corner on 2026-12-26, three at a time, on the layout of commit ab2f1ec). Every figure moved by less than 200 ns but the time after the fast ramp at ff_cold, 2.935 us before and 2.711 us now. Near that crossing the old samples stood 200 ns apart, and the last one outside the band, at -5.1 percent, read 195 ns late.
+
+| corner | before (s) | after (s) | after the 1 us ramp (us) | after the 1 ms ramp (us) | from zero current (us) |
+|---|---|---|---|---|---|
+| tt | 106.0 | 11.1 | 2.994 | 0 | 2.998 |
+| ss_cold | 88.5 | 13.6 | 4.200 | 0 | 3.985 |
+| ss_hot | 103.7 | 12.7 | 3.079 | 0 | 3.056 |
+| ff_cold | 111.6 | 11.9 | 2.711 | 0 | 2.662 |
+| ff_hot | 115.0 | 11.4 | 2.200 | 0 | 2.214 |
+
+The planted fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the branch out of the sizing, and its build remakes the netlist and every layout. `signoff` cannot catch a fault on a goal or a stretch row, so its command extracts the block and runs `msizer sim`, which runs the same bench on the extracted netlist at ss_cold and fails when a figure passes its bound:
+
+```sh
+signoff extract signoff/ota_fc.toml ota_fc
+.venv/bin/msizer sim benches/startup.sp --netlist build/extracted/ota_fc.spice --corner ss_cold --max settle_zero_us=20
+```
+
+`msizer sim DECK` runs any bench of `benches/` on `build/ota_fc/ota_fc.spice`, or the netlist that `--netlist` names, at the corners you name, by default every corner of the specification that the sizing records (`--sizing`, default `build/ota_fc/sizing.json`), one folder and one thread a run, prints every `name = value` it prints, merges them into `build/ota_fc/results.json`, and exits 1 when a `--max` or `--min` bound is missed or a bound's figure is missing. On a netlist that holds one subcircuit, as an extraction writes it, it spells every probe of an inner net as that netlist names it, so `v(xblock.xbias.vn)` becomes `v(xblock.xbias_vn)`.
 
 ## Report
 
-`msizer report` sets every figure that the sizer predicts against a simulation of the schematic at every corner of the specification. Once `make size netlist` has written the sizing and the netlist, run it from the repository's root:
+`msizer report` sets every figure that the sizer predicts against a simulation at every corner of the specification, of the extracted block where the sign-off's runs of it are given and of the schematic otherwise. Once `make size netlist` has written the sizing and the netlist, run it from the repository's root:
 
 ```sh
 .venv/bin/msizer report
@@ -300,10 +315,11 @@ It writes `build/ota_fc/report.md` with three plots beside it. `report_loop.png`
 | `--spec` | specification that names the corners, which must be the one the sizing records (default that one) |
 | `--bench-runs` | the `spec` folder that `signoff run` leaves, such as `build/signoff/ota_fc/spec`, whose loop, noise, swing and dc runs the report reads instead of running them |
 | `--op-points` | the points that `msizer op` keeps beside its table, such as `build/ota_fc/op.json`, which the report reads instead of running the operating point |
+| `--extracted` | the extracted block that the sign-off's runs simulated once the block has its layout (default `build/signoff/ota_fc/netlists/ota_fc.spice`, where `signoff run` leaves it) |
 
 Each corner takes seven ngspice runs, each in its own folder under `build/ota_fc/report_runs/` on one thread. The loop, swing and dc benches run unchanged, the same files that `signoff` runs. The loop bench writes `loop_curve.txt` and the swing bench `swing_curve.txt`, so every run of a bench leaves the curve that the report plots. The noise figures and each device group's share come from a copy of the noise bench that keeps every device's noise and writes it to `noise_devices.raw`. The bench itself does not, because that file is about 15 MB a run. The operating point is that of `msizer op`. The report runs on a copy of the netlist, and refuses a netlist whose fingers, widths or lengths differ from the sizing's.
 
-When `signoff run` has just simulated the same netlist, you can give the report its runs with `--bench-runs build/signoff/ota_fc/spec`, as CI does. The report then reads the loop, noise, swing and dc figures and curves of every corner from `DIR/BENCH/CORNER/` and runs only the operating point, the two pole runs and the noise-share run. It refuses a missing corner folder, a missing `run.log`, `cells.spice` or curve file, and a figure that the log does not print or prints garbled. It also refuses a run whose `cells.spice` holds an `ota_fc` or `ota_fc_pair` whose ports or instance lines differ from the netlist's, comments, blank lines, case and spacing aside, and a run whose `run.sp` lacks a line of the current bench, which was made with an older bench. With `--op-points build/ota_fc/op.json` the report also reads the operating points that `msizer op` kept, with the SHA-256 of the netlist they were run on, and refuses them for another netlist, a missing corner or a missing value. The report says in its opening lines where its figures came from.
+When `signoff run` has just simulated the same netlist, you can give the report its runs with `--bench-runs build/signoff/ota_fc/spec`, as CI does. The report then reads the loop, noise, swing and dc figures and curves of every corner from `DIR/BENCH/CORNER/` and runs only the operating point, the two pole runs and the noise-share run. It refuses a missing corner folder, a missing `run.log`, `cells.spice` or curve file, and a figure that the log does not print or prints garbled. It also refuses a run whose `cells.spice` holds an `ota_fc` or `ota_fc_pair` whose ports or instance lines differ from the netlist's, comments, blank lines, case and spacing aside, and a run whose `run.sp` lacks a line of the current bench, which was made with an older bench. Once the block has its layout, `signoff` simulates the extracted block, and a run's `cells.spice` holds it flat, as one `ota_fc` and no cells. The report then holds that `ota_fc` to the one in `--extracted` in the same way, and refuses the run when the file is missing or holds another extraction. With `--op-points build/ota_fc/op.json` the report also reads the operating points that `msizer op` kept, with the SHA-256 of the netlist they were run on, and refuses them for another netlist, a missing corner or a missing value. The report says in its opening lines where its figures came from, and the last column of each table names the netlist that each figure was simulated on. The loop, noise, swing and dc figures are the extracted block's when the sign-off ran on it. The transconductances, the poles and the noise shares always come from the schematic, because they probe devices by their names and put a source inside the block, which the extraction renumbers and flattens.
 
 | figure | prediction in `sizing.json` | simulation |
 |---|---|---|
@@ -326,8 +342,9 @@ The report opens with a summary of the differences, figure by figure and corner 
 | corner | the corner of the specification |
 | predicted, ngspice R | the hand model's figure with the bias resistor that ngspice simulates |
 | predicted, silicon R | the same with the resistor that silicon would have, whose xhigh_po body follows the kit's tc1 and tc2 |
-| simulated | the figure from the schematic's run at the corner |
+| simulated | the figure from the run at the corner |
 | difference (%) | the simulation less the ngspice-resistor prediction, in percent of the prediction, in bold with a ! past 25 percent either way |
+| simulated on | the netlist of the run, `extracted` or `schematic` |
 
 The report also names the netlist path, hdl21 or jinja2, from the netlist's header. A netlist without that line, a run that fails, a figure that a run does not print or prints garbled, a curve or noise file that is missing or short, a missing prediction and a missing section each stop the report with exit code 1 and a message that names what is missing. The last report and its runs are removed first, so a failed run leaves no report behind.
 
@@ -346,21 +363,25 @@ The run of `.venv/bin/msizer report --bench-runs build/signoff/ota_fc/spec --op-
 | swing (V) | ss_hot | 0.9210 | 0.9427 | +2.4 |
 | phase margin (deg) | ff_cold | 71.37 | 69.86 | -2.1 |
 
+In the clean-clone CI run of commit ebe6923 on 2026-12-26, the first with the top level, the report read the loop, noise, swing and dc runs of the extracted block. One of the 95 figures then lies past 25 percent, the excess phase at ff_hot, 18.04 deg against 14.18 deg predicted (+27.2 percent). The unity-gain frequency reads 13 to 18 percent under its prediction, where the schematic read 10 percent under at worst, and the phase margin 3 to 5 percent under, because the hand model holds no wiring capacitance (see The extracted block).
+
 ## Planted faults
 
 `signoff run` plants each fault of `signoff/ota_fc.toml` in a copy of the project, rebuilds what it touches, and requires a check that passes on the clean copy to fail on the planted one.
 
 | fault | patch | rebuilds | must fail |
 |---|---|---|---|
-| `startup_removed` | the start-up branch left out of the sizing | `make size netlist` | `msizer sim` on the start-up bench at ss_cold |
-| `input_pair_min_length` | the input pair cut to 0.15 um in the specification | `make size netlist layout` | the dc_gain row on the schematic |
-| `cascode_widened` | M6 and M7 made eight times wider in the sizing | `make size netlist` | the phase_margin row on the schematic |
-| `pair_ntap_ring_gap`, `pair_ptap_ring_uncontacted` | a gap in the n-tap ring of every PMOS region, an outer p-tap ring without contacts | the pair's layout | the guard-ring check on the pair |
-| `nfold_ptap_ring_gap` | a gap in the p-tap ring of every NMOS region, which opens the ring around the lowest sink array | the layout of `ota_fc_nfold` | the guard-ring check on `ota_fc_nfold` |
-| `bias_resistor_short` | RB1 drawn and written at 80 percent of the sizing's length by the bias cell's data, so the cell's layout and schematic agree | the schematic and the layout of `ota_fc_bias` | `signoff extract` of the cell and `msizer check-resistors` |
+| `startup_removed` | the start-up branch left out of the sizing | `make size netlist layout` | `signoff extract` of the block and `msizer sim` on the start-up bench at ss_cold on the extracted netlist |
+| `input_pair_min_length` | the input pair cut to 0.15 um in the specification | `make size netlist layout` | the dc_gain row on the extracted block |
+| `cascode_widened` | M6 and M7 made eight times wider in the sizing | `make size netlist layout` | the phase_margin row on the extracted block |
+| `pair_ntap_ring_gap`, `pair_ptap_ring_uncontacted` | a gap in the n-tap ring of every PMOS region, an outer p-tap ring without contacts | the pair's layout and the top level | the guard-ring check on the block |
+| `nfold_ptap_ring_gap` | a gap in the p-tap ring of every NMOS region, which opens the ring around the lowest sink array | the layout of `ota_fc_nfold` and the top level | the guard-ring check on the block |
+| `bias_resistor_short` | RB1 drawn and written at 80 percent of the sizing's length by the bias cell's data, so the cell's layout and schematic agree | the schematic and the layout of `ota_fc_bias`, the block's netlist and the top level | `signoff extract` of the block and `msizer check-resistors --instance xBIAS` |
 | `noise_model_cascode_gm` | the noise model refers the drain noise to the input through the NMOS cascode's gm instead of the input device's | nothing; the sweep sizes its own points | `msizer sweep` |
 
 In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25, on the sizing of attempt 1, every fault was caught. The 0.15 um pair read 55.7 to 59.3 dB of gain, against 56.0 to 59.3 dB that the hand model predicted. The wide cascodes read 63.4 deg of phase margin at ff_cold and 67.0 deg or more elsewhere, 4.5 to 5.9 deg under the clean block at each corner, where the hand model predicted 6 to 7.5 deg. At that time the pair's layout generator needed 0.5 um for the gate contacts, so the fault rebuilt only the netlist. The layout engine now draws the pair at 0.15 um, with the diffusion broken between units of two gates, and the fault's build redraws it (DRC and LVS passed on 2026-12-26 in a `signoff run --only drc,lvs` of a configuration that held only the pair, drawn and netlisted with `--l 0.15`). On the default sizing (attempt 2) the full `signoff run signoff/ota_fc.toml` of a clean-clone CI run on 2026-12-25 caught the 0.15 um pair on 54.3 to 57.1 dB and the wide cascodes on 51.0 to 59.6 deg, every corner past its bound. Before `noise_model_cascode_gm` was added, the sweep's own sizings predicted with the fault's noise model put 29 of the 30 points past 25 percent, from 24 to 71 percent under the simulated noise. The clean-clone CI run of 2026-12-25 caught it: the sweep on the planted copy held the noise within 25 percent on 1 of the 30 points, the largest difference -70 percent, and printed `msizer sweep: agreement failed`.
+
+In the `signoff run signoff/ota_fc.toml` of 2026-12-26 on commit 956099e (with the goals and pending list of the next commit), the first with the top level, every fault was caught with its layout remade. On the extracted block the 0.15 um pair read 54.0 to 56.8 dB of gain, and the wide cascodes 54.4 to 61.7 deg of phase margin, every corner past its bound. The block without its start-up branch never started at ss_cold (each settle time read the bench's ceiling of about 1e6 us, and OUT ended 849 mV off). The ring faults failed the check on the block as on their own cells, and the short RB1 read -20.16 percent through `xBIAS`.
 
 ## Agreement sweep
 
@@ -395,7 +416,7 @@ As a benchmark rather than a timed test, `time .venv/bin/msizer sweep --jobs 5` 
 
 ## Cells and their layout
 
-Every device of the block is drawn in one of five cells, each of which passes DRC, LVS and extraction on its own. The top level of `ota_fc`, which places and routes them, is not drawn yet.
+Every device of the block is drawn in one of five cells, each of which passes DRC, LVS and extraction on its own. The top level of `ota_fc` places and routes them (see The top level below).
 
 | cell | devices | ports | drawn as |
 |---|---|---|---|
@@ -433,15 +454,16 @@ The engine refuses, with a message that names the cause:
 
 The sizer gives the common-centroid pairs, the input devices and the mirror devices M10 and M11, a multiple of four fingers. The sinks are a whole number of mirror units, which the sizer does not round to four, so a sizing whose sink count is no multiple of 4 cannot be drawn.
 
-In the sign-off run of the clean-clone CI run of commit b131223 (2026-12-26) on the default sizing, the five cells passed DRC, LVS and extraction. The size and the fingers are those that `msizer layout` printed in the same run, and the area and the wiring capacitance those that `signoff run` printed:
+In the sign-off run of the clean-clone CI run of commit ebe6923 (2026-12-26) on the default sizing, the five cells and the block passed DRC, LVS and extraction. The size and the fingers are those that `msizer layout` printed in the same run, and the area and the wiring capacitance those that `signoff run` printed. Each transistor cell is wider than before the top level by its port risers.
 
 | cell | size (um) | area (um2) | fingers and dummies | wiring (fF) |
 |---|---|---|---|---|
-| `ota_fc_pair` | 54.81 x 26.65 | 1481 | 112 and 4 | 381 |
-| `ota_fc_nfold` | 68.21 x 76.66 | 5265 | 140 and 16 | 404 |
-| `ota_fc_pload` | 49.19 x 60.11 | 2984 | 133 and 12 | 607 |
-| `ota_fc_bias` | 60.56 x 104.74 | 6384 | 26 and 20, two resistors in 13 segments | 607 |
+| `ota_fc_pair` | 59.21 x 26.65 | 1599 | 112 and 4 | 408 |
+| `ota_fc_nfold` | 70.61 x 76.66 | 5450 | 140 and 16 | 445 |
+| `ota_fc_pload` | 52.39 x 60.11 | 3177 | 133 and 12 | 654 |
+| `ota_fc_bias` | 60.56 x 104.74 | 6384 | 26 and 20, two resistors in 13 segments | 623 |
 | `ota_fc_cap` | 48.86 x 47.32 | 2312 | four MIM units | 229 |
+| `ota_fc` | 295.63 x 113.84 | 33718 | all of the above | 2461 |
 
 The bias cell stacks each array and the resistor chain in a band as wide as its widest array, the 13-finger NMOS core, so much of its area lies empty beside the narrow arrays of one or a few fingers. Of the MIM array's wiring, 186 fF lies between OUT and VSS, where Magic counts the metal4 top-plate wiring over the metal3 bottom plate of each unit.
 
@@ -479,9 +501,79 @@ The finger count must be a multiple of 4 and the finger width within the tables'
 
 The NMOS arrays and the resistors lie in the p-tap ring at the bottom, and the PMOS arrays in the n-well above. The start-up injector and the pull-ups have 0.42 um fingers, the kit's narrowest, which no table sizes, so the engine holds the start-up devices to the kit's minimum instead of the tables' bin.
 
+### The top level
+
+`msizer layout --cell ota_fc` (the last step of `make layout`) places the five cells that `make layout` drew and routes every net between them. It takes each cell's outline and pins from the same sizing, so another sizing gives another placement. It writes `build/ota_fc/ota_fc.tcl`, runs it in Magic, and writes `build/ota_fc/ota_fc.gds` with each cell under its instance name in the netlist (`xPAIR`, `xNFOLD`, `xCAP`, `xPLOAD`, `xBIAS`).
+
+The cells stand in one row, 1 um apart with their bottom edges on one line, in the order `ota_fc_pair`, `ota_fc_nfold`, `ota_fc_cap`, `ota_fc_pload` and `ota_fc_bias`, so that each cell shares most of its nets with its neighbours. Every cell brings its ports to its bottom edge. A transistor cell carries each port on a metal3 riser down to that edge, and its ring's net (VSS) is the bottom side of its outer ring on metal1. The MIM array carries OUT on its metal4 top-plate bus along the bottom edge and VSS on a metal1 tab. A channel under the row holds one metal4 track for each net, 0.5 um wide and 0.5 um apart, and nets whose runs do not overlap share a track. Each pin drops to its track on a metal3 stub with a via3. VDD runs on a 2 um metal4 strap under the tracks, and VSS on a 2 um metal1 strap along the row's bottom edge, which every cell's ring abuts.
+
+| track | nets, left to right |
+|---|---|
+| 0 (top) | OUT, which the capacitor's bus meets directly |
+| 1 | F1, X, VBP2 |
+| 2 | F2, VBN |
+| 3 | INN, VBN2 |
+| 4 | INP, VP |
+| 5 | TAIL |
+
+F1 and F2 run on neighbouring tracks over the same 71.8 um from the pair's risers to the sinks' risers, and X joins the cascodes in `ota_fc_nfold` to the mirror in `ota_fc_pload` on one track. S1 and S2 stay inside `ota_fc_pload`. Only the channel, below the row, carries metal3 and metal4 between cells, so nothing but the capacitor array's own plates lies over it. The top cell labels VDD and VSS on their straps and INP, INN and OUT on their tracks, all at its left edge, and labels every inner net on its track, so that a bench under a layout fault can still probe it.
+
+The top level refuses, with a message that names the cause, a pin off its cell's bottom edge, a signal pin on another layer than metal3 or metal4, a port of the block that no cell brings out, and a placement that puts OUT on another track than the top one.
+
+## The extracted block
+
+`signoff run` extracts the whole block with its wiring capacitance and runs every bench of the specification on that netlist at the five corners. The table gives every row at every corner as the schematic's figure over the extracted block's. The extracted figures come from `signoff run signoff/ota_fc.toml` on 2026-12-26 on commit 956099e with the goals and pending list of the next commit, and the schematic's from `signoff sim signoff/ota_fc.toml BENCH --schematic` for each bench on the same tree and day, set side by side by `studies/extracted/compare.py`.
+
+| row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| dc_gain | dB | 61.47 / 61.47 | 60.69 / 60.69 | 60.78 / 60.78 | 62.03 / 62.03 | 62.15 / 62.15 |
+| ugf | MHz | 27.4 / 25.26 | 23.01 / 21.38 | 22.66 / 21.05 | 36.64 / 33.45 | 34.94 / 31.89 |
+| phase_margin | deg | 74.11 / 72.58 | 73.4 / 72.01 | 76.29 / 74.67 | 69.86 / 68.4 | 73.78 / 71.96 |
+| input_noise | nV/rtHz | 15.91 / 15.91 | 13.8 / 13.8 | 19.31 / 19.31 | 12.49 / 12.49 | 17.7 / 17.7 |
+| supply_current | uA | 239.1 / 239.1 | 178.1 / 178.1 | 262.7 / 262.7 | 230.1 / 230.1 | 329.7 / 329.7 |
+| output_swing | V | 1.14 / 1.14 | 1.164 / 1.164 | 0.9427 / 0.9427 | 1.303 / 1.303 | 1.067 / 1.068 |
+| offset | mV | 1.819 / 1.825 |  |  |  |  |
+| slew | V/us | 17.17 / 15.06 | 11.96 / 10.49 | 15.96 / 14.22 | 19.75 / 16.89 | 25.63 / 22.17 |
+| psrr | dB | 55.62 / 52.25 | 53.16 / 49.84 | 54.71 / 51.44 | 57.28 / 54.05 | 58.3 / 55.07 |
+| integrated_noise | uVrms | 17.2 / 17.2 | 14.85 / 14.85 | 20.66 / 20.67 | 13.6 / 13.6 | 19.15 / 19.15 |
+| startup_fast_ramp | us | 2.776 / 3.083 | 3.814 / 4.312 | 2.748 / 3.147 | 2.587 / 2.935 | 1.988 / 2.152 |
+| startup_slow_ramp | us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| startup_zero_current | us | 2.73 / 3.08 | 3.999 / 4.011 | 3.044 / 3.062 | 2.635 / 2.757 | 2.116 / 2.329 |
+| startup_output | mV | 0.0001893 / 0.0001891 | 8.306e-05 / 8.314e-05 | 0.0002006 / 0.0002003 | 0.0004104 / 0.0004104 | 0.0003246 / 0.0003253 |
+| startup_running_current | uA | 239.1 / 239.1 | 178.1 / 178.1 | 262.7 / 262.7 | 230.1 / 230.1 | 329.7 / 329.7 |
+
+The layout leaves the gain, the noise, the supply current and the swing where they were, within 0.01 percent. It lowers the unity-gain frequency by 7 to 9 percent, the phase margin by 1.4 to 1.8 deg, the slew rate by 11 to 15 percent and the rejection of supply ripple by 3.2 to 3.4 dB. Every binding row but the swing holds on the extracted block. The unity-gain frequency is worst at ss_hot (21.05 MHz against at least 20 MHz) and the phase margin at ff_cold (68.4 deg against at least 65 deg). The block measures 295.6 x 113.8 um, 33718 um2 in the same run.
+
+### Capacitance of the signal nodes
+
+`msizer nodecap` reads the extracted block, sums the wiring capacitance at each node of the hand model and sets it beside the capacitance that the sizer assumed there. It checks every sum with a second computation, an ngspice AC run of the netlist's capacitors alone at 1 MHz with 1 V on the node and every other net held at AC ground, and fails when the two differ by more than 0.5 percent. It then adds each node's wiring to the hand model and prints what that costs in phase margin or unity-gain frequency, at tt and at the corner where the row is worst. Run it after `signoff extract signoff/ota_fc.toml ota_fc`:
+
+```sh
+.venv/bin/msizer nodecap
+```
+
+It writes `build/ota_fc/nodecap.md`. `--extracted`, `--sizing`, `--corner`, `--model` and `--out` take other inputs and another corner. The run of 2026-12-26 on the netlist of the sign-off run above printed:
+
+| node | net | assumed (fF) | added by the layout (fF) | largest couplings (fF) | cost where the row is worst |
+|---|---|---|---|---|---|
+| F1 | `f1` | 1477.6 | 219.1 | F2 59.0, TAIL 50.4, VSS 29.9 | -1.61 deg at ff_cold |
+| F2 | `f2` | 1477.6 | 249.0 | TAIL 64.0, F1 59.0, VSS 57.1 | -1.83 deg at ff_cold |
+| X | `x` | 402.7 | 138.9 | S1 25.5, OUT 20.4, VDD 20.3 | -1.03 deg at ff_cold |
+| S1 | `xpload_s1` | 573.8 | 63.2 | X 25.5, VDD 17.9, VBP2 12.5 | -0.31 deg at ff_cold |
+| S2 | `xpload_s2` | 573.8 | 71.8 | OUT 23.3, VDD 22.0, VBP2 11.6 | -0.35 deg at ff_cold |
+| TAIL | `tail` | none, no pole in the model | 408.5 | VSS 171.2, F2 64.0, F1 50.4 | none |
+| OUT | `OUT` | 4625.3 | 311.5 | VSS 201.9, S2 23.3, X 20.4 | -1.36 MHz at ss_cold |
+| all | | | | | -1.74 deg at ff_cold, -1.36 MHz at ss_cold |
+
+The assumed figures are the sizer's at tt under ngspice's resistor (`c_fold`, `c_mirror`, `c_source` and `c_out` in `sizing.json`), which hold the devices' capacitance and, on OUT, the 2 pF load and the extra MIM capacitance, while the layout's figure is wiring alone. Device junctions are in the device models and not in it. F1 and F2 share the model's one folding pole, and S1 and S2 its one cascode doublet, so each of their rows moves that pole as if both sides carried the node's wiring. One side alone costs about half its row. The estimate of all nodes together, 1.74 deg of phase margin at ff_cold and 1.36 MHz at ss_cold, sits beside the 1.47 deg and 1.63 MHz that the extracted block lost in simulation at those corners. Most of OUT's wiring is the capacitor array's own metal4 over its metal3 bottom plate. TAIL carries the pair's risers and the longest track of the channel, 171 um from the pair to the tail device in `ota_fc_pload`.
+
+### Area
+
+`signoff run` measures the block at 33718 um2, against 10000 um2 in the specification's stretch row. The five cells alone take 18923 um2 (1600, 5450, 2312, 3177 and 6384 um2 for the pair, the sinks, the capacitor array, the load and the bias cell), and the row wastes the space above its shorter cells, because the bias cell stands 104.7 um tall and the pair 26.7 um. Two rows of cells would pack them tighter: the pair over the sinks (70.6 um wide), the load over the capacitor array (52.4 um wide) and the bias cell beside them come to 185.6 um by 108.4 um, and with a channel under each row (9.1 um each, as now) about 23500 um2, 30 percent less than the single row. Even so the cells alone exceed the stretch limit 1.9 times, so the stretch row needs a smaller sizing, above all a denser bias cell, whose arrays of one or a few fingers stand in a band as wide as its 13-finger core.
+
 ## Guard-ring check
 
-`layout/check_guard_ring.py` reads a GDS with KLayout. It takes the PMOS gates one n-well at a time, because each well is its own net (the pair's well is on TAIL, the others on VDD). Each well fails unless one closed ring of n-tap diffusion with contacts in that well surrounds all of its gates and a closed ring of p-tap diffusion with contacts surrounds that ring. Wells may share the outer ring. Gates of one well split between two n-tap rings fail, and so does an n-tap ring that also holds another well's gates. Every NMOS gate must lie inside at least one closed p-tap ring with contacts. A ring that a tap crosses counts as closed when its holes hold the gates. Every message names the well or the gates it concerns. `make check-guard-ring` runs it on the four cells that hold MOS devices, and not on `ota_fc_cap`. You can also run it on one cell directly:
+`layout/check_guard_ring.py` reads a GDS with KLayout. It takes the PMOS gates one n-well at a time, because each well is its own net (the pair's well is on TAIL, the others on VDD). Each well fails unless one closed ring of n-tap diffusion with contacts in that well surrounds all of its gates and a closed ring of p-tap diffusion with contacts surrounds that ring. Wells may share the outer ring. Gates of one well split between two n-tap rings fail, and so does an n-tap ring that also holds another well's gates. Every NMOS gate must lie inside at least one closed p-tap ring with contacts. A ring that a tap crosses counts as closed when its holes hold the gates. Every message names the well or the gates it concerns. `make check-guard-ring` runs it on the four cells that hold MOS devices, and not on `ota_fc_cap`, and then on the whole block, where it finds three n-wells (the pair's on TAIL, the load's and the bias cell's on VDD), each in its own n-tap ring inside its own p-tap ring. You can also run it on one cell directly:
 
 ```sh
 $PYTHON_EXE layout/check_guard_ring.py build/ota_fc_nfold/ota_fc_nfold.gds --cell ota_fc_nfold
@@ -498,18 +590,19 @@ The bias current follows the resistance of RB1 and RB2. The sign-off match holds
 | RB1 | `sky130_fd_pr__res_xhigh_po_0p35` | RS | RM | `xhigh_um` (width 0.35 um) |
 | RB2 | `sky130_fd_pr__res_generic_nd` | RM | VSS | `nd_um`, `nd_width_um` |
 
-`make check-resistors` (part of `make`) runs both of these steps. You can also run them from the project's root once the cell is drawn:
+`make check-resistors` (part of `make`) runs both of these steps on the bias cell and then on the whole block. You can also run them from the project's root once the layout is drawn:
 
 ```sh
-signoff extract signoff/ota_fc.toml ota_fc_bias
+signoff extract signoff/ota_fc.toml ota_fc_bias ota_fc
 .venv/bin/msizer check-resistors
+.venv/bin/msizer check-resistors --extracted build/extracted/ota_fc.spice --instance xBIAS
 ```
 
-`--extracted` and `--sizing` take other files than `build/extracted/ota_fc_bias.spice` and `build/ota_fc/sizing.json`. Every segment's resistance is computed at tt (nominal sheet resistance, 27 C, the ngspice model) with the kit's sheet and end resistance, and divided by any `m` or `mult`. A chain's resistance is the sum of its segments. Every res_xhigh_po segment carries its own pair of heads, so RB1 split in two reads higher than one body of the same length. The sizing's value is computed the same way from its lengths. The check prints one row per resistor (segments, total length, width, extracted and sizing resistance, error) and passes when both resistors lie within 1 percent of the sizing. The last line is `RESISTOR CHECK PASS` (exit 0) or `RESISTOR CHECK FAIL:` followed by the failing resistors, the worse first (exit 1).
+`--extracted` and `--sizing` take other files than `build/extracted/ota_fc_bias.spice` and `build/ota_fc/sizing.json`. In the block's netlist the bias cell's inner nets carry its instance name (`xbias_rs`, `xbias_rm`), and `--instance xBIAS` gives the check that name, while the cell's ports keep the block's names. Every segment's resistance is computed at tt (nominal sheet resistance, 27 C, the ngspice model) with the kit's sheet and end resistance, and divided by any `m` or `mult`. A chain's resistance is the sum of its segments. Every res_xhigh_po segment carries its own pair of heads, so RB1 split in two reads higher than one body of the same length. The sizing's value is computed the same way from its lengths. The check prints one row per resistor (segments, total length, width, extracted and sizing resistance, error) and passes when both resistors lie within 1 percent of the sizing. The last line is `RESISTOR CHECK PASS` (exit 0) or `RESISTOR CHECK FAIL:` followed by the failing resistors, the worse first (exit 1).
 
 The check also fails, with exit 2, when it cannot run. This covers a missing or unreadable file, a line it cannot parse, a missing resistor, a resistor of another model on the chain, a chain that breaks or branches, a res_xhigh_po_0p35 or res_generic_nd segment in neither chain, and a missing sizing key. Magic names the internal nets in lower case (`rm`) and the joins between segments by position (`net_7_5_14_72`), so nets are matched without regard to case. The wire resistors of an extraction with `parasitics = "rc"` join their nets and are left out of the figure.
 
-On the default sizing's cell, `msizer check-resistors` (after `signoff extract signoff/ota_fc.toml ota_fc_bias`) found RB1 as one segment of 1.12 um and RB2 as 12 segments of 117.74 um in all, and printed 8048.1 ohm for RB1 and 13892.6 ohm for RB2 in both the extracted and the sizing column. The same figures by hand:
+On the default sizing's cell, `msizer check-resistors` (after `signoff extract signoff/ota_fc.toml ota_fc_bias`) found RB1 as one segment of 1.12 um and RB2 as 12 segments of 117.74 um in all, and printed 8048.1 ohm for RB1 and 13892.6 ohm for RB2 in both the extracted and the sizing column. On the extracted block (`msizer check-resistors --extracted build/extracted/ota_fc.spice --instance xBIAS`, 2026-12-26) it printed the same chains and figures. The same figures by hand:
 
 | quantity | RB1 | RB2 |
 |---|---|---|
