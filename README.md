@@ -522,7 +522,7 @@ The top level refuses, with a message that names the cause, a pin off its cell's
 
 ## The extracted block
 
-`signoff run` extracts the whole block with its wiring capacitance and runs every bench of the specification on that netlist at the five corners. The table gives every row at every corner as the schematic's figure over the extracted block's. The extracted figures come from `signoff run signoff/ota_fc.toml` on 2026-12-26 on commit 956099e with the goals and pending list of the next commit, and the schematic's from `signoff sim signoff/ota_fc.toml BENCH --schematic` for each bench on the same tree and day, set side by side by `studies/extracted/compare.py`.
+`signoff run` extracts the whole block with its wiring capacitance and runs every bench of the specification on that netlist at the five corners. The table gives every row at every corner as the schematic's figure over the extracted block's. The extracted figures come from the `signoff run signoff/ota_fc.toml` of the clean-clone CI run of commit 705866f on 2026-12-26, and the schematic's from `signoff sim signoff/ota_fc.toml BENCH --schematic` for each bench on the same netlist and day (the start-up bench as committed in 705866f), set side by side by `studies/extracted/compare.py`.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -536,13 +536,13 @@ The top level refuses, with a message that names the cause, a pin off its cell's
 | slew | V/us | 17.17 / 15.06 | 11.96 / 10.49 | 15.96 / 14.22 | 19.75 / 16.89 | 25.63 / 22.17 |
 | psrr | dB | 55.62 / 52.25 | 53.16 / 49.84 | 54.71 / 51.44 | 57.28 / 54.05 | 58.3 / 55.07 |
 | integrated_noise | uVrms | 17.2 / 17.2 | 14.85 / 14.85 | 20.66 / 20.67 | 13.6 / 13.6 | 19.15 / 19.15 |
-| startup_fast_ramp | us | 2.776 / 3.083 | 3.814 / 4.312 | 2.748 / 3.147 | 2.587 / 2.935 | 1.988 / 2.152 |
+| startup_fast_ramp | us | 2.738 / 2.994 | 3.788 / 4.2 | 2.784 / 3.079 | 2.477 / 2.711 | 1.991 / 2.2 |
 | startup_slow_ramp | us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| startup_zero_current | us | 2.73 / 3.08 | 3.999 / 4.011 | 3.044 / 3.062 | 2.635 / 2.757 | 2.116 / 2.329 |
-| startup_output | mV | 0.0001893 / 0.0001891 | 8.306e-05 / 8.314e-05 | 0.0002006 / 0.0002003 | 0.0004104 / 0.0004104 | 0.0003246 / 0.0003253 |
+| startup_zero_current | us | 2.726 / 2.997 | 3.563 / 3.985 | 2.8 / 3.056 | 2.415 / 2.662 | 2.087 / 2.214 |
+| startup_output | mV | 0.000189 / 0.000189 | 8.306e-05 / 8.306e-05 | 0.0002006 / 0.0002004 | 0.0004104 / 0.0004104 | 0.0003243 / 0.000325 |
 | startup_running_current | uA | 239.1 / 239.1 | 178.1 / 178.1 | 262.7 / 262.7 | 230.1 / 230.1 | 329.7 / 329.7 |
 
-The layout leaves the gain, the noise, the supply current and the swing where they were, within 0.01 percent. It lowers the unity-gain frequency by 7 to 9 percent, the phase margin by 1.4 to 1.8 deg, the slew rate by 11 to 15 percent and the rejection of supply ripple by 3.2 to 3.4 dB. Every binding row but the swing holds on the extracted block. The unity-gain frequency is worst at ss_hot (21.05 MHz against at least 20 MHz) and the phase margin at ff_cold (68.4 deg against at least 65 deg). The block measures 295.6 x 113.8 um, 33718 um2 in the same run.
+The layout leaves the gain, the noise, the supply current and the swing where they were, within 0.01 percent. It lowers the unity-gain frequency by 7 to 9 percent, the phase margin by 1.4 to 1.8 deg, the slew rate by 11 to 15 percent and the rejection of supply ripple by 3.2 to 3.4 dB. Every binding row but the swing holds on the extracted block. The unity-gain frequency is worst at ss_hot (21.05 MHz against at least 20 MHz) and the phase margin at ff_cold (68.4 deg against at least 65 deg). The start-ups take up to 0.42 us longer, and each stays within 4.2 us. The block measures 295.6 x 113.8 um, 33718 um2 in the same run.
 
 ### Capacitance of the signal nodes
 
@@ -633,20 +633,20 @@ On the default sizing's cell, `msizer check-resistors` (after `signoff extract s
 
 CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests, no deck runs twice on the same netlist at the same corner. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
 
-The whole run must finish in 25 minutes. The table gives each step's budget and its time in two clean-clone runs of `bash .ci/run` on 2026-12-26 (commits d574eb6 and b131223, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The budgets are set in seconds and add up to the 25 minutes.
+The whole run must finish in 25 minutes. The table gives each step's budget and its time in two clean-clone runs of `bash .ci/run` on 2026-12-26 (commits ebe6923 and 705866f, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The budgets are set in seconds and add up to the 25 minutes.
 
-| step | budget | run of d574eb6 | run of b131223 |
+| step | budget | run of ebe6923 | run of 705866f |
 |---|---|---|---|
-| Debian packages, EDA tools, Python venv | 40 s | 24 s | 19 s |
-| `make tables` | 140 s | 123 s | 90 s |
-| `make test` (netlists, the cells' layouts and pytest) | 470 s | 452 s | 376 s |
-| `make sweep` | 265 s | 244 s | 200 s |
-| `make` (with the guard-ring and bias-resistor checks) | 25 s | 18 s | 21 s |
-| `signoff run`: DRC, LVS, extraction and the specification's benches | 265 s | 246 s | 208 s |
-| `signoff run`: the planted faults (seven, then eight) | 275 s | 259 s | 242 s |
-| `msizer report` on the sign-off's runs and the kept operating points | 20 s | 12 s | 10 s |
-| whole run | 1500 s | 1361 s | 1166 s |
+| Debian packages, EDA tools, Python venv | 40 s | 15 s | 13 s |
+| `make tables` | 140 s | 75 s | 55 s |
+| `make test` (netlists, the layouts and pytest) | 470 s | 251 s | 227 s |
+| `make sweep` | 265 s | 170 s | 168 s |
+| `make` (the top level, the guard-ring and bias-resistor checks on the cells and the block, and `msizer nodecap`) | 45 s | 24 s | 19 s |
+| `signoff run`: DRC, LVS, extraction and the specification's benches on the extracted block | 245 s | 183 s | 60 s |
+| `signoff run`: the planted faults (eight, each with its layout remade) | 275 s | 201 s | 181 s |
+| `msizer report` on the sign-off's runs and the kept operating points | 20 s | 6 s | 6 s |
+| whole run | 1500 s | 899 s | 711 s |
 
-The second run added the bias and capacitor cells, which cost a few seconds each in `make test`, `make` and the sign-off's DRC, LVS and extraction, and the fault `bias_resistor_short`, whose build and check take about 10 s. The machine's own speed moves more than that: the sign-off's benches, which no change of the day touched, took 92 s to 228 s in runs of the same day.
+Both runs are the first with the top level, whose benches run on the extracted block. The run of 705866f has the start-up bench that starts one copy of the block three times, which took the specification's benches from 156 s to 42 s. In the earlier runs of commits d574eb6 and b131223, on the schematic and before the top level, the whole run took 1361 s and 1166 s.
 
 The same run before the benches converged at every point took about 35 minutes (2079 s on commit f67d862), 1051 s of it in the sign-off's specification check.
