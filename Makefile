@@ -8,9 +8,9 @@ SPEC = specs/ota_fc.toml
 CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload ota_fc_bias ota_fc_cap
 MOS_CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload ota_fc_bias
 
-.PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring check-resistors nodecap test signoff clean
+.PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring check-resistors nodecap views test signoff clean
 
-all: tables size netlist layout op sweep check-guard-ring check-resistors nodecap
+all: tables size netlist layout views op sweep check-guard-ring check-resistors nodecap
 
 # Create the project's venv
 .venv/bin/python: pyproject.toml
@@ -42,6 +42,10 @@ layout: size
 	for cell in $(CELLS); do $(MSIZER) layout --cell $$cell || exit 1; done
 	$(MSIZER) layout --cell ota_fc
 
+# Write the block's hand-over views from its netlist and layout
+views: netlist layout
+	$(MSIZER) views
+
 # Write the block's operating point at every corner
 op: netlist
 	$(MSIZER) op
@@ -72,10 +76,10 @@ check-resistors: netlist layout
 nodecap: check-resistors
 	$(MSIZER) nodecap
 
-test: check-python-exe tables netlist layout
+test: check-python-exe tables netlist layout views
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -v
 
-signoff: netlist layout
+signoff: netlist layout views
 	signoff run signoff/ota_fc.toml
 
 clean:

@@ -374,6 +374,15 @@ def command_nodecap(args):
     nodecap.run(args.extracted, args.sizing, args.corner, args.model, args.out)
 
 
+def command_views(args):
+    from . import views
+
+    try:
+        views.write(args.out, args.netlist, args.layout)
+    except views.ViewError as error:
+        raise RuntimeError(str(error)) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="msizer", description="Size, netlist and lay out OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -484,6 +493,13 @@ def main(argv=None):
     wiring.add_argument("--out", default="build/ota_fc/nodecap.md",
                         help="markdown table (default build/ota_fc/nodecap.md)")
     wiring.set_defaults(handler=command_nodecap)
+    hand_over = commands.add_parser("views", help="write the block's xschem symbol and LEF abstract")
+    hand_over.add_argument("--out", default="build/views", help="folder of the views (default build/views)")
+    hand_over.add_argument("--netlist", default="build/ota_fc/ota_fc.spice",
+                           help="netlist whose port order the symbol takes (default build/ota_fc/ota_fc.spice)")
+    hand_over.add_argument("--layout", default="build/ota_fc",
+                           help="folder of the block's saved layout, beside its cells' folders (default build/ota_fc)")
+    hand_over.set_defaults(handler=command_views)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

@@ -571,6 +571,17 @@ The assumed figures are the sizer's at tt under ngspice's resistor (`c_fold`, `c
 
 `signoff run` measures the block at 33718 um2, against 10000 um2 in the specification's stretch row. The five cells alone take 18923 um2 (1600, 5450, 2312, 3177 and 6384 um2 for the pair, the sinks, the capacitor array, the load and the bias cell), and the row wastes the space above its shorter cells, because the bias cell stands 104.7 um tall and the pair 26.7 um. Two rows of cells would pack them tighter: the pair over the sinks (70.6 um wide), the load over the capacitor array (52.4 um wide) and the bias cell beside them come to 185.6 um by 108.4 um, and with a channel under each row (9.1 um each, as now) about 23500 um2, 30 percent less than the single row. Even so the cells alone exceed the stretch limit 1.9 times, so the stretch row needs a smaller sizing, above all a denser bias cell, whose arrays of one or a few fingers stand in a band as wide as its 13-finger core.
 
+## Hand-over views
+
+`msizer views` (part of `make`) writes the views that you need to use `ota_fc` in a larger design into `build/views/`, and the same files are committed in `views/`. signoff's rebuilt check holds the committed files to the ones that CI builds, so after a change of the block you must copy them over (`cp build/views/ota_fc.* views/`). Each says in its first lines that it is generated and by which command.
+
+| view | contents |
+|---|---|
+| `views/ota_fc.sym` | xschem symbol with pins VDD, VSS, INP, INN and OUT in the order of the netlist's `.subckt ota_fc`, whose instance line calls the subcircuit `ota_fc` |
+| `views/ota_fc.lef` | LEF abstract that Magic writes from the top cell (`lef write -hide`): each port a pin on its own metal at the block's left edge, and everything else an obstruction |
+
+To use the symbol, put `views/` on xschem's library path (or place `views/ota_fc.sym` by its path) and include the block's netlist, `build/ota_fc/ota_fc.spice` or the extracted `build/extracted/ota_fc.spice`, in the testbench. The symbol is a primitive, so xschem writes only the instance line, such as `xdut vdd 0 inp inn out ota_fc`, and no subcircuit of its own. A test places the symbol in a testbench schematic, netlists it with xschem in batch, and holds the instance line to the netlist's port order. The LEF is named on the `ota_fc` cell of `signoff/ota_fc.toml`, so signoff's lef check holds it to the layout.
+
 ## Guard-ring check
 
 `layout/check_guard_ring.py` reads a GDS with KLayout. It takes the PMOS gates one n-well at a time, because each well is its own net (the pair's well is on TAIL, the others on VDD). Each well fails unless one closed ring of n-tap diffusion with contacts in that well surrounds all of its gates and a closed ring of p-tap diffusion with contacts surrounds that ring. Wells may share the outer ring. Gates of one well split between two n-tap rings fail, and so does an n-tap ring that also holds another well's gates. Every NMOS gate must lie inside at least one closed p-tap ring with contacts. A ring that a tap crosses counts as closed when its holes hold the gates. Every message names the well or the gates it concerns. `make check-guard-ring` runs it on the four cells that hold MOS devices, and not on `ota_fc_cap`, and then on the whole block, where it finds three n-wells (the pair's on TAIL, the load's and the bias cell's on VDD), each in its own n-tap ring inside its own p-tap ring. You can also run it on one cell directly:
