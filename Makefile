@@ -8,9 +8,9 @@ SPEC = specs/ota_fc.toml
 CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload ota_fc_bias ota_fc_cap
 MOS_CELLS = ota_fc_pair ota_fc_nfold ota_fc_pload ota_fc_bias
 
-.PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring check-resistors nodecap views test signoff clean
+.PHONY: all tables size netlist layout op sweep report check-python-exe check-guard-ring extract check-resistors nodecap views model-check test signoff clean
 
-all: tables size netlist layout views op sweep check-guard-ring check-resistors nodecap
+all: tables size netlist layout views model-check op sweep check-guard-ring check-resistors nodecap
 
 # Create the project's venv
 .venv/bin/python: pyproject.toml
@@ -42,9 +42,17 @@ layout: size
 	for cell in $(CELLS); do $(MSIZER) layout --cell $$cell || exit 1; done
 	$(MSIZER) layout --cell ota_fc
 
-# Write the block's hand-over views from its netlist and layout
-views: netlist layout
+# Extract the bias cell and the block with signoff's extraction
+extract: netlist layout
+	signoff extract signoff/ota_fc.toml ota_fc_bias ota_fc
+
+# Write the block's hand-over views from its netlist, its layout and the extracted block's bench figures
+views: extract
 	$(MSIZER) views
+
+# Hold the behavioural model to the extracted block where each figure binds
+model-check: views
+	$(MSIZER) model-check
 
 # Write the block's operating point at every corner
 op: netlist
@@ -67,8 +75,7 @@ check-guard-ring: check-python-exe layout
 	for cell in $(MOS_CELLS) ota_fc; do $(PYTHON_EXE) layout/check_guard_ring.py build/$$cell/$$cell.gds --cell $$cell || exit 1; done
 
 # Hold the bias resistors of the extracted bias cell and block to the sizing, which LVS does not read
-check-resistors: netlist layout
-	signoff extract signoff/ota_fc.toml ota_fc_bias ota_fc
+check-resistors: extract
 	$(MSIZER) check-resistors
 	$(MSIZER) check-resistors --extracted build/extracted/ota_fc.spice --instance xBIAS
 

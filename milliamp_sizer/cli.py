@@ -377,10 +377,31 @@ def command_nodecap(args):
 def command_views(args):
     from . import views
 
+    corners = _corners(args, _specification(args))
     try:
-        views.write(args.out, args.netlist, args.layout)
+        views.write(args.out, args.netlist, args.layout, args.sizing, corners, args.extracted, args.jobs)
     except views.ViewError as error:
         raise RuntimeError(str(error)) from None
+
+
+def command_model_check(args):
+    from . import views
+
+    corners = _corners(args, _specification(args))
+    try:
+        table, misses = views.check_model(args.views, args.out, corners)
+    except views.ViewError as error:
+        raise RuntimeError(str(error)) from None
+    lines = views.check_table(table)
+    for line in lines:
+        print(line)
+    path = Path(args.out) / "model_check.md"
+    path.write_text("\n".join(lines) + "\n")
+    print(f"msizer model-check: wrote {path}")
+    if misses:
+        raise RuntimeError("the model misses the extracted block on " +
+                           ", ".join(f"{name} at {corner}" for corner, name, *_ in misses))
+    print(f"msizer model-check: the model holds every figure at {', '.join(sorted({row[0] for row in table}))}")
 
 
 def main(argv=None):
@@ -493,13 +514,26 @@ def main(argv=None):
     wiring.add_argument("--out", default="build/ota_fc/nodecap.md",
                         help="markdown table (default build/ota_fc/nodecap.md)")
     wiring.set_defaults(handler=command_nodecap)
-    hand_over = commands.add_parser("views", help="write the block's xschem symbol and LEF abstract")
+    hand_over = commands.add_parser("views", help="write the block's xschem symbol, LEF abstract and Verilog-A model")
     hand_over.add_argument("--out", default="build/views", help="folder of the views (default build/views)")
+    _add_sizing_option(hand_over)
+    _add_spec_option(hand_over, " that names the corners")
+    hand_over.add_argument("--extracted", default="build/extracted/ota_fc.spice",
+                           help="extracted block that the model is fitted to (default build/extracted/ota_fc.spice)")
+    hand_over.add_argument("--corner", nargs="+", default=None, help="corners of the model (default all)")
+    hand_over.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: one a corner)")
     hand_over.add_argument("--netlist", default="build/ota_fc/ota_fc.spice",
                            help="netlist whose port order the symbol takes (default build/ota_fc/ota_fc.spice)")
     hand_over.add_argument("--layout", default="build/ota_fc",
                            help="folder of the block's saved layout, beside its cells' folders (default build/ota_fc)")
     hand_over.set_defaults(handler=command_views)
+    checker = commands.add_parser("model-check", help="hold the Verilog-A model to the extracted block where it binds")
+    checker.add_argument("--views", default="build/views", help="folder of the model and the extracted figures")
+    checker.add_argument("--out", default="build/model", help="folder of the compiled model and its runs")
+    _add_sizing_option(checker)
+    _add_spec_option(checker, " that names the corners")
+    checker.add_argument("--corner", nargs="+", default=None, help="corners to consider (default all)")
+    checker.set_defaults(handler=command_model_check)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

@@ -46,11 +46,14 @@ def corner_header(corner, models=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run"):
-    """Run one deck in its own folder on one thread and return what ngspice printed."""
+def run(deck, folder, name="run", osdi=None):
+    """Run one deck in its own folder on one thread and return what ngspice printed; osdi names a compiled model."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tables.write_spiceinit(tables.kit_folder(), folder)
+    if osdi is not None:
+        with open(folder / ".spiceinit", "a") as handle:
+            handle.write(f"osdi {Path(osdi).resolve()}\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
@@ -100,13 +103,13 @@ def each_corner(function, corners, jobs=None):
         return {name: future.result() for name, future in futures.items()}
 
 
-def run_bench(deck_path, netlist, corners, folder, jobs=None):
+def run_bench(deck_path, netlist, corners, folder, jobs=None, osdi=None):
     """Run a bench at each corner, one folder and one thread a run, and return its figures by corner."""
     bench = Path(deck_path).stem
     folder = Path(folder)
 
     def one(corner):
-        log = run(bench_deck(deck_path, netlist, corner), folder / f"{bench}-{corner.name}", bench)
+        log = run(bench_deck(deck_path, netlist, corner), folder / f"{bench}-{corner.name}", bench, osdi)
         found = figures(log)
         if not found:
             raise SimError(f"{bench} at {corner.name} printed no figure")

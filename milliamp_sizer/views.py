@@ -1,8 +1,12 @@
 # Hand-over views of ota_fc
 
+import json
+import math
+import shutil
+import subprocess
 from pathlib import Path
 
-from . import cells, magic, top
+from . import magic, nodecap, sim, top
 from .netlist import spice
 
 BLOCK = top.BLOCK
@@ -15,6 +19,15 @@ PINS = {"VDD": (0, -80, "inout"), "VSS": (0, 80, "inout"), "INP": (-80, -20, "in
         "OUT": (100, 0, "out")}
 PIN_HALF = 2.5
 XSCHEM_VERSION = "3.4.7"
+
+# Behavioural model: the benches that measure the block for it, and the figures that each prints
+MODEL = "ota_fc_va"
+EXTRACTED = Path("build/extracted") / f"{BLOCK}.spice"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+FIGURES = {"loop": ("gain_db", "ugf_mhz", "pm_deg"), "noise": ("vn_100k_nv", "vn_1k_nv"),
+           "swing": ("swing_low_v", "swing_high_v"), "slew": ("slew_vus",), "dc": ("idd_ua",)}
+EDGE = 0.02
+STEP = 0.3
 
 
 class ViewError(RuntimeError):
@@ -88,7 +101,197 @@ def write_lef(target, layout=LAYOUT):
     return target
 
 
-def write(out=OUT, netlist=NETLIST, layout=LAYOUT, report=print):
+# Extracted figures
+
+def measure(netlist, corners, folder, jobs=None):
+    """Run every bench that the model is fitted to on a netlist at each corner and return the figures by corner."""
+    found = {corner.name: {} for corner in corners}
+    for bench, names in FIGURES.items():
+        results = sim.run_bench(BENCHES / f"{bench}.sp", netlist, corners, Path(folder), jobs)
+        for corner, figures in results.items():
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise ViewError(f"the {bench} bench printed no {', '.join(missing)} at {corner}")
+            found[corner].update({name: figures[name] for name in names})
+    return found
+
+
+# Fit
+
+def loop_gain(frequency, parameters):
+    """Return the model's loop gain in unity feedback at a frequency in Hz."""
+    s = 2j * math.pi * frequency
+    output = parameters["gm"] / (parameters["gout"] + s * parameters["cout"])
+    return output / (1 + s / parameters["wa"]) * (1 + s / parameters["wz"]) / (1 + s / parameters["wb"])
+
+
+def unity(parameters):
+    """Return the unity-gain frequency of the model's loop gain and its phase margin in degrees."""
+    low, high = 1.0, 1e11
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_gain(middle, parameters)) > 1 else (low, middle)
+    # Sum the phase of each pole and zero, so that it does not wrap past -180 deg
+    w = 2 * math.pi * high
+    phase = -math.atan2(w * parameters["cout"], parameters["gout"]) - math.atan(w / parameters["wa"]) \
+        - math.atan(w / parameters["wb"]) + math.atan(w / parameters["wz"])
+    return high, 180 + math.degrees(phase)
+
+
+def slew_reading(parameters):
+    """Return the slew that the slew bench reads on the model: the 20 to 80 percent time of a step of OUT.
+
+    The step runs from STEP / 2 below the output's rest to STEP / 2 above it, as the bench's does, through the
+    model's limited transconductance, its mirror pole and zero and its output node, integrated by forward Euler.
+    """
+    gm, itail, cout, gout = parameters["gm"], parameters["itail"], parameters["cout"], parameters["gout"]
+    wz = parameters["wz"]
+
+    # Step the poles exactly over each time step, so that a pole faster than the step stays stable
+    dt = cout / gm / 100
+    decay = {key: 1 - math.exp(-parameters[key] * dt) for key in ("wa", "wb")}
+    first, second, out, time, start = 0.0, 0.0, 0.0, 0.0, None
+    while True:
+        current = itail * math.tanh(gm * (STEP - out) / itail)
+        change = (current / gm - first) * decay["wa"]
+        second += (first + change + change / dt / wz - second) * decay["wb"]
+        first += change
+        last, out = out, out + dt * (gm * second - gout * (out - STEP / 2)) / cout
+        time += dt
+
+        # Interpolate each crossing within its time step
+        if start is None and out >= 0.2 * STEP:
+            start = time - dt * (out - 0.2 * STEP) / (out - last)
+        if out >= 0.8 * STEP:
+            return 0.6 * STEP / (time - dt * (out - 0.8 * STEP) / (out - last) - start)
+        if time > 1e4 * cout / gm:
+            raise ViewError("the model's step never reaches 80 percent")
+
+
+def fit(figures, prediction, wiring):
+    """Return the model's parameters at one corner from the extracted block's figures there.
+
+    The output capacitance is the sizer's with the extracted wiring of OUT. The non-dominant poles and the zero keep
+    the sizer's ratios and are moved together until the phase margin matches, gm sets the unity-gain frequency, the
+    output conductance the gain, and the tail current the slew.
+    """
+    cout = prediction["c_out"] + wiring
+    gain = 10 ** (figures["gain_db"] / 20)
+    ugf, margin = figures["ugf_mhz"] * 1e6, figures["pm_deg"]
+    ratios = {key: 2 * math.pi * prediction[pole] / prediction["ugf"]
+              for key, pole in (("wa", "fold_pole"), ("wb", "mirror_pole"), ("wz", "mirror_zero"))}
+
+    def with_scale(scale):
+        parameters = {"cout": cout, "gm": 2 * math.pi * ugf * cout, "gout": 0.0}
+        parameters.update({key: ratio * scale * ugf for key, ratio in ratios.items()})
+        for _ in range(60):
+            parameters["gout"] = parameters["gm"] / gain
+            reached, _ = unity(parameters)
+            parameters["gm"] *= ugf / reached
+        parameters["gout"] = parameters["gm"] / gain
+        return parameters
+
+    # Move the poles until the phase margin matches
+    low, high = 1e-3, 1e3
+    if not unity(with_scale(low))[1] < margin < unity(with_scale(high))[1]:
+        raise ViewError(f"no pole placement gives {margin:.2f} deg of phase margin")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if unity(with_scale(middle))[1] < margin else (low, middle)
+    parameters = with_scale(high)
+
+    # Set the tail current that gives the slew
+    slew = figures["slew_vus"] * 1e6
+    low, high = 0.2 * slew * cout, 10 * slew * cout
+    if not slew_reading(dict(parameters, itail=low)) < slew < slew_reading(dict(parameters, itail=high)):
+        raise ViewError(f"no tail current gives {slew / 1e6:.3g} V/us on the model's step")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if slew_reading(dict(parameters, itail=middle)) < slew else (low, middle)
+    parameters["itail"] = high
+
+    # Split the noise into white and flicker parts through 1 kHz and 100 kHz
+    low_noise, high_noise = (figures[name] * 1e-9 for name in ("vn_1k_nv", "vn_100k_nv"))
+    flicker = max(low_noise ** 2 - high_noise ** 2, 0.0) / (1 / 1e3 - 1 / 1e5)
+    parameters["flicker"] = flicker
+    parameters["white"] = max(high_noise ** 2 - flicker / 1e5, 0.0)
+    parameters.update(vlow=figures["swing_low_v"], vhigh=figures["swing_high_v"], idd=figures["idd_ua"] * 1e-6)
+    return parameters
+
+
+# Verilog-A
+
+MODEL_KEYS = ("gm", "gout", "cout", "itail", "wa", "wb", "wz", "white", "flicker", "vlow", "vhigh", "idd")
+
+
+def verilog_a(fitted, source):
+    """Return the model's Verilog-A text, one case a corner in the order of fitted."""
+    cases = []
+    for index, (corner, parameters) in enumerate(fitted.items()):
+        settings = " ".join(f"{key} = {parameters[key]:.6e};" for key in MODEL_KEYS)
+        cases.append(f"      {index}: begin // {corner}\n        {settings}\n      end")
+    names = ", ".join(f"{index} {corner}" for index, corner in enumerate(fitted))
+    return f"""// ota_fc behavioural model, generated by msizer views from {source}; do not edit
+// corner: {names}
+`include "disciplines.vams"
+`include "constants.vams"
+
+module {MODEL}(vdd, vss, inp, inn, out);
+  inout vdd, vss, inp, inn, out;
+  electrical vdd, vss, inp, inn, out, a, b;
+  parameter integer corner = 0 from [0:{len(fitted) - 1}];
+  parameter real vos = 0.0;
+  real gm, gout, cout, itail, wa, wb, wz, white, flicker, vlow, vhigh, idd, vid, vref;
+
+  analog begin
+    case (corner)
+{chr(10).join(cases)}
+    endcase
+    vid = V(inp, inn) + vos;
+    vref = (vlow + vhigh) / 2;
+
+    // Transconductance limited at the tail current, with the input-referred noise
+    I(a, vss) <+ gm * (V(a, vss) + ddt(V(a, vss)) / wa) - itail * tanh(gm * vid / itail);
+    I(a, vss) <+ white_noise(gm * gm * white, "white") + flicker_noise(gm * gm * flicker, 1, "flicker");
+
+    // Mirror pole and zero
+    I(b, vss) <+ gm * (V(b, vss) + ddt(V(b, vss)) / wb) - gm * (V(a, vss) + ddt(V(a, vss)) / wz);
+
+    // Output with its resistance, capacitance and soft limits at the swing's edges
+    I(out, vss) <+ -gm * V(b, vss) + gout * (V(out, vss) - vref) + cout * ddt(V(out, vss));
+    I(out, vss) <+ gout * {EDGE:g} * (limexp((V(out, vss) - vhigh) / {EDGE:g}) - limexp((vlow - V(out, vss)) / {EDGE:g}));
+
+    // Supply current
+    I(vdd, vss) <+ idd;
+  end
+endmodule
+"""
+
+
+def compile_model(source, target):
+    """Compile the Verilog-A model with OpenVAF into an OSDI library that ngspice loads."""
+    if shutil.which("openvaf") is None:
+        raise ViewError("openvaf is not on PATH")
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.unlink(missing_ok=True)
+    result = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or not target.is_file():
+        raise ViewError(f"openvaf could not compile {source}: {(result.stdout + result.stderr).strip()[-400:]}")
+    return target
+
+
+def model_netlist(osdi, index, corner):
+    """Return a netlist that holds the compiled model as the subcircuit ota_fc at one corner."""
+    return (f"* {BLOCK} as its behavioural model at {corner}, loaded from {osdi}\n"
+            f".model {BLOCK}_model {MODEL} corner={index}\n"
+            f".subckt {BLOCK} VDD VSS INP INN OUT\n"
+            f"nmodel VDD VSS INP INN OUT {BLOCK}_model\n"
+            f".ends {BLOCK}\n")
+
+
+def write(out=OUT, netlist=NETLIST, layout=LAYOUT, sizing=None, corners=None, extracted=EXTRACTED, jobs=None,
+          report=print):
     """Write every view into out and return their paths."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -98,4 +301,114 @@ def write(out=OUT, netlist=NETLIST, layout=LAYOUT, report=print):
     report(f"msizer views: wrote {path}, pins {' '.join(ports)}")
     path = write_lef(out / f"{BLOCK}.lef", layout)
     report(f"msizer views: wrote {path}")
-    return [out / f"{BLOCK}.sym", path]
+    written = [out / f"{BLOCK}.sym", path]
+    if sizing is None:
+        return written
+
+    # Measure the extracted block at every corner and fit the model to it
+    extracted = Path(extracted)
+    if not extracted.is_file():
+        raise ViewError(f"{extracted} does not exist; run signoff extract signoff/ota_fc.toml {BLOCK}")
+    report(f"msizer views: running {', '.join(FIGURES)} on {extracted} at {len(corners)} corners")
+    figures = measure(extracted, corners, out / "runs", jobs)
+    (out / "extracted.json").write_text(json.dumps(figures, indent=1) + "\n")
+    wiring, _ = nodecap.node_capacitance(nodecap.read_netlist(extracted), "OUT")
+    predictions = json.loads(Path(sizing).read_text())["predictions"]
+    fitted = {corner.name: fit(figures[corner.name], predictions[corner.name]["ngspice"], wiring)
+              for corner in corners}
+    path = out / f"{BLOCK}.va"
+    path.write_text(verilog_a(fitted, f"{extracted} and {sizing}"))
+    report(f"msizer views: wrote {path}, fitted at {', '.join(fitted)}")
+    return written + [path]
+
+
+# Model against the extracted block
+
+# Each compared figure: its bench figure, the tolerance, whether it is relative, and the sense in which it binds
+TOLERANCES = {"gain_db": (0.5, False, "min"), "ugf_mhz": (0.05, True, "min"), "pm_deg": (3.0, False, "min"),
+              "vn_100k_nv": (0.10, True, "max"), "swing_low_v": (0.02, False, "max"),
+              "swing_high_v": (0.02, False, "min"), "slew_vus": (0.10, True, "min"), "idd_ua": (0.02, True, "max")}
+
+
+def model_corners(source):
+    """Return the model's corner names in the order of its corner parameter, from its header."""
+    for line in Path(source).read_text().splitlines():
+        if line.startswith("// corner: "):
+            names = [entry.split()[1] for entry in line[len("// corner: "):].split(", ") if len(entry.split()) == 2]
+            if names and all(entry.split()[0] == str(index) for index, entry
+                             in enumerate(line[len("// corner: "):].split(", "))):
+                return names
+    raise ViewError(f"{source} has no line '// corner: 0 NAME, 1 NAME, ...'")
+
+
+def binding_corners(figures):
+    """Return tt and, for each compared figure, the corner where the extracted block is worst."""
+    chosen = ["tt"] if "tt" in figures else []
+    for name, (_, _, sense) in TOLERANCES.items():
+        values = {corner: found[name] for corner, found in figures.items()}
+        worst = (min if sense == "min" else max)(sorted(values), key=lambda corner: values[corner])
+        if worst not in chosen:
+            chosen.append(worst)
+    return chosen
+
+
+def compare(model, block):
+    """Return one row a figure: the model's and the block's values, the difference and whether it is within."""
+    rows = []
+    for name, (tolerance, relative, _) in TOLERANCES.items():
+        for side, found in (("model", model), ("extracted block", block)):
+            value = found.get(name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise ViewError(f"the {side} has no usable {name}: {value!r}")
+        difference = model[name] - block[name]
+        if relative:
+            if block[name] == 0:
+                raise ViewError(f"the extracted block's {name} is zero, so no relative difference can be taken")
+            difference /= abs(block[name])
+        rows.append((name, model[name], block[name], difference, abs(difference) <= tolerance))
+    return rows
+
+
+def check_model(views=OUT, folder=Path("build/model"), corners=None, report=print):
+    """Compile the model, run the benches on it where the block binds, and return the rows and the misses."""
+    views, folder = Path(views), Path(folder)
+    source = views / f"{BLOCK}.va"
+    if not source.is_file():
+        raise ViewError(f"{source} does not exist; run msizer views first")
+    try:
+        block = json.loads((views / "extracted.json").read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ViewError(f"cannot read the extracted figures in {views}: {error}") from None
+    order = model_corners(source)
+    osdi = compile_model(source, folder / f"{BLOCK}.osdi")
+    report(f"msizer model-check: compiled {source} into {osdi}")
+
+    # Run every bench on the model where the block binds
+    chosen = binding_corners(block)
+    unknown = [name for name in chosen if name not in order]
+    if unknown:
+        raise ViewError(f"{source} holds no corner {', '.join(unknown)}")
+    table = []
+    for corner in [corner for corner in corners if corner.name in chosen]:
+        netlist = folder / f"{BLOCK}_{corner.name}.spice"
+        netlist.write_text(model_netlist(osdi, order.index(corner.name), corner.name))
+        found = {}
+        for bench in FIGURES:
+            results = sim.run_bench(BENCHES / f"{bench}.sp", netlist, [corner], folder / "runs", osdi=osdi)
+            found.update(results[corner.name])
+        table += [(corner.name, *row) for row in compare(found, block[corner.name])]
+        report(f"msizer model-check: ran {', '.join(FIGURES)} on the model at {corner.name}")
+    return table, [row for row in table if not row[-1]]
+
+
+def check_table(table):
+    """Return the comparison as markdown lines."""
+    lines = ["| corner | figure | model | extracted block | difference | tolerance | within |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, name, model, block, difference, within in table:
+        tolerance, relative, _ = TOLERANCES[name]
+        shown = f"{100 * difference:+.2f} %" if relative else f"{difference:+.4g}"
+        bound = f"{100 * tolerance:g} %" if relative else f"{tolerance:g}"
+        lines.append(f"| {corner} | {name} | {model:.5g} | {block:.5g} | {shown} | {bound} | "
+                     f"{'yes' if within else 'no'} |")
+    return lines

@@ -1,5 +1,6 @@
 # Tests of the hand-over views: the xschem symbol and the LEF abstract
 
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -114,3 +115,147 @@ def test_built_lef_holds_every_pin():
     for port in ORDER:
         assert f"PIN {port}\n" in text
     assert "MACRO ota_fc\n" in text and "CLASS BLOCK ;" in text
+
+
+# Behavioural model
+
+BLOCK_FIGURES = {"gain_db": 61.0, "ugf_mhz": 25.0, "pm_deg": 72.0, "vn_100k_nv": 16.0, "swing_low_v": 0.34,
+                 "swing_high_v": 1.48, "slew_vus": 15.0, "idd_ua": 240.0}
+FAR = {"wa": 1e15, "wb": 1e15, "wz": 1e15}
+
+
+@pytest.mark.parametrize("name", list(views.TOLERANCES))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_tolerance_just_either_side(name, sign):
+    tolerance, relative, _ = views.TOLERANCES[name]
+    step = tolerance * abs(BLOCK_FIGURES[name]) if relative else tolerance
+    for factor, within in ((0.99, True), (1.01, False)):
+        model = dict(BLOCK_FIGURES, **{name: BLOCK_FIGURES[name] + sign * factor * step})
+        row = next(row for row in views.compare(model, BLOCK_FIGURES) if row[0] == name)
+        print(f"{name} off by {sign * factor:+.2f} tolerances: difference {row[3]:+.5g}, within {row[4]}")
+        assert row[4] is within
+        assert (row[3] > 0) == (sign > 0)
+
+
+@pytest.mark.parametrize("side, value", [("model", None), ("model", "61"), ("block", math.nan), ("block", True)])
+def test_missing_or_garbled_figure_fails(side, value):
+    model, block = dict(BLOCK_FIGURES), dict(BLOCK_FIGURES)
+    target = model if side == "model" else block
+    if value is None:
+        del target["pm_deg"]
+    else:
+        target["pm_deg"] = value
+    with pytest.raises(views.ViewError, match="no usable pm_deg"):
+        views.compare(model, block)
+
+
+def test_zero_block_figure_has_no_relative_difference():
+    with pytest.raises(views.ViewError, match="is zero"):
+        views.compare(BLOCK_FIGURES, dict(BLOCK_FIGURES, idd_ua=0.0))
+
+
+def test_binding_corners_pick_the_worst_in_either_order():
+    # Give two corners unequal figures in both orders, and check each figure's worst corner is chosen
+    for first, second in (("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")):
+        figures = {"tt": dict(BLOCK_FIGURES), first: dict(BLOCK_FIGURES, ugf_mhz=20.0, idd_ua=200.0),
+                   second: dict(BLOCK_FIGURES, ugf_mhz=30.0, idd_ua=300.0)}
+        chosen = views.binding_corners(figures)
+        print(f"{first} then {second}: {chosen}")
+        assert chosen[0] == "tt" and first in chosen and second in chosen
+
+
+def test_model_corners_are_read_from_the_header(tmp_path):
+    model = tmp_path / "ota_fc.va"
+    model.write_text("// ota_fc behavioural model\n// corner: 0 tt, 1 ss_hot, 2 ff_cold\n")
+    assert views.model_corners(model) == ["tt", "ss_hot", "ff_cold"]
+    for header in ("// corner: 1 tt, 0 ss_hot\n", "// corners 0 tt\n", ""):
+        model.write_text(header)
+        with pytest.raises(views.ViewError, match="has no line"):
+            views.model_corners(model)
+
+
+def test_unity_of_one_pole_by_hand():
+    # Hand calculation: gm / (2 pi C) with the other poles far away, 1 mS on 4 pF is 39.79 MHz and 90 deg
+    parameters = dict(FAR, gm=1e-3, gout=1e-6, cout=4e-12)
+    ugf, margin = views.unity(parameters)
+    print(f"one pole: {ugf / 1e6:.3f} MHz, {margin:.3f} deg")
+    assert ugf == pytest.approx(1e-3 / (2 * math.pi * 4e-12), rel=1e-3)
+    assert margin == pytest.approx(90, abs=0.1)
+
+    # Add a second pole at the one-pole unity-gain frequency: by hand the dominant pole leaves 90 deg plus
+    # atan(gout / (w C)) and the second pole takes atan(w / wa) at the new, lower crossing
+    parameters["wa"] = 2 * math.pi * ugf
+    ugf, margin = views.unity(parameters)
+    w = 2 * math.pi * ugf
+    hand = 90 + math.degrees(math.atan(1e-6 / (w * 4e-12))) - math.degrees(math.atan(w / parameters["wa"]))
+    print(f"two poles: {ugf / 1e6:.3f} MHz, {margin:.3f} deg, {hand:.3f} deg by hand")
+    assert margin == pytest.approx(hand, abs=1e-6)
+    assert 45 < margin < 60
+
+
+def test_slew_of_a_hard_limited_step_by_hand():
+    # Hand calculation: a tail current far under gm times the step slews at itail / C, 5 uA on 4 pF is 1.25 V/us
+    parameters = dict(FAR, gm=1e-3, gout=1e-9, cout=4e-12, itail=5e-6)
+    slew = views.slew_reading(parameters)
+    print(f"hard-limited step: {slew / 1e6:.4f} V/us")
+    assert slew == pytest.approx(5e-6 / 4e-12, rel=0.03)
+
+
+def test_fit_reproduces_the_figures_it_was_given():
+    prediction = {"c_out": 4.6e-12, "ugf": 30e6, "fold_pole": 180e6, "mirror_pole": 325e6, "mirror_zero": 650e6}
+    figures = dict(BLOCK_FIGURES, vn_1k_nv=90.0)
+    fitted = views.fit(figures, prediction, 0.3e-12)
+    ugf, margin = views.unity(fitted)
+    print(f"fitted: {ugf / 1e6:.3f} MHz, {margin:.3f} deg, {views.slew_reading(fitted) / 1e6:.3f} V/us")
+    assert ugf == pytest.approx(25e6, rel=1e-6) and margin == pytest.approx(72.0, abs=1e-3)
+    assert views.slew_reading(fitted) == pytest.approx(15e6, rel=1e-3)
+    assert fitted["cout"] == pytest.approx(4.9e-12)
+    assert fitted["gm"] / fitted["gout"] == pytest.approx(10 ** (61 / 20))
+
+    # Split the noise by hand: white + flicker / f through 1 kHz and 100 kHz
+    white, flicker = fitted["white"], fitted["flicker"]
+    assert math.sqrt(white + flicker / 1e3) == pytest.approx(90e-9) and math.sqrt(white + flicker / 1e5) == \
+        pytest.approx(16e-9)
+
+
+def test_out_of_reach_phase_margin_is_refused():
+    prediction = {"c_out": 4.6e-12, "ugf": 30e6, "fold_pole": 180e6, "mirror_pole": 325e6, "mirror_zero": 650e6}
+    with pytest.raises(views.ViewError, match="phase margin"):
+        views.fit(dict(BLOCK_FIGURES, vn_1k_nv=90.0, pm_deg=95.0), prediction, 0.0)
+
+
+@pytest.mark.skipif(shutil.which("openvaf") is None, reason="openvaf is not installed")
+def test_model_compiles_and_a_garbled_one_fails(tmp_path):
+    prediction = {"c_out": 4.6e-12, "ugf": 30e6, "fold_pole": 180e6, "mirror_pole": 325e6, "mirror_zero": 650e6}
+    fitted = {"tt": views.fit(dict(BLOCK_FIGURES, vn_1k_nv=90.0), prediction, 0.0)}
+    source = tmp_path / "ota_fc.va"
+    source.write_text(views.verilog_a(fitted, "a hand case"))
+    print(f"compiling {source}")
+    assert views.compile_model(source, tmp_path / "ota_fc.osdi").stat().st_size > 0
+    source.write_text(views.verilog_a(fitted, "a hand case").replace("endmodule", ""))
+    with pytest.raises(views.ViewError, match="could not compile"):
+        views.compile_model(source, tmp_path / "broken.osdi")
+
+
+def test_missing_model_or_figures_fail(tmp_path):
+    with pytest.raises(views.ViewError, match="run msizer views first"):
+        views.check_model(tmp_path, tmp_path / "model", [])
+    (tmp_path / "ota_fc.va").write_text("// corner: 0 tt\n")
+    with pytest.raises(views.ViewError, match="cannot read the extracted figures"):
+        views.check_model(tmp_path, tmp_path / "model", [])
+    (tmp_path / "extracted.json").write_text("{garbled")
+    with pytest.raises(views.ViewError, match="cannot read the extracted figures"):
+        views.check_model(tmp_path, tmp_path / "model", [])
+
+
+def test_built_model_holds_the_extracted_block_at_tt(tmp_path):
+    from milliamp_sizer import spec
+
+    built = ROOT / "build" / "views"
+    assert (built / "ota_fc.va").is_file(), f"{built / 'ota_fc.va'} missing: run msizer views first"
+    tt = [corner for corner in spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0] if corner.name == "tt"]
+    table, misses = views.check_model(built, tmp_path, tt)
+    for line in views.check_table(table):
+        print(line)
+    assert {row[0] for row in table} == {"tt"} and len(table) == len(views.TOLERANCES)
+    assert not misses

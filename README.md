@@ -32,6 +32,8 @@ The last line of that run is the verdict. Only `SIGNOFF PASS` means the design i
 | KLayout's Python module in `$PYTHON_EXE` | the guard-ring check |
 | ngspice | the tables, the operating point and `msizer sim`; `signoff` simulates with it too |
 | netgen | used by `signoff` for LVS |
+| OpenVAF (`openvaf`) | compiling the behavioural model for ngspice |
+| xschem | the test that netlists the block's symbol |
 | Python 3.11 with `venv` | the `msizer` command and the tests; `make` installs numpy, matplotlib, Jinja2, pytest and klayout into `.venv`, and hdl21 7.0.0 into `.venv-hdl21` |
 
 ## gm/ID tables
@@ -579,8 +581,52 @@ The assumed figures are the sizer's at tt under ngspice's resistor (`c_fold`, `c
 |---|---|
 | `views/ota_fc.sym` | xschem symbol with pins VDD, VSS, INP, INN and OUT in the order of the netlist's `.subckt ota_fc`, whose instance line calls the subcircuit `ota_fc` |
 | `views/ota_fc.lef` | LEF abstract that Magic writes from the top cell (`lef write -hide`): each port a pin on its own metal at the block's left edge, and everything else an obstruction |
+| `views/ota_fc.va` | Verilog-A behavioural model `ota_fc_va`, fitted to the extracted block's bench figures at each of the five corners, which its `corner` parameter selects (0 tt, the default, 1 ss_hot, 2 ss_cold, 3 ff_hot, 4 ff_cold) |
 
 To use the symbol, put `views/` on xschem's library path (or place `views/ota_fc.sym` by its path) and include the block's netlist, `build/ota_fc/ota_fc.spice` or the extracted `build/extracted/ota_fc.spice`, in the testbench. The symbol is a primitive, so xschem writes only the instance line, such as `xdut vdd 0 inp inn out ota_fc`, and no subcircuit of its own. A test places the symbol in a testbench schematic, netlists it with xschem in batch, and holds the instance line to the netlist's port order. The LEF is named on the `ota_fc` cell of `signoff/ota_fc.toml`, so signoff's lef check holds it to the layout.
+
+### The behavioural model
+
+`ota_fc_va` simulates the block in a fraction of a second a bench. Its ports are VDD, VSS, INP, INN and OUT, in the netlist's order.
+
+| part | modelled as | fitted to |
+|---|---|---|
+| input stage | a transconductance gm that limits at the tail current, `itail * tanh(gm * vid / itail)`, with vid = V(INP, INN) + `vos` | the unity-gain frequency, and the slew of the slew bench's step |
+| non-dominant poles | the folding pole, then the mirror pole with its zero at twice it, in the sizer's ratios at that corner and moved together | the phase margin |
+| output | the output conductance gout and capacitance cout, the sizer's output capacitance with the extracted wiring of OUT | the gain at 10 Hz, gm / gout |
+| swing | an output conductance that grows by exp((V(OUT) - vhigh) / 20 mV) and exp((vlow - V(OUT)) / 20 mV), so that the gain falls to half at vlow and vhigh | the swing bench's edges |
+| noise | input-referred white and 1/f noise | the noise bench at 1 kHz and 100 kHz |
+| supply | a constant current from VDD to VSS | the dc bench's supply current |
+
+`msizer views` runs the loop, noise, swing, slew and dc benches on the extracted block, `build/extracted/ota_fc.spice`, at every corner (about 25 s with one run a core), keeps their figures in `build/views/extracted.json`, and fits the model at each corner. To use the model in ngspice, compile it with OpenVAF and load the library before the netlist is read, in `.spiceinit` (`osdi build/model/ota_fc.osdi`) or in a `.control` block (`pre_osdi build/model/ota_fc.osdi`):
+
+```sh
+openvaf views/ota_fc.va -o build/model/ota_fc.osdi
+```
+
+```spice
+.model ota_fc_model ota_fc_va corner=0
+.subckt ota_fc VDD VSS INP INN OUT
+nmodel VDD VSS INP INN OUT ota_fc_model
+.ends ota_fc
+```
+
+`msizer model-check` (part of `make`) compiles the model into `build/model/`, runs the same five benches on it at tt and at each corner where a figure of the extracted block is worst, and sets every figure beside the block's. It writes the table to `build/model/model_check.md` and fails when a figure passes its tolerance: 0.5 dB of gain, 5 percent of unity-gain frequency, 3 deg of phase margin, 10 percent of noise at 100 kHz, 20 mV at each swing edge, 10 percent of slew and 2 percent of supply current. It also fails on a missing or uncompilable model, missing extracted figures, and a figure that a run does not print. Each figure is one that the model was fitted to at that corner, so the comparison holds the model's form and its fit through the benches, not a prediction. The planted fault `model_cout_doubled` doubles the model's output capacitance after the fit, which halves its unity-gain frequency and slew, and must fail it.
+
+The run of `msizer views` and `msizer model-check` on 2026-12-26 on the layout of commit ce421e8 held every figure at all five corners. The largest difference of each figure:
+
+| figure | corner | model | extracted block | difference | tolerance |
+|---|---|---|---|---|---|
+| gain (dB) | tt | 61.473 | 61.473 | 0 | 0.5 |
+| unity-gain frequency (MHz) | ss_cold | 21.386 | 21.381 | +0.02 % | 5 % |
+| phase margin (deg) | ss_cold | 72.010 | 72.014 | -0.004 | 3 |
+| noise at 100 kHz (nV/rtHz) | tt | 15.915 | 15.915 | 0.00 % | 10 % |
+| swing low edge (V) | ff_cold | 0.30317 | 0.30270 | +0.0005 | 0.02 |
+| swing high edge (V) | ff_hot | 1.4810 | 1.4805 | +0.0004 | 0.02 |
+| slew (V/us) | ff_hot | 22.009 | 22.172 | -0.73 % | 10 % |
+| supply current (uA) | tt | 239.07 | 239.07 | 0.00 % | 2 % |
+
+The model leaves out the input capacitance and input current, the input common-mode range, common-mode and supply rejection, the cascode doublet at S1 and S2, any difference between the rising and the falling slew, the output's current limits beyond the tail current, temperature and supply between the five corners, mismatch (only the `vos` parameter, 0 by default), start-up and the shape of the noise beyond white and 1/f.
 
 ## Guard-ring check
 
@@ -635,6 +681,7 @@ On the default sizing's cell, `msizer check-resistors` (after `signoff extract s
 | `benches/` | ngspice benches shared by `signoff` and `msizer sim` |
 | `layout/` | the guard-ring check, run with KLayout |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `views/` | the block's committed hand-over views, which `msizer views` writes |
 | `doc/design_review.rst` | the design review's findings and the test or run that covers each |
 | `studies/` | short simulation studies and benchmarks run by hand, each with its own guide and run script |
 | `tests/` | pytest tests, with the planted faults that `signoff run` applies in `tests/faults/` |
