@@ -131,6 +131,7 @@ def unity(parameters):
     for _ in range(200):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(loop_gain(middle, parameters)) > 1 else (low, middle)
+
     # Sum the phase of each pole and zero, so that it does not wrap past -180 deg
     w = 2 * math.pi * high
     phase = -math.atan2(w * parameters["cout"], parameters["gout"]) - math.atan(w / parameters["wa"]) \

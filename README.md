@@ -613,7 +613,7 @@ nmodel VDD VSS INP INN OUT ota_fc_model
 
 `msizer model-check` (part of `make`) compiles the model into `build/model/`, runs the same five benches on it at tt and at each corner where a figure of the extracted block is worst, and sets every figure beside the block's. It writes the table to `build/model/model_check.md` and fails when a figure passes its tolerance: 0.5 dB of gain, 5 percent of unity-gain frequency, 3 deg of phase margin, 10 percent of noise at 100 kHz, 20 mV at each swing edge, 10 percent of slew and 2 percent of supply current. It also fails on a missing or uncompilable model, missing extracted figures, and a figure that a run does not print. Each figure is one that the model was fitted to at that corner, so the comparison holds the model's form and its fit through the benches, not a prediction. The planted fault `model_cout_doubled` doubles the model's output capacitance after the fit, which halves its unity-gain frequency and slew, and must fail it.
 
-The run of `msizer views` and `msizer model-check` on 2026-12-26 on the layout of commit ce421e8 held every figure at all five corners. The largest difference of each figure:
+In the clean-clone CI run of commit 8e1d4eb on 2026-12-26, `msizer model-check` in `make` held every figure at all five corners, and the sign-off's lef and rebuilt checks passed and caught the fault `model_cout_doubled`. The largest difference of each figure:
 
 | figure | corner | model | extracted block | difference | tolerance |
 |---|---|---|---|---|---|
@@ -689,22 +689,22 @@ On the default sizing's cell, `msizer check-resistors` (after `signoff extract s
 
 ## Continuous integration
 
-CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests, no deck runs twice on the same netlist at the same corner. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
+CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests and `msizer views`, no deck runs twice on the same netlist at the same corner. `msizer views` runs the loop, noise, swing, slew and dc benches on the extracted block at every corner to fit the model before `signoff run` runs them, once in `make test` and again in `make`, because the extraction that it reads is rewritten each time. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
 
-The whole run must finish in 25 minutes. The table gives each step's budget and its time in two clean-clone runs of `bash .ci/run` on 2026-12-26 (commits ebe6923 and 705866f, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The budgets are set in seconds and add up to the 25 minutes.
+The whole run must finish in 25 minutes. The table gives each step's budget and its time in two clean-clone runs of `bash .ci/run` on 2026-12-26 (commits 705866f and 8e1d4eb, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The budgets are set in seconds and add up to the 25 minutes.
 
-| step | budget | run of ebe6923 | run of 705866f |
+| step | budget | run of 705866f | run of 8e1d4eb |
 |---|---|---|---|
-| Debian packages, EDA tools, Python venv | 40 s | 15 s | 13 s |
-| `make tables` | 140 s | 75 s | 55 s |
-| `make test` (netlists, the layouts and pytest) | 470 s | 251 s | 227 s |
-| `make sweep` | 265 s | 170 s | 168 s |
-| `make` (the top level, the guard-ring and bias-resistor checks on the cells and the block, and `msizer nodecap`) | 45 s | 24 s | 19 s |
-| `signoff run`: DRC, LVS, extraction and the specification's benches on the extracted block | 245 s | 183 s | 60 s |
-| `signoff run`: the planted faults (eight, each with its layout remade) | 275 s | 201 s | 181 s |
-| `msizer report` on the sign-off's runs and the kept operating points | 20 s | 6 s | 6 s |
-| whole run | 1500 s | 899 s | 711 s |
+| Debian packages, EDA tools, Python venv | 40 s | 13 s | 13 s |
+| `make tables` | 140 s | 55 s | 61 s |
+| `make test` (netlists, the layouts, the views and pytest) | 430 s | 227 s | 272 s |
+| `make sweep` | 265 s | 168 s | 144 s |
+| `make` (the top level, the views and the model check, the guard-ring and bias-resistor checks on the cells and the block, and `msizer nodecap`) | 85 s | 19 s | 58 s |
+| `signoff run`: DRC, LVS, extraction, the LEF and rebuilt views, and the specification's benches on the extracted block | 245 s | 60 s | 71 s |
+| `signoff run`: the planted faults (eight, then nine, each with its layout remade) | 275 s | 181 s | 204 s |
+| `msizer report` on the sign-off's runs and the kept operating points | 20 s | 6 s | 7 s |
+| whole run | 1500 s | 711 s | 810 s |
 
-Both runs are the first with the top level, whose benches run on the extracted block. The run of 705866f has the start-up bench that starts one copy of the block three times, which took the specification's benches from 156 s to 42 s. In the earlier runs of commits d574eb6 and b131223, on the schematic and before the top level, the whole run took 1361 s and 1166 s.
+Both runs have the top level, whose benches run on the extracted block, and the start-up bench that starts one copy of the block three times. The run of 8e1d4eb adds the hand-over views: `msizer views` runs five benches on the extracted block at every corner in both `make test` and `make` (about 25 s each time), `make` also runs the model check, and the sign-off plants the fault `model_cout_doubled`. The first run with the top level, on commit ebe6923 with the old start-up bench, took 899 s, 156 s of it in the specification's benches. Before the top level, the runs of commits d574eb6 and b131223 on the schematic took 1361 s and 1166 s.
 
 The same run before the benches converged at every point took about 35 minutes (2079 s on commit f67d862), 1051 s of it in the sign-off's specification check.
