@@ -439,7 +439,7 @@ The fourth review sized seventeen variants of the specification and ran a second
 Review of the layout plan
 -------------------------
 
-A reviewer then read the plan for the layout of the whole block and ran parts of it: the loop bench with extracted cells, the start-up bench with the bias moved into a cell, a MIM unit and the kit's resistor generators through DRC, LVS and extraction. Findings W2 to W4 came with the bias and capacitor cells and are entered here. W1, the wiring that attempt 4 must carry, waits for attempt 4, and the top level now measures that wiring node by node (``msizer nodecap``).
+A reviewer then read the plan for the layout of the whole block and ran parts of it: the loop bench with extracted cells, the start-up bench with the bias moved into a cell, a MIM unit and the kit's resistor generators through DRC, LVS and extraction. Findings W2 to W4 came with the bias and capacitor cells, and W1 with the top level.
 
 .. list-table::
    :header-rows: 1
@@ -450,6 +450,11 @@ A reviewer then read the plan for the layout of the whole block and ran parts of
      - Severity
      - Fix
      - Covered by
+   * - W1
+     - Attempt 4 as first planned cannot absorb the layout. The three cells' own wiring took attempt 3 from 22.87 to 22.38 MHz at ss_hot and from 69.89 to 67.63 deg at ff_cold, and the MIM units' metal4 over metal3 adds 178 fF on OUT. The swing point of V1 keeps 0.4 MHz and 0.4 deg, and its cascodes are about twice as wide, so wiring read from attempt 3's layout understates its own.
+     - high
+     - Attempt 4 is searched on laid-out and extracted candidates, each with its own wiring, until the node capacitances settle within 5 percent. ``msizer nodecap`` measures the wiring of every node of the hand model on an extracted block and estimates its cost, which such a search can read back.
+     - Open: attempt 4 is not run. The whole block's layout took attempt 3 from 22.66 to 21.05 MHz at ss_hot and from 69.86 to 68.40 deg at ff_cold (``signoff sim ... --schematic`` and the sign-off run of the clean-clone CI run of commit 705866f, 2026-12-26), and ``msizer nodecap`` read 219 and 249 fF of wiring on F1 and F2, 139 fF on X and 312 fF on OUT, whose sum it estimates at 1.74 deg at ff_cold and 1.36 MHz at ss_cold.
    * - W2
      - The start-up gate breaks when the block gets its layout. Its ``.ic`` named ``v(xzero.vn)``, a node that moves into the bias cell, and ngspice ignores an initial condition on a missing node with only a warning, which voids the run. The goals bound ``spec.startup_*.schematic``, a name that signoff uses only while the block has no layout, and on the extracted block the bench took 111 s a corner.
      - medium
