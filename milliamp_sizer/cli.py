@@ -55,6 +55,13 @@ def _add_spec_option(parser, what=""):
                         help=f"specification{what}, which must be the one the sizing records (default: that one)")
 
 
+def _add_corner_options(parser, corners="corners (default all)"):
+    """Add the specification that names the corners, the sizing that records it, and the corners to run."""
+    _add_spec_option(parser, " that names the corners")
+    _add_sizing_option(parser)
+    parser.add_argument("--corner", nargs="+", default=None, help=corners)
+
+
 def _prepare(args, layout):
     params = _pair_params(args, layout)
     folder = Path(args.out or f"build/{args.cell}")
@@ -439,19 +446,15 @@ def main(argv=None):
     sizer.add_argument("--out", default=None, help="output folder (default build/BLOCK)")
     sizer.set_defaults(handler=command_size)
     operating = commands.add_parser("op", help="run the block's operating point and list every device's region")
-    _add_spec_option(operating, " that names the corners")
-    _add_sizing_option(operating)
+    _add_corner_options(operating)
     operating.add_argument("--netlist", default="build/ota_fc/ota_fc.spice", help="netlist of the block")
-    operating.add_argument("--corner", nargs="+", default=None, help="corners (default all)")
     operating.add_argument("--out", default="build/ota_fc/op.md", help="report path")
     operating.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: one a corner)")
     operating.set_defaults(handler=command_op)
     simulate = commands.add_parser("sim", help="run a bench deck on the block's netlist at its corners")
     simulate.add_argument("deck", help="bench deck, such as benches/startup.sp")
-    _add_spec_option(simulate, " that names the corners")
-    _add_sizing_option(simulate)
+    _add_corner_options(simulate)
     simulate.add_argument("--netlist", default="build/ota_fc/ota_fc.spice", help="netlist of the block")
-    simulate.add_argument("--corner", nargs="+", default=None, help="corners (default all)")
     simulate.add_argument("--out", default="build/ota_fc/results.json", help="results file")
     simulate.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: one a corner)")
     simulate.add_argument("--max", type=_bound, action="append", default=[], metavar="NAME=VALUE",
@@ -460,11 +463,9 @@ def main(argv=None):
                           help="fail when a corner prints NAME below VALUE")
     simulate.set_defaults(handler=command_sim)
     reporter = commands.add_parser("report", help="set every predicted figure against its simulation at each corner")
-    _add_spec_option(reporter, " that names the corners")
-    _add_sizing_option(reporter)
+    _add_corner_options(reporter)
     reporter.add_argument("--netlist", default="build/ota_fc/ota_fc.spice", help="netlist of the block")
     reporter.add_argument("--out", default="build/ota_fc", help="folder of report.md, its plots and its runs")
-    reporter.add_argument("--corner", nargs="+", default=None, help="corners (default all)")
     reporter.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     reporter.add_argument("--bench-runs", default=None, metavar="DIR",
                           help="read the loop, noise, swing and dc runs from the spec folder that signoff run left, "
@@ -516,11 +517,9 @@ def main(argv=None):
     wiring.set_defaults(handler=command_nodecap)
     hand_over = commands.add_parser("views", help="write the block's xschem symbol, LEF abstract and Verilog-A model")
     hand_over.add_argument("--out", default="build/views", help="folder of the views (default build/views)")
-    _add_sizing_option(hand_over)
-    _add_spec_option(hand_over, " that names the corners")
+    _add_corner_options(hand_over, "corners of the model (default all)")
     hand_over.add_argument("--extracted", default="build/extracted/ota_fc.spice",
                            help="extracted block that the model is fitted to (default build/extracted/ota_fc.spice)")
-    hand_over.add_argument("--corner", nargs="+", default=None, help="corners of the model (default all)")
     hand_over.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: one a corner)")
     hand_over.add_argument("--netlist", default="build/ota_fc/ota_fc.spice",
                            help="netlist whose port order the symbol takes (default build/ota_fc/ota_fc.spice)")
@@ -530,9 +529,7 @@ def main(argv=None):
     checker = commands.add_parser("model-check", help="hold the Verilog-A model to the extracted block where it binds")
     checker.add_argument("--views", default="build/views", help="folder of the model and the extracted figures")
     checker.add_argument("--out", default="build/model", help="folder of the compiled model and its runs")
-    _add_sizing_option(checker)
-    _add_spec_option(checker, " that names the corners")
-    checker.add_argument("--corner", nargs="+", default=None, help="corners to consider (default all)")
+    _add_corner_options(checker, "corners to consider (default all)")
     checker.set_defaults(handler=command_model_check)
     args = parser.parse_args(argv)
     try:
