@@ -1,5 +1,6 @@
 # Hand-over views of ota_fc
 
+import hashlib
 import json
 import math
 import shutil
@@ -114,6 +115,26 @@ def measure(netlist, corners, folder, jobs=None):
                 raise ViewError(f"the {bench} bench printed no {', '.join(missing)} at {corner}")
             found[corner].update({name: figures[name] for name in names})
     return found
+
+
+def inputs_digest(netlist, corners):
+    """Return the SHA-256 of what the extracted figures follow: the netlist, the benches, their runner and the corners."""
+    digest = hashlib.sha256(Path(netlist).read_bytes())
+    for path in [*(BENCHES / f"{bench}.sp" for bench in FIGURES), Path(sim.__file__)]:
+        digest.update(path.read_bytes())
+    digest.update(repr(list(corners)).encode())
+    return digest.hexdigest()
+
+
+def read_figures(path):
+    """Return the kept extracted figures by corner and the digest of their inputs, refusing a garbled file."""
+    try:
+        kept = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ViewError(f"cannot read the extracted figures in {path}: {error}") from None
+    if not isinstance(kept, dict) or not isinstance(kept.get("corners"), dict) or "inputs_sha256" not in kept:
+        raise ViewError(f"cannot read the extracted figures in {path}: no corners and inputs_sha256")
+    return kept["corners"], kept["inputs_sha256"]
 
 
 # Fit
@@ -310,9 +331,22 @@ def write(out=OUT, netlist=NETLIST, layout=LAYOUT, sizing=None, corners=None, ex
     extracted = Path(extracted)
     if not extracted.is_file():
         raise ViewError(f"{extracted} does not exist; run signoff extract signoff/ota_fc.toml {BLOCK}")
-    report(f"msizer views: running {', '.join(FIGURES)} on {extracted} at {len(corners)} corners")
-    figures = measure(extracted, corners, out / "runs", jobs)
-    (out / "extracted.json").write_text(json.dumps(figures, indent=1) + "\n")
+    # Read the figures back while the netlist, the benches and the corners are unchanged
+    kept, key = out / "extracted.json", inputs_digest(extracted, corners)
+    figures = None
+    if kept.is_file():
+        try:
+            figures, digest = read_figures(kept)
+        except ViewError:
+            digest = None
+        if digest != key or set(figures or {}) != {corner.name for corner in corners}:
+            figures = None
+    if figures is None:
+        report(f"msizer views: running {', '.join(FIGURES)} on {extracted} at {len(corners)} corners")
+        figures = measure(extracted, corners, out / "runs", jobs)
+        kept.write_text(json.dumps({"inputs_sha256": key, "corners": figures}, indent=1) + "\n")
+    else:
+        report(f"msizer views: read the extracted figures back from {kept}, whose inputs are unchanged")
     wiring, _ = nodecap.node_capacitance(nodecap.read_netlist(extracted), "OUT")
     predictions = json.loads(Path(sizing).read_text())["predictions"]
     fitted = {corner.name: fit(figures[corner.name], predictions[corner.name]["ngspice"], wiring)
@@ -376,10 +410,7 @@ def check_model(views=OUT, folder=Path("build/model"), corners=None, report=prin
     source = views / f"{BLOCK}.va"
     if not source.is_file():
         raise ViewError(f"{source} does not exist; run msizer views first")
-    try:
-        block = json.loads((views / "extracted.json").read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise ViewError(f"cannot read the extracted figures in {views}: {error}") from None
+    block, _ = read_figures(views / "extracted.json")
     order = model_corners(source)
     osdi = compile_model(source, folder / f"{BLOCK}.osdi")
     report(f"msizer model-check: compiled {source} into {osdi}")

@@ -259,3 +259,25 @@ def test_built_model_holds_the_extracted_block_at_tt(tmp_path):
         print(line)
     assert {row[0] for row in table} == {"tt"} and len(table) == len(views.TOLERANCES)
     assert not misses
+
+
+def test_kept_figures_follow_their_inputs(tmp_path):
+    from milliamp_sizer import spec
+
+    corners = spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[0]
+    netlist = block_netlist(tmp_path)
+    key = views.inputs_digest(netlist, corners)
+    assert views.inputs_digest(netlist, corners) == key
+
+    # Change the netlist, then the corners, and each changes the digest
+    netlist.write_text(netlist.read_text().replace("1k", "2k"))
+    assert views.inputs_digest(netlist, corners) != key
+    assert views.inputs_digest(netlist, corners[:1]) != views.inputs_digest(netlist, corners)
+
+    # Read kept figures back, and refuse a file without its digest
+    kept = tmp_path / "extracted.json"
+    kept.write_text('{"inputs_sha256": "abc", "corners": {"tt": {"gain_db": 61.0}}}')
+    assert views.read_figures(kept) == ({"tt": {"gain_db": 61.0}}, "abc")
+    kept.write_text('{"tt": {"gain_db": 61.0}}')
+    with pytest.raises(views.ViewError, match="no corners and inputs_sha256"):
+        views.read_figures(kept)

@@ -598,7 +598,7 @@ To use the symbol, put `views/` on xschem's library path (or place `views/ota_fc
 | noise | input-referred white and 1/f noise | the noise bench at 1 kHz and 100 kHz |
 | supply | a constant current from VDD to VSS | the dc bench's supply current |
 
-`msizer views` runs the loop, noise, swing, slew and dc benches on the extracted block, `build/extracted/ota_fc.spice`, at every corner (about 25 s with one run a core), keeps their figures in `build/views/extracted.json`, and fits the model at each corner. To use the model in ngspice, compile it with OpenVAF and load the library before the netlist is read, in `.spiceinit` (`osdi build/model/ota_fc.osdi`) or in a `.control` block (`pre_osdi build/model/ota_fc.osdi`):
+`msizer views` runs the loop, noise, swing, slew and dc benches on the extracted block, `build/extracted/ota_fc.spice`, at every corner (about 25 s with one run a core), keeps their figures in `build/views/extracted.json` with the SHA-256 of the netlist, the benches, their runner and the corners, and fits the model at each corner. While those inputs are unchanged it reads the figures back instead of running the benches again. To use the model in ngspice, compile it with OpenVAF and load the library before the netlist is read, in `.spiceinit` (`osdi build/model/ota_fc.osdi`) or in a `.control` block (`pre_osdi build/model/ota_fc.osdi`):
 
 ```sh
 openvaf views/ota_fc.va -o build/model/ota_fc.osdi
@@ -689,7 +689,7 @@ On the default sizing's cell, `msizer check-resistors` (after `signoff extract s
 
 ## Continuous integration
 
-CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests and `msizer views`, no deck runs twice on the same netlist at the same corner. `msizer views` runs the loop, noise, swing, slew and dc benches on the extracted block at every corner to fit the model before `signoff run` runs them, once in `make test` and again in `make`, because the extraction that it reads is rewritten each time. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
+CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests and `msizer views`, no deck runs twice on the same netlist at the same corner. `msizer views` runs the loop, noise, swing, slew and dc benches on the extracted block at every corner to fit the model before `signoff run` runs them. It runs them in `make test`, and `make` reads its figures back. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
 
 The whole run must finish in 25 minutes. The table gives each step's budget and its time in two clean-clone runs of `bash .ci/run` on 2026-12-26 (commits 705866f and 8e1d4eb, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The budgets are set in seconds and add up to the 25 minutes.
 
@@ -705,6 +705,6 @@ The whole run must finish in 25 minutes. The table gives each step's budget and 
 | `msizer report` on the sign-off's runs and the kept operating points | 20 s | 6 s | 7 s |
 | whole run | 1500 s | 711 s | 810 s |
 
-Both runs have the top level, whose benches run on the extracted block, and the start-up bench that starts one copy of the block three times. The run of 8e1d4eb adds the hand-over views: `msizer views` runs five benches on the extracted block at every corner in both `make test` and `make` (about 25 s each time), `make` also runs the model check, and the sign-off plants the fault `model_cout_doubled`. The first run with the top level, on commit ebe6923 with the old start-up bench, took 899 s, 156 s of it in the specification's benches. Before the top level, the runs of commits d574eb6 and b131223 on the schematic took 1361 s and 1166 s.
+Both runs have the top level, whose benches run on the extracted block, and the start-up bench that starts one copy of the block three times. The run of 8e1d4eb adds the hand-over views: `msizer views` ran five benches on the extracted block at every corner in both `make test` and `make` (about 25 s each time, and now only in `make test`), `make` also runs the model check, and the sign-off plants the fault `model_cout_doubled`. The first run with the top level, on commit ebe6923 with the old start-up bench, took 899 s, 156 s of it in the specification's benches. Before the top level, the runs of commits d574eb6 and b131223 on the schematic took 1361 s and 1166 s.
 
 The same run before the benches converged at every point took about 35 minutes (2079 s on commit f67d862), 1051 s of it in the sign-off's specification check.
