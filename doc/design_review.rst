@@ -91,7 +91,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - ngspice drops the temperature coefficient of the res_xhigh_po body, and the plan corrects only the supply-current prediction for it. Because gm1 follows 1/R, a unity-gain frequency that just passes at ss_cold in simulation misses in silicon, and the larger current at ss_hot eats the swing.
      - ``resistor_tc.sp``: one res_xhigh_po_0p35 of l = 20 um at tt. The simulated resistance moves by less than 0.03 percent from -40 C to 125 C. The kit's tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K^2 give 1.178 times the simulated value at -40 C and 0.784 times at 125 C.
      - Every hot and cold corner runs the loop, noise, swing and dc benches with the bias resistor scaled by the kit's tc1 and tc2, and every binding row must hold there. The sizer uses the same scaling throughout. The sizing (``sizer:sizing``) and the crossing study (``study:corner_crossings``) carry this rule.
-     - sizer part built: every prediction of ``msizer size`` is made under ngspice's resistor and silicon's, and the worse is kept (``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand``). Bench part: ``studies/tc_scaled/run.py`` runs the loop, noise, swing and dc benches with the scaled resistor at ss_cold, ss_hot, ff_hot and one crossing; every binding row of attempt 2 held there but the swing at ss_hot. The crossing study is not built yet
+     - sizer part built: every prediction of ``msizer size`` is made under ngspice's resistor and silicon's, and the worse is kept (``tests/test_sizing.py::test_silicon_resistor_at_one_point_by_hand``). Bench part: ``studies/tc_scaled/run.py`` runs the loop, noise, swing and dc benches on the extracted block with the scaled resistor at ss_cold, ss_hot, ff_hot and six crossings. In its run of 2026-12-26 every binding row held at every case but the swing at ss_hot (0.928 V), and the unity-gain frequency was lowest at ff, 1.71 V, -40 C with high resistors and capacitors (20.67 MHz). The rest of the crossing study is not built yet
    * - S3
      - The locked corners pair ss with high passives and ff with low ones, so only the crossings cover the other pairings, and the plan runs only the operating-point bench there. At ss with low resistors and low capacitors the unity-gain frequency rises while the slow devices keep their capacitance, so the phase margin can fall below 65 deg while the supply current still passes.
      - Nothing. The crossings need the whole block. The pairing of the locked corners was confirmed by reading the specification.
@@ -123,12 +123,16 @@ One reviewer read the plan after the second review's fixes and the feasibility s
      - Covered by
    * - T1
      - With the silicon resistor at the hot corners the amplifier alone draws 397 to 566 uA, past the 400 uA limit.
-     - The bias resistor is res_xhigh_po in series with about 1.7 times as much positive-tc model resistor, and the current is budgeted at the worst crossing under both resistor models.
-     - Partly: ``.venv/bin/python studies/tc_scaled/run.py`` runs the dc bench with the tc-scaled bias resistor at ss_hot, ff_hot and ss with low resistors at 125 C and 1.89 V. On 2026-12-26 attempt 3 drew 291, 362 and 388 uA there, under 400 uA (attempt 2 drew 277, 343 and 369 uA on 2026-12-25). Not yet: the other crossings (``study:corner_crossings``), and the dc bench on the extracted block (``ota_fc:spec:supply_current``).
+     - The bias resistor is res_xhigh_po in series with a positive-tc model resistor (four times as much in the default sizing), and the current is budgeted at the worst crossing under both resistor models.
+     - Partly: ``.venv/bin/python studies/tc_scaled/run.py`` runs the dc bench on the extracted block with the tc-scaled bias resistor at ss_hot, ff_hot and ss with low resistors at 125 C and 1.89 V. On 2026-12-26 it drew 285, 342 and 372 uA there, under 400 uA. The dc bench on the extracted block runs at every corner in ``signoff run`` (329 uA at ff_hot). Not yet: the other crossings (``study:corner_crossings``).
    * - T2
      - Over the silicon gm1 spread the unity-gain frequency at ss_cold and the phase margin at ff_hot cannot both hold.
-     - The same tc-cancelled resistor. The unity-gain frequency is sized at ss_cold and the phase margin at ff_hot as well as ff_cold.
-     - Loop-bench part: the loop bench runs at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml --only spec,goals`` on 2026-12-26 the unity-gain frequency of attempt 3 was 22.8 MHz at ss_hot and 23.2 MHz at ss_cold, and the phase margin 69.9 deg at ff_cold and 73.8 deg at ff_hot. With the tc-scaled resistor (``studies/tc_scaled/run.py``, same day) it read 21.3 MHz at ss_cold and 73.8 deg at ff_hot, so both hold over the silicon spread of gm1; attempt 1 missed the unity-gain frequency at both slow corners. Not yet: the other crossings (``study:corner_crossings``).
+     - The same series resistor. The unity-gain frequency is sized at ss_cold and the phase margin at ff_hot as well as ff_cold.
+     - Loop-bench part: the loop bench runs on the extracted block at every corner in ``signoff run``. In ``signoff run signoff/ota_fc.toml`` on 2026-12-26 the unity-gain frequency was 21.69 MHz at ss_hot and 23.12 MHz at ss_cold, and the phase margin 68.30 deg at ff_cold and 71.93 deg at ff_hot. With the tc-scaled resistor (``studies/tc_scaled/run.py``, same day) the unity-gain frequency read 20.67 MHz at its lowest, at ff, 1.71 V, -40 C with high resistors and capacitors, and 22.10 MHz at ss_cold, and the phase margin 67.53 deg at its lowest, at ss, 1.89 V, -40 C with low ones, so both hold over the silicon spread of gm1. Not yet: the other crossings (``study:corner_crossings``).
+   * - T2b
+     - With silicon's resistor the extracted block read 18.8 to 19.95 MHz at -40 C with high resistors and capacitors.
+     - Four parts of res_generic_nd to one of res_xhigh_po, and 4 percent more current.
+     - ``studies/tc_scaled/run.py``: at least 20.67 MHz.
    * - T3
      - Predictions made with the tc-scaled resistor read 10 to 17 percent better than ``signoff``, which simulates the kit's model as ngspice evaluates it.
      - Every prediction is made under both resistor models and the worse one is kept.
@@ -176,7 +180,7 @@ Each attempt at closing gain, swing, noise and phase margin together is entered 
      - 315.2 at ff_hot (predicted 364 at ff_hot with the silicon resistor)
      - 0.947 at ss_hot, misses (predicted 0.938 at ss_hot)
    * - 3
-     - The default specification of this change (variant ``attempt3`` of ``studies/attempt3/variants.toml``): the widest point of the swing front of ``msizer explore studies/attempts/attempt2.toml --simulate 8`` at which the hand model holds every other row, with the sinks' margin raised from 30 mV to 37.5 mV. A 238.4 uA budget, the fold ratio 1.2 in current, 56 x 6.92/0.5 um pair, 48 x 5/3 um low-threshold sinks, 22 x 6.92/0.75 um NMOS cascodes, 33 x 6.96/0.75 um PMOS cascodes, 9 x 6.96/0.35 um mirror devices (12 x 5.23/0.35 um since the cells were laid out), long-diode cascode legs and 2.06 pF of extra MIM capacitance.
+     - Variant ``attempt3`` of ``studies/attempt3/variants.toml``, which the default specification (``attempt3_nd4``) keeps but for a 4 percent larger reference and budget and four parts of res_generic_nd to one of res_xhigh_po (case T2b): the widest point of the swing front of ``msizer explore studies/attempts/attempt2.toml --simulate 8`` at which the hand model holds every other row, with the sinks' margin raised from 30 mV to 37.5 mV. A 238.4 uA budget, the fold ratio 1.2 in current, 56 x 6.92/0.5 um pair, 48 x 5/3 um low-threshold sinks, 22 x 6.92/0.75 um NMOS cascodes, 33 x 6.96/0.75 um PMOS cascodes, 9 x 6.96/0.35 um mirror devices (12 x 5.23/0.35 um since the cells were laid out), long-diode cascode legs and 2.06 pF of extra MIM capacitance.
      - 60.7 at ss_cold (predicted 61.2 at ss_cold)
      - 22.8 at ss_hot (predicted 24.1 at ss_hot)
      - 69.9 at ff_cold (predicted 66.9 at ff_cold)
@@ -371,7 +375,7 @@ With these, the model's gain on the best-ranked candidates below reads within 0.
      - 337.6 at ff_hot (354.7)
      - 0.923 at ss_hot (0.864), misses
 
-Each cell gives the worst simulated figure, its corner and, in brackets, the sizer's worst prediction under either resistor model. The front candidate missed the gain by 0.59 dB at ss_cold, where the model had read it at 60.0 dB, so its sinks were moved further over their vdsat. A 5 mV step held the gain by 0.28 dB on the specification's corners, but by nothing (59.998 dB at ss_cold) in the tc-scaled runs of ``studies/tc_scaled/``, so the step was taken at 7.5 mV. It gave back 1.28 dB of gain for 9 mV of swing, and attempt 3 holds every binding row at every corner on the schematic but the swing. ``signoff run signoff/ota_fc.toml --only spec,goals -j 4`` (2026-12-26) read it at 60.69 dB at ss_cold, 22.82 MHz at ss_hot, 69.89 deg at ff_cold, 19.24 nV/rtHz at ss_hot, 332.1 uA at ff_hot and 0.943 V of swing at ss_hot, 57 mV short. The start-up bench passed at every corner (slowest 3.97 us at ss_cold). The stretch rows read 1.97 mV of offset sigma (the pair is now 0.5 um long), 12.1 V/us of slew, 53.2 dB of rejection and 20.6 uVrms of integrated noise. The tc-scaled runs (``.venv/bin/python studies/tc_scaled/run.py --jobs 4``, 2026-12-26) held every row but the swing (0.926 V at ss_hot), with 60.4 dB at ss_cold and 388 uA at the low-resistor crossing. Its swing is the widest of the three attempts that hold every other row, so it is the default specification, and the swing row stays open with it. The replica stacks hold the folding node within 1 mV of the model on the default sizing (``tests/test_explore.py::test_replica_bias_tracks_the_hand_model_in_simulation``), but ``attempt3_replica`` read 2.6 dB less gain at ss_cold than the long diodes, a loss not traced further here, so attempt 3 keeps the long diodes.
+Each cell gives the worst simulated figure, its corner and, in brackets, the sizer's worst prediction under either resistor model. The front candidate missed the gain by 0.59 dB at ss_cold, where the model had read it at 60.0 dB, so its sinks were moved further over their vdsat. A 5 mV step held the gain by 0.28 dB on the specification's corners, but by nothing (59.998 dB at ss_cold) in the tc-scaled runs of ``studies/tc_scaled/``, so the step was taken at 7.5 mV. It gave back 1.28 dB of gain for 9 mV of swing, and attempt 3 holds every binding row at every corner on the schematic but the swing. ``signoff run signoff/ota_fc.toml --only spec,goals -j 4`` (2026-12-26) read it at 60.69 dB at ss_cold, 22.82 MHz at ss_hot, 69.89 deg at ff_cold, 19.24 nV/rtHz at ss_hot, 332.1 uA at ff_hot and 0.943 V of swing at ss_hot, 57 mV short. The start-up bench passed at every corner (slowest 3.97 us at ss_cold). The stretch rows read 1.97 mV of offset sigma (the pair is now 0.5 um long), 12.1 V/us of slew, 53.2 dB of rejection and 20.6 uVrms of integrated noise. The tc-scaled runs (``.venv/bin/python studies/tc_scaled/run.py --jobs 4``, 2026-12-26) held every row but the swing (0.926 V at ss_hot), with 60.4 dB at ss_cold and 388 uA at the low-resistor crossing. Its swing is the widest of the three attempts that hold every other row, so the default specification is built on it, and the swing row stays open with it. The replica stacks hold the folding node within 1 mV of the model on the default sizing (``tests/test_explore.py::test_replica_bias_tracks_the_hand_model_in_simulation``), but ``attempt3_replica`` read 2.6 dB less gain at ss_cold than the long diodes, a loss not traced further here, so attempt 3 keeps the long diodes.
 
 The layout of the mirror devices M10 and M11 as a common-centroid array needs a multiple of four fingers, so the sizer now gives them 12 fingers of 5.23 um (62.76 um) in place of 9 of 6.98 um (62.82 um). ``signoff run signoff/ota_fc.toml --only spec,goals -j 3`` (2026-12-26) read the re-fingered block at 60.60 dB at ss_cold (0.09 dB less), 22.82 MHz at ss_hot, 69.85 deg at ff_cold, 19.24 nV/rtHz at ss_hot, 332.1 uA at ff_hot and 0.943 V of swing at ss_hot. The same run of the hierarchical netlist, which places the three cells, gave the same figures of every binding row at every corner, the largest difference 1.6 uV of swing at ss_cold. Only the offset and the start-up times moved (1.882 mV of offset sigma against 1.979 mV, start-up up to 0.5 us apart), because ngspice draws each finger's mismatch and picks its time steps in the order of the netlist's lines, and a flat netlist put in the hierarchy's order gives the hierarchy's figures exactly.
 
@@ -464,7 +468,7 @@ A reviewer then read the plan for the layout of the whole block and ran parts of
      - The resistor check meets the generator's bends. A res_generic_nd drawn by the kit's generator as six bent segments of 19.525 um is DRC-clean and extracts as 114.525 um, 2.2 percent short, so a check of the drawn parameters passes while the simulated current moves.
      - medium
      - The bias cell draws every resistor in straight segments joined in metal1, each on a 10 nm grid so that the generator's centred body keeps its ends, and ``msizer check-resistors`` reads the extracted netlist that ``signoff extract`` writes and holds each resistor within 1 percent of the sizing in ohms at tt. Note that signoff's LVS compares each resistor's length with the cell's schematic: a layout that drew RB1 at 80 percent of the schematic's length failed the match, so no netlist was written. The fault therefore shortens RB1 in the cell's data, where the layout and the schematic agree and only the sizing differs.
-     - ``tests/test_resistor_check.py`` holds each resistor 1.05 percent short and long (fail) and 0.95 percent (pass), reports the worse of two unequal errors first in either order, fails a missing or garbled file and a missing resistor, and compares the figure with a hand calculation. On the default cell RB1 extracts at 1.12 um (8048.1 ohm) and RB2 as twelve segments of 117.74 um in all (13892.6 ohm), both within 0.001 percent of the sizing. Fault ``bias_resistor_short`` is caught with RB1 at -20.16 percent. ``tests/test_bias_cell.py`` holds the segment shapes to the kit's generator and the segments' sum to the length.
+     - ``tests/test_resistor_check.py`` holds each resistor 1.05 percent short and long (fail) and 0.95 percent (pass), reports the worse of two unequal errors first in either order, fails a missing or garbled file and a missing resistor, and compares the figure with a hand calculation. On the default cell RB1 extracts at 0.6 um (4212.6 ohm) and RB2 as fifteen segments of 143.62 um in all (16946.3 ohm), both within 0.001 percent of the sizing. Fault ``bias_resistor_short`` draws RB1 at 90 percent of its length and is caught with RB1 at -10.51 percent. ``tests/test_bias_cell.py`` holds the segment shapes to the kit's generator and the segments' sum to the length.
    * - W4
      - The guard-ring check refuses a cell without MOS and a block with several rings. On a MIM-only cell it exits 2, which would break ``make all``, and it wants one ring around every gate of a kind, which fails on ``ota_fc`` where the pair's well on TAIL and the VDD wells are separate.
      - medium

@@ -273,18 +273,24 @@ def bias_point(m, bias, pair, resistance, vdd, where):
 
 
 def resistor_lengths(resistance, bias):
-    """Split the bias resistance into res_xhigh_po and res_generic_nd so silicon's sum is flat at 27 C."""
-    width = bias["nd_width_um"] * 1e-6
+    """Split the bias resistance into res_xhigh_po and res_generic_nd.
 
-    # Find the ratio that cancels the slopes near 27 C
+    The res_generic_nd part over the res_xhigh_po part is the specification's nd_share, or else the ratio that
+    makes silicon's sum flat at 27 C.
+    """
+    width = bias["nd_width_um"] * 1e-6
+    nd_share = bias.get("nd_share")
+
+    # Find the ratio that cancels the slopes near 27 C, unless the specification gives one
     def slope(function):
         return (function(60.0) - function(-6.0)) / 66.0 / function(27.0)
 
-    xhigh_slope = slope(lambda temp: resistors.xhigh_po_resistance(10e-6, "nominal", temp, "silicon"))
-    nd_slope = slope(lambda temp: resistors.nd_resistance(50e-6, width, "nominal", temp))
-    if xhigh_slope >= 0 or nd_slope <= 0:
-        raise SizingError("the kit's resistors do not have opposite temperature coefficients")
-    nd_share = -xhigh_slope / nd_slope
+    if nd_share is None:
+        xhigh_slope = slope(lambda temp: resistors.xhigh_po_resistance(10e-6, "nominal", temp, "silicon"))
+        nd_slope = slope(lambda temp: resistors.nd_resistance(50e-6, width, "nominal", temp))
+        if xhigh_slope >= 0 or nd_slope <= 0:
+            raise SizingError("the kit's resistors do not have opposite temperature coefficients")
+        nd_share = -xhigh_slope / nd_slope
     xhigh_target = resistance / (1 + nd_share)
     nd_target = resistance - xhigh_target
 

@@ -201,6 +201,8 @@ def parse_spec(data, path):
     for key in ("device", "mirror_device"):
         if key not in bias:
             raise SpecError(f"bias lacks the key {key}")
+    if "nd_share" in bias:
+        _number(bias, "nd_share", "bias")
     startup = _section(data, "startup", "specification")
     for key in ("injector_w_um", "injector_l_um", "pullup_w_um", "pullup_l_um", "pullup_stack"):
         _number(startup, key, "startup")

@@ -133,13 +133,41 @@ def test_silicon_resistor_at_one_point_by_hand(default_spec, default_design):
     assert figures["silicon"]["supply"] > figures["ngspice"]["supply"]
 
 
-def test_resistor_split_is_flat_in_silicon(default_design):
-    bias = default_design["bias"]
+def test_resistor_split_without_a_share_is_flat_in_silicon(default_spec):
+    flat = copy.deepcopy(default_spec)
+    flat.bias = {key: value for key, value in flat.bias.items() if key != "nd_share"}
+    bias = sizing.build_design(flat)["bias"]
     values = [resistors.bias_resistance(bias["xhigh_um"] * 1e-6, bias["nd_um"] * 1e-6, bias["nd_width_um"] * 1e-6,
                                         "nominal", temp, "silicon") for temp in (-40.0, 27.0, 125.0)]
     print(f"silicon bias resistance {[round(value / 1e3, 2) for value in values]} kohm at -40, 27 and 125 C")
     assert max(values) / min(values) < 1.03
     assert 1.5 < bias["nd_share"] < 1.9
+
+
+@pytest.mark.parametrize("share", [1.0, 4.0])
+def test_resistor_split_takes_the_given_share(default_spec, share):
+    given = copy.deepcopy(default_spec)
+    given.bias = dict(given.bias, nd_share=share)
+    bias = sizing.build_design(given)["bias"]
+
+    # Compute both resistors at tt and 27 C as ngspice runs them, each within the 10 nm length grid
+    xhigh = resistors.xhigh_po_resistance(bias["xhigh_um"] * 1e-6, "nominal", 27.0, "ngspice")
+    nd = resistors.nd_resistance(bias["nd_um"] * 1e-6, bias["nd_width_um"] * 1e-6, "nominal", 27.0, "ngspice")
+    print(f"share {share}: res_xhigh_po {bias['xhigh_um']} um, {xhigh:.0f} ohm; res_generic_nd {bias['nd_um']} um, "
+          f"{nd:.0f} ohm; {bias['resistance']:.0f} ohm asked")
+    assert bias["nd_share"] == share
+    assert nd / xhigh == pytest.approx(share, rel=0.02, abs=0)
+    assert xhigh + nd == pytest.approx(bias["resistance"], rel=0.002, abs=0)
+
+
+def test_default_resistor_split_rises_with_temperature_in_silicon(default_design):
+    # Hold the default's four to one split to a rise from -40 C to 125 C, which the unity-gain frequency at -40 C needs
+    bias = default_design["bias"]
+    values = [resistors.bias_resistance(bias["xhigh_um"] * 1e-6, bias["nd_um"] * 1e-6, bias["nd_width_um"] * 1e-6,
+                                        "nominal", temp, "silicon") for temp in (-40.0, 125.0)]
+    print(f"silicon bias resistance {values[0] / 1e3:.2f} kohm at -40 C and {values[1] / 1e3:.2f} kohm at 125 C")
+    assert bias["nd_share"] == 4.0
+    assert 1.08 < values[1] / values[0] < 1.14
 
 
 # Worst-case pick

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from milliamp_sizer import spec
+from milliamp_sizer import resistors, sizing, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -57,38 +57,107 @@ XRB2 RM VSS VSS sky130_fd_pr__res_generic_nd w=1 l=124.98
 
 # Scaled netlist copy
 
-@pytest.mark.parametrize("netlist, written", [(NETLIST, "l={}\n"), (HDL21, "l='{}' \n"), (BIAS_CELL, "l={}\n")])
-@pytest.mark.parametrize("factor, expected", [(1.178, "1.39"), (0.784, "0.9251")])
+EXTRACTED = """* ota_fc, extracted by Magic
+.subckt ota_fc VDD VSS INP INN OUT
+X87 net_264_265_61_325 xbias_rm VSS sky130_fd_pr__res_generic_nd w=1 l=9.81
+X267 xbias_rs xbias_rm VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.18
+.ends ota_fc
+"""
+
+
+@pytest.mark.parametrize("netlist, written", [(NETLIST, "l={}\n"), (HDL21, "l='{}' \n"), (BIAS_CELL, "l={}\n"),
+                                              (EXTRACTED, "l={}\n")])
+@pytest.mark.parametrize("factor, expected", [(1.178, "1.3795"), (0.784, "0.9379")])
 def test_resistor_body_is_scaled(tmp_path, netlist, written, factor, expected):
+    # Scale the 1.1208 um body of a 1.18 um resistor, and keep the kit's 0.0592 um trim as it is
     print(f"scaling the res_xhigh_po body of 1.18 um by {factor}")
     source = tmp_path / "in.spice"
     source.write_text(netlist)
-    before, after = tc_scaled.scaled_netlist(source, factor, tmp_path / "out.spice")
+    found = tc_scaled.scaled_netlist(source, factor, tmp_path / "out.spice")
     text = (tmp_path / "out.spice").read_text()
-    assert before == 1.18 and after == pytest.approx(1.18 * factor)
+    assert found == [(1.18, pytest.approx(0.0592 + 1.1208 * factor))]
     assert written.format(expected) in text
     # Leave the model resistor and every other line alone
     assert text.replace(written.format(expected), written.format("1.18")) == netlist
 
 
-@pytest.mark.parametrize("text", [NETLIST.replace("xRB1", "xRX1"), NETLIST.replace("l=1.18", "l=1.18 m=2"),
-                                  NETLIST + NETLIST.splitlines(keepends=True)[2], HDL21.replace("l='1.18' ", ""),
-                                  HDL21.replace("_0p35", "_0p69"), BIAS_CELL.replace("XRB2 RM", "xrb1 RM")])
-def test_missing_or_doubled_resistor_fails(tmp_path, text):
+def test_scaled_body_simulates_as_silicon_s_body(tmp_path):
+    # Compare ngspice's body of the scaled copy with silicon's body of the drawn length, from the resistor models
+    corner = next(entry for entry in tc_scaled.corners(ROOT / "signoff" / "ota_fc.limits.toml")
+                  if entry.name == "ss_cold")
+    factor = tc_scaled.body_factor(corner)
+    source = tmp_path / "in.spice"
+    source.write_text(EXTRACTED)
+    (_, scaled), = tc_scaled.scaled_netlist(source, factor, tmp_path / "out.spice")
+    copied = resistors.xhigh_po_parts(scaled * 1e-6, "high", -40.0, "ngspice")[0]
+    silicon = resistors.xhigh_po_parts(1.18e-6, "high", -40.0, "silicon")[0]
+    print(f"factor {factor:.4f}: ngspice body of the copy {copied:.1f} ohm, silicon body {silicon:.1f} ohm")
+    assert copied == pytest.approx(silicon, rel=2e-4, abs=0)
+
+
+def test_every_res_xhigh_po_segment_is_scaled(tmp_path):
+    text = EXTRACTED.replace(".ends", "X268 xbias_rm n1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.0\n.ends")
     source = tmp_path / "in.spice"
     source.write_text(text)
-    with pytest.raises(SystemExit, match="expected one res_xhigh_po_0p35"):
+    found = tc_scaled.scaled_netlist(source, 0.784, tmp_path / "out.spice")
+    print(f"segments {found}")
+    assert [before for before, _ in found] == [1.18, 2.0]
+    assert "l=0.9379\n" in (tmp_path / "out.spice").read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST.replace("_0p35", "_0p69"), "holds no res_xhigh_po_0p35"),
+    ("", "holds no res_xhigh_po_0p35"),
+    (HDL21.replace("l='1.18' ", ""), "needs one length"),
+    (NETLIST.replace("l=1.18", "l=1.18 l=1.2"), "needs one length"),
+    (EXTRACTED.replace("l=1.18", "l=0.05"), "leaves no body"),
+])
+def test_missing_or_garbled_resistor_fails(tmp_path, text, message):
+    source = tmp_path / "in.spice"
+    source.write_text(text)
+    with pytest.raises(SystemExit, match=message):
         tc_scaled.scaled_netlist(source, 0.784, tmp_path / "out.spice")
 
 
-def test_scale_by_temperature():
-    # Scale up at the cold end and down at the hot end, as the kit's positive tc1 makes the body
-    corners = tc_scaled.corners(ROOT / "signoff" / "ota_fc.limits.toml")
-    assert [corner.name for corner in corners] == list(tc_scaled.CHOSEN)
-    factors = {corner.name: tc_scaled.SCALE[corner.temp] for corner in corners}
-    assert factors["ss_cold"] > 1 > factors["ss_hot"] == factors["ff_hot"] == factors["ss_lowres_hot_hv"]
-    extra = corners[-1]
-    assert (extra.process, extra.vdd, extra.temp, extra.res) == ("ss", 1.89, 125.0, "low")
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no netlist"):
+        tc_scaled.main(["--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path)])
+
+
+def test_body_factor_by_hand():
+    # Take tc1 from the corner's sheet resistance and both coefficients from 25 C, as the kit's model does
+    cases = {case.name: case for case in tc_scaled.corners(ROOT / "signoff" / "ota_fc.limits.toml")}
+    assert list(cases) == list(tc_scaled.CHOSEN)
+    hand = {"ss_cold": 1 + (1.47e-3 + 5e-7 * 2300) * 65 + 2.7e-6 * 65 ** 2,
+            "ss_hot_1v89_lowres": 1 - (1.47e-3 + 5e-7 * 1700) * 100 + 2.7e-6 * 100 ** 2,
+            "ss_cold_1v89_low": 1 + (1.47e-3 + 5e-7 * 1700) * 65 + 2.7e-6 * 65 ** 2}
+    for name, value in hand.items():
+        print(f"{name}: body factor {tc_scaled.body_factor(cases[name]):.4f}, by hand {value:.4f}")
+        assert tc_scaled.body_factor(cases[name]) == pytest.approx(value, rel=1e-9, abs=0)
+    assert tc_scaled.body_factor(cases["ff_cold_1v71_high"]) > 1 > tc_scaled.body_factor(cases["ss_hot"])
+    crossing = cases["ff_cold_1v71_high"]
+    assert (crossing.process, crossing.vdd, crossing.temp, crossing.res, crossing.cap) == ("ff", 1.71, -40.0, "high",
+                                                                                          "high")
+
+
+def test_table_marks_a_figure_just_past_its_bound():
+    cases = tc_scaled.corners(ROOT / "signoff" / "ota_fc.limits.toml")[:2]
+    rows = spec.read_limits(ROOT / "signoff" / "ota_fc.limits.toml")[1]
+    binding = [rows[name] for name in spec.BINDING_ROWS]
+    met = {"gain_db": 60.0, "ugf_mhz": 20.0, "pm_deg": 65.0, "vn_100k_nv": 25.0, "idd_ua": 400.0, "swing_v": 1.0}
+    past = {"gain_db": 59.99, "ugf_mhz": 19.99, "pm_deg": 64.99, "vn_100k_nv": 25.01, "idd_ua": 400.1,
+            "swing_v": 0.999}
+    for first, second in ((met, past), (past, met)):
+        lines, misses = tc_scaled.table(cases, binding, {cases[0].name: first, cases[1].name: second})
+        print("\n".join(lines))
+        assert misses == 6
+        assert lines[2 if first is past else 3].count("**") == 12
+        assert "**" not in lines[3 if first is past else 2]
+
+    # Refuse a case whose bench printed no figure
+    short = {key: value for key, value in past.items() if key != "ugf_mhz"}
+    with pytest.raises(SystemExit, match="printed no ugf_mhz"):
+        tc_scaled.table(cases, binding, {cases[0].name: met, cases[1].name: short})
 
 
 # Convergence study's probes and variants
@@ -137,17 +206,29 @@ def test_listed_attempt2_is_the_study_s_copy_of_attempt_2():
     assert spec.with_settings(spec.with_settings(default, listed["base"]), variant["set"]) == default
 
 
-def test_listed_attempt3_is_the_default_specification():
+def test_listed_attempt3_nd4_is_the_default_specification():
     from milliamp_sizer import explore
 
     listed = tomllib.loads((ROOT / "studies" / "attempt3" / "variants.toml").read_text())
     default = tomllib.loads((ROOT / "specs" / "ota_fc.toml").read_text())
-    variant = next(v for v in listed["variant"] if v["name"] == "attempt3")
-    assert spec.with_settings(default, variant["set"], add=True) == default
+    variant = next(v for v in listed["variant"] if v["name"] == "attempt3_nd4")
+    assert spec.with_settings(default, variant["set"]) == default
 
-    # Hold every setting that the search moves to the variant, so that none is left to the default
+    # Hold every setting that the search moves, and every bias setting of the base, to the variant
     searched = explore.base_settings(default, ROOT / "specs" / "ota_fc.toml")
-    assert set(variant["set"]) == set(searched)
+    assert set(searched) | set(listed["base"]) == set(variant["set"])
+
+
+def test_listed_base_gives_the_search_s_points_their_own_bias():
+    listed = tomllib.loads((ROOT / "studies" / "attempt3" / "variants.toml").read_text())
+    default = spec.read_data(ROOT / "specs" / "ota_fc.toml")
+    variant = next(v for v in listed["variant"] if v["name"] == "attempt3")
+    data = spec.with_settings(spec.with_settings(default, listed["base"], add=True), variant["set"])
+    parsed = spec.parse_spec(data, ROOT / "specs" / "ota_fc.toml")
+    design = sizing.build_design(parsed)
+    print(f"attempt3: reference {design['bias']['reference'] * 1e6:g} uA, res_xhigh_po {design['bias']['xhigh_um']} um, "
+          f"res_generic_nd {design['bias']['nd_um']} um")
+    assert (design["bias"]["xhigh_um"], design["bias"]["nd_um"]) == (1.12, 117.74)
 
 
 def test_optional_key_is_added_only_when_asked():

@@ -194,8 +194,8 @@ def test_stamp_changes_with_the_spec_and_the_hdl21_venv(project, monkeypatch):
     before = project_stamp(project)
     path = project / "specs/ota_fc.toml"
     text = path.read_text()
-    assert "current = 238.443e-6" in text
-    path.write_text(text.replace("current = 238.443e-6", "current = 239e-6"))
+    assert "current = 247.981e-6" in text
+    path.write_text(text.replace("current = 247.981e-6", "current = 249e-6"))
     changed = project_stamp(project)
     assert changed != before
     monkeypatch.setattr(netlist, "hdl21_status", lambda python: (None, "No module named 'hdl21'"))

@@ -22,9 +22,9 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "attempt3"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args()
-    listed = tomllib.loads(Path(args.variants).read_text())["variant"]
-    variants = [variant for variant in listed if not args.only or variant["name"] in args.only]
-    base = spec.read_data(SPEC)
+    listed = tomllib.loads(Path(args.variants).read_text())
+    variants = [variant for variant in listed["variant"] if not args.only or variant["name"] in args.only]
+    base = spec.with_settings(spec.read_data(SPEC), listed.get("base", {}), add=True)
     rows = spec.read_spec(SPEC).rows
 
     # Size, netlist and run every variant on the loop, noise, swing and dc benches at every corner

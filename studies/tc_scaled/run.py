@@ -10,70 +10,132 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from milliamp_sizer import sim, spec  # noqa: E402
+from milliamp_sizer import resistors, sim, spec  # noqa: E402
 
-# Length factor of res_xhigh_po at each temperature, from the kit's tc1 and tc2
-SCALE = {-40.0: 1.178, 125.0: 0.784}
-
-# The four runs of the design: three of the specification's corners and ss with low resistors at 1.89 V
-EXTRA = {"ss_lowres_hot_hv": dict(process="ss", vdd=1.89, temp=125.0, res="low", cap="high")}
-CHOSEN = ("ss_cold", "ss_hot", "ff_hot", "ss_lowres_hot_hv")
+# Cases: three corners of the specification and crossings of its operating range
+SPECIFIED = ("ss_cold", "ss_hot", "ff_hot")
+CROSSINGS = {
+    "ss_hot_1v89_lowres": dict(process="ss", vdd=1.89, temp=125.0, res="low", cap="high"),
+    "ff_cold_1v71_high": dict(process="ff", vdd=1.71, temp=-40.0, res="high", cap="high"),
+    "tt_cold_1v71_high": dict(process="tt", vdd=1.71, temp=-40.0, res="high", cap="high"),
+    "ff_cold_1v89_high": dict(process="ff", vdd=1.89, temp=-40.0, res="high", cap="high"),
+    "tt_cold_1v89_high": dict(process="tt", vdd=1.89, temp=-40.0, res="high", cap="high"),
+    "ss_cold_1v89_low": dict(process="ss", vdd=1.89, temp=-40.0, res="low", cap="low"),
+}
+CHOSEN = (*SPECIFIED, *CROSSINGS)
 
 MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
 LENGTH = re.compile(r"(\bl=)('?)([0-9.eE+-]+)('?)")
+DEFAULT_NETLIST = ROOT / "build" / "extracted" / "ota_fc.spice"
+
+
+def body_factor(corner):
+    """Return silicon's res_xhigh_po body over the one ngspice simulates, from the kit's tc1 and tc2 at the corner."""
+    res = resistors.corner_of(corner.res)
+    return resistors.temperature_factor(*resistors.body_coefficients(res), corner.temp, resistors.XHIGH_TNOM)
+
+
+def statements(lines):
+    """Yield the first and one-past-last line of every statement, continuation lines included."""
+    start = 0
+    while start < len(lines):
+        end = start + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        yield start, end
+        start = end
 
 
 def scaled_netlist(netlist, factor, path):
-    """Copy the netlist with the res_xhigh_po body's length multiplied by factor.
+    """Copy the netlist with the body of every res_xhigh_po_0p35 instance lengthened by factor.
 
-    The instance is xRB1 of ota_fc_bias on one line, or on continuation lines as the flat Hdl21 netlists wrote it.
+    The drawn length holds the kit's trim besides the body, so only the rest is scaled. An instance is found by its
+    model, because an extraction numbers it (X267) where the schematic names it xRB1.
     """
     lines = Path(netlist).read_text().splitlines(keepends=True)
-    starts = [index for index, line in enumerate(lines) if [word.lower() for word in line.split()[:1]] == ["xrb1"]]
-    if len(starts) != 1:
-        raise SystemExit(f"run.py: expected one res_xhigh_po_0p35 instance xRB1 in {netlist}, found {len(starts)}")
-    end = starts[0] + 1
-    while end < len(lines) and lines[end].startswith("+"):
-        end += 1
-    statement = "".join(lines[starts[0]:end])
-    lengths = LENGTH.findall(statement)
-    if MODEL not in statement.split() or len(lengths) != 1 or " m=" in statement or "mult=" in statement:
-        raise SystemExit(f"run.py: expected one res_xhigh_po_0p35 instance xRB1 in {netlist} with one l and no multiplier")
-    length = float(lengths[0][2])
-    scaled = LENGTH.sub(lambda match: f"{match.group(1)}{match.group(2)}{length * factor:.4g}{match.group(4)}", statement)
+    pieces, found = [], []
+    for start, end in statements(lines):
+        statement = "".join(lines[start:end])
+        words = statement.replace("\n+", " ").split()
+        if MODEL not in words or words[0].startswith("*"):
+            pieces.append(statement)
+            continue
+        lengths = LENGTH.findall(statement)
+        if not words[0].lower().startswith("x") or len(lengths) != 1:
+            raise SystemExit(f"run.py: the res_xhigh_po_0p35 instance on line {start + 1} of {netlist} "
+                             f"needs one length")
+        length = float(lengths[0][2])
+        body = length - resistors.XHIGH_LENGTH_TRIM * 1e6
+        if body <= 0:
+            raise SystemExit(f"run.py: the res_xhigh_po_0p35 instance on line {start + 1} of {netlist} "
+                             f"is {length:g} um long, which leaves no body")
+        scaled = length + body * (factor - 1)
+        found.append((length, scaled))
+        pieces.append(LENGTH.sub(lambda match: f"{match.group(1)}{match.group(2)}{scaled:.4f}{match.group(4)}",
+                                 statement))
+    if not found:
+        raise SystemExit(f"run.py: {netlist} holds no res_xhigh_po_0p35 instance")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(lines[:starts[0]]) + scaled + "".join(lines[end:]))
-    return length, length * factor
+    path.write_text("".join(pieces))
+    return found
 
 
 def corners(limits):
-    """Return the four corners: three from the limits and the extra one, with the limits' vicm and vocm."""
+    """Return the cases: the specified corners and the crossings, with the limits' vicm and vocm."""
     named = {corner.name: corner for corner in spec.read_limits(limits)[0]}
     base = named["ss_hot"]
-    for name, values in EXTRA.items():
+    for name, values in CROSSINGS.items():
         named[name] = spec.Corner(name=name, vicm=base.vicm, vocm=base.vocm, **values)
     return [named[name] for name in CHOSEN]
 
 
-def main():
+def table(chosen, binding, results):
+    """Return the table's lines, a case a line with each binding row, and the count of figures past their bound."""
+    lines = ["| case | process | supply (V) | temperature (C) | resistors and capacitors | "
+             + " | ".join(f"{row.name} ({row.unit})" for row in binding) + " |",
+             "|---" * (len(binding) + 5) + "|"]
+    misses = 0
+    for corner in chosen:
+        cells = []
+        for row in binding:
+            bench, key = row.figure.split(".")
+            if key not in results.get(corner.name, {}):
+                raise SystemExit(f"run.py: the {bench} bench printed no {key} at {corner.name}")
+            value = results[corner.name][key]
+            missed = row.margin(value) < 0
+            misses += missed
+            cells.append(f"**{value:.4g}**" if missed else f"{value:.4g}")
+        passives = corner.res if corner.res == corner.cap else f"{corner.res} resistors, {corner.cap} capacitors"
+        lines.append(f"| {corner.name} | {corner.process} | {corner.vdd:g} | {corner.temp:g} | {passives} | "
+                     + " | ".join(cells) + " |")
+    return lines, misses
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the binding rows with the bias resistor scaled by its tc")
-    parser.add_argument("--netlist", default=str(ROOT / "build" / "ota_fc" / "ota_fc.spice"))
+    parser.add_argument("--netlist", default=str(DEFAULT_NETLIST))
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "ota_fc.limits.toml"))
     parser.add_argument("--out", default=str(ROOT / "build" / "tc_scaled"))
     parser.add_argument("--jobs", type=int, default=None)
-    args = parser.parse_args()
+    parser.add_argument("--unscaled", action="store_true",
+                        help="run the same cases with the resistor as ngspice simulates it")
+    args = parser.parse_args(argv)
+    if not Path(args.netlist).is_file():
+        raise SystemExit(f"run.py: no netlist {args.netlist}; run signoff extract signoff/ota_fc.toml ota_fc first")
     out = Path(args.out)
     rows = spec.read_limits(args.limits)[1]
     binding = [rows[name] for name in spec.BINDING_ROWS]
 
-    # Copy the netlist once a corner, scaled for its temperature
+    # Copy the netlist once a case, scaled for its temperature and resistor corner
     chosen = corners(args.limits)
     for corner in chosen:
-        factor = SCALE[corner.temp]
-        before, after = scaled_netlist(args.netlist, factor, out / corner.name / "ota_fc.spice")
-        print(f"{corner.name}: res_xhigh_po body {before:g} um scaled by {factor} to {after:.4g} um")
+        factor = 1.0 if args.unscaled else body_factor(corner)
+        found = scaled_netlist(args.netlist, factor, out / corner.name / "ota_fc.spice")
+        for before, after in found:
+            print(f"{corner.name}: res_xhigh_po of {before:g} um drawn as {after:.4f} um, its body scaled by "
+                  f"{factor:.4f}")
 
-    # Run every bench at every corner, one thread a run, the swing bench first as the longest
+    # Run every bench at every case, one thread a run, the swing bench first as the longest
     benches = sorted({row.figure.split(".")[0] for row in binding}, key=lambda bench: bench != "swing")
     runs = [(bench, corner) for bench in benches for corner in chosen]
 
@@ -89,19 +151,12 @@ def main():
         for name, figures in pool.map(one, runs):
             results[name].update(figures)
 
-    # Print every binding row at every run against the specification's bound
-    print("\n| row | " + " | ".join(CHOSEN) + " | bound |")
-    print("|---" * (len(CHOSEN) + 2) + "|")
-    for row in binding:
-        key = row.figure.split(".")[1]
-        cells = []
-        for corner in CHOSEN:
-            value = results[corner][key]
-            cells.append(f"**{value:.3g}**" if row.margin(value) < 0 else f"{value:.3g}")
-        bound = f">= {row.minimum:g}" if row.minimum is not None else f"<= {row.maximum:g}"
-        print(f"| {row.name} ({row.unit}) | " + " | ".join(cells) + f" | {bound} |")
-    print("\nA figure in bold misses its bound.")
-
+    # Print every case with each binding row against the specification's bound
+    lines, misses = table(chosen, binding, results)
+    print("\n" + "\n".join(lines))
+    bounds = ", ".join(f"{row.name} {'>=' if row.minimum is not None else '<='} "
+                       f"{row.minimum if row.minimum is not None else row.maximum:g} {row.unit}" for row in binding)
+    print(f"\nBounds: {bounds}. A figure in bold misses its bound; {misses} do.")
 
 if __name__ == "__main__":
     main()

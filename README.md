@@ -81,10 +81,10 @@ On this machine's 8 cores `msizer tables --force` built all twenty tables in 41 
 | `[budget] current` | all current from VDD at tt under ngspice's resistor model, bias included |
 | `[topology]` | the folding branch current over the input device's (`fold_ratio`, above 1), the VDS margin of the sinks over their vdsat (`vdsat_margin`) and of the current sources (`source_margin`, the sinks' when left out), the form of the cascode bias legs (`cascode_bias`, `"diode"` or `"replica"`), the extra output capacitance (`extra_capacitance` in F) or the unity-gain frequency aimed at the weakest corner (`ugf_aim`) from which the sizer finds it, the widest finger and the largest MIM unit |
 | `[roles.NAME]` | device, gate length and ID/W of each amplifier role (input, tail, sink, ncascode, pcascode, source) |
-| `[bias]` | the beta-multiplier's device, length, reference current, device ratio K, density of its unit device and the width of its res_generic_nd |
+| `[bias]` | the beta-multiplier's device, length, reference current, device ratio K, density of its unit device, the width of its res_generic_nd and, optionally, the resistance of its res_generic_nd over that of its res_xhigh_po_0p35 (`nd_share`) |
 | `[startup]` | device and size of the start-up injector, and device, size and count of the pull-up stack |
 
-The sizer splits the budget into the tail, the folding branches and the bias legs, each leg one or more units of the reference current. The tail and the sinks are whole numbers of a mirror unit, the fingers that carry the reference current at the role's density, and their bias legs are one such unit. A unit is one finger, or several equal fingers when the density asks for more than 7 um, and every finger sits in the model bin from 5 um to 7 um that the tables hold. A density whose unit no whole count of such fingers makes up (from 7 um to 10 um, or from 14 um to 15 um) is an error. Each unit's diode sits at VGS while the tail sits across its headroom and the sinks sit near vdsat, so a sink finger carries about 7 percent less than its diode at tt. The sink diode MB6 in turn carries what its leg source MB5, a tail unit, passes at VDD less MB6's VGS. The sizer reads that share from the tables at tt and counts the units so that the tail, the folding branches (`fold_ratio` times the input device's current) and the budget hold in current, not only in finger ratios. The other devices get their current over their role's density, in the fewest fingers of at most 7 um, and the input devices a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt with MB1 carrying what the PMOS mirror output MB4 passes at its own VSD, and is split between res_xhigh_po_0p35 and res_generic_nd in the ratio that cancels their temperature slopes in silicon. The extra MIM capacitance on OUT is the specification's `extra_capacitance`, or else the one that runs the weakest corner at the aimed unity-gain frequency.
+The sizer splits the budget into the tail, the folding branches and the bias legs, each leg one or more units of the reference current. The tail and the sinks are whole numbers of a mirror unit, the fingers that carry the reference current at the role's density, and their bias legs are one such unit. A unit is one finger, or several equal fingers when the density asks for more than 7 um, and every finger sits in the model bin from 5 um to 7 um that the tables hold. A density whose unit no whole count of such fingers makes up (from 7 um to 10 um, or from 14 um to 15 um) is an error. Each unit's diode sits at VGS while the tail sits across its headroom and the sinks sit near vdsat, so a sink finger carries about 7 percent less than its diode at tt. The sink diode MB6 in turn carries what its leg source MB5, a tail unit, passes at VDD less MB6's VGS. The sizer reads that share from the tables at tt and counts the units so that the tail, the folding branches (`fold_ratio` times the input device's current) and the budget hold in current, not only in finger ratios. The other devices get their current over their role's density, in the fewest fingers of at most 7 um, and the input devices a multiple of four fingers, which the common-centroid pair needs. The beta-multiplier's resistor is set so that its reference current runs at tt with MB1 carrying what the PMOS mirror output MB4 passes at its own VSD, and is split between res_xhigh_po_0p35 and res_generic_nd in the specification's `nd_share`, or else in the ratio that cancels their temperature slopes in silicon (about 1.73). The extra MIM capacitance on OUT is the specification's `extra_capacitance`, or else the one that runs the weakest corner at the aimed unity-gain frequency.
 
 The legs that set VBN2 and VBP2 are sized at tt to hold the sinks and the current sources at their vdsat plus their margins, in one of two forms:
 
@@ -93,7 +93,7 @@ The legs that set VBN2 and VBP2 are sized at tt to hold the sinks and the curren
 | `"diode"` | a diode (MB8) at the NMOS cascode's model, lengthened over the tables' lengths until its fingers reach the bin |
 | `"replica"` | a replica of the NMOS cascode (MB8, in the cascode's own fingers, gate and drain on VBN2) over a device of the sink's model (MB11, gate on VBN2) that runs in the linear region, sized so that its VDS is the sinks' vdsat plus the margin; the cascode replica's VGS follows the cascode's over process and temperature |
 
-A leg that cannot reach the bin at the reference current takes two or three units of it (the default sizing's VBN2 diode is one 5.38/8 um finger at 5 uA), because a narrow device strays from the tables by about 10 mV of VGS, and only a leg that no count brings into the bin stays narrow. `msizer op` lists MB11 and MB12 as running in the linear region by design.
+A leg that cannot reach the bin at the reference current takes two or three units of it (the default sizing's VBN2 diode is one 5.42/8 um finger at 5.2 uA), because a narrow device strays from the tables by about 10 mV of VGS, and only a leg that no count brings into the bin stays narrow. `msizer op` lists MB11 and MB12 as running in the linear region by design.
 
 A narrow finger has its own threshold in the kit's models. An operating point of a sizing whose mirror legs were single narrow fingers (1.67 um against the tail's 6.31 um fingers) ran the tail at 63 percent of its predicted current at tt, and with a 1.4/1.5 um VBP2 diode it held the current sources 37 mV inside their vdsat. Unit fingers and the lengthened diodes brought the tail to within 10 percent of the prediction and both sets of devices to 26 mV to 53 mV over their vdsat at every corner (`msizer op`, below).
 
@@ -116,14 +116,14 @@ The run of `msizer size specs/ota_fc.toml` on 2026-12-26 on the default specific
 
 | row | worst prediction | corner | resistor model | predicted |
 |---|---|---|---|---|
-| dc_gain | 61.1 dB | ss_cold | silicon | meets |
-| ugf | 23.8 MHz | ss_cold | silicon | meets |
+| dc_gain | 61.3 dB | ss_cold | silicon | meets |
+| ugf | 24.9 MHz | ss_hot | ngspice | meets |
 | phase_margin | 71.3 deg | ff_cold | silicon | meets |
-| input_noise | 19.9 nV/rtHz | ss_hot | ngspice | meets |
-| supply_current | 357 uA | ff_hot | silicon | meets |
-| output_swing | 0.901 V | ss_hot | silicon | misses by 0.099 V |
+| input_noise | 19.6 nV/rtHz | ss_hot | ngspice | meets |
+| supply_current | 343 uA | ff_hot | silicon | meets |
+| output_swing | 0.905 V | ss_hot | silicon | misses by 0.095 V |
 
-The default specification is attempt 3 of the design review (section Attempts at ss_hot of `doc/design_review.rst`): the widest point of the design-space search's swing front at which the hand model holds every other row, with its sinks 7.5 mV further over their vdsat. The benches below give the simulated figures. Against them the hand model reads the gain 0.4 dB high (60.7 dB simulated at ss_cold), the phase margin 1.4 deg high (69.9 deg at ff_cold), the unity-gain frequency 7 percent high at ss_hot under ngspice's resistor (22.7 MHz simulated) and the swing at ss_hot 42 mV low under the silicon resistor and 22 mV low under ngspice's (0.943 V simulated). Before the folding-node capacitance was corrected (finding V4 of the design review) the model read the phase margin 3.0 deg low. It now reads it high, because the cascode gate lines VBN2 and VBP2 follow their nodes near the unity-gain frequency and the model holds them at AC ground. `studies/attempts/` sizes and simulates the variants that led to attempt 2, `studies/attempt3/` the candidates toward attempt 3, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
+The default specification is attempt 3 of the design review (section Attempts at ss_hot of `doc/design_review.rst`): the widest point of the design-space search's swing front at which the hand model holds every other row, with its sinks 7.5 mV further over their vdsat. Its reference, its budget and every role's density are 4 percent higher than the search's, so the same widths carry 4 percent more current, and its bias resistor holds four parts of res_generic_nd to one of res_xhigh_po (`nd_share = 4.0`), so that silicon's resistance rises by 12 percent from -40 C to 125 C. Both hold the unity-gain frequency at -40 C with high resistors and capacitors under silicon's resistor (case T2b of the design review, `studies/tc_scaled/`). The benches below give the simulated figures. Against them the hand model reads the gain 0.5 dB high at its worst (61.3 dB predicted at ss_cold, 60.8 dB simulated at ss_hot), the phase margin 1.5 deg high (69.8 deg at ff_cold), the unity-gain frequency 7 percent high at ss_hot under ngspice's resistor (23.4 MHz simulated) and the swing at ss_hot 33 mV low under the silicon resistor and 22 mV low under ngspice's (0.938 V simulated). Before the folding-node capacitance was corrected (finding V4 of the design review) the model read the phase margin 3.0 deg low. It now reads it high, because the cascode gate lines VBN2 and VBP2 follow their nodes near the unity-gain frequency and the model holds them at AC ground. `studies/attempts/` sizes and simulates the variants that led to attempt 2, `studies/attempt3/` the candidates toward attempt 3, and `studies/tc_scaled/` runs the binding rows with the bias resistor scaled for silicon's temperature coefficient; each has its own guide.
 
 ## Design-space search
 
@@ -205,7 +205,7 @@ The generator is `milliamp_sizer/netlist/hdl21_ota_fc.py`, an Hdl21 module that 
 
 `msizer op` (part of `make`) runs one ngspice `.op` of the block at each corner of the specification that the sizing records, with both inputs at vicm and OUT held at vocm by unity feedback through a vocm - vicm shift. It writes `build/ota_fc/op.md`, and keeps the points with the netlist's SHA-256 in `build/ota_fc/op.json` for `msizer report`. The table gives for every device its current, VGS - Vth, VDS, vdsat, the margin of VDS over vdsat and its region, the tail's headroom, and the devices not in saturation. `--corner tt ss_cold` runs some corners only. Each run has its own folder under `build/ota_fc/runs/` and one thread. The model, temperature and parameter lines of a corner are those that `signoff` writes for the same corner.
 
-The run of `msizer op --jobs 5` on 2026-12-26 found every amplifier and bias device in saturation at all five corners. The tail has 239 mV of headroom over its vdsat at ss_cold and 440 mV at tt. The sinks sit 29 mV to 48 mV and the current sources 19 mV to 28 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
+The run of `msizer op` in `make` on 2026-12-26 found every amplifier and bias device in saturation at all five corners. The tail has 232 mV of headroom over its vdsat at ss_cold and 435 mV at tt. The sinks sit 29 mV to 47 mV and the current sources 19 mV to 29 mV above their vdsat. Only the start-up branch is out of saturation, as designed: MS1 is off and MS2 and the lower three pull-up devices are in the linear region.
 
 ## Benches
 
@@ -223,21 +223,21 @@ Each row of the specification is judged by a plain ngspice deck in `benches/`. A
 
 `signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier and a gain of 1000 that turns to 490 or 510 outside a window for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it. The source steps every 200 ns, which keeps its density flat far past the 50 kHz to 200 kHz band that is compared, and the file's three tests took 80 s on 2026-12-26, where the transient test alone had taken 259 s with 50 ns steps (`pytest --durations`). The same file checks the integrated noise against the spectrum and a 1/f plus white fit.
 
-The run of `signoff run signoff/ota_fc.toml -j 3` on 2026-12-26, in a copy of the tree, gave these figures on the schematic of the default sizing (attempt 3, as the bias correction of finding V5 re-sized it):
+The runs of `signoff sim signoff/ota_fc.toml BENCH --schematic` for each bench on 2026-12-26, in a copy of the tree, gave these figures on the schematic of the default sizing:
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| dc_gain (dB) | 61.47 | 60.78 | 60.69 | 62.15 | 62.03 | >= 60 |
-| ugf (MHz) | 27.40 | 22.66 | 23.01 | 34.94 | 36.64 | >= 20 |
-| phase_margin (deg) | 74.11 | 76.29 | 73.40 | 73.78 | 69.86 | >= 65 |
-| input_noise (nV/rtHz) | 15.91 | 19.31 | 13.80 | 17.70 | 12.49 | <= 25 |
-| supply_current (uA) | 239.1 | 262.7 | 178.1 | 329.7 | 230.1 | <= 400 |
-| output_swing (V) | 1.140 | 0.943 | 1.164 | 1.067 | 1.303 | >= 1.0 |
-| slew (V/us, stretch) | 17.17 | 15.96 | 11.96 | 25.63 | 19.75 | >= 50 |
-| psrr (dB, stretch) | 55.62 | 54.71 | 53.16 | 58.30 | 57.28 | >= 40 |
-| integrated_noise (uVrms, stretch) | 17.20 | 20.66 | 14.85 | 19.15 | 13.60 | <= 20 |
+| dc_gain (dB) | 61.54 | 60.79 | 60.87 | 62.09 | 62.11 | >= 60 |
+| ugf (MHz) | 28.53 | 23.35 | 24.88 | 34.85 | 38.13 | >= 20 |
+| phase_margin (deg) | 74.05 | 76.27 | 73.27 | 73.74 | 69.78 | >= 65 |
+| input_noise (nV/rtHz) | 15.62 | 19.05 | 13.33 | 17.72 | 12.27 | <= 25 |
+| supply_current (uA) | 249.4 | 271.3 | 193 | 329 | 240 | <= 400 |
+| output_swing (V) | 1.134 | 0.9375 | 1.155 | 1.068 | 1.298 | >= 1.0 |
+| slew (V/us, stretch) | 17.96 | 16.44 | 12.96 | 25.57 | 20.65 | >= 50 |
+| psrr (dB, stretch) | 55.88 | 54.9 | 53.66 | 58.27 | 57.51 | >= 40 |
+| integrated_noise (uVrms, stretch) | 16.91 | 20.41 | 14.39 | 19.17 | 13.39 | <= 20 |
 
-The offset row read a sigma of 1.82 mV over its 40 samples at tt, against 2 mV, with the 0.5 um pair of attempt 3 (attempt 2's 0.75 um pair read 1.57 mV). The kit draws each finger's mismatch in the order of the netlist's lines, so a netlist with other lines is another draw of the 40 samples (1.97 mV for the flat netlist of attempt 3, 1.88 mV once it placed the three cells). Every binding row holds at every corner but the swing, which misses at ss_hot by 57 mV, and `signoff/pending` carries it with its worst figure. The rows met on the schematic stay in `signoff/pending` only for the extracted block, which has no layout yet.
+The offset row read a sigma of 1.81 mV over its 40 samples at tt, against 2 mV, with the 0.5 um pair (attempt 2's 0.75 um pair read 1.57 mV). The kit draws each finger's mismatch in the order of the netlist's lines, so a netlist with other lines is another draw of the 40 samples (1.72 mV for the extracted block in the same day's sign-off run). Every binding row holds at every corner but the swing, which misses at ss_hot by 62 mV, and `signoff/pending` carries it with its worst figure.
 
 ### Convergence and bench times
 
@@ -350,22 +350,22 @@ The report opens with a summary of the differences, figure by figure and corner 
 
 The report also names the netlist path, hdl21 or jinja2, from the netlist's header. A netlist without that line, a run that fails, a figure that a run does not print or prints garbled, a curve or noise file that is missing or short, a missing prediction and a missing section each stop the report with exit code 1 and a message that names what is missing. The last report and its runs are removed first, so a failed run leaves no report behind.
 
-The run of `.venv/bin/msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json --jobs 4` on 2026-12-26, on the sign-off runs of the section Benches and the operating points of `msizer op`, took 9 s. (On 2026-12-25 a report that ran its own benches took 20 s, against 13 min 17 s with the old swing bench.) None of the 95 figures lies past 25 percent. The folding pole reads 1 to 20 percent and the mirror pole 14 to 19 percent above its prediction, where the report had read them 91 to 112 and 37 to 49 percent above before the pole reading and the folding-node capacitance were corrected (`studies/pole_impedance/`). The supply current agrees within 0.7 percent at every corner, since the sizer reads the bias mirrors at their own drain voltages, and the transconductances of the amplifier's devices within 1.7 percent.
+The run of `.venv/bin/msizer report --jobs 4` on 2026-12-26, which ran its own benches on the schematic of the default sizing, took 42 s while a sign-off ran beside it. (A report that read the sign-off's runs took 9 s on 2026-12-26, and on 2026-12-25 one that ran its own benches took 20 s, against 13 min 17 s with the old swing bench.) None of the 95 figures lies past 25 percent. The folding pole reads 2 to 19 percent and the mirror pole 14 to 19 percent above its prediction, where the report had read them 91 to 112 and 37 to 49 percent above before the pole reading and the folding-node capacitance were corrected (`studies/pole_impedance/`). The supply current agrees within 0.7 percent at every corner, since the sizer reads the bias mirrors at their own drain voltages, and the transconductances of the amplifier's devices within 2.1 percent.
 
 | figure | corner | predicted, ngspice R | simulated | difference (%) |
 |---|---|---|---|---|
-| folding pole (MHz) | ss_cold | 136.1 | 163.7 | +20.3 |
-| folding pole (MHz) | ff_hot | 241.4 | 244.5 | +1.3 |
-| mirror pole (MHz) | ss_hot | 292.8 | 347.4 | +18.6 |
-| mirror pole (MHz) | ff_cold | 371.0 | 422.3 | +13.8 |
-| unity-gain frequency (MHz) | ss_cold | 25.61 | 23.01 | -10.1 |
-| supply current (uA) | ff_hot | 329.9 | 329.7 | -0.0 |
-| gain (dB) | ff_hot | 63.82 | 62.15 | -2.6 |
-| input noise at 100 kHz (nV/rtHz) | ss_hot | 19.86 | 19.31 | -2.8 |
-| swing (V) | ss_hot | 0.9210 | 0.9427 | +2.4 |
-| phase margin (deg) | ff_cold | 71.37 | 69.86 | -2.1 |
+| folding pole (MHz) | ss_cold | 147.1 | 175.7 | +19.4 |
+| folding pole (MHz) | ff_hot | 239.3 | 243.1 | +1.6 |
+| mirror pole (MHz) | ss_hot | 299.8 | 355.5 | +18.6 |
+| mirror pole (MHz) | ff_cold | 382.3 | 435.5 | +13.9 |
+| unity-gain frequency (MHz) | ss_cold | 27.77 | 24.88 | -10.4 |
+| supply current (uA) | ff_hot | 329.2 | 329.0 | -0.0 |
+| gain (dB) | ff_hot | 63.78 | 62.09 | -2.6 |
+| input noise at 100 kHz (nV/rtHz) | ss_hot | 19.56 | 19.05 | -2.6 |
+| swing (V) | ss_hot | 0.9153 | 0.9375 | +2.4 |
+| phase margin (deg) | ff_cold | 71.36 | 69.78 | -2.2 |
 
-In the clean-clone CI run of commit ebe6923 on 2026-12-26, the first with the top level, the report read the loop, noise, swing and dc runs of the extracted block. One of the 95 figures then lies past 25 percent, the excess phase at ff_hot, 18.04 deg against 14.18 deg predicted (+27.2 percent). The unity-gain frequency reads 13 to 18 percent under its prediction, where the schematic read 10 percent under at worst, and the phase margin 3 to 5 percent under, because the hand model holds no wiring capacitance (see The extracted block).
+Read on the extracted block, as CI reads it (`msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json` after the sign-off run of 2026-12-26), one of the 95 figures lies past 25 percent, the excess phase at ff_hot, 18.07 deg against 14.24 deg predicted (+26.9 percent). The unity-gain frequency reads 13 to 17 percent under its prediction, where the schematic read 10 percent under at worst, and the phase margin 3 to 5 percent under, because the hand model holds no wiring capacitance (see The extracted block).
 
 ## Planted faults
 
@@ -378,12 +378,14 @@ In the clean-clone CI run of commit ebe6923 on 2026-12-26, the first with the to
 | `cascode_widened` | M6 and M7 made eight times wider in the sizing | `make size netlist layout` | the phase_margin row on the extracted block |
 | `pair_ntap_ring_gap`, `pair_ptap_ring_uncontacted` | a gap in the n-tap ring of every PMOS region, an outer p-tap ring without contacts | the pair's layout and the top level | the guard-ring check on the block |
 | `nfold_ptap_ring_gap` | a gap in the p-tap ring of every NMOS region, which opens the ring around the lowest sink array | the layout of `ota_fc_nfold` and the top level | the guard-ring check on the block |
-| `bias_resistor_short` | RB1 drawn and written at 80 percent of the sizing's length by the bias cell's data, so the cell's layout and schematic agree | the schematic and the layout of `ota_fc_bias`, the block's netlist and the top level | `signoff extract` of the block and `msizer check-resistors --instance xBIAS` |
+| `bias_resistor_short` | RB1 drawn and written at 90 percent of the sizing's length by the bias cell's data, so the cell's layout and schematic agree (80 percent of 0.6 um would be shorter than the kit's generator draws) | the schematic and the layout of `ota_fc_bias`, the block's netlist and the top level | `signoff extract` of the block and `msizer check-resistors --instance xBIAS` |
 | `noise_model_cascode_gm` | the noise model refers the drain noise to the input through the NMOS cascode's gm instead of the input device's | nothing; the sweep sizes its own points | `msizer sweep` |
 
 In the run of `signoff run signoff/ota_fc.toml --only faults` on 2026-12-25, on the sizing of attempt 1, every fault was caught. The 0.15 um pair read 55.7 to 59.3 dB of gain, against 56.0 to 59.3 dB that the hand model predicted. The wide cascodes read 63.4 deg of phase margin at ff_cold and 67.0 deg or more elsewhere, 4.5 to 5.9 deg under the clean block at each corner, where the hand model predicted 6 to 7.5 deg. At that time the pair's layout generator needed 0.5 um for the gate contacts, so the fault rebuilt only the netlist. The layout engine now draws the pair at 0.15 um, with the diffusion broken between units of two gates, and the fault's build redraws it (DRC and LVS passed on 2026-12-26 in a `signoff run --only drc,lvs` of a configuration that held only the pair, drawn and netlisted with `--l 0.15`). On the default sizing (attempt 2) the full `signoff run signoff/ota_fc.toml` of a clean-clone CI run on 2026-12-25 caught the 0.15 um pair on 54.3 to 57.1 dB and the wide cascodes on 51.0 to 59.6 deg, every corner past its bound. Before `noise_model_cascode_gm` was added, the sweep's own sizings predicted with the fault's noise model put 29 of the 30 points past 25 percent, from 24 to 71 percent under the simulated noise. The clean-clone CI run of 2026-12-25 caught it: the sweep on the planted copy held the noise within 25 percent on 1 of the 30 points, the largest difference -70 percent, and printed `msizer sweep: agreement failed`.
 
 In the `signoff run signoff/ota_fc.toml` of 2026-12-26 on commit 956099e (with the goals and pending list of the next commit), the first with the top level, every fault was caught with its layout remade. On the extracted block the 0.15 um pair read 54.0 to 56.8 dB of gain, and the wide cascodes 54.4 to 61.7 deg of phase margin, every corner past its bound. The block without its start-up branch never started at ss_cold (each settle time read the bench's ceiling of about 1e6 us, and OUT ended 849 mV off). The ring faults failed the check on the block as on their own cells, and the short RB1 read -20.16 percent through `xBIAS`.
+
+In the `signoff run signoff/ota_fc.toml` of 2026-12-26 on the default sizing with its 0.6 um RB1, every fault was caught again. On the extracted block the 0.15 um pair read 53.97 to 56.96 dB of gain, and the wide cascodes 54.22 to 61.67 deg of phase margin, every corner past its bound. RB1 drawn at 90 percent read -10.51 percent through `xBIAS` (`msizer check-resistors` on the planted copy, the same day).
 
 ## Agreement sweep
 
@@ -443,7 +445,7 @@ Every device of the block is drawn in one of five cells, each of which passes DR
 
 A group is drawn as one or more arrays. An array is a bottom row, a channel of metal2 drain buses and a top row, each row built from one-finger cells of the kit's Magic generator for the device's own model, so a low-threshold device gets its implant. Neighbouring fingers share a diffusion strip where its net allows. Elsewhere, and between gate contacts of two nets that would stand closer than the poly spacing (under 0.25 um), the diffusion is broken. Each row ends in a dummy finger at each side with every terminal on the body net. It shares the end strip when that strip is the body net and stands apart otherwise. The drains drop on metal1 to their buses, and a net that both rows drain into is joined by a metal1 jumper at the channel's left end. The gates are collected on metal1 buses outside each row and joined on metal2. A group is spread over as many arrays as keep its rows under 60 um. Nets that several arrays share run on metal3 risers at the right. The inner ring (an n-tap ring on the body net inside the n-well, or a p-tap ring for an NMOS cell) runs a tap across the cell between arrays, so that no diffusion stands farther than 15 um from a tap. An n-well cell also has a p-tap ring with metal1 on VSS around its well. A cell of both kinds (`ota_fc_bias`) is drawn as two such regions, the NMOS region at the bottom in a p-tap ring whose top side is also the bottom side of the n-well region's outer p-tap ring, and the metal3 risers run through both. Every port is labelled on metal in the top cell.
 
-The resistors of a cell are drawn in its NMOS region as one chain from the body net, each resistor in straight vertical segments of the kit's Magic generator (guard ring off) of at most 10 um, joined alternately at the top and the bottom in metal1. The segment lengths are on a 10 nm grid and add up to the resistor's length exactly, because the generator centres each body and a half-length off the 5 nm grid would move its ends. The chain's first segment is tied to the ring in metal1, and its last end runs on metal2 to its net's riser. In the default bias cell RB2 (117.74 um) is twelve segments of 9.81 um and 9.82 um, and RB1 one segment of 1.12 um. No segment is bent, because the generator's bends extract 0.525 um short each.
+The resistors of a cell are drawn in its NMOS region as one chain from the body net, each resistor in straight vertical segments of the kit's Magic generator (guard ring off) of at most 10 um, joined alternately at the top and the bottom in metal1. The segment lengths are on a 10 nm grid and add up to the resistor's length exactly, because the generator centres each body and a half-length off the 5 nm grid would move its ends. The chain's first segment is tied to the ring in metal1, and its last end runs on metal2 to its net's riser. In the default bias cell RB2 (143.62 um) is fifteen segments of 9.57 um and 9.58 um, and RB1 one segment of 0.6 um. No segment is bent, because the generator's bends extract 0.525 um short each.
 
 The engine refuses, with a message that names the cause:
 
@@ -456,16 +458,16 @@ The engine refuses, with a message that names the cause:
 
 The sizer gives the common-centroid pairs, the input devices and the mirror devices M10 and M11, a multiple of four fingers. The sinks are a whole number of mirror units, which the sizer does not round to four, so a sizing whose sink count is no multiple of 4 cannot be drawn.
 
-In the sign-off run of the clean-clone CI run of commit ebe6923 (2026-12-26) on the default sizing, the five cells and the block passed DRC, LVS and extraction. The size and the fingers are those that `msizer layout` printed in the same run, and the area and the wiring capacitance those that `signoff run` printed. Each transistor cell is wider than before the top level by its port risers.
+In the `signoff run signoff/ota_fc.toml` of 2026-12-26 on the default sizing, the five cells and the block passed DRC, LVS and extraction. The size and the fingers are those that `msizer layout` printed in the `make` before it, and the area and the wiring capacitance those that `signoff run` printed. Each transistor cell is wider than before the top level by its port risers.
 
 | cell | size (um) | area (um2) | fingers and dummies | wiring (fF) |
 |---|---|---|---|---|
 | `ota_fc_pair` | 59.21 x 26.65 | 1599 | 112 and 4 | 408 |
 | `ota_fc_nfold` | 70.61 x 76.66 | 5450 | 140 and 16 | 445 |
 | `ota_fc_pload` | 52.39 x 60.11 | 3177 | 133 and 12 | 654 |
-| `ota_fc_bias` | 60.56 x 104.74 | 6384 | 26 and 20, two resistors in 13 segments | 623 |
+| `ota_fc_bias` | 60.56 x 104.50 | 6370 | 26 and 20, two resistors in 16 segments | 625 |
 | `ota_fc_cap` | 48.86 x 47.32 | 2312 | four MIM units | 229 |
-| `ota_fc` | 295.63 x 113.84 | 33718 | all of the above | 2461 |
+| `ota_fc` | 295.63 x 113.60 | 33647 | all of the above | 2462 |
 
 The bias cell stacks each array and the resistor chain in a band as wide as its widest array, the 13-finger NMOS core, so much of its area lies empty beside the narrow arrays of one or a few fingers. Of the MIM array's wiring, 186 fF lies between OUT and VSS, where Magic counts the metal4 top-plate wiring over the metal3 bottom plate of each unit.
 
@@ -524,27 +526,27 @@ The top level refuses, with a message that names the cause, a pin off its cell's
 
 ## The extracted block
 
-`signoff run` extracts the whole block with its wiring capacitance and runs every bench of the specification on that netlist at the five corners. The table gives every row at every corner as the schematic's figure over the extracted block's. The extracted figures come from the `signoff run signoff/ota_fc.toml` of the clean-clone CI run of commit 705866f on 2026-12-26, and the schematic's from `signoff sim signoff/ota_fc.toml BENCH --schematic` for each bench on the same netlist and day (the start-up bench as committed in 705866f), set side by side by `studies/extracted/compare.py`.
+`signoff run` extracts the whole block with its wiring capacitance and runs every bench of the specification on that netlist at the five corners. The table gives every row at every corner as the schematic's figure over the extracted block's. The extracted figures come from a `signoff run signoff/ota_fc.toml` of the default sizing on 2026-12-26, and the schematic's from `signoff sim signoff/ota_fc.toml BENCH --schematic` for each bench on the same netlist and day, set side by side by `studies/extracted/compare.py`.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_gain | dB | 61.47 / 61.47 | 60.69 / 60.69 | 60.78 / 60.78 | 62.03 / 62.03 | 62.15 / 62.15 |
-| ugf | MHz | 27.4 / 25.26 | 23.01 / 21.38 | 22.66 / 21.05 | 36.64 / 33.45 | 34.94 / 31.89 |
-| phase_margin | deg | 74.11 / 72.58 | 73.4 / 72.01 | 76.29 / 74.67 | 69.86 / 68.4 | 73.78 / 71.96 |
-| input_noise | nV/rtHz | 15.91 / 15.91 | 13.8 / 13.8 | 19.31 / 19.31 | 12.49 / 12.49 | 17.7 / 17.7 |
-| supply_current | uA | 239.1 / 239.1 | 178.1 / 178.1 | 262.7 / 262.7 | 230.1 / 230.1 | 329.7 / 329.7 |
-| output_swing | V | 1.14 / 1.14 | 1.164 / 1.164 | 0.9427 / 0.9427 | 1.303 / 1.303 | 1.067 / 1.068 |
-| offset | mV | 1.819 / 1.825 |  |  |  |  |
-| slew | V/us | 17.17 / 15.06 | 11.96 / 10.49 | 15.96 / 14.22 | 19.75 / 16.89 | 25.63 / 22.17 |
-| psrr | dB | 55.62 / 52.25 | 53.16 / 49.84 | 54.71 / 51.44 | 57.28 / 54.05 | 58.3 / 55.07 |
-| integrated_noise | uVrms | 17.2 / 17.2 | 14.85 / 14.85 | 20.66 / 20.67 | 13.6 / 13.6 | 19.15 / 19.15 |
-| startup_fast_ramp | us | 2.738 / 2.994 | 3.788 / 4.2 | 2.784 / 3.079 | 2.477 / 2.711 | 1.991 / 2.2 |
+| dc_gain | dB | 61.54 / 61.54 | 60.87 / 60.87 | 60.79 / 60.79 | 62.11 / 62.11 | 62.09 / 62.09 |
+| ugf | MHz | 28.53 / 26.3 | 24.88 / 23.12 | 23.35 / 21.69 | 38.13 / 34.83 | 34.85 / 31.81 |
+| phase_margin | deg | 74.05 / 72.51 | 73.27 / 71.87 | 76.27 / 74.65 | 69.78 / 68.3 | 73.74 / 71.93 |
+| input_noise | nV/rtHz | 15.62 / 15.62 | 13.33 / 13.33 | 19.05 / 19.05 | 12.27 / 12.27 | 17.72 / 17.72 |
+| supply_current | uA | 249.4 / 249.4 | 193 / 193 | 271.3 / 271.3 | 240 / 240 | 329 / 329 |
+| output_swing | V | 1.134 / 1.134 | 1.155 / 1.155 | 0.9375 / 0.9375 | 1.298 / 1.298 | 1.068 / 1.068 |
+| offset | mV | 1.805 / 1.717 |  |  |  |  |
+| slew | V/us | 17.96 / 15.67 | 12.96 / 11.38 | 16.44 / 14.7 | 20.65 / 17.66 | 25.57 / 22.12 |
+| psrr | dB | 55.88 / 52.57 | 53.66 / 50.43 | 54.9 / 51.67 | 57.51 / 54.35 | 58.27 / 55.05 |
+| integrated_noise | uVrms | 16.91 / 16.91 | 14.39 / 14.39 | 20.41 / 20.41 | 13.39 / 13.39 | 19.17 / 19.17 |
+| startup_fast_ramp | us | 2.612 / 2.893 | 3.6 / 4.06 | 2.8 / 3 | 2.416 / 2.641 | 1.946 / 2.2 |
 | startup_slow_ramp | us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| startup_zero_current | us | 2.726 / 2.997 | 3.563 / 3.985 | 2.8 / 3.056 | 2.415 / 2.662 | 2.087 / 2.214 |
-| startup_output | mV | 0.000189 / 0.000189 | 8.306e-05 / 8.306e-05 | 0.0002006 / 0.0002004 | 0.0004104 / 0.0004104 | 0.0003243 / 0.000325 |
-| startup_running_current | uA | 239.1 / 239.1 | 178.1 / 178.1 | 262.7 / 262.7 | 230.1 / 230.1 | 329.7 / 329.7 |
+| startup_zero_current | us | 2.648 / 2.918 | 3.4 / 3.8 | 2.8 / 3 | 2.385 / 2.6 | 2.096 / 2.241 |
+| startup_output | mV | 8.136e-05 / 8.135e-05 | 0.000472 / 0.0004721 | 0.0003097 / 0.0003073 | 0.0002881 / 0.0002881 | 0.0004055 / 0.0004031 |
+| startup_running_current | uA | 249.4 / 249.4 | 193 / 193 | 271.3 / 271.3 | 240 / 240 | 329 / 329 |
 
-The layout leaves the gain, the noise, the supply current and the swing where they were, within 0.01 percent. It lowers the unity-gain frequency by 7 to 9 percent, the phase margin by 1.4 to 1.8 deg, the slew rate by 11 to 15 percent and the rejection of supply ripple by 3.2 to 3.4 dB. Every binding row but the swing holds on the extracted block. The unity-gain frequency is worst at ss_hot (21.05 MHz against at least 20 MHz) and the phase margin at ff_cold (68.4 deg against at least 65 deg). The start-ups take up to 0.42 us longer, and each stays within 4.2 us. The block measures 295.6 x 113.8 um, 33718 um2 in the same run.
+The layout leaves the gain, the noise, the supply current and the swing where they were, within 0.01 percent. It lowers the unity-gain frequency by 7 to 9 percent, the phase margin by 1.4 to 1.8 deg, the slew rate by 11 to 15 percent and the rejection of supply ripple by 3.2 to 3.3 dB. Every binding row but the swing holds on the extracted block. The unity-gain frequency is worst at ss_hot (21.69 MHz against at least 20 MHz) and the phase margin at ff_cold (68.30 deg against at least 65 deg). With the res_xhigh_po body scaled for silicon's temperature coefficient (`studies/tc_scaled/`), every binding row but the swing holds at ss_cold, ss_hot, ff_hot and the six crossings of that study, and the unity-gain frequency is lowest at ff, 1.71 V, -40 C with high resistors and capacitors (20.67 MHz). The start-ups take up to 0.46 us longer, and each stays within 4.06 us. The block measures 295.6 x 113.6 um, 33647 um2 in the same run.
 
 ### Capacitance of the signal nodes
 
@@ -554,24 +556,24 @@ The layout leaves the gain, the noise, the supply current and the swing where th
 .venv/bin/msizer nodecap
 ```
 
-It writes `build/ota_fc/nodecap.md`. `--extracted`, `--sizing`, `--corner`, `--model` and `--out` take other inputs and another corner. The run of 2026-12-26 on the netlist of the sign-off run above printed:
+It writes `build/ota_fc/nodecap.md`. `--extracted`, `--sizing`, `--corner`, `--model` and `--out` take other inputs and another corner. The run in `make` on 2026-12-26 on the netlist of the sign-off run above printed:
 
 | node | net | assumed (fF) | added by the layout (fF) | largest couplings (fF) | cost where the row is worst |
 |---|---|---|---|---|---|
-| F1 | `f1` | 1477.6 | 219.1 | F2 59.0, TAIL 50.4, VSS 29.9 | -1.61 deg at ff_cold |
-| F2 | `f2` | 1477.6 | 249.0 | TAIL 64.0, F1 59.0, VSS 57.1 | -1.83 deg at ff_cold |
-| X | `x` | 402.7 | 138.9 | S1 25.5, OUT 20.4, VDD 20.3 | -1.03 deg at ff_cold |
-| S1 | `xpload_s1` | 573.8 | 63.2 | X 25.5, VDD 17.9, VBP2 12.5 | -0.31 deg at ff_cold |
-| S2 | `xpload_s2` | 573.8 | 71.8 | OUT 23.3, VDD 22.0, VBP2 11.6 | -0.35 deg at ff_cold |
+| F1 | `f1` | 1473.0 | 219.1 | F2 59.0, TAIL 50.4, VSS 29.9 | -1.62 deg at ff_cold |
+| F2 | `f2` | 1473.0 | 249.0 | TAIL 64.0, F1 59.0, VSS 57.1 | -1.84 deg at ff_cold |
+| X | `x` | 403.5 | 138.9 | S1 25.5, OUT 20.4, VDD 20.3 | -1.04 deg at ff_cold |
+| S1 | `xpload_s1` | 576.4 | 63.2 | X 25.5, VDD 17.9, VBP2 12.5 | -0.31 deg at ff_cold |
+| S2 | `xpload_s2` | 576.4 | 71.8 | OUT 23.3, VDD 22.0, VBP2 11.6 | -0.35 deg at ff_cold |
 | TAIL | `tail` | none, no pole in the model | 408.5 | VSS 171.2, F2 64.0, F1 50.4 | none |
-| OUT | `OUT` | 4625.3 | 311.5 | VSS 201.9, S2 23.3, X 20.4 | -1.36 MHz at ss_cold |
-| all | | | | | -1.74 deg at ff_cold, -1.36 MHz at ss_cold |
+| OUT | `OUT` | 4627.3 | 311.5 | VSS 201.9, S2 23.3, X 20.4 | -1.43 MHz at ss_hot |
+| all | | | | | -1.76 deg at ff_cold, -1.43 MHz at ss_hot |
 
-The assumed figures are the sizer's at tt under ngspice's resistor (`c_fold`, `c_mirror`, `c_source` and `c_out` in `sizing.json`), which hold the devices' capacitance and, on OUT, the 2 pF load and the extra MIM capacitance, while the layout's figure is wiring alone. Device junctions are in the device models and not in it. F1 and F2 share the model's one folding pole, and S1 and S2 its one cascode doublet, so each of their rows moves that pole as if both sides carried the node's wiring. One side alone costs about half its row. The estimate of all nodes together, 1.74 deg of phase margin at ff_cold and 1.36 MHz at ss_cold, sits beside the 1.47 deg and 1.63 MHz that the extracted block lost in simulation at those corners. Most of OUT's wiring is the capacitor array's own metal4 over its metal3 bottom plate. TAIL carries the pair's risers and the longest track of the channel, 171 um from the pair to the tail device in `ota_fc_pload`.
+The assumed figures are the sizer's at tt under ngspice's resistor (`c_fold`, `c_mirror`, `c_source` and `c_out` in `sizing.json`), which hold the devices' capacitance and, on OUT, the 2 pF load and the extra MIM capacitance, while the layout's figure is wiring alone. Device junctions are in the device models and not in it. F1 and F2 share the model's one folding pole, and S1 and S2 its one cascode doublet, so each of their rows moves that pole as if both sides carried the node's wiring. One side alone costs about half its row. The estimate of all nodes together, 1.76 deg of phase margin at ff_cold and 1.43 MHz at ss_hot, sits beside the 1.48 deg and 1.66 MHz that the extracted block lost in simulation at those corners. Most of OUT's wiring is the capacitor array's own metal4 over its metal3 bottom plate. TAIL carries the pair's risers and the longest track of the channel, 171 um from the pair to the tail device in `ota_fc_pload`.
 
 ### Area
 
-`signoff run` measures the block at 33718 um2, against 10000 um2 in the specification's stretch row. The five cells alone take 18923 um2 (1600, 5450, 2312, 3177 and 6384 um2 for the pair, the sinks, the capacitor array, the load and the bias cell), and the row wastes the space above its shorter cells, because the bias cell stands 104.7 um tall and the pair 26.7 um. Two rows of cells would pack them tighter: the pair over the sinks (70.6 um wide), the load over the capacitor array (52.4 um wide) and the bias cell beside them come to 185.6 um by 108.4 um, and with a channel under each row (9.1 um each, as now) about 23500 um2, 30 percent less than the single row. Even so the cells alone exceed the stretch limit 1.9 times, so the stretch row needs a smaller sizing, above all a denser bias cell, whose arrays of one or a few fingers stand in a band as wide as its 13-finger core.
+`signoff run` measures the block at 33647 um2, against 10000 um2 in the specification's stretch row. The five cells alone take 18908 um2 (1600, 5450, 2312, 3177 and 6370 um2 for the pair, the sinks, the capacitor array, the load and the bias cell), and the row wastes the space above its shorter cells, because the bias cell stands 104.5 um tall and the pair 26.7 um. Two rows of cells would pack them tighter: the pair over the sinks (70.6 um wide), the load over the capacitor array (52.4 um wide) and the bias cell beside them come to 185.6 um by 108.4 um, and with a channel under each row (9.1 um each, as now) about 23500 um2, 30 percent less than the single row. Even so the cells alone exceed the stretch limit 1.9 times, so the stretch row needs a smaller sizing, above all a denser bias cell, whose arrays of one or a few fingers stand in a band as wide as its 13-finger core.
 
 ## Hand-over views
 
@@ -613,18 +615,18 @@ nmodel VDD VSS INP INN OUT ota_fc_model
 
 `msizer model-check` (part of `make`) compiles the model into `build/model/`, runs the same five benches on it at tt and at each corner where a figure of the extracted block is worst, and sets every figure beside the block's. It writes the table to `build/model/model_check.md` and fails when a figure passes its tolerance: 0.5 dB of gain, 5 percent of unity-gain frequency, 3 deg of phase margin, 10 percent of noise at 100 kHz, 20 mV at each swing edge, 10 percent of slew and 2 percent of supply current. It also fails on a missing or uncompilable model, missing extracted figures, and a figure that a run does not print. Each figure is one that the model was fitted to at that corner, so the comparison holds the model's form and its fit through the benches, not a prediction. The planted fault `model_cout_doubled` doubles the model's output capacitance after the fit, which halves its unity-gain frequency and slew, and must fail it.
 
-In the clean-clone CI run of commit 8e1d4eb on 2026-12-26, `msizer model-check` in `make` held every figure at all five corners, and the sign-off's lef and rebuilt checks passed and caught the fault `model_cout_doubled`. The largest difference of each figure:
+In the `make` of 2026-12-26 on the default sizing, `msizer model-check` held every figure at all five corners, and the sign-off run that followed passed the lef check and caught the fault `model_cout_doubled`. The largest difference of each figure:
 
 | figure | corner | model | extracted block | difference | tolerance |
 |---|---|---|---|---|---|
-| gain (dB) | tt | 61.473 | 61.473 | 0 | 0.5 |
-| unity-gain frequency (MHz) | ss_cold | 21.386 | 21.381 | +0.02 % | 5 % |
-| phase margin (deg) | ss_cold | 72.010 | 72.014 | -0.004 | 3 |
-| noise at 100 kHz (nV/rtHz) | tt | 15.915 | 15.915 | 0.00 % | 10 % |
-| swing low edge (V) | ff_cold | 0.30317 | 0.30270 | +0.0005 | 0.02 |
-| swing high edge (V) | ff_hot | 1.4810 | 1.4805 | +0.0004 | 0.02 |
-| slew (V/us) | ff_hot | 22.009 | 22.172 | -0.73 % | 10 % |
-| supply current (uA) | tt | 239.07 | 239.07 | 0.00 % | 2 % |
+| gain (dB) | ff_cold | 62.105 | 62.105 | -0.00001 | 0.5 |
+| unity-gain frequency (MHz) | ss_hot | 21.698 | 21.690 | +0.04 % | 5 % |
+| phase margin (deg) | ss_cold | 71.865 | 71.871 | -0.005 | 3 |
+| noise at 100 kHz (nV/rtHz) | tt | 15.621 | 15.621 | 0.00 % | 10 % |
+| swing low edge (V) | ff_cold | 0.30504 | 0.30457 | +0.0005 | 0.02 |
+| swing high edge (V) | ff_hot | 1.4822 | 1.4817 | +0.0004 | 0.02 |
+| slew (V/us) | ff_hot | 21.926 | 22.123 | -0.89 % | 10 % |
+| supply current (uA) | tt | 249.38 | 249.38 | 0.00 % | 2 % |
 
 The model leaves out the input capacitance and input current, the input common-mode range, common-mode and supply rejection, the cascode doublet at S1 and S2, any difference between the rising and the falling slew, the output's current limits beyond the tail current, temperature and supply between the five corners, mismatch (only the `vos` parameter, 0 by default), start-up and the shape of the noise beyond white and 1/f.
 
@@ -659,17 +661,17 @@ signoff extract signoff/ota_fc.toml ota_fc_bias ota_fc
 
 The check also fails, with exit 2, when it cannot run. This covers a missing or unreadable file, a line it cannot parse, a missing resistor, a resistor of another model on the chain, a chain that breaks or branches, a res_xhigh_po_0p35 or res_generic_nd segment in neither chain, and a missing sizing key. Magic names the internal nets in lower case (`rm`) and the joins between segments by position (`net_7_5_14_72`), so nets are matched without regard to case. The wire resistors of an extraction with `parasitics = "rc"` join their nets and are left out of the figure.
 
-On the default sizing's cell, `msizer check-resistors` (after `signoff extract signoff/ota_fc.toml ota_fc_bias`) found RB1 as one segment of 1.12 um and RB2 as 12 segments of 117.74 um in all, and printed 8048.1 ohm for RB1 and 13892.6 ohm for RB2 in both the extracted and the sizing column. On the extracted block (`msizer check-resistors --extracted build/extracted/ota_fc.spice --instance xBIAS`, 2026-12-26) it printed the same chains and figures. The same figures by hand:
+On the default sizing's cell, `msizer check-resistors` (after `signoff extract signoff/ota_fc.toml ota_fc_bias`) found RB1 as one segment of 0.6 um and RB2 as 15 segments of 143.62 um in all, and printed 4212.6 ohm for RB1 and 16946.3 ohm for RB2 in both the extracted and the sizing column. On the extracted block (`msizer check-resistors --extracted build/extracted/ota_fc.spice --instance xBIAS`, in `make` on 2026-12-26) it printed the same chains and figures. The same figures by hand:
 
 | quantity | RB1 | RB2 |
 |---|---|---|
 | sheet resistance (ohm/sq) | 2000 | 120 |
-| body length (um) | 1.12 less the kit's trim of 0.0592 | 117.74 |
-| body width (um) | 0.35 less 0.056 and 0.0672 x 0.34 for crowding, 0.2712 | 1 plus 0.017, 1.017 |
-| squares | 3.912 | 115.77 |
-| body (ohm) | 7824.4 | 13892.6 |
-| heads (ohm) | 2 x 188.2 ohm um / (0.2712 + 1.41) um x 0.99909 at 27 C, 223.7 | none |
-| total (ohm) | 8048.1 | 13892.6 |
+| body length (um) | 0.6 less the kit's trim of 0.0592 | 143.62 |
+| body width (um) | 0.35 less 0.056 and 0.0672 x 0.34 for crowding, 0.27115 | 1 plus 0.017, 1.017 |
+| squares | 1.9945 | 141.22 |
+| body (ohm) | 3988.9 | 16946.3 |
+| heads (ohm) | 2 x 188.2 ohm um / (0.27115 + 1.41) um x 0.99909 at 27 C, 223.7 | none |
+| total (ohm) | 4212.6 | 16946.3 |
 
 ## Layout of the repository
 
