@@ -221,7 +221,7 @@ Each row of the specification is judged by a plain ngspice deck in `benches/`. A
 | `supply` | three copies in unity feedback with a ripple at 1 MHz on INP, on VDD and on both inputs | `psrr_1m_db` and `cmrr_1m_db`, each referred to the input through the closed-loop gain |
 | `offset` | operating point in unity feedback, one mismatch sample a run | `vos_mv`, INP - INN |
 
-`signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier and a gain of 1000 that turns to 490 or 510 outside a window for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it. The source steps every 200 ns, which keeps its density flat far past the 50 kHz to 200 kHz band that is compared, and the file's three tests took 80 s on 2026-12-26, where the transient test alone had taken 259 s with 50 ns steps (`pytest --durations`). The same file checks the integrated noise against the spectrum and a 1/f plus white fit.
+`signoff run` runs every bench at the five corners, and the offset row over 40 mismatch samples at tt. Every other row is judged without mismatch. Mismatch moves the bias current, and with it the gain and the unity-gain frequency, and some mismatch samples at tt fail the gain row. `msizer sim benches/NAME.sp` runs one on `build/ota_fc/ota_fc.spice` without mismatch. Each bench is held to a stand-in with a known answer in `tests/test_benches.py`: a 70 dB two-pole amplifier for the loop, a softly clipping amplifier and a gain of 1000 that turns to 490 or 510 outside a window for the swing, a current-limited stage for the slew, a 10 kohm resistor for the noise, and known supply current, rejection and offset. `tests/test_noise_checks.py` drives the block with a trnoise source sized from the 100 kHz density and compares the density of 1 ms of OUT with it. The source steps every 200 ns, which keeps its density flat far past the 50 kHz to 200 kHz band that is compared, and the file's three tests took 80 s on 2026-12-26, where the transient test alone had taken 259 s with 50 ns steps (`pytest --durations`). The same file checks the integrated noise against the spectrum and a 1/f plus white fit.
 
 The runs of `signoff sim signoff/ota_fc.toml BENCH --schematic` for each bench on 2026-12-26, in a copy of the tree, gave these figures on the schematic of the default sizing:
 
@@ -546,7 +546,7 @@ The top level refuses, with a message that names the cause, a pin off its cell's
 | startup_output | mV | 8.136e-05 / 8.135e-05 | 0.000472 / 0.0004721 | 0.0003097 / 0.0003073 | 0.0002881 / 0.0002881 | 0.0004055 / 0.0004031 |
 | startup_running_current | uA | 249.4 / 249.4 | 193 / 193 | 271.3 / 271.3 | 240 / 240 | 329 / 329 |
 
-The layout leaves the gain, the noise, the supply current and the swing where they were, within 0.01 percent. It lowers the unity-gain frequency by 7 to 9 percent, the phase margin by 1.4 to 1.8 deg, the slew rate by 11 to 15 percent and the rejection of supply ripple by 3.2 to 3.3 dB. Every binding row but the swing holds on the extracted block. The unity-gain frequency is worst at ss_hot (21.69 MHz against at least 20 MHz) and the phase margin at ff_cold (68.30 deg against at least 65 deg). With the res_xhigh_po body scaled for silicon's temperature coefficient (`studies/tc_scaled/`), every binding row but the swing holds at ss_cold, ss_hot, ff_hot and the six crossings of that study, and the unity-gain frequency is lowest at ff, 1.71 V, -40 C with high resistors and capacitors (20.67 MHz). The start-ups take up to 0.46 us longer, and each stays within 4.06 us. The block measures 295.6 x 113.6 um, 33647 um2 in the same run.
+The layout leaves the gain, the noise, the supply current and the swing where they were, within 0.01 percent. It lowers the unity-gain frequency by 7 to 9 percent, the phase margin by 1.4 to 1.8 deg, the slew rate by 11 to 15 percent and the rejection of supply ripple by 3.2 to 3.3 dB. Every binding row but the swing holds on the extracted block. The swing also fails at the hot crossings at 1.71 V, lowest at ss with low resistors and capacitors, where it is under the ss_hot figure. The unity-gain frequency is worst at ss_hot (21.69 MHz against at least 20 MHz) and the phase margin at ff_cold (68.30 deg against at least 65 deg). With the res_xhigh_po body scaled for silicon's temperature coefficient (`studies/tc_scaled/`), every binding row but the swing holds at ss_cold, ss_hot, ff_hot and the six crossings of that study, and the unity-gain frequency is lowest at ff, 1.71 V, -40 C with high resistors and capacitors (20.67 MHz). The start-ups take up to 0.46 us longer, and each stays within 4.06 us. The block measures 295.6 x 113.6 um, 33647 um2 in the same run.
 
 ### Capacitance of the signal nodes
 
