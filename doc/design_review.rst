@@ -180,7 +180,7 @@ Each attempt at closing gain, swing, noise and phase margin together is entered 
      - 315.2 at ff_hot (predicted 364 at ff_hot with the silicon resistor)
      - 0.947 at ss_hot, misses (predicted 0.938 at ss_hot)
    * - 3
-     - Variant ``attempt3`` of ``studies/attempt3/variants.toml``, which the default specification (``attempt3_nd4``) keeps but for a 4 percent larger reference and budget and four parts of res_generic_nd to one of res_xhigh_po (case T2b): the widest point of the swing front of ``msizer explore studies/attempts/attempt2.toml --simulate 8`` at which the hand model holds every other row, with the sinks' margin raised from 30 mV to 37.5 mV. A 238.4 uA budget, the fold ratio 1.2 in current, 56 x 6.92/0.5 um pair, 48 x 5/3 um low-threshold sinks, 22 x 6.92/0.75 um NMOS cascodes, 33 x 6.96/0.75 um PMOS cascodes, 9 x 6.96/0.35 um mirror devices (12 x 5.23/0.35 um since the cells were laid out), long-diode cascode legs and 2.06 pF of extra MIM capacitance.
+     - Variant ``attempt3`` of ``studies/attempt3/variants.toml``, which the default specification (``attempt3_nd4``) keeps but for a 4 percent larger reference, budget and densities and four parts of res_generic_nd to one of res_xhigh_po (case T2b): the widest point of the swing front of ``msizer explore studies/attempts/attempt2.toml --simulate 8`` at which the hand model holds every other row, with the sinks' margin raised from 30 mV to 37.5 mV. A 238.4 uA budget, the fold ratio 1.2 in current, 56 x 6.92/0.5 um pair, 48 x 5/3 um low-threshold sinks, 22 x 6.92/0.75 um NMOS cascodes, 33 x 6.96/0.75 um PMOS cascodes, 9 x 6.96/0.35 um mirror devices (12 x 5.23/0.35 um since the cells were laid out), long-diode cascode legs and 2.06 pF of extra MIM capacitance.
      - 60.7 at ss_cold (predicted 61.2 at ss_cold)
      - 22.8 at ss_hot (predicted 24.1 at ss_hot)
      - 69.9 at ff_cold (predicted 66.9 at ff_cold)

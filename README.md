@@ -693,20 +693,20 @@ On the default sizing's cell, `msizer check-resistors` (after `signoff extract s
 
 CI runs `bash .ci/run` on a fresh clone. It installs what it uses, builds the tables, runs `make test`, runs the agreement sweep and `make`, runs `signoff run signoff/ota_fc.toml`, sets the predictions against the sign-off's bench runs and the operating points of `make` with `msizer report --bench-runs build/signoff/ota_fc/spec --op-points build/ota_fc/op.json`, and prints `signoff/pending`. Each step prints its start time in seconds, and `signoff run` prints the time of each of its checks. Outside the tests and `msizer views`, no deck runs twice on the same netlist at the same corner. `msizer views` runs the loop, noise, swing, slew and dc benches on the extracted block at every corner to fit the model before `signoff run` runs them. It runs them in `make test`, and `make` reads its figures back. The report's noise-share run is the noise bench with every device's noise kept, which no other step writes, and the tests run a few decks of their own on the block at tt. `make` reads the sweep's result back because its inputs are unchanged, and so does the sign-off's clean run of the sweep fault's command, while the planted copy of that fault runs the sweep whole.
 
-The whole run must finish in 25 minutes. The table gives each step's budget and its time in two clean-clone runs of `bash .ci/run` on 2026-12-26 (commits 705866f and 8e1d4eb, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The budgets are set in seconds and add up to the 25 minutes.
+The whole run must finish in 25 minutes. The table gives each step's budget and its time in three clean-clone runs of `bash .ci/run` on 2026-12-26 (commits 705866f, 8e1d4eb and fc066f1, 8 cores), read from the step banners and from the times that `signoff run` printed for its checks. The budgets are set in seconds and add up to the 25 minutes.
 
-| step | budget | run of 705866f | run of 8e1d4eb |
-|---|---|---|---|
-| Debian packages, EDA tools, Python venv | 40 s | 13 s | 13 s |
-| `make tables` | 140 s | 55 s | 61 s |
-| `make test` (netlists, the layouts, the views and pytest) | 430 s | 227 s | 272 s |
-| `make sweep` | 265 s | 168 s | 144 s |
-| `make` (the top level, the views and the model check, the guard-ring and bias-resistor checks on the cells and the block, and `msizer nodecap`) | 85 s | 19 s | 58 s |
-| `signoff run`: DRC, LVS, extraction, the LEF and rebuilt views, and the specification's benches on the extracted block | 245 s | 60 s | 71 s |
-| `signoff run`: the planted faults (eight, then nine, each with its layout remade) | 275 s | 181 s | 204 s |
-| `msizer report` on the sign-off's runs and the kept operating points | 20 s | 6 s | 7 s |
-| whole run | 1500 s | 711 s | 810 s |
+| step | budget | run of 705866f | run of 8e1d4eb | run of fc066f1 |
+|---|---|---|---|---|
+| Debian packages, EDA tools, Python venv | 40 s | 13 s | 13 s | 16 s |
+| `make tables` | 140 s | 55 s | 61 s | 73 s |
+| `make test` (netlists, the layouts, the views and pytest) | 430 s | 227 s | 272 s | 344 s |
+| `make sweep` | 265 s | 168 s | 144 s | 179 s |
+| `make` (the top level, the views and the model check, the guard-ring and bias-resistor checks on the cells and the block, and `msizer nodecap`) | 85 s | 19 s | 58 s | 37 s |
+| `signoff run`: DRC, LVS, extraction, the LEF and rebuilt views, and the specification's benches on the extracted block | 245 s | 60 s | 71 s | 77 s |
+| `signoff run`: the planted faults (eight, then nine, each with its layout remade) | 275 s | 181 s | 204 s | 189 s |
+| `msizer report` on the sign-off's runs and the kept operating points | 20 s | 6 s | 7 s | 8 s |
+| whole run | 1500 s | 711 s | 810 s | 898 s |
 
-Both runs have the top level, whose benches run on the extracted block, and the start-up bench that starts one copy of the block three times. The run of 8e1d4eb adds the hand-over views: `msizer views` ran five benches on the extracted block at every corner in both `make test` and `make` (about 25 s each time, and now only in `make test`), `make` also runs the model check, and the sign-off plants the fault `model_cout_doubled`. The first run with the top level, on commit ebe6923 with the old start-up bench, took 899 s, 156 s of it in the specification's benches. Before the top level, the runs of commits d574eb6 and b131223 on the schematic took 1361 s and 1166 s.
+All three runs have the top level, whose benches run on the extracted block, and the start-up bench that starts one copy of the block three times. The run of fc066f1 is of the default sizing with its four-to-one bias resistor. The run of 8e1d4eb adds the hand-over views: `msizer views` ran five benches on the extracted block at every corner in both `make test` and `make` (about 25 s each time, and now only in `make test`), `make` also runs the model check, and the sign-off plants the fault `model_cout_doubled`. The first run with the top level, on commit ebe6923 with the old start-up bench, took 899 s, 156 s of it in the specification's benches. Before the top level, the runs of commits d574eb6 and b131223 on the schematic took 1361 s and 1166 s.
 
 The same run before the benches converged at every point took about 35 minutes (2079 s on commit f67d862), 1051 s of it in the sign-off's specification check.
